@@ -1,0 +1,307 @@
+# ============================================================================
+# measure.tcl   waveform and edge measurements for the benches
+# ============================================================================
+# Times are in seconds and frequencies in hertz. Every procedure raises an
+# error on an input that it cannot measure, never returns a default.
+
+namespace eval measure {
+    namespace export crossings period frequency duty offsets spread \
+        spur spurs spur_worst average within
+    variable pi [expr {acos(-1.0)}]
+}
+
+# ----------------------------------------------------------------------------
+# Input checks
+# ----------------------------------------------------------------------------
+
+proc measure::numbers {list what} {
+    foreach item $list {
+        if {![string is double -strict $item]} {
+            error "$what holds a non-number: \"$item\""
+        }
+    }
+}
+
+proc measure::increasing {list what} {
+    numbers $list $what
+    set last {}
+    foreach item $list {
+        if {$last ne {} && $item <= $last} {
+            error "$what is not increasing at $item (after $last)"
+        }
+        set last $item
+    }
+}
+
+proc measure::enough {list count what} {
+    if {[llength $list] < $count} {
+        error "$what has [llength $list] entries, fewer than $count"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Level crossings
+# ----------------------------------------------------------------------------
+# A sample that lies exactly on the level counts once, as the end of the
+# interval that reaches it.
+
+proc measure::crossings {times values level edge} {
+    if {$edge ni {rise fall}} {
+        error "edge must be rise or fall, not \"$edge\""
+    }
+    if {[llength $times] != [llength $values]} {
+        error "[llength $times] times against [llength $values] values"
+    }
+    enough $times 2 "the waveform"
+    increasing $times "the time list"
+    numbers $values "the value list"
+    numbers [list $level] "the level"
+
+    set result {}
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$edge eq "rise"} {
+            set hit [expr {$v0 < $level && $v1 >= $level}]
+        } else {
+            set hit [expr {$v0 > $level && $v1 <= $level}]
+        }
+        if {$hit} {
+            lappend result [expr {$t0 + ($level - $v0) / double($v1 - $v0) * ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+# Edges inside a window, ends included
+proc measure::within {edges from to} {
+    numbers [list $from $to] "the window"
+    increasing $edges "the edge list"
+    set result {}
+    foreach edge $edges {
+        if {$edge >= $from && $edge <= $to} {
+            lappend result $edge
+        }
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Period, frequency and duty cycle
+# ----------------------------------------------------------------------------
+
+proc measure::period {edges} {
+    enough $edges 2 "the edge list"
+    increasing $edges "the edge list"
+    return [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1.0)}]
+}
+
+proc measure::frequency {edges} {
+    return [expr {1.0 / [period $edges]}]
+}
+
+# High time over whole periods from the first to the last rising edge, as a
+# fraction. The two lists must alternate, falls outside that span ignored.
+proc measure::duty {rises falls} {
+    enough $rises 2 "the rising edge list"
+    enough $falls 1 "the falling edge list"
+    increasing $rises "the rising edge list"
+    increasing $falls "the falling edge list"
+
+    set merged {}
+    foreach t $rises { lappend merged [list $t rise] }
+    foreach t $falls { lappend merged [list $t fall] }
+    set merged [lsort -real -index 0 $merged]
+    set previous {}
+    foreach item $merged {
+        lassign $item t kind
+        if {$kind eq $previous} {
+            error "edges do not interleave: two ${kind}s in a row at $t"
+        }
+        set previous $kind
+    }
+
+    set high 0.0
+    set first [lindex $rises 0]
+    set last [lindex $rises end]
+    set start {}
+    foreach item $merged {
+        lassign $item t kind
+        if {$t < $first || $t > $last} continue
+        if {$kind eq "rise"} {
+            set start $t
+        } else {
+            set high [expr {$high + $t - $start}]
+        }
+    }
+    return [expr {$high / ($last - $first)}]
+}
+
+# ----------------------------------------------------------------------------
+# Reference-to-divider offsets
+# ----------------------------------------------------------------------------
+# Each REF edge from half a median REF period before the first DIV edge is
+# paired with the nearest DIV edge. The offset tRef - tDiv is positive when
+# DIV leads. A REF edge with no DIV edge within half a period is an error.
+
+proc measure::offsets {ref div} {
+    enough $ref 2 "the REF edge list"
+    enough $div 1 "the DIV edge list"
+    increasing $ref "the REF edge list"
+    increasing $div "the DIV edge list"
+
+    set periods {}
+    foreach t0 [lrange $ref 0 end-1] t1 [lrange $ref 1 end] {
+        lappend periods [expr {$t1 - $t0}]
+    }
+    set periods [lsort -real $periods]
+    set count [llength $periods]
+    if {$count % 2} {
+        set median [lindex $periods [expr {$count / 2}]]
+    } else {
+        set median [expr {([lindex $periods [expr {$count / 2 - 1}]] + [lindex $periods [expr {$count / 2}]]) / 2.0}]
+    }
+    set half [expr {$median / 2.0}]
+
+    set result {}
+    set start [expr {[lindex $div 0] - $half}]
+    foreach tRef $ref {
+        if {$tRef < $start} continue
+        set best {}
+        foreach tDiv $div {
+            set gap [expr {$tRef - $tDiv}]
+            if {$best eq {} || abs($gap) < abs($best)} {
+                set best $gap
+            }
+        }
+        if {abs($best) > $half} {
+            error "REF edge at $tRef has no DIV edge within half a period"
+        }
+        lappend result $best
+    }
+    if {[llength $result] == 0} {
+        error "no REF edge follows the first DIV edge"
+    }
+    return $result
+}
+
+proc measure::spread {values} {
+    enough $values 1 "the value list"
+    numbers $values "the value list"
+    set sorted [lsort -real $values]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+# ----------------------------------------------------------------------------
+# Reference spur from edge times
+# ----------------------------------------------------------------------------
+# The time error against the least-squares edge grid is taken at h * fref,
+# X = (2/M) sum x_k exp(-j 2 pi h fref t_k), as a phase amplitude
+# Phi = 2 pi |X| / T and a sideband of 20 log10(Phi / 2) dBc. The window
+# should hold a whole number of reference periods, because the fit and the
+# transform leak otherwise. A spotless grid is floored at -300 dBc.
+
+proc measure::spurs {edges fref harmonics} {
+    variable pi
+    increasing $edges "the edge list"
+    numbers [list $fref $harmonics] "the spur arguments"
+    if {$fref <= 0} {
+        error "the reference frequency must be positive, not $fref"
+    }
+    if {![string is integer -strict $harmonics] || $harmonics < 1} {
+        error "harmonics must be a positive integer, not $harmonics"
+    }
+    enough $edges 3 "the edge list"
+    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+    if {$span * $fref < 2.0} {
+        error "the edges span [format %.3g [expr {$span * $fref}]] reference periods, fewer than 2"
+    }
+
+    # Least-squares grid
+    set count [llength $edges]
+    set sumK 0.0
+    set sumT 0.0
+    set sumKK 0.0
+    set sumKT 0.0
+    set k 0
+    foreach t $edges {
+        set sumK [expr {$sumK + $k}]
+        set sumT [expr {$sumT + $t}]
+        set sumKK [expr {$sumKK + $k * $k}]
+        set sumKT [expr {$sumKT + $k * $t}]
+        incr k
+    }
+    set period [expr {($count * $sumKT - $sumK * $sumT) / ($count * $sumKK - $sumK * $sumK)}]
+    set offset [expr {($sumT - $period * $sumK) / $count}]
+
+    # Fourier components of the time error
+    set result {}
+    for {set h 1} {$h <= $harmonics} {incr h} {
+        set real 0.0
+        set imag 0.0
+        set k 0
+        foreach t $edges {
+            set residual [expr {$t - ($offset + $k * $period)}]
+            set angle [expr {2.0 * $pi * $h * $fref * $t}]
+            set real [expr {$real + $residual * cos($angle)}]
+            set imag [expr {$imag - $residual * sin($angle)}]
+            incr k
+        }
+        set magnitude [expr {2.0 / $count * hypot($real, $imag)}]
+        set phase [expr {2.0 * $pi * $magnitude / $period}]
+        if {$phase > 0} {
+            lappend result [expr {max(-300.0, 20.0 * log10($phase / 2.0))}]
+        } else {
+            lappend result -300.0
+        }
+    }
+    return $result
+}
+
+proc measure::spur {edges fref} {
+    return [lindex [spurs $edges $fref 1] 0]
+}
+
+proc measure::spur_worst {edges fref {harmonics 3}} {
+    return [tcl::mathfunc::max {*}[spurs $edges $fref $harmonics]]
+}
+
+# ----------------------------------------------------------------------------
+# Time average
+# ----------------------------------------------------------------------------
+# Trapezoid rule over [from, to], the waveform interpolated at both ends.
+
+proc measure::average {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "[llength $times] times against [llength $values] values"
+    }
+    enough $times 2 "the waveform"
+    increasing $times "the time list"
+    numbers $values "the value list"
+    numbers [list $from $to] "the window"
+    if {$from >= $to} {
+        error "the window \[$from, $to\] is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "the window \[$from, $to\] lies outside the data \[[lindex $times 0], [lindex $times end]\]"
+    }
+
+    set area 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set left [expr {max($t0, $from)}]
+        set right [expr {min($t1, $to)}]
+        if {$right > $left} {
+            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+            set vLeft [expr {$v0 + $slope * ($left - $t0)}]
+            set vRight [expr {$v0 + $slope * ($right - $t0)}]
+            set area [expr {$area + 0.5 * ($vLeft + $vRight) * ($right - $left)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return [expr {$area / ($to - $from)}]
+}

@@ -1,0 +1,56 @@
+* TERLOK closed loop, analog core at N = 24
+.include @HEADER@
+.include @STANDINS@
+.include @NETLIST@
+.include @VCO@
+.include @ROOT@/design/terlok_divider.spice
+.include @ROOT@/design/terlok_core.spice
+.param mismatch=0
+
+* ----------------------------------------------------------------------------
+* Supplies and static controls
+* ----------------------------------------------------------------------------
+vdd      vdd    0 {vdd}
+ven      en     0 {vdd}
+vband0   band0  0 @BAND0@
+vband1   band1  0 @BAND1@
+vband2   band2  0 @BAND2@
+vband3   band3  0 @BAND3@
+vnsel0   nsel0  0 0
+vnsel1   nsel1  0 0
+vnsel2   nsel2  0 {vdd}
+vhold    hold   0 0
+
+* ----------------------------------------------------------------------------
+* Reference and loop release
+* ----------------------------------------------------------------------------
+* RST falls and LOOP_EN rises together, at a fixed time after a REF edge.
+vref     ref_source     0 pulse(0 {vdd} @REF_DELAY@ 20p 20p 1.98n 4n)
+rref     ref_source     ref 200
+vrst     rst_source     0 pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
+rrst     rst_source     rst 200
+vloop    loop_source    0 pwl(0 0 @RELEASE@ 0 @RELEASE_END@ {vdd})
+rloop    loop_source    loop_en 200
+
+* ----------------------------------------------------------------------------
+* Core and serializer load
+* ----------------------------------------------------------------------------
+xcore    vdd 0 en ref band0 band1 band2 band3 nsel0 nsel1 nsel2 hold loop_en rst
++        clk_out div lkw terlok_core
+cload    clk_out 0 20f
+
+* Preset loop voltages; the follower, regulator and filter capacitors start
+* charged so that the run does not wait for them.
+.ic v(xcore.vp)=@V_RST@ v(xcore.v_rst)=@V_RST@ v(xcore.vc)=@VC@ v(xcore.vi)=@VC@
++   v(xcore.xvco.vring)=@VRING@
+
+.options method=trap interp
+.tran 1p @STOP@ 0 1p
+
+.control
+run
+wrdata @WAVES@ v(ref) v(div) v(clk_out) i(vdd) v(xcore.vp) v(xcore.vc) v(xcore.vi) v(xcore.s_p)
+rusage time
+echo TERLOK_END
+.endc
+.end

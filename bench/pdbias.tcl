@@ -1,0 +1,163 @@
+# ============================================================================
+# pdbias.tcl   precharge residue and static offset, lead alternating
+# ============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib run.tcl]
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+set tRef      4e-9
+set tVco      [expr {1.0 / 6e9}]
+set edge      18e-12
+set divHigh   0.33e-9
+set gap       20e-12
+set leads     {0.30e-9 0.45e-9}
+set cycles    10
+set settle    2
+set firstRef  3.0e-9
+set mirror    32
+set cP        1e-12
+
+# The shortest precharge, the one at N = 20, ends 1 ns ahead of DIV.
+set precharge 0.5e-9
+set release   1.0e-9
+
+# ----------------------------------------------------------------------------
+# Edges of every cycle
+# ----------------------------------------------------------------------------
+proc seconds {value} {
+    return [format %.6g $value]
+}
+
+# Piecewise-linear text of a pulse train, low outside the given intervals
+# A train that starts high is given a first interval that starts at 0.
+proc train {intervals stop} {
+    global edge
+    set points {}
+    if {[lindex $intervals 0 0] == 0} {
+        set fall [lindex $intervals 0 1]
+        lappend points 0 {{vdd}} [seconds $fall] {{vdd}} [seconds [expr {$fall + $edge}]] 0
+        set intervals [lrange $intervals 1 end]
+    } else {
+        lappend points 0 0
+    }
+    foreach interval $intervals {
+        lassign $interval rise fall
+        lappend points [seconds $rise] 0 [seconds [expr {$rise + $edge}]] {{vdd}}
+        lappend points [seconds $fall] {{vdd}} [seconds [expr {$fall + $edge}]] 0
+    }
+    lappend points [seconds $stop] 0
+    return [join $points " "]
+}
+
+set divs {}
+set lead {}
+for {set cycle 0} {$cycle <= $cycles} {incr cycle} {
+    set theta [lindex $leads [expr {$cycle % [llength $leads]}]]
+    lappend lead $theta
+    lappend divs [expr {$firstRef + $cycle * $tRef - $theta}]
+}
+set stop [expr {[lindex $divs $cycles] - 0.2e-9}]
+
+set divPulses {}
+set spPulses {}
+set siPulses {}
+set srPulses [list [list 0 [expr {[lindex $divs 0] - $release}]]]
+for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+    set div [lindex $divs $cycle]
+    set next [lindex $divs [expr {$cycle + 1}]]
+    set spOn [expr {$div + 8 * $tVco}]
+    set spOff [expr {$spOn + 3 * $tVco}]
+    lappend divPulses [list $div [expr {$div + $divHigh}]]
+    lappend spPulses [list $spOn $spOff]
+    lappend siPulses [list [expr {$spOff + $gap}] [expr {$next + 8 * $tVco - $gap}]]
+    lappend srPulses [list [expr {$next - $release - $precharge}] [expr {$next - $release}]]
+    if {[lindex $srPulses end 0] < $spOff + $gap} {
+        error "S_R of cycle $cycle would overlap S_P"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Measures
+# ----------------------------------------------------------------------------
+# Cycle k: VP at the end of its window (just before S_P), V_RST there, the
+# precharge that follows and the droop of V_RST during it.
+set measures {}
+for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+    set div [lindex $divs $cycle]
+    set window [expr {$div + 8 * $tVco - 15e-12}]
+    lassign [lindex $srPulses [expr {$cycle + 1}]] srOn srOff
+    lappend measures "meas tran vp_$cycle find v(VP) at=[seconds $window]"
+    lappend measures "meas tran vrst_$cycle find v(V_RST) at=[seconds $window]"
+    lappend measures "meas tran start_$cycle find v(VP) at=[seconds [expr {$div - 20e-12}]]"
+    lappend measures "meas tran startrst_$cycle find v(V_RST) at=[seconds [expr {$div - 20e-12}]]"
+    lappend measures "meas tran vpend_$cycle find v(VP) at=[seconds [expr {$srOff - 10e-12}]]"
+    lappend measures "meas tran rstend_$cycle find v(V_RST) at=[seconds [expr {$srOff - 10e-12}]]"
+    lappend measures "meas tran rstbefore_$cycle find v(V_RST) at=[seconds [expr {$srOn - 10e-12}]]"
+    lappend measures "meas tran rstmin_$cycle min v(V_RST) from=[seconds $srOn] to=[seconds [expr {$srOff + 0.2e-9}]]"
+}
+
+set keys [dict create \
+    EDGE     [seconds $edge] \
+    TREF     [seconds $tRef] \
+    REFDELAY [seconds $firstRef] \
+    REFHIGH  [seconds [expr {$tRef / 2 - $edge}]] \
+    DIVPWL   [train $divPulses $stop] \
+    SRPWL    [train $srPulses $stop] \
+    SPPWL    [train $spPulses $stop] \
+    SIPWL    [train $siPulses $stop] \
+    TAVG0    [seconds [lindex $divs 1]] \
+    TEND     [seconds [expr {$stop - 0.1e-9}]] \
+    TAVG1    [seconds [lindex $divs end-1]] \
+    TSTOP    [seconds $stop] \
+    MEASURES [join $measures "\n"]]
+set log [run::ngspice [run::deck pdbias.sp pdbias $keys]]
+
+# ----------------------------------------------------------------------------
+# Residue, droop and the static-offset relation
+# ----------------------------------------------------------------------------
+# The gain is the design's own, I_PD/C_P, from the measured IB_PD.
+set ibPd [run::value $log ib_pd]
+if {$ibPd <= 0} {
+    error "IB_PD is not sourced into the detector: $ibPd A"
+}
+set cscale [run::value $log cscale]
+set gain [expr {$mirror * $ibPd / ($cP * $cscale)}]
+
+set residue 0.0
+set droop 0.0
+set error 0.0
+for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+    foreach name {vp vrst start startrst vpend rstend rstbefore rstmin} {
+        set $name [run::value $log ${name}_$cycle]
+    }
+    set theta [lindex $lead $cycle]
+    set thetaSo [expr {($vrst - $vp) / $gain}]
+    set share [expr {($thetaSo / $theta - 1) * 100}]
+    set left [expr {($vpend - $rstend) * 1e3}]
+    set sag [expr {($rstbefore - $rstmin) * 1e3}]
+    puts [format "cycle %2d  lead %5.0f ps  vp %7.2f mV  (V_RST-VP)/K %6.1f ps  %+6.2f %%  start %+7.3f mV  residue %+8.4f mV  droop %6.3f mV" \
+        $cycle [expr {$theta * 1e12}] [expr {$vp * 1e3}] [expr {$thetaSo * 1e12}] $share \
+        [expr {($start - $startrst) * 1e3}] $left $sag]
+    if {$cycle < $settle} {
+        continue
+    }
+    if {abs($left) > abs($residue)} {
+        set residue $left
+    }
+    if {$sag > $droop} {
+        set droop $sag
+    }
+    if {abs($share) > abs($error)} {
+        set error $share
+    }
+}
+
+run::figure ib_pd_ua [expr {$ibPd * 1e6}] %.3f
+run::figure kpd_design_mv_per_ps [expr {$gain * 1e-9}] %.4f
+run::figure residue_mv $residue %.4f
+run::figure theta_err_pct $error %.2f
+run::figure v_rst_droop_mv $droop %.3f
+run::finish

@@ -1,0 +1,103 @@
+# ============================================================================
+# startup.tcl   bias and regulator settling from EN rising
+# ============================================================================
+
+set here [file dirname [info script]]
+source [file join $here lib run.tcl]
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+# A node counts as settled from the last sample outside 1 % of its final
+# value, the mean of the last 10 ns. It must then stay inside for the last
+# 40 ns of the run, or the bench fails.
+
+set enable 1e-9
+set stop   150e-9
+set tail   10e-9
+set hold   40e-9
+set vdd    $::env(SIGNOFF_VDD)
+
+set waves [file join [run::folder] startup.txt]
+set values [dict create TEN $enable STOP $stop FROM [expr {$stop - $tail}] WAVES $waves]
+set log [run::ngspice [run::deck startup.sp startup $values]]
+
+lassign [run::columns $waves 8] times vReg vRst vMid vRing en iBias iLdo iClk
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+proc final {times values from} {
+    set sum 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time >= $from} {
+            set sum [expr {$sum + $value}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no samples after [expr {$from * 1e9}] ns"
+    }
+    return [expr {$sum / $count}]
+}
+
+proc settled {times values level band} {
+    set last -1
+    set index 0
+    foreach value $values {
+        if {abs($value - $level) > $band} {
+            set last $index
+        }
+        incr index
+    }
+    if {$last < 0} {
+        error "the node never left its final band"
+    }
+    if {$last + 1 >= [llength $times]} {
+        error "the node is outside its final band at the end of the run"
+    }
+    return [lindex $times [expr {$last + 1}]]
+}
+
+# EN is taken where it crosses half the supply behind its 200 ohm.
+set start {}
+foreach time $times value $en {
+    if {$value >= $vdd / 2} {
+        set start $time
+        break
+    }
+}
+if {$start eq {}} {
+    error "EN never rose"
+}
+
+foreach {name wave} [list reg $vReg rst $vRst mid $vMid ring $vRing] {
+    set level($name) [final $times $wave [expr {$stop - $tail}]]
+    set time [settled $times $wave $level($name) [expr {0.01 * abs($level($name))}]]
+    if {$time > $stop - $hold} {
+        error "$name settles only at [format %.1f [expr {$time * 1e9}]] ns, less than [expr {$hold * 1e9}] ns before the end"
+    }
+    set settle($name) [expr {($time - $start) * 1e9}]
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+# Source currents are negative when they deliver power.
+
+run::figure v_reg_v  $level(reg)
+run::figure v_rst_v  $level(rst)
+run::figure v_mid_v  $level(mid)
+run::figure vring_v  $level(ring)
+run::figure t_reg_ns $settle(reg)  %.2f
+run::figure t_ring_ns $settle(ring) %.2f
+run::figure t_rst_ns $settle(rst)  %.2f
+run::figure t_mid_ns $settle(mid)  %.2f
+run::figure ib_ota_ua [expr {1e6 * [run::value $log i_ota]}] %.3f
+run::figure ib_pd_ua  [expr {1e6 * [run::value $log i_pd]}] %.3f
+run::figure p_bias_uw [expr {-1e6 * $vdd * [run::value $log i_bias]}] %.2f
+run::figure p_ldo_uw  [expr {-1e6 * $vdd * [run::value $log i_ldo]}] %.2f
+run::figure p_clk_uw  [expr {-1e6 * $vdd * [run::value $log i_clk]}] %.2f
+run::finish

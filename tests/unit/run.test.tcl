@@ -1,0 +1,103 @@
+# ============================================================================
+# run.test.tcl   log values and wrdata columns from the bench library
+# ============================================================================
+
+source [file join $check::root bench lib run.tcl]
+
+# Writes a case file under tests/cases and returns its path
+proc case {name text} {
+    file mkdir $check::cases
+    set path [file join $check::cases $name]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return $path
+}
+
+# ----------------------------------------------------------------------------
+# Log values
+# ----------------------------------------------------------------------------
+
+set log "Circuit: clkbuf\n tp_other            =  9.9e-12\ntp                  =  1.234500e-11\n\
+xtp = 7\nduty                =  5.1e-01 at= 2.0e-09\nbad = failed\n"
+check::near "value of a meas line" {run::value $log tp} 1.2345e-11 1e-20
+check::near "value followed by more words" {run::value $log duty} 0.51 1e-12
+check::near "value of a name that prefixes another" {run::value $log tp_other} 9.9e-12 1e-20
+check::fails "value missing from the log" {run::value $log period} "no value*"
+check::fails "value that is not a number" {run::value $log bad} "*not a number*"
+check::fails "value from an empty log" {run::value {} tp}
+
+# ----------------------------------------------------------------------------
+# wrdata columns
+# ----------------------------------------------------------------------------
+# wrdata repeats the time column before every vector.
+
+set good [case wrdata_two.txt [join {
+    " 0.000000e+00  1.000000e-01  0.000000e+00  7.000000e-01"
+    " 1.000000e-12  2.000000e-01  1.000000e-12  6.500000e-01"
+    ""
+    " 2.000000e-12  3.000000e-01  2.000000e-12  6.000000e-01"
+} \n]\n]
+check::equal "columns: three lists of three rows" {llength [run::columns $good 2]} 3
+check::near "columns: time" {lindex [run::columns $good 2] 0} {0 1e-12 2e-12} 1e-24
+check::near "columns: first vector" {lindex [run::columns $good 2] 1} {0.1 0.2 0.3} 1e-12
+check::near "columns: second vector" {lindex [run::columns $good 2] 2} {0.7 0.65 0.6} 1e-12
+check::near "columns: one vector read as one" \
+    {lindex [run::columns [case wrdata_one.txt "0 1\n1e-12 2\n2e-12 3\n"] 1] 1} {1 2 3} 1e-12
+
+check::fails "columns: missing file" {run::columns [file join $check::cases no_such_file.txt] 1} "no waveform file*"
+check::fails "columns: wrong vector count" {run::columns $good 1} "*columns*"
+check::fails "columns: short row" \
+    {run::columns [case wrdata_short.txt "0 0.1 0 0.7\n1e-12 0.2 1e-12\n"] 2} "*has 3 columns*"
+check::fails "columns: garbled number" \
+    {run::columns [case wrdata_garbled.txt "0 0.1 0 0.7\n1e-12 0.2 1e-12 nanx\n"] 2} "*holds nanx*"
+check::fails "columns: header line" \
+    {run::columns [case wrdata_header.txt "time v(ck) time v(out)\n0 0.1 0 0.7\n1e-12 0.2 1e-12 0.6\n"] 2}
+check::fails "columns: one row" {run::columns [case wrdata_row.txt "0 0.1 0 0.7\n"] 2} "*1 rows*"
+check::fails "columns: empty file" {run::columns [case wrdata_empty.txt ""] 2} "*0 rows*"
+
+# ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+# Small resistor decks, so that no device model is needed.
+
+set clean [case deck_clean.sp [join {
+    "* clean run"
+    "v1 a 0 pulse(0 1 0 10p 10p 1n 2n)"
+    "r1 a 0 1k"
+    ".control"
+    "tran 10p 4n"
+    "meas tran vtop max v(a)"
+    "rusage"
+    "echo TERLOK_END"
+    ".endc"
+    ".end"
+} \n]\n]
+set run::cpu 0.0
+check::near "ngspice: clean run gives its meas" {run::value [run::ngspice $clean] vtop} 1.0 1e-9
+check::true "ngspice: analysis time is counted" {$run::cpu > 0}
+
+set unfinished [case deck_unfinished.sp [join {
+    "* no closing echo"
+    "r1 a 0 1k"
+    "v1 a 0 1"
+    ".control"
+    "op"
+    ".endc"
+    ".end"
+} \n]\n]
+check::fails "ngspice: no closing echo" {run::ngspice $unfinished} "*never reached*"
+
+set broken [case deck_broken.sp [join {
+    "* failed measurement"
+    "r1 a 0 1k"
+    "v1 a 0 1"
+    ".control"
+    "tran 10p 1n"
+    "meas tran late find v(a) at=5n"
+    "echo TERLOK_END"
+    ".endc"
+    ".end"
+} \n]\n]
+check::fails "ngspice: failed meas line" {run::ngspice $broken}
+check::fails "ngspice: missing deck" {run::ngspice [file join $check::cases no_such_deck.sp]}
