@@ -50,10 +50,10 @@ ccount  CK2     0       '1f*cscale'
 xout    VDD 0 CK CLK_OUT terlok_outbuf
 cser    CLK_OUT 0       '20f*cscale'
 
-* One ring node is set so that the ring starts at once. CK is set to its DC
-* level, high, because the operating point of the whole deck fails to
-* converge with CK free.
-.ic v(xvco.OSC)=0 v(CK)={vdd}
+* One ring node is set so that the ring starts at once. CK and CLK_OUT are
+* held at their DC level (high) during the operating point, because it
+* fails to converge at some corners with the clock chain free.
+.ic v(xvco.OSC)=0 v(CK)={vdd} v(CLK_OUT)={vdd}
 
 .tran 0.5p @STOP@ 0 0.5p
 

@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @STANDINS@
 .include @NETLIST@
-.include @VCO@
+.include @ROOT@/design/terlok_vco.spice
 .include @ROOT@/design/terlok_divider.spice
 .include @ROOT@/design/terlok_core.spice
 .param mismatch=0
@@ -40,16 +40,18 @@ xcore    vdd 0 en ref band0 band1 band2 band3 nsel0 nsel1 nsel2 hold loop_en rst
 cload    clk_out 0 20f
 
 * Preset loop voltages; the follower, regulator and filter capacitors start
-* charged so that the run does not wait for them.
+* charged so that the run does not wait for them. OSC starts low, which
+* kicks the ring out of its operating point, and CK high, without which the
+* operating point of the clocked stages does not converge.
 .ic v(xcore.vp)=@V_RST@ v(xcore.v_rst)=@V_RST@ v(xcore.vc)=@VC@ v(xcore.vi)=@VC@
-+   v(xcore.xvco.vring)=@VRING@
++   v(xcore.xvco.vring)=@VRING@ v(xcore.xvco.osc)=0 v(xcore.ck)=@VDD@
 
 .options method=trap interp
 .tran 1p @STOP@ 0 1p
 
 .control
 run
-wrdata @WAVES@ v(ref) v(div) v(clk_out) i(vdd) v(xcore.vp) v(xcore.vc) v(xcore.vi) v(xcore.s_p)
+wrdata @WAVES@ v(ref) v(div) v(clk_out) i(vdd) v(xcore.vp) v(xcore.vc) v(xcore.vi) v(xcore.s_p) v(xcore.xvco.vring)
 rusage time
 echo TERLOK_END
 .endc

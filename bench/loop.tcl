@@ -22,15 +22,16 @@ set release    1.5e-9
 set vMid       0.36
 set vReset     0.60
 set vRing      0.55
-set gainGuess  0.7
+set gainGuess  1.0
 set kpdGuess   0.64e9
 set cycles     40
 set lastCycles 8
 set stepPs     50
 set fTolerance 3e-4
-set searchStop 2.5e-9
+set searchStop 2.0e-9
 set presetStop 7.0e-9
-set vectors    {ref div clk_out ivdd vp vc vi sp}
+set settleStop 18e-9
+set vectors    {ref div clk_out ivdd vp vc vi sp vring}
 
 set behav {}
 if {[llength $argv] == 2 && [lindex $argv 0] eq "-behav"} {
@@ -64,10 +65,6 @@ foreach cell $behav {
 }
 close $out
 
-set vco [file join $run::root design terlok_vco.spice]
-if {![file exists $vco]} {
-    set vco [file join $run::root bench behav terlok_vco.spice]
-}
 
 set log [open [file join $folder loop_runs.txt] w]
 
@@ -76,8 +73,8 @@ set log [open [file join $folder loop_runs.txt] w]
 # ----------------------------------------------------------------------------
 # Returns a dictionary of waveforms. refDelay of 1 s keeps REF low.
 proc core_run {name band vc stop refDelay} {
-    global release standins vco vReset vRing vectors log
-    set values [dict create STANDINS $standins VCO $vco STOP $stop REF_DELAY $refDelay \
+    global release standins vReset vRing vectors log vdd
+    set values [dict create VDD $vdd STANDINS $standins STOP $stop REF_DELAY $refDelay \
         RELEASE $release RELEASE_END [expr {$release + 20e-12}] \
         V_RST $vReset VRING $vRing VC [format %.6f $vc] WAVES [file join [run::folder] $name.txt]]
     for {set bit 0} {$bit < 4} {incr bit} {
@@ -113,6 +110,37 @@ proc frequency {waves to} {
 }
 
 # ----------------------------------------------------------------------------
+# Ring supply
+# ----------------------------------------------------------------------------
+# The regulator settles over tens of ns, far longer than any run here, and a
+# drifting VRING moves the ring by G_s. Its final level is extrapolated from
+# three equally spaced points of one run (Aitken) and preset in every run.
+set waves [dict create]
+set deck [run::deck loop_settle.sp settle [dict create VDD $vdd STANDINS $standins STOP $settleStop \
+    BAND0 0 BAND1 0 BAND2 0 BAND3 "{vdd}" VC $vMid V_RST $vReset VRING $vRing \
+    WAVES [file join $folder settle.txt]]]
+set before $run::cpu
+run::ngspice $deck
+lassign [run::columns [file join $folder settle.txt] 1] time ring
+set levels {}
+foreach end {1 2 3} {
+    set to [expr {$end * $settleStop / 3.0}]
+    lappend levels [measure::average $time $ring [expr {$to - 1e-9}] $to]
+}
+lassign $levels v1 v2 v3
+set vRing $v3
+if {abs($v2 - $v1) > 1e-6} {
+    set shrink [expr {($v3 - $v2) / ($v2 - $v1)}]
+    if {$shrink > 0 && $shrink < 0.9} {
+        set vRing [expr {$v3 + ($v3 - $v2) * $shrink / (1.0 - $shrink)}]
+    }
+}
+set vRing [format %.5f $vRing]
+puts $log [format "settle     band  8  vc %.4f  stop %.2f ns  cpu %.1f s" $vMid [expr {$settleStop * 1e9}] \
+    [expr {$run::cpu - $before}]]
+puts $log [format "  VRING %.5f %.5f %.5f V at thirds, preset %s V" $v1 $v2 $v3 $vRing]
+
+# ----------------------------------------------------------------------------
 # Preset band
 # ----------------------------------------------------------------------------
 # Slowest band at V_MID that reaches the target, as the band search ends.
@@ -145,16 +173,20 @@ if {[dict exists $measured $band]} {
     set points {}
     set vc $vMid
 }
+# After the first run the counter's latency is known, and later runs stop
+# just after the first DIV edge.
+set stop $presetStop
 for {set step 0} {1} {incr step} {
     if {$step == 4} {
         error "preset VC did not reach [expr {$fTarget / 1e9}] GHz within 4 runs: $points"
     }
-    set waves [core_run preset$step $band $vc $presetStop 1]
+    set waves [core_run preset$step $band $vc $stop 1]
     set divEdges [measure::within [edges $waves div] $release $presetStop]
     if {[llength $divEdges] == 0} {
         error "no DIV edge within [expr {$presetStop * 1e9}] ns of the release"
     }
     set firstDiv [lindex $divEdges 0]
+    set stop [expr {min($presetStop, $firstDiv + 0.3e-9)}]
     set f [frequency $waves $firstDiv]
     puts $log [format "  vc %.4f: %.4f GHz, first DIV at %.1f ps" $vc [expr {$f / 1e9}] [expr {$firstDiv * 1e12}]]
     if {abs($f / $fTarget - 1.0) < $fTolerance} break
@@ -205,8 +237,10 @@ puts $log [format "  offset %.1f ps leaves C_P at %.4f V, K_PD %.3f mV/ps, lock 
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
-# The first DIV edge leads its REF edge by stepPs more than in lock.
-set refDelay [expr {fmod($firstDiv + $lockOffset + $stepPs * 1e-12, $tRef)}]
+# The first DIV edge leads its REF edge by stepPs more than in lock. REF moves
+# from where the offset run had it, so the source's edge delay cancels.
+set refDelay [expr {$refDelay + $lockOffset + $stepPs * 1e-12 - $offset}]
+set refDelay [expr {$refDelay - floor($refDelay / $tRef) * $tRef}]
 set stop [expr {$firstDiv + $lockOffset + $stepPs * 1e-12 + ($cycles - 1) * $tRef + 0.1e-9}]
 set waves [core_run loop $band $presetVc $stop $refDelay]
 close $log

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================
-terlok_counter.sch   pulse-swallow count, 20 to 26
+terlok_counter.sch   pulse-swallow counter for N of 20 to 26
 ============================================} 0 -500 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -380 0 0 {name=p1 lab=VDD}
 C {ipin.sym} 0 -350 0 0 {name=p2 lab=VSS}
@@ -22,13 +22,13 @@ C {lab_pin.sym} 420 -230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 380 -200 0 0 {name=l2 lab=RST}
 C {lab_pin.sym} 420 -170 0 0 {name=l3 lab=RSTB}
 C {lab_pin.sym} 420 -200 0 0 {name=l4 lab=VDD}
-T {1 fin: static reset input} 460 -220 0 0 0.15 0.15 {}
+T {1 fin: RST is static within a count} 460 -220 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 820 -200 0 0 {name=NNR model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 840 -230 0 0 {name=l5 lab=RSTB}
 C {lab_pin.sym} 800 -200 0 0 {name=l6 lab=RST}
 C {lab_pin.sym} 840 -170 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 840 -200 0 0 {name=l8 lab=VSS}
-T {inverter RST to RSTB} 880 -220 0 0 0.15 0.15 {}
+T {1 fin: as the PMOS beside it} 880 -220 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1240 -200 0 0 {name=NP01 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1260 -230 0 0 {name=l9 lab=A0}
 C {lab_pin.sym} 1220 -200 0 0 {name=l10 lab=CK2}
@@ -40,31 +40,31 @@ C {lab_pin.sym} 1680 -230 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 1640 -200 0 0 {name=l14 lab=O4}
 C {lab_pin.sym} 1680 -170 0 0 {name=l15 lab=A0}
 C {lab_pin.sym} 1680 -200 0 0 {name=l16 lab=VDD}
-T {parallel pull-up from the ring} 1720 -220 0 0 0.15 0.15 {}
+T {2 fins: as NP01} 1720 -220 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2080 -200 0 0 {name=NP03 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2100 -230 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 2060 -200 0 0 {name=l18 lab=RSTB}
 C {lab_pin.sym} 2100 -170 0 0 {name=l19 lab=A0}
 C {lab_pin.sym} 2100 -200 0 0 {name=l20 lab=VDD}
-T {parallel pull-up: reset loads a one} 2140 -220 0 0 0.15 0.15 {}
+T {2 fins: reset pull-up, loads a one into O0} 2140 -220 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 2500 -200 0 0 {name=NN01 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2520 -230 0 0 {name=l21 lab=X0}
 C {lab_pin.sym} 2480 -200 0 0 {name=l22 lab=O4}
 C {lab_pin.sym} 2520 -170 0 0 {name=l23 lab=B0}
 C {lab_pin.sym} 2520 -200 0 0 {name=l24 lab=VSS}
-T {series pull-down from the ring} 2560 -220 0 0 0.15 0.15 {}
+T {2 fins: two in series, X0 falls in CK2 high} 2560 -220 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 400 0 0 0 {name=NN02 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 420 -30 0 0 {name=l25 lab=B0}
 C {lab_pin.sym} 380 0 0 0 {name=l26 lab=RSTB}
 C {lab_pin.sym} 420 30 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l28 lab=VSS}
-T {reset foot, static during a count} 460 -20 0 0 0.15 0.15 {}
+T {2 fins: series with NN01, RSTB is static in a count} 460 -20 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 820 0 0 0 {name=NP04 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 840 -30 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 800 0 0 0 {name=l30 lab=CK2}
 C {lab_pin.sym} 840 30 0 0 {name=l31 lab=Y0}
 C {lab_pin.sym} 840 0 0 0 {name=l32 lab=VDD}
-T {precharge of Y0 in CK2 low} 880 -20 0 0 0.15 0.15 {}
+T {2 fins: Y0 precharges in one VCO cycle} 880 -20 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1240 0 0 0 {name=NN03 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1260 -30 0 0 {name=l33 lab=Y0}
 C {lab_pin.sym} 1220 0 0 0 {name=l34 lab=X0}
@@ -76,13 +76,13 @@ C {lab_pin.sym} 1680 -30 0 0 {name=l37 lab=C0}
 C {lab_pin.sym} 1640 0 0 0 {name=l38 lab=CK2}
 C {lab_pin.sym} 1680 30 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1680 0 0 0 {name=l40 lab=VSS}
-T {clocked foot of stage 2} 1720 -20 0 0 0.15 0.15 {}
+T {2 fins: series with NN03} 1720 -20 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2080 0 0 0 {name=NP05 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2100 -30 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 2060 0 0 0 {name=l42 lab=Y0}
 C {lab_pin.sym} 2100 30 0 0 {name=l43 lab=O0}
 C {lab_pin.sym} 2100 0 0 0 {name=l44 lab=VDD}
-T {stage 3 pull-up of O0} 2140 -20 0 0 0.15 0.15 {}
+T {2 fins: O0 rises against the edge glitch} 2140 -20 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 2500 0 0 0 {name=NN05 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 2520 -30 0 0 {name=l45 lab=O0}
 C {lab_pin.sym} 2480 0 0 0 {name=l46 lab=CK2}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 420 170 0 0 {name=l49 lab=E0}
 C {lab_pin.sym} 380 200 0 0 {name=l50 lab=Y0}
 C {lab_pin.sym} 420 230 0 0 {name=l51 lab=VSS}
 C {lab_pin.sym} 420 200 0 0 {name=l52 lab=VSS}
-T {series with the clocked device} 460 180 0 0 0.15 0.15 {}
+T {1 fin: series with the clocked device} 460 180 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 820 200 0 0 {name=NP11 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 840 170 0 0 {name=l53 lab=A1}
 C {lab_pin.sym} 800 200 0 0 {name=l54 lab=CK2}
@@ -106,19 +106,19 @@ C {lab_pin.sym} 1260 170 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1220 200 0 0 {name=l58 lab=O0}
 C {lab_pin.sym} 1260 230 0 0 {name=l59 lab=A1}
 C {lab_pin.sym} 1260 200 0 0 {name=l60 lab=VDD}
-T {stage 1 input O0} 1300 180 0 0 0.15 0.15 {}
+T {2 fins: as NP11} 1300 180 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1660 200 0 0 {name=NN11 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1680 170 0 0 {name=l61 lab=X1}
 C {lab_pin.sym} 1640 200 0 0 {name=l62 lab=O0}
 C {lab_pin.sym} 1680 230 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1680 200 0 0 {name=l64 lab=VSS}
-T {stage 1 pull-down from O0} 1720 180 0 0 0.15 0.15 {}
+T {2 fins: X1 falls in one CK2 high phase} 1720 180 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2080 200 0 0 {name=NP14 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2100 170 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 2060 200 0 0 {name=l66 lab=CK2}
 C {lab_pin.sym} 2100 230 0 0 {name=l67 lab=Y1}
 C {lab_pin.sym} 2100 200 0 0 {name=l68 lab=VDD}
-T {precharge of Y1 in CK2 low} 2140 180 0 0 0.15 0.15 {}
+T {2 fins: Y1 precharges in one VCO cycle} 2140 180 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 2500 200 0 0 {name=NN13 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2520 170 0 0 {name=l69 lab=Y1}
 C {lab_pin.sym} 2480 200 0 0 {name=l70 lab=X1}
@@ -130,13 +130,13 @@ C {lab_pin.sym} 420 370 0 0 {name=l73 lab=C1}
 C {lab_pin.sym} 380 400 0 0 {name=l74 lab=CK2}
 C {lab_pin.sym} 420 430 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 420 400 0 0 {name=l76 lab=VSS}
-T {clocked foot of stage 2} 460 380 0 0 0.15 0.15 {}
+T {2 fins: series with NN13} 460 380 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 820 400 0 0 {name=NP15 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 840 370 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 800 400 0 0 {name=l78 lab=Y1}
 C {lab_pin.sym} 840 430 0 0 {name=l79 lab=O1}
 C {lab_pin.sym} 840 400 0 0 {name=l80 lab=VDD}
-T {stage 3 pull-up of O1} 880 380 0 0 0.15 0.15 {}
+T {2 fins: O1 rises against the edge glitch} 880 380 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1240 400 0 0 {name=NN15 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1260 370 0 0 {name=l81 lab=O1}
 C {lab_pin.sym} 1220 400 0 0 {name=l82 lab=CK2}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1680 370 0 0 {name=l85 lab=E1}
 C {lab_pin.sym} 1640 400 0 0 {name=l86 lab=Y1}
 C {lab_pin.sym} 1680 430 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1680 400 0 0 {name=l88 lab=VSS}
-T {series with the clocked device} 1720 380 0 0 0.15 0.15 {}
+T {1 fin: series with the clocked device} 1720 380 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2080 400 0 0 {name=NP21 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2100 370 0 0 {name=l89 lab=A2}
 C {lab_pin.sym} 2060 400 0 0 {name=l90 lab=CK2}
@@ -160,19 +160,19 @@ C {lab_pin.sym} 2520 370 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 2480 400 0 0 {name=l94 lab=O1}
 C {lab_pin.sym} 2520 430 0 0 {name=l95 lab=A2}
 C {lab_pin.sym} 2520 400 0 0 {name=l96 lab=VDD}
-T {stage 1 input O1} 2560 380 0 0 0.15 0.15 {}
+T {2 fins: as NP21} 2560 380 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 400 600 0 0 {name=NN21 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 420 570 0 0 {name=l97 lab=X2}
 C {lab_pin.sym} 380 600 0 0 {name=l98 lab=O1}
 C {lab_pin.sym} 420 630 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 420 600 0 0 {name=l100 lab=VSS}
-T {stage 1 pull-down from O1} 460 580 0 0 0.15 0.15 {}
+T {2 fins: X2 falls in one CK2 high phase} 460 580 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 820 600 0 0 {name=NP24 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 840 570 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 800 600 0 0 {name=l102 lab=CK2}
 C {lab_pin.sym} 840 630 0 0 {name=l103 lab=Y2}
 C {lab_pin.sym} 840 600 0 0 {name=l104 lab=VDD}
-T {precharge of Y2 in CK2 low} 880 580 0 0 0.15 0.15 {}
+T {2 fins: Y2 precharges in one VCO cycle} 880 580 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1240 600 0 0 {name=NN23 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1260 570 0 0 {name=l105 lab=Y2}
 C {lab_pin.sym} 1220 600 0 0 {name=l106 lab=X2}
@@ -184,13 +184,13 @@ C {lab_pin.sym} 1680 570 0 0 {name=l109 lab=C2}
 C {lab_pin.sym} 1640 600 0 0 {name=l110 lab=CK2}
 C {lab_pin.sym} 1680 630 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 1680 600 0 0 {name=l112 lab=VSS}
-T {clocked foot of stage 2} 1720 580 0 0 0.15 0.15 {}
+T {2 fins: series with NN23} 1720 580 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2080 600 0 0 {name=NP25 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2100 570 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 2060 600 0 0 {name=l114 lab=Y2}
 C {lab_pin.sym} 2100 630 0 0 {name=l115 lab=O2}
 C {lab_pin.sym} 2100 600 0 0 {name=l116 lab=VDD}
-T {stage 3 pull-up of O2} 2140 580 0 0 0.15 0.15 {}
+T {2 fins: O2 rises against the edge glitch} 2140 580 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 2500 600 0 0 {name=NN25 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 2520 570 0 0 {name=l117 lab=O2}
 C {lab_pin.sym} 2480 600 0 0 {name=l118 lab=CK2}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 420 770 0 0 {name=l121 lab=E2}
 C {lab_pin.sym} 380 800 0 0 {name=l122 lab=Y2}
 C {lab_pin.sym} 420 830 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 420 800 0 0 {name=l124 lab=VSS}
-T {series with the clocked device} 460 780 0 0 0.15 0.15 {}
+T {1 fin: series with the clocked device} 460 780 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 820 800 0 0 {name=NP31 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 840 770 0 0 {name=l125 lab=A3}
 C {lab_pin.sym} 800 800 0 0 {name=l126 lab=CK2}
@@ -214,19 +214,19 @@ C {lab_pin.sym} 1260 770 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 1220 800 0 0 {name=l130 lab=O2}
 C {lab_pin.sym} 1260 830 0 0 {name=l131 lab=A3}
 C {lab_pin.sym} 1260 800 0 0 {name=l132 lab=VDD}
-T {stage 1 input O2} 1300 780 0 0 0.15 0.15 {}
+T {2 fins: as NP31} 1300 780 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1660 800 0 0 {name=NN31 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1680 770 0 0 {name=l133 lab=X3}
 C {lab_pin.sym} 1640 800 0 0 {name=l134 lab=O2}
 C {lab_pin.sym} 1680 830 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 1680 800 0 0 {name=l136 lab=VSS}
-T {stage 1 pull-down from O2} 1720 780 0 0 0.15 0.15 {}
+T {2 fins: X3 falls in one CK2 high phase} 1720 780 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2080 800 0 0 {name=NP34 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2100 770 0 0 {name=l137 lab=VDD}
 C {lab_pin.sym} 2060 800 0 0 {name=l138 lab=CK2}
 C {lab_pin.sym} 2100 830 0 0 {name=l139 lab=Y3}
 C {lab_pin.sym} 2100 800 0 0 {name=l140 lab=VDD}
-T {precharge of Y3 in CK2 low} 2140 780 0 0 0.15 0.15 {}
+T {2 fins: Y3 precharges in one VCO cycle} 2140 780 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 2500 800 0 0 {name=NN33 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2520 770 0 0 {name=l141 lab=Y3}
 C {lab_pin.sym} 2480 800 0 0 {name=l142 lab=X3}
@@ -238,13 +238,13 @@ C {lab_pin.sym} 420 970 0 0 {name=l145 lab=C3}
 C {lab_pin.sym} 380 1000 0 0 {name=l146 lab=CK2}
 C {lab_pin.sym} 420 1030 0 0 {name=l147 lab=VSS}
 C {lab_pin.sym} 420 1000 0 0 {name=l148 lab=VSS}
-T {clocked foot of stage 2} 460 980 0 0 0.15 0.15 {}
+T {2 fins: series with NN33} 460 980 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 820 1000 0 0 {name=NP35 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 840 970 0 0 {name=l149 lab=VDD}
 C {lab_pin.sym} 800 1000 0 0 {name=l150 lab=Y3}
 C {lab_pin.sym} 840 1030 0 0 {name=l151 lab=O3}
 C {lab_pin.sym} 840 1000 0 0 {name=l152 lab=VDD}
-T {stage 3 pull-up of O3} 880 980 0 0 0.15 0.15 {}
+T {2 fins: O3 rises against the edge glitch} 880 980 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1240 1000 0 0 {name=NN35 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1260 970 0 0 {name=l153 lab=O3}
 C {lab_pin.sym} 1220 1000 0 0 {name=l154 lab=CK2}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 1680 970 0 0 {name=l157 lab=E3}
 C {lab_pin.sym} 1640 1000 0 0 {name=l158 lab=Y3}
 C {lab_pin.sym} 1680 1030 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 1680 1000 0 0 {name=l160 lab=VSS}
-T {series with the clocked device} 1720 980 0 0 0.15 0.15 {}
+T {1 fin: series with the clocked device} 1720 980 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2080 1000 0 0 {name=NP41 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2100 970 0 0 {name=l161 lab=A4}
 C {lab_pin.sym} 2060 1000 0 0 {name=l162 lab=CK2}
@@ -268,19 +268,19 @@ C {lab_pin.sym} 2520 970 0 0 {name=l165 lab=VDD}
 C {lab_pin.sym} 2480 1000 0 0 {name=l166 lab=O3}
 C {lab_pin.sym} 2520 1030 0 0 {name=l167 lab=A4}
 C {lab_pin.sym} 2520 1000 0 0 {name=l168 lab=VDD}
-T {stage 1 input O3} 2560 980 0 0 0.15 0.15 {}
+T {2 fins: as NP41} 2560 980 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 400 1200 0 0 {name=NN41 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 420 1170 0 0 {name=l169 lab=X4}
 C {lab_pin.sym} 380 1200 0 0 {name=l170 lab=O3}
 C {lab_pin.sym} 420 1230 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 420 1200 0 0 {name=l172 lab=VSS}
-T {stage 1 pull-down from O3} 460 1180 0 0 0.15 0.15 {}
+T {2 fins: X4 falls in one CK2 high phase} 460 1180 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 820 1200 0 0 {name=NP44 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 840 1170 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 800 1200 0 0 {name=l174 lab=CK2}
 C {lab_pin.sym} 840 1230 0 0 {name=l175 lab=Y4}
 C {lab_pin.sym} 840 1200 0 0 {name=l176 lab=VDD}
-T {precharge of Y4 in CK2 low} 880 1180 0 0 0.15 0.15 {}
+T {2 fins: Y4 precharges in one VCO cycle} 880 1180 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1240 1200 0 0 {name=NN43 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1260 1170 0 0 {name=l177 lab=Y4}
 C {lab_pin.sym} 1220 1200 0 0 {name=l178 lab=X4}
@@ -292,13 +292,13 @@ C {lab_pin.sym} 1680 1170 0 0 {name=l181 lab=C4}
 C {lab_pin.sym} 1640 1200 0 0 {name=l182 lab=CK2}
 C {lab_pin.sym} 1680 1230 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 1680 1200 0 0 {name=l184 lab=VSS}
-T {clocked foot of stage 2} 1720 1180 0 0 0.15 0.15 {}
+T {2 fins: series with NN43} 1720 1180 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2080 1200 0 0 {name=NP45 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2100 1170 0 0 {name=l185 lab=VDD}
 C {lab_pin.sym} 2060 1200 0 0 {name=l186 lab=Y4}
 C {lab_pin.sym} 2100 1230 0 0 {name=l187 lab=O4}
 C {lab_pin.sym} 2100 1200 0 0 {name=l188 lab=VDD}
-T {stage 3 pull-up of O4} 2140 1180 0 0 0.15 0.15 {}
+T {2 fins: O4 rises against the edge glitch} 2140 1180 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 2500 1200 0 0 {name=NN45 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 2520 1170 0 0 {name=l189 lab=O4}
 C {lab_pin.sym} 2480 1200 0 0 {name=l190 lab=CK2}
@@ -310,7 +310,7 @@ C {lab_pin.sym} 420 1370 0 0 {name=l193 lab=E4}
 C {lab_pin.sym} 380 1400 0 0 {name=l194 lab=Y4}
 C {lab_pin.sym} 420 1430 0 0 {name=l195 lab=VSS}
 C {lab_pin.sym} 420 1400 0 0 {name=l196 lab=VSS}
-T {series with the clocked device} 460 1380 0 0 0.15 0.15 {}
+T {1 fin: series with the clocked device} 460 1380 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 820 1400 0 0 {name=NPI0 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 840 1370 0 0 {name=l197 lab=VDD}
 C {lab_pin.sym} 800 1400 0 0 {name=l198 lab=O0}
@@ -322,7 +322,7 @@ C {lab_pin.sym} 1260 1370 0 0 {name=l201 lab=I0}
 C {lab_pin.sym} 1220 1400 0 0 {name=l202 lab=O0}
 C {lab_pin.sym} 1260 1430 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} 1260 1400 0 0 {name=l204 lab=VSS}
-T {inverter O0 to I0} 1300 1380 0 0 0.15 0.15 {}
+T {1 fin: as the PMOS beside it} 1300 1380 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1660 1400 0 0 {name=NPI2 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1680 1370 0 0 {name=l205 lab=VDD}
 C {lab_pin.sym} 1640 1400 0 0 {name=l206 lab=O2}
@@ -334,7 +334,7 @@ C {lab_pin.sym} 2100 1370 0 0 {name=l209 lab=I2}
 C {lab_pin.sym} 2060 1400 0 0 {name=l210 lab=O2}
 C {lab_pin.sym} 2100 1430 0 0 {name=l211 lab=VSS}
 C {lab_pin.sym} 2100 1400 0 0 {name=l212 lab=VSS}
-T {inverter O2 to I2} 2140 1380 0 0 0.15 0.15 {}
+T {1 fin: as the PMOS beside it} 2140 1380 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2500 1400 0 0 {name=NPI3 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 2520 1370 0 0 {name=l213 lab=VDD}
 C {lab_pin.sym} 2480 1400 0 0 {name=l214 lab=O3}
@@ -346,7 +346,7 @@ C {lab_pin.sym} 420 1570 0 0 {name=l217 lab=I3}
 C {lab_pin.sym} 380 1600 0 0 {name=l218 lab=O3}
 C {lab_pin.sym} 420 1630 0 0 {name=l219 lab=VSS}
 C {lab_pin.sym} 420 1600 0 0 {name=l220 lab=VSS}
-T {inverter O3 to I3} 460 1580 0 0 0.15 0.15 {}
+T {1 fin: as the PMOS beside it} 460 1580 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 820 1600 0 0 {name=NPI4 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 840 1570 0 0 {name=l221 lab=VDD}
 C {lab_pin.sym} 800 1600 0 0 {name=l222 lab=O4}
@@ -358,7 +358,7 @@ C {lab_pin.sym} 1260 1570 0 0 {name=l225 lab=I4}
 C {lab_pin.sym} 1220 1600 0 0 {name=l226 lab=O4}
 C {lab_pin.sym} 1260 1630 0 0 {name=l227 lab=VSS}
 C {lab_pin.sym} 1260 1600 0 0 {name=l228 lab=VSS}
-T {inverter O4 to I4} 1300 1580 0 0 0.15 0.15 {}
+T {1 fin: as the PMOS beside it} 1300 1580 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1660 1600 0 0 {name=NNM1 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1680 1570 0 0 {name=l229 lab=MCB}
 C {lab_pin.sym} 1640 1600 0 0 {name=l230 lab=O0}
@@ -370,49 +370,49 @@ C {lab_pin.sym} 2100 1570 0 0 {name=l233 lab=M1}
 C {lab_pin.sym} 2060 1600 0 0 {name=l234 lab=I4}
 C {lab_pin.sym} 2100 1630 0 0 {name=l235 lab=M2}
 C {lab_pin.sym} 2100 1600 0 0 {name=l236 lab=VSS}
-T {states 1 to 4 when NSEL2} 2140 1580 0 0 0.15 0.15 {}
+T {2 fins: states 1 to 4 when NSEL2} 2140 1580 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 2500 1600 0 0 {name=NNM3 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2520 1570 0 0 {name=l237 lab=M2}
 C {lab_pin.sym} 2480 1600 0 0 {name=l238 lab=NSEL2}
 C {lab_pin.sym} 2520 1630 0 0 {name=l239 lab=VSS}
 C {lab_pin.sym} 2520 1600 0 0 {name=l240 lab=VSS}
-T {static select at the foot} 2560 1580 0 0 0.15 0.15 {}
+T {2 fins: static select at the foot} 2560 1580 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 400 1800 0 0 {name=NNM4 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 420 1770 0 0 {name=l241 lab=MCB}
 C {lab_pin.sym} 380 1800 0 0 {name=l242 lab=I0}
 C {lab_pin.sym} 420 1830 0 0 {name=l243 lab=M3}
 C {lab_pin.sym} 420 1800 0 0 {name=l244 lab=VSS}
-T {states 9 and 0 when NSEL1} 460 1780 0 0 0.15 0.15 {}
+T {2 fins: states 9 and 0 when NSEL1} 460 1780 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 820 1800 0 0 {name=NNM5 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 840 1770 0 0 {name=l245 lab=M3}
 C {lab_pin.sym} 800 1800 0 0 {name=l246 lab=O3}
 C {lab_pin.sym} 840 1830 0 0 {name=l247 lab=M4}
 C {lab_pin.sym} 840 1800 0 0 {name=l248 lab=VSS}
-T {series with NNM4} 880 1780 0 0 0.15 0.15 {}
+T {2 fins: series with NNM4} 880 1780 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1240 1800 0 0 {name=NNM6 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1260 1770 0 0 {name=l249 lab=M4}
 C {lab_pin.sym} 1220 1800 0 0 {name=l250 lab=NSEL1}
 C {lab_pin.sym} 1260 1830 0 0 {name=l251 lab=VSS}
 C {lab_pin.sym} 1260 1800 0 0 {name=l252 lab=VSS}
-T {static select at the foot} 1300 1780 0 0 0.15 0.15 {}
+T {2 fins: static select at the foot} 1300 1780 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1660 1800 0 0 {name=NNM7 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1680 1770 0 0 {name=l253 lab=MCB}
 C {lab_pin.sym} 1640 1800 0 0 {name=l254 lab=I2}
 C {lab_pin.sym} 1680 1830 0 0 {name=l255 lab=M5}
 C {lab_pin.sym} 1680 1800 0 0 {name=l256 lab=VSS}
-T {state 8 when NSEL0} 1720 1780 0 0 0.15 0.15 {}
+T {2 fins: state 8 when NSEL0} 1720 1780 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 2080 1800 0 0 {name=NNM8 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2100 1770 0 0 {name=l257 lab=M5}
 C {lab_pin.sym} 2060 1800 0 0 {name=l258 lab=I3}
 C {lab_pin.sym} 2100 1830 0 0 {name=l259 lab=M6}
 C {lab_pin.sym} 2100 1800 0 0 {name=l260 lab=VSS}
-T {series with NNM7} 2140 1780 0 0 0.15 0.15 {}
+T {2 fins: series with NNM7} 2140 1780 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 2500 1800 0 0 {name=NNM9 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2520 1770 0 0 {name=l261 lab=M6}
 C {lab_pin.sym} 2480 1800 0 0 {name=l262 lab=NSEL0}
 C {lab_pin.sym} 2520 1830 0 0 {name=l263 lab=VSS}
 C {lab_pin.sym} 2520 1800 0 0 {name=l264 lab=VSS}
-T {static select at the foot} 2560 1780 0 0 0.15 0.15 {}
+T {2 fins: static select at the foot} 2560 1780 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 400 2000 0 0 {name=NPM1 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 420 1970 0 0 {name=l265 lab=VDD}
 C {lab_pin.sym} 380 2000 0 0 {name=l266 lab=O0}
@@ -424,49 +424,49 @@ C {lab_pin.sym} 840 1970 0 0 {name=l269 lab=VDD}
 C {lab_pin.sym} 800 2000 0 0 {name=l270 lab=I4}
 C {lab_pin.sym} 840 2030 0 0 {name=l271 lab=M7}
 C {lab_pin.sym} 840 2000 0 0 {name=l272 lab=VDD}
-T {first parallel group} 880 1980 0 0 0.15 0.15 {}
+T {3 fins: as NPM1} 880 1980 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1240 2000 0 0 {name=NPM3 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1260 1970 0 0 {name=l273 lab=VDD}
 C {lab_pin.sym} 1220 2000 0 0 {name=l274 lab=NSEL2}
 C {lab_pin.sym} 1260 2030 0 0 {name=l275 lab=M7}
 C {lab_pin.sym} 1260 2000 0 0 {name=l276 lab=VDD}
-T {first parallel group} 1300 1980 0 0 0.15 0.15 {}
+T {3 fins: as NPM1} 1300 1980 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1660 2000 0 0 {name=NPM4 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1680 1970 0 0 {name=l277 lab=M7}
 C {lab_pin.sym} 1640 2000 0 0 {name=l278 lab=I0}
 C {lab_pin.sym} 1680 2030 0 0 {name=l279 lab=M8}
 C {lab_pin.sym} 1680 2000 0 0 {name=l280 lab=VDD}
-T {second parallel group} 1720 1980 0 0 0.15 0.15 {}
+T {3 fins: as NPM1} 1720 1980 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2080 2000 0 0 {name=NPM5 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 2100 1970 0 0 {name=l281 lab=M7}
 C {lab_pin.sym} 2060 2000 0 0 {name=l282 lab=O3}
 C {lab_pin.sym} 2100 2030 0 0 {name=l283 lab=M8}
 C {lab_pin.sym} 2100 2000 0 0 {name=l284 lab=VDD}
-T {second parallel group} 2140 1980 0 0 0.15 0.15 {}
+T {3 fins: as NPM1} 2140 1980 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2500 2000 0 0 {name=NPM6 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 2520 1970 0 0 {name=l285 lab=M7}
 C {lab_pin.sym} 2480 2000 0 0 {name=l286 lab=NSEL1}
 C {lab_pin.sym} 2520 2030 0 0 {name=l287 lab=M8}
 C {lab_pin.sym} 2520 2000 0 0 {name=l288 lab=VDD}
-T {second parallel group} 2560 1980 0 0 0.15 0.15 {}
+T {3 fins: as NPM1} 2560 1980 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 400 2200 0 0 {name=NPM7 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 420 2170 0 0 {name=l289 lab=M8}
 C {lab_pin.sym} 380 2200 0 0 {name=l290 lab=I2}
 C {lab_pin.sym} 420 2230 0 0 {name=l291 lab=MCB}
 C {lab_pin.sym} 420 2200 0 0 {name=l292 lab=VDD}
-T {third parallel group} 460 2180 0 0 0.15 0.15 {}
+T {3 fins: as NPM1} 460 2180 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 820 2200 0 0 {name=NPM8 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 840 2170 0 0 {name=l293 lab=M8}
 C {lab_pin.sym} 800 2200 0 0 {name=l294 lab=I3}
 C {lab_pin.sym} 840 2230 0 0 {name=l295 lab=MCB}
 C {lab_pin.sym} 840 2200 0 0 {name=l296 lab=VDD}
-T {third parallel group} 880 2180 0 0 0.15 0.15 {}
+T {3 fins: as NPM1} 880 2180 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1240 2200 0 0 {name=NPM9 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1260 2170 0 0 {name=l297 lab=M8}
 C {lab_pin.sym} 1220 2200 0 0 {name=l298 lab=NSEL0}
 C {lab_pin.sym} 1260 2230 0 0 {name=l299 lab=MCB}
 C {lab_pin.sym} 1260 2200 0 0 {name=l300 lab=VDD}
-T {third parallel group} 1300 2180 0 0 0.15 0.15 {}
+T {3 fins: as NPM1} 1300 2180 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1660 2200 0 0 {name=NPMC model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1680 2170 0 0 {name=l301 lab=VDD}
 C {lab_pin.sym} 1640 2200 0 0 {name=l302 lab=MCB}
@@ -478,19 +478,19 @@ C {lab_pin.sym} 2100 2170 0 0 {name=l305 lab=MC}
 C {lab_pin.sym} 2060 2200 0 0 {name=l306 lab=MCB}
 C {lab_pin.sym} 2100 2230 0 0 {name=l307 lab=VSS}
 C {lab_pin.sym} 2100 2200 0 0 {name=l308 lab=VSS}
-T {inverter MCB to MC} 2140 2180 0 0 0.15 0.15 {}
+T {2 fins: as the PMOS beside it} 2140 2180 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2500 2200 0 0 {name=NPD1 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 2520 2170 0 0 {name=l309 lab=VDD}
 C {lab_pin.sym} 2480 2200 0 0 {name=l310 lab=O3}
 C {lab_pin.sym} 2520 2230 0 0 {name=l311 lab=DIVB}
 C {lab_pin.sym} 2520 2200 0 0 {name=l312 lab=VDD}
-T {NAND of the state 9 decode} 2560 2180 0 0 0.15 0.15 {}
+T {1 fin: DIVB is light} 2560 2180 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 400 2400 0 0 {name=NPD2 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 420 2370 0 0 {name=l313 lab=VDD}
 C {lab_pin.sym} 380 2400 0 0 {name=l314 lab=O4}
 C {lab_pin.sym} 420 2430 0 0 {name=l315 lab=DIVB}
 C {lab_pin.sym} 420 2400 0 0 {name=l316 lab=VDD}
-T {NAND of the state 9 decode} 460 2380 0 0 0.15 0.15 {}
+T {1 fin: DIVB is light} 460 2380 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 820 2400 0 0 {name=NND1 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 840 2370 0 0 {name=l317 lab=DIVB}
 C {lab_pin.sym} 800 2400 0 0 {name=l318 lab=O3}
@@ -502,7 +502,7 @@ C {lab_pin.sym} 1260 2370 0 0 {name=l321 lab=D1}
 C {lab_pin.sym} 1220 2400 0 0 {name=l322 lab=O4}
 C {lab_pin.sym} 1260 2430 0 0 {name=l323 lab=VSS}
 C {lab_pin.sym} 1260 2400 0 0 {name=l324 lab=VSS}
-T {series with NND1} 1300 2380 0 0 0.15 0.15 {}
+T {2 fins: series with NND1} 1300 2380 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1660 2400 0 0 {name=NPD3 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1680 2370 0 0 {name=l325 lab=VDD}
 C {lab_pin.sym} 1640 2400 0 0 {name=l326 lab=DIVB}
@@ -514,19 +514,19 @@ C {lab_pin.sym} 2100 2370 0 0 {name=l329 lab=DIV}
 C {lab_pin.sym} 2060 2400 0 0 {name=l330 lab=DIVB}
 C {lab_pin.sym} 2100 2430 0 0 {name=l331 lab=VSS}
 C {lab_pin.sym} 2100 2400 0 0 {name=l332 lab=VSS}
-T {inverter DIVB to DIV} 2140 2380 0 0 0.15 0.15 {}
+T {2 fins: as the PMOS beside it} 2140 2380 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2500 2400 0 0 {name=NPT1 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 2520 2370 0 0 {name=l333 lab=VDD}
 C {lab_pin.sym} 2480 2400 0 0 {name=l334 lab=I0}
 C {lab_pin.sym} 2520 2430 0 0 {name=l335 lab=TCEB}
 C {lab_pin.sym} 2520 2400 0 0 {name=l336 lab=VDD}
-T {NAND of the states 6 to 8 decode} 2560 2380 0 0 0.15 0.15 {}
+T {1 fin: TCEB is light} 2560 2380 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 400 2600 0 0 {name=NPT2 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 420 2570 0 0 {name=l337 lab=VDD}
 C {lab_pin.sym} 380 2600 0 0 {name=l338 lab=I3}
 C {lab_pin.sym} 420 2630 0 0 {name=l339 lab=TCEB}
 C {lab_pin.sym} 420 2600 0 0 {name=l340 lab=VDD}
-T {NAND of the states 6 to 8 decode} 460 2580 0 0 0.15 0.15 {}
+T {1 fin: TCEB is light} 460 2580 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 820 2600 0 0 {name=NNT1 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 840 2570 0 0 {name=l341 lab=TCEB}
 C {lab_pin.sym} 800 2600 0 0 {name=l342 lab=I0}
@@ -538,7 +538,7 @@ C {lab_pin.sym} 1260 2570 0 0 {name=l345 lab=T1}
 C {lab_pin.sym} 1220 2600 0 0 {name=l346 lab=I3}
 C {lab_pin.sym} 1260 2630 0 0 {name=l347 lab=VSS}
 C {lab_pin.sym} 1260 2600 0 0 {name=l348 lab=VSS}
-T {series with NNT1} 1300 2580 0 0 0.15 0.15 {}
+T {2 fins: series with NNT1} 1300 2580 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1660 2600 0 0 {name=NPT3 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1680 2570 0 0 {name=l349 lab=VDD}
 C {lab_pin.sym} 1640 2600 0 0 {name=l350 lab=TCEB}
@@ -550,7 +550,7 @@ C {lab_pin.sym} 2100 2570 0 0 {name=l353 lab=TCE}
 C {lab_pin.sym} 2060 2600 0 0 {name=l354 lab=TCEB}
 C {lab_pin.sym} 2100 2630 0 0 {name=l355 lab=VSS}
 C {lab_pin.sym} 2100 2600 0 0 {name=l356 lab=VSS}
-T {inverter TCEB to TCE} 2140 2580 0 0 0.15 0.15 {}
+T {2 fins: as the PMOS beside it} 2140 2580 0 0 0.15 0.15 {}
 C {capa.sym} 400 3200 0 0 {name=CW1 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 400 3170 0 0 {name=l357 lab=A0}
 C {lab_pin.sym} 400 3230 0 0 {name=l358 lab=VSS}
@@ -707,3 +707,8 @@ C {lab_pin.sym} 720 3870 0 0 {name=l458 lab=VSS}
 C {capa.sym} 880 3840 0 0 {name=CW52 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 880 3810 0 0 {name=l459 lab=Y4}
 C {lab_pin.sym} 880 3870 0 0 {name=l460 lab=VSS}
+T {The five inverting flip-flops form a Johnson ring of ten states k, with J0..J4 = O0, not O1, O2, not O3, O4.} 0 4400 0 0 0.2 0.2 {}
+T {DIV is decoded in state 9 and TCE in states 6 to 8. MC stays low in states 5 to 7, so the three CK2} 0 4440 0 0 0.2 0.2 {}
+T {cycles before DIV and the cycles after a reset release are always divide by 2.} 0 4480 0 0 0.2 0.2 {}
+T {MC in state k stretches state k+1: NSEL2 selects states 1 to 4, NSEL1 states 9 and 0, NSEL0 state 8.} 0 4520 0 0 0.2 0.2 {}
+T {RST loads ones into O0, so it must stay high for five CK2 cycles (one reference cycle is enough) to reach state 5.} 0 4560 0 0 0.2 0.2 {}

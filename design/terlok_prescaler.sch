@@ -23,13 +23,13 @@ C {lab_pin.sym} 840 -230 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 800 -200 0 0 {name=l6 lab=O1}
 C {lab_pin.sym} 840 -170 0 0 {name=l7 lab=A1}
 C {lab_pin.sym} 840 -200 0 0 {name=l8 lab=VDD}
-T {parallel pull-up of the NOR input} 880 -220 0 0 0.15 0.15 {}
+T {2 fins: as NP1, X1 charges in half a cycle} 880 -220 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1240 -200 0 0 {name=NP3 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1260 -230 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 1220 -200 0 0 {name=l10 lab=O2}
 C {lab_pin.sym} 1260 -170 0 0 {name=l11 lab=A1}
 C {lab_pin.sym} 1260 -200 0 0 {name=l12 lab=VDD}
-T {parallel pull-up of the NOR input} 1300 -220 0 0 0.15 0.15 {}
+T {2 fins: as NP1, X1 charges in half a cycle} 1300 -220 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1660 -200 0 0 {name=NN1 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1680 -230 0 0 {name=l13 lab=X1}
 C {lab_pin.sym} 1640 -200 0 0 {name=l14 lab=O1}
@@ -41,13 +41,13 @@ C {lab_pin.sym} 2100 -230 0 0 {name=l17 lab=B1}
 C {lab_pin.sym} 2060 -200 0 0 {name=l18 lab=O2}
 C {lab_pin.sym} 2100 -170 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 2100 -200 0 0 {name=l20 lab=VSS}
-T {series with NN1} 2140 -220 0 0 0.15 0.15 {}
+T {2 fins: series with NN1} 2140 -220 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2500 -200 0 0 {name=NP4 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2520 -230 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 2480 -200 0 0 {name=l22 lab=CK}
 C {lab_pin.sym} 2520 -170 0 0 {name=l23 lab=Y1}
 C {lab_pin.sym} 2520 -200 0 0 {name=l24 lab=VDD}
-T {precharge of Y1 in CK low} 2560 -220 0 0 0.15 0.15 {}
+T {2 fins: Y1 precharges in half a cycle} 2560 -220 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 400 0 0 0 {name=NN3 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 420 -30 0 0 {name=l25 lab=Y1}
 C {lab_pin.sym} 380 0 0 0 {name=l26 lab=X1}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 840 -30 0 0 {name=l29 lab=C1}
 C {lab_pin.sym} 800 0 0 0 {name=l30 lab=CK}
 C {lab_pin.sym} 840 30 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 840 0 0 0 {name=l32 lab=VSS}
-T {clocked foot of stage 2} 880 -20 0 0 0.15 0.15 {}
+T {4 fins: as the evaluate device above} 880 -20 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1240 0 0 0 {name=NP5 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 1260 -30 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 1220 0 0 0 {name=l34 lab=Y1}
@@ -77,73 +77,73 @@ C {lab_pin.sym} 2100 -30 0 0 {name=l41 lab=E1}
 C {lab_pin.sym} 2060 0 0 0 {name=l42 lab=Y1}
 C {lab_pin.sym} 2100 30 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 2100 0 0 0 {name=l44 lab=VSS}
-T {series with NN5} 2140 -20 0 0 0.15 0.15 {}
+T {1 fin: series with NN5} 2140 -20 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2500 0 0 0 {name=NP6 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2520 -30 0 0 {name=l45 lab=A2}
 C {lab_pin.sym} 2480 0 0 0 {name=l46 lab=CK}
 C {lab_pin.sym} 2520 30 0 0 {name=l47 lab=X2}
 C {lab_pin.sym} 2520 0 0 0 {name=l48 lab=VDD}
-T {clocked device next to X2, as NP1} 2560 -20 0 0 0.15 0.15 {}
+T {2 fins: clocked device next to X2, as NP1} 2560 -20 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 400 200 0 0 {name=NP7 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 420 170 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 380 200 0 0 {name=l50 lab=Q1}
 C {lab_pin.sym} 420 230 0 0 {name=l51 lab=A2}
 C {lab_pin.sym} 420 200 0 0 {name=l52 lab=VDD}
-T {parallel pull-up of the AND input} 460 180 0 0 0.15 0.15 {}
+T {2 fins: as NP6} 460 180 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 820 200 0 0 {name=NP8 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 840 170 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 800 200 0 0 {name=l54 lab=MC}
 C {lab_pin.sym} 840 230 0 0 {name=l55 lab=A2}
 C {lab_pin.sym} 840 200 0 0 {name=l56 lab=VDD}
-T {parallel pull-up of the AND input} 880 180 0 0 0.15 0.15 {}
+T {2 fins: as NP6} 880 180 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1240 200 0 0 {name=NN7 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1260 170 0 0 {name=l57 lab=X2}
 C {lab_pin.sym} 1220 200 0 0 {name=l58 lab=Q1}
 C {lab_pin.sym} 1260 230 0 0 {name=l59 lab=B2}
 C {lab_pin.sym} 1260 200 0 0 {name=l60 lab=VSS}
-T {series pull-down, Q1 on the output side} 1300 180 0 0 0.15 0.15 {}
+T {2 fins: Q1 switches late, so it sits next to X2} 1300 180 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1660 200 0 0 {name=NN8 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1680 170 0 0 {name=l61 lab=B2}
 C {lab_pin.sym} 1640 200 0 0 {name=l62 lab=MC}
 C {lab_pin.sym} 1680 230 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1680 200 0 0 {name=l64 lab=VSS}
-T {MC at the foot: it settles early} 1720 180 0 0 0.15 0.15 {}
+T {2 fins: MC settles early, so it sits at the foot} 1720 180 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2080 200 0 0 {name=NP9 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2100 170 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 2060 200 0 0 {name=l66 lab=CK}
 C {lab_pin.sym} 2100 230 0 0 {name=l67 lab=Y2}
 C {lab_pin.sym} 2100 200 0 0 {name=l68 lab=VDD}
-T {precharge of Y2 in CK low} 2140 180 0 0 0.15 0.15 {}
+T {2 fins: as NP4} 2140 180 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 2500 200 0 0 {name=NN9 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 2520 170 0 0 {name=l69 lab=Y2}
 C {lab_pin.sym} 2480 200 0 0 {name=l70 lab=X2}
 C {lab_pin.sym} 2520 230 0 0 {name=l71 lab=C2}
 C {lab_pin.sym} 2520 200 0 0 {name=l72 lab=VSS}
-T {as NN3} 2560 180 0 0 0.15 0.15 {}
+T {4 fins: as NN3} 2560 180 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 400 400 0 0 {name=NN10 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 420 370 0 0 {name=l73 lab=C2}
 C {lab_pin.sym} 380 400 0 0 {name=l74 lab=CK}
 C {lab_pin.sym} 420 430 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 420 400 0 0 {name=l76 lab=VSS}
-T {clocked foot of stage 2} 460 380 0 0 0.15 0.15 {}
+T {4 fins: as the evaluate device above} 460 380 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 820 400 0 0 {name=NP10 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 840 370 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 800 400 0 0 {name=l78 lab=Y2}
 C {lab_pin.sym} 840 430 0 0 {name=l79 lab=O2}
 C {lab_pin.sym} 840 400 0 0 {name=l80 lab=VDD}
-T {as NP5} 880 380 0 0 0.15 0.15 {}
+T {3 fins: as NP5} 880 380 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1240 400 0 0 {name=NN11 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1260 370 0 0 {name=l81 lab=O2}
 C {lab_pin.sym} 1220 400 0 0 {name=l82 lab=CK}
 C {lab_pin.sym} 1260 430 0 0 {name=l83 lab=E2}
 C {lab_pin.sym} 1260 400 0 0 {name=l84 lab=VSS}
-T {clocked stage 3 pull-down} 1300 380 0 0 0.15 0.15 {}
+T {1 fin: weak, as NN5} 1300 380 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1660 400 0 0 {name=NN12 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 1680 370 0 0 {name=l85 lab=E2}
 C {lab_pin.sym} 1640 400 0 0 {name=l86 lab=Y2}
 C {lab_pin.sym} 1680 430 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1680 400 0 0 {name=l88 lab=VSS}
-T {series with NN11} 1720 380 0 0 0.15 0.15 {}
+T {1 fin: series with NN11} 1720 380 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2080 400 0 0 {name=NP11 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2100 370 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 2060 400 0 0 {name=l90 lab=O1}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 2520 370 0 0 {name=l93 lab=Q1}
 C {lab_pin.sym} 2480 400 0 0 {name=l94 lab=O1}
 C {lab_pin.sym} 2520 430 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 2520 400 0 0 {name=l96 lab=VSS}
-T {inverter O1 to Q1} 2560 380 0 0 0.15 0.15 {}
+T {2 fins: as NP11} 2560 380 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 400 600 0 0 {name=NP12 model=pmos_lvt nfin=3 l=20n}
 C {lab_pin.sym} 420 570 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 380 600 0 0 {name=l98 lab=Q1}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 840 570 0 0 {name=l101 lab=CK2}
 C {lab_pin.sym} 800 600 0 0 {name=l102 lab=Q1}
 C {lab_pin.sym} 840 630 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 840 600 0 0 {name=l104 lab=VSS}
-T {output inverter Q1 to CK2} 880 580 0 0 0.15 0.15 {}
+T {2 fins: CK2 falls fast enough with the weaker pull-down} 880 580 0 0 0.15 0.15 {}
 C {capa.sym} 400 1200 0 0 {name=CW1 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 400 1170 0 0 {name=l105 lab=A1}
 C {lab_pin.sym} 400 1230 0 0 {name=l106 lab=VSS}
@@ -216,3 +216,5 @@ C {lab_pin.sym} 720 1390 0 0 {name=l134 lab=VSS}
 C {capa.sym} 880 1360 0 0 {name=CW16 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 880 1330 0 0 {name=l135 lab=Y2}
 C {lab_pin.sym} 880 1390 0 0 {name=l136 lab=VSS}
+T {Q1 is high for one CK cycle in every CK2 cycle. MC is sampled at the CK edge where Q1 falls,} 0 1920 0 0 0.2 0.2 {}
+T {which is the CK2 rising edge, so MC set by the counter after that edge stretches the next CK2 cycle.} 0 1960 0 0 0.2 0.2 {}

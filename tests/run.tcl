@@ -22,6 +22,10 @@ proc check::fail {name message} {
     variable failed
     variable file
     incr failed
+    set message [regsub -all {\s+} $message " "]
+    if {[string length $message] > 200} {
+        set message "[string range $message 0 196]..."
+    }
     puts "FAIL [file tail $file]: $name: $message"
 }
 

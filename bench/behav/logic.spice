@@ -13,8 +13,10 @@
 * Edge-triggered flip-flops, rising edge
 * ----------------------------------------------------------------------------
 * Master follows D while CK is low, slave follows master while CK is high.
-* Both nodes settle with tau, and the leak picks the state at the operating
-* point (level 0 or 1). behav_dffr adds an asynchronous force: while FORCE
+* Both nodes settle with tau; a held node regenerates with 4 tau as a keeper
+* does, so a mid-level start resolves. The keeper is off at the operating
+* point, where its second stable state stops Newton, and the leak picks the
+* state there (level 0 or 1). behav_dffr adds an asynchronous force: while FORCE
 * is 1 both nodes go to the level FORCED.
 
 .subckt behav_dff D CK Q VDD VSS level=0 tau=5p
@@ -23,8 +25,10 @@ Cslave   Q      VSS 1f
 Rmaster  master leak 1e11
 Rslave   Q      leak 1e11
 Vleak    leak   VSS {level*vdd}
-Bmaster  VSS master I={1f/tau}*(V(VDD,VSS)*logic(V(D,VSS)-V(VDD,VSS)/2)-V(master,VSS))*(1-logic(V(CK,VSS)-V(VDD,VSS)/2))
-Bslave   VSS Q I={1f/tau}*(V(VDD,VSS)*logic(V(master,VSS)-V(VDD,VSS)/2)-V(Q,VSS))*logic(V(CK,VSS)-V(VDD,VSS)/2)
+Bmaster  VSS master I={1f/tau}*((V(VDD,VSS)*logic(V(D,VSS)-V(VDD,VSS)/2)-V(master,VSS))*(1-logic(V(CK,VSS)-V(VDD,VSS)/2))
++   +(time > 0 ? 0.25 : 0)*(V(VDD,VSS)*logic(V(master,VSS)-V(VDD,VSS)/2)-V(master,VSS))*logic(V(CK,VSS)-V(VDD,VSS)/2))
+Bslave   VSS Q I={1f/tau}*((V(VDD,VSS)*logic(V(master,VSS)-V(VDD,VSS)/2)-V(Q,VSS))*logic(V(CK,VSS)-V(VDD,VSS)/2)
++   +(time > 0 ? 0.25 : 0)*(V(VDD,VSS)*logic(V(Q,VSS)-V(VDD,VSS)/2)-V(Q,VSS))*(1-logic(V(CK,VSS)-V(VDD,VSS)/2)))
 .ends behav_dff
 
 .subckt behav_dffr D CK Q FORCE FORCED VDD VSS level=0 tau=5p
@@ -33,10 +37,12 @@ Cslave   Q      VSS 1f
 Rmaster  master leak 1e11
 Rslave   Q      leak 1e11
 Vleak    leak   VSS {level*vdd}
-Bmaster  VSS master I={1f/tau}*((V(VDD,VSS)*logic(V(D,VSS)-V(VDD,VSS)/2)-V(master,VSS))
-+   *(1-logic(V(CK,VSS)-V(VDD,VSS)/2))*(1-V(FORCE,VSS))+(V(FORCED,VSS)-V(master,VSS))*V(FORCE,VSS))
-Bslave   VSS Q I={1f/tau}*((V(VDD,VSS)*logic(V(master,VSS)-V(VDD,VSS)/2)-V(Q,VSS))
-+   *logic(V(CK,VSS)-V(VDD,VSS)/2)*(1-V(FORCE,VSS))+(V(FORCED,VSS)-V(Q,VSS))*V(FORCE,VSS))
+Bmaster  VSS master I={1f/tau}*(((V(VDD,VSS)*logic(V(D,VSS)-V(VDD,VSS)/2)-V(master,VSS))*(1-logic(V(CK,VSS)-V(VDD,VSS)/2))
++   +(time > 0 ? 0.25 : 0)*(V(VDD,VSS)*logic(V(master,VSS)-V(VDD,VSS)/2)-V(master,VSS))*logic(V(CK,VSS)-V(VDD,VSS)/2))
++   *(1-V(FORCE,VSS))+(V(FORCED,VSS)-V(master,VSS))*V(FORCE,VSS))
+Bslave   VSS Q I={1f/tau}*(((V(VDD,VSS)*logic(V(master,VSS)-V(VDD,VSS)/2)-V(Q,VSS))*logic(V(CK,VSS)-V(VDD,VSS)/2)
++   +(time > 0 ? 0.25 : 0)*(V(VDD,VSS)*logic(V(Q,VSS)-V(VDD,VSS)/2)-V(Q,VSS))*(1-logic(V(CK,VSS)-V(VDD,VSS)/2)))
++   *(1-V(FORCE,VSS))+(V(FORCED,VSS)-V(Q,VSS))*V(FORCE,VSS))
 .ends behav_dffr
 
 * ----------------------------------------------------------------------------

@@ -58,7 +58,7 @@ proc run::ngspice {path} {
         error "ngspice failed on [file tail $path]: $message"
     }
     foreach pattern {
-        {(?m)^\s*Error\b.*$}
+        {(?m)^\s*Error\y.*$}
         {(?m)^.*simulation\(s\) aborted.*$}
         {(?m)^.*Timestep too small.*$}
         {(?m)^.*doAnalyses:.*$}
@@ -71,17 +71,28 @@ proc run::ngspice {path} {
     if {![regexp {TERLOK_END} $text]} {
         error "ngspice on [file tail $path] never reached the end of its control block (see $log)"
     }
-    if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
-        set cpu [expr {$cpu + $seconds}]
+    # ngspice prints its running total, so the last line counts.
+    set totals [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]
+    if {[llength $totals] == 0} {
+        error "ngspice on [file tail $path] printed no analysis time (see $log)"
     }
+    set cpu [expr {$cpu + [lindex $totals end]}]
     return $text
 }
 
 # Measured value from a log
 proc run::value {text name} {
-    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+    if {![regexp {^\w+$} $name]} {
+        error "a value name is a plain word, not \"$name\""
+    }
+    set found [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)" $text]
+    if {[llength $found] == 0} {
         error "no value $name in the log"
     }
+    if {[llength $found] > 2} {
+        error "the log holds $name [expr {[llength $found] / 2}] times"
+    }
+    set value [lindex $found 1]
     if {![string is double -strict $value]} {
         error "the value of $name is not a number: $value"
     }
@@ -125,6 +136,12 @@ proc run::columns {path count} {
             }
         }
         set time [lindex $words 0]
+        for {set index 1} {$index < $count} {incr index} {
+            if {[lindex $words [expr {2 * $index}]] != $time} {
+                close $in
+                error "[file tail $path] line [expr {$rows + 1}] has unequal time columns"
+            }
+        }
         lset columns 0 end+1 $time
         for {set index 0} {$index < $count} {incr index} {
             lset columns [expr {$index + 1}] end+1 [lindex $words [expr {2 * $index + 1}]]

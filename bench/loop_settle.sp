@@ -1,0 +1,40 @@
+* TERLOK ring supply settling, bias and oscillator alone
+.include @HEADER@
+.include @STANDINS@
+.include @NETLIST@
+.include @ROOT@/design/terlok_vco.spice
+.param mismatch=0
+
+* ----------------------------------------------------------------------------
+* Supplies, band and control voltage
+* ----------------------------------------------------------------------------
+vdd      vdd    0 {vdd}
+ven      en     0 {vdd}
+vband0   band0  0 @BAND0@
+vband1   band1  0 @BAND1@
+vband2   band2  0 @BAND2@
+vband3   band3  0 @BAND3@
+vvc      vc     0 @VC@
+
+* ----------------------------------------------------------------------------
+* Bias, oscillator and their loads
+* ----------------------------------------------------------------------------
+* The detector's mirror input loads IB_PD; the output buffer loads CK.
+xbias    vdd 0 en ib_ota ib_pd v_reg v_rst v_mid terlok_bias
+nmirror  ib_pd ib_pd 0 0 nmos_lvt nfin=2 l=20n
+xvco     vdd 0 en v_reg ib_ota vc band0 band1 band2 band3 ck terlok_vco
+xout     vdd 0 ck clk_out terlok_outbuf
+cload    clk_out 0 20f
+
+.ic v(v_rst)=@V_RST@ v(xvco.vring)=@VRING@ v(xvco.osc)=0 v(ck)=@VDD@
+
+.options method=trap interp rshunt=1e10
+.tran 1p @STOP@ 0 1p
+
+.control
+run
+wrdata @WAVES@ v(xvco.vring)
+rusage time
+echo TERLOK_END
+.endc
+.end
