@@ -1,4 +1,8 @@
 * TERLOK closed loop, analog core at N = 24
+* ============================================================================
+* loop.sp   closed-loop core run at N = 24
+* ============================================================================
+
 .include @HEADER@
 .include @STANDINS@
 .include @NETLIST@
@@ -39,12 +43,15 @@ xcore    vdd 0 en ref band0 band1 band2 band3 nsel0 nsel1 nsel2 hold loop_en rst
 +        clk_out div lkw terlok_core
 cload    clk_out 0 20f
 
-* Preset loop voltages; the follower, regulator and filter capacitors start
-* charged so that the run does not wait for them. OSC starts low, which
-* kicks the ring out of its operating point, and CK high, without which the
-* operating point of the clocked stages does not converge.
+* Preset loop voltages; the follower and filter capacitors start charged so
+* that the run does not wait for them. The start file presets the regulator,
+* ring and bias, either from a settled run or with OSC low, which kicks the
+* ring, and CK high. CK and the switch controls are preset because the
+* clocked stages hold no defined state at the operating point, and with S_R
+* half on the detector's operating point does not converge.
 .ic v(xcore.vp)=@V_RST@ v(xcore.v_rst)=@V_RST@ v(xcore.vc)=@VC@ v(xcore.vi)=@VC@
-+   v(xcore.xvco.vring)=@VRING@ v(xcore.xvco.osc)=0 v(xcore.ck)=@VDD@
++   v(xcore.s_r)=@VDD@ v(xcore.s_p)=0 v(xcore.s_i)=0
+.include @START@
 
 .options method=trap interp
 .tran 1p @STOP@ 0 1p

@@ -4,36 +4,37 @@
 # Usage: tclsh bench/loop.tcl ?-behav CELLS?
 # CELLS (a list, or all) are replaced by their stand-ins in bench/behav.
 
-set here [file dirname [file normalize [info script]]]
+set here        [file dirname [file normalize [info script]]]
 source [file join $here lib run.tcl]
 source [file join $here lib measure.tcl]
 
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
-set cells      {bias pd slf swctl ldo ring clkbuf prescaler counter outbuf}
-set fRef       250e6
-set tRef       [expr {1.0 / $fRef}]
-set ratio      24
-set fTarget    [expr {$ratio * $fRef}]
-set vdd        [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : 0.7}]
-set level      [expr {$vdd / 2.0}]
-set release    1.5e-9
-set vMid       0.36
-set vReset     0.60
-set vRing      0.55
-set gainGuess  1.0
-set kpdGuess   0.64e9
-set cycles     40
-set lastCycles 8
-set stepPs     50
-set fTolerance 3e-4
-set searchStop 2.0e-9
-set presetStop 7.0e-9
-set settleStop 18e-9
-set vectors    {ref div clk_out ivdd vp vc vi sp vring}
+set cells       {bias pd slf swctl ldo ring clkbuf prescaler counter outbuf}
+set fRef        250e6
+set tRef        [expr {1.0 / $fRef}]
+set ratio       24
+set fTarget     [expr {$ratio * $fRef}]
+set vdd         $::env(SIGNOFF_VDD)
+set level       [expr {$vdd / 2.0}]
+set release     1.5e-9
+set vMid        0.36
+set vReset      0.60
+set vRing       0.55
+set gainGuess   1.0
+set kpdGuess    0.64e9
+set cycles      40
+set lastCycles  8
+set stepPs      50
+set fTolerance  3e-4
+set searchStop  2.0e-9
+set presetStop  7.0e-9
+set settleStop  18e-9
+set settledStop 24e-9
+set vectors     {ref div clk_out ivdd vp vc vi sp vring}
 
-set behav {}
+set behav       {}
 if {[llength $argv] == 2 && [lindex $argv 0] eq "-behav"} {
     set behav [lindex $argv 1]
     if {$behav eq "all"} {
@@ -49,7 +50,7 @@ foreach cell $behav {
 }
 
 # ----------------------------------------------------------------------------
-# Stand-ins and wiring
+# Stand-ins
 # ----------------------------------------------------------------------------
 # ngspice keeps the first definition of a subcircuit, so the stand-ins are
 # included ahead of the cell netlists.
@@ -65,18 +66,18 @@ foreach cell $behav {
 }
 close $out
 
-
 set log [open [file join $folder loop_runs.txt] w]
 
 # ----------------------------------------------------------------------------
 # One run of the core
 # ----------------------------------------------------------------------------
-# Returns a dictionary of waveforms. refDelay of 1 s keeps REF low.
-proc core_run {name band vc stop refDelay} {
-    global release standins vReset vRing vectors log vdd
+# Returns a dictionary of waveforms. refDelay of 1 s keeps REF low. start is
+# the file of .ic lines for the regulator, ring and bias.
+proc core_run {name band vc stop refDelay start} {
+    global release standins vReset vectors log vdd
     set values [dict create VDD $vdd STANDINS $standins STOP $stop REF_DELAY $refDelay \
-        RELEASE $release RELEASE_END [expr {$release + 20e-12}] \
-        V_RST $vReset VRING $vRing VC [format %.6f $vc] WAVES [file join [run::folder] $name.txt]]
+        RELEASE $release RELEASE_END [expr {$release + 20e-12}] START $start \
+        V_RST $vReset VC [format %.6f $vc] WAVES [file join [run::folder] $name.txt]]
     for {set bit 0} {$bit < 4} {incr bit} {
         dict set values BAND$bit [expr {($band >> $bit) & 1 ? "{vdd}" : 0}]
     }
@@ -110,22 +111,56 @@ proc frequency {waves to} {
 }
 
 # ----------------------------------------------------------------------------
-# Ring supply
+# Settled oscillator
 # ----------------------------------------------------------------------------
-# The regulator settles over tens of ns, far longer than any run here, and a
-# drifting VRING moves the ring by G_s. Its final level is extrapolated from
-# three equally spaced points of one run (Aitken) and preset in every run.
-set waves [dict create]
-set deck [run::deck loop_settle.sp settle [dict create VDD $vdd STANDINS $standins STOP $settleStop \
-    BAND0 0 BAND1 0 BAND2 0 BAND3 "{vdd}" VC $vMid V_RST $vReset VRING $vRing \
-    WAVES [file join $folder settle.txt]]]
-set before $run::cpu
-run::ngspice $deck
-lassign [run::columns [file join $folder settle.txt] 1] time ring
+# Bias, regulator and ring alone, from the same kick. Returns the waveforms
+# and writes the node voltages of the last time point to NAME.ic.
+proc settle_run {name band vc stop} {
+    global standins vdd vReset vRing log
+    set folder [run::folder]
+    set values [dict create VDD $vdd STANDINS $standins STOP $stop VC [format %.6f $vc] \
+        V_RST $vReset VRING $vRing WAVES [file join $folder $name.txt] NODES [file join $folder $name.ic]]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set values BAND$bit [expr {($band >> $bit) & 1 ? "{vdd}" : 0}]
+    }
+    set before $run::cpu
+    run::ngspice [run::deck loop_settle.sp $name $values]
+    lassign [run::columns [file join $folder $name.txt] 2] time ring clock
+    puts $log [format "%-10s band %2d  vc %.4f  stop %.2f ns  cpu %.1f s" $name $band $vc \
+        [expr {$stop * 1e9}] [expr {$run::cpu - $before}]]
+    return [dict create time $time vring $ring clk_out $clock]
+}
+
+# .ic lines for the core from a settled run: the oscillator, the bias and
+# the nets between them. V_RST and VC are preset by the deck itself.
+proc start_from {name} {
+    set folder [run::folder]
+    set in [open [file join $folder $name.ic]]
+    set lines {}
+    while {[gets $in line] >= 0} {
+        if {[regexp {^\.ic v\(((?:xvco|xbias)\.[^)]+|ck|v_reg|v_mid|ib_ota)\) = (\S+)$} $line -> node value]} {
+            lappend lines ".ic v(xcore.$node)=$value"
+        }
+    }
+    close $in
+    if {[llength $lines] < 10} {
+        error "$name.ic holds [llength $lines] oscillator nodes"
+    }
+    set path [file join $folder $name.start.spice]
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    return $path
+}
+
+# Ring supply first: the regulator settles over tens of ns, far longer than
+# any core run, and a drifting VRING moves the ring by G_s. Its final level is
+# extrapolated from three equally spaced window averages (Aitken).
+set waves [settle_run settle 8 $vMid $settleStop]
 set levels {}
 foreach end {1 2 3} {
     set to [expr {$end * $settleStop / 3.0}]
-    lappend levels [measure::average $time $ring [expr {$to - 1e-9}] $to]
+    lappend levels [level_at $waves vring [expr {$to - 1e-9}] $to]
 }
 lassign $levels v1 v2 v3
 set vRing $v3
@@ -136,9 +171,11 @@ if {abs($v2 - $v1) > 1e-6} {
     }
 }
 set vRing [format %.5f $vRing]
-puts $log [format "settle     band  8  vc %.4f  stop %.2f ns  cpu %.1f s" $vMid [expr {$settleStop * 1e9}] \
-    [expr {$run::cpu - $before}]]
 puts $log [format "  VRING %.5f %.5f %.5f V at thirds, preset %s V" $v1 $v2 $v3 $vRing]
+set kick [file join $folder kick.spice]
+set out [open $kick w]
+puts $out ".ic v(xcore.xvco.vring)=$vRing v(xcore.xvco.osc)=0 v(xcore.ck)=$vdd"
+close $out
 
 # ----------------------------------------------------------------------------
 # Preset band
@@ -149,7 +186,7 @@ set low 0
 set high 15
 while {$low < $high} {
     set band [expr {($low + $high) / 2}]
-    set waves [core_run search$band $band $vMid $searchStop 1]
+    set waves [core_run search$band $band $vMid $searchStop 1 $kick]
     set f [frequency $waves $searchStop]
     dict set measured $band $f
     puts $log [format "  band %d at V_MID: %.4f GHz" $band [expr {$f / 1e9}]]
@@ -180,7 +217,7 @@ for {set step 0} {1} {incr step} {
     if {$step == 4} {
         error "preset VC did not reach [expr {$fTarget / 1e9}] GHz within 4 runs: $points"
     }
-    set waves [core_run preset$step $band $vc $stop 1]
+    set waves [core_run preset$step $band $vc $stop 1 $kick]
     set divEdges [measure::within [edges $waves div] $release $presetStop]
     if {[llength $divEdges] == 0} {
         error "no DIV edge within [expr {$presetStop * 1e9}] ns of the release"
@@ -199,7 +236,33 @@ for {set step 0} {1} {incr step} {
         set vc [expr {$v1 + ($v0 - $v1) * log($fTarget / $f1) / log($f0 / $f1)}]
     }
 }
-set presetVc $vc
+set latency [expr {$firstDiv - $release}]
+
+# The ring settles over tens of ns too, so the short runs above read it a
+# little slow. A longer run at the preset trims VC from the frequency of its
+# last ns and gives the node voltages that every later run starts from.
+if {[llength $points]} {
+    lassign [lindex $points end] v1 f1
+    set gain [expr {abs($v1 - $vc) > 1e-4 ? log($f / $f1) / ($vc - $v1) : $gainGuess}]
+} else {
+    set gain $gainGuess
+}
+set waves [settle_run settled $band $vc $settledStop]
+set fSettled [measure::frequency [measure::within [edges $waves clk_out] \
+    [expr {$settledStop - 6e-9}] $settledStop]]
+set presetVc [format %.5f [expr {$vc + log($fTarget / $fSettled) / $gain}]]
+puts $log [format "  settled %.4f GHz at vc %.4f, gain %.2f /V, preset vc %.4f" \
+    [expr {$fSettled / 1e9}] $vc $gain $presetVc]
+set start [start_from settled]
+
+# First DIV edge from the settled start, REF held low
+set stop [expr {$release + $latency + 0.3e-9}]
+set waves [core_run start $band $presetVc $stop 1 $start]
+set divEdges [measure::within [edges $waves div] $release $stop]
+if {[llength $divEdges] == 0} {
+    error "no DIV edge within [expr {$stop * 1e9}] ns"
+}
+set firstDiv [lindex $divEdges 0]
 
 # ----------------------------------------------------------------------------
 # Lock offset
@@ -210,7 +273,7 @@ set vpStart [level_at $waves vp [expr {$firstDiv - 60e-12}] [expr {$firstDiv - 2
 set guess [expr {($vpStart - $presetVc) / $kpdGuess}]
 set refDelay [expr {fmod($firstDiv + $guess, $tRef)}]
 set stop [expr {$firstDiv + 2.2e-9}]
-set waves [core_run offset $band $presetVc $stop $refDelay]
+set waves [core_run offset $band $presetVc $stop $refDelay $start]
 set refEdges [measure::within [edges $waves ref] $firstDiv $stop]
 if {[llength $refEdges] == 0} {
     error "no REF edge after the first DIV edge"
@@ -242,7 +305,7 @@ puts $log [format "  offset %.1f ps leaves C_P at %.4f V, K_PD %.3f mV/ps, lock 
 set refDelay [expr {$refDelay + $lockOffset + $stepPs * 1e-12 - $offset}]
 set refDelay [expr {$refDelay - floor($refDelay / $tRef) * $tRef}]
 set stop [expr {$firstDiv + $lockOffset + $stepPs * 1e-12 + ($cycles - 1) * $tRef + 0.1e-9}]
-set waves [core_run loop $band $presetVc $stop $refDelay]
+set waves [core_run loop $band $presetVc $stop $refDelay $start]
 close $log
 
 set refEdges [edges $waves ref]

@@ -1,4 +1,8 @@
 * TERLOK ring supply settling, bias and oscillator alone
+* ============================================================================
+* loop_settle.sp   bias and oscillator settling run
+* ============================================================================
+
 .include @HEADER@
 .include @STANDINS@
 .include @NETLIST@
@@ -33,7 +37,8 @@ cload    clk_out 0 20f
 
 .control
 run
-wrdata @WAVES@ v(xvco.vring)
+wrdata @WAVES@ v(xvco.vring) v(clk_out)
+wrnodev @NODES@
 rusage time
 echo TERLOK_END
 .endc

@@ -131,8 +131,8 @@ The cases found by reading the revised plan are listed below.
      - No bench started the bias from EN, and a slowly settling V_REG during the first count window would make
        the band search end about 20 % fast.
      - B
-     - The startup bench starts bias, LDO and ring from EN with every node at 0 V. VRING settles within 26 to
-       32 ns and V_RST within 64 ns at ss_hot. The sequencer's wait must cover the VRING figure, and V_RST must
-       settle before the loop closes.
+     - The startup bench starts bias, LDO, ring, clock buffer and prescaler from EN with every node at 0 V.
+       VRING settles within 1 % in 20 to 27 ns and V_RST in 64 ns at ss_hot. The sequencer's wait must cover
+       the VRING figure with margin, and V_RST must settle before the loop closes.
      - startup bench at every corner and the row startup_settle. The controller's wait is not built yet (listed
        with this rule).

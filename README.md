@@ -24,7 +24,46 @@ The ten leaf cells are xschem schematics in `design/`. The levels above them (`t
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below are schematic simulations of the ten transistor cells in ngspice, with wire loads, at the
+three corners of the locked limits: tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C, passives +15 %) and ff_cold
+(0.735 V, −40 C, passives −15 %). Each names the bench that made it. The locked rows are judged by
+`signoff run signoff/terlok.toml`, and every row not yet met stands in `signoff/pending` with its reason.
+
+| row | limit | tt | ss_hot | ff_cold | bench | status |
+|---|---|---|---|---|---|---|
+| lowest frequency of any band | ≤ 5.0 GHz | 3.78 | 3.05 | 4.56 | vco | met |
+| highest frequency of any band | ≥ 6.5 GHz | 9.07 | 7.26 | 11.22 | vco | met |
+| least overlap of adjacent bands | ≥ 2 % | 11.1 | 10.2 | 11.1 | vco | met |
+| phase error at the first comparison | ≥ 30 ps | LOOP_INIT | LOOP_INIT_SS | LOOP_INIT_FF | loop | LOOP_INIT_STATUS |
+| lock, spread of the REF-to-DIV offset, last 8 cycles | ≤ 1 ps | LOOP_LOCK | LOOP_LOCK_SS | LOOP_LOCK_FF | loop | LOOP_LOCK_STATUS |
+| power in lock | ≤ 20 mW | LOOP_POWER | | | loop | LOOP_POWER_STATUS |
+| reference spur in lock | ≤ −35 dBc | (LOOP_SPUR_TT) | LOOP_SPUR_SS | | loop | LOOP_SPUR_STATUS |
+| CPU time of the loop bench | | LOOP_CPU | LOOP_CPU_SS | LOOP_CPU_FF | loop | recorded |
+| supply sensitivity, mismatch rows | | | | | | not built, pending |
+| model, logic, jitter rows | | | | | | not built, pending |
+
+The block benches below have no locked row. Their figures feed the design review table in `doc/design_review.rst`,
+and three of them hold rows of the project's own.
+
+| figure | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|
+| G_c of the ring (/V) | 0.72 to 0.79 | 0.65 to 0.82 | 0.69 to 0.81 | vco |
+| G_s of the ring with its LDO (/V) | 2.02 to 2.32 | 1.78 to 2.10 | 2.10 to 2.31 | vco |
+| largest band step (%) | 6.69 | 6.58 | 6.93 | vco |
+| VRING settling from EN (ns), project row ≤ 64 | 23.8 | 27.1 | 20.4 | startup |
+| V_RST settling from EN (ns) | 28.0 | 63.7 | 24.7 | startup |
+| V_REG (V) | 0.5485 | 0.5494 | 0.5475 | startup |
+| K_PD (mV/ps) | 0.575 | 0.577 | 0.592 | pd |
+| precharge residue after 0.5 ns (mV) | −0.018 | −0.029 | −0.017 | pdbias |
+| static offset against (V_RST − V_C)/K_PD (%) | +2.1 | +2.3 | −3.0 | pdbias |
+| T_PROP at N = 24 (ps) | 499.2 | 498.5 | 499.9 | swctl |
+| least switch gap (ps), project row ≥ 5 | 17.4 | 24.1 | 12.5 | swctl |
+| shortest precharge at N = 20 (ps), project row ≥ 500 | 582.5 | 571.8 | 589.2 | swctl |
+| CK duty, worst (%) | 51.00 | 51.28 | 50.91 | clkbuf |
+| CLK_OUT duty, worst (%) | 51.35 | 51.90 | 51.01 | clkbuf |
+
+No figure here comes from the model or from an extracted layout, since neither exists yet, and no jitter figure is
+given.
 
 ## 3 Setting up
 
