@@ -73,13 +73,33 @@ adjacent bands. The band search works, since the fine range is about ±8 %.
 The supply gain G_s measured with the LDO in place is 1.8 to 2.3 /V, well below the 6.6 to 12.2 /V of the
 plan's probe, since most of each stage's current flows through devices whose gates do not follow VRING.
 
-1.5 Convergence aids
+1.5 Loop bench
+--------------
+
+The loop bench finds its own start at each corner. It first runs bias, LDO and ring alone to settle VRING, then
+searches the band and the VC that give 6 GHz at N = 24, settles bias, regulator, ring and clock buffer at that
+preset and starts every later core run from those node voltages. A short run places the first DIV edge, and the
+main run moves REF so that the first comparison is about 50 ps off the predicted lock offset. The main run covers
+40 reference cycles (160 ns) with all ten cells on transistors. The same driver closes the loop on behavioural
+stand-ins of any subset of the cells (``tclsh bench/loop.tcl -behav all``), which is how the loop was first
+closed. The stand-ins in ``bench/behav`` are bench parts and never part of the IP.
+
+The loop needed no change of β. With the measured K_PD of 0.578 mV/ps and G_c of about 0.9 to 1.0 /V at the
+preset, G_c·K_PD·T_PROP is 0.26 to 0.29, and a per-cycle map with these values settles a 50 ps step to a spread
+of 0.2 to 0.5 ps within 40 cycles, as the transistor run does.
+
+1.6 Convergence aids
 --------------------
 
 The TSPC stages leave nodes with no DC path, so decks that hold the divider or the clock buffer fail their
 operating point. terlok_divider.spice sets a shunt of 10 GΩ on every node (at most 70 pA), and the benches hold
 the clock buffer's output at VDD during the operating point. Neither element acts in the transient beyond that
 leakage.
+
+The loop bench also presets CK to VDD, S_R to VDD and S_P and S_I to 0 V for the operating point. The switch
+timing's clocked stages hold no defined state at DC, and with S_R part way on the 320-fin precharge switch leaves
+the detector without an operating point. Holding S_R high statically while LOOP_EN is low would remove that
+preset, and is left for the next revision of terlok_swctl.
 
 2 Design failures
 =================
@@ -199,4 +219,35 @@ The runs are the vco bench and scratch decks of the ring.
   ``\y``.
 * A deck that printed no analysis time gave a CPU time of zero. The run now fails instead.
 
-LOOP_FAILURES
+2.8 The closed loop
+-------------------
+
+The runs are the loop bench at tt, ss_hot and ff_cold through ``signoff sim``, and hand runs of the same driver
+with behavioural stand-ins for some or all cells (the stand-ins live in ``bench/behav`` and are never part of the
+IP).
+
+* The first behavioural loop failed its operating point, because the stand-in drivers had no conductance at
+  equilibrium. Each driver is now one linear current source.
+* Every edge of the behavioural loop fell on the 1 ps time grid, because the stand-in thresholds were so narrow
+  that a driver switched inside one time step. The thresholds are now 60 mV wide and the stand-in flip-flops have
+  a 5 ps time constant, so each crossing is interpolated.
+* In a behavioural run the first DIV edge came 0.26 ns late, because the prescaler stand-ins rested at mid level
+  with CK at the self-biased buffer's trip point. The stand-in latches regenerate, and CK is preset high.
+* With all ten cells on transistors the operating point failed with a singular matrix at the detector's precharge
+  switch. The clock buffer's self-biased input sits at its trip point at DC, and so does every TSPC node behind
+  it. CK is now preset to VDD (a number, since ngspice 45 does not evaluate an expression in ``.ic``).
+* The first all-transistor run converged to a spread of 1.61 ps over its last eight cycles, over the 1 ps of the
+  specification. VRING rose from its preset of 0.5506 V to 0.5520 V over 40 ns and sped the ring up by about
+  0.8 %, so VI had to follow and the offset first moved away from lock. The bench now runs bias, LDO and ring
+  alone first and presets VRING from the settled value.
+* The preset VC was still about 5 mV high, because the preset runs read the ring in its first 3 ns while it
+  still ran slow, and the first correction went the wrong way by about 1 ps. The driver now settles bias, LDO,
+  ring and clock buffer at the preset band and VC and starts every core run from those node voltages.
+* With the switch timing's clocked stages undefined at the operating point, S_R sat part way and the 320-fin
+  precharge switch was half on, so the operating point of a band-search run failed. S_R, S_P and S_I are now
+  preset.
+* At ss_hot the operating point of the whole core still fails, with singular-matrix warnings on the internal
+  nodes of devices in the switch timing's S_P and S_I gates and in the detector. A 10 GΩ or 1 GΩ shunt, a larger
+  gmin, and leaving S_P or S_I free did not help. A 100 MΩ shunt with a larger gmin converged, but leaks 6 nA
+  from every node, which would move the 1 pF filter nodes by about 1 mV over a run, and skipping the operating
+  point leaves the bias without a start. This is open, and the ss_hot rows of the loop stand in the pending list.

@@ -45,7 +45,8 @@ The findings on the first plan are listed below.
      - B
      - The loop run is held to about 40 reference cycles, and its settling is the phase-step response that the
        model will be compared with.
-     - loop bench, which prints its CPU time. The core has CORE_DEVICES devices, above the 300 of the plan.
+     - loop bench, which prints its CPU time: 2390 s at tt and 2502 s at ff_cold for 370 devices, so the two-run
+       form is owed (listed).
    * - R5
      - A −17 dB regulator gave 0.85 % of frequency per 1 % of supply against the 0.2 % limit.
      - B

@@ -26,20 +26,27 @@ The ten leaf cells are xschem schematics in `design/`. The levels above them (`t
 
 The figures below are schematic simulations of the ten transistor cells in ngspice, with wire loads, at the
 three corners of the locked limits: tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C, passives +15 %) and ff_cold
-(0.735 V, −40 C, passives −15 %). Each names the bench that made it. The locked rows are judged by
-`signoff run signoff/terlok.toml`, and every row not yet met stands in `signoff/pending` with its reason.
+(0.735 V, −40 C, passives −15 %). Each names the bench that made it, in a run of `signoff run
+signoff/terlok.toml` on a clean clone. A figure in parentheses is printed but not judged at that corner. Every
+row not yet met stands in `signoff/pending` with its reason.
+
+The loop bench runs the whole transistor core at N = 24 from the band and control voltage that it finds itself,
+with the first DIV edge placed about 50 ps off its lock position, for 40 reference cycles. At tt the offset moves
+toward lock from the first comparison (537 ps, then 528, 519 and so on to 486.8 ps). At ss_hot the operating
+point of the whole core fails, so the loop bench cannot start there (see `doc/design_notes.rst`). The sign-off
+run takes about 43 minutes of wall time on eight cores, set by the loop bench.
 
 | row | limit | tt | ss_hot | ff_cold | bench | status |
 |---|---|---|---|---|---|---|
 | lowest frequency of any band | ≤ 5.0 GHz | 3.78 | 3.05 | 4.56 | vco | met |
 | highest frequency of any band | ≥ 6.5 GHz | 9.07 | 7.26 | 11.22 | vco | met |
 | least overlap of adjacent bands | ≥ 2 % | 11.1 | 10.2 | 11.1 | vco | met |
-| phase error at the first comparison | ≥ 30 ps | LOOP_INIT | LOOP_INIT_SS | LOOP_INIT_FF | loop | LOOP_INIT_STATUS |
-| lock, spread of the REF-to-DIV offset, last 8 cycles | ≤ 1 ps | LOOP_LOCK | LOOP_LOCK_SS | LOOP_LOCK_FF | loop | LOOP_LOCK_STATUS |
-| power in lock | ≤ 20 mW | LOOP_POWER | | | loop | LOOP_POWER_STATUS |
-| reference spur in lock | ≤ −35 dBc | (LOOP_SPUR_TT) | LOOP_SPUR_SS | | loop | LOOP_SPUR_STATUS |
-| CPU time of the loop bench | | LOOP_CPU | LOOP_CPU_SS | LOOP_CPU_FF | loop | recorded |
-| supply sensitivity, mismatch rows | | | | | | not built, pending |
+| phase error at the first comparison | ≥ 30 ps | 50.4 | no run | 53.5 | loop | met at tt and ff_cold, pending at ss_hot |
+| lock, spread of the REF-to-DIV offset, last 8 cycles | ≤ 1 ps | 0.439 | no run | 0.527 | loop | lock_tt met; lock pending at ss_hot |
+| power in lock | ≤ 20 mW | 0.941 | | (1.046) | loop | met |
+| reference spur in lock | ≤ −35 dBc | (−53.4) | no run | (−56.3) | loop | pending, judged at ss_hot |
+| CPU time of the loop bench (s) | | 2390 | fails at its operating point | 2502 | loop | over 30 min a corner |
+| supply sensitivity, mismatch and model agreement rows | | | | | | not built, pending |
 | model, logic, jitter rows | | | | | | not built, pending |
 
 The block benches below have no locked row. Their figures feed the design review table in `doc/design_review.rst`,
