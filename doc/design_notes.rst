@@ -251,3 +251,6 @@ IP).
   gmin, and leaving S_P or S_I free did not help. A 100 MΩ shunt with a larger gmin converged, but leaks 6 nA
   from every node, which would move the 1 pF filter nodes by about 1 mV over a run, and skipping the operating
   point leaves the bias without a start. This is open, and the ss_hot rows of the loop stand in the pending list.
+* At ff_cold the loop locks (0.527 ps over the last eight cycles) but the offset first moves 24 ps further from
+  lock over four cycles (512.9 to 537.3 ps), so the preset control voltage is off at that corner, as it was at tt
+  before the settled start. This is open.
