@@ -50,7 +50,9 @@ run takes about 43 minutes of wall time on eight cores, set by the loop bench.
 | model, logic, jitter rows | | | | | | not built, pending |
 
 The block benches below have no locked row. Their figures feed the design review table in `doc/design_review.rst`,
-and three of them hold rows of the project's own.
+and three of them hold rows of the project's own. The vco, startup and swctl figures come from the same sign-off
+run. The pd, pdbias and clkbuf benches have no row, so `signoff run` does not run them, and their figures come from
+`signoff sim signoff/terlok.toml BENCH --corner CORNER` runs of the same commit's cells.
 
 | figure | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
