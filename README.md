@@ -52,7 +52,8 @@ run takes about 43 minutes of wall time on eight cores, set by the loop bench.
 The block benches below have no locked row. Their figures feed the design review table in `doc/design_review.rst`,
 and three of them hold rows of the project's own. The vco, startup and swctl figures come from the same sign-off
 run. The pd, pdbias and clkbuf benches have no row, so `signoff run` does not run them, and their figures come from
-`signoff sim signoff/terlok.toml BENCH --corner CORNER` runs of the same commit's cells.
+`signoff sim signoff/terlok.toml BENCH --corner CORNER` runs made while the cells were designed, which were not
+repeated on the final netlists.
 
 | figure | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
