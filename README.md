@@ -51,9 +51,9 @@ run takes about 43 minutes of wall time on eight cores, set by the loop bench.
 
 The block benches below have no locked row. Their figures feed the design review table in `doc/design_review.rst`,
 and three of them hold rows of the project's own. The vco, startup and swctl figures come from the same sign-off
-run. The pd, pdbias and clkbuf benches have no row, so `signoff run` does not run them, and their figures come from
-`signoff sim signoff/terlok.toml BENCH --corner CORNER` runs made while the cells were designed, which were not
-repeated on the final netlists.
+run. The pd, pdbias and clkbuf benches have no row, so `signoff run` does not run them. Their tt figures come from
+`signoff sim signoff/terlok.toml BENCH --corner tt` on the final netlists, and their ss_hot and ff_cold figures from
+runs of the same benches made while the cells were designed, which were not repeated.
 
 | figure | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|
@@ -69,8 +69,8 @@ repeated on the final netlists.
 | T_PROP at N = 24 (ps) | 499.2 | 498.5 | 499.9 | swctl |
 | least switch gap (ps), project row ≥ 5 | 17.4 | 24.1 | 12.5 | swctl |
 | shortest precharge at N = 20 (ps), project row ≥ 500 | 582.5 | 571.8 | 589.2 | swctl |
-| CK duty, worst (%) | 51.00 | 51.28 | 50.91 | clkbuf |
-| CLK_OUT duty, worst (%) | 51.35 | 51.90 | 51.01 | clkbuf |
+| CK duty, worst (%) | 51.06 | 51.28 | 50.91 | clkbuf |
+| CLK_OUT duty, worst (%) | 51.38 | 51.90 | 51.01 | clkbuf |
 
 No figure here comes from the model or from an extracted layout, since neither exists yet, and no jitter figure is
 given.
