@@ -176,6 +176,9 @@ The runs are the swctl bench and its scratch decks.
   TCE·LOOP_EN.
 * The first bench runs saw a wrong DIV, because RST was shorter than five CK2 cycles. The bench holds RST for 16
   VCO cycles.
+* The swctl bench holds terlok_pd and terlok_slf only as the load of the switch controls, and feeds the
+  detector's IB_PD and V_RST from bench sources, since terlok_bias is not among its cells. Those sources set only
+  the load conditions, not the timing that the bench measures.
 
 2.5 terlok_clkbuf and terlok_outbuf
 -----------------------------------
