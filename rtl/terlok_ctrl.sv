@@ -1,0 +1,462 @@
+// ============================================================================
+// terlok_ctrl.sv   start-up, band search, lock and frequency monitor
+// ============================================================================
+
+module terlok_ctrl (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        div_clk,
+    input  logic        lock_window,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+    output logic [3:0]  band,
+    output logic [2:0]  nsel,
+    output logic        hold,
+    output logic        loop_en,
+    output logic        bias_en,
+    output logic        div_rst,
+    output logic        lock,
+    output logic        lol,
+    output logic        cal_done,
+    output logic        cal_fail
+);
+
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+
+    localparam logic [11:0] SEARCH_TARGET     = 12'd128;
+    localparam logic [10:0] SEARCH_CYCLES     = 11'd128;
+    localparam logic [10:0] MONITOR_CYCLES    = 11'd1024;
+    localparam logic [11:0] MONITOR_EXPECTED  = 12'd1024;
+    localparam logic [11:0] MONITOR_TOLERANCE = 12'd2;
+    localparam logic [2:0]  MISS_LIMIT        = 3'd4;
+
+    // The band settles for four cycles before the first counted DIV edge.
+    // Two more cover the latency of the Gray-code synchronizer.
+    localparam logic [9:0]  SETTLE_CYCLES     = 10'd6;
+    localparam logic [9:0]  RESET_CYCLES      = 10'd2;
+    localparam logic [9:0]  CLOSE_CYCLES      = 10'd4;
+
+    localparam logic [3:0] ADDR_CONTROL      = 4'h0;
+    localparam logic [3:0] ADDR_DIVIDE       = 4'h1;
+    localparam logic [3:0] ADDR_BAND         = 4'h2;
+    localparam logic [3:0] ADDR_COUNT_LOW    = 4'h3;
+    localparam logic [3:0] ADDR_COUNT_HIGH   = 4'h4;
+    localparam logic [3:0] ADDR_WAIT         = 4'h5;
+    localparam logic [3:0] ADDR_LOCK_COUNT   = 4'h6;
+    localparam logic [3:0] ADDR_TIMEOUT      = 4'h7;
+    localparam logic [3:0] ADDR_STATUS       = 4'h8;
+    localparam logic [3:0] ADDR_LAST_COUNT   = 4'h9;
+    localparam logic [3:0] ADDR_SEARCH_COUNT = 4'hA;
+
+    typedef enum logic [3:0] {
+        OFF     = 4'd0,
+        WAIT    = 4'd1,
+        SEARCH  = 4'd2,
+        SETTLE  = 4'd3,
+        COUNT   = 4'd4,
+        CLOSE   = 4'd5,
+        ACQUIRE = 4'd6,
+        LOCKED  = 4'd7,
+        FAILED  = 4'd8
+    } state_t;
+
+    // ------------------------------------------------------------------------
+    // Reset synchronizers
+    // ------------------------------------------------------------------------
+
+    logic [1:0] ref_reset_pipe;
+    logic [1:0] div_reset_pipe;
+    logic       ref_reset_n;
+    logic       div_reset_n;
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) ref_reset_pipe <= 2'b00;
+        else        ref_reset_pipe <= {ref_reset_pipe[0], 1'b1};
+
+    always_ff @(posedge div_clk or negedge rst_n)
+        if (!rst_n) div_reset_pipe <= 2'b00;
+        else        div_reset_pipe <= {div_reset_pipe[0], 1'b1};
+
+    assign ref_reset_n = ref_reset_pipe[1];
+    assign div_reset_n = div_reset_pipe[1];
+
+    // ------------------------------------------------------------------------
+    // DIV counter and Gray-code crossing
+    // ------------------------------------------------------------------------
+
+    logic [11:0] div_binary;
+    logic [11:0] div_gray;
+    logic [11:0] div_next;
+    logic [11:0] gray_meta;
+    logic [11:0] gray_sync;
+    logic [11:0] div_total;
+
+    assign div_next = div_binary + 12'd1;
+
+    always_ff @(posedge div_clk or negedge div_reset_n)
+        if (!div_reset_n) begin
+            div_binary <= '0;
+            div_gray   <= '0;
+        end else begin
+            div_binary <= div_next;
+            div_gray   <= div_next ^ (div_next >> 1);
+        end
+
+    always_ff @(posedge clk_ref or negedge ref_reset_n)
+        if (!ref_reset_n) begin
+            gray_meta <= '0;
+            gray_sync <= '0;
+        end else begin
+            gray_meta <= div_gray;
+            gray_sync <= gray_meta;
+        end
+
+    always_comb
+        for (int i = 0; i < 12; i++)
+            div_total[i] = ^(gray_sync >> i);
+
+    // ------------------------------------------------------------------------
+    // LKW sampling
+    // ------------------------------------------------------------------------
+    // REF takes the decision at the first flop; the second one only waits out
+    // a metastable sample when the edges meet during a slip.
+
+    logic lkw_meta;
+    logic lkw_sync;
+
+    always_ff @(posedge clk_ref or negedge ref_reset_n)
+        if (!ref_reset_n) begin
+            lkw_meta <= 1'b0;
+            lkw_sync <= 1'b0;
+        end else begin
+            lkw_meta <= lock_window;
+            lkw_sync <= lkw_meta;
+        end
+
+    // ------------------------------------------------------------------------
+    // Register writes
+    // ------------------------------------------------------------------------
+
+    logic        enable;
+    logic        relock;
+    logic [3:0]  override_band;
+    logic        override;
+    logic [11:0] count_low;
+    logic [11:0] count_high;
+    logic [7:0]  wait_cycles;
+    logic [7:0]  lock_count;
+    logic [9:0]  timeout;
+
+    logic        write_control;
+    logic        write_divide;
+    logic        write_status;
+    logic        divide_valid;
+    logic        stop_request;
+    logic        start_request;
+    logic        lol_clear;
+
+    assign write_control = reg_we && reg_addr == ADDR_CONTROL;
+    assign write_divide  = reg_we && reg_addr == ADDR_DIVIDE;
+    assign write_status  = reg_we && reg_addr == ADDR_STATUS;
+    assign divide_valid  = reg_wdata[4:0] >= 5'd20 && reg_wdata[4:0] <= 5'd26 && reg_wdata[15:5] == '0;
+
+    assign stop_request  = write_control && !reg_wdata[0];
+    assign start_request = (write_control && reg_wdata[0] && (reg_wdata[15] || !enable))
+                        || (write_divide && divide_valid && enable);
+    assign lol_clear     = write_status && reg_wdata[1];
+
+    always_ff @(posedge clk_ref or negedge ref_reset_n)
+        if (!ref_reset_n) begin
+            enable        <= 1'b1;
+            relock        <= 1'b1;
+            nsel          <= 3'd4;
+            override_band <= 4'd0;
+            override      <= 1'b0;
+            count_low     <= 12'd117;
+            count_high    <= 12'd140;
+            wait_cycles   <= 8'd32;
+            lock_count    <= 8'd48;
+            timeout       <= 10'd256;
+        end else if (reg_we) begin
+            case (reg_addr)
+                ADDR_CONTROL: begin
+                    enable <= reg_wdata[0];
+                    relock <= reg_wdata[1];
+                end
+                ADDR_DIVIDE:     if (divide_valid) nsel <= 3'(reg_wdata[4:0] - 5'd20);
+                ADDR_BAND: begin
+                    override_band <= reg_wdata[3:0];
+                    override      <= reg_wdata[4];
+                end
+                ADDR_COUNT_LOW:  count_low   <= reg_wdata[11:0];
+                ADDR_COUNT_HIGH: count_high  <= reg_wdata[11:0];
+                ADDR_WAIT:       wait_cycles <= reg_wdata[7:0];
+                ADDR_LOCK_COUNT: lock_count  <= reg_wdata[7:0];
+                ADDR_TIMEOUT:    timeout     <= reg_wdata[9:0];
+                default: ;
+            endcase
+        end
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    state_t      state;
+    logic [9:0]  cycle;
+    logic [10:0] window;
+    logic [2:0]  step;
+    logic [3:0]  result;
+    logic [11:0] origin;
+    logic [11:0] reading;
+    logic [11:0] fast_count;
+    logic [11:0] search_count;
+    logic [11:0] last_count;
+    logic [7:0]  hits;
+    logic [2:0]  misses;
+    logic        retried;
+    logic        forced;
+    logic [3:0]  trial;
+    logic        fast;
+    logic        in_range;
+    logic        monitor_bad;
+
+    assign reading     = div_total - origin;
+    assign fast        = reading >= SEARCH_TARGET;
+    assign trial       = result | (4'd8 >> step);
+    assign monitor_bad = reading > MONITOR_EXPECTED + MONITOR_TOLERANCE
+                      || reading < MONITOR_EXPECTED - MONITOR_TOLERANCE;
+
+    always_comb begin
+        in_range = 1'b1;
+        if (search_count < count_low || search_count > count_high)
+            in_range = 1'b0;
+    end
+
+    always_ff @(posedge clk_ref or negedge ref_reset_n)
+        if (!ref_reset_n) begin
+            state        <= WAIT;
+            cycle        <= '0;
+            window       <= '0;
+            step         <= '0;
+            result       <= '0;
+            origin       <= '0;
+            fast_count   <= '0;
+            search_count <= '0;
+            last_count   <= '0;
+            hits         <= '0;
+            misses       <= '0;
+            retried      <= 1'b0;
+            forced       <= 1'b0;
+            band         <= 4'd0;
+            lock         <= 1'b0;
+            lol          <= 1'b0;
+            cal_done     <= 1'b0;
+            cal_fail     <= 1'b0;
+        end else begin
+            if (lol_clear)
+                lol <= 1'b0;
+
+            cycle <= cycle + 10'd1;
+
+            if (stop_request) begin
+                state    <= OFF;
+                lock     <= 1'b0;
+                cal_done <= 1'b0;
+                cal_fail <= 1'b0;
+            end else if (start_request) begin
+                state    <= WAIT;
+                cycle    <= '0;
+                lock     <= 1'b0;
+                retried  <= 1'b0;
+                cal_done <= 1'b0;
+                cal_fail <= 1'b0;
+            end else begin
+                case (state)
+                    OFF: cycle <= '0;
+
+                    // Bias and regulator
+                    WAIT:
+                        if (cycle + 10'd1 >= {2'b00, wait_cycles}) begin
+                            state <= SEARCH;
+                            cycle <= '0;
+                        end
+
+                    // Search set-up, divider held in reset
+                    SEARCH:
+                        if (cycle + 10'd1 >= RESET_CYCLES) begin
+                            state    <= SETTLE;
+                            cycle    <= '0;
+                            forced   <= override;
+                            step     <= override ? 3'd4 : 3'd0;
+                            result   <= '0;
+                            band     <= override ? override_band : 4'd8;
+                            cal_done <= 1'b0;
+                            lock     <= 1'b0;
+                        end
+
+                    SETTLE:
+                        if (cycle + 10'd1 >= SETTLE_CYCLES) begin
+                            state  <= COUNT;
+                            window <= '0;
+                            origin <= div_total;
+                        end
+
+                    // One window; the step decides the next band.
+                    // Steps 0 to 3 keep their bit when the band is slow, so
+                    // result ends as the fastest slow band and result + 1 as
+                    // the answer, measured by the last step that cleared a bit.
+                    COUNT: begin
+                        window <= window + 11'd1;
+                        if (window + 11'd1 >= SEARCH_CYCLES) begin
+                            last_count <= reading;
+                            cycle      <= '0;
+                            if (forced) begin
+                                search_count <= reading;
+                                state        <= CLOSE;
+                            end else if (step == 3'd4) begin
+                                // Band 0, measured only when every step read fast
+                                if (fast) begin
+                                    band         <= 4'd0;
+                                    search_count <= reading;
+                                end else begin
+                                    band         <= 4'd1;
+                                    search_count <= fast_count;
+                                end
+                                state <= CLOSE;
+                            end else begin
+                                if (fast) begin
+                                    fast_count <= reading;
+                                end else begin
+                                    result <= trial;
+                                end
+
+                                if (step == 3'd3) begin
+                                    if (!fast && trial == 4'd15) begin
+                                        band         <= 4'd15;
+                                        search_count <= reading;
+                                        state        <= CLOSE;
+                                    end else if (fast && trial == 4'd1) begin
+                                        band  <= 4'd0;
+                                        step  <= 3'd4;
+                                        state <= SETTLE;
+                                    end else begin
+                                        band         <= (fast ? result : trial) + 4'd1;
+                                        search_count <= fast ? reading : fast_count;
+                                        state        <= CLOSE;
+                                    end
+                                end else begin
+                                    step  <= step + 3'd1;
+                                    band  <= (fast ? result : trial) | (4'd4 >> step);
+                                    state <= SETTLE;
+                                end
+                            end
+                        end
+                    end
+
+                    // Threshold check, then the loop closes at a REF edge
+                    CLOSE:
+                        if (!in_range) begin
+                            cal_fail <= 1'b1;
+                            state    <= FAILED;
+                        end else if (cycle + 10'd1 >= CLOSE_CYCLES) begin
+                            cal_done <= 1'b1;
+                            state    <= ACQUIRE;
+                            cycle    <= '0;
+                            hits     <= '0;
+                        end
+
+                    ACQUIRE:
+                        if (lkw_sync && hits + 8'd1 >= lock_count) begin
+                            state   <= LOCKED;
+                            lock    <= 1'b1;
+                            retried <= 1'b0;
+                            misses  <= '0;
+                            window  <= '0;
+                            origin  <= div_total;
+                        end else if (cycle + 10'd1 >= timeout) begin
+                            if (retried) begin
+                                cal_fail <= 1'b1;
+                                state    <= FAILED;
+                            end else begin
+                                retried <= 1'b1;
+                                state   <= SEARCH;
+                                cycle   <= '0;
+                            end
+                        end else begin
+                            hits <= lkw_sync ? hits + 8'd1 : 8'd0;
+                        end
+
+                    // Monitor
+                    LOCKED: begin
+                        window <= window + 11'd1;
+                        misses <= lkw_sync ? 3'd0 : misses + 3'd1;
+                        if (window + 11'd1 >= MONITOR_CYCLES) begin
+                            window     <= '0;
+                            origin     <= div_total;
+                            last_count <= reading;
+                        end
+
+                        if ((!lkw_sync && misses + 3'd1 >= MISS_LIMIT)
+                            || (window + 11'd1 >= MONITOR_CYCLES && monitor_bad)) begin
+                            lol   <= 1'b1;
+                            lock  <= 1'b0;
+                            cycle <= '0;
+                            hits  <= '0;
+                            state <= relock ? SEARCH : ACQUIRE;
+                        end
+                    end
+
+                    FAILED: cycle <= '0;
+
+                    default: state <= OFF;
+                endcase
+            end
+        end
+
+    // ------------------------------------------------------------------------
+    // Analog controls
+    // ------------------------------------------------------------------------
+    // Registered from the state, so hold, loop_en and div_rst all change at
+    // the same REF edge when the loop closes.
+
+    always_ff @(posedge clk_ref or negedge ref_reset_n)
+        if (!ref_reset_n) begin
+            bias_en <= 1'b0;
+            div_rst <= 1'b1;
+            hold    <= 1'b1;
+            loop_en <= 1'b0;
+        end else begin
+            bias_en <= state != OFF;
+            div_rst <= state == OFF || state == WAIT || state == SEARCH
+                    || state == CLOSE || state == FAILED;
+            hold    <= !(state == ACQUIRE || state == LOCKED);
+            loop_en <= state == ACQUIRE || state == LOCKED;
+        end
+
+    // ------------------------------------------------------------------------
+    // Register reads
+    // ------------------------------------------------------------------------
+
+    always_comb begin
+        reg_rdata = '0;
+        case (reg_addr)
+            ADDR_CONTROL:      reg_rdata = {14'd0, relock, enable};
+            ADDR_DIVIDE:       reg_rdata = {11'd0, 5'(nsel) + 5'd20};
+            ADDR_BAND:         reg_rdata = {11'd0, override, override_band};
+            ADDR_COUNT_LOW:    reg_rdata = {4'd0, count_low};
+            ADDR_COUNT_HIGH:   reg_rdata = {4'd0, count_high};
+            ADDR_WAIT:         reg_rdata = {8'd0, wait_cycles};
+            ADDR_LOCK_COUNT:   reg_rdata = {8'd0, lock_count};
+            ADDR_TIMEOUT:      reg_rdata = {6'd0, timeout};
+            ADDR_STATUS:       reg_rdata = {3'd0, retried, state, band, cal_fail, cal_done, lol, lock};
+            ADDR_LAST_COUNT:   reg_rdata = {4'd0, last_count};
+            ADDR_SEARCH_COUNT: reg_rdata = {4'd0, search_count};
+            default:           reg_rdata = '0;
+        endcase
+    end
+
+endmodule
