@@ -406,7 +406,10 @@ module terlok_ctrl (
                             lock  <= 1'b0;
                             cycle <= '0;
                             hits  <= '0;
-                            state <= relock ? SEARCH : ACQUIRE;
+                            if (relock)
+                                state <= SEARCH;
+                            else
+                                state <= ACQUIRE;
                         end
                     end
 
