@@ -229,12 +229,7 @@ module terlok_ctrl (
     assign trial       = result | (4'd8 >> step);
     assign monitor_bad = reading > MONITOR_EXPECTED + MONITOR_TOLERANCE
                       || reading < MONITOR_EXPECTED - MONITOR_TOLERANCE;
-
-    always_comb begin
-        in_range = 1'b1;
-        if (search_count < count_low || search_count > count_high)
-            in_range = 1'b0;
-    end
+    assign in_range    = search_count >= count_low && search_count <= count_high;
 
     always_ff @(posedge clk_ref or negedge ref_reset_n)
         if (!ref_reset_n) begin
@@ -305,10 +300,10 @@ module terlok_ctrl (
                             origin <= div_total;
                         end
 
-                    // One window; the step decides the next band.
-                    // Steps 0 to 3 keep their bit when the band is slow, so
-                    // result ends as the fastest slow band and result + 1 as
-                    // the answer, measured by the last step that cleared a bit.
+                    // A step keeps its bit when the band counts under 128.
+                    // The answer is result + 1, counted by the last step that
+                    // cleared a bit. Only an all-fast search leaves band 0
+                    // unmeasured, and step 4 then counts it.
                     COUNT: begin
                         window <= window + 11'd1;
                         if (window + 11'd1 >= SEARCH_CYCLES) begin

@@ -22,45 +22,45 @@ module terlok_loop_model (
     // Settings, written by the testbench
     // ------------------------------------------------------------------------
 
-    real    ref_period     = 4000.0;   // ps
-    real    band_base      = 4.2e-3;   // band 0 at V_MID, cycles per ps (4.2 GHz)
-    real    band_ratio     = 1.067;    // step between bands
-    real    band_scale     = 1.0;
-    real    gain_vc        = 0.8;      // d ln f / dVC (1/V)
-    real    vc_low         = 0.25;
-    real    vc_high        = 0.47;
-    real    v_mid          = 0.36;
-    real    v_rst          = 0.60;
-    real    kpd            = 0.575e-3; // V/ps
-    real    filter_share   = 0.136;    // C_C/C_I sharing per cycle, beta = 0.25
-    real    lkw_width      = 1360.0;   // ps
-    real    ring_tau       = 6.0e3;    // VRING settling from bias_en (ps)
-    int     div_latency    = 7;        // VCO cycles from RST release to DIV
-    real    first_delay    = 0.0;      // extra delay of the first DIV (ps)
-    int     div_high       = 2;        // VCO cycles of DIV high
-    int     lkw_mode       = 0;        // 0 from DIV, 1 stuck high, 2 stuck low
-    int     stall_closures = 0;        // closures whose loop is stuck off frequency
-    real    stall_offset   = 0.03;
-    real    force_offset   = 0.0;      // frequency held at target*(1+offset) when forced
-    logic   force_on       = 1'b0;
-    logic   wrong_cycle    = 1'b0;     // divider in a wrong Johnson cycle until RST
+    real    ref_period       = 4000.0;       // ps
+    real    band_base        = 4.2e-3;       // band 0 at V_MID, cycles per ps (4.2 GHz)
+    real    band_ratio       = 1.067;        // step between bands
+    real    band_scale       = 1.0;
+    real    gain_vc          = 0.8;          // d ln f / dVC (1/V)
+    real    vc_low           = 0.25;
+    real    vc_high          = 0.47;
+    real    v_mid            = 0.36;
+    real    v_rst            = 0.60;
+    real    kpd              = 0.575e-3;     // V/ps
+    real    filter_share     = 0.136;        // C_C/C_I sharing per cycle, beta = 0.25
+    real    lkw_width        = 1360.0;       // ps
+    real    ring_tau         = 6.0e3;        // VRING settling from bias_en (ps)
+    int     div_latency      = 7;            // VCO cycles from RST release to DIV
+    real    first_delay      = 0.0;          // extra delay of the first DIV (ps)
+    int     div_high         = 2;            // VCO cycles of DIV high
+    int     lkw_mode         = 0;            // 0 from DIV, 1 stuck high, 2 stuck low
+    int     stall_closures   = 0;            // closures stuck off frequency
+    real    stall_offset     = 0.03;
+    real    force_offset     = 0.0;          // held at target * (1 + offset) when forced
+    logic   force_on         = 1'b0;
+    logic   wrong_cycle      = 1'b0;         // divider in a wrong Johnson cycle until RST
 
     // ------------------------------------------------------------------------
     // State, read by the testbench
     // ------------------------------------------------------------------------
 
-    real    vc             = 0.36;
-    real    lead           = 0.0;      // REF minus the last DIV rise (ps)
-    real    bias_time      = -1.0;
-    real    release_time   = -1.0;     // first divider release after bias
-    int     closures       = 0;
-    int     closure_restarts = 0;      // closures that also released RST
-    logic   stalled        = 1'b0;
-    logic   running        = 1'b0;
-    logic   held           = 1'b1;
-    logic   in_reset       = 1'b1;
-    logic   biased         = 1'b0;
-    logic   late           = 1'b0;     // last saturated direction was slow
+    real    vc               = 0.36;
+    real    lead             = 0.0;          // REF minus the last DIV rise (ps)
+    real    bias_time        = -1.0;
+    real    release_time     = -1.0;         // first divider release after bias
+    int     closures         = 0;
+    int     closure_releases = 0;            // closures that released RST at the same edge
+    logic   stalled          = 1'b0;
+    logic   running          = 1'b0;
+    logic   held             = 1'b1;
+    logic   in_reset         = 1'b1;
+    logic   biased           = 1'b0;
+    logic   late             = 1'b0;         // last saturated direction was slow
 
     real    cycles_left;
     real    last_div;
@@ -74,27 +74,27 @@ module terlok_loop_model (
 
     // Settings and state back to their values at a cold start
     function automatic void defaults();
-        band_base      = 4.2e-3;
-        band_ratio     = 1.067;
-        band_scale     = 1.0;
-        gain_vc        = 0.8;
-        filter_share   = 0.136;
-        lkw_width      = 1360.0;
-        div_latency    = 7;
-        first_delay    = 0.0;
-        lkw_mode       = 0;
-        stall_closures = 0;
-        stall_offset   = 0.03;
-        force_offset   = 0.0;
-        force_on       = 1'b0;
-        wrong_cycle    = 1'b0;
-        vc             = v_mid;
-        bias_time      = -1.0;
-        release_time   = -1.0;
-        closures       = 0;
-        closure_restarts = 0;
-        stalled        = 1'b0;
-        late           = 1'b0;
+        band_base        = 4.2e-3;
+        band_ratio       = 1.067;
+        band_scale       = 1.0;
+        gain_vc          = 0.8;
+        filter_share     = 0.136;
+        lkw_width        = 1360.0;
+        div_latency      = 7;
+        first_delay      = 0.0;
+        lkw_mode         = 0;
+        stall_closures   = 0;
+        stall_offset     = 0.03;
+        force_offset     = 0.0;
+        force_on         = 1'b0;
+        wrong_cycle      = 1'b0;
+        vc               = v_mid;
+        bias_time        = -1.0;
+        release_time     = -1.0;
+        closures         = 0;
+        closure_releases = 0;
+        stalled          = 1'b0;
+        late             = 1'b0;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -181,7 +181,7 @@ module terlok_loop_model (
             closures = closures + 1;
             stalled  = closures <= stall_closures;
             if (in_reset && !div_rst)
-                closure_restarts = closure_restarts + 1;
+                closure_releases = closure_releases + 1;
         end
         held = hold;
 

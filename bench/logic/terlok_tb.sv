@@ -238,7 +238,7 @@ module terlok_tb;
         check_lock(divide, 2);
         check(band == 4'(expected), $sformatf("band %0d, expected %0d", band, expected));
         check(reopenings == 0, $sformatf("%0d restarts", reopenings));
-        check(model.closures == 1 && model.closure_restarts == 1,
+        check(model.closures == 1 && model.closure_releases == 1,
               "the divider was not released at the REF edge that closed the loop");
         note = $sformatf("(band %0d, lock %.2f us after reset, vc %.3f V, lead %.0f ps)",
                          band, (lock_ps - release_ps) / 1.0e6, model.vc, model.lead);
@@ -385,6 +385,32 @@ module terlok_tb;
         read(STATUS, data);
         check(data[1:0] == 2'b01, $sformatf("status %04h after the clear", data));
         check(forced_ps > 0.0, "no force time");
+        end_case();
+    endtask
+
+    // Loss with relock off: the loop stays closed and locks again unsearched
+    task automatic loss_without_relock();
+        int taken;
+        begin_case("loss_of_lock_relock_off");
+        cold_start();
+        write(CONTROL, 16'h0001);
+        check_lock(24, 1);
+        model.force_offset = 0.01;
+        model.force_on     = 1'b1;
+        taken = 0;
+        while (!lol && taken < 2 * 1024) begin
+            @(posedge clk_ref);
+            taken = taken + 1;
+        end
+        check(lol && !lock, "1 % offset not flagged");
+        cycles(4);
+        check(!hold && loop_en && !div_rst, "loop opened with relock off");
+        model.force_on = 1'b0;
+        wait_lock(1000, taken);
+        check(lock, "no lock after the offset was removed");
+        check(model.closures == 1 && reopenings == 0, "a search ran with relock off");
+        check(lol, "lol cleared without a register write");
+        note = $sformatf("(lock again %0d REF cycles after the offset was removed)", taken);
         end_case();
     endtask
 
@@ -589,6 +615,7 @@ module terlok_tb;
         timeout_restart();
         second_timeout();
         forced_offset();
+        loss_without_relock();
         monitor_count();
         reset_in_search();
         wrong_cycle();
