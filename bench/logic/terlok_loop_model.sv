@@ -102,7 +102,7 @@ module terlok_loop_model (
     // ------------------------------------------------------------------------
 
     function automatic real target();
-        return (nsel + 20) / ref_period;
+        return ({29'd0, nsel} + 20) / ref_period;
     endfunction
 
     function automatic real frequency(input real now);
@@ -121,7 +121,7 @@ module terlok_loop_model (
 
     function automatic int interval();
         if (!wrong_cycle)
-            return nsel + 20;
+            return {29'd0, nsel} + 20;
         // Intervals of a five-stage Johnson ring outside its count
         wrong_phase = (wrong_phase + 1) % 3;
         return wrong_phase == 0 ? 8 : 18;

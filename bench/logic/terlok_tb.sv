@@ -68,21 +68,13 @@ module terlok_tb;
 
     int    lock_rises;
     int    reopenings;
-    int    lol_rises;
     real   release_ps;
     real   lock_ps;
-    real   lol_ps;
 
     always @(posedge lock) begin
         lock_rises = lock_rises + 1;
         if (lock_rises == 1)
             lock_ps = $realtime;
-    end
-
-    always @(posedge lol) begin
-        lol_rises = lol_rises + 1;
-        if (lol_rises == 1)
-            lol_ps = $realtime;
     end
 
     always @(negedge loop_en)
@@ -149,10 +141,8 @@ module terlok_tb;
         rst_n      = 1'b1;
         release_ps = $realtime;
         lock_rises = 0;
-        lol_rises  = 0;
         reopenings = 0;
         lock_ps    = 0.0;
-        lol_ps     = 0.0;
 
         // Writes count only once the synchronized reset has been released
         cycles(3);
@@ -444,7 +434,6 @@ module terlok_tb;
     endtask
 
     task automatic reset_in_search();
-        int taken;
         begin_case("reset_during_search");
         cold_start();
         cycles(32 + 2 + 2 * 134 + 60);
