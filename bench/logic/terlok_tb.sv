@@ -71,11 +71,8 @@ module terlok_tb;
     real   release_ps;
     real   lock_ps;
 
-    always @(posedge lock) begin
+    always @(posedge lock)
         lock_rises = lock_rises + 1;
-        if (lock_rises == 1)
-            lock_ps = $realtime;
-    end
 
     always @(negedge loop_en)
         if (rst_n)
@@ -148,12 +145,16 @@ module terlok_tb;
         cycles(3);
     endtask
 
+    // The lock time is taken here rather than in an event process, because
+    // release 5.032 of the simulator left a real written there unseen.
     task automatic wait_lock(input int limit, output int taken);
         taken = 0;
         while (!lock && taken < limit) begin
             @(posedge clk_ref);
             taken = taken + 1;
         end
+        if (lock)
+            lock_ps = $realtime;
     endtask
 
     task automatic wait_search(input int limit);
@@ -267,8 +268,10 @@ module terlok_tb;
         int locked;
         int taken;
         int expected;
+        real slowest;
         begin_case("one_band_slow_eight_phases");
-        locked = 0;
+        locked  = 0;
+        slowest = 0.0;
         for (int phase = 0; phase < 8; phase++) begin
             cold_start();
             expected = expected_band(24);
@@ -280,8 +283,10 @@ module terlok_tb;
             check(reopenings == 0, $sformatf("phase %0d/8: %0d restarts", phase, reopenings));
             if (lock)
                 locked = locked + 1;
+            if (lock && lock_ps - release_ps > slowest)
+                slowest = lock_ps - release_ps;
         end
-        note = $sformatf("(%0d of 8 phases locked, VC %.3f V)", locked, model.vc);
+        note = $sformatf("(%0d of 8 phases locked, the slowest %.2f us after reset)", locked, slowest / 1.0e6);
         end_case();
     endtask
 
