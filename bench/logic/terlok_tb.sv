@@ -242,6 +242,27 @@ module terlok_tb;
         end_case();
     endtask
 
+    // Cold start with the search, first DIV at eight phases of REF
+    task automatic cold_start_phases();
+        int  taken;
+        real slowest;
+        begin_case("cold_start_n24_eight_phases");
+        slowest = 0.0;
+        for (int phase = 0; phase < 8; phase++) begin
+            cold_start();
+            model.first_delay = phase * REF_PS / 8.0;
+            wait_lock(3000, taken);
+            check(lock, $sformatf("phase %0d/8: no lock", phase));
+            check(band == 4'(expected_band(24)), $sformatf("phase %0d/8: band %0d", phase, band));
+            check(lock && lock_ps - release_ps < LOCK_TIME_PS,
+                  $sformatf("phase %0d/8: lock %.2f us after reset", phase, (lock_ps - release_ps) / 1.0e6));
+            if (lock && lock_ps - release_ps > slowest)
+                slowest = lock_ps - release_ps;
+        end
+        note = $sformatf("(the slowest lock %.2f us after reset)", slowest / 1.0e6);
+        end_case();
+    endtask
+
     // Band search against the expected band for a target in every band
     task automatic search_sweep();
         logic [15:0] data;
@@ -331,7 +352,8 @@ module terlok_tb;
         check(reopenings == 1, $sformatf("%0d restarts, expected 1", reopenings));
         check(model.closures == 2, $sformatf("%0d closures, expected 2", model.closures));
         check(!cal_fail, "cal_fail raised after one timeout");
-        note = $sformatf("(lock %.2f us after reset)", (lock_ps - release_ps) / 1.0e6);
+        if (lock)
+            note = $sformatf("(lock %.2f us after reset)", (lock_ps - release_ps) / 1.0e6);
         end_case();
     endtask
 
@@ -600,6 +622,7 @@ module terlok_tb;
         lock_at(24);
         lock_at(20);
         lock_at(26);
+        cold_start_phases();
         search_sweep();
         one_band_slow();
         out_of_range("target_above_fastest_band", 0.45, 15);

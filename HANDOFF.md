@@ -8,7 +8,7 @@ This file is for the merge. The blocks of text below are written to be pasted in
 |---|---|
 | `rtl/terlok_ctrl.sv` | the controller: start-up sequencer, band search, lock and loss of lock, monitor, registers |
 | `bench/logic/terlok_loop_model.sv` | behavioural SV loop (bands, fine tuning, divider with wrong-cycle mode, LKW, detector and filter) |
-| `bench/logic/terlok_tb.sv` | self-checking Verilator testbench, 19 cases |
+| `bench/logic/terlok_tb.sv` | self-checking Verilator testbench, 20 cases |
 | `bench/logic/terlok_reset_tb.sv` | Icarus testbench that reports every output in reset and after the release |
 | `bench/logic.tcl`, `bench/reset.tcl` | bench drivers (build, run, summary, `cpu_s`) |
 | `bench/lib/logic.tcl` | their library: run folder, tool runs, CPU time, summary and reset-log parsers |
@@ -23,20 +23,20 @@ All on this machine, on the last commit of the branch.
 
 | run | result |
 |---|---|
-| `signoff sim signoff/terlok.toml logic --corner tt` | failures = 0, cases = 19, cpu_s = 30.4 (build about 27 s of it, simulation 0.2 s) |
+| `signoff sim signoff/terlok.toml logic --corner tt` | failures = 0, cases = 20, cpu_s = 28.9 (almost all of it the C++ build, the simulation takes 0.2 s) |
 | `signoff sim signoff/terlok.toml reset --corner tt` | unknown_outputs = 0, cpu_s = 0.02 |
 | `tclsh tests/run.tcl` | 3 files, 129 passed, 0 failed (logic.test.tcl adds 23 checks) |
 | `verilator --lint-only -Wall rtl/terlok_ctrl.sv` | clean, no waiver |
 | `yosys -p 'read_slang rtl/terlok_ctrl.sv; synth -top terlok_ctrl'` | succeeds, no latch (`select -assert-none` on every latch type passes), 1,184 cells, 218 flip-flops |
 | `tests/faults/logic_lock_count.patch` applied to a copy, `tclsh bench/logic.tcl` | failures = 7 (the 1 % slip is declared locked in all three runs of its case, and the register default check fails) |
-| hand mutations, not committed: search ends on the slow side, monitor tolerance 8, RST not held while the loop closes | 19, 1 and 3 failed checks |
+| hand mutations of the controller, not committed | search ending on the slow side: 27 failed checks; monitor tolerance 8: 1; RST not held while the loop closes: 3; no restart after the first timeout: 4; RST released during the start-up wait: 5 |
 
 Lock time in the logic bench is 2.54 to 2.55 µs from the release of rst_n at N = 20, 24 and 26, sampled at the REF
 edge after lock rises. That figure comes from the bench's behavioural loop, not from the project's model (which owns
 `lock_time_us`).
 
 The machine has two Verilator releases: 5.046 in /usr/local/bin, first on the PATH, and Debian's 5.032 in /usr/bin.
-The logic bench gives the same 19 passing cases with both.
+The logic bench gives the same passing cases with both.
 
 ## toml entries (signoff/terlok.toml)
 
@@ -196,6 +196,7 @@ after RST falls. Its cases are listed below, from the run named above.
 | case | checks | result |
 |---|---|---|
 | lock_n24, lock_n20, lock_n26 | lock, band, no restart, RST released at the closing edge, two quiet monitor windows reading 1,024; lock within 3 µs at N = 24 | pass, 2.55 µs |
+| cold_start_n24_eight_phases | cold start with the search, first DIV after the closure delayed by 0 to 7/8 of T_REF: lock within 3 µs | pass, the slowest 2.55 µs |
 | search_every_band | target placed in each of the 16 bands, search ends there with a count of 130 to 132 | pass, 16 of 16 |
 | one_band_slow_eight_phases | band forced one step slow, first DIV delayed by 0 to 7/8 of T_REF | pass, 8 of 8 locked without a restart, the slowest 0.96 µs after reset |
 | target_above_fastest_band | cal_fail, band 15, loop open | pass, count 107 |
@@ -207,7 +208,7 @@ after RST falls. Its cases are listed below, from the run named above.
 | forced_offset_1pct | output 1 % off with V_C held: lol within two windows, relock, lol cleared only by a write | pass, lol after 29 cycles |
 | loss_of_lock_relock_off | relock off: loop stays closed and locks again unsearched | pass |
 | monitor_count_and_tolerance | LKW held high: +0.15 % reads 1,025 or 1,026 without a flag, −0.5 % raises lol | pass, 1,019 |
-| reset_during_search | reset in the second step: outputs at their reset values, then lock | pass |
+| reset_during_search | reset in the third search step: outputs at their reset values, then lock | pass |
 | divider_wrong_cycle | divider starting in a wrong cycle locks; a wrong cycle in lock raises lol and is cleared by the new search | pass |
 | register_map | defaults, read-back, masks, invalid N, enable, restart, status and lol clear | pass |
 | lkw_1360ps_slip_1pct_not_locked | loop held 1 % off through LKW (+1 % and −1 % at 1.36 ns, +1 % at N = 20 with 1.63 ns): never locked, cal_fail | pass |
