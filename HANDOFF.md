@@ -123,8 +123,8 @@ in each domain, so register writes count from the third REF edge after rst_n ris
 | div_rst | out | RST of terlok_counter, high while the divider is held |
 | lock, lol, cal_done, cal_fail | out | status, lol sticky until cleared |
 
-After reset the controller raises bias_en and holds div_rst, hold and a low loop_en for the start-up wait
-(32 REF cycles, 128 ns, twice the 64 ns V_RST settling of the startup bench at ss_hot). The band search then runs
+After reset the controller raises bias_en and keeps div_rst and hold asserted and loop_en low for the start-up
+wait (32 REF cycles, 128 ns, twice the 64 ns V_RST settling that the startup bench measured at ss_hot). The band search then runs
 with the divider released. Each of four steps sets one bit of the band, lets it settle for four REF cycles before
 the first counted DIV edge, and counts DIV cycles over 128 REF cycles. A step keeps its bit when the count is
 below 128. The search ends on the slowest band that counts at least 128, whose count the last step that cleared
@@ -134,8 +134,8 @@ within COUNT_LOW to COUNT_HIGH (117 to 140), or cal_fail is raised and the loop 
 The loop closes after four REF cycles with the divider held on the final band. hold and div_rst fall and loop_en
 rises at the same REF edge, so the counter restarts from REF. Lock is declared after LOCK_COUNT (48) consecutive
 REF edges inside LKW. A loop slipping by s per cycle stays inside an LKW of width W for at most W/(s·T_REF) + 1
-edges, so 48 edges reject a 1 % slip for any LKW up to 1.88 ns (1.36 to 1.39 ns at N = 24, about 1.63 ns at
-N = 20). Lock not reached within TIMEOUT (256) REF cycles of the closure restarts the search once, and a second
+edges, so 48 edges reject a 1 % slip for any LKW up to 1.88 ns. The swctl bench measured 1.36 to 1.39 ns at
+N = 24, and eight VCO cycles at 5 GHz give an estimated 1.63 ns at N = 20. Lock not reached within TIMEOUT (256) REF cycles of the closure restarts the search once, and a second
 timeout raises cal_fail.
 
 In lock the monitor counts DIV cycles over back-to-back windows of 1,024 REF cycles. A reading more than 2 from
@@ -195,7 +195,7 @@ after RST falls. Its cases are listed below, from the run named above.
 
 | case | checks | result |
 |---|---|---|
-| lock_n24, lock_n20, lock_n26 | lock, band, no restart, RST released at the closing edge, two quiet monitor windows reading 1,024; lock within 3 µs at N = 24 | pass, 2.55 µs |
+| lock_n24, lock_n20, lock_n26 | lock, band, no restart, RST released at the closing edge, two quiet monitor windows reading 1,024; lock within 3 µs at N = 24 | pass, 2.54 to 2.55 µs |
 | cold_start_n24_eight_phases | cold start with the search, first DIV after the closure delayed by 0 to 7/8 of T_REF: lock within 3 µs | pass, the slowest 2.55 µs |
 | search_every_band | target placed in each of the 16 bands, search ends there with a count of 130 to 132 | pass, 16 of 16 |
 | one_band_slow_eight_phases | band forced one step slow, first DIV delayed by 0 to 7/8 of T_REF | pass, 8 of 8 locked without a restart, the slowest 0.96 µs after reset |
@@ -211,7 +211,7 @@ after RST falls. Its cases are listed below, from the run named above.
 | reset_during_search | reset in the third search step: outputs at their reset values, then lock | pass |
 | divider_wrong_cycle | divider starting in a wrong cycle locks; a wrong cycle in lock raises lol and is cleared by the new search | pass |
 | register_map | defaults, read-back, masks, invalid N, enable, restart, status and lol clear | pass |
-| lkw_1360ps_slip_1pct_not_locked | loop held 1 % off through LKW (+1 % and −1 % at 1.36 ns, +1 % at N = 20 with 1.63 ns): never locked, cal_fail | pass |
+| lkw_1360ps_slip_1pct_not_locked | loop held 1 % off through LKW (+1 % and −1 % at 1.36 ns, +1 % at N = 20 with the estimated 1.63 ns): never locked, cal_fail | pass |
 | lkw_slip_1pct_sixteen_hits_false_lock | the same slip with LOCK_COUNT = 16 is declared locked, which shows that the slip reaches the lock detector | pass |
 
 ## Design notes (doc/design_notes.rst)
@@ -226,14 +226,15 @@ The controller follows the plan with these changes. The start-up wait is 32 REF 
 because V_RST settles in 64 ns at ss_hot. Each search step holds its band for six REF cycles before its window,
 since the Gray-code synchronizer delays the counter by two cycles and the band must settle for four cycles before
 the first counted DIV edge. Lock needs 48 consecutive REF edges inside LKW rather than 16, so a loop slipping by
-1 % is never declared locked at any N. The divider is held in reset for two REF cycles before every search and for
+1 % is never declared locked while LKW stays under 1.88 ns. The divider is held in reset for two REF cycles before every search and for
 four while the loop closes, which also clears a divider in a wrong cycle. After a loss of lock the controller
 searches again unless CONTROL.relock is cleared.
 
 The logic bench closes the loop around a behavioural SV model of its own. Its detector follows the plan, with the
 REF-first latch for a REF edge in the six VCO cycles before DIV, the window closing at S_P and a memory of the last
-saturated direction elsewhere. A detector without that memory loses the band that reaches its target only at the
-end of its fine range (see 2.9), so the controller relies on the detector's defined sign over the whole cycle.
+saturated direction elsewhere. A first model that took a DIV edge just after REF as a lead of almost a whole cycle
+lost the band that reaches its target only at the end of its fine range (see 2.9), so the controller relies on
+the detector's defined sign over the whole cycle.
 ```
 
 ```rst
@@ -286,7 +287,8 @@ the first loop, in the table's column order.
      - A
      - terlok_swctl gives LKW, high from the DIV rising edge to S_P. The controller samples it on REF.
      - swctl bench: LKW is 1.36 to 1.39 ns wide at N = 24. Logic bench with an LKW of 1.36 ns: lock at N = 20,
-       24 and 26, 2.55 µs after reset in the bench's own loop. The lock_time row waits for the model (listed).
+       24 and 26, 2.54 to 2.55 µs after reset in the bench's own loop, and within 3 µs from eight first-edge
+       phases (cold_start_n24_eight_phases). The lock_time row waits for the model (listed).
    * - R11
      - cal_fail rose for reachable targets, and a search ending at band 0 judged an unmeasured band.
      - B
@@ -317,8 +319,8 @@ the first loop, in the table's column order.
      - C
      - Lock needs 48 consecutive REF edges inside LKW (register LOCK_COUNT), which rejects a 1 % slip for any
        LKW up to 1.88 ns. In lock the monitor flags a reading more than 2 from 1,024.
-     - Logic cases lkw_1360ps_slip_1pct_not_locked (never locked at ±1 % with 1.36 ns, nor at N = 20 with
-       1.63 ns) and lkw_slip_1pct_sixteen_hits_false_lock (16 edges do lock falsely). The settled-time row waits
+     - Logic cases lkw_1360ps_slip_1pct_not_locked (never locked at ±1 % with 1.36 ns, nor at N = 20 with an
+       estimated 1.63 ns) and lkw_slip_1pct_sixteen_hits_false_lock (16 edges do lock falsely). The settled-time row waits
        for the model (listed).
 ```
 
@@ -330,5 +332,9 @@ the first loop, in the table's column order.
   want a false path or a max delay between the clocks.
 - Model co-simulation: in the forced 1 % offset run, lol rises and the controller then searches again, raising
   hold. To keep the loop closed after the flag, write CONTROL = 0x0001 (relock off) first.
-- LKW's width grows at low N (about 1.63 ns at N = 20 and 5 GHz). LOCK_COUNT = 48 covers up to 1.88 ns; the
-  swctl figures at N = 20 would confirm it.
+- LKW's width grows at low N (about 1.63 ns at N = 20 and 5 GHz, estimated). LOCK_COUNT = 48 covers up to
+  1.88 ns; the swctl figures at N = 20 would confirm it.
+- Closure: with div_rst released at the REF rising edge, the first DIV edge comes 6 to 8 VCO cycles later, about
+  1.2 ns after REF, so it leads the next REF by about 2.8 ns rather than θ_SO (0.42 ns at V_MID). The detector
+  then sees its full window and slows the ring at first. In the logic bench's loop the pull-in to the first LKW
+  hit takes about ten REF cycles; the model with the fitted detector should confirm it.
