@@ -129,7 +129,9 @@ with the divider released. Each of four steps sets one bit of the band, lets it 
 the first counted DIV edge, and counts DIV cycles over 128 REF cycles. A step keeps its bit when the count is
 below 128. The search ends on the slowest band that counts at least 128, whose count the last step that cleared
 a bit has already taken. When all four steps read fast, a fifth window counts band 0. The final count must lie
-within COUNT_LOW to COUNT_HIGH (117 to 140), or cal_fail is raised and the loop stays open.
+within COUNT_LOW to COUNT_HIGH (117 to 140), or cal_fail is raised and the loop stays open. cal_done rises when
+the loop closes on a band inside the thresholds and falls when a new search starts. cal_fail stays high until a
+restart, a new N or a reset.
 
 The loop closes after four REF cycles with the divider held on the final band. hold and div_rst fall and loop_en
 rises at the same REF edge, so the counter restarts from REF. Lock is declared after LOCK_COUNT (48) consecutive
