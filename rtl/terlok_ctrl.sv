@@ -418,22 +418,32 @@ module terlok_ctrl (
     // ------------------------------------------------------------------------
     // Analog controls
     // ------------------------------------------------------------------------
-    // Registered from the state, so hold, loop_en and div_rst all change at
-    // the same REF edge when the loop closes.
+    // Registered from the state, so hold and loop_en change at the same REF
+    // edge when the loop closes.
+
+    logic div_hold;
 
     always_ff @(posedge clk_ref or negedge ref_reset_n)
         if (!ref_reset_n) begin
-            bias_en <= 1'b0;
-            div_rst <= 1'b1;
-            hold    <= 1'b1;
-            loop_en <= 1'b0;
+            bias_en  <= 1'b0;
+            div_hold <= 1'b1;
+            hold     <= 1'b1;
+            loop_en  <= 1'b0;
         end else begin
-            bias_en <= state != OFF;
-            div_rst <= state == OFF || state == WAIT || state == SEARCH
-                    || state == CLOSE || state == FAILED;
-            hold    <= !(state == ACQUIRE || state == LOCKED);
-            loop_en <= state == ACQUIRE || state == LOCKED;
+            bias_en  <= state != OFF;
+            div_hold <= state == OFF || state == WAIT || state == SEARCH
+                     || state == CLOSE || state == FAILED;
+            hold     <= !(state == ACQUIRE || state == LOCKED);
+            loop_en  <= state == ACQUIRE || state == LOCKED;
         end
+
+    // The divider is released on the falling REF edge. Its first DIV edge
+    // comes six to eight VCO cycles later, so it leads the next rising REF
+    // edge by about 0.7 ns, near the lock offset, instead of by most of a
+    // reference cycle.
+    always_ff @(negedge clk_ref or negedge ref_reset_n)
+        if (!ref_reset_n) div_rst <= 1'b1;
+        else              div_rst <= div_hold;
 
     // ------------------------------------------------------------------------
     // Register reads

@@ -54,7 +54,8 @@ module terlok_loop_model (
     real    bias_time        = -1.0;
     real    release_time     = -1.0;         // first divider release after bias
     int     closures         = 0;
-    int     closure_releases = 0;            // closures that released RST at the same edge
+    int     closure_releases = 0;            // closures that released RST at the next falling edge
+    int     releasing        = 0;            // samples left for that release
     logic   stalled          = 1'b0;
     logic   running          = 1'b0;
     logic   held             = 1'b1;
@@ -93,6 +94,7 @@ module terlok_loop_model (
         release_time     = -1.0;
         closures         = 0;
         closure_releases = 0;
+        releasing        = 0;
         stalled          = 1'b0;
         late             = 1'b0;
     endfunction
@@ -180,10 +182,19 @@ module terlok_loop_model (
         end else if (held) begin
             closures = closures + 1;
             stalled  = closures <= stall_closures;
-            if (in_reset && !div_rst)
-                closure_releases = closure_releases + 1;
+            releasing = 2;
         end
         held = hold;
+
+        // The release must follow the closure at the next falling REF edge
+        if (releasing > 0) begin
+            if (in_reset && !div_rst) begin
+                closure_releases = closure_releases + 1;
+                releasing = 0;
+            end else begin
+                releasing = releasing - 1;
+            end
+        end
 
         if (div_rst) begin
             running     = 1'b0;
@@ -261,8 +272,9 @@ module terlok_loop_model (
                 lkw_fall    = never;
             end
             if (ref_fall <= now + 1.0e-3) begin
-                clk_ref  = 1'b0;
-                ref_fall = never;
+                clk_ref   = 1'b0;
+                ref_fall  = never;
+                sample_at = now + 20.0;
             end
             if (sample_at <= now + 1.0e-3) begin
                 sample(now);

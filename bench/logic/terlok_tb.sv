@@ -230,7 +230,7 @@ module terlok_tb;
         check(band == 4'(expected), $sformatf("band %0d, expected %0d", band, expected));
         check(reopenings == 0, $sformatf("%0d restarts", reopenings));
         check(model.closures == 1 && model.closure_releases == 1,
-              "the divider was not released at the REF edge that closed the loop");
+              "the divider was not released at the falling REF edge after the closure");
         note = $sformatf("(band %0d, lock %.2f us after reset, vc %.3f V, lead %.0f ps)",
                          band, (lock_ps - release_ps) / 1.0e6, model.vc, model.lead);
         if (divide == 24)
