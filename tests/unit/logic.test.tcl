@@ -91,7 +91,7 @@ proc broken_copy {folder name text drop} {
     return $path
 }
 
-set no_hold [broken_copy $folder hold $text "hold    <= 1'b1;"]
+set no_hold [broken_copy $folder hold $text "hold     <= 1'b1;"]
 set no_lol  [broken_copy $folder lol $text "lol          <= 1'b0;"]
 
 check::true "the copies differ from the controller" \
