@@ -5,14 +5,23 @@
 CELLS    := terlok_bias terlok_pd terlok_slf terlok_swctl terlok_ldo \
             terlok_ring terlok_clkbuf terlok_prescaler terlok_counter terlok_outbuf
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+OSDI     := build/osdi/terlok_osc.osdi build/osdi/terlok_pdm.osdi
+COSIM    := build/cosim/terlok_ctrl_cosim.so
 XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile design/xschemrc
 
-.PHONY: all lock netlists test unit signoff clean
+.PHONY: all lock build netlists osdi cosim test unit logic reset logic-lint \
+        crossings lock-full clean
 
 all: lock
 
-lock: netlists
+lock: build
 	signoff run signoff/terlok.toml
+
+build: netlists osdi cosim
+
+# ----------------------------------------------------------------------------
+# Netlists, Verilog-A and the co-simulated controller
+# ----------------------------------------------------------------------------
 
 netlists: $(NETLISTS)
 
@@ -22,15 +31,61 @@ build/netlists/%.spice: design/%.sch design/symbols/asap7_nfet.sym design/symbol
 	$(XSCHEM) -o build/netlists -N $*.spice $<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
+osdi: $(OSDI)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
+
+# vlnggen names the library after the first .v file and exits 0 after a
+# Verilator error, so the wrapper is copied under a .v name and the library
+# is checked afterwards.
+cosim: $(COSIM)
+
+$(COSIM): model/terlok_ctrl_cosim.sv rtl/terlok_ctrl.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cp model/terlok_ctrl_cosim.sv build/cosim/terlok_ctrl_cosim.v
+	cd build/cosim && ngspice vlnggen -- -sv --top-module terlok_ctrl_cosim terlok_ctrl_cosim.v ../../rtl/terlok_ctrl.sv
+	test -f $@
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
 unit:
 	tclsh tests/run.tcl
 
 # Pending list first, sign-off, then the unit tests, whose count closes the log.
-test: netlists
+test: build
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	signoff run signoff/terlok.toml
 	tclsh tests/run.tcl
+
+# Controller benches by hand, in a temporary run folder
+logic:
+	tclsh bench/logic.tcl
+
+reset:
+	tclsh bench/reset.tcl
+
+# Controller lint and a synthesis that must hold no latch
+logic-lint:
+	verilator --lint-only -Wall rtl/terlok_ctrl.sv
+	yosys -q -p 'read_slang rtl/terlok_ctrl.sv; synth -top terlok_ctrl; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*'
+
+# ----------------------------------------------------------------------------
+# Long runs outside CI, their results recorded in doc/
+# ----------------------------------------------------------------------------
+
+# Shortest block benches at the corner crossings, into doc/crossings.rst
+crossings: build
+	tclsh bench/crossings.tcl -jobs 4 startup vco clkbuf vmid pd pdbias swctl divider
+
+# Forty reference cycles on transistors at every corner and both crossings,
+# about 40 minutes of CPU a case, into doc/lock_full.rst
+lock-full: build
+	tclsh bench/lock_full.tcl
 
 clean:
 	rm -rf build
