@@ -1,0 +1,451 @@
+# ============================================================================
+# model.tcl   behavioural loop runs and their measurements
+# ============================================================================
+# Times are in seconds and frequencies in hertz. A measurement raises an
+# error on an input that it cannot measure, never returns a default.
+
+namespace eval model {
+    variable root  [file normalize [file join [file dirname [info script]] ..]]
+    variable osdi  [file join $root build osdi]
+    variable cosim [file join $root build cosim terlok_ctrl_cosim.so]
+    variable edge  20e-12
+    variable pi    [expr {acos(-1.0)}]
+}
+
+# ----------------------------------------------------------------------------
+# Oscillator table
+# ----------------------------------------------------------------------------
+
+# Frequency of a band at a control voltage, interpolated as the oscillator
+# model does (ln f quadratic through the three points, straight beyond)
+proc model::frequency {table band vc} {
+    if {![dict exists $table $band]} {
+        error "the frequency table has no band $band"
+    }
+    set points [dict get $table $band]
+    if {[llength $points] != 3} {
+        error "band $band has [llength $points] table points, not 3"
+    }
+    lassign $points p1 p2 p3
+    lassign $p1 v1 fa
+    lassign $p2 v2 fb
+    lassign $p3 v3 fc
+    foreach value [list $v1 $v2 $v3 $fa $fb $fc $vc] {
+        if {![string is double -strict $value]} {
+            error "band $band: \"$value\" is not a number"
+        }
+    }
+    if {$fa <= 0 || $fb <= 0 || $fc <= 0} {
+        error "band $band holds a frequency that is not positive"
+    }
+    set dv [expr {$v2 - $v1}]
+    if {abs(($v3 - $v2) - $dv) > 1e-9 || $dv <= 0} {
+        error "band $band: the control voltages must be evenly spaced and rising"
+    }
+    set la [expr {log($fa)}]
+    set lb [expr {log($fb)}]
+    set lc [expr {log($fc)}]
+    if {$vc < $v1} {
+        set value [expr {$la + (-3.0 * $la + 4.0 * $lb - $lc) / (2.0 * $dv) * ($vc - $v1)}]
+    } elseif {$vc > $v3} {
+        set value [expr {$lc + ($la - 4.0 * $lb + 3.0 * $lc) / (2.0 * $dv) * ($vc - $v3)}]
+    } else {
+        set x [expr {$vc - $v2}]
+        set value [expr {$lb + ($lc - $la) / (2.0 * $dv) * $x + ($la - 2.0 * $lb + $lc) / (2.0 * $dv * $dv) * $x * $x}]
+    }
+    return [expr {exp($value)}]
+}
+
+# Control voltage at which a band runs at the target, by bisection over the
+# table's span widened by 0.2 V each way
+proc model::control_for {table band target} {
+    set points [dict get $table $band]
+    set low [expr {[lindex $points 0 0] - 0.2}]
+    set high [expr {[lindex $points 2 0] + 0.2}]
+    if {[frequency $table $band $low] > $target || [frequency $table $band $high] < $target} {
+        error "band $band does not reach [format %.4g $target] Hz between $low and $high V"
+    }
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[frequency $table $band $middle] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Band that the search should end on: the slowest whose frequency at V_MID
+# reaches the target
+proc model::searched_band {table vmid target} {
+    for {set band 0} {$band < 16} {incr band} {
+        if {[frequency $table $band $vmid] >= $target} {
+            return $band
+        }
+    }
+    error "no band reaches [format %.4g $target] Hz at V_MID"
+}
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+# Rising crossings of a level in a two-column file written by wrdata
+proc model::rises {path level} {
+    if {![file exists $path]} {
+        error "no waveform file [file tail $path]"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set result {}
+    set t0 {}
+    set rows 0
+    foreach line [split $text \n] {
+        if {[scan $line {%g %g %s} t1 v1 extra] != 2} {
+            if {[string trim $line] eq {}} continue
+            error "[file tail $path] holds an unreadable line: \"[string range $line 0 60]\""
+        }
+        incr rows
+        if {$t0 ne {}} {
+            if {$t1 < $t0} {
+                error "[file tail $path] goes back in time at $t1"
+            }
+            if {$v0 < $level && $v1 >= $level} {
+                lappend result [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+            }
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    if {$rows < 2} {
+        error "[file tail $path] holds $rows rows"
+    }
+    return $result
+}
+
+# REF-to-DIV offset at every REF edge from a start time on, positive when
+# DIV leads. Each REF edge takes the nearest DIV edge, which must lie within
+# half a reference period.
+proc model::offsets {ref div period {from 0.0}} {
+    foreach {list what} [list $ref "REF edge list" $div "DIV edge list"] {
+        if {[llength $list] == 0} {
+            error "the $what is empty"
+        }
+        set last {}
+        foreach t $list {
+            if {![string is double -strict $t]} {
+                error "the $what holds a non-number: \"$t\""
+            }
+            if {$last ne {} && $t <= $last} {
+                error "the $what is not increasing at $t"
+            }
+            set last $t
+        }
+    }
+    if {![string is double -strict $period] || $period <= 0} {
+        error "the reference period must be positive, not \"$period\""
+    }
+    set result {}
+    set index 0
+    set count [llength $div]
+    foreach tRef $ref {
+        if {$tRef < $from} continue
+        while {$index + 1 < $count && [lindex $div [expr {$index + 1}]] <= $tRef} {
+            incr index
+        }
+        set best {}
+        foreach j [list $index [expr {$index + 1}]] {
+            if {$j >= $count} continue
+            set gap [expr {$tRef - [lindex $div $j]}]
+            if {$best eq {} || abs($gap) < abs($best)} {
+                set best $gap
+            }
+        }
+        if {abs($best) > $period / 2.0} {
+            error "REF edge at [format %.6g $tRef] s has no DIV edge within half a period"
+        }
+        lappend result [list $tRef $best]
+    }
+    if {[llength $result] == 0} {
+        error "no REF edge after [format %.6g $from] s"
+    }
+    return $result
+}
+
+# First REF edge from which the offset stays within a tolerance of its final
+# value (the mean of the last span) for span edges. The last span must itself
+# lie within the tolerance, or the run has not settled.
+proc model::settle_time {pairs tolerance {span 8}} {
+    if {[llength $pairs] < 2 * $span} {
+        error "[llength $pairs] offsets, fewer than [expr {2 * $span}]"
+    }
+    set values {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "an offset entry is not {time offset}: \"$pair\""
+        }
+        foreach value $pair {
+            if {![string is double -strict $value]} {
+                error "an offset entry holds a non-number: \"$pair\""
+            }
+        }
+        lappend values [lindex $pair 1]
+    }
+    set tail [lrange $values end-[expr {$span - 1}] end]
+    set final [expr {([join $tail +]) / double($span)}]
+    foreach value $tail {
+        if {abs($value - $final) > $tolerance} {
+            error "the run has not settled: the last $span offsets spread beyond [format %.3g $tolerance] s"
+        }
+    }
+    set count [llength $values]
+    for {set k 0} {$k + $span <= $count} {incr k} {
+        set inside 1
+        for {set j $k} {$j < $count} {incr j} {
+            if {abs([lindex $values $j] - $final) > $tolerance} {
+                set inside 0
+                break
+            }
+        }
+        if {$inside} {
+            return [list [lindex $pairs $k 0] $final]
+        }
+    }
+    error "no settled stretch found"
+}
+
+# -3 dB frequency of the reference-to-output transfer from its step
+# response, sampled once a reference period from the step on. The response
+# must settle to 1 within 5 %; one that settles elsewhere (a swapped sign, a
+# wrong scale) is an error. |H| is searched upward from 0.1 % of fref to the
+# first drop below 1/sqrt(2).
+proc model::bandwidth {step fref} {
+    variable pi
+    if {[llength $step] < 8} {
+        error "the step response has [llength $step] samples, fewer than 8"
+    }
+    foreach value $step {
+        if {![string is double -strict $value]} {
+            error "the step response holds a non-number: \"$value\""
+        }
+    }
+    if {![string is double -strict $fref] || $fref <= 0} {
+        error "the reference frequency must be positive, not \"$fref\""
+    }
+    set final [lindex $step end]
+    if {abs($final - 1.0) > 0.05} {
+        error "the step response settles at [format %.3f $final], not 1"
+    }
+    set impulse {}
+    set last 0.0
+    foreach value $step {
+        lappend impulse [expr {$value - $last}]
+        set last $value
+    }
+    set limit [expr {1.0 / sqrt(2.0)}]
+    set count 2000
+    set previous {}
+    for {set i 1} {$i <= $count} {incr i} {
+        set f [expr {$fref / 2.0 * $i / $count}]
+        set re 0.0
+        set im 0.0
+        set k 0
+        foreach h $impulse {
+            set angle [expr {-2.0 * $pi * $f * $k / $fref}]
+            set re [expr {$re + $h * cos($angle)}]
+            set im [expr {$im + $h * sin($angle)}]
+            incr k
+        }
+        set gain [expr {hypot($re, $im)}]
+        if {$gain < $limit} {
+            if {$previous eq {}} {
+                error "the transfer is below -3 dB at the lowest frequency"
+            }
+            lassign $previous f0 g0
+            return [expr {$f0 + ($limit - $g0) / ($gain - $g0) * ($f - $f0)}]
+        }
+        set previous [list $f $gain]
+    }
+    error "the transfer stays above -3 dB up to half the reference frequency"
+}
+
+# Time of the first rising crossing of a level in a trace, after a time
+proc model::first_rise {times values level {from 0.0}} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "the trace has [llength $times] times and [llength $values] values"
+    }
+    set t0 {}
+    foreach t1 $times v1 $values {
+        if {$t0 ne {} && $t1 > $from && $v0 < $level && $v1 >= $level} {
+            return [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    error "the trace never rises through $level after [format %.6g $from] s"
+}
+
+# ----------------------------------------------------------------------------
+# One run of the behavioural loop
+# ----------------------------------------------------------------------------
+# params holds fits (the fit dictionary), name, ratio, stop and ref (REF
+# rising times), and either band and release (fixed controls: the loop
+# closed from the start, RST released at release) or cosim 1 (the
+# controller drives every control from a reset released at reset). Optional:
+# vc0, vi0, vp0, tmax, grid. Returns div (DIV rising times), ref, and a
+# trace dictionary (time, vc, vi and the controller's status lines).
+
+proc model::seconds {value} {
+    return [format %.9g $value]
+}
+
+proc model::pwl_clock {times high vdd} {
+    variable edge
+    set points [list 0 0]
+    foreach t $times {
+        set rise [expr {$t - $edge / 2.0}]
+        set fall [expr {$t + $high - $edge / 2.0}]
+        lappend points [seconds $rise] 0 [seconds [expr {$rise + $edge}]] $vdd \
+            [seconds $fall] $vdd [seconds [expr {$fall + $edge}]] 0
+    }
+    return [join $points " "]
+}
+
+proc model::run {params} {
+    variable osdi
+    variable cosim
+    variable edge
+
+    foreach key {fits name ratio stop ref} {
+        if {![dict exists $params $key]} {
+            error "model::run needs $key"
+        }
+    }
+    set fits [dict get $params fits]
+    foreach key {f_table v_rst v_mid kpd theta0 t_prop sp_delay div_latency div_high tce_lead
+                 gap_pi gap_ip gap_rp c_p c_c c_i ldo_tau} {
+        if {![dict exists $fits $key]} {
+            error "the fits hold no $key"
+        }
+    }
+    set name [dict get $params name]
+    set ratio [dict get $params ratio]
+    set vdd $::env(SIGNOFF_VDD)
+    set ref [dict get $params ref]
+    if {[llength $ref] < 2} {
+        error "a run needs at least two REF edges"
+    }
+    set period [expr {([lindex $ref end] - [lindex $ref 0]) / ([llength $ref] - 1)}]
+    set theta0 [dict get $fits theta0]
+    set refPd {}
+    foreach t $ref {
+        lappend refPd [expr {$t - $theta0}]
+    }
+    if {[lindex $refPd 0] < $edge} {
+        error "the first REF edge comes too early for the detector's offset of $theta0 s"
+    }
+
+    # Oscillator table
+    set table {}
+    set letters {a b c}
+    for {set band 0} {$band < 16} {incr band} {
+        set points [dict get $fits f_table $band]
+        foreach point $points letter $letters {
+            lappend table "f$letter$band=[format %.8g [lindex $point 1]]"
+        }
+    }
+    set controls [lindex [dict get $fits f_table 0] 0 0],[lindex [dict get $fits f_table 0] 1 0],[lindex [dict get $fits f_table 0] 2 0]
+    lassign [split $controls ,] vc1 vc2 vc3
+    lappend table vc1=$vc1 vc2=$vc2 vc3=$vc3
+
+    # Controls
+    set cycle [expr {1.0 / ($ratio / $period)}]
+    set status {}
+    if {[dict exists $params cosim] && [dict get $params cosim]} {
+        if {![file exists $cosim]} {
+            error "the controller library [file tail $cosim] is not built (make cosim)"
+        }
+        set reset [dict get $params reset]
+        set tau [dict get $fits ldo_tau]
+        set lines [list \
+            "vrstn   RSTN    0  pwl(0 0 [seconds $reset] 0 [seconds [expr {$reset + $edge}]] $vdd)" \
+            "vzero   ZERO    0  0" \
+            ".model adc adc_bridge(in_low=[expr {$vdd / 2 - 1e-3}] in_high=[expr {$vdd / 2}] rise_delay=1e-13 fall_delay=1e-13)" \
+            ".model dac dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] t_rise=20e-12 t_fall=20e-12 input_load=1e-15)" \
+            ".model ctrl d_cosim(simulation=\"$cosim\" delay=1e-12)"]
+        set zeros [lrepeat 21 ZERO]
+        set bits {}
+        for {set i 0} {$i < 21} {incr i} {
+            lappend bits d_z$i
+        }
+        lappend lines "ain \[REF RSTN DIV LKW $zeros\] \[d_ref d_rstn d_div d_lkw $bits\] adc"
+        set outs {d_band0 d_band1 d_band2 d_band3 d_nsel0 d_nsel1 d_nsel2 d_hold d_loop d_bias
+                  d_divrst d_lock d_lol d_caldone d_calfail}
+        for {set i 0} {$i < 16} {incr i} {
+            lappend outs d_rd$i
+        }
+        lappend lines "actrl \[d_ref d_rstn d_div d_lkw $bits\] \[$outs\] ctrl"
+        lappend lines "aout \[d_band0 d_band1 d_band2 d_band3 d_hold d_loop d_bias d_divrst d_lock d_lol d_caldone d_calfail d_nsel0 d_nsel1 d_nsel2\] \[BAND0 BAND1 BAND2 BAND3 HOLD LOOP_EN EN RST LOCK LOL CAL_DONE CAL_FAIL NSEL0 NSEL1 NSEL2\] dac"
+        set status {lock lol cal_done cal_fail hold loop_en rst en band0 band1 band2 band3 nsel0 nsel1 nsel2}
+    } else {
+        set band [dict get $params band]
+        set release [dict get $params release]
+        set tau 1e-12
+        set lines {}
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend lines "vband$bit BAND$bit 0 [expr {($band >> $bit) & 1 ? $vdd : 0}]"
+        }
+        lappend lines "ven     EN      0  $vdd" "vhold   HOLD    0  0" "vloop   LOOP_EN 0  $vdd" \
+            "vreset  RST     0  pwl(0 $vdd [seconds $release] $vdd [seconds [expr {$release + $edge}]] 0)"
+    }
+
+    set folder [run::folder]
+    set edges [file join $folder $name.div.txt]
+    set traces [file join $folder $name.traces.txt]
+    set statusVectors {}
+    foreach line $status {
+        lappend statusVectors v([string toupper $line])
+    }
+    set vmid [dict get $fits v_mid]
+    set values [dict create \
+        VDD $vdd RATIO $ratio TAU $tau \
+        LATENCY [format %.6g [dict get $fits div_latency]] \
+        DIV_HIGH [format %.6g [dict get $fits div_high]] \
+        TCE_LEAD [format %.6g [dict get $fits tce_lead]] \
+        SP_DELAY [format %.6g [expr {[dict get $fits sp_delay] / $cycle}]] \
+        SP_WIDTH [format %.6g [expr {[dict get $fits t_prop] / $cycle}]] \
+        GAP_PI [seconds [dict get $fits gap_pi]] GAP_IP [seconds [dict get $fits gap_ip]] \
+        GAP_RP [seconds [dict get $fits gap_rp]] CK_LEAD 0.3 \
+        TABLE [join $table " "] \
+        IPD [format %.6g [expr {[dict get $fits kpd] * [dict get $fits c_p]}]] \
+        REF [pwl_clock $ref [expr {$period / 2.0}] $vdd] \
+        REF_PD [pwl_clock $refPd [expr {$period / 2.0}] $vdd] \
+        V_RST [dict get $fits v_rst] V_MID $vmid \
+        CONTROLS [join $lines \n] \
+        C_P [dict get $fits c_p] C_C [dict get $fits c_c] C_I [dict get $fits c_i] \
+        VP0 [expr {[dict exists $params vp0] ? [dict get $params vp0] : [dict get $fits v_rst]}] \
+        VC0 [expr {[dict exists $params vc0] ? [dict get $params vc0] : $vmid}] \
+        VI0 [expr {[dict exists $params vi0] ? [dict get $params vi0] : $vmid}] \
+        IC {} \
+        GRID [seconds [expr {[dict exists $params grid] ? [dict get $params grid] : 100e-12}]] \
+        TMAX [seconds [expr {[dict exists $params tmax] ? [dict get $params tmax] : 2e-12}]] \
+        STOP [seconds [dict get $params stop]] \
+        OSDI $osdi EDGES $edges TRACES $traces STATUS [join $statusVectors " "]]
+    foreach file {terlok_osc.osdi terlok_pdm.osdi} {
+        if {![file exists [file join $osdi $file]]} {
+            error "$file is not built (make osdi)"
+        }
+    }
+    run::ngspice [run::deck ../model/terlok_loop.sp $name $values]
+
+    set div [rises $edges [expr {$vdd / 2.0}]]
+    set columns [run::columns $traces [expr {2 + [llength $status]}]]
+    set trace [dict create time [lindex $columns 0] vc [lindex $columns 1] vi [lindex $columns 2]]
+    foreach line $status column [lrange $columns 3 end] {
+        dict set trace $line $column
+    }
+    file delete $edges
+    return [dict create div $div ref $ref period $period trace $trace]
+}

@@ -1,0 +1,60 @@
+* TERLOK behavioural loop: phase-domain oscillator, detector and switched filter
+* ============================================================================
+* terlok_loop.sp   behavioural loop deck, filled in by model.tcl
+* ============================================================================
+
+.option method=trap reltol=1e-4 abstol=1e-15 chgtol=1e-18
+
+* ----------------------------------------------------------------------------
+* Models
+* ----------------------------------------------------------------------------
+.model osc terlok_osc vdd=@VDD@ ratio=@RATIO@ tau=@TAU@ latency=@LATENCY@
++ div_high=@DIV_HIGH@ tce_lead=@TCE_LEAD@ sp_delay=@SP_DELAY@ sp_width=@SP_WIDTH@
++ gap_pi=@GAP_PI@ gap_ip=@GAP_IP@ gap_rp=@GAP_RP@ ck_lead=@CK_LEAD@
++ @TABLE@
+.model detector terlok_pdm vdd=@VDD@ ipd=@IPD@ rpre=30
+.model switch_p terlok_switch vdd=@VDD@ ron=1.5k
+.model switch_i terlok_switch vdd=@VDD@ ron=2k
+.model switch_h terlok_switch vdd=@VDD@ ron=5k
+
+* ----------------------------------------------------------------------------
+* Reference, levels and controls
+* ----------------------------------------------------------------------------
+* REF_PD is REF moved by the detector's fitted zero offset, so that the
+* window opens and closes at the times that the transistor detector acts on.
+
+vref    REF     0       pwl(@REF@)
+vrefpd  REF_PD  0       pwl(@REF_PD@)
+vrst    V_RST   0       @V_RST@
+vmid    V_MID   0       @V_MID@
+
+@CONTROLS@
+
+* ----------------------------------------------------------------------------
+* Loop
+* ----------------------------------------------------------------------------
+nosc    VC BAND0 BAND1 BAND2 BAND3 EN RST LOOP_EN CK DIV TCE S_P S_I S_R LKW osc
+npd     REF_PD DIV S_P S_R VP V_RST detector
+cp      VP      0       @C_P@
+nsp     VP VC S_P switch_p
+cc      VC      0       @C_C@
+nsi     VC VI S_I switch_i
+ci      VI      0       @C_I@
+nhc     VC V_MID HOLD switch_h
+nhi     VI V_MID HOLD switch_h
+
+.ic v(VP)=@VP0@ v(VC)=@VC0@ v(VI)=@VI0@ @IC@
+.tran @GRID@ @STOP@ 0 @TMAX@ uic
+
+.control
+pre_osdi @OSDI@/terlok_osc.osdi
+pre_osdi @OSDI@/terlok_pdm.osdi
+set num_threads=1
+run
+wrdata @EDGES@ v(DIV)
+linearize v(VC) v(VI) v(VP) @STATUS@
+wrdata @TRACES@ v(VC) v(VI) @STATUS@
+rusage
+echo TERLOK_END
+.endc
+.end
