@@ -194,7 +194,11 @@ proc model::settle_time {pairs tolerance {span 8}} {
         lappend values [lindex $pair 1]
     }
     set tail [lrange $values end-[expr {$span - 1}] end]
-    set final [expr {([join $tail +]) / double($span)}]
+    set sum 0.0
+    foreach value $tail {
+        set sum [expr {$sum + $value}]
+    }
+    set final [expr {$sum / $span}]
     foreach value $tail {
         if {abs($value - $final) > $tolerance} {
             error "the run has not settled: the last $span offsets spread beyond [format %.3g $tolerance] s"
@@ -325,7 +329,7 @@ proc model::run {params} {
     }
     set fits [dict get $params fits]
     foreach key {f_table v_rst v_mid kpd theta0 t_prop sp_delay div_latency div_high tce_lead
-                 gap_pi gap_ip gap_rp c_p c_c c_i ldo_tau} {
+                 sr_lead ck_lead gap_pi gap_ip gap_rp c_p c_c c_i ldo_tau} {
         if {![dict exists $fits $key]} {
             error "the fits hold no $key"
         }
@@ -373,20 +377,24 @@ proc model::run {params} {
             "vrstn   RSTN    0  pwl(0 0 [seconds $reset] 0 [seconds [expr {$reset + $edge}]] $vdd)" \
             "vzero   ZERO    0  0" \
             ".model adc adc_bridge(in_low=[expr {$vdd / 2 - 1e-3}] in_high=[expr {$vdd / 2}] rise_delay=1e-13 fall_delay=1e-13)" \
-            ".model dac dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] t_rise=20e-12 t_fall=20e-12 input_load=1e-15)" \
+            ".model dac dac_bridge(out_low=0 out_high=$vdd out_undef=0 t_rise=20e-12 t_fall=20e-12 input_load=1e-15)" \
             ".model ctrl d_cosim(simulation=\"$cosim\" delay=1e-12)"]
+        # The shim takes each vector most significant bit first. The bridges
+        # start UNKNOWN and a two-state output that never changes would stay
+        # so, hence out_undef at 0.
         set zeros [lrepeat 21 ZERO]
         set bits {}
-        for {set i 0} {$i < 21} {incr i} {
+        for {set i 20} {$i >= 0} {incr i -1} {
             lappend bits d_z$i
         }
-        lappend lines "ain \[REF RSTN DIV LKW $zeros\] \[d_ref d_rstn d_div d_lkw $bits\] adc"
-        set outs {d_band0 d_band1 d_band2 d_band3 d_nsel0 d_nsel1 d_nsel2 d_hold d_loop d_bias
-                  d_divrst d_lock d_lol d_caldone d_calfail}
-        for {set i 0} {$i < 16} {incr i} {
+        lappend lines "ain \[$zeros LKW DIV RSTN REF\] \[$bits d_lkw d_div d_rstn d_ref\] adc"
+        set outs {}
+        for {set i 15} {$i >= 0} {incr i -1} {
             lappend outs d_rd$i
         }
-        lappend lines "actrl \[d_ref d_rstn d_div d_lkw $bits\] \[$outs\] ctrl"
+        lappend outs d_calfail d_caldone d_lol d_lock d_divrst d_bias d_loop d_hold d_nsel2 d_nsel1 d_nsel0 \
+            d_band3 d_band2 d_band1 d_band0
+        lappend lines "actrl \[$bits d_lkw d_div d_rstn d_ref\] \[$outs\] ctrl"
         lappend lines "aout \[d_band0 d_band1 d_band2 d_band3 d_hold d_loop d_bias d_divrst d_lock d_lol d_caldone d_calfail d_nsel0 d_nsel1 d_nsel2\] \[BAND0 BAND1 BAND2 BAND3 HOLD LOOP_EN EN RST LOCK LOL CAL_DONE CAL_FAIL NSEL0 NSEL1 NSEL2\] dac"
         set status {lock lol cal_done cal_fail hold loop_en rst en band0 band1 band2 band3 nsel0 nsel1 nsel2}
     } else {
@@ -414,10 +422,11 @@ proc model::run {params} {
         LATENCY [format %.6g [dict get $fits div_latency]] \
         DIV_HIGH [format %.6g [dict get $fits div_high]] \
         TCE_LEAD [format %.6g [dict get $fits tce_lead]] \
+        SR_LEAD [format %.6g [dict get $fits sr_lead]] \
         SP_DELAY [format %.6g [expr {[dict get $fits sp_delay] / $cycle}]] \
         SP_WIDTH [format %.6g [expr {[dict get $fits t_prop] / $cycle}]] \
         GAP_PI [seconds [dict get $fits gap_pi]] GAP_IP [seconds [dict get $fits gap_ip]] \
-        GAP_RP [seconds [dict get $fits gap_rp]] CK_LEAD 0.3 \
+        GAP_RP [seconds [dict get $fits gap_rp]] CK_LEAD [format %.6g [dict get $fits ck_lead]] \
         TABLE [join $table " "] \
         IPD [format %.6g [expr {[dict get $fits kpd] * [dict get $fits c_p]}]] \
         REF [pwl_clock $ref [expr {$period / 2.0}] $vdd] \

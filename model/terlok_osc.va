@@ -35,12 +35,13 @@ module terlok_osc(vc, b0, b1, b2, b3, en, rst, loop_en, ck, div, tce, s_p, s_i, 
     parameter real latency  = 10 from [1:inf);
     parameter real div_high = 2 from (0:inf);
     parameter real tce_lead = 6 from (0:inf);
+    parameter real sr_lead  = 6 from (0:inf);
     parameter real sp_delay = 8 from (0:inf);
     parameter real sp_width = 3 from (0:inf);
     parameter real gap_pi   = 20e-12;
     parameter real gap_ip   = 20e-12;
     parameter real gap_rp   = 20e-12;
-    parameter real ck_lead  = 0.3 from [0:1);
+    parameter real ck_lead  = 0.3;
 
     // Frequency table, Hz at VC = vc1, vc2, vc3 for bands 0 to 15
     parameter real vc1 = 0.25;
@@ -128,7 +129,7 @@ module terlok_osc(vc, b0, b1, b2, b3, en, rst, loop_en, ck, div, tce, s_p, s_i, 
         V(s_p) <+ vdd * le * `STEP(q - (ratio + sp_delay), w) * `STEP(ratio + sp_delay + sp_width - q, w);
         V(s_i) <+ vdd * le * (1.0 - `STEP(q - (ratio + sp_delay - gip), w)
             * `STEP(ratio + sp_delay + sp_width + gpi - q, w));
-        V(s_r) <+ vdd * (1.0 - le * `STEP(q - (ratio - tce_lead), w)
+        V(s_r) <+ vdd * (1.0 - le * `STEP(q - (ratio - sr_lead), w)
             * `STEP(ratio + sp_delay + sp_width + grp - q, w));
     end
 endmodule

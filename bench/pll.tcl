@@ -1,0 +1,43 @@
+# ============================================================================
+# pll.tcl   block fits, then the behavioural or the two-run transistor loop
+# ============================================================================
+# Usage: tclsh bench/pll.tcl model|loop|fits
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib fit.tcl]
+source [file join $here .. model model.tcl]
+
+if {[llength $argv] != 1 || [lindex $argv 0] ni {model loop fits}} {
+    error "usage: tclsh bench/pll.tcl model|loop|fits"
+}
+set mode [lindex $argv 0]
+
+# ----------------------------------------------------------------------------
+# Fits at this corner
+# ----------------------------------------------------------------------------
+set fits [fit::all]
+fit::report $fits
+set fitCpu $run::cpu
+puts [format "fit cpu_s %.1f" $fitCpu]
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+switch $mode {
+    fits {
+        run::finish
+    }
+    loop {
+        set core [file join $here lib core.tcl]
+        if {![file exists $core]} {
+            error "core.tcl missing: the two-run loop is not built"
+        }
+        source $core
+        core::loop $fits
+    }
+    model {
+        source [file join $here .. model bench.tcl]
+        model::bench $fits
+        run::finish
+    }
+}

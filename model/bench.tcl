@@ -1,0 +1,205 @@
+# ============================================================================
+# bench.tcl   model bench: bandwidth, cold start and slow start
+# ============================================================================
+
+namespace eval model {
+    variable fref      250e6
+    variable tolerance 1e-12
+}
+
+# REF rising edges from a first edge, with a step added from one edge on
+proc model::reference {first count {stepAt -1} {step 0.0}} {
+    variable fref
+    set edges {}
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$first + $k / $fref}]
+        if {$stepAt >= 0 && $k >= $stepAt} {
+            set t [expr {$t + $step}]
+        }
+        lappend edges $t
+    }
+    return $edges
+}
+
+# Locked start at a divide ratio: the searched band, VC where it runs at the
+# target, and the static offset by which DIV then leads REF
+proc model::lock_point {fits ratio} {
+    variable fref
+    set target [expr {$ratio * $fref}]
+    set table [dict get $fits f_table]
+    set band [searched_band $table [dict get $fits v_mid] $target]
+    set vc [control_for $table $band $target]
+    set lead [expr {([dict get $fits v_rst] - $vc) / [dict get $fits kpd] + [dict get $fits theta0]}]
+    return [list $band $vc $lead]
+}
+
+# RST release that puts the first DIV edge at a time
+proc model::release_for {fits ratio firstDiv} {
+    variable fref
+    return [expr {$firstDiv - [dict get $fits div_latency] / ($ratio * $fref)}]
+}
+
+# ----------------------------------------------------------------------------
+# Bandwidth from a reference phase step
+# ----------------------------------------------------------------------------
+# Two runs from the locked start, one with REF moved late by the step from
+# edge 24 on. Their difference removes what is left of the start, and the
+# DIV edges' share of the step is the step response.
+
+proc model::bandwidth_at {fits ratio} {
+    variable fref
+    set step 5e-12
+    set stepAt 24
+    set count 120
+    lassign [lock_point $fits $ratio] band vc lead
+    set first 10e-9
+    set release [release_for $fits $ratio [expr {$first - $lead}]]
+    set stop [expr {$first + ($count - 0.5) / $fref}]
+    set common [dict create fits $fits ratio $ratio stop $stop band $band release $release \
+        vc0 $vc vi0 $vc]
+    set quiet [run [dict merge $common [dict create name bw_n${ratio}_quiet ref [reference $first $count]]]]
+    set moved [run [dict merge $common [dict create name bw_n${ratio}_step \
+        ref [reference $first $count $stepAt $step]]]]
+    set period [expr {1.0 / $fref}]
+    set before [offsets [dict get $quiet ref] [dict get $quiet div] $period]
+    set after [offsets [dict get $moved ref] [dict get $moved div] $period]
+    if {[llength $before] != [llength $after]} {
+        error "N = $ratio: the two runs give [llength $before] and [llength $after] offsets"
+    }
+    set response {}
+    set k 0
+    foreach a $before b $after {
+        if {$k >= $stepAt} {
+            lappend response [expr {1.0 - ([lindex $b 1] - [lindex $a 1]) / $step}]
+        }
+        incr k
+    }
+    set bandwidth [bandwidth $response $fref]
+    puts [format "bandwidth N = %d  band %2d  VC %.4f V  DIV lead %.1f ps  -3 dB at %.2f MHz" \
+        $ratio $band $vc [expr {$lead * 1e12}] [expr {$bandwidth / 1e6}]]
+    puts "step response N = $ratio: [join [lmap value [lrange $response 0 15] {format %.3f $value}] { }]"
+    return $bandwidth
+}
+
+# ----------------------------------------------------------------------------
+# Cold start with the controller
+# ----------------------------------------------------------------------------
+
+proc model::cold_start {fits} {
+    variable fref
+    variable tolerance
+    set ratio 24
+    set reset 20e-9
+    set stop 4.0e-6
+    set first 2e-9
+    set count [expr {int(($stop - $first) * $fref)}]
+    set result [run [dict create fits $fits name cold_start ratio $ratio stop $stop \
+        ref [reference $first $count] cosim 1 reset $reset vc0 0 vi0 0 vp0 0]]
+    set trace [dict get $result trace]
+    set times [dict get $trace time]
+    set level [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    foreach line {en cal_done loop_en lock} {
+        if {[catch {first_rise $times [dict get $trace $line] $level $reset} at]} {
+            set at {}
+            puts "cold start: [string toupper $line] never rises"
+        } else {
+            puts [format "cold start: %-8s rises at %.4f us" [string toupper $line] [expr {$at * 1e6}]]
+        }
+        set rise($line) $at
+    }
+    foreach line {cal_fail lol} {
+        if {![catch {first_rise $times [dict get $trace $line] $level $reset} at]} {
+            puts [format "cold start: %s rises at %.4f us" [string toupper $line] [expr {$at * 1e6}]]
+        }
+    }
+    set band 0
+    set index end
+    for {set bit 0} {$bit < 4} {incr bit} {
+        if {[lindex [dict get $trace band$bit] $index] > $level} {
+            incr band [expr {1 << $bit}]
+        }
+    }
+    puts "cold start: final band $band, [format %.4f [lindex [dict get $trace vc] end]] V on VC"
+
+    if {$rise(loop_en) eq {}} {
+        error "the cold start never closed the loop"
+    }
+    set pairs [offsets [dict get $result ref] [dict get $result div] [expr {1.0 / $fref}] \
+        [expr {$rise(loop_en) + 2.0 / $fref}]]
+    if {[catch {settle_time $pairs $tolerance} settled]} {
+        puts "cold start: not settled within 1 ps by the end of the run ($settled)"
+        set settle [expr {$stop - $reset}]
+    } else {
+        lassign $settled at final
+        set settle [expr {$at - $reset}]
+        puts [format "cold start: settled at %.4f us with DIV leading by %.2f ps" \
+            [expr {$at * 1e6}] [expr {$final * 1e12}]]
+    }
+    set lock [expr {$rise(lock) eq {} ? $stop - $reset : $rise(lock) - $reset}]
+    if {$rise(lock) eq {}} {
+        puts "cold start: no lock flag within [format %.2f [expr {($stop - $reset) * 1e6}]] us"
+    }
+    return [list $lock $settle $band]
+}
+
+# ----------------------------------------------------------------------------
+# Slow start: band one step slow, first DIV 0.3 ns after REF
+# ----------------------------------------------------------------------------
+# The controls are fixed, so the run shows the analog loop's own pull-in from
+# the case that the band search's fast-side choice must survive.
+
+proc model::slow_start {fits} {
+    variable fref
+    variable tolerance
+    set ratio 24
+    lassign [lock_point $fits $ratio] searched
+    if {$searched == 0} {
+        error "the searched band is 0, so no band lies one step slow"
+    }
+    set band [expr {$searched - 1}]
+    set vmid [dict get $fits v_mid]
+    set first 10e-9
+    set stop 3.0e-6
+    set count [expr {int(($stop - $first) * $fref)}]
+    set release [release_for $fits $ratio [expr {$first + 0.3e-9}]]
+    set result [run [dict create fits $fits name slow_start ratio $ratio stop $stop band $band \
+        release $release ref [reference $first $count] vc0 $vmid vi0 $vmid]]
+    set pairs [offsets [dict get $result ref] [dict get $result div] [expr {1.0 / $fref}] $first]
+    puts [format "slow start: band %d, first offset %.1f ps" $band [expr {[lindex $pairs 0 1] * 1e12}]]
+    if {[catch {settle_time $pairs $tolerance} settled]} {
+        puts "slow start: not settled within 1 ps by the end of the run ($settled)"
+        return [list 0 [expr {$stop - $first}]]
+    }
+    lassign $settled at final
+    set vc [control_for [dict get $fits f_table] $band [expr {$ratio * $fref}]]
+    set expected [expr {([dict get $fits v_rst] - $vc) / [dict get $fits kpd] + [dict get $fits theta0]}]
+    puts [format "slow start: settled at %.4f us, DIV leading by %.2f ps against %.2f ps expected" \
+        [expr {$at * 1e6}] [expr {$final * 1e12}] [expr {$expected * 1e12}]]
+    set ok [expr {abs($final - $expected) < 20e-12}]
+    return [list $ok [expr {$at - $first}]]
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+proc model::bench {fits} {
+    set widest {}
+    foreach ratio {20 24 26} {
+        set bandwidth [bandwidth_at $fits $ratio]
+        run::figure bandwidth_mhz_n$ratio [expr {$bandwidth / 1e6}] %.3f
+        if {$widest eq {} || $bandwidth > $widest} {
+            set widest $bandwidth
+        }
+    }
+    run::figure bandwidth_mhz [expr {$widest / 1e6}] %.3f
+
+    lassign [cold_start $fits] lock settle band
+    run::figure lock_time_us [expr {$lock * 1e6}] %.4f
+    run::figure settle_time_us [expr {$settle * 1e6}] %.4f
+    run::figure cold_start_band $band %d
+
+    lassign [slow_start $fits] ok settle
+    run::figure slow_start_ok $ok %d
+    run::figure slow_start_settle_us [expr {$settle * 1e6}] %.4f
+}
