@@ -27,7 +27,12 @@ proc model::lock_point {fits ratio} {
     variable fref
     set target [expr {$ratio * $fref}]
     set table [dict get $fits f_table]
-    set band [searched_band $table [dict get $fits v_mid] $target]
+    if {[catch {searched_band $table [dict get $fits v_mid] $target} band]} {
+        # The search ends on the top band when no band reaches the target at
+        # V_MID, and the loop can still pull it in higher up the control range.
+        set band 15
+        puts "N = $ratio: no band reaches [format %.4g $target] Hz at V_MID, band 15 taken"
+    }
     set vc [control_for $table $band $target]
     set lead [expr {([dict get $fits v_rst] - $vc) / [dict get $fits kpd] + [dict get $fits theta0]}]
     return [list $band $vc $lead]
@@ -159,7 +164,7 @@ proc model::slow_start {fits} {
     set band [expr {$searched - 1}]
     set vmid [dict get $fits v_mid]
     set first 10e-9
-    set stop 3.0e-6
+    set stop 1.5e-6
     set count [expr {int(($stop - $first) * $fref)}]
     set release [release_for $fits $ratio [expr {$first + 0.3e-9}]]
     set result [run [dict create fits $fits name slow_start ratio $ratio stop $stop band $band \

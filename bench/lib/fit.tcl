@@ -499,7 +499,7 @@ proc fit::all {} {
     return $fits
 }
 
-# One line a figure, for the bench log
+# Fitted figures, the frequency table as log lines
 proc fit::report {fits} {
     set units {c_p pF 1e12 c_c fF 1e15 c_i pF 1e12 vring V 1 v_rst V 1 v_mid V 1 ldo_tau ns 1e9
         kpd mV/ps 1e-9 theta0 ps 1e12 div_latency cycles 1 div_high cycles 1 tce_lead cycles 1
@@ -507,7 +507,8 @@ proc fit::report {fits} {
         gap_pi ps 1e12 gap_ip ps 1e12 gap_rp ps 1e12}
     foreach {key unit scale} $units {
         if {[dict exists $fits $key]} {
-            puts [format "fit %-12s %10.4f %s" $key [expr {[dict get $fits $key] * $scale}] $unit]
+            set name fit_${key}_[string map {/ _per_} $unit]
+            run::figure $name [expr {[dict get $fits $key] * $scale}] %.4f
         }
     }
     dict for {band points} [dict get $fits f_table] {
