@@ -507,7 +507,7 @@ proc fit::report {fits} {
         gap_pi ps 1e12 gap_ip ps 1e12 gap_rp ps 1e12}
     foreach {key unit scale} $units {
         if {[dict exists $fits $key]} {
-            set name fit_${key}_[string map {/ _per_} $unit]
+            set name fit_${key}_[string tolower [string map {/ _per_} $unit]]
             run::figure $name [expr {[dict get $fits $key] * $scale}] %.4f
         }
     }
