@@ -150,16 +150,16 @@ proc model::cold_start {fits} {
 # ----------------------------------------------------------------------------
 # Slow start: band one step slow, first DIV 0.3 ns after REF
 # ----------------------------------------------------------------------------
-# The controls are fixed, so the run shows the analog loop's own pull-in from
-# the case that the band search's fast-side choice must survive.
+# One band below the band that the co-simulated search chose. The controls
+# are fixed, so the run shows the analog loop's own pull-in from the case
+# that the band search's fast-side choice must survive.
 
-proc model::slow_start {fits} {
+proc model::slow_start {fits searched} {
     variable fref
     variable tolerance
     set ratio 24
-    lassign [lock_point $fits $ratio] searched
     if {$searched == 0} {
-        error "the searched band is 0, so no band lies one step slow"
+        error "the search ended on band 0, so no band lies one step slow"
     }
     set band [expr {$searched - 1}]
     set vmid [dict get $fits v_mid]
@@ -204,7 +204,7 @@ proc model::bench {fits} {
     run::figure settle_time_us [expr {$settle * 1e6}] %.4f
     run::figure cold_start_band $band %d
 
-    lassign [slow_start $fits] ok settle
+    lassign [slow_start $fits $band] ok settle
     run::figure slow_start_ok $ok %d
     run::figure slow_start_settle_us [expr {$settle * 1e6}] %.4f
 }
