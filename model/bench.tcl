@@ -1,5 +1,5 @@
 # ============================================================================
-# bench.tcl   model bench: bandwidth, cold start and slow start
+# bench.tcl   model bench: bandwidth, cold start, monitor, slow start
 # ============================================================================
 
 namespace eval model {
@@ -87,19 +87,54 @@ proc model::bandwidth_at {fits ratio} {
 }
 
 # ----------------------------------------------------------------------------
-# Cold start with the controller
+# Cold start with the controller, monitor windows and a forced offset
 # ----------------------------------------------------------------------------
+# One run: reset, band search, lock, two monitor windows of 1,024 REF
+# cycles, then VC is held and the oscillator moved 1 % fast. The force comes
+# 3.2 us plus two windows after the reset, so two whole windows pass in lock
+# for any lock inside the 3 us of the specification. The monitor reading
+# (register LAST_COUNT) is read on reg_rdata. The DIV edges are kept from
+# 2 us, before the loop closes, to 4.5 us.
+
+proc model::value_at {trace prefix count time} {
+    set times [dict get $trace time]
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        error "no trace sample at [format %.6g $time] s"
+    }
+    set level [expr {$::env(SIGNOFF_VDD) / 2.0}]
+    set value 0
+    for {set bit 0} {$bit < $count} {incr bit} {
+        if {[lindex [dict get $trace $prefix$bit] $index] > $level} {
+            incr value [expr {1 << $bit}]
+        }
+    }
+    return $value
+}
 
 proc model::cold_start {fits} {
     variable fref
     variable tolerance
     set ratio 24
+    set period [expr {1.0 / $fref}]
+    set window [expr {1024 * $period}]
     set reset 20e-9
-    set stop 4.0e-6
+    set force [expr {$reset + 3.2e-6 + 2 * $window}]
+    set stop [expr {$force + 1.2e-6}]
     set first 2e-9
     set count [expr {int(($stop - $first) * $fref)}]
+
+    # Offset that moves the oscillator 1 % at the lock point of the band the
+    # search will choose, from the local slope of the table
+    set table [dict get $fits f_table]
+    set target [expr {$ratio * $fref}]
+    lassign [lock_point $fits $ratio] band vc
+    set slope [expr {(log([frequency $table $band [expr {$vc + 1e-3}]]) - log([frequency $table $band [expr {$vc - 1e-3}]])) / 2e-3}]
+    set offset [expr {log(1.01) / $slope}]
+
     set result [run [dict create fits $fits name cold_start ratio $ratio stop $stop \
-        ref [reference $first $count] cosim 1 reset $reset vc0 0 vi0 0 vp0 0]]
+        ref [reference $first $count] cosim 1 reset $reset vc0 0 vi0 0 vp0 0 \
+        address 9 rdata 1 grid 1e-9 edges [list 2.0e-6 4.5e-6] freeze [list $force $offset]]]
     set trace [dict get $result trace]
     set times [dict get $trace time]
     set level [expr {$::env(SIGNOFF_VDD) / 2.0}]
@@ -112,39 +147,61 @@ proc model::cold_start {fits} {
         }
         set rise($line) $at
     }
-    foreach line {cal_fail lol} {
-        if {![catch {first_rise $times [dict get $trace $line] $level $reset} at]} {
-            puts [format "cold start: %s rises at %.4f us" [string toupper $line] [expr {$at * 1e6}]]
-        }
+    if {![catch {first_rise $times [dict get $trace cal_fail] $level $reset} at]} {
+        puts [format "cold start: CAL_FAIL rises at %.4f us" [expr {$at * 1e6}]]
     }
-    set band 0
-    set index end
-    for {set bit 0} {$bit < 4} {incr bit} {
-        if {[lindex [dict get $trace band$bit] $index] > $level} {
-            incr band [expr {1 << $bit}]
-        }
-    }
-    puts "cold start: final band $band, [format %.4f [lindex [dict get $trace vc] end]] V on VC"
+    set searched [value_at $trace band 4 [expr {$force - 10e-9}]]
+    puts "cold start: band $searched at the force, band $band expected from the table"
 
+    # Lock and settling
     if {$rise(loop_en) eq {}} {
         error "the cold start never closed the loop"
     }
-    set pairs [offsets [dict get $result ref] [dict get $result div] [expr {1.0 / $fref}] \
-        [expr {$rise(loop_en) + 2.0 / $fref}]]
+    set kept {}
+    foreach t [dict get $result ref] {
+        if {$t < 4.5e-6 - $period} {
+            lappend kept $t
+        }
+    }
+    set pairs [offsets $kept [dict get $result div] $period [expr {$rise(loop_en) + 2.0 * $period}]]
     if {[catch {settle_time $pairs $tolerance} settled]} {
-        puts "cold start: not settled within 1 ps by the end of the run ($settled)"
-        set settle [expr {$stop - $reset}]
+        puts "cold start: not settled within 1 ps by 4.5 us ($settled)"
+        set settle [expr {4.5e-6 - $reset}]
     } else {
         lassign $settled at final
         set settle [expr {$at - $reset}]
         puts [format "cold start: settled at %.4f us with DIV leading by %.2f ps" \
             [expr {$at * 1e6}] [expr {$final * 1e12}]]
     }
-    set lock [expr {$rise(lock) eq {} ? $stop - $reset : $rise(lock) - $reset}]
-    if {$rise(lock) eq {}} {
-        puts "cold start: no lock flag within [format %.2f [expr {($stop - $reset) * 1e6}]] us"
+    if {$rise(lock) eq {} || $rise(lock) > $force} {
+        puts "cold start: no lock flag before the force at [format %.3f [expr {$force * 1e6}]] us"
+        return [list [expr {$force - $reset}] $settle $searched 1024 1 3]
     }
-    return [list $lock $settle $band]
+    set lock [expr {$rise(lock) - $reset}]
+
+    # Monitor windows in lock
+    set error 0
+    foreach k {1 2} {
+        set reading [value_at $trace rd 12 [expr {$rise(lock) + $k * $window + 8 * $period}]]
+        puts "monitor window $k: $reading counts"
+        set error [expr {max($error, abs($reading - 1024))}]
+    }
+    set flags 0
+    if {![catch {first_rise $times [dict get $trace lol] $level $rise(lock)} at] && $at < $force} {
+        set flags 1
+        puts [format "monitor: LOL raised in lock at %.4f us" [expr {$at * 1e6}]]
+    }
+
+    # Forced offset
+    if {[catch {first_rise $times [dict get $trace lol] $level $force} at]} {
+        puts [format "forced 1 %% offset: no LOL within %.2f us" [expr {($stop - $force) * 1e6}]]
+        set windows 3
+    } else {
+        set windows [expr {int(ceil(($at - $force) / $window))}]
+        puts [format "forced 1 %% offset (VC held, %+.2f mV): LOL after %.1f ns" \
+            [expr {$offset * 1e3}] [expr {($at - $force) * 1e9}]]
+    }
+    return [list $lock $settle $searched $error $flags $windows]
 }
 
 # ----------------------------------------------------------------------------
@@ -199,10 +256,13 @@ proc model::bench {fits} {
     }
     run::figure bandwidth_mhz [expr {$widest / 1e6}] %.3f
 
-    lassign [cold_start $fits] lock settle band
+    lassign [cold_start $fits] lock settle band error flags windows
     run::figure lock_time_us [expr {$lock * 1e6}] %.4f
     run::figure settle_time_us [expr {$settle * 1e6}] %.4f
     run::figure cold_start_band $band %d
+    run::figure monitor_error $error %d
+    run::figure monitor_flags $flags %d
+    run::figure lol_windows $windows %d
 
     lassign [slow_start $fits $band] ok settle
     run::figure slow_start_ok $ok %d

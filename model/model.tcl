@@ -125,6 +125,31 @@ proc model::rises {path level} {
     return $result
 }
 
+# Edge times printed by ngspice as "tdiv = time" lines; the times must rise
+proc model::listed {path} {
+    if {![file exists $path]} {
+        error "no edge file [file tail $path]"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set result {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq {}} continue
+        if {![regexp {^\s*tdiv\s*=\s*(\S+)\s*$} $line -> t] || ![string is double -strict $t]} {
+            error "[file tail $path] holds an unreadable line: \"[string range $line 0 60]\""
+        }
+        if {[llength $result] && $t <= [lindex $result end]} {
+            error "[file tail $path] holds edges out of order at $t"
+        }
+        lappend result $t
+    }
+    if {[llength $result] == 0} {
+        error "[file tail $path] holds no edge"
+    }
+    return $result
+}
+
 # REF-to-DIV offset at every REF edge from a start time on, positive when
 # DIV leads. Each REF edge takes the nearest DIV edge, which must lie within
 # half a reference period.
@@ -382,12 +407,19 @@ proc model::run {params} {
         # The shim takes each vector most significant bit first. The bridges
         # start UNKNOWN and a two-state output that never changes would stay
         # so, hence out_undef at 0.
-        set zeros [lrepeat 21 ZERO]
+        # reg_wdata and reg_we stay low; reg_addr is held at the address given.
+        set address [expr {[dict exists $params address] ? [dict get $params address] : 0}]
+        lappend lines "vone    ONE     0  $vdd"
+        set sources [lrepeat 16 ZERO]
+        for {set i 3} {$i >= 0} {incr i -1} {
+            lappend sources [expr {($address >> $i) & 1 ? "ONE" : "ZERO"}]
+        }
+        lappend sources ZERO
         set bits {}
         for {set i 20} {$i >= 0} {incr i -1} {
             lappend bits d_z$i
         }
-        lappend lines "ain \[$zeros LKW DIV RSTN REF\] \[$bits d_lkw d_div d_rstn d_ref\] adc"
+        lappend lines "ain \[$sources LKW DIV RSTN REF\] \[$bits d_lkw d_div d_rstn d_ref\] adc"
         set outs {}
         for {set i 15} {$i >= 0} {incr i -1} {
             lappend outs d_rd$i
@@ -397,6 +429,16 @@ proc model::run {params} {
         lappend lines "actrl \[$bits d_lkw d_div d_rstn d_ref\] \[$outs\] ctrl"
         lappend lines "aout \[d_band0 d_band1 d_band2 d_band3 d_hold d_loop d_bias d_divrst d_lock d_lol d_caldone d_calfail d_nsel0 d_nsel1 d_nsel2\] \[BAND0 BAND1 BAND2 BAND3 HOLD LOOP_EN EN RST LOCK LOL CAL_DONE CAL_FAIL NSEL0 NSEL1 NSEL2\] dac"
         set status {lock lol cal_done cal_fail hold loop_en rst en band0 band1 band2 band3 nsel0 nsel1 nsel2}
+        if {[dict exists $params rdata] && [dict get $params rdata]} {
+            set digital {}
+            set analog {}
+            for {set i 0} {$i < 12} {incr i} {
+                lappend digital d_rd$i
+                lappend analog RD$i
+                lappend status rd$i
+            }
+            lappend lines "ard \[$digital\] \[$analog\] dac"
+        }
     } else {
         set band [dict get $params band]
         set release [dict get $params release]
@@ -409,8 +451,51 @@ proc model::run {params} {
             "vreset  RST     0  pwl(0 $vdd [seconds $release] $vdd [seconds [expr {$release + $edge}]] 0)"
     }
 
+    # A frozen run samples VC at a time and adds a step to the sample, so
+    # the oscillator runs off frequency with its control voltage held.
+    set vcoIn VC
+    if {[dict exists $params freeze]} {
+        lassign [dict get $params freeze] at offset
+        set vcoIn VCO_IN
+        lappend lines \
+            ".model switch_f terlok_switch vdd=$vdd ron=1" \
+            "ebuffer VC_COPY 0  VC 0 1" \
+            "vfreeze FREEZE  0  pwl(0 $vdd [seconds $at] $vdd [seconds [expr {$at + $edge}]] 0)" \
+            "nfreeze VC_COPY VC_HELD FREEZE switch_f" \
+            "cheld   VC_HELD 0  1p" \
+            "voffset OFFSET  0  pwl(0 0 [seconds $at] 0 [seconds [expr {$at + $edge}]] [format %.6g $offset])" \
+            "eoffset VCO_IN  VC_HELD OFFSET 0 1"
+    }
+
     set folder [run::folder]
     set edges [file join $folder $name.div.txt]
+
+    # DIV edges: the whole waveform, or for a long run the rising edges
+    # inside a window found by meas, which keeps the file small. A meas that
+    # finds no edge prints an error, so DIV must run through the window.
+    set half [expr {$vdd / 2.0}]
+    if {[dict exists $params edges]} {
+        lassign [dict get $params edges] from to
+        set size [expr {int(($to - $from) * 4.0 / $period) + 20}]
+        set script [join [list \
+            "let tnext = [seconds $from]" \
+            "let count = 0" \
+            "while tnext < [seconds $to]" \
+            "  meas tran tdiv when v(DIV)=$half rise=1 td=\$&tnext" \
+            "  if tdiv <= tnext" \
+            "    break" \
+            "  end" \
+            "  if count >= $size" \
+            "    break" \
+            "  end" \
+            "  print tdiv >> $edges" \
+            "  let tnext = tdiv + 1e-10" \
+            "  let count = count + 1" \
+            "end"] \n]
+        file delete $edges
+    } else {
+        set script "wrdata $edges v(DIV)"
+    }
     set traces [file join $folder $name.traces.txt]
     set statusVectors {}
     foreach line $status {
@@ -439,9 +524,9 @@ proc model::run {params} {
         VI0 [expr {[dict exists $params vi0] ? [dict get $params vi0] : $vmid}] \
         IC {} \
         GRID [seconds [expr {[dict exists $params grid] ? [dict get $params grid] : 100e-12}]] \
-        TMAX [seconds [expr {[dict exists $params tmax] ? [dict get $params tmax] : 2e-12}]] \
+        TMAX [seconds [expr {[dict exists $params tmax] ? [dict get $params tmax] : 5e-12}]] \
         STOP [seconds [dict get $params stop]] \
-        OSDI $osdi EDGES $edges TRACES $traces STATUS [join $statusVectors " "]]
+        VCO_IN $vcoIn OSDI $osdi EDGE_SCRIPT $script TRACES $traces STATUS [join $statusVectors " "]]
     foreach file {terlok_osc.osdi terlok_pdm.osdi} {
         if {![file exists [file join $osdi $file]]} {
             error "$file is not built (make osdi)"
@@ -449,7 +534,11 @@ proc model::run {params} {
     }
     run::ngspice [run::deck ../model/terlok_loop.sp $name $values]
 
-    set div [rises $edges [expr {$vdd / 2.0}]]
+    if {[dict exists $params edges]} {
+        set div [listed $edges]
+    } else {
+        set div [rises $edges $half]
+    }
     set columns [run::columns $traces [expr {2 + [llength $status]}]]
     set trace [dict create time [lindex $columns 0] vc [lindex $columns 1] vi [lindex $columns 2]]
     foreach line $status column [lrange $columns 3 end] {

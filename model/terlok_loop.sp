@@ -33,7 +33,7 @@ vmid    V_MID   0       @V_MID@
 * ----------------------------------------------------------------------------
 * Loop
 * ----------------------------------------------------------------------------
-nosc    VC BAND0 BAND1 BAND2 BAND3 EN RST LOOP_EN CK DIV TCE S_P S_I S_R LKW osc
+nosc    @VCO_IN@ BAND0 BAND1 BAND2 BAND3 EN RST LOOP_EN CK DIV TCE S_P S_I S_R LKW osc
 npd     REF_PD DIV S_P S_R VP V_RST detector
 cp      VP      0       @C_P@
 nsp     VP VC S_P switch_p
@@ -50,8 +50,9 @@ nhi     VI V_MID HOLD switch_h
 pre_osdi @OSDI@/terlok_osc.osdi
 pre_osdi @OSDI@/terlok_pdm.osdi
 set num_threads=1
+set numdgt=12
 run
-wrdata @EDGES@ v(DIV)
+@EDGE_SCRIPT@
 linearize v(VC) v(VI) v(VP) @STATUS@
 wrdata @TRACES@ v(VC) v(VI) @STATUS@
 rusage
