@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join $check::root model model.tcl]
+source [file join $check::root model bench.tcl]
 
 set pi [expr {acos(-1.0)}]
 
@@ -120,3 +121,29 @@ check::equal "searched band is the slowest reaching the target" {model::searched
 check::fails "a band with two points" {model::frequency {0 {{0.25 4e9} {0.36 5e9}}} 0 0.3} "*2 table points*"
 check::fails "a garbled table" {model::frequency {0 {{0.25 4e9} {0.36 x} {0.47 6e9}}} 0 0.3} "*not a number*"
 check::fails "a target above every band" {model::searched_band $table 0.36 20e9} "*no band*"
+
+# ----------------------------------------------------------------------------
+# Edge lists printed by ngspice and register readings from traces
+# ----------------------------------------------------------------------------
+
+check::near "DIV edges printed by meas" {model::listed [file join $check::cases div_listed.txt]} \
+    {2.267848e-08 2.667848e-08 3.067848e-08} 1e-20
+check::fails "an error line among the edges" {model::listed [file join $check::cases div_listed_garbled.txt]} "*unreadable*"
+check::fails "edges out of order" {model::listed [file join $check::cases div_listed_order.txt]} "*out of order*"
+check::fails "a missing edge file" {model::listed [file join $check::cases none.txt]} "*no edge file*"
+
+# Bits rd0 to rd3 of a trace: 0 until 2 ns, then 5 (0101), then 10 (1010)
+set saved [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : {}}]
+set ::env(SIGNOFF_VDD) 0.7
+set trace [dict create time {0 1e-9 2e-9 3e-9 4e-9 5e-9} \
+    rd0 {0 0 0.7 0.7 0 0} rd1 {0 0 0 0 0.7 0.7} rd2 {0 0 0.7 0.7 0 0} rd3 {0 0 0 0 0.7 0.7}]
+check::equal "register value before any change" {model::value_at $trace rd 4 0.5e-9} 0
+check::equal "register value 5" {model::value_at $trace rd 4 2.5e-9} 5
+check::equal "register value 10, bits in the other order" {model::value_at $trace rd 4 4.5e-9} 10
+check::fails "a time beyond the trace" {model::value_at $trace rd 4 9e-9} "*no trace sample*"
+check::fails "a missing bit" {model::value_at $trace rd 5 2.5e-9} "*rd4*"
+if {$saved eq {}} {
+    unset ::env(SIGNOFF_VDD)
+} else {
+    set ::env(SIGNOFF_VDD) $saved
+}
