@@ -1,9 +1,8 @@
 # HANDOFF: behavioural loop model (branch h-model)
 
 This branch adds the behavioural loop model, the block fits on transistors, the `model` bench and the
-entry script shared with the `loop` bench. Everything below is text for the shared files, which this
-branch does not edit (the worktree's `signoff/terlok.toml` carries the same entries uncommitted, for
-`signoff sim`).
+entry script shared with the `loop` bench. Below is the text for the shared files, which this branch does
+not edit. The worktree's `signoff/terlok.toml` carries the toml entries uncommitted, for `signoff sim`.
 
 ## 1 What is in the branch
 
@@ -13,19 +12,19 @@ branch does not edit (the worktree's `signoff/terlok.toml` carries the same entr
 | `model/terlok_pdm.va` | charge-sampling detector with REF-first memory, and a smooth switch (OpenVAF) |
 | `model/terlok_loop.sp` | deck template of the behavioural loop |
 | `model/model.tcl` | `model::run` (one loop run) and the loop measurements |
-| `model/bench.tcl` | `model::bench`: bandwidth at N = 20, 24, 26, cold start, slow start |
+| `model/bench.tcl` | `model::bench`: bandwidth at N = 20, 24, 26, cold start with monitor and forced offset, slow start |
 | `model/terlok_ctrl_cosim.sv` | controller wrapper with one input and one output vector for d_cosim |
 | `bench/pll.tcl` | entry script: `tclsh bench/pll.tcl model`, `loop` or `fits` |
-| `bench/lib/fit.tcl` | `fit::all`, the block fits on transistors, and `fit::report` |
+| `bench/lib/fit.tcl` | `fit::all` (the block fits on transistors) and `fit::report` |
 | `bench/fit_vco.sp`, `fit_pd.sp`, `fit_swctl.sp`, `fit_startup.sp` | the fit decks |
 | `tests/unit/model.test.tcl`, `tests/unit/fit.test.tcl` | unit tests of every measurement added |
 | `tests/cases/slf_*.spice`, `tests/cases/div_*.txt` | their inputs |
 
-`tclsh bench/pll.tcl loop` runs the fits and then `source bench/lib/core.tcl; core::loop $fits`; it stops
+`tclsh bench/pll.tcl loop` runs the fits and then `source bench/lib/core.tcl; core::loop $fits`. It stops
 with "core.tcl missing" until the loop branch provides that file.
 
-The wrapper needs `rtl/terlok_ctrl.sv` from the logic branch. This branch does not hold it: the runs below
-used a local copy of the logic branch's work in progress, built into `build/` and never committed.
+The branch has merged h-logic (commit 2bab5bf) for `rtl/terlok_ctrl.sv`. In that merge the logic branch's
+HANDOFF.md was replaced by this one; read the logic branch's own copy on h-logic.
 
 ## 2 signoff/terlok.toml
 
@@ -77,8 +76,8 @@ build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
 	openvaf $< -o $@
 
-# vlnggen names the library after the first .v file and reads SystemVerilog
-# with -sv, so the wrapper is copied under a .v name into a clean folder.
+# vlnggen names the library after the first .v file, so the wrapper is
+# copied under a .v name into a clean folder and read with -sv.
 cosim: $(COSIM)
 
 $(COSIM): model/terlok_ctrl_cosim.sv rtl/terlok_ctrl.sv
@@ -88,23 +87,18 @@ $(COSIM): model/terlok_ctrl_cosim.sv rtl/terlok_ctrl.sv
 	test -f $@
 ```
 
-`lock` and `test` must depend on `osdi` and `cosim` as well as `netlists`, because `[spice] osdi` makes every
-simulation load the two libraries and the model bench loads the controller library.
+`lock` and `test` must depend on `osdi` and `cosim` as well as `netlists`: `[spice] osdi` makes every
+simulation load the two OSDI libraries, and the model bench loads the controller library. `vlnggen` exits 0
+after a Verilator error, hence the closing `test -f`.
 
 ## 4 signoff/pending
 
-Rows to remove once the lead has run the model bench at the three corners and they pass:
-`terlok:spec:loop_bandwidth`, `terlok:spec:lock_time`, `terlok_model`. Rows that stay, with a new reason:
-
-```
-terlok:spec:monitor_count   the model bench does not yet run two monitor windows in lock
-terlok:spec:monitor_quiet   the model bench does not yet run two monitor windows in lock
-terlok:spec:loss_of_lock    the model bench does not yet force the 1 % offset with VC held
-```
+The model bench prints every figure of the model rows except `jitter_rms_ps`. Rows that pass at the three
+corners when the lead runs the bench leave the list: `terlok:spec:loop_bandwidth`, `terlok:spec:lock_time`,
+`terlok:spec:monitor_count`, `terlok:spec:monitor_quiet`, `terlok:spec:loss_of_lock` and `terlok_model`. The
+jitter rows stay with `noise_budget`, which is not built.
 
 FIGURES
-
-FAILURES
 
 ## 6 Design notes (doc/design_notes.rst)
 
@@ -123,26 +117,35 @@ flat, so no event function is needed (OpenVAF's cross, timer, transition, idtmod
 wrong results). The frequency is interpolated per band as ln f, quadratic through the fitted points at VC =
 0.25, 0.36 and 0.47 V and straight beyond them. RST pulls the phase to the point from which the first DIV edge
 comes the fitted latency after the release, and EN scales the frequency by a first-order supply with the fitted
-time constant.
+time constant. A free-running oscillator at 6 GHz kept its DIV edges within 0.6 fs of an ideal 4 ns grid over
+900 divider cycles (3.6 µs), so the integrated phase loses no precision over a cold start.
 
-The detector is a second Verilog-A module. Three memory nodes, each driven to 0 or 1 in about a picosecond, hold
-whether DIV, REF and S_P have been seen in the cycle. I_PD = K_PD·C_P discharges C_P while DIV has been seen and
-neither REF nor S_P has. S_P clears the REF memory and S_R the other two, so a REF edge that comes after S_P and
-before the next DIV keeps the next window shut and leaves VP at V_RST, the defined speed-up over the whole cycle
-that finding L3 asks for. The detector sees REF moved by the fitted zero offset θ0. C_P, C_C and C_I are the
-values of terlok_slf at the corner, and the switches are smooth conductances of 1.5 kΩ (S_P), 2 kΩ (S_I) and
-5 kΩ (HOLD).
+The detector is a second Verilog-A module. Three memory nodes, each driven to 0 or 1 in about a picosecond,
+hold whether DIV, REF and S_P have been seen in the cycle. I_PD = K_PD·C_P discharges C_P while DIV has been
+seen and neither REF nor S_P has. S_P clears the REF memory and S_R the other two, so a REF edge that comes
+after S_P and before the next DIV keeps the next window shut and leaves VP at V_RST. This is the defined sign
+over the whole cycle that finding L3 asks for, and the transistor detector must show the same on its own bench.
+The detector sees REF moved by the fitted zero offset θ0. C_P, C_C and C_I are the values of terlok_slf at the
+corner, and the switches are smooth conductances of 1.5 kΩ (S_P), 2 kΩ (S_I) and 5 kΩ (HOLD).
 
-The controller ``rtl/terlok_ctrl.sv`` runs inside the model through d_cosim, compiled by Verilator with ngspice's
-``vlnggen`` script. Its ports are packed into one input and one output vector (``model/terlok_ctrl_cosim.sv``),
-since the shim lists ports in its own order, and the shim takes each vector most significant bit first. The
-bridges act in 0.1 ps and the shim's outputs after 1 ps, against the 1 ns default. The DAC bridges start
-UNKNOWN, and a two-state output that never changes would stay so, so they read UNKNOWN as 0.
+The controller ``rtl/terlok_ctrl.sv`` runs inside the model through d_cosim, compiled by Verilator with
+ngspice's ``vlnggen`` script. Its ports are packed into one input and one output vector
+(``model/terlok_ctrl_cosim.sv``), since the shim lists ports in its own order, and the shim takes each vector
+most significant bit first. The bridges act in 0.1 ps and the shim's outputs after 1 ps, against the 1 ns
+default. The DAC bridges start UNKNOWN, and a two-state output that never changes would stay so, so they read
+UNKNOWN as 0.
 
-A free-running oscillator at 6 GHz kept its DIV edges within 0.6 fs of an ideal 4 ns grid over 900 divider
-cycles (3.6 µs, time step at most 2 ps), so the integrated phase loses no precision over a cold start. The
-model's time step is held at 2 ps, because the outputs are algebraic in the phase and the simulator's error
-control does not see their edges.
+The model's time step is held at 5 ps or less, because the outputs are algebraic in the phase and the
+simulator's error control does not see their edges. A phase-step run at tt gave REF-to-DIV offsets within
+0.035 ps of the same run at 2 ps, in half the CPU time.
+
+The model bench runs the loop at N = 20, 24 and 26 from its locked point twice, once with a 5 ps reference
+phase step and once without. The difference of the DIV edges is the step response, and its discrete Fourier
+transform gives the −3 dB frequency of the reference-to-output transfer. A cold start at N = 24 then runs the
+controller from reset through the band search to lock, two monitor windows of 1,024 reference cycles (the
+reading is taken from the LAST_COUNT register on reg_rdata) and a forced 1 % offset, for which VC is sampled and
+held and a step of ln(1.01)/G_c is added at the oscillator input. Last, a run with fixed controls starts one band
+below the band that the search chose, with VC and VI at V_MID and the first DIV edge 0.3 ns after REF.
 ```
 
 A new subsection for section 2, after 2.8:
@@ -151,21 +154,29 @@ A new subsection for section 2, after 2.8:
 2.9 Loop model and block fits
 -----------------------------
 
-The first co-simulation of the controller left every output at its reset value or unknown: the d_cosim shim
-takes the bits of a vector most significant first, and they had been listed least significant first. The
+The first co-simulation of the controller left every output at its reset value or unknown, because the d_cosim
+shim takes the bits of a vector most significant first and they had been listed least significant first. The
 vectors are now listed from the top bit down.
 
 The detector fit deck failed its operating point at tt (singular matrix at the detector's dummy gates and the
 filter's switch complements), although the detector bench with pulse sources converges. The fit deck carries a
-10 Gohm-per-volt shunt (``rshunt=1e9``), as the divider decks do.
+shunt of 1 Gohm on every node (``rshunt=1e9``), as the switch timing bench does.
 
 The startup fit first ran the bias, regulator and ring for 90 ns and took 196 s of CPU at tt, half of the fit
-budget. It now stops 44 ns after EN and takes the settled levels from its last 8 ns (94 s at tt). VRING settles
-within 1 % in at most 27 ns at the three corners.
+budget. It now stops 44 ns after EN and takes the settled levels from its last 8 ns (94 s at tt).
+
+The first cold start with two monitor windows wrote every DIV sample (6.4 million points over 12.9 µs), and
+``wrdata`` of an edge vector collected by ``meas`` crashed ngspice. The edges between 2 and 4.5 µs are now
+printed one by one by ``meas`` into a file, and the step limit went from 2 ps to 5 ps, which cut the run from
+about 12 to 5 minutes of CPU.
 
 The wrapper's first comment began with the word Verilator, which Verilator reads as a directive
 (BADVLTPRAGMA), and ``vlnggen`` names its library after the first ``.v`` file, so a call with only ``.sv``
 files wrote a hidden ``.so``. The comment was reworded, and the build copies the wrapper under a ``.v`` name.
+
+At ss_hot the band search ended on band 13, whose frequency at V_MID is 5.976 GHz, 0.4 % under the target and
+inside the 0.8 % resolution of the 128-cycle count. The loop still locked from it, and the table-based lock
+point of the bandwidth run (band 14) differs from the searched band for that reason.
 ```
 
 ## 7 Review rows (doc/design_review.rst, section 3)
@@ -185,18 +196,18 @@ files wrote a hidden ``.so``. The comment was reworded, and the build copies the
      - The model and the loop bench take their presets from the block fits of the same script
        (``bench/pll.tcl``, ``fit::all``). The model shows lock from the band that the co-simulated search
        leaves, from V_MID.
-     - model bench cold start at every corner: cold_start_band, lock_time_us, settle_time_us.
+     - model bench cold start at every corner (cold_start_band, lock_time_us, settle_time_us).
    * - R2
      - β spread of 3.4 : 1 could take the bandwidth over 25 MHz at ff_cold or at 5 GHz.
      - B
      - Bandwidth measured by the model at each corner for N = 20, 24 and 26, from the response to a 5 ps
-       reference phase step against a run without the step; the row takes the largest.
-     - model bench, row loop_bandwidth (figures bandwidth_mhz_n20, _n24, _n26).
+       reference phase step against a run without the step. The row takes the largest.
+     - model bench, row loop_bandwidth (figures bandwidth_mhz_n20, _n24 and _n26).
    * - R6
      - A slow start with a late first DIV edge drove VP to 0 and slowed the ring further.
      - A
      - REF-first memory in the detector model (VP left at V_RST when REF comes first, including a REF edge
-       during the precharge); counter restarted from REF by the controller.
-     - model bench slow start at every corner: band one step below the searched band, VC and VI at V_MID, first
-       DIV 0.3 ns after REF; figures slow_start_ok and slow_start_settle_us.
+       during the precharge). The controller restarts the counter from REF.
+     - model bench slow start at every corner: band one step below the searched band, VC and VI at V_MID,
+       first DIV 0.3 ns after REF (figures slow_start_ok and slow_start_settle_us).
 ```
