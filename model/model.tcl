@@ -323,8 +323,11 @@ proc model::first_rise {times values level {from 0.0}} {
 # rising times), and either band and release (fixed controls: the loop
 # closed from the start, RST released at release) or cosim 1 (the
 # controller drives every control from a reset released at reset). Optional:
-# vc0, vi0, vp0, tmax, grid. Returns div (DIV rising times), ref, and a
-# trace dictionary (time, vc, vi and the controller's status lines).
+# vc0, vi0, vp0, tmax, grid; edges {from to} to keep only the DIV edges in a
+# window; freeze {time offset} to hold VC and add an offset from a time;
+# address and rdata 1 to read a register on reg_rdata (cosim only). Returns
+# div (DIV rising times), ref, period and a trace dictionary (time, vc, vi
+# and the controller's lines).
 
 proc model::seconds {value} {
     return [format %.9g $value]
