@@ -445,8 +445,8 @@ proc fit::swctl {} {
 # ----------------------------------------------------------------------------
 # Ring supply and references from EN
 # ----------------------------------------------------------------------------
-# Levels are the means of the last 8 ns, 36 ns after EN; the ring supply's time constant is
-# the time from EN to 63 % of its move.
+# The ring supply's level is the mean of the last 8 ns, 36 ns after EN, and
+# its time constant the time from EN to 63 % of its move.
 
 proc fit::startup {} {
     set vdd $::env(SIGNOFF_VDD)
@@ -462,9 +462,35 @@ proc fit::startup {} {
         error "EN never rose"
     }
     lassign [settling $times $vRing $start [expr {1.0 - exp(-1.0)}] $tail] vring tau
-    lassign [settling $times $vRst $start 0.5 $tail] vReset
-    set vMidLevel [measure::average $times $vMid [expr {$stop - $tail}] $stop]
-    return [dict create vring $vring ldo_tau $tau v_rst $vReset v_mid $vMidLevel]
+    return [dict create vring $vring ldo_tau $tau]
+}
+
+# ----------------------------------------------------------------------------
+# Settled V_RST and V_MID
+# ----------------------------------------------------------------------------
+# V_RST settles in up to 64 ns (ss_hot), longer than the ring supply, so the
+# bias block runs alone for 160 ns. The levels are the means of the last
+# 10 ns, and each must have moved by less than 1 mV over the 20 ns before.
+
+proc fit::bias {} {
+    set vdd $::env(SIGNOFF_VDD)
+    set enable 1e-9
+    set stop 160e-9
+    set tail 10e-9
+    set waves [file join [run::folder] fit_bias.txt]
+    run::ngspice [run::deck fit_bias.sp fit_bias [dict create TEN $enable STOP $stop WAVES $waves]]
+    lassign [run::columns $waves 3] times vRst vMid en
+    file delete $waves
+    set result {}
+    foreach {key wave} [list v_rst $vRst v_mid $vMid] {
+        set final [measure::average $times $wave [expr {$stop - $tail}] $stop]
+        set before [measure::average $times $wave [expr {$stop - 3 * $tail}] [expr {$stop - 2 * $tail}]]
+        if {abs($final - $before) > 1e-3} {
+            error "$key still moves by [format %.2f [expr {($final - $before) * 1e3}]] mV at the end of the bias run"
+        }
+        dict set result $key $final
+    }
+    return $result
 }
 
 # ----------------------------------------------------------------------------
@@ -490,7 +516,7 @@ proc fit::all {} {
     dict set fits c_p [capacitor $netlist terlok_slf CP $cscale]
     dict set fits c_c [capacitor $netlist terlok_slf CC $cscale]
     dict set fits c_i [capacitor $netlist terlok_slf CI $cscale]
-    set fits [dict merge $fits [startup]]
+    set fits [dict merge $fits [startup] [bias]]
     lassign [pd] kpd theta0
     dict set fits kpd $kpd
     dict set fits theta0 $theta0

@@ -174,9 +174,10 @@ The wrapper's first comment began with the word Verilator, which Verilator reads
 (BADVLTPRAGMA), and ``vlnggen`` names its library after the first ``.v`` file, so a call with only ``.sv``
 files wrote a hidden ``.so``. The comment was reworded, and the build copies the wrapper under a ``.v`` name.
 
-At ss_hot the band search ended on band 13, whose frequency at V_MID is 5.976 GHz, 0.4 % under the target and
-inside the 0.8 % resolution of the 128-cycle count. The loop still locked from it, and the table-based lock
-point of the bandwidth run (band 14) differs from the searched band for that reason.
+At ss_hot and ff_cold the band search ended one band below the table's choice, on band 13 (5.976 GHz at V_MID,
+0.4 % under the target) and band 5 (5.988 GHz, 0.2 % under). Both lie inside the 0.8 % resolution of the
+128-cycle count, so the search can end on a band slightly slow at V_MID rather than on the fast side. The loop
+locked from both, and the slow-start run starts one band below the band that the search chose, not the table's.
 ```
 
 ## 7 Review rows (doc/design_review.rst, section 3)
