@@ -16,7 +16,7 @@ not edit. The worktree's `signoff/terlok.toml` carries the toml entries uncommit
 | `model/terlok_ctrl_cosim.sv` | controller wrapper with one input and one output vector for d_cosim |
 | `bench/pll.tcl` | entry script: `tclsh bench/pll.tcl model`, `loop` or `fits` |
 | `bench/lib/fit.tcl` | `fit::all` (the block fits on transistors) and `fit::report` |
-| `bench/fit_vco.sp`, `fit_pd.sp`, `fit_swctl.sp`, `fit_startup.sp` | the fit decks |
+| `bench/fit_vco.sp`, `fit_pd.sp`, `fit_swctl.sp`, `fit_startup.sp`, `fit_bias.sp` | the fit decks |
 | `tests/unit/model.test.tcl`, `tests/unit/fit.test.tcl` | unit tests of every measurement added |
 | `tests/cases/slf_*.spice`, `tests/cases/div_*.txt` | their inputs |
 
@@ -163,7 +163,10 @@ filter's switch complements), although the detector bench with pulse sources con
 shunt of 1 Gohm on every node (``rshunt=1e9``), as the switch timing bench does.
 
 The startup fit first ran the bias, regulator and ring for 90 ns and took 196 s of CPU at tt, half of the fit
-budget. It now stops 44 ns after EN and takes the settled levels from its last 8 ns (94 s at tt).
+budget. It was cut to 44 ns after EN, which is long enough for VRING (at most 27 ns) but not for V_RST: at ss_hot
+it read 0.560 V against 0.610 V settled, which would have moved the model's lock offset by about 90 ps. V_RST and
+V_MID now come from a run of the bias block alone for 160 ns, which fails unless both have moved by less than
+1 mV over its last 30 ns (120 s of CPU at ss_hot).
 
 The first cold start with two monitor windows wrote every DIV sample (6.4 million points over 12.9 µs), and
 ``wrdata`` of an edge vector collected by ``meas`` crashed ngspice. The edges between 2 and 4.5 µs are now
