@@ -98,7 +98,44 @@ corners when the lead runs the bench leave the list: `terlok:spec:loop_bandwidth
 `terlok:spec:monitor_count`, `terlok:spec:monitor_quiet`, `terlok:spec:loss_of_lock` and `terlok_model`. The
 jitter rows stay with `noise_budget`, which is not built.
 
-FIGURES
+## 5 Figures measured
+
+Every figure below comes from `signoff sim signoff/terlok.toml model --corner C` on this branch at commit
+f099752, with the fits on the schematic netlists of this branch (the ten cells as on main at c1889d0) and the
+loop runs on the model, the controller co-simulated from `rtl/terlok_ctrl.sv` of h-logic 2bab5bf. No jitter
+figure is given. The fitted block figures per corner are listed first.
+
+| fit | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| C_P, C_C, C_I (pF, fF, pF) | 1.00, 20.0, 1.00 | 1.15, 23.0, 1.15 | FF_C |
+| VRING (V), time constant from EN (ns) | 0.5479, 11.53 | 0.5476, 14.18 | FF_VRING |
+| V_RST, V_MID (V) | 0.6018, 0.3593 | 0.6103, 0.3598 | FF_VRST |
+| K_PD (mV/ps), zero offset θ0 (ps) | 0.5612, −13.4 | 0.5679, −8.8 | FF_KPD |
+| divider latency after RST (VCO cycles) | 6.36 | 7.51 | FF_LAT |
+| DIV high, TCE lead, S_R lead (VCO cycles) | 2.06, 5.91, 5.82 | 2.09, 5.89, 5.75 | FF_DIV |
+| S_P delay, T_PROP, T_INT (ps) | 1356.5, 499.2, 3465.6 | 1369.7, 498.5, 3452.4 | FF_SP |
+| gaps S_P to S_I, S_I to S_P, S_P to S_R (ps) | 17.5, 17.5, 25.5 | 24.1, 24.7, 34.6 | FF_GAP |
+| band 0 at 0.25 V, band 15 at 0.47 V (GHz) | 3.776, 9.064 | 3.048, 7.260 | FF_BAND |
+
+The model figures per corner are listed below.
+
+| figure | tt | ss_hot | ff_cold | row |
+|---|---|---|---|---|
+| bandwidth at N = 20, 24, 26 (MHz) | 15.59, 15.43, 15.45 | 15.78, 16.63, 16.18 | FF_BW | |
+| bandwidth_mhz (largest) | 15.59 | 16.63 | FF_BWMAX | loop_bandwidth ≤ 25, met |
+| lock_time_us | 2.5065 | 2.5065 | FF_LOCK | lock_time ≤ 3, met |
+| settle_time_us | 2.550 | 2.582 | FF_SETTLE | settle_time ≤ 3 (new project row), met |
+| band chosen by the search | 10 | 13 | FF_BAND_CHOSEN | |
+| monitor_error (counts), both windows read 1,024 | 0 | 0 | FF_MON | monitor_count ≤ 1, met |
+| monitor_flags | 0 | 0 | FF_FLAGS | monitor_quiet = 0, met |
+| lol_windows (flag after the forced 1 % offset) | 1 (LOL after 107 ns) | 1 (131 ns) | FF_LOL | loss_of_lock ≤ 2, met |
+| slow start: settled (slow_start_ok), time (µs) | 1, 0.200 | 1, 0.400 | FF_SLOW | R6 and L3 case |
+| cpu_s of the whole bench | 957.5 | 990.9 | FF_CPU | |
+
+The CPU time is over the 15 minutes a corner aimed at. The fits take 585 to 612 s of it (vco 175 to 191 s,
+startup 149 to 153 s, bias 108 s, swctl 104 to 117 s, pd 44 to 47 s), about the 10 minutes aimed at for the
+fits, and the cold start with two monitor windows and the forced offset 332 to 335 s. The machine was loaded
+during these runs; the same startup and swctl runs took 94 s and 58 s on a quieter machine.
 
 ## 6 Design notes (doc/design_notes.rst)
 
