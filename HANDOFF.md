@@ -100,42 +100,47 @@ jitter rows stay with `noise_budget`, which is not built.
 
 ## 5 Figures measured
 
-Every figure below comes from `signoff sim signoff/terlok.toml model --corner C` on this branch at commit
-f099752, with the fits on the schematic netlists of this branch (the ten cells as on main at c1889d0) and the
-loop runs on the model, the controller co-simulated from `rtl/terlok_ctrl.sv` of h-logic 2bab5bf. No jitter
-figure is given. The fitted block figures per corner are listed first.
+Every figure below comes from `signoff sim signoff/terlok.toml model --corner C` on this branch with the code
+of commit f099752. The fits ran on the schematic netlists of this branch (the ten cells as on main at c1889d0,
+before the divider and bias branches), and the loop runs on the model, with the controller co-simulated from
+`rtl/terlok_ctrl.sv` of h-logic 2bab5bf. No jitter figure is given. The fitted block figures per corner are
+listed first.
 
 | fit | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| C_P, C_C, C_I (pF, fF, pF) | 1.00, 20.0, 1.00 | 1.15, 23.0, 1.15 | FF_C |
-| VRING (V), time constant from EN (ns) | 0.5479, 11.53 | 0.5476, 14.18 | FF_VRING |
-| V_RST, V_MID (V) | 0.6018, 0.3593 | 0.6103, 0.3598 | FF_VRST |
-| K_PD (mV/ps), zero offset θ0 (ps) | 0.5612, −13.4 | 0.5679, −8.8 | FF_KPD |
-| divider latency after RST (VCO cycles) | 6.36 | 7.51 | FF_LAT |
-| DIV high, TCE lead, S_R lead (VCO cycles) | 2.06, 5.91, 5.82 | 2.09, 5.89, 5.75 | FF_DIV |
-| S_P delay, T_PROP, T_INT (ps) | 1356.5, 499.2, 3465.6 | 1369.7, 498.5, 3452.4 | FF_SP |
-| gaps S_P to S_I, S_I to S_P, S_P to S_R (ps) | 17.5, 17.5, 25.5 | 24.1, 24.7, 34.6 | FF_GAP |
-| band 0 at 0.25 V, band 15 at 0.47 V (GHz) | 3.776, 9.064 | 3.048, 7.260 | FF_BAND |
+| C_P, C_C, C_I (pF, fF, pF) | 1.00, 20.0, 1.00 | 1.15, 23.0, 1.15 | 0.85, 17.0, 0.85 |
+| VRING (V), time constant from EN (ns) | 0.5479, 11.53 | 0.5476, 14.18 | 0.5456, 9.34 |
+| V_RST, V_MID (V) | 0.6018, 0.3593 | 0.6103, 0.3598 | 0.5989, 0.3586 |
+| K_PD (mV/ps), zero offset θ0 (ps) | 0.5612, −13.4 | 0.5679, −8.8 | 0.5878, −18.2 |
+| divider latency after RST (VCO cycles) | 6.36 | 7.51 | 6.27 |
+| DIV high, TCE lead, S_R lead (VCO cycles) | 2.06, 5.91, 5.82 | 2.09, 5.89, 5.75 | 2.05, 5.93, 5.86 |
+| S_P delay, T_PROP, T_INT (ps) | 1356.5, 499.2, 3465.6 | 1369.7, 498.5, 3452.4 | 1348.6, 499.9, 3474.6 |
+| gaps S_P to S_I, S_I to S_P, S_P to S_R (ps) | 17.5, 17.5, 25.5 | 24.1, 24.7, 34.6 | 12.8, 12.5, 19.3 |
+| band 0 at 0.25 V, band 15 at 0.47 V (GHz) | 3.776, 9.064 | 3.048, 7.260 | 4.563, 11.222 |
 
 The model figures per corner are listed below.
 
 | figure | tt | ss_hot | ff_cold | row |
 |---|---|---|---|---|
-| bandwidth at N = 20, 24, 26 (MHz) | 15.59, 15.43, 15.45 | 15.78, 16.63, 16.18 | FF_BW | |
-| bandwidth_mhz (largest) | 15.59 | 16.63 | FF_BWMAX | loop_bandwidth ≤ 25, met |
-| lock_time_us | 2.5065 | 2.5065 | FF_LOCK | lock_time ≤ 3, met |
-| settle_time_us | 2.550 | 2.582 | FF_SETTLE | settle_time ≤ 3 (new project row), met |
-| band chosen by the search | 10 | 13 | FF_BAND_CHOSEN | |
-| monitor_error (counts), both windows read 1,024 | 0 | 0 | FF_MON | monitor_count ≤ 1, met |
-| monitor_flags | 0 | 0 | FF_FLAGS | monitor_quiet = 0, met |
-| lol_windows (flag after the forced 1 % offset) | 1 (LOL after 107 ns) | 1 (131 ns) | FF_LOL | loss_of_lock ≤ 2, met |
-| slow start: settled (slow_start_ok), time (µs) | 1, 0.200 | 1, 0.400 | FF_SLOW | R6 and L3 case |
-| cpu_s of the whole bench | 957.5 | 990.9 | FF_CPU | |
+| bandwidth at N = 20, 24, 26 (MHz) | 15.59, 15.43, 15.45 | 15.78, 16.63, 16.18 | 15.13, 15.16, 15.49 | |
+| bandwidth_mhz (largest) | 15.59 | 16.63 | 15.49 | loop_bandwidth ≤ 25, met |
+| lock_time_us | 2.5065 | 2.5065 | 2.5065 | lock_time ≤ 3, met |
+| settle_time_us | 2.550 | 2.582 | 2.502 | settle_time ≤ 3 (new project row), met |
+| band chosen by the search | 10 | 13 | 5 | |
+| monitor_error (counts), both windows read 1,024 | 0 | 0 | 0 | monitor_count ≤ 1, met |
+| monitor_flags | 0 | 0 | 0 | monitor_quiet = 0, met |
+| lol_windows (flag after the forced 1 % offset) | 1 (LOL after 107 ns) | 1 (131 ns) | 1 (115 ns) | loss_of_lock ≤ 2, met |
+| slow start: settled (slow_start_ok), time (µs) | 1, 0.200 | 1, 0.400 | 1, 0.248 | R6 and L3 case |
+| cpu_s of the whole bench | 957.5 | 990.9 | 851.4 | |
 
-The CPU time is over the 15 minutes a corner aimed at. The fits take 585 to 612 s of it (vco 175 to 191 s,
-startup 149 to 153 s, bias 108 s, swctl 104 to 117 s, pd 44 to 47 s), about the 10 minutes aimed at for the
-fits, and the cold start with two monitor windows and the forced offset 332 to 335 s. The machine was loaded
-during these runs; the same startup and swctl runs took 94 s and 58 s on a quieter machine.
+The CPU time is at or over the 15 minutes a corner aimed at. The fits take 475 to 612 s of it (vco 174 to
+191 s, startup 96 to 153 s, bias 90 to 108 s, swctl 79 to 117 s, pd 36 to 47 s), about the 10 minutes aimed at
+for the fits, and the cold start with two monitor windows and the forced offset about 330 s. The machine was
+loaded during these runs, and the same decks vary by up to 50 % in CPU time between runs.
+
+Every model row except the jitter rows is met at the three corners. The lock flag rises 2.5065 µs after reset at
+every corner, a time that the controller's sequence sets (wait, four search windows, 48 cycles in LKW); the
+phase has settled to 1 ps before or within 80 ns of it.
 
 ## 6 Design notes (doc/design_notes.rst)
 
