@@ -257,3 +257,17 @@ locked from both, and the slow-start run starts one band below the band that the
      - model bench slow start at every corner: band one step below the searched band, VC and VI at V_MID,
        first DIV 0.3 ns after REF (figures slow_start_ok and slow_start_settle_us).
 ```
+
+## 8 Open points
+
+- The jitter rows (`jitter_rms_ps`) are not printed: the noise budget is not built.
+- The model bench takes 851 to 991 s of CPU a corner, over the 15 minutes aimed at (section 5).
+- The detector model has the defined sign over the whole cycle that finding L3 asks for. Whether the transistor
+  detector has it is for its own bench to show; the model does not check it.
+- The divider latency after RST is fitted from one release (6.3 to 7.5 VCO cycles). The counter's notes give 6 to
+  8 cycles, since the prescaler's phase during RST is unknown, so the model's first DIV edge after a release can
+  be a cycle off the transistor divider's.
+- The fits ran on the cells as on main at c1889d0. The divider branch gives the prescaler an RST port; the loop
+  branch already ties it low in `fit_vco.sp` and `fit_startup.sp` (commit fbf9b5e), and that change must come
+  with the merge.
+- `tclsh bench/pll.tcl loop` was not run on this branch, since `bench/lib/core.tcl` lives on the loop branch.
