@@ -8,8 +8,8 @@
 .include @ROOT@/design/terlok_divider.spice
 .param mismatch=0
 
-* The clocked logic holds dynamic nodes with no DC path, so the operating
-* point fails without a shunt on every node (at most 0.7 nA each).
+* The detector holds a node with no DC path (the matrix is singular at
+* xpd.ndum without it), so the bench sets a shunt of at most 0.7 nA a node.
 .option method=trap rshunt=1e9
 
 * ----------------------------------------------------------------------------

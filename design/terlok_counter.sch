@@ -17,18 +17,18 @@ C {ipin.sym} 0 -200 0 0 {name=p7 lab=RST}
 C {opin.sym} 0 -170 0 0 {name=p8 lab=MC}
 C {opin.sym} 0 -140 0 0 {name=p9 lab=DIV}
 C {opin.sym} 0 -110 0 0 {name=p10 lab=TCE}
-C {asap7_pfet.sym} 400 -200 0 0 {name=NPR model=pmos_lvt nfin=1 l=20n}
+C {asap7_pfet.sym} 400 -200 0 0 {name=NPR model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 420 -230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 380 -200 0 0 {name=l2 lab=RST}
 C {lab_pin.sym} 420 -170 0 0 {name=l3 lab=RSTB}
 C {lab_pin.sym} 420 -200 0 0 {name=l4 lab=VDD}
-T {1 fin: RST is static within a count} 460 -220 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 820 -200 0 0 {name=NNR model=nmos_lvt nfin=1 l=20n}
+T {2 fins: RSTB must turn the stage 0 foot on within one CK2 low phase} 460 -220 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 820 -200 0 0 {name=NNR model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 840 -230 0 0 {name=l5 lab=RSTB}
 C {lab_pin.sym} 800 -200 0 0 {name=l6 lab=RST}
 C {lab_pin.sym} 840 -170 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 840 -200 0 0 {name=l8 lab=VSS}
-T {1 fin: as the PMOS beside it} 880 -220 0 0 0.15 0.15 {}
+T {2 fins: as the PMOS beside it} 880 -220 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1240 -200 0 0 {name=NP01 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 1260 -230 0 0 {name=l9 lab=A0}
 C {lab_pin.sym} 1220 -200 0 0 {name=l10 lab=CK2}
@@ -36,17 +36,17 @@ C {lab_pin.sym} 1260 -170 0 0 {name=l11 lab=X0}
 C {lab_pin.sym} 1260 -200 0 0 {name=l12 lab=VDD}
 T {2 fins: clocked device next to X0} 1300 -220 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1660 -200 0 0 {name=NP02 model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1680 -230 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 1680 -230 0 0 {name=l13 lab=G0}
 C {lab_pin.sym} 1640 -200 0 0 {name=l14 lab=O4}
 C {lab_pin.sym} 1680 -170 0 0 {name=l15 lab=A0}
 C {lab_pin.sym} 1680 -200 0 0 {name=l16 lab=VDD}
-T {2 fins: as NP01} 1720 -220 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 2080 -200 0 0 {name=NP03 model=pmos_lvt nfin=2 l=20n}
+T {2 fins: as NP01, three in series} 1720 -220 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 2080 -200 0 0 {name=NP03 model=pmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 2100 -230 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 2060 -200 0 0 {name=l18 lab=RSTB}
-C {lab_pin.sym} 2100 -170 0 0 {name=l19 lab=A0}
+C {lab_pin.sym} 2100 -170 0 0 {name=l19 lab=X0}
 C {lab_pin.sym} 2100 -200 0 0 {name=l20 lab=VDD}
-T {2 fins: reset pull-up, loads a one into O0} 2140 -220 0 0 0.15 0.15 {}
+T {1 fin: holds X0 high in reset, while the foot is off} 2140 -220 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 2500 -200 0 0 {name=NN01 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2520 -230 0 0 {name=l21 lab=X0}
 C {lab_pin.sym} 2480 -200 0 0 {name=l22 lab=O4}
@@ -707,8 +707,64 @@ C {lab_pin.sym} 720 3870 0 0 {name=l458 lab=VSS}
 C {capa.sym} 880 3840 0 0 {name=CW52 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 880 3810 0 0 {name=l459 lab=Y4}
 C {lab_pin.sym} 880 3870 0 0 {name=l460 lab=VSS}
+C {asap7_pfet.sym} 400 2800 0 0 {name=NP06 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 420 2770 0 0 {name=l461 lab=VDD}
+C {lab_pin.sym} 380 2800 0 0 {name=l462 lab=I0}
+C {lab_pin.sym} 420 2830 0 0 {name=l463 lab=G0}
+C {lab_pin.sym} 420 2800 0 0 {name=l464 lab=VDD}
+T {2 fins: as NP01} 460 2780 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 820 2800 0 0 {name=NP07 model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 840 2770 0 0 {name=l465 lab=VDD}
+C {lab_pin.sym} 800 2800 0 0 {name=l466 lab=I3}
+C {lab_pin.sym} 840 2830 0 0 {name=l467 lab=G0}
+C {lab_pin.sym} 840 2800 0 0 {name=l468 lab=VDD}
+T {2 fins: as NP01} 880 2780 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1240 2800 0 0 {name=NN07 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1260 2770 0 0 {name=l469 lab=X0}
+C {lab_pin.sym} 1220 2800 0 0 {name=l470 lab=I0}
+C {lab_pin.sym} 1260 2830 0 0 {name=l471 lab=F0}
+C {lab_pin.sym} 1260 2800 0 0 {name=l472 lab=VSS}
+T {2 fins: as NN01} 1300 2780 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1660 2800 0 0 {name=NN08 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1680 2770 0 0 {name=l473 lab=F0}
+C {lab_pin.sym} 1640 2800 0 0 {name=l474 lab=I3}
+C {lab_pin.sym} 1680 2830 0 0 {name=l475 lab=B0}
+C {lab_pin.sym} 1680 2800 0 0 {name=l476 lab=VSS}
+T {2 fins: series with NN07} 1720 2780 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 2080 2800 0 0 {name=NPK1 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2100 2770 0 0 {name=l477 lab=VDD}
+C {lab_pin.sym} 2060 2800 0 0 {name=l478 lab=RSTB}
+C {lab_pin.sym} 2100 2830 0 0 {name=l479 lab=Y1}
+C {lab_pin.sym} 2100 2800 0 0 {name=l480 lab=VDD}
+T {1 fin: holds Y1 in reset, X1 is low} 2140 2780 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 2500 2800 0 0 {name=NPK2 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2520 2770 0 0 {name=l481 lab=VDD}
+C {lab_pin.sym} 2480 2800 0 0 {name=l482 lab=RSTB}
+C {lab_pin.sym} 2520 2830 0 0 {name=l483 lab=X2}
+C {lab_pin.sym} 2520 2800 0 0 {name=l484 lab=VDD}
+T {1 fin: holds X2 in reset, O1 is low} 2560 2780 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 400 3000 0 0 {name=NPK3 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 420 2970 0 0 {name=l485 lab=VDD}
+C {lab_pin.sym} 380 3000 0 0 {name=l486 lab=RSTB}
+C {lab_pin.sym} 420 3030 0 0 {name=l487 lab=Y3}
+C {lab_pin.sym} 420 3000 0 0 {name=l488 lab=VDD}
+T {1 fin: holds Y3 in reset, X3 is low} 460 2980 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 820 3000 0 0 {name=NPK4 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 840 2970 0 0 {name=l489 lab=VDD}
+C {lab_pin.sym} 800 3000 0 0 {name=l490 lab=RSTB}
+C {lab_pin.sym} 840 3030 0 0 {name=l491 lab=X4}
+C {lab_pin.sym} 840 3000 0 0 {name=l492 lab=VDD}
+T {1 fin: holds X4 in reset, O3 is low} 880 2980 0 0 0.15 0.15 {}
+C {capa.sym} 1040 3840 0 0 {name=CW53 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1040 3810 0 0 {name=l493 lab=G0}
+C {lab_pin.sym} 1040 3870 0 0 {name=l494 lab=VSS}
+C {capa.sym} 1200 3840 0 0 {name=CW54 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1200 3810 0 0 {name=l495 lab=F0}
+C {lab_pin.sym} 1200 3870 0 0 {name=l496 lab=VSS}
 T {The five inverting flip-flops form a Johnson ring of ten states k, with J0..J4 = O0, not O1, O2, not O3, O4.} 0 4400 0 0 0.2 0.2 {}
-T {DIV is decoded in state 9 and TCE in states 6 to 8. MC stays low in states 5 to 7, so the three CK2} 0 4440 0 0 0.2 0.2 {}
-T {cycles before DIV and the cycles after a reset release are always divide by 2.} 0 4480 0 0 0.2 0.2 {}
-T {MC in state k stretches state k+1: NSEL2 selects states 1 to 4, NSEL1 states 9 and 0, NSEL0 state 8.} 0 4520 0 0 0.2 0.2 {}
-T {RST loads ones into O0, so it must stay high for five CK2 cycles (one reference cycle is enough) to reach state 5.} 0 4560 0 0 0.2 0.2 {}
+T {Stage 0 takes not O4 and not (I0 and I3), that is J0 = not J4 and (J0 or not J3). The ten states are unchanged,} 0 4440 0 0 0.2 0.2 {}
+T {and each of the 22 others reaches them within ten CK2 cycles (three from all stages low).} 0 4480 0 0 0.2 0.2 {}
+T {DIV is decoded in state 9 and TCE in states 6 to 8. MC stays low in states 5 to 7, so the three CK2} 0 4520 0 0 0.2 0.2 {}
+T {cycles before DIV and the cycles after a reset release are always divide by 2.} 0 4560 0 0 0.2 0.2 {}
+T {MC in state k stretches state k+1: NSEL2 selects states 1 to 4, NSEL1 states 9 and 0, NSEL0 state 8.} 0 4600 0 0 0.2 0.2 {}
+T {RST forces state 5 through the keepers while the prescaler holds CK2 high, so every node has a DC state in reset.} 0 4640 0 0 0.2 0.2 {}

@@ -11,7 +11,8 @@ C {ipin.sym} 0 -380 0 0 {name=p1 lab=VDD}
 C {ipin.sym} 0 -350 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -320 0 0 {name=p3 lab=CK}
 C {ipin.sym} 0 -290 0 0 {name=p4 lab=MC}
-C {opin.sym} 0 -260 0 0 {name=p5 lab=CK2}
+C {ipin.sym} 0 -260 0 0 {name=p5 lab=RST}
+C {opin.sym} 0 -230 0 0 {name=p6 lab=CK2}
 C {asap7_pfet.sym} 400 -200 0 0 {name=NP1 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 420 -230 0 0 {name=l1 lab=A1}
 C {lab_pin.sym} 380 -200 0 0 {name=l2 lab=CK}
@@ -72,12 +73,12 @@ C {lab_pin.sym} 1640 0 0 0 {name=l38 lab=CK}
 C {lab_pin.sym} 1680 30 0 0 {name=l39 lab=E1}
 C {lab_pin.sym} 1680 0 0 0 {name=l40 lab=VSS}
 T {1 fin: weak pull-down holds the glitch at 0.78 VDD} 1720 -20 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 2080 0 0 0 {name=NN6 model=nmos_lvt nfin=1 l=20n}
+C {asap7_nfet.sym} 2080 0 0 0 {name=NN6 model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2100 -30 0 0 {name=l41 lab=E1}
 C {lab_pin.sym} 2060 0 0 0 {name=l42 lab=Y1}
-C {lab_pin.sym} 2100 30 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 2100 30 0 0 {name=l43 lab=F1}
 C {lab_pin.sym} 2100 0 0 0 {name=l44 lab=VSS}
-T {1 fin: series with NN5} 2140 -20 0 0 0.15 0.15 {}
+T {2 fins: with NNR1, as strong as one fin in series with NN5} 2140 -20 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 2500 0 0 0 {name=NP6 model=pmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 2520 -30 0 0 {name=l45 lab=A2}
 C {lab_pin.sym} 2480 0 0 0 {name=l46 lab=CK}
@@ -216,5 +217,54 @@ C {lab_pin.sym} 720 1390 0 0 {name=l134 lab=VSS}
 C {capa.sym} 880 1360 0 0 {name=CW16 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 880 1330 0 0 {name=l135 lab=Y2}
 C {lab_pin.sym} 880 1390 0 0 {name=l136 lab=VSS}
+C {asap7_pfet.sym} 1240 600 0 0 {name=NPR model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1260 570 0 0 {name=l137 lab=VDD}
+C {lab_pin.sym} 1220 600 0 0 {name=l138 lab=RST}
+C {lab_pin.sym} 1260 630 0 0 {name=l139 lab=RSTB}
+C {lab_pin.sym} 1260 600 0 0 {name=l140 lab=VDD}
+T {2 fins: releases the O1 foot within half a CK cycle} 1300 580 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1660 600 0 0 {name=NNR model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1680 570 0 0 {name=l141 lab=RSTB}
+C {lab_pin.sym} 1640 600 0 0 {name=l142 lab=RST}
+C {lab_pin.sym} 1680 630 0 0 {name=l143 lab=VSS}
+C {lab_pin.sym} 1680 600 0 0 {name=l144 lab=VSS}
+T {2 fins: as the PMOS beside it} 1720 580 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 2080 600 0 0 {name=NNR1 model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 2100 570 0 0 {name=l145 lab=F1}
+C {lab_pin.sym} 2060 600 0 0 {name=l146 lab=RSTB}
+C {lab_pin.sym} 2100 630 0 0 {name=l147 lab=VSS}
+C {lab_pin.sym} 2100 600 0 0 {name=l148 lab=VSS}
+T {2 fins: opens the O1 pull-down in reset} 2140 580 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 2500 600 0 0 {name=NPK1 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2520 570 0 0 {name=l149 lab=VDD}
+C {lab_pin.sym} 2480 600 0 0 {name=l150 lab=RSTB}
+C {lab_pin.sym} 2520 630 0 0 {name=l151 lab=O1}
+C {lab_pin.sym} 2520 600 0 0 {name=l152 lab=VDD}
+T {1 fin: holds O1 high in reset} 2560 580 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 400 800 0 0 {name=NPK2 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 420 770 0 0 {name=l153 lab=VDD}
+C {lab_pin.sym} 380 800 0 0 {name=l154 lab=RSTB}
+C {lab_pin.sym} 420 830 0 0 {name=l155 lab=Y1}
+C {lab_pin.sym} 420 800 0 0 {name=l156 lab=VDD}
+T {1 fin: holds Y1 in reset, X1 is low} 460 780 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 820 800 0 0 {name=NPK3 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 840 770 0 0 {name=l157 lab=VDD}
+C {lab_pin.sym} 800 800 0 0 {name=l158 lab=RSTB}
+C {lab_pin.sym} 840 830 0 0 {name=l159 lab=X2}
+C {lab_pin.sym} 840 800 0 0 {name=l160 lab=VDD}
+T {1 fin: holds X2 in reset, Q1 is low} 880 780 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1240 800 0 0 {name=NPK4 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1260 770 0 0 {name=l161 lab=VDD}
+C {lab_pin.sym} 1220 800 0 0 {name=l162 lab=RSTB}
+C {lab_pin.sym} 1260 830 0 0 {name=l163 lab=O2}
+C {lab_pin.sym} 1260 800 0 0 {name=l164 lab=VDD}
+T {1 fin: holds O2 in reset while CK is low} 1300 780 0 0 0.15 0.15 {}
+C {capa.sym} 1040 1360 0 0 {name=CW17 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1040 1330 0 0 {name=l165 lab=F1}
+C {lab_pin.sym} 1040 1390 0 0 {name=l166 lab=VSS}
+C {capa.sym} 1200 1360 0 0 {name=CW18 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1200 1330 0 0 {name=l167 lab=RSTB}
+C {lab_pin.sym} 1200 1390 0 0 {name=l168 lab=VSS}
 T {Q1 is high for one CK cycle in every CK2 cycle. MC is sampled at the CK edge where Q1 falls,} 0 1920 0 0 0.2 0.2 {}
 T {which is the CK2 rising edge, so MC set by the counter after that edge stretches the next CK2 cycle.} 0 1960 0 0 0.2 0.2 {}
+T {RST holds O1 and O2 high, so CK2 stays high and every node has a DC state at either CK level.} 0 2000 0 0 0.2 0.2 {}
