@@ -7,13 +7,17 @@
 .include @NETLIST@
 .include @ROOT@/design/terlok_divider.spice
 .param mismatch=0
-.option method=trap
+
+* The operating point with RST high takes more than the default 100 Newton
+* iterations at ss with -40 C and CK low (it ends in NaN there without this).
+.option method=trap itl1=1000
 
 * ----------------------------------------------------------------------------
 * Supply, clock and controls
 * ----------------------------------------------------------------------------
 * A cold start ramps VDD and the selects from 0 V with RST low. A reset run
-* holds RST from the operating point and releases it at a fixed CK phase.
+* holds RST from the operating point and releases it at a fixed CK phase. A
+* wrong-state run sets the counter outputs at the supply and CK2 low.
 
 vdd      VDD      0  pwl(0 '@START@*vdd' @RAMP@ {vdd})
 vck      CK_D     0  pulse(@CK_FIRST@ @CK_SECOND@ @CK_DELAY@ @EDGE@ @EDGE@ @CK_WIDTH@ @PERIOD@)
@@ -35,6 +39,8 @@ rrst     RST_D    RST 200
 xdiv     VDD 0 CK NSEL0 NSEL1 NSEL2 RST DIV TCE terlok_divider
 cdiv     DIV      0  '2f*cscale'
 ctce     TCE      0  '1f*cscale'
+
+@INITIAL@
 
 .control
 set num_threads=1

@@ -11,16 +11,27 @@ source [file join $here lib recovery.tcl]
 # Settings
 # ----------------------------------------------------------------------------
 # Cold starts ramp VDD from 0 V with RST low and no initial condition, so the
-# counter starts in whatever state the ramp leaves. Each run must end in at
-# least four DIV intervals of N VCO cycles. The reset runs take the operating
+# counter starts in whatever state the ramp leaves. The wrong-state run
+# starts from an operating point that holds the counter in J = 10011
+# (O = 11001), the state farthest from the count (ten CK2 cycles into it, the
+# eleventh gives DIV), and the prescaler with CK2 low. A start with uic from
+# these levels does not hold them, because the device charges start at zero. Each run must end in
+# at least four DIV intervals of N VCO cycles. The reset runs take the operating
 # point with RST high and CK held at one level, then release RST a quarter
 # period into that level.
 set coldCases {
-    {20 6.0e9}
-    {24 6.0e9}
-    {26 6.0e9}
-    {20 7.5e9}
-    {26 7.5e9}
+    {20 6.0e9 n20}
+    {24 6.0e9 n24}
+    {26 6.0e9 n26}
+    {20 7.5e9 fast_n20}
+    {26 7.5e9 fast_n26}
+    {24 6.0e9 wrong_n24}
+}
+set startState {
+    xcounter.o0 1 xcounter.o1 1 xcounter.o2 0 xcounter.o3 0 xcounter.o4 1
+    xcounter.y0 1 xcounter.y1 1 xcounter.y2 1 xcounter.y3 1 xcounter.y4 1
+    xprescaler.o1 0 xprescaler.o2 1 xprescaler.x1 1 xprescaler.y1 1 xprescaler.y2 1
+    xprescaler.q1 1 ck2 0
 }
 set resetCases {
     {24 6.0e9 high}
@@ -30,7 +41,7 @@ set edge       20e-12
 set ramp       200e-12
 set clockDelay 300e-12
 set need       4
-set stateCycles 30
+set stateCycles 20
 
 # Storage nodes of the flip-flops, and the levels that the reset must force
 set storage {
@@ -50,7 +61,7 @@ proc seconds {value} {
     return [format %.6g $value]
 }
 
-proc keys {n frequency start reset ckFirst ckSecond ckDelay release stop operatingPoint uic waves} {
+proc keys {n frequency start reset ckFirst ckSecond ckDelay release stop operatingPoint uic waves {initial "* no initial condition"}} {
     variable edge
     variable ramp
     set period [expr {1.0 / $frequency}]
@@ -73,6 +84,7 @@ proc keys {n frequency start reset ckFirst ckSecond ckDelay release stop operati
         STOP           [seconds $stop] \
         OPERATING_POINT $operatingPoint \
         UIC            $uic \
+        INITIAL        $initial \
         WAVES          $waves]
 }
 
@@ -89,14 +101,26 @@ set worstRecover 0
 # Cold starts
 # ----------------------------------------------------------------------------
 foreach case $coldCases {
-    lassign $case n frequency
+    lassign $case n frequency tag
     set period [expr {1.0 / $frequency}]
-    set tag [expr {$frequency > 7e9 ? "fast_n$n" : "n$n"}]
     set stop [expr {$clockDelay + ($stateCycles * 3 + ($need + 2) * $n) * $period}]
     set waves [file join [run::folder] divider_cold_$tag.txt]
+    set start 0
+    set uic uic
+    set note "* no operating point, the run starts from 0 V"
+    set initial "* no initial condition"
+    if {[string match wrong_* $tag]} {
+        set start 1
+        set uic ""
+        set note "* the operating point holds the initial state"
+        set initial ".ic"
+        dict for {node bit} $startState {
+            append initial " v(xdiv.$node)=[expr {$bit * $vdd}]"
+        }
+    }
     run::ngspice [run::deck divider.sp divider_cold_$tag \
-        [keys $n $frequency 0 0 0 "{vdd}" $clockDelay [expr {$stop + 1e-9}] $stop \
-            "* no operating point, the run starts from 0 V" uic $waves]]
+        [keys $n $frequency $start 0 0 "{vdd}" $clockDelay [expr {$stop + 1e-9}] $stop \
+            $note $uic $waves $initial]]
     lassign [run::columns $waves 4] time ck ck2 div supply
 
     set divRise [rises $time $div $half $clockDelay]

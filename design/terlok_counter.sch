@@ -551,6 +551,24 @@ C {lab_pin.sym} 2060 2600 0 0 {name=l354 lab=TCEB}
 C {lab_pin.sym} 2100 2630 0 0 {name=l355 lab=VSS}
 C {lab_pin.sym} 2100 2600 0 0 {name=l356 lab=VSS}
 T {2 fins: as the PMOS beside it} 2140 2580 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1240 3000 0 0 {name=NNKA0 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1260 2970 0 0 {name=l497 lab=A0}
+C {lab_pin.sym} 1220 3000 0 0 {name=l498 lab=RST}
+C {lab_pin.sym} 1260 3030 0 0 {name=l499 lab=VSS}
+C {lab_pin.sym} 1260 3000 0 0 {name=l500 lab=VSS}
+T {1 fin: holds A0 low in reset, between two PMOS that are off} 1300 2980 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1660 3000 0 0 {name=NNKA1 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1680 2970 0 0 {name=l501 lab=A1}
+C {lab_pin.sym} 1640 3000 0 0 {name=l502 lab=RST}
+C {lab_pin.sym} 1680 3030 0 0 {name=l503 lab=VSS}
+C {lab_pin.sym} 1680 3000 0 0 {name=l504 lab=VSS}
+T {1 fin: as NNKA0} 1720 2980 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 2080 3000 0 0 {name=NNKA3 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2100 2970 0 0 {name=l505 lab=A3}
+C {lab_pin.sym} 2060 3000 0 0 {name=l506 lab=RST}
+C {lab_pin.sym} 2100 3030 0 0 {name=l507 lab=VSS}
+C {lab_pin.sym} 2100 3000 0 0 {name=l508 lab=VSS}
+T {1 fin: as NNKA0} 2140 2980 0 0 0.15 0.15 {}
 C {capa.sym} 400 3200 0 0 {name=CW1 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 400 3170 0 0 {name=l357 lab=A0}
 C {lab_pin.sym} 400 3230 0 0 {name=l358 lab=VSS}

@@ -169,6 +169,12 @@ C {lab_pin.sym} 800 600 0 0 {name=l102 lab=Q1}
 C {lab_pin.sym} 840 630 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 840 600 0 0 {name=l104 lab=VSS}
 T {2 fins: CK2 falls fast enough with the weaker pull-down} 880 580 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1660 800 0 0 {name=NNKA1 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1680 770 0 0 {name=l169 lab=A1}
+C {lab_pin.sym} 1640 800 0 0 {name=l170 lab=RST}
+C {lab_pin.sym} 1680 830 0 0 {name=l171 lab=VSS}
+C {lab_pin.sym} 1680 800 0 0 {name=l172 lab=VSS}
+T {1 fin: holds A1 low in reset, the operating point fails at -40 C with it floating} 1720 780 0 0 0.15 0.15 {}
 C {capa.sym} 400 1200 0 0 {name=CW1 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 400 1170 0 0 {name=l105 lab=A1}
 C {lab_pin.sym} 400 1230 0 0 {name=l106 lab=VSS}
