@@ -11,14 +11,14 @@ source [file join $here lib recovery.tcl]
 # Settings
 # ----------------------------------------------------------------------------
 # Cold starts ramp VDD from 0 V with RST low and no initial condition, so the
-# counter starts in whatever state the ramp leaves. The wrong-state run
-# starts from an operating point that holds the counter in J = 10011
-# (O = 11001), the state farthest from the count (ten CK2 cycles into it, the
-# eleventh gives DIV), and the prescaler with CK2 low. A start with uic from
-# these levels does not hold them, because the device charges start at zero. Each run must end in
-# at least four DIV intervals of N VCO cycles. The reset runs take the operating
-# point with RST high and CK held at one level, then release RST a quarter
-# period into that level.
+# counter starts in whatever state the ramp leaves. The wrong-state run starts
+# from an operating point that holds the counter in J = 10011 (O = 11001), the
+# state farthest from the count (ten CK2 cycles into it, the eleventh gives
+# DIV), and the prescaler with CK2 low. A uic start from these levels does not
+# hold them, because the device charges start at zero. The reset runs take the
+# operating point with RST high and CK held at one level, then release RST a
+# quarter period into that level. Every run must end in at least four DIV
+# intervals of N VCO cycles.
 set coldCases {
     {20 6.0e9 n20}
     {24 6.0e9 n24}
@@ -37,10 +37,10 @@ set resetCases {
     {24 6.0e9 high}
     {24 6.0e9 low}
 }
-set edge       20e-12
-set ramp       200e-12
-set clockDelay 300e-12
-set need       4
+set edge        20e-12
+set ramp        200e-12
+set clockDelay  300e-12
+set need        4
 set stateCycles 20
 
 # Storage nodes of the flip-flops, and the levels that the reset must force
@@ -126,7 +126,7 @@ foreach case $coldCases {
     set divRise [rises $time $div $half $clockDelay]
     set ck2Rise [rises $time $ck2 $half $clockDelay]
     if {[catch {recovery::settle $divRise $period $n $need} first]} {
-        puts stderr "divider: N = $n at [format %.2f [expr {$frequency / 1e9}]] GHz from 0 V: $first"
+        puts stderr "divider: run $tag at [format %.2f [expr {$frequency / 1e9}]] GHz: $first"
         set allRight 0
         continue
     }

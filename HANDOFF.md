@@ -214,5 +214,3 @@ Each is also in the design-note bullets above.
   set levels did not hold and a CK2 glitch clocked the counter at once. Fix: operating point with `.ic`.
 * Run: op-only scratch deck at ss with −40 C, CK low. Cause: more than 100 Newton iterations needed. Fix:
   `itl1=1000` in the divider bench.
-* Run: divider bench at ss_hot while the template changed under a running bench (two runs lost). Cause: the
-  deck template was edited during a run. Fix: reran every corner on the final files.
