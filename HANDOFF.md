@@ -36,24 +36,27 @@ schematic netlists of this branch (no model, no extraction), unless a line says 
 
 ## Figures
 
-Bench `divider`, schematic, one run per corner. N is the divide ratio, "fast" means 7.5 GHz, and every other run
-is at 6 GHz.
+Bench `divider`, schematic, one run per corner and one per crossing (`--corner ss_hot --at temp=-40` and
+`--corner ff_cold --at temp=125 --at vdd=0.665`). N is the divide ratio, "fast" means 7.5 GHz, and every other
+run is at 6 GHz.
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| recover_cycles from 0 V, N = 20, 24, 26 (CK2 cycles) | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 |
-| recover_cycles from 0 V at 7.5 GHz, N = 20, 26 | 4, 4 | 4, 4 | 4, 4 |
-| recover_cycles from the worst state, N = 24 | 11 | 11 | 11 |
-| recover_ref from 0 V, N = 24 (reference periods) | 0.35 | 0.36 | 0.27 |
-| recover_ref from the worst state, N = 24 | 0.94 | 0.94 | 0.93 |
-| ratio, every run (VCO cycles per DIV) | N exactly | N exactly | N exactly |
-| ratio_ok | 1 | 1 | 1 |
-| first DIV after RST falls, CK high / low at release (VCO cycles) | 7.18 / 7.68 | 8.36 / 7.86 | 7.06 / 7.56 |
-| op_ok (reset_off_rail, reset_wrong_state) | 1 (0, 0) | 1 (0, 0) | 1 (0, 0) |
-| supply current in reset, CK high / low (nA) | 11.6 / 11.3 | 318 / 306 | 0.72 / 0.75 |
-| power from VDD at 6 GHz, N = 20, 24, 26 (µW) | 21.6, 20.5, 19.7 | 20.1, 19.1, 18.4 | 24.2, 22.9, 22.0 |
-| power from VDD at 7.5 GHz, N = 20, 26 (µW) | 26.9, 24.6 | 24.8, 22.8 | 30.1, 27.4 |
-| cpu_s | 692 | 642 | 749 |
+| figure | tt | ss_hot | ff_cold | ss, −40 C | ff, 125 C, 0.665 V |
+|---|---|---|---|---|---|
+| recover_cycles from 0 V, N = 20, 24, 26 (CK2 cycles) | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 | 4, 4, 4 |
+| recover_cycles from 0 V at 7.5 GHz, N = 20, 26 | 4, 4 | 4, 4 | 4, 4 | 4, 4 | 4, 4 |
+| recover_cycles from the worst state, N = 24 | 11 | 11 | 11 | 11 | 11 |
+| recover_ref from 0 V, N = 24 (reference periods) | 0.35 | 0.36 | 0.27 | 0.36 | 0.31 |
+| recover_ref from the worst state, N = 24 | 0.94 | 0.94 | 0.93 | 0.94 | 0.94 |
+| ratio of every run, mean of the settled intervals | N | N | N | N (25.999 fast at 26) | N |
+| ratio_ok | 1 | 1 | 1 | 1 | 1 |
+| first DIV after RST falls, CK high / low at release (VCO cycles) | 7.18 / 7.68 | 8.36 / 7.86 | 7.06 / 7.56 | 8.28 / 7.78 | 7.15 / 7.65 |
+| op_ok (reset_off_rail, reset_wrong_state) | 1 (0, 0) | 1 (0, 0) | 1 (0, 0) | 1 (0, 0) | 1 (0, 0) |
+| supply current in reset, CK high / low (nA) | 11.6 / 11.3 | 318 / 306 | 0.72 / 0.75 | 0.28 / 0.30 | 598 / 577 |
+| power from VDD at 6 GHz, N = 20, 24, 26 (µW) | 21.6, 20.5, 19.7 | 20.1, 19.1, 18.4 | 24.2, 22.9, 22.0 | 18.4, 17.5, 16.9 | 21.3, 20.2, 19.5 |
+| power from VDD at 7.5 GHz, N = 20, 26 (µW) | 26.9, 24.6 | 24.8, 22.8 | 30.1, 27.4 | 22.9, 21.0 | 26.3, 24.1 |
+| cpu_s | 692 | 642 | 749 | 653 | 659 |
+
+The reset current is leakage: the keepers never fight a driven node at DC.
 
 Scratch decks (copies of the bench's reset and cold-start decks, not part of the bench):
 
@@ -61,8 +64,8 @@ Scratch decks (copies of the bench's reset and cold-start decks, not part of the
   after the release at tt and 7.48 to 8.36 at ss_hot, every following interval exactly 24 cycles.
 * RST pulses during a running count at ss_hot: 0.1 ns gave the first DIV 13.6 cycles after the release (a state
   of the count other than state 5), 0.3 ns and 1 ns gave 7.43 and 8.23. At tt 0.1 ns gave 7.45.
-* Operating point alone with RST high at the crossings (ss with −40 C, ff with 125 C and 0.665 V), CK at VDD and
-  at 0 V: converges at all four with `itl1=1000`. Without it, ss with −40 C and CK low ends in NaN.
+* Operating point alone with RST high, CK at VDD and at 0 V, at the three corners and both crossings: converges
+  at all ten with `itl1=1000`. Without it, ss with −40 C and CK low ends in NaN, and the other nine converge.
 * The counter as first drawn, from 0 V at N = 24 and tt: DIV every 4.00 VCO cycles (every second CK2 cycle) for
   the whole 39 ns run.
 
@@ -99,7 +102,7 @@ unit   = "flags"
 about  = "operating point of the divider with RST high and CK held at VDD and at 0 V, without a shunt: every storage node within 10 % of a rail and the counter in state 5"
 ```
 
-No pending row is needed: the three rows are met at tt, ss_hot and ff_cold.
+No pending row is needed: the three rows are met at tt, ss_hot and ff_cold and at both crossings.
 
 ## Divider bench
 
@@ -141,7 +144,7 @@ is N VCO cycles within 0.25 cycle, with at least four such intervals before the 
 
 For L1, the divider's part of the fix reads: "RST holds the prescaler (O1, O2 and CK2 high) and the counter
 (state 5) with keepers on every node that would float; divider bench operating point without a shunt at tt,
-ss_hot and ff_cold and at both crossings, CK at VDD and at 0 V."
+ss_hot and ff_cold and at both crossings, CK at VDD and at 0 V (with itl1=1000, no shunt)."
 
 ## Design-note text (doc/design_notes.rst)
 
