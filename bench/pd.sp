@@ -23,19 +23,19 @@ creg    V_REG   0       '2f*cscale'
 * ----------------------------------------------------------------------------
 * Clocks and switch controls
 * ----------------------------------------------------------------------------
-* DIV rises at @TDIV@ s. REF runs at 250 MHz with its rising edge at DIV plus
-* the offset. S_R releases 1 ns ahead of DIV and precharges again once S_P
-* has opened.
+* REF runs at 250 MHz. DIV, S_R, S_P and S_I follow the switch timing for
+* one or two reference cycles; S_R is high from the start, as it is while
+* the loop is open.
 
 vref    REF_D   0       pulse(0 {vdd} @REFDELAY@ @EDGE@ @EDGE@ @REFHIGH@ @TREF@)
 rref    REF_D   REF     200
-vdiv    DIV_D   0       pulse(0 {vdd} @TDIV@ @EDGE@ @EDGE@ @DIVHIGH@ 1)
+vdiv    DIV_D   0       pwl(@DIVPWL@)
 rdiv    DIV_D   DIV     200
-vsr     S_R_D   0       pwl(0 {vdd} @SR1OFF@ {vdd} @SR1OFFE@ 0 @SR2ON@ 0 @SR2ONE@ {vdd} @SR2OFF@ {vdd} @SR2OFFE@ 0)
+vsr     S_R_D   0       pwl(@SRPWL@)
 rsr     S_R_D   S_R     200
-vsp     S_P_D   0       pwl(0 0 @SPON@ 0 @SPONE@ {vdd} @SPOFF@ {vdd} @SPOFFE@ 0)
+vsp     S_P_D   0       pwl(@SPPWL@)
 rsp     S_P_D   S_P     200
-vsi     S_I_D   0       pwl(0 0 @SION@ 0 @SIONE@ {vdd})
+vsi     S_I_D   0       pwl(@SIPWL@)
 rsi     S_I_D   S_I     200
 vhold   HOLD_D  0       0
 rhold   HOLD_D  HOLD    200
@@ -55,14 +55,7 @@ nvco    0 VC 0 0 nmos_lvt nfin=8 l=20n
 .control
 set num_threads=1
 run
-meas tran vp_window   find v(VP)    at=@TWINDOW@
-meas tran vrst_window find v(V_RST) at=@TWINDOW@
-meas tran vp_start    find v(VP)    at=@TSTART@
-meas tran vrst_start  find v(V_RST) at=@TSTART@
-meas tran vp_reset    find v(VP)    at=@TRESET@
-meas tran vrst_reset  find v(V_RST) at=@TRESET@
-meas tran vc_shared   find v(VC)    at=@TSHARED@
-meas tran vp_shared   find v(VP)    at=@TSHARED@
+@MEASURES@
 rusage
 echo TERLOK_END
 .endc

@@ -18,7 +18,6 @@ set spOn      [expr {$tDiv + 8 * $tVco}]
 set spOff     [expr {$spOn + 3 * $tVco}]
 set srOn      [expr {$spOff + $gap}]
 set srOff     [expr {$tDiv + $tRef - 1e-9}]
-set siOn      [expr {$spOff + $gap}]
 set tolerance 0.05
 
 # Offsets of the REF rising edge after DIV, in ps. The negative ones bring
@@ -27,44 +26,97 @@ set offsets   {-300 -100 -20 10 50 100 150 200 250 300 350 400 450 500 550 600 7
 set seedLow   100
 set seedHigh  400
 
+# Leads of REF on the second of two DIV edges, in ps. From 1100 ps on the
+# REF edge falls in the precharge. The ring runs at 6.5 GHz, which gives the
+# longest precharge in lock (N = 26), 1.36 ns.
+set leads     {600 900 1100 1400 2000}
+set slipVco   [expr {1.0 / 6.5e9}]
+set timerRun  4e-9
+
 # ----------------------------------------------------------------------------
-# One run per offset
+# Control trains
 # ----------------------------------------------------------------------------
 proc seconds {value} {
     return [format %.6g $value]
 }
 
-set rows {}
-foreach offset $offsets {
-    set tEdge [expr {$tDiv + $offset * 1e-12}]
+# Piecewise-linear text of a pulse train, low outside the given intervals
+# A train that starts high is given a first interval that starts at 0.
+proc train {intervals stop} {
+    global edge
+    set points {}
+    if {[lindex $intervals 0 0] == 0} {
+        set fall [lindex $intervals 0 1]
+        lappend points 0 {{vdd}} [seconds $fall] {{vdd}} [seconds [expr {$fall + $edge}]] 0
+        set intervals [lrange $intervals 1 end]
+    } else {
+        lappend points 0 0
+    }
+    foreach interval $intervals {
+        lassign $interval rise fall
+        lappend points [seconds $rise] 0 [seconds [expr {$rise + $edge}]] {{vdd}}
+        if {$fall < $stop} {
+            lappend points [seconds $fall] {{vdd}} [seconds [expr {$fall + $edge}]] 0
+        }
+    }
+    lappend points [seconds $stop] [expr {[lindex $points end] eq "0" ? 0 : "{vdd}"}]
+    return [join $points " "]
+}
+
+# Switch timing after each DIV edge in divs, with S_R high from the start
+# as it is while the loop is open. Returns the deck keys.
+proc controls {divs period stop} {
+    global divHigh gap
+    set divPulses {}
+    set spPulses {}
+    set siPulses {}
+    set srPulses [list [list 0 [expr {[lindex $divs 0] - 1e-9}]]]
+    foreach div $divs next [lrange $divs 1 end] {
+        set spOn [expr {$div + 8 * $period}]
+        set spOff [expr {$spOn + 3 * $period}]
+        lappend divPulses [list $div [expr {$div + $divHigh}]]
+        lappend spPulses [list $spOn $spOff]
+        if {$next eq ""} {
+            lappend siPulses [list [expr {$spOff + $gap}] $stop]
+            lappend srPulses [list [expr {$spOff + $gap}] $stop]
+        } else {
+            lappend siPulses [list [expr {$spOff + $gap}] [expr {$next + 8 * $period - $gap}]]
+            lappend srPulses [list [expr {$spOff + $gap}] [expr {$next - 1e-9}]]
+        }
+    }
+    return [dict create DIVPWL [train $divPulses $stop] SRPWL [train $srPulses $stop] \
+        SPPWL [train $spPulses $stop] SIPWL [train $siPulses $stop] TSTOP [seconds $stop]]
+}
+
+proc reference {tEdge} {
+    global tRef edge
     set delay [expr {fmod($tEdge, $tRef)}]
     if {$delay < 0} {
         set delay [expr {$delay + $tRef}]
     }
-    set keys [dict create \
-        TDIV     [seconds $tDiv] \
-        EDGE     [seconds $edge] \
-        DIVHIGH  [seconds $divHigh] \
-        TREF     [seconds $tRef] \
-        REFDELAY [seconds $delay] \
-        REFHIGH  [seconds [expr {$tRef / 2 - $edge}]] \
-        SR1OFF   [seconds [expr {$tDiv - 1e-9}]] \
-        SR1OFFE  [seconds [expr {$tDiv - 1e-9 + $edge}]] \
-        SR2ON    [seconds $srOn] \
-        SR2ONE   [seconds [expr {$srOn + $edge}]] \
-        SR2OFF   [seconds $srOff] \
-        SR2OFFE  [seconds [expr {$srOff + $edge}]] \
-        SPON     [seconds $spOn] \
-        SPONE    [seconds [expr {$spOn + $edge}]] \
-        SPOFF    [seconds $spOff] \
-        SPOFFE   [seconds [expr {$spOff + $edge}]] \
-        SION     [seconds $siOn] \
-        SIONE    [seconds [expr {$siOn + $edge}]] \
-        TWINDOW  [seconds [expr {$spOn - 15e-12}]] \
-        TSTART   [seconds [expr {$tDiv - 50e-12}]] \
-        TRESET   [seconds [expr {$srOff - 10e-12}]] \
-        TSHARED  [seconds [expr {$spOff - 10e-12}]] \
-        TSTOP    [seconds [expr {$srOff + 0.2e-9}]]]
+    return [dict create REFDELAY [seconds $delay] EDGE [seconds $edge] \
+        REFHIGH [seconds [expr {$tRef / 2 - $edge}]] TREF [seconds $tRef]]
+}
+
+# ----------------------------------------------------------------------------
+# One run per offset
+# ----------------------------------------------------------------------------
+# A single DIV edge, then a second precharge that ends 1 ns before the next.
+set rows {}
+foreach offset $offsets {
+    set stop [expr {$srOff + 0.2e-9}]
+    set keys [dict merge [reference [expr {$tDiv + $offset * 1e-12}]] [controls [list $tDiv] $tVco $stop]]
+    dict set keys SRPWL [train [list [list 0 [expr {$tDiv - 1e-9}]] [list $srOn $srOff]] $stop]
+    set measures [list \
+        "meas tran vp_window   find v(VP)    at=[seconds [expr {$spOn - 15e-12}]]" \
+        "meas tran vrst_window find v(V_RST) at=[seconds [expr {$spOn - 15e-12}]]" \
+        "meas tran vp_start    find v(VP)    at=[seconds [expr {$tDiv - 50e-12}]]" \
+        "meas tran vrst_start  find v(V_RST) at=[seconds [expr {$tDiv - 50e-12}]]" \
+        "meas tran vp_reset    find v(VP)    at=[seconds [expr {$srOff - 10e-12}]]" \
+        "meas tran vrst_reset  find v(V_RST) at=[seconds [expr {$srOff - 10e-12}]]" \
+        "meas tran vc_shared   find v(VC)    at=[seconds [expr {$spOff - 10e-12}]]" \
+        "meas tran vp_shared   find v(VP)    at=[seconds [expr {$spOff - 10e-12}]]"]
+    dict set keys MEASURES [join $measures \n]
     set name [string map {- m} "pd_$offset"]
     set log [run::ngspice [run::deck pd.sp $name $keys]]
     set row [dict create offset $offset]
@@ -72,6 +124,38 @@ foreach offset $offsets {
         dict set row $key [run::value $log $key]
     }
     lappend rows $row
+}
+
+# ----------------------------------------------------------------------------
+# REF leading DIV, over two reference cycles
+# ----------------------------------------------------------------------------
+# The second DIV edge must see any REF edge since the first S_P as REF
+# first. The precharge after it lasts long enough to time the idle arm.
+set vdd [expr {$::env(SIGNOFF_VDD)}]
+set div0 $tDiv
+set div1 [expr {$tDiv + $tRef}]
+set window1 [expr {$div1 + 8 * $slipVco - 15e-12}]
+set shared1 [expr {$div1 + 11 * $slipVco - 10e-12}]
+set rise0 [expr {$div0 + 11 * $slipVco + $gap}]
+set rise1 [expr {$div1 + 11 * $slipVco + $gap}]
+set slips {}
+foreach lead $leads {
+    set stop [expr {$rise1 + $timerRun}]
+    set keys [dict merge [reference [expr {$div1 - $lead * 1e-12}]] [controls [list $div0 $div1] $slipVco $stop]]
+    set measures [list \
+        "meas tran vp_window   find v(VP)     at=[seconds $window1]" \
+        "meas tran vrst_window find v(V_RST)  at=[seconds $window1]" \
+        "meas tran vc_before   find v(VC)     at=[seconds $window1]" \
+        "meas tran vc_shared   find v(VC)     at=[seconds $shared1]" \
+        "meas tran tmd_min     min  v(xpd.tmd) from=[seconds $rise0] to=[seconds $div1]" \
+        "meas tran t_timer     when v(xpd.tmd)=[expr {$vdd / 2}] fall=1 from=[seconds $rise1]"]
+    dict set keys MEASURES [join $measures \n]
+    set log [run::ngspice [run::deck pd.sp pd_lead_$lead $keys]]
+    set row [dict create lead $lead]
+    foreach key {vp_window vrst_window vc_before vc_shared tmd_min t_timer} {
+        dict set row $key [run::value $log $key]
+    }
+    lappend slips $row
 }
 
 # ----------------------------------------------------------------------------
@@ -200,4 +284,31 @@ run::figure vp_closed_mv [tcl::mathfunc::max {*}$closed] %.1f
 run::figure release_step_mv $kick %.3f
 run::figure residue_mv $residue %.4f
 run::figure monotonic_violations $violations %d
+
+# Sign of the correction that S_P applies to VC, + for a speed-up
+set errors 0
+set drop 0.0
+set timer 1e9
+set armed 1e9
+foreach row $slips {
+    dict with row {
+        set sign [expr {$vc_shared >= $vc_before ? 1 : -1}]
+        set below [expr {($vrst_window - $vp_window) * 1e3}]
+        puts [format "lead %5d ps  vp %7.2f mV  v_rst %7.2f mV  vc %7.2f to %7.2f mV  sign %+d" \
+            $lead [expr {$vp_window * 1e3}] [expr {$vrst_window * 1e3}] \
+            [expr {$vc_before * 1e3}] [expr {$vc_shared * 1e3}] $sign]
+        run::figure slip_vp_mv_lead$lead [expr {$vp_window * 1e3}] %.2f
+        run::figure slip_sign_lead$lead $sign %d
+        if {$sign < 0} {
+            incr errors
+        }
+        set drop [expr {max($drop, $below)}]
+        set timer [expr {min($timer, $t_timer - $rise1)}]
+        set armed [expr {min($armed, $tmd_min)}]
+    }
+}
+run::figure slip_sign_errors $errors %d
+run::figure slip_drop_max_mv $drop %.2f
+run::figure idle_timer_ns [expr {$timer * 1e9}] %.3f
+run::figure precharge_tmd_min_mv [expr {$armed * 1e3}] %.1f
 run::finish

@@ -137,9 +137,9 @@ T {REF-first latch} 260 1130 0 0 0.25 0.25 {}
 C {asap7_pfet.sym} 300 1200 0 0 {name=NRPRE model=pmos_rvt nfin=1 l=20n}
 C {lab_pin.sym} 320 1170 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 280 1200 0 0 {name=l78 lab=SRB}
-C {lab_pin.sym} 320 1230 0 0 {name=l79 lab=NR}
+C {lab_pin.sym} 320 1230 0 0 {name=l79 lab=RARM}
 C {lab_pin.sym} 320 1200 0 0 {name=l80 lab=VDD}
-T {arms the latch while S_R is high} 360 1240 0 0 0.15 0.15 {}
+T {1 fin: idle arm, with NRTM} 360 1240 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 720 1200 0 0 {name=NRSA model=nmos_lvt nfin=2 l=20n}
 C {lab_pin.sym} 740 1170 0 0 {name=l81 lab=NR}
 C {lab_pin.sym} 700 1200 0 0 {name=l82 lab=REF}
@@ -152,12 +152,12 @@ C {lab_pin.sym} 1120 1200 0 0 {name=l86 lab=REFD}
 C {lab_pin.sym} 1160 1230 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1160 1200 0 0 {name=l88 lab=VSS}
 T {REF edge pulse, lower} 1200 1240 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 1560 1200 0 0 {name=NRSP model=nmos_lvt nfin=1 l=20n}
-C {lab_pin.sym} 1580 1170 0 0 {name=l89 lab=NR}
-C {lab_pin.sym} 1540 1200 0 0 {name=l90 lab=S_P}
-C {lab_pin.sym} 1580 1230 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 1580 1200 0 0 {name=l92 lab=VSS}
-T {S_P closes the window for good} 1620 1240 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1560 1200 0 0 {name=NRSP model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1580 1170 0 0 {name=l89 lab=VDD}
+C {lab_pin.sym} 1540 1200 0 0 {name=l90 lab=SPB}
+C {lab_pin.sym} 1580 1230 0 0 {name=l91 lab=SARM}
+C {lab_pin.sym} 1580 1200 0 0 {name=l92 lab=VDD}
+T {1 fin: S_P re-arms NR in 0.1 ns} 1620 1240 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 300 1400 0 0 {name=NRIN model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 320 1370 0 0 {name=l93 lab=REFSEEN}
 C {lab_pin.sym} 280 1400 0 0 {name=l94 lab=NR}
@@ -311,3 +311,112 @@ C {lab_pin.sym} 620 3270 0 0 {name=l190 lab=VSS}
 C {capa.sym} 780 3240 0 0 {name=CW20 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 780 3210 0 0 {name=l191 lab=WINB}
 C {lab_pin.sym} 780 3270 0 0 {name=l192 lab=VSS}
+T {REF capture after S_P} 260 3530 0 0 0.25 0.25 {}
+C {asap7_pfet.sym} 300 3600 0 0 {name=NRTM model=pmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 320 3570 0 0 {name=l193 lab=RARM}
+C {lab_pin.sym} 280 3600 0 0 {name=l194 lab=TMD}
+C {lab_pin.sym} 320 3630 0 0 {name=l195 lab=NR}
+C {lab_pin.sym} 320 3600 0 0 {name=l196 lab=VDD}
+T {1 fin: idle arm once the timer runs out} 360 3640 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 720 3600 0 0 {name=NRSD model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 740 3570 0 0 {name=l197 lab=SARM}
+C {lab_pin.sym} 700 3600 0 0 {name=l198 lab=DIVSEEN}
+C {lab_pin.sym} 740 3630 0 0 {name=l199 lab=NR}
+C {lab_pin.sym} 740 3600 0 0 {name=l200 lab=VDD}
+T {1 fin: re-arms only once the window is shut} 780 3640 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1140 3600 0 0 {name=NDSP model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1160 3570 0 0 {name=l201 lab=VDD}
+C {lab_pin.sym} 1120 3600 0 0 {name=l202 lab=SPB}
+C {lab_pin.sym} 1160 3630 0 0 {name=l203 lab=ND}
+C {lab_pin.sym} 1160 3600 0 0 {name=l204 lab=VDD}
+T {2 fins: S_P shuts the window, 12 gate fins on ND} 1200 3640 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1560 3600 0 0 {name=NSBN model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1580 3570 0 0 {name=l205 lab=SPB}
+C {lab_pin.sym} 1540 3600 0 0 {name=l206 lab=S_P}
+C {lab_pin.sym} 1580 3630 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} 1580 3600 0 0 {name=l208 lab=VSS}
+T {1 fin: SPB into three gates} 1620 3640 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 300 3800 0 0 {name=NSBP model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 320 3770 0 0 {name=l209 lab=VDD}
+C {lab_pin.sym} 280 3800 0 0 {name=l210 lab=S_P}
+C {lab_pin.sym} 320 3830 0 0 {name=l211 lab=SPB}
+C {lab_pin.sym} 320 3800 0 0 {name=l212 lab=VDD}
+T {2 fins: SPB falls with S_P} 360 3840 0 0 0.15 0.15 {}
+T {idle timer} 260 3930 0 0 0.25 0.25 {}
+C {asap7_pfet.sym} 300 4000 0 0 {name=NTMP model=pmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 320 3970 0 0 {name=l213 lab=VDD}
+C {lab_pin.sym} 280 4000 0 0 {name=l214 lab=S_R}
+C {lab_pin.sym} 320 4030 0 0 {name=l215 lab=TM}
+C {lab_pin.sym} 320 4000 0 0 {name=l216 lab=VDD}
+T {1 fin: recharges the timer while S_R is low} 360 4040 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 720 4000 0 0 {name=NTMN model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 740 3970 0 0 {name=l217 lab=TM}
+C {lab_pin.sym} 700 4000 0 0 {name=l218 lab=S_R}
+C {lab_pin.sym} 740 4030 0 0 {name=l219 lab=TMS}
+C {lab_pin.sym} 740 4000 0 0 {name=l220 lab=VSS}
+T {1 fin: timer runs while S_R is high} 780 4040 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1140 4000 0 0 {name=NTMA model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1160 3970 0 0 {name=l221 lab=TMS}
+C {lab_pin.sym} 1120 4000 0 0 {name=l222 lab=IB_PD}
+C {lab_pin.sym} 1160 4030 0 0 {name=l223 lab=TMT}
+C {lab_pin.sym} 1160 4000 0 0 {name=l224 lab=VSS}
+T {1 fin, stacked like NBA and NBB: IB_PD/6} 1200 4040 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1560 4000 0 0 {name=NTMB model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1580 3970 0 0 {name=l225 lab=TMT}
+C {lab_pin.sym} 1540 4000 0 0 {name=l226 lab=IB_PD}
+C {lab_pin.sym} 1580 4030 0 0 {name=l227 lab=VSS}
+C {lab_pin.sym} 1580 4000 0 0 {name=l228 lab=VSS}
+T {1 fin, stacked like NBA and NBB: IB_PD/6} 1620 4040 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 300 4200 0 0 {name=NTBN model=nmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 320 4170 0 0 {name=l229 lab=TMB}
+C {lab_pin.sym} 280 4200 0 0 {name=l230 lab=TM}
+C {lab_pin.sym} 320 4230 0 0 {name=l231 lab=VSS}
+C {lab_pin.sym} 320 4200 0 0 {name=l232 lab=VSS}
+T {1 fin: timer buffer} 360 4240 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 720 4200 0 0 {name=NTBP model=pmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 740 4170 0 0 {name=l233 lab=VDD}
+C {lab_pin.sym} 700 4200 0 0 {name=l234 lab=TM}
+C {lab_pin.sym} 740 4230 0 0 {name=l235 lab=TMB}
+C {lab_pin.sym} 740 4200 0 0 {name=l236 lab=VDD}
+T {1 fin: timer buffer} 780 4240 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1140 4200 0 0 {name=NTDN model=nmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 1160 4170 0 0 {name=l237 lab=TMD}
+C {lab_pin.sym} 1120 4200 0 0 {name=l238 lab=TMB}
+C {lab_pin.sym} 1160 4230 0 0 {name=l239 lab=VSS}
+C {lab_pin.sym} 1160 4200 0 0 {name=l240 lab=VSS}
+T {1 fin: timer buffer} 1200 4240 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1560 4200 0 0 {name=NTDP model=pmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 1580 4170 0 0 {name=l241 lab=VDD}
+C {lab_pin.sym} 1540 4200 0 0 {name=l242 lab=TMB}
+C {lab_pin.sym} 1580 4230 0 0 {name=l243 lab=TMD}
+C {lab_pin.sym} 1580 4200 0 0 {name=l244 lab=VDD}
+T {1 fin: timer buffer} 1620 4240 0 0 0.15 0.15 {}
+C {capa.sym} 300 4400 0 0 {name=CTM value="'25f*cscale'" m=1}
+C {lab_pin.sym} 300 4370 0 0 {name=l245 lab=TM}
+C {lab_pin.sym} 300 4430 0 0 {name=l246 lab=VSS}
+T {C_TM: runs out 3 ns after S_R rises, past the 1.4 ns precharge} 320 4440 0 0 0.15 0.15 {}
+T {wire loads, capture and timer} 260 4530 0 0 0.25 0.25 {}
+C {capa.sym} 300 4600 0 0 {name=CW21 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 300 4570 0 0 {name=l247 lab=RARM}
+C {lab_pin.sym} 300 4630 0 0 {name=l248 lab=VSS}
+C {capa.sym} 460 4600 0 0 {name=CW22 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 460 4570 0 0 {name=l249 lab=SARM}
+C {lab_pin.sym} 460 4630 0 0 {name=l250 lab=VSS}
+C {capa.sym} 620 4600 0 0 {name=CW23 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 620 4570 0 0 {name=l251 lab=SPB}
+C {lab_pin.sym} 620 4630 0 0 {name=l252 lab=VSS}
+C {capa.sym} 780 4600 0 0 {name=CW24 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 780 4570 0 0 {name=l253 lab=TM}
+C {lab_pin.sym} 780 4630 0 0 {name=l254 lab=VSS}
+C {capa.sym} 940 4600 0 0 {name=CW25 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 940 4570 0 0 {name=l255 lab=TMS}
+C {lab_pin.sym} 940 4630 0 0 {name=l256 lab=VSS}
+C {capa.sym} 1100 4600 0 0 {name=CW26 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1100 4570 0 0 {name=l257 lab=TMT}
+C {lab_pin.sym} 1100 4630 0 0 {name=l258 lab=VSS}
+C {capa.sym} 1260 4600 0 0 {name=CW27 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1260 4570 0 0 {name=l259 lab=TMB}
+C {lab_pin.sym} 1260 4630 0 0 {name=l260 lab=VSS}
+C {capa.sym} 1420 4600 0 0 {name=CW28 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1420 4570 0 0 {name=l261 lab=TMD}
+C {lab_pin.sym} 1420 4630 0 0 {name=l262 lab=VSS}

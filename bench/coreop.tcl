@@ -1,0 +1,45 @@
+# ============================================================================
+# coreop.tcl   core operating point with the loop open, N = 20, 24, 26
+# ============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib run.tcl]
+source [file join $here lib op.tcl]
+
+set vdd $::env(SIGNOFF_VDD)
+set worst 1
+
+foreach n {20 24 26} {
+    set select [expr {$n - 20}]
+    set keys [dict create]
+    for {set bit 0} {$bit < 3} {incr bit} {
+        dict set keys NSEL$bit [expr {($select >> $bit) & 1 ? "{vdd}" : 0}]
+    }
+    set deck [run::deck coreop.sp coreop_n$n $keys]
+
+    # A failed operating point is a result here, so ngspice runs without
+    # the error checks of run::ngspice.
+    set log [file rootname $deck].log
+    catch {exec ngspice -b $deck > $log 2>@1}
+    set in [open $log]
+    set text [read $in]
+    close $in
+    set verdict [op::verdict $text {s_r s_p s_i vp v_rst}]
+    set ok 0
+    if {[dict get $verdict converged]} {
+        set ok [op::idle $verdict $vdd]
+        puts [format "N = %d: S_R %.4f V, S_P %.4f V, S_I %.4f V, VP %.4f V" $n \
+            [dict get $verdict s_r] [dict get $verdict s_p] [dict get $verdict s_i] [dict get $verdict vp]]
+    } else {
+        puts "N = $n: [dict get $verdict reason]"
+    }
+    set totals [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]
+    if {[llength $totals]} {
+        set run::cpu [expr {$run::cpu + [lindex $totals end]}]
+    }
+    run::figure op_ok_n$n $ok %d
+    set worst [expr {min($worst, $ok)}]
+}
+
+run::figure op_ok $worst %d
+run::finish
