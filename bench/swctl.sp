@@ -8,8 +8,8 @@
 .include @ROOT@/design/terlok_divider.spice
 .param mismatch=0
 
-* The clocked logic holds dynamic nodes with no DC path, so the operating
-* point fails without a shunt on every node (at most 0.7 nA each).
+* The divider's TSPC stages hold dynamic nodes with no DC path, so the
+* operating point fails without a shunt on every node (at most 0.7 nA each).
 .option method=trap rshunt=1e9
 
 * ----------------------------------------------------------------------------

@@ -106,7 +106,7 @@ proc extreme {time values start stop kind} {
 # ----------------------------------------------------------------------------
 set vdd [expr {$::env(SIGNOFF_VDD)}]
 set half [expr {$vdd / 2}]
-set worst [dict create gap 1e9 width 1e9 lead 1e9]
+set worst [dict create gap 1e9 width 1e9 lead 1e9 lkwLow 1e9 lkwHigh 0]
 
 foreach case $cases {
     lassign $case n frequency
@@ -194,7 +194,8 @@ foreach case $cases {
     run::figure gap_rp_ps_n$n $gapRp %.1f
     run::figure sr_width_ps_n$n $width %.1f
     run::figure sr_lead_ps_n$n $lead %.1f
-    run::figure lkw_ps_n$n [expr {($lkwFall - $lkwRise) * 1e12}] %.1f
+    set lkw [expr {($lkwFall - $lkwRise) * 1e12}]
+    run::figure lkw_ps_n$n $lkw %.1f
     run::figure lkw_start_ps_n$n [expr {($lkwRise - $div2) * 1e12}] %.1f
     run::figure hold_sp_max_mv_n$n [expr {$holdSp * 1e3}] %.1f
     run::figure hold_si_max_mv_n$n [expr {$holdSi * 1e3}] %.1f
@@ -203,6 +204,8 @@ foreach case $cases {
     dict set worst gap [expr {min([dict get $worst gap], $gapPi, $gapIp, $gapRp)}]
     dict set worst width [expr {min([dict get $worst width], $width)}]
     dict set worst lead [expr {min([dict get $worst lead], $lead)}]
+    dict set worst lkwLow [expr {min([dict get $worst lkwLow], $lkw)}]
+    dict set worst lkwHigh [expr {max([dict get $worst lkwHigh], $lkw)}]
 }
 
 # ----------------------------------------------------------------------------
@@ -211,4 +214,6 @@ foreach case $cases {
 run::figure gap_min_ps [dict get $worst gap] %.1f
 run::figure sr_width_min_ps [dict get $worst width] %.1f
 run::figure sr_lead_min_ps [dict get $worst lead] %.1f
+run::figure lkw_min_ps [dict get $worst lkwLow] %.1f
+run::figure lkw_max_ps [dict get $worst lkwHigh] %.1f
 run::finish

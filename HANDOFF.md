@@ -1,0 +1,245 @@
+# HANDOFF: detector and switch timing (branch h-pdswctl)
+
+This branch fixes findings L1 (operating point of the core) and L3 (detector sign over the whole reference
+cycle) of the review of the first loop, narrows LKW (L5, the switch timing's part) and looks for a detector
+cause of L2. The cells changed are terlok_swctl and terlok_pd; terlok_slf is unchanged. All figures below are
+schematic simulations (ngspice, ASAP7 models, wire loads), never the model or an extraction.
+
+## 1 What changed
+
+### terlok_swctl
+
+* While LOOP_EN is low the Johnson counter is forced to its idle state: every master M1 to M5 is pulled high and
+  M6 low, every slave Q1 to Q5 low and Q6B high, by one 1-fin device each gated by LOOP_EN or LEB. DIV starts a
+  count only through a 2-fin device gated by LOOP_EN in series with its pull-down, with a 1-fin pull-up beside
+  the DIV pull-up, so stage 1 sees D1 = Q6B·(Q1 + DIV·LOOP_EN) and never fights the forcing devices. S_R, S_P,
+  S_I, DONE and LKW were already static functions of LOOP_EN and TCE while LOOP_EN is low (S_R high, S_P and S_I
+  low, LKW low), so every node of the cell now has a DC state. Sixteen devices were added.
+* LKW now ends when Q5 rises, five VCO cycles after the count starts, instead of at S_P (eight cycles). It is a
+  three-input NOR of TCE, DONE and Q5, with TCE nearest the output so that LKW rises fast when TCE falls.
+
+### terlok_pd
+
+* The REF-first latch NR is no longer armed by S_R. It is armed during S_P, through a PMOS pair that conducts
+  only once the window is shut (DIVSEEN low), so a REF edge at any time after S_P, the precharge included, is
+  kept as "REF first" for the next DIV and leaves VP at V_RST (full speed-up).
+* S_P now shuts the window by pulling ND high (2-fin PMOS driven by SPB, a new inverter on S_P) instead of
+  pulling NR low.
+* An idle timer keeps the latch armed while the loop is open, so that REF edges seen while LOOP_EN is low never
+  count at the first DIV. TM is recharged while S_R is low and discharged by IB_PD/6 while S_R is high; C_TM is
+  25 fF·cscale. After 2.86 to 3.02 ns of S_R high (idle_timer_ns, table 3.2) TMD falls and NR is armed through
+  NRPRE and NRTM in series. The longest precharge in lock is 1.36 ns (N = 26), and TMD stays within 3 mV of VDD
+  through it (precharge_tmd_min_mv). At DC S_R is high, TM is 0 V and NR and ND are both armed, so the
+  detector has a defined operating point. Fourteen devices and C_TM were added, NRSP became a PMOS.
+
+### Benches and library (my files, plus three new ones)
+
+* `bench/pd.tcl`, `bench/pd.sp`: the switch controls are PWL trains built by the script. The offset sweep is
+  unchanged. Five new runs put two DIV edges 4 ns apart at 6.5 GHz spacing (the longest precharge) and REF
+  0.6, 0.9, 1.1, 1.4 and 2.0 ns ahead of the second; they print VP at S_P, the sign of the correction that S_P
+  applies to VC, the idle timer and the timer's lowest level during the precharge. New figures:
+  `slip_vp_mv_lead<ps>`, `slip_sign_lead<ps>`, `slip_sign_errors`, `slip_drop_max_mv`, `idle_timer_ns`,
+  `precharge_tmd_min_mv`.
+* `bench/swctl.tcl`: new figures `lkw_min_ps` and `lkw_max_ps` (over N = 20, 24, 26). `bench/swctl.sp`: the
+  shunt comment now names the divider as the reason.
+* New `bench/coreop.tcl`, `bench/coreop.sp`: the whole core with all ten cells, built like `bench/loop.sp`
+  (LOOP_EN low, RST held, same REF and release sources) at N = 20, 24 and 26. Only V_RST, VC, VI, VRING, OSC
+  and CK are preset; S_R, S_P, S_I and VP are left to the circuit. It prints `op_ok_n20`, `op_ok_n24`,
+  `op_ok_n26` and `op_ok` (1 when the operating point converges with S_R within 10 % of VDD, S_P and S_I within
+  10 % of ground and VP within 1 mV of V_RST). The loop helper can copy the .ic lines of this deck: the presets
+  on S_R, S_P, S_I and VP are no longer needed.
+* New `bench/lib/op.tcl` (verdict from an ngspice log, idle levels) with `tests/unit/op.test.tcl` (15 cases:
+  known answers, swapped S_P/S_R, VP 2 mV either side, missing, garbled and doubled values, unfinished run).
+  `tclsh tests/run.tcl`: 123 passed, 0 failed.
+
+## 2 Figures
+
+### 2.1 Core operating point (L1)
+
+coreop bench, run by hand with the `signoff sim` environment (header and cells netlist of each corner) because it
+has no toml entry yet. The crossings are ff at 125 C and 0.665 V (passives −15 %) and ss at −40 C and 0.665 V
+(passives +15 %). "transistor divider" is the deck as it will run in sign-off; "stand-in divider" replaces
+terlok_prescaler and terlok_counter by their stand-ins in `bench/behav` to separate the divider from the cells
+of this branch.
+
+| corner | transistor divider, N = 20 / 24 / 26 | stand-in divider, N = 20 / 24 / 26 |
+|---|---|---|
+| tt | pass / pass / pass | pass / pass / pass |
+| ss_hot | fail / fail / fail | pass / pass / pass |
+| ff_cold | pass / pass / pass | pass / pass / pass |
+| ff, 125 C, 0.665 V | pass / pass / fail | pass / pass / pass |
+| ss, −40 C, 0.665 V | pass / pass / pass | pass / pass / pass |
+
+Before this branch, without the presets on S_R, S_P and S_I (VP still preset), the same deck failed at ss_hot
+and at ff with 125 C for every N with the transistor divider, and at N = 24 (the only N run) with the stand-in
+divider, while tt, ff_cold and ss at −40 C passed. The core without terlok_pd, terlok_slf and terlok_swctl (VC tied to
+V_MID) still fails at ss_hot with the transistor divider (N = 20, 24 and 26) and at ff with 125 C (N = 26), and passes at tt and ff_cold (N = 24), so the remaining failures sit in the
+divider, whose fix belongs to the divider's branch (L4, L8). The failures are the transient operating point
+("Transient op failed, timestep too small" after gmin and source stepping). The deck still carries the
+divider's `rshunt=1e10` through `design/terlok_divider.spice`.
+
+### 2.2 Detector (pd bench, L3)
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| K_PD (mV/ps) | 0.5752 | 0.5774 | 0.5918 |
+| zero-window offset (ps) | −5.5 | −2.9 | −16.3 |
+| VP with REF first, against V_RST (mV) | −0.638 | −0.53 | −0.967 |
+| VP with the window shut by S_P (mV) | 22.0 | 39.5 | 7.7 |
+| release step (mV) | −0.648 | −0.535 | −0.993 |
+| residue after the precharge (mV) | −0.0336 | −0.0103 | −0.0451 |
+| VP at S_P, REF 0.6 / 0.9 ns ahead (mV) | 601.11 | 609.85 | 597.90 |
+| VP at S_P, REF 1.1 / 1.4 / 2.0 ns ahead (mV) | 596.45 | 604.35 | 594.72 |
+| sign of the correction, five leads | + + + + + | + + + + + | + + + + + |
+| slip_sign_errors | 0 | 0 | 0 |
+| largest V_RST − VP at S_P over the leads (mV) | 2.81 | 0.99 | 3.59 |
+| idle timer (ns) | 3.022 | 2.857 | 2.917 |
+| TMD lowest during the 1.36 ns precharge (mV) | 697.1 | 662.0 | 732.2 |
+| monotonic violations | 0 | 0 | 0 |
+
+Before this branch the pd bench could not place REF in the precharge with a previous S_P; by the circuit, a
+REF edge more than six VCO cycles ahead of DIV was lost and the window ran to S_P (VP at the floor, 7.7 to
+39.5 mV, a full slow-down).
+
+### 2.3 Precharge and static offset (pdbias bench)
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| IB_PD (µA) | 18.301 | 20.864 | 16.935 |
+| residue (mV), limit 0.1 | −0.0175 | −0.029 | −0.0165 |
+| static offset against (V_RST − V_C)/K_PD (%), limit 5 | 1.63 | 1.71 | −3.18 |
+| V_RST droop in the precharge (mV) | 2.693 | 2.638 | 2.942 |
+
+### 2.4 Switch timing (swctl bench)
+
+@SWCTL_TABLE@
+
+## 3 Design-note paragraphs (doc/design_notes.rst)
+
+Replace the second paragraph of 1.6 Convergence aids with:
+
+    While LOOP_EN is low the switch timing holds its counter in the idle state, S_R high and S_P and S_I low, and
+    the detector keeps both latches armed, so neither cell needs a preset at the operating point. The core
+    operating-point bench (coreop) runs the whole core with LOOP_EN low and RST held at N = 20, 24 and 26 with
+    only V_RST, VC, VI and the oscillator preset. It passes at tt, ff_cold and ss at −40 C, and at ss_hot and ff
+    at 125 C whenever the divider is replaced by its stand-ins. With the transistor divider it still fails at
+    ss_hot and at ff, 125 C, N = 26, in the divider's dynamic stages.
+
+Add to 1.2 Divider and switch timing:
+
+    While LOOP_EN is low every master and slave of the switch timing's counter is forced to its idle level by
+    one small device, and DIV reaches the first stage only through a device that LOOP_EN turns on. LKW runs from
+    the end of TCE to the fifth VCO cycle of the count, 0.71 to 0.94 ns, which covers the lock offset of 0.13 to
+    0.6 ns with at least 55 ps to spare at each end. A loop that slips by more than 1.1 % of T_REF per cycle
+    leaves it within the 16 cycles that declare lock.
+
+Add to 1.3 Detector:
+
+    The REF-first latch is armed during S_P, once the window is shut, and not by the precharge. A REF edge at
+    any time between S_P and the next DIV edge therefore counts as REF first, and VP stays at V_RST. Only a REF
+    edge during S_P itself (three VCO cycles, 1.33 to 1.83 ns after DIV) is not kept, and that cycle's window
+    has already run to S_P. While the loop is open a timer arms the latch, so REF edges before the loop closes
+    never count. The timer runs out 2.9 to 3.0 ns after S_R rises, against the 1.36 ns of the longest precharge
+    in lock, and is discharged by IB_PD/6.
+
+Design failures, for 2.2 terlok_pd and terlok_slf:
+
+    * The loop bench's operating point failed with a singular matrix at the precharge switch and VP. The loop
+      deck preset VP and V_RST with S_R on, which fixes both ends of the 320-fin switch, and most of the
+      singular-matrix warnings then named the internal nodes of the switch and of its dummy. With S_R held on
+      while LOOP_EN is low, VP needs no preset. At ss, −40 C, N = 26, with the divider's stand-ins, the core failed with VP preset and passed
+      without it, and the coreop bench leaves VP free.
+    * A REF edge in the precharge was lost, because S_R held NR armed for the whole precharge. A DIV more than
+      six VCO cycles late then opened a window that only S_P closed, and a slow ring was slowed further. NR is
+      now armed by S_P and by an idle timer, and the window is shut through ND. In the pd bench REF 0.6 to
+      2.0 ns ahead of DIV now gives VP within 3.6 mV of V_RST and a speed-up at tt, ss_hot and ff_cold.
+    * Arming NR at S_P while the window was still open could reopen it for the gate delay of ND. The arming
+      pair conducts only once DIVSEEN is low.
+
+Design failures, for 2.4 terlok_swctl:
+
+    * The core's operating point failed at ss_hot and at ff with 125 C even with the detector's switch controls
+      preset, while the same deck with the switch timing's outputs as sources converged. The counter's master
+      latches float while CK is high at the operating point and settle between the rails through leakage at
+      125 C. Every master and slave is now forced to its idle level while LOOP_EN is low, and DIV is gated by
+      LOOP_EN at the first stage.
+    * With the lock window ended by Q5, TCE at the supply end of the three-input NOR made LKW rise 99 ps after
+      DIV at ss_hot, 31 ps ahead of the smallest lock offset. TCE now drives the device next to the output, and
+      LKW rises 75 ps after DIV.
+    * The two extra gate loads on Q5 lengthen S_P by up to 4 ps (503.9 ps at N = 24, ss_hot); T_PROP is within
+      4 ps of three cycles at every corner.
+
+## 4 Review-table rows (doc/design_review.rst, section 3)
+
+    * - L1
+      - The loop bench's operating point failed at ss_hot, at ff with 125 C and 0.665 V and at tt with N = 26,
+        with a singular matrix at the precharge switch and VP; presets on CK, S_R, S_P and S_I hid it at tt.
+      - A
+      - The switch timing forces its counter idle while LOOP_EN is low, with S_R held high and S_P and S_I low;
+        the detector's latches are armed at DC. The presets on S_R, S_P, S_I and VP are no longer needed; CK
+        stays preset because the ring has no DC state.
+      - coreop bench at N = 20, 24 and 26: passes at tt, ff_cold and ss at −40 C; at ss_hot and ff at 125 C it
+        passes with the divider's stand-ins and fails in the transistor divider (listed until the divider's fix
+        lands). Row core_operating_point.
+    * - L3
+      - A REF edge in the precharge was lost, so a DIV more than about 1.0 ns late opened a window that only
+        S_P closed and slowed a slow ring further.
+      - A
+      - The REF-first latch is armed at S_P and by an idle timer instead of the precharge, so every REF edge
+        between S_P and the next DIV counts as REF first and leaves VP at V_RST.
+      - pd bench at tt, ss_hot and ff_cold with REF 0.6, 0.9, 1.1, 1.4 and 2.0 ns ahead of DIV after a
+        previous S_P: speed-up in every case, VP within 3.6 mV of V_RST. Row detector_sign. The model cold
+        start belongs to the model.
+    * - L5
+      - LKW was 34 % of T_REF, so a loop slipping by up to 2.1 % was declared locked.
+      - C
+      - LKW ends five VCO cycles after the count starts: 0.71 to 0.94 ns, about 1.1 % slip over 16 cycles.
+        The monitor reading belongs to the controller.
+      - swctl bench, lkw_min_ps and lkw_max_ps at every corner; row lock_window_covers_offset.
+
+## 5 Proposed toml entries and pending rows
+
+    [[bench]]
+    name    = "coreop"
+    command = "tclsh bench/coreop.tcl"
+    cell    = ["terlok_bias", "terlok_pd", "terlok_slf", "terlok_swctl", "terlok_ldo",
+               "terlok_ring", "terlok_clkbuf", "terlok_prescaler", "terlok_counter", "terlok_outbuf"]
+    minutes = 10
+
+    [[spec]]
+    name   = "core_operating_point"
+    figure = "coreop.op_ok"
+    min    = 1
+    about  = "whole core at its operating point with LOOP_EN low and RST held, N = 20, 24 and 26, with no preset on the switch controls or VP"
+
+    [[spec]]
+    name   = "detector_sign"
+    figure = "pd.slip_sign_errors"
+    max    = 0
+    about  = "REF 0.6 to 2.0 ns ahead of DIV after a previous S_P, the precharge included, gives a speed-up"
+
+    [[spec]]
+    name   = "lock_window_covers_offset"
+    figure = "swctl.lkw_min_ps"
+    min    = 650
+    unit   = "ps"
+    about  = "shortest LKW at N = 20, 24 and 26, against the largest lock offset of 0.6 ns"
+
+Pending row until the divider's operating point holds at 125 C:
+
+    terlok:spec:core_operating_point   passes at tt and ff_cold for N = 20, 24, 26; at ss_hot the transistor divider's dynamic stages fail the operating point (the same core passes with the divider's stand-ins)
+
+The pd bench then runs in `signoff run` at the three corners (about 4 to 6 minutes each).
+
+## 6 Notes for the other branches
+
+* Loop: the .ic lines for S_R, S_P, S_I and VP can go from `bench/loop.sp`; keep V_RST, VC, VI and the
+  oscillator presets. `bench/coreop.sp` shows the set that converges.
+* Logic and model: LKW is now 0.71 to 0.94 ns wide (was 1.36 to 1.39 ns) and starts 39 to 76 ps after DIV.
+  The stand-ins `bench/behav/terlok_pd.spice` and `bench/behav/terlok_swctl.spice` still model the old
+  REF-first latch (cleared by S_R) and the old LKW.
+* L2: no detector cause was found. In the pd bench's two-cycle runs V_RST recovers by up to 3.6 mV (about 6 ps
+  at K_PD) in the cycle after a full-scale precharge, because the follower is loaded by 0.6 pC; this is smaller
+  than the 24 ps seen at ff_cold. The first S_P shares C_P and C_C as in every other cycle. The bench's own
+  presets (V_RST fixed at 0.600 V while the follower settles at 0.599 V at ff_cold and 0.610 V at ss_hot, and
+  the preset VC) remain the likelier cause.
