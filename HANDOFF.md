@@ -97,6 +97,13 @@ divider's `rshunt=1e10` through `design/terlok_divider.spice`.
 | TMD lowest during the 1.36 ns precharge (mV) | 697.1 | 662.0 | 732.2 |
 | monotonic violations | 0 | 0 | 0 |
 
+The boundary of the speed-up side is the end of S_P. A scratch run of the same two-cycle deck at tt (not part
+of the bench) gave VP 596.5 mV and a speed-up with REF 2.2 ns ahead of DIV (after the previous S_P), and VP
+34.8 mV and a slow-down with REF 2.4 and 2.6 ns ahead, where REF falls during the previous S_P (1.23 to 1.69 ns
+after the previous DIV at 6.5 GHz). REF during S_P is the lag side: that cycle's window has run to S_P, and the
+next window does too. Only a memory of the last saturated direction would move this boundary with the
+direction of the slip; it is not built.
+
 Before this branch the pd bench could not place REF in the precharge with a previous S_P; by the circuit, a
 REF edge more than six VCO cycles ahead of DIV was lost and the window ran to S_P (VP at the floor, 7.7 to
 39.5 mV, a full slow-down).
@@ -112,7 +119,24 @@ REF edge more than six VCO cycles ahead of DIV was lost and the window ran to S_
 
 ### 2.4 Switch timing (swctl bench)
 
-@SWCTL_TABLE@
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| T_PROP at N = 20 / 24 / 26 (ps) | 603.0 / 503.2 / 464.8 | 603.6 / 503.9 / 465.6 | 603.0 / 503.1 / 464.6 |
+| S_P delay after DIV at N = 24 (VCO cycles) | 8.154 | 8.240 | 8.102 |
+| least switch gap (ps), row ≥ 5 | 18.1 | 24.7 | 13.3 |
+| shortest precharge, N = 20 (ps), row ≥ 500 | 574.4 | 560.9 | 582.8 |
+| least S_R lead on DIV (ps) | 893.1 | 882.6 | 899.9 |
+| LKW width at N = 20 / 24 / 26 (ps) | 957.5 / 791.0 / 727.5 | 941.2 / 774.4 / 711.1 | 968.9 / 802.3 / 738.6 |
+| LKW start after DIV at N = 20 / 24 / 26 (ps) | 48.6 / 48.4 / 47.7 | 75.7 / 75.6 / 74.8 | 32.0 / 32.0 / 31.4 |
+| lkw_min_ps / lkw_max_ps | 727.5 / 957.5 | 711.1 / 941.2 | 738.6 / 968.9 |
+| S_P and S_I highest, LOOP_EN low, N = 24 (mV) | 0.5 / 0.1 | 0.5 / 0.1 | 0.5 / 0.1 |
+| S_R lowest, LOOP_EN low, N = 24 (mV) | 688.3 | 615.6 | 723.1 |
+| cpu_s | 225.7 | 217.3 | 257.6 |
+
+Before this branch the same bench gave LKW of 1.36 to 1.39 ns at N = 24 and T_PROP within 2 ps of three cycles
+(499.0 ps at tt, 498.3 ps at ss_hot, N = 24, in a run of this branch with the idle forcing but before the LKW
+change). The two gate loads that LKW adds on Q5 delay the end of S_P by 3 to 4 ps, so T_PROP is now 3.0 to
+4.1 ps over three cycles (β +0.8 %).
 
 ## 3 Design-note paragraphs (doc/design_notes.rst)
 
@@ -129,7 +153,7 @@ Add to 1.2 Divider and switch timing:
 
     While LOOP_EN is low every master and slave of the switch timing's counter is forced to its idle level by
     one small device, and DIV reaches the first stage only through a device that LOOP_EN turns on. LKW runs from
-    the end of TCE to the fifth VCO cycle of the count, 0.71 to 0.94 ns, which covers the lock offset of 0.13 to
+    the end of TCE to the fifth VCO cycle of the count, 0.71 to 0.97 ns, which covers the lock offset of 0.13 to
     0.6 ns with at least 55 ps to spare at each end. A loop that slips by more than 1.1 % of T_REF per cycle
     leaves it within the 16 cycles that declare lock.
 
@@ -147,8 +171,8 @@ Design failures, for 2.2 terlok_pd and terlok_slf:
     * The loop bench's operating point failed with a singular matrix at the precharge switch and VP. The loop
       deck preset VP and V_RST with S_R on, which fixes both ends of the 320-fin switch, and most of the
       singular-matrix warnings then named the internal nodes of the switch and of its dummy. With S_R held on
-      while LOOP_EN is low, VP needs no preset. At ss, −40 C, N = 26, with the divider's stand-ins, the core failed with VP preset and passed
-      without it, and the coreop bench leaves VP free.
+      while LOOP_EN is low, VP needs no preset. At ss, −40 C, N = 26, with the divider's stand-ins, the core
+      failed with VP preset and passed without it, and the coreop bench leaves VP free.
     * A REF edge in the precharge was lost, because S_R held NR armed for the whole precharge. A DIV more than
       six VCO cycles late then opened a window that only S_P closed, and a slow ring was slowed further. NR is
       now armed by S_P and by an idle timer, and the window is shut through ND. In the pd bench REF 0.6 to
@@ -193,7 +217,7 @@ Design failures, for 2.4 terlok_swctl:
     * - L5
       - LKW was 34 % of T_REF, so a loop slipping by up to 2.1 % was declared locked.
       - C
-      - LKW ends five VCO cycles after the count starts: 0.71 to 0.94 ns, about 1.1 % slip over 16 cycles.
+      - LKW ends five VCO cycles after the count starts: 0.71 to 0.97 ns, about 1.1 % slip over 16 cycles.
         The monitor reading belongs to the controller.
       - swctl bench, lkw_min_ps and lkw_max_ps at every corner; row lock_window_covers_offset.
 
@@ -235,7 +259,7 @@ The pd bench then runs in `signoff run` at the three corners (about 4 to 6 minut
 
 * Loop: the .ic lines for S_R, S_P, S_I and VP can go from `bench/loop.sp`; keep V_RST, VC, VI and the
   oscillator presets. `bench/coreop.sp` shows the set that converges.
-* Logic and model: LKW is now 0.71 to 0.94 ns wide (was 1.36 to 1.39 ns) and starts 39 to 76 ps after DIV.
+* Logic and model: LKW is now 0.71 to 0.97 ns wide (was 1.36 to 1.39 ns) and starts 31 to 76 ps after DIV and ends 0.77 to 1.02 ns after it.
   The stand-ins `bench/behav/terlok_pd.spice` and `bench/behav/terlok_swctl.spice` still model the old
   REF-first latch (cleared by S_R) and the old LKW.
 * L2: no detector cause was found. In the pd bench's two-cycle runs V_RST recovers by up to 3.6 mV (about 6 ps
