@@ -31,7 +31,7 @@ set seedHigh  400
 # longest precharge in lock (N = 26), 1.36 ns.
 set leads     {600 900 1100 1400 2000}
 set slipVco   [expr {1.0 / 6.5e9}]
-set timerRun  4e-9
+set timerRun  12e-9
 
 # ----------------------------------------------------------------------------
 # Control trains

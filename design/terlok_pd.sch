@@ -343,12 +343,12 @@ C {lab_pin.sym} 320 3830 0 0 {name=l211 lab=SPB}
 C {lab_pin.sym} 320 3800 0 0 {name=l212 lab=VDD}
 T {2 fins: SPB falls with S_P} 360 3840 0 0 0.15 0.15 {}
 T {idle timer} 260 3930 0 0 0.25 0.25 {}
-C {asap7_pfet.sym} 300 4000 0 0 {name=NTMP model=pmos_rvt nfin=1 l=20n}
+C {asap7_pfet.sym} 300 4000 0 0 {name=NTMP model=pmos_rvt nfin=2 l=20n}
 C {lab_pin.sym} 320 3970 0 0 {name=l213 lab=VDD}
 C {lab_pin.sym} 280 4000 0 0 {name=l214 lab=S_R}
 C {lab_pin.sym} 320 4030 0 0 {name=l215 lab=TM}
 C {lab_pin.sym} 320 4000 0 0 {name=l216 lab=VDD}
-T {1 fin: recharges the timer while S_R is low} 360 4040 0 0 0.15 0.15 {}
+T {2 fins: recharges C_TM within the 2.7 ns that S_R is low} 360 4040 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 720 4000 0 0 {name=NTMN model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 740 3970 0 0 {name=l217 lab=TM}
 C {lab_pin.sym} 700 4000 0 0 {name=l218 lab=S_R}
@@ -391,10 +391,10 @@ C {lab_pin.sym} 1540 4200 0 0 {name=l242 lab=TMB}
 C {lab_pin.sym} 1580 4230 0 0 {name=l243 lab=TMD}
 C {lab_pin.sym} 1580 4200 0 0 {name=l244 lab=VDD}
 T {1 fin: timer buffer} 1620 4240 0 0 0.15 0.15 {}
-C {capa.sym} 300 4400 0 0 {name=CTM value="'25f*cscale'" m=1}
+C {capa.sym} 300 4400 0 0 {name=CTM value="'40f*cscale'" m=1}
 C {lab_pin.sym} 300 4370 0 0 {name=l245 lab=TM}
 C {lab_pin.sym} 300 4430 0 0 {name=l246 lab=VSS}
-T {C_TM: runs out 3 ns after S_R rises, past the 1.4 ns precharge} 320 4440 0 0 0.15 0.15 {}
+T {C_TM: runs out 2.5 ns or more after S_R rises, past the 1.36 ns precharge} 320 4440 0 0 0.15 0.15 {}
 T {wire loads, capture and timer} 260 4530 0 0 0.25 0.25 {}
 C {capa.sym} 300 4600 0 0 {name=CW21 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 300 4570 0 0 {name=l247 lab=RARM}

@@ -14,9 +14,10 @@ schematic simulations (ngspice, ASAP7 models, wire loads), never the model or an
   count only through a 2-fin device gated by LOOP_EN in series with its pull-down, with a 1-fin pull-up beside
   the DIV pull-up, so stage 1 sees D1 = Q6B·(Q1 + DIV·LOOP_EN) and never fights the forcing devices. S_R, S_P,
   S_I, DONE and LKW were already static functions of LOOP_EN and TCE while LOOP_EN is low (S_R high, S_P and S_I
-  low, LKW low), so every node of the cell now has a DC state. Sixteen devices were added.
+  low, LKW low), so every node of the cell now has a DC state. Fourteen devices were added.
 * LKW now ends when Q5 rises, five VCO cycles after the count starts, instead of at S_P (eight cycles). It is a
-  three-input NOR of TCE, DONE and Q5, with TCE nearest the output so that LKW rises fast when TCE falls.
+  three-input NOR of TCE, DONE and Q5 (two devices added), with TCE nearest the output so that LKW rises fast
+  when TCE falls.
 
 ### terlok_pd
 
@@ -26,11 +27,11 @@ schematic simulations (ngspice, ASAP7 models, wire loads), never the model or an
 * S_P now shuts the window by pulling ND high (2-fin PMOS driven by SPB, a new inverter on S_P) instead of
   pulling NR low.
 * An idle timer keeps the latch armed while the loop is open, so that REF edges seen while LOOP_EN is low never
-  count at the first DIV. TM is recharged while S_R is low and discharged by IB_PD/6 while S_R is high; C_TM is
-  25 fF·cscale. After 2.86 to 3.02 ns of S_R high (idle_timer_ns, table 3.2) TMD falls and NR is armed through
-  NRPRE and NRTM in series. The longest precharge in lock is 1.36 ns (N = 26), and TMD stays within 3 mV of VDD
-  through it (precharge_tmd_min_mv). At DC S_R is high, TM is 0 V and NR and ND are both armed, so the
-  detector has a defined operating point. Fourteen devices and C_TM were added, NRSP became a PMOS.
+  count at the first DIV. TM is recharged through a 2-fin PMOS while S_R is low and discharged by IB_PD/6 while
+  S_R is high; C_TM is 40 fF·cscale. After 2.5 to 7.8 ns of S_R high (idle_timer_ns, section 2.2, over the three
+  corners and both crossings) TMD falls and NR is armed through NRPRE and NRTM in series. The longest precharge
+  in lock is 1.36 ns (N = 26), and TMD stays within 3 mV of VDD through it (precharge_tmd_min_mv). At DC S_R is high, TM is 0 V and NR and ND are both armed, so the
+  detector has a defined operating point. Thirteen devices and C_TM were added, and NRSP became a PMOS.
 
 ### Benches and library (my files, plus three new ones)
 
@@ -138,6 +139,23 @@ Before this branch the same bench gave LKW of 1.36 to 1.39 ns at N = 24 and T_PR
 change). The two gate loads that LKW adds on Q5 delay the end of S_P by 3 to 4 ps, so T_PROP is now 3.0 to
 4.1 ps over three cycles (β +0.8 %).
 
+### 2.5 Closed loop at tt
+
+The loop bench as it stands on the main line (`signoff sim signoff/terlok.toml loop --corner tt`, its deck still
+presets S_R, S_P, S_I and VP) ran on this branch's cells, with the final switch timing and the detector before
+the timer resize (C_TM 25 fF, NTMP 1 fin). The timer does not act in lock, since it runs out well after the
+longest precharge, so the run was not repeated after the resize.
+
+| figure | tt |
+|---|---|
+| initial_error_ps | 49.82 |
+| lock_error_ps (row ≤ 1) | 0.414 |
+| first_correction_ok | 1 |
+| power_mw | 0.942 |
+| spur_dbc | −54.6 |
+| lock_offset_ps | 487.83 |
+| cpu_s | 1902.8 |
+
 ## 3 Design-note paragraphs (doc/design_notes.rst)
 
 Replace the second paragraph of 1.6 Convergence aids with:
@@ -163,8 +181,8 @@ Add to 1.3 Detector:
     any time between S_P and the next DIV edge therefore counts as REF first, and VP stays at V_RST. Only a REF
     edge during S_P itself (three VCO cycles, 1.33 to 1.83 ns after DIV) is not kept, and that cycle's window
     has already run to S_P. While the loop is open a timer arms the latch, so REF edges before the loop closes
-    never count. The timer runs out 2.9 to 3.0 ns after S_R rises, against the 1.36 ns of the longest precharge
-    in lock, and is discharged by IB_PD/6.
+    never count. The timer is a 40 fF capacitor discharged by IB_PD/6 while S_R is high. It runs out 2.5 to
+    7.8 ns after S_R rises, against the 1.36 ns of the longest precharge in lock.
 
 Design failures, for 2.2 terlok_pd and terlok_slf:
 
@@ -179,6 +197,10 @@ Design failures, for 2.2 terlok_pd and terlok_slf:
       2.0 ns ahead of DIV now gives VP within 3.6 mV of V_RST and a speed-up at tt, ss_hot and ff_cold.
     * Arming NR at S_P while the window was still open could reopen it for the gate delay of ND. The arming
       pair conducts only once DIVSEEN is low.
+    * With C_TM of 25 fF the idle timer ran out 1.58 ns after S_R rose at ff, 125 C, 0.665 V, where IB_PD is
+      about 1.7 times its tt value, only 0.22 ns after the longest precharge. At ss, −40 C it took 5.0 ns and
+      outran the bench's 4 ns window, so the bench failed there. C_TM is now 40 fF with a 2-fin recharge device
+      (2.48 and 7.84 ns at those crossings), and the bench waits 12 ns.
 
 Design failures, for 2.4 terlok_swctl:
 
