@@ -57,7 +57,7 @@ schematic simulations (ngspice, ASAP7 models, wire loads), never the model or an
 
 ### 2.1 Core operating point (L1)
 
-coreop bench, run by hand with the `signoff sim` environment (header and cells netlist of each corner) because it
+coreop bench on the final netlists of this branch, run by hand with the `signoff sim` environment (header and cells netlist of each corner) because it
 has no toml entry yet. The crossings are ff at 125 C and 0.665 V (passives −15 %) and ss at −40 C and 0.665 V
 (passives +15 %). "transistor divider" is the deck as it will run in sign-off; "stand-in divider" replaces
 terlok_prescaler and terlok_counter by their stand-ins in `bench/behav` to separate the divider from the cells
@@ -68,38 +68,49 @@ of this branch.
 | tt | pass / pass / pass | pass / pass / pass |
 | ss_hot | fail / fail / fail | pass / pass / pass |
 | ff_cold | pass / pass / pass | pass / pass / pass |
-| ff, 125 C, 0.665 V | pass / pass / fail | pass / pass / pass |
+| ff, 125 C, 0.665 V | pass / fail / fail | pass / pass / pass |
 | ss, −40 C, 0.665 V | pass / pass / pass | pass / pass / pass |
 
 Before this branch, without the presets on S_R, S_P and S_I (VP still preset), the same deck failed at ss_hot
 and at ff with 125 C for every N with the transistor divider, and at N = 24 (the only N run) with the stand-in
 divider, while tt, ff_cold and ss at −40 C passed. The core without terlok_pd, terlok_slf and terlok_swctl (VC tied to
-V_MID) still fails at ss_hot with the transistor divider (N = 20, 24 and 26) and at ff with 125 C (N = 26), and passes at tt and ff_cold (N = 24), so the remaining failures sit in the
-divider, whose fix belongs to the divider's branch (L4, L8). The failures are the transient operating point
+V_MID) fails with the transistor divider in exactly the same cases (ss_hot at N = 20, 24 and 26, ff at 125 C at
+N = 24 and 26) and passes at ff, 125 C, N = 20 and at tt and ff_cold (N = 24), so the remaining failures sit in
+the divider, whose fix belongs to the divider's branch (L4, L8). The failures are the transient operating point
 ("Transient op failed, timestep too small" after gmin and source stepping). The deck still carries the
-divider's `rshunt=1e10` through `design/terlok_divider.spice`.
+divider's `rshunt=1e10` through `design/terlok_divider.spice`. An earlier run of this branch, before the timer
+resize, gave pass / pass / fail at ff, 125 C with the transistor divider, so the divider's operating point at
+that crossing sits on the edge of convergence.
 
 ### 2.2 Detector (pd bench, L3)
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| K_PD (mV/ps) | 0.5752 | 0.5774 | 0.5918 |
-| zero-window offset (ps) | −5.5 | −2.9 | −16.3 |
-| VP with REF first, against V_RST (mV) | −0.638 | −0.53 | −0.967 |
-| VP with the window shut by S_P (mV) | 22.0 | 39.5 | 7.7 |
-| release step (mV) | −0.648 | −0.535 | −0.993 |
-| residue after the precharge (mV) | −0.0336 | −0.0103 | −0.0451 |
-| VP at S_P, REF 0.6 / 0.9 ns ahead (mV) | 601.11 | 609.85 | 597.90 |
-| VP at S_P, REF 1.1 / 1.4 / 2.0 ns ahead (mV) | 596.45 | 604.35 | 594.72 |
-| sign of the correction, five leads | + + + + + | + + + + + | + + + + + |
-| slip_sign_errors | 0 | 0 | 0 |
-| largest V_RST − VP at S_P over the leads (mV) | 2.81 | 0.99 | 3.59 |
-| idle timer (ns) | 3.022 | 2.857 | 2.917 |
-| TMD lowest during the 1.36 ns precharge (mV) | 697.1 | 662.0 | 732.2 |
-| monotonic violations | 0 | 0 | 0 |
+pd bench on the final netlists, `signoff sim` at the three corners and both crossings. The crossings carry the
+bias block's own errors at those points (finding L6): I_PD, and so K_PD, is 0.6 times its tt value at ss,
+−40 C and 1.7 times at ff, 125 C, 0.665 V, and V_RST is 0.639 and 0.567 V there.
+
+| figure | tt | ss_hot | ff_cold | ss, −40 C | ff, 125 C, 0.665 V |
+|---|---|---|---|---|---|
+| K_PD (mV/ps) | 0.5752 | 0.5774 | 0.5918 | 0.3450 | 0.9842 |
+| zero-window offset (ps) | -5.5 | -2.9 | -16.3 | -4.6 | -13.3 |
+| VP with REF first, against V_RST (mV) | -0.638 | -0.530 | -0.967 | -0.505 | -1.124 |
+| VP with the window shut by S_P (mV) | 22.0 | 39.5 | 7.7 | 211.9 | 1.1 |
+| release step (mV) | -0.648 | -0.535 | -0.992 | -0.511 | -1.149 |
+| residue after the precharge (mV) | -0.0336 | -0.0103 | -0.0451 | -0.0160 | -0.0074 |
+| monotonic violations | 0 | 0 | 0 | 0 | 0 |
+| VP at S_P, REF 0.6 / 0.9 ns ahead (mV) | 601.11 | 609.85 | 597.90 | 638.57 | 566.20 |
+| V_RST then (mV) | 601.77 | 610.39 | 598.91 | 639.09 | 567.33 |
+| VP at S_P, REF 1.1 / 1.4 / 2.0 ns ahead (mV) | 596.45 | 604.35 | 594.72 | 634.84 | 560.83 |
+| V_RST then (mV) | 599.27 | 605.34 | 598.31 | 636.43 | 562.60 |
+| sign of the correction, five leads | + + + + + | + + + + + | + + + + + | + + + + + | + + + + + |
+| slip_sign_errors | 0 | 0 | 0 | 0 | 0 |
+| largest V_RST − VP at S_P over the leads (mV) | 2.81 | 0.99 | 3.59 | 1.58 | 1.77 |
+| idle timer (ns) | 4.764 | 4.494 | 4.609 | 7.838 | 2.484 |
+| TMD lowest during the 1.36 ns precharge (mV) | 697.1 | 662.0 | 732.2 | 662.3 | 662.1 |
+| cpu_s | 338.5 | 343.7 | 390.8 | 425.6 | 392.3 |
+
 
 The boundary of the speed-up side is the end of S_P. A scratch run of the same two-cycle deck at tt (not part
-of the bench) gave VP 596.5 mV and a speed-up with REF 2.2 ns ahead of DIV (after the previous S_P), and VP
+of the bench, with the 25 fF timer) gave VP 596.5 mV and a speed-up with REF 2.2 ns ahead of DIV (after the previous S_P), and VP
 34.8 mV and a slow-down with REF 2.4 and 2.6 ns ahead, where REF falls during the previous S_P (1.23 to 1.69 ns
 after the previous DIV at 6.5 GHz). REF during S_P is the lag side: that cycle's window has run to S_P, and the
 next window does too. Only a memory of the last saturated direction would move this boundary with the
@@ -165,7 +176,8 @@ Replace the second paragraph of 1.6 Convergence aids with:
     operating-point bench (coreop) runs the whole core with LOOP_EN low and RST held at N = 20, 24 and 26 with
     only V_RST, VC, VI and the oscillator preset. It passes at tt, ff_cold and ss at −40 C, and at ss_hot and ff
     at 125 C whenever the divider is replaced by its stand-ins. With the transistor divider it still fails at
-    ss_hot and at ff, 125 C, N = 26, in the divider's dynamic stages.
+    ss_hot and at ff, 125 C, N = 24 and 26, in the divider's dynamic stages, as the core without the detector,
+    the filter and the switch timing does.
 
 Add to 1.2 Divider and switch timing:
 
@@ -289,3 +301,14 @@ The pd bench then runs in `signoff run` at the three corners (about 4 to 6 minut
   than the 24 ps seen at ff_cold. The first S_P shares C_P and C_C as in every other cycle. The bench's own
   presets (V_RST fixed at 0.600 V while the follower settles at 0.599 V at ff_cold and 0.610 V at ss_hot, and
   the preset VC) remain the likelier cause.
+
+## 7 Not run
+
+* The swctl bench at the two crossings, and the pdbias bench at the crossings.
+* The loop bench at ss_hot and ff_cold, and any loop run without the presets on S_R, S_P, S_I and VP (the loop
+  deck belongs to the loop's branch; `bench/coreop.sp` covers its operating point).
+* The coreop bench through `signoff sim`, which needs its toml entry first; it was run by hand with the same
+  environment variables and corner headers.
+* The model cold start one band slow with the first DIV 0.3 ns late (L3's second test), which belongs to the
+  model.
+
