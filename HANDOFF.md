@@ -129,6 +129,13 @@ REF edge more than six VCO cycles ahead of DIV was lost and the window ran to S_
 | static offset against (V_RST − V_C)/K_PD (%), limit 5 | 1.63 | 1.71 | −3.18 |
 | V_RST droop in the precharge (mV) | 2.693 | 2.638 | 2.942 |
 
+At ss, −40 C, 0.665 V: IB_PD 12.387 µA, residue −0.0108 mV, static offset +3.20 %, droop 1.639 mV.
+At ff, 125 C, 0.665 V: IB_PD 28.275 µA, residue −0.0255 mV, droop 4.387 mV, and a static offset of −10.88 %,
+outside the 5 %. There IB_PD is 1.55 times its tt value (the bias error of finding L6), and the pd bench measures
+K_PD 0.984 mV/ps against 32·IB_PD/C_P = 1.065 mV/ps, so the sink gives 7.5 % less than 32 times IB_PD at that
+current. The sink path is unchanged by this branch; the figure should be taken again once the bias holds
+I_PD at that crossing, and it is a listed miss until then.
+
 ### 2.4 Switch timing (swctl bench)
 
 | figure | tt | ss_hot | ff_cold |
@@ -148,7 +155,12 @@ REF edge more than six VCO cycles ahead of DIV was lost and the window ran to S_
 Before this branch the same bench gave LKW of 1.36 to 1.39 ns at N = 24 and T_PROP within 2 ps of three cycles
 (499.0 ps at tt, 498.3 ps at ss_hot, N = 24, in a run of this branch with the idle forcing but before the LKW
 change). The two gate loads that LKW adds on Q5 delay the end of S_P by 3 to 4 ps, so T_PROP is now 3.0 to
-4.1 ps over three cycles (β +0.8 %).
+4.4 ps over three cycles (β +0.8 %).
+
+At ss, −40 C, 0.665 V the same bench gave T_PROP 604.2 / 504.3 / 465.9 ps, least gap 22.6 ps, shortest
+precharge 564.3 ps, LKW 948.9 / 782.4 / 718.9 ps starting 63.5 to 64.3 ps after DIV.
+At ff, 125 C, 0.665 V: T_PROP 602.2 / 502.4 / 464.0 ps, least gap 16.9 ps, shortest precharge 575.6 ps, LKW
+960.6 / 794.2 / 730.7 ps starting 41.4 to 42.4 ps after DIV.
 
 ### 2.5 Closed loop at tt
 
