@@ -299,7 +299,10 @@ Pending row until the divider's operating point holds at 125 C:
 
     terlok:spec:core_operating_point   passes at tt and ff_cold for N = 20, 24, 26; at ss_hot the transistor divider's dynamic stages fail the operating point (the same core passes with the divider's stand-ins)
 
-The pd bench then runs in `signoff run` at the three corners (about 4 to 6 minutes each).
+The pd bench then runs in `signoff run` at the three corners (about 6 minutes each).
+
+For the crossings entry of the pending list (`make crossings`): the pdbias static offset at ff, 125 C, 0.665 V is
+−10.88 %, outside 5 %, with I_PD 1.55 times its tt value from the bias (L6); listed until the bias fix lands.
 
 ## 6 Notes for the other branches
 
