@@ -30,8 +30,8 @@ schematic simulations (ngspice, ASAP7 models, wire loads), never the model or an
   count at the first DIV. TM is recharged through a 2-fin PMOS while S_R is low and discharged by IB_PD/6 while
   S_R is high; C_TM is 40 fF·cscale. After 2.5 to 7.8 ns of S_R high (idle_timer_ns, section 2.2, over the three
   corners and both crossings) TMD falls and NR is armed through NRPRE and NRTM in series. The longest precharge
-  in lock is 1.36 ns (N = 26), and TMD stays within 3 mV of VDD through it (precharge_tmd_min_mv). At DC S_R is high, TM is 0 V and NR and ND are both armed, so the
-  detector has a defined operating point. Thirteen devices and C_TM were added, and NRSP became a PMOS.
+  in lock is 1.36 ns (N = 26), and TMD stays within 3 mV of VDD through it (precharge_tmd_min_mv). At DC S_R
+  is high, TM is 0 V and NR and ND are both armed, so the detector has a defined operating point. Thirteen devices and C_TM were added, and NRSP became a PMOS.
 
 ### Benches and library (my files, plus three new ones)
 
@@ -49,7 +49,7 @@ schematic simulations (ngspice, ASAP7 models, wire loads), never the model or an
   `op_ok_n26` and `op_ok` (1 when the operating point converges with S_R within 10 % of VDD, S_P and S_I within
   10 % of ground and VP within 1 mV of V_RST). The loop helper can copy the .ic lines of this deck: the presets
   on S_R, S_P, S_I and VP are no longer needed.
-* New `bench/lib/op.tcl` (verdict from an ngspice log, idle levels) with `tests/unit/op.test.tcl` (15 cases:
+* New `bench/lib/op.tcl` (verdict from an ngspice log, idle levels) with `tests/unit/op.test.tcl` (17 cases:
   known answers, swapped S_P/S_R, VP 2 mV either side, missing, garbled and doubled values, unfinished run).
   `tclsh tests/run.tcl`: 123 passed, 0 failed.
 
@@ -57,8 +57,8 @@ schematic simulations (ngspice, ASAP7 models, wire loads), never the model or an
 
 ### 2.1 Core operating point (L1)
 
-coreop bench on the final netlists of this branch, run by hand with the `signoff sim` environment (header and cells netlist of each corner) because it
-has no toml entry yet. The crossings are ff at 125 C and 0.665 V (passives −15 %) and ss at −40 C and 0.665 V
+coreop bench on the final netlists of this branch, run by hand with the `signoff sim` environment (header and
+cells netlist of each corner) because it has no toml entry yet. The crossings are ff at 125 C and 0.665 V (passives −15 %) and ss at −40 C and 0.665 V
 (passives +15 %). "transistor divider" is the deck as it will run in sign-off; "stand-in divider" replaces
 terlok_prescaler and terlok_counter by their stand-ins in `bench/behav` to separate the divider from the cells
 of this branch.
@@ -73,8 +73,8 @@ of this branch.
 
 Before this branch, without the presets on S_R, S_P and S_I (VP still preset), the same deck failed at ss_hot
 and at ff with 125 C for every N with the transistor divider, and at N = 24 (the only N run) with the stand-in
-divider, while tt, ff_cold and ss at −40 C passed. The core without terlok_pd, terlok_slf and terlok_swctl (VC tied to
-V_MID) fails with the transistor divider in exactly the same cases (ss_hot at N = 20, 24 and 26, ff at 125 C at
+divider, while tt, ff_cold and ss at −40 C passed. The core without terlok_pd, terlok_slf and terlok_swctl
+(VC tied to V_MID) fails with the transistor divider in exactly the same cases (ss_hot at N = 20, 24 and 26, ff at 125 C at
 N = 24 and 26) and passes at ff, 125 C, N = 20 and at tt and ff_cold (N = 24), so the remaining failures sit in
 the divider, whose fix belongs to the divider's branch (L4, L8). The failures are the transient operating point
 ("Transient op failed, timestep too small" after gmin and source stepping). The deck still carries the
