@@ -8,8 +8,9 @@
 .include @ROOT@/design/terlok_divider.spice
 .param mismatch=0
 
-* The detector holds a node with no DC path (the matrix is singular at
-* xpd.ndum without it), so the bench sets a shunt of at most 0.7 nA a node.
+* The operating point has failed without a shunt, first on the divider's
+* dynamic nodes and then at xpd.ndum, so the bench keeps one of at most
+* 0.7 nA a node.
 .option method=trap rshunt=1e9
 
 * ----------------------------------------------------------------------------
