@@ -357,7 +357,7 @@ proc model::run {params} {
     }
     set fits [dict get $params fits]
     foreach key {f_table v_rst v_mid kpd theta0 t_prop sp_delay div_latency div_high tce_lead
-                 sr_lead ck_lead gap_pi gap_ip gap_rp c_p c_c c_i ldo_tau} {
+                 sr_lead ck_lead lkw_end gap_pi gap_ip gap_rp c_p c_c c_i ldo_tau} {
         if {![dict exists $fits $key]} {
             error "the fits hold no $key"
         }
@@ -511,6 +511,7 @@ proc model::run {params} {
         DIV_HIGH [format %.6g [dict get $fits div_high]] \
         TCE_LEAD [format %.6g [dict get $fits tce_lead]] \
         SR_LEAD [format %.6g [dict get $fits sr_lead]] \
+        LKW_END [format %.6g [dict get $fits lkw_end]] \
         SP_DELAY [format %.6g [expr {[dict get $fits sp_delay] / $cycle}]] \
         SP_WIDTH [format %.6g [expr {[dict get $fits t_prop] / $cycle}]] \
         GAP_PI [seconds [dict get $fits gap_pi]] GAP_IP [seconds [dict get $fits gap_ip]] \

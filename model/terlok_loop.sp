@@ -9,7 +9,7 @@
 * Models
 * ----------------------------------------------------------------------------
 .model osc terlok_osc vdd=@VDD@ ratio=@RATIO@ tau=@TAU@ latency=@LATENCY@
-+ div_high=@DIV_HIGH@ tce_lead=@TCE_LEAD@ sr_lead=@SR_LEAD@ sp_delay=@SP_DELAY@ sp_width=@SP_WIDTH@
++ div_high=@DIV_HIGH@ tce_lead=@TCE_LEAD@ sr_lead=@SR_LEAD@ lkw_end=@LKW_END@ sp_delay=@SP_DELAY@ sp_width=@SP_WIDTH@
 + gap_pi=@GAP_PI@ gap_ip=@GAP_IP@ gap_rp=@GAP_RP@ ck_lead=@CK_LEAD@
 + @TABLE@
 .model detector terlok_pdm vdd=@VDD@ ipd=@IPD@ rpre=30

@@ -36,6 +36,7 @@ module terlok_osc(vc, b0, b1, b2, b3, en, rst, loop_en, ck, div, tce, s_p, s_i, 
     parameter real div_high = 2 from (0:inf);
     parameter real tce_lead = 6 from (0:inf);
     parameter real sr_lead  = 6 from (0:inf);
+    parameter real lkw_end  = 5 from (0:inf);
     parameter real sp_delay = 8 from (0:inf);
     parameter real sp_width = 3 from (0:inf);
     parameter real gap_pi   = 20e-12;
@@ -125,7 +126,7 @@ module terlok_osc(vc, b0, b1, b2, b3, en, rst, loop_en, ck, div, tce, s_p, s_i, 
         V(ck) <+ vdd * `STEP(sin(`M_TWO_PI * (ratio * psi + ck_lead)), `M_TWO_PI * w) * level;
         V(div) <+ vdd * run * `STEP(q - ratio, w) * `STEP(ratio + div_high - q, w);
         V(tce) <+ vdd * run * `STEP(q - (ratio - tce_lead), w) * `STEP(ratio - q, w);
-        V(lkw) <+ vdd * run * `STEP(q - ratio, w) * `STEP(ratio + sp_delay - q, w);
+        V(lkw) <+ vdd * run * `STEP(q - ratio, w) * `STEP(ratio + lkw_end - q, w);
         V(s_p) <+ vdd * le * `STEP(q - (ratio + sp_delay), w) * `STEP(ratio + sp_delay + sp_width - q, w);
         V(s_i) <+ vdd * le * (1.0 - `STEP(q - (ratio + sp_delay - gip), w)
             * `STEP(ratio + sp_delay + sp_width + gpi - q, w));

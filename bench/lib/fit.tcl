@@ -422,6 +422,7 @@ proc fit::swctl {} {
     set tceRise [before $up(tce) $div3 "TCE rise"]
     set divFall [after $down(div) $div2 "DIV fall"]
     set ckRise [before $up(ck) $div2 "CK rise"]
+    set lkwFall [after $down(lkw) $div2 "LKW fall"]
 
     set result [dict create \
         ratio        [expr {($div3 - $div2) / $period}] \
@@ -430,6 +431,7 @@ proc fit::swctl {} {
         tce_lead     [expr {($div3 - $tceRise) / $period}] \
         sr_lead      [expr {($div3 - $srFall) / $period}] \
         ck_lead      [expr {($div2 - $ckRise) / $period}] \
+        lkw_end      [expr {($lkwFall - $div2) / $period}] \
         sp_delay     [expr {$spRise - $div2}] \
         t_prop       [expr {$spFall - $spRise}] \
         t_int        [expr {$siNext - $siRise}] \
@@ -529,7 +531,7 @@ proc fit::all {} {
 proc fit::report {fits} {
     set units {c_p pF 1e12 c_c fF 1e15 c_i pF 1e12 vring V 1 v_rst V 1 v_mid V 1 ldo_tau ns 1e9
         kpd mV/ps 1e-9 theta0 ps 1e12 div_latency cycles 1 div_high cycles 1 tce_lead cycles 1
-        sr_lead cycles 1 ck_lead cycles 1 sp_delay ps 1e12 t_prop ps 1e12 t_int ps 1e12
+        sr_lead cycles 1 ck_lead cycles 1 lkw_end cycles 1 sp_delay ps 1e12 t_prop ps 1e12 t_int ps 1e12
         gap_pi ps 1e12 gap_ip ps 1e12 gap_rp ps 1e12}
     foreach {key unit scale} $units {
         if {[dict exists $fits $key]} {

@@ -33,7 +33,7 @@ module terlok_loop_model (
     real    v_rst            = 0.60;
     real    kpd              = 0.575e-3;     // V/ps
     real    filter_share     = 0.136;        // C_C/C_I sharing per cycle, beta = 0.25
-    real    lkw_width        = 1360.0;       // ps
+    real    lkw_width        = 790.0;        // ps, swctl bench at N = 24
     real    ring_tau         = 6.0e3;        // VRING settling from bias_en (ps)
     int     div_latency      = 7;            // VCO cycles from RST release to DIV
     real    first_delay      = 0.0;          // extra delay of the first DIV (ps)
@@ -80,7 +80,7 @@ module terlok_loop_model (
         band_scale       = 1.0;
         gain_vc          = 0.8;
         filter_share     = 0.136;
-        lkw_width        = 1360.0;
+        lkw_width        = 790.0;
         div_latency      = 7;
         first_delay      = 0.0;
         lkw_mode         = 0;

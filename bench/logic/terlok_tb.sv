@@ -575,13 +575,13 @@ module terlok_tb;
     task automatic slipping_loop();
         int taken;
         int runs;
-        begin_case("lkw_1360ps_slip_1pct_not_locked");
+        begin_case("lkw_measured_slip_1pct_not_locked");
         runs = 0;
         for (int run = 0; run < 3; run++) begin
             cold_start();
             if (run == 2) begin
                 write(DIVIDE, 16'd20);
-                model.lkw_width = 1630.0;
+                model.lkw_width = 960.0;
             end
             model.stall_closures = 2;
             model.stall_offset   = run == 1 ? -0.01 : 0.01;
@@ -590,7 +590,7 @@ module terlok_tb;
             check(cal_fail, $sformatf("run %0d: cal_fail not raised", run));
             runs = runs + 1;
         end
-        note = "(+1 % and -1 % at N = 24 with 1.36 ns, +1 % at N = 20 with 1.63 ns)";
+        note = "(+1 % and -1 % at N = 24 with 0.79 ns, +1 % at N = 20 with 0.96 ns)";
         end_case();
     endtask
 
