@@ -47,7 +47,10 @@ cload    clk_out 0 20f
 .ic v(xcore.v_rst)=0.6 v(xcore.vc)=0.36 v(xcore.vi)=0.36
 .ic v(xcore.xvco.vring)=0.55 v(xcore.xvco.osc)=0 v(xcore.ck)={vdd}
 
-.options method=trap interp
+* C_C and C_I float while S_P, S_I and HOLD are off, and their switches'
+* internal nodes then leave the matrix singular, so the deck sets a 10 Gohm
+* shunt on every node (at most 70 pA).
+.options method=trap interp rshunt=1e10
 .tran 1p 20p 0 1p
 
 .control

@@ -28,10 +28,10 @@ foreach n {20 24 26} {
     set ok 0
     if {[dict get $verdict converged]} {
         set ok [op::idle $verdict $vdd]
-        puts [format "N = %d: S_R %.4f V, S_P %.4f V, S_I %.4f V, VP %.4f V" $n \
+        puts [format "at N %d, S_R %.4f V, S_P %.4f V, S_I %.4f V, VP %.4f V" $n \
             [dict get $verdict s_r] [dict get $verdict s_p] [dict get $verdict s_i] [dict get $verdict vp]]
     } else {
-        puts "N = $n: [dict get $verdict reason]"
+        puts "at N $n, [dict get $verdict reason]"
     }
     set totals [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]
     if {[llength $totals]} {
