@@ -13,8 +13,9 @@ source [file join $here lib measure.tcl]
 # settles first, then four CK periods are measured, an even number because the
 # prescaler loads alternate CK cycles differently. Four periods agree with six
 # within 0.1 % and keep a corner inside five minutes of CPU. The windows follow
-# the lowest frequency expected at the corner, so slow bands get long windows.
-# A window that catches fewer than four rising edges is an error.
+# a floor taken from a short first run of the slowest and fastest bands, so
+# slow bands get long windows. A window that catches fewer than four rising
+# edges is an error.
 
 set controls   {0.25 0.36 0.47}
 set bands      16
@@ -25,20 +26,23 @@ set settleStep 0.15e-9
 set periods    4
 set vdd        $::env(SIGNOFF_VDD)
 
-# Supply gain at mid VC, with V_REG raised by the V_MID load
+# Supply gain at mid VC, with V_REG raised by a load on its feedback tap
 set supplyBands  {0 5 8 10 15}
 set supplySettle 1.0e-9
 set supplyLoad   200e3
 
-# Band 0 frequency expected at VC = 0.25 V, less 7 %, with the slowest entry
-# for any other corner
-set floorBand0 [dict create tt 3.5e9 ss_hot 2.85e9 ff_cold 4.2e9]
-set corner [run::corner]
-set floor0 [expr {[dict exists $floorBand0 $corner] ? [dict get $floorBand0 $corner] : 2.75e9}]
+# First run: bands 0 and 15 at the lowest VC, each over a fixed window long
+# enough for any ring above 2 GHz
+set probeWindow 2.5e-9
+set floorMargin 0.88
+set floor0 {}
+set span {}
 
+# Band floor between the measured ends, geometric in the band code, less the
+# margin, and rising with VC no faster than the lowest G_c of the ring
 proc floor_hz {band vc} {
-    global floor0
-    return [expr {$floor0 * pow(1.9, $band / 15.0) * exp(0.6 * ($vc - 0.25))}]
+    global floor0 span
+    return [expr {$floor0 * pow($span, $band / 15.0) * exp(0.55 * ($vc - 0.25))}]
 }
 
 # ----------------------------------------------------------------------------
@@ -47,7 +51,7 @@ proc floor_hz {band vc} {
 # A segment is {band vc start measureFrom end}.
 
 proc schedule {settings firstSettle bandSettle stepSettle} {
-    global periods floor0
+    global periods
     set segments {}
     set time 0.0
     set settle $firstSettle
@@ -137,6 +141,21 @@ proc sweep {template name segments extra} {
     return $result
 }
 
+set vcMin [lindex $controls 0]
+set probeEnd [expr {$settleRun + $probeWindow}]
+set probeTop [expr {$probeEnd + $settleBand}]
+set probe [sweep vco.sp vco_probe [list \
+    [list 0 $vcMin 0.0 $settleRun $probeEnd] \
+    [list 15 $vcMin $probeEnd $probeTop [expr {$probeTop + $probeWindow}]]] {}]
+set slowest [dict get $probe 0,$vcMin frequency]
+set fastest [dict get $probe 15,$vcMin frequency]
+if {!($fastest > $slowest)} {
+    error "band 15 ([format %.4g $fastest] Hz) is not faster than band 0 ([format %.4g $slowest] Hz)"
+}
+set floor0 [expr {$floorMargin * $slowest}]
+set span [expr {$fastest / $slowest}]
+puts [format "first run  band 0 %.4f GHz  band 15 %.4f GHz" [expr {$slowest / 1e9}] [expr {$fastest / 1e9}]]
+
 set settings {}
 for {set band 0} {$band < $bands} {incr band} {
     foreach vc $controls {
@@ -155,7 +174,7 @@ foreach band $supplyBands {
     lappend settings [list $band $vcMid]
 }
 set moved [sweep vco_supply.sp vco_supply [schedule $settings $settleRun $supplySettle $settleStep] \
-    [dict create RMID $supplyLoad]]
+    [dict create RFB $supplyLoad]]
 
 # ----------------------------------------------------------------------------
 # Figures
@@ -207,7 +226,7 @@ foreach band $supplyBands {
     set key $band,$vcMid
     set shift [expr {[dict get $moved $key supply] - $supply($key)}]
     if {abs($shift) < 5e-3} {
-        error "the V_MID load moved VRING by only [format %.2f [expr {1e3 * $shift}]] mV at band $band"
+        error "the feedback-tap load moved VRING by only [format %.2f [expr {1e3 * $shift}]] mV at band $band"
     }
     set gs [expr {log([dict get $moved $key frequency] / $frequency($key)) / $shift}]
     lappend gsList $gs

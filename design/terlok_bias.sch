@@ -74,30 +74,74 @@ C {lab_pin.sym} 1960 0 0 0 {name=l36 lab=pb}
 C {lab_pin.sym} 2000 30 0 1 {name=l37 lab=nb}
 C {lab_pin.sym} 2000 0 0 1 {name=l38 lab=VSS}
 T {core start: off once pb is near nb} 1940 50 0 0 0.15 0.15 {}
-T {reference V_X = Vgs + I R, flat over temperature} 0 170 0 0 0.3 0.3 {}
-C {asap7_pfet.sym} 0 260 0 0 {name=NP5A model=pmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 20 230 0 1 {name=l39 lab=V_REG}
-C {lab_pin.sym} -20 260 0 0 {name=l40 lab=pb}
-C {lab_pin.sym} 20 290 0 1 {name=l41 lab=y5}
-C {lab_pin.sym} 20 260 0 1 {name=l42 lab=V_REG}
-T {2x core: 4.8 uA} -40 310 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 220 260 0 0 {name=NP5B model=pmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 240 230 0 1 {name=l43 lab=y5}
-C {lab_pin.sym} 200 260 0 0 {name=l44 lab=pb}
-C {lab_pin.sym} 240 290 0 1 {name=l45 lab=vx}
-C {lab_pin.sym} 240 260 0 1 {name=l46 lab=V_REG}
+T {reference V_X = 0.26 V from two threshold differences} 0 170 0 0 0.3 0.3 {}
+C {asap7_pfet.sym} 0 260 0 0 {name=NXP1A model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 20 230 0 1 {name=l1001 lab=V_REG}
+C {lab_pin.sym} -20 260 0 0 {name=l1002 lab=pb}
+C {lab_pin.sym} 20 290 0 1 {name=l1003 lab=y6}
+C {lab_pin.sym} 20 260 0 1 {name=l1004 lab=V_REG}
+T {core unit: 2.2 uA} -40 310 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 220 260 0 0 {name=NXP1B model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 240 230 0 1 {name=l1005 lab=y6}
+C {lab_pin.sym} 200 260 0 0 {name=l1006 lab=pb}
+C {lab_pin.sym} 240 290 0 1 {name=l1007 lab=a1}
+C {lab_pin.sym} 240 260 0 1 {name=l1008 lab=V_REG}
 T {stacked as the core} 180 310 0 0 0.15 0.15 {}
-C {res.sym} 440 260 0 0 {name=R2 value="'14k*rscale'"}
-C {lab_pin.sym} 440 230 0 1 {name=l47 lab=vx}
-C {lab_pin.sym} 440 290 0 1 {name=l48 lab=xd}
-T {14k: PTAT part cancels the diode slope} 400 310 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 660 260 0 0 {name=ND model=nmos_lvt nfin=16 l=20n}
-C {lab_pin.sym} 680 230 0 1 {name=l49 lab=xd}
-C {lab_pin.sym} 640 260 0 0 {name=l50 lab=xd}
-C {lab_pin.sym} 680 290 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 680 260 0 1 {name=l52 lab=VSS}
-T {16 fins: weak inversion, CTAT Vgs} 620 310 0 0 0.15 0.15 {}
-T {V_REG regulator, V_REG = V_X (1 + 9.8k/10.2k)} 0 430 0 0 0.3 0.3 {}
+C {asap7_nfet.sym} 440 260 0 0 {name=NXD1 model=nmos_sram nfin=64 l=20n}
+C {lab_pin.sym} 460 230 0 1 {name=l1009 lab=a1}
+C {lab_pin.sym} 420 260 0 0 {name=l1010 lab=a1}
+C {lab_pin.sym} 460 290 0 1 {name=l1011 lab=VSS}
+C {lab_pin.sym} 460 260 0 1 {name=l1012 lab=VSS}
+T {64 fins: deep weak inversion} 400 310 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 660 260 0 0 {name=NXF1 model=nmos_slvt nfin=64 l=20n}
+C {lab_pin.sym} 680 230 0 1 {name=l1013 lab=V_REG}
+C {lab_pin.sym} 640 260 0 0 {name=l1014 lab=a1}
+C {lab_pin.sym} 680 290 0 1 {name=l1015 lab=b1}
+C {lab_pin.sym} 680 260 0 1 {name=l1016 lab=VSS}
+T {b1 = Vth(sram) - Vth(slvt), 0.21 V} 620 310 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 880 260 0 0 {name=NXS1A model=nmos_lvt nfin=12 l=20n}
+C {lab_pin.sym} 900 230 0 1 {name=l1017 lab=z1}
+C {lab_pin.sym} 860 260 0 0 {name=l1018 lab=nb}
+C {lab_pin.sym} 900 290 0 1 {name=l1019 lab=VSS}
+C {lab_pin.sym} 900 260 0 1 {name=l1020 lab=VSS}
+T {3 units: NXF1 and NXD2} 840 310 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1100 260 0 0 {name=NXS1B model=nmos_lvt nfin=12 l=20n}
+C {lab_pin.sym} 1120 230 0 1 {name=l1021 lab=b1}
+C {lab_pin.sym} 1080 260 0 0 {name=l1022 lab=nb}
+C {lab_pin.sym} 1120 290 0 1 {name=l1023 lab=z1}
+C {lab_pin.sym} 1120 260 0 1 {name=l1024 lab=VSS}
+T {stacked as the core} 1060 310 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1540 260 0 0 {name=NXP2B model=pmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 1560 230 0 1 {name=l1029 lab=V_REG}
+C {lab_pin.sym} 1520 260 0 0 {name=l1030 lab=pb}
+C {lab_pin.sym} 1560 290 0 1 {name=l1031 lab=a2}
+C {lab_pin.sym} 1560 260 0 1 {name=l1032 lab=V_REG}
+T {single: 4.4 uA with 0.17 V to spare} 1500 310 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1760 260 0 0 {name=NXD2 model=nmos_lvt nfin=96 l=20n}
+C {lab_pin.sym} 1780 230 0 1 {name=l1033 lab=a2}
+C {lab_pin.sym} 1740 260 0 0 {name=l1034 lab=a2}
+C {lab_pin.sym} 1780 290 0 1 {name=l1035 lab=b1}
+C {lab_pin.sym} 1780 260 0 1 {name=l1036 lab=VSS}
+T {96 fins: keeps a2 low} 1720 310 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1980 260 0 0 {name=NXF2 model=nmos_slvt nfin=96 l=20n}
+C {lab_pin.sym} 2000 230 0 1 {name=l1037 lab=V_REG}
+C {lab_pin.sym} 1960 260 0 0 {name=l1038 lab=a2}
+C {lab_pin.sym} 2000 290 0 1 {name=l1039 lab=vx}
+C {lab_pin.sym} 2000 260 0 1 {name=l1040 lab=VSS}
+T {adds Vth(lvt) - Vth(slvt) less 20 mV} 1940 310 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 2200 260 0 0 {name=NXS2A model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 2220 230 0 1 {name=l1041 lab=z2}
+C {lab_pin.sym} 2180 260 0 0 {name=l1042 lab=nb}
+C {lab_pin.sym} 2220 290 0 1 {name=l1043 lab=VSS}
+C {lab_pin.sym} 2220 260 0 1 {name=l1044 lab=VSS}
+T {4 units: twice NXD2 cancels the drift} 2160 310 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 2420 260 0 0 {name=NXS2B model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 2440 230 0 1 {name=l1045 lab=vx}
+C {lab_pin.sym} 2400 260 0 0 {name=l1046 lab=nb}
+C {lab_pin.sym} 2440 290 0 1 {name=l1047 lab=z2}
+C {lab_pin.sym} 2440 260 0 1 {name=l1048 lab=VSS}
+T {stacked as the core} 2380 310 0 0 0.15 0.15 {}
+T {V_REG regulator, V_REG = V_X (1 + 10.68k/9.32k)} 0 430 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} 0 520 0 0 {name=NAT model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 20 490 0 1 {name=l53 lab=ta}
 C {lab_pin.sym} -20 520 0 0 {name=l54 lab=nb}
@@ -109,25 +153,37 @@ C {lab_pin.sym} 240 490 0 1 {name=l57 lab=da}
 C {lab_pin.sym} 200 520 0 0 {name=l58 lab=fb}
 C {lab_pin.sym} 240 550 0 1 {name=l59 lab=ta}
 C {lab_pin.sym} 240 520 0 1 {name=l60 lab=VSS}
-T {slvt: input near 0.28 V} 180 570 0 0 0.15 0.15 {}
+T {slvt: input near 0.26 V} 180 570 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 440 520 0 0 {name=NA2 model=nmos_slvt nfin=4 l=20n}
 C {lab_pin.sym} 460 490 0 1 {name=l61 lab=ga}
 C {lab_pin.sym} 420 520 0 0 {name=l62 lab=vx}
 C {lab_pin.sym} 460 550 0 1 {name=l63 lab=ta}
 C {lab_pin.sym} 460 520 0 1 {name=l64 lab=VSS}
-T {slvt: input near 0.28 V} 400 570 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 660 520 0 0 {name=NAL1 model=pmos_slvt nfin=4 l=20n}
-C {lab_pin.sym} 680 490 0 1 {name=l65 lab=VDD}
-C {lab_pin.sym} 640 520 0 0 {name=l66 lab=da}
-C {lab_pin.sym} 680 550 0 1 {name=l67 lab=da}
-C {lab_pin.sym} 680 520 0 1 {name=l68 lab=VDD}
+T {slvt: input near 0.26 V} 400 570 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 660 520 0 0 {name=NAL1A model=pmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 680 490 0 1 {name=l10001 lab=VDD}
+C {lab_pin.sym} 640 520 0 0 {name=l10002 lab=da}
+C {lab_pin.sym} 680 550 0 1 {name=l10003 lab=nal1s}
+C {lab_pin.sym} 680 520 0 1 {name=l10004 lab=VDD}
 T {Vsg matches the pass: low offset} 620 570 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 880 520 0 0 {name=NAL2 model=pmos_slvt nfin=4 l=20n}
-C {lab_pin.sym} 900 490 0 1 {name=l69 lab=VDD}
-C {lab_pin.sym} 860 520 0 0 {name=l70 lab=da}
-C {lab_pin.sym} 900 550 0 1 {name=l71 lab=ga}
-C {lab_pin.sym} 900 520 0 1 {name=l72 lab=VDD}
+C {asap7_pfet.sym} 660 650 0 0 {name=NAL1B model=pmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 680 620 0 1 {name=l10005 lab=nal1s}
+C {lab_pin.sym} 640 650 0 0 {name=l10006 lab=da}
+C {lab_pin.sym} 680 680 0 1 {name=l10007 lab=da}
+C {lab_pin.sym} 680 650 0 1 {name=l10008 lab=VDD}
+T {stacked for output resistance} 620 700 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 880 520 0 0 {name=NAL2A model=pmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 900 490 0 1 {name=l10009 lab=VDD}
+C {lab_pin.sym} 860 520 0 0 {name=l10010 lab=da}
+C {lab_pin.sym} 900 550 0 1 {name=l10011 lab=nal2s}
+C {lab_pin.sym} 900 520 0 1 {name=l10012 lab=VDD}
 T {matches NAL1} 840 570 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 880 650 0 0 {name=NAL2B model=pmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 900 620 0 1 {name=l10013 lab=nal2s}
+C {lab_pin.sym} 860 650 0 0 {name=l10014 lab=da}
+C {lab_pin.sym} 900 680 0 1 {name=l10015 lab=ga}
+C {lab_pin.sym} 900 650 0 1 {name=l10016 lab=VDD}
+T {stacked with NAL2A} 840 700 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1100 520 0 0 {name=NAP model=pmos_slvt nfin=48 l=20n}
 C {lab_pin.sym} 1120 490 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 1080 520 0 0 {name=l74 lab=ga}
@@ -144,30 +200,30 @@ C {capa.sym} 1540 520 0 0 {name=CVA value="'20p*cscale'" m=1}
 C {lab_pin.sym} 1540 490 0 1 {name=l81 lab=V_REG}
 C {lab_pin.sym} 1540 550 0 1 {name=l82 lab=VSS}
 T {20 pF: output pole dominant} 1500 570 0 0 0.15 0.15 {}
-T {divider with equal time constants, V_MID tap} 0 690 0 0 0.3 0.3 {}
+T {feedback divider with equal time constants} 0 690 0 0 0.3 0.3 {}
 C {res.sym} 0 780 0 0 {name=RDA value="'6.9k*rscale'"}
-C {lab_pin.sym} 0 750 0 1 {name=l83 lab=V_REG}
-C {lab_pin.sym} 0 810 0 1 {name=l84 lab=V_MID}
-T {6.9k: V_MID = 0.36 V} -40 830 0 0 0.15 0.15 {}
-C {res.sym} 220 780 0 0 {name=RDM value="'2.9k*rscale'"}
-C {lab_pin.sym} 220 750 0 1 {name=l85 lab=V_MID}
-C {lab_pin.sym} 220 810 0 1 {name=l86 lab=fb}
-T {2.9k} 180 830 0 0 0.15 0.15 {}
-C {res.sym} 440 780 0 0 {name=RDB value="'10.2k*rscale'"}
-C {lab_pin.sym} 440 750 0 1 {name=l87 lab=fb}
-C {lab_pin.sym} 440 810 0 1 {name=l88 lab=VSS}
-T {10.2k: 27 uA divider} 400 830 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 750 0 1 {name=l1201 lab=V_REG}
+C {lab_pin.sym} 0 810 0 1 {name=l1202 lab=mr}
+T {6.9k: tap at 0.36 V} -40 830 0 0 0.15 0.15 {}
+C {res.sym} 220 780 0 0 {name=RDM value="'3.78k*rscale'"}
+C {lab_pin.sym} 220 750 0 1 {name=l1203 lab=mr}
+C {lab_pin.sym} 220 810 0 1 {name=l1204 lab=fb}
+T {3.78k} 180 830 0 0 0.15 0.15 {}
+C {res.sym} 440 780 0 0 {name=RDB value="'9.32k*rscale'"}
+C {lab_pin.sym} 440 750 0 1 {name=l1205 lab=fb}
+C {lab_pin.sym} 440 810 0 1 {name=l1206 lab=VSS}
+T {9.32k: 27 uA divider} 400 830 0 0 0.15 0.15 {}
 C {capa.sym} 660 780 0 0 {name=CDA value="'2.9p*cscale'" m=1}
-C {lab_pin.sym} 660 750 0 1 {name=l89 lab=V_REG}
-C {lab_pin.sym} 660 810 0 1 {name=l90 lab=V_MID}
+C {lab_pin.sym} 660 750 0 1 {name=l1207 lab=V_REG}
+C {lab_pin.sym} 660 810 0 1 {name=l1208 lab=mr}
 T {20 ns with RDA} 620 830 0 0 0.15 0.15 {}
-C {capa.sym} 880 780 0 0 {name=CDM value="'6.9p*cscale'" m=1}
-C {lab_pin.sym} 880 750 0 1 {name=l91 lab=V_MID}
-C {lab_pin.sym} 880 810 0 1 {name=l92 lab=fb}
+C {capa.sym} 880 780 0 0 {name=CDM value="'5.29p*cscale'" m=1}
+C {lab_pin.sym} 880 750 0 1 {name=l1209 lab=mr}
+C {lab_pin.sym} 880 810 0 1 {name=l1210 lab=fb}
 T {20 ns with RDM} 840 830 0 0 0.15 0.15 {}
-C {capa.sym} 1100 780 0 0 {name=CDB value="'2p*cscale'" m=1}
-C {lab_pin.sym} 1100 750 0 1 {name=l93 lab=fb}
-C {lab_pin.sym} 1100 810 0 1 {name=l94 lab=VSS}
+C {capa.sym} 1100 780 0 0 {name=CDB value="'2.15p*cscale'" m=1}
+C {lab_pin.sym} 1100 750 0 1 {name=l1211 lab=fb}
+C {lab_pin.sym} 1100 810 0 1 {name=l1212 lab=VSS}
 T {20 ns with RDB} 1060 830 0 0 0.15 0.15 {}
 T {start-up} 0 950 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} 0 1040 0 0 {name=NSP model=pmos_rvt nfin=1 l=20n}
@@ -256,30 +312,54 @@ C {lab_pin.sym} -20 1560 0 0 {name=l148 lab=nb}
 C {lab_pin.sym} 20 1590 0 1 {name=l149 lab=VSS}
 C {lab_pin.sym} 20 1560 0 1 {name=l150 lab=VSS}
 T {tail 9.6 uA: gate slew at start} -40 1610 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 220 1560 0 0 {name=NR1 model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 240 1530 0 1 {name=l151 lab=dr}
-C {lab_pin.sym} 200 1560 0 0 {name=l152 lab=fr}
-C {lab_pin.sym} 240 1590 0 1 {name=l153 lab=tr}
-C {lab_pin.sym} 240 1560 0 1 {name=l154 lab=VSS}
+C {asap7_nfet.sym} 220 1560 0 0 {name=NR1A model=nmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 240 1530 0 1 {name=l11001 lab=dr}
+C {lab_pin.sym} 200 1560 0 0 {name=l11002 lab=fr}
+C {lab_pin.sym} 240 1590 0 1 {name=l11003 lab=nr1s}
+C {lab_pin.sym} 240 1560 0 1 {name=l11004 lab=VSS}
 T {input pair} 180 1610 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 440 1560 0 0 {name=NR2 model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 460 1530 0 1 {name=l155 lab=gr}
-C {lab_pin.sym} 420 1560 0 0 {name=l156 lab=V_REG}
-C {lab_pin.sym} 460 1590 0 1 {name=l157 lab=tr}
-C {lab_pin.sym} 460 1560 0 1 {name=l158 lab=VSS}
+C {asap7_nfet.sym} 220 1690 0 0 {name=NR1B model=nmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 240 1660 0 1 {name=l11005 lab=nr1s}
+C {lab_pin.sym} 200 1690 0 0 {name=l11006 lab=fr}
+C {lab_pin.sym} 240 1720 0 1 {name=l11007 lab=tr}
+C {lab_pin.sym} 240 1690 0 1 {name=l11008 lab=VSS}
+T {stacked for gain} 180 1740 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 440 1560 0 0 {name=NR2A model=nmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 460 1530 0 1 {name=l11009 lab=gr}
+C {lab_pin.sym} 420 1560 0 0 {name=l11010 lab=V_REG}
+C {lab_pin.sym} 460 1590 0 1 {name=l11011 lab=nr2s}
+C {lab_pin.sym} 460 1560 0 1 {name=l11012 lab=VSS}
 T {input pair} 400 1610 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 660 1560 0 0 {name=NRL1 model=pmos_slvt nfin=8 l=20n}
-C {lab_pin.sym} 680 1530 0 1 {name=l159 lab=VDD}
-C {lab_pin.sym} 640 1560 0 0 {name=l160 lab=dr}
-C {lab_pin.sym} 680 1590 0 1 {name=l161 lab=dr}
-C {lab_pin.sym} 680 1560 0 1 {name=l162 lab=VDD}
+C {asap7_nfet.sym} 440 1690 0 0 {name=NR2B model=nmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 460 1660 0 1 {name=l11013 lab=nr2s}
+C {lab_pin.sym} 420 1690 0 0 {name=l11014 lab=V_REG}
+C {lab_pin.sym} 460 1720 0 1 {name=l11015 lab=tr}
+C {lab_pin.sym} 460 1690 0 1 {name=l11016 lab=VSS}
+T {stacked with NR2A} 400 1740 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 660 1560 0 0 {name=NRL1A model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 680 1530 0 1 {name=l11017 lab=VDD}
+C {lab_pin.sym} 640 1560 0 0 {name=l11018 lab=dr}
+C {lab_pin.sym} 680 1590 0 1 {name=l11019 lab=nrl1s}
+C {lab_pin.sym} 680 1560 0 1 {name=l11020 lab=VDD}
 T {density of the pass at light load} 620 1610 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 880 1560 0 0 {name=NRL2 model=pmos_slvt nfin=8 l=20n}
-C {lab_pin.sym} 900 1530 0 1 {name=l163 lab=VDD}
-C {lab_pin.sym} 860 1560 0 0 {name=l164 lab=dr}
-C {lab_pin.sym} 900 1590 0 1 {name=l165 lab=gr}
-C {lab_pin.sym} 900 1560 0 1 {name=l166 lab=VDD}
+C {asap7_pfet.sym} 660 1690 0 0 {name=NRL1B model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 680 1660 0 1 {name=l11021 lab=nrl1s}
+C {lab_pin.sym} 640 1690 0 0 {name=l11022 lab=dr}
+C {lab_pin.sym} 680 1720 0 1 {name=l11023 lab=dr}
+C {lab_pin.sym} 680 1690 0 1 {name=l11024 lab=VDD}
+T {stacked for output resistance} 620 1740 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 880 1560 0 0 {name=NRL2A model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 900 1530 0 1 {name=l11025 lab=VDD}
+C {lab_pin.sym} 860 1560 0 0 {name=l11026 lab=dr}
+C {lab_pin.sym} 900 1590 0 1 {name=l11027 lab=nrl2s}
+C {lab_pin.sym} 900 1560 0 1 {name=l11028 lab=VDD}
 T {matches NRL1} 840 1610 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 880 1690 0 0 {name=NRL2B model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 900 1660 0 1 {name=l11029 lab=nrl2s}
+C {lab_pin.sym} 860 1690 0 0 {name=l11030 lab=dr}
+C {lab_pin.sym} 900 1720 0 1 {name=l11031 lab=gr}
+C {lab_pin.sym} 900 1690 0 1 {name=l11032 lab=VDD}
+T {stacked with NRL2A} 840 1740 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1100 1560 0 0 {name=NRP model=pmos_slvt nfin=128 l=20n}
 C {lab_pin.sym} 1120 1530 0 1 {name=l167 lab=VDD}
 C {lab_pin.sym} 1080 1560 0 0 {name=l168 lab=gr}
@@ -330,10 +410,10 @@ C {capa.sym} 840 1820 0 0 {name=CW8 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 840 1790 0 1 {name=l195 lab=vx}
 C {lab_pin.sym} 840 1850 0 1 {name=l196 lab=VSS}
 C {capa.sym} 960 1820 0 0 {name=CW9 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 960 1790 0 1 {name=l197 lab=y5}
+C {lab_pin.sym} 960 1790 0 1 {name=l197 lab=y6}
 C {lab_pin.sym} 960 1850 0 1 {name=l198 lab=VSS}
 C {capa.sym} 1080 1820 0 0 {name=CW10 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 1080 1790 0 1 {name=l199 lab=xd}
+C {lab_pin.sym} 1080 1790 0 1 {name=l199 lab=a1}
 C {lab_pin.sym} 1080 1850 0 1 {name=l200 lab=VSS}
 C {capa.sym} 1200 1820 0 0 {name=CW11 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 1200 1790 0 1 {name=l201 lab=ta}
@@ -395,3 +475,134 @@ C {lab_pin.sym} 480 2090 0 1 {name=l238 lab=VSS}
 C {capa.sym} 600 2060 0 0 {name=CW30 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 600 2030 0 1 {name=l239 lab=V_MID}
 C {lab_pin.sym} 600 2090 0 1 {name=l240 lab=VSS}
+C {capa.sym} 720 2060 0 0 {name=CW31 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 720 2030 0 1 {name=l1601 lab=b1}
+C {lab_pin.sym} 720 2090 0 1 {name=l1602 lab=VSS}
+C {capa.sym} 840 2060 0 0 {name=CW32 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 840 2030 0 1 {name=l1603 lab=z1}
+C {lab_pin.sym} 840 2090 0 1 {name=l1604 lab=VSS}
+C {capa.sym} 1080 2060 0 0 {name=CW33 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1080 2030 0 1 {name=l1607 lab=a2}
+C {lab_pin.sym} 1080 2090 0 1 {name=l1608 lab=VSS}
+C {capa.sym} 1200 2060 0 0 {name=CW34 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1200 2030 0 1 {name=l1609 lab=z2}
+C {lab_pin.sym} 1200 2090 0 1 {name=l1610 lab=VSS}
+C {capa.sym} 1320 2060 0 0 {name=CW35 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1320 2030 0 1 {name=l1611 lab=mr}
+C {lab_pin.sym} 1320 2090 0 1 {name=l1612 lab=VSS}
+C {capa.sym} 0 2180 0 0 {name=CW36 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 0 2150 0 1 {name=l1613 lab=tb}
+C {lab_pin.sym} 0 2210 0 1 {name=l1614 lab=VSS}
+C {capa.sym} 120 2180 0 0 {name=CW37 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 120 2150 0 1 {name=l1615 lab=db}
+C {lab_pin.sym} 120 2210 0 1 {name=l1616 lab=VSS}
+C {capa.sym} 240 2180 0 0 {name=CW38 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 240 2150 0 1 {name=l1617 lab=gb}
+C {lab_pin.sym} 240 2210 0 1 {name=l1618 lab=VSS}
+T {V_MID buffer} 0 2410 0 0 0.3 0.3 {}
+C {asap7_nfet.sym} 0 2500 0 0 {name=NBT model=nmos_lvt nfin=8 l=20n}
+C {lab_pin.sym} 20 2470 0 1 {name=l1401 lab=tb}
+C {lab_pin.sym} -20 2500 0 0 {name=l1402 lab=nb}
+C {lab_pin.sym} 20 2530 0 1 {name=l1403 lab=VSS}
+C {lab_pin.sym} 20 2500 0 1 {name=l1404 lab=VSS}
+T {tail 4.8 uA from the core} -40 2550 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 220 2500 0 0 {name=NB1A model=nmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 240 2470 0 1 {name=l12001 lab=db}
+C {lab_pin.sym} 200 2500 0 0 {name=l12002 lab=V_MID}
+C {lab_pin.sym} 240 2530 0 1 {name=l12003 lab=nb1s}
+C {lab_pin.sym} 240 2500 0 1 {name=l12004 lab=VSS}
+T {input pair, feedback side} 180 2550 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 220 2630 0 0 {name=NB1B model=nmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 240 2600 0 1 {name=l12005 lab=nb1s}
+C {lab_pin.sym} 200 2630 0 0 {name=l12006 lab=V_MID}
+C {lab_pin.sym} 240 2660 0 1 {name=l12007 lab=tb}
+C {lab_pin.sym} 240 2630 0 1 {name=l12008 lab=VSS}
+T {stacked for gain} 180 2680 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 440 2500 0 0 {name=NB2A model=nmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 460 2470 0 1 {name=l12009 lab=gb}
+C {lab_pin.sym} 420 2500 0 0 {name=l12010 lab=mr}
+C {lab_pin.sym} 460 2530 0 1 {name=l12011 lab=nb2s}
+C {lab_pin.sym} 460 2500 0 1 {name=l12012 lab=VSS}
+T {input pair, tap side} 400 2550 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 440 2630 0 0 {name=NB2B model=nmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 460 2600 0 1 {name=l12013 lab=nb2s}
+C {lab_pin.sym} 420 2630 0 0 {name=l12014 lab=mr}
+C {lab_pin.sym} 460 2660 0 1 {name=l12015 lab=tb}
+C {lab_pin.sym} 460 2630 0 1 {name=l12016 lab=VSS}
+T {stacked with NB2A} 400 2680 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 660 2500 0 0 {name=NBL1A model=pmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 680 2470 0 1 {name=l12017 lab=VDD}
+C {lab_pin.sym} 640 2500 0 0 {name=l12018 lab=db}
+C {lab_pin.sym} 680 2530 0 1 {name=l12019 lab=nbl1s}
+C {lab_pin.sym} 680 2500 0 1 {name=l12020 lab=VDD}
+T {density of the pass} 620 2550 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 660 2630 0 0 {name=NBL1B model=pmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 680 2600 0 1 {name=l12021 lab=nbl1s}
+C {lab_pin.sym} 640 2630 0 0 {name=l12022 lab=db}
+C {lab_pin.sym} 680 2660 0 1 {name=l12023 lab=db}
+C {lab_pin.sym} 680 2630 0 1 {name=l12024 lab=VDD}
+T {stacked for output resistance} 620 2680 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 880 2500 0 0 {name=NBL2A model=pmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 900 2470 0 1 {name=l12025 lab=VDD}
+C {lab_pin.sym} 860 2500 0 0 {name=l12026 lab=db}
+C {lab_pin.sym} 900 2530 0 1 {name=l12027 lab=nbl2s}
+C {lab_pin.sym} 900 2500 0 1 {name=l12028 lab=VDD}
+T {matches NBL1} 840 2550 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 880 2630 0 0 {name=NBL2B model=pmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 900 2600 0 1 {name=l12029 lab=nbl2s}
+C {lab_pin.sym} 860 2630 0 0 {name=l12030 lab=db}
+C {lab_pin.sym} 900 2660 0 1 {name=l12031 lab=gb}
+C {lab_pin.sym} 900 2630 0 1 {name=l12032 lab=VDD}
+T {stacked with NBL2A} 840 2680 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1100 2500 0 0 {name=NBP model=pmos_slvt nfin=32 l=20n}
+C {lab_pin.sym} 1120 2470 0 1 {name=l1421 lab=VDD}
+C {lab_pin.sym} 1080 2500 0 0 {name=l1422 lab=gb}
+C {lab_pin.sym} 1120 2530 0 1 {name=l1423 lab=V_MID}
+C {lab_pin.sym} 1120 2500 0 1 {name=l1424 lab=VDD}
+T {from VDD: hold charge misses V_REG} 1060 2550 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1320 2500 0 0 {name=NBEN model=pmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 1340 2470 0 1 {name=l1425 lab=VDD}
+C {lab_pin.sym} 1300 2500 0 0 {name=l1426 lab=EN}
+C {lab_pin.sym} 1340 2530 0 1 {name=l1427 lab=gb}
+C {lab_pin.sym} 1340 2500 0 1 {name=l1428 lab=VDD}
+T {EN low: pass off} 1280 2550 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1540 2500 0 0 {name=NBS model=nmos_lvt nfin=32 l=20n}
+C {lab_pin.sym} 1560 2470 0 1 {name=l1429 lab=V_MID}
+C {lab_pin.sym} 1520 2500 0 0 {name=l1430 lab=nb}
+C {lab_pin.sym} 1560 2530 0 1 {name=l1431 lab=VSS}
+C {lab_pin.sym} 1560 2500 0 1 {name=l1432 lab=VSS}
+T {sink 40 uA: pass gm holds V_MID} 1500 2550 0 0 0.15 0.15 {}
+C {capa.sym} 1760 2500 0 0 {name=CBM value="'10p*cscale'" m=1}
+C {lab_pin.sym} 1760 2470 0 1 {name=l1433 lab=V_MID}
+C {lab_pin.sym} 1760 2530 0 1 {name=l1434 lab=VSS}
+T {10 pF: output pole dominant} 1720 2550 0 0 0.15 0.15 {}
+C {capa.sym} 360 2180 0 0 {name=CW39 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 360 2150 0 1 {name=l1621 lab=nal1s}
+C {lab_pin.sym} 360 2210 0 1 {name=l1622 lab=VSS}
+C {capa.sym} 480 2180 0 0 {name=CW40 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 480 2150 0 1 {name=l1623 lab=nal2s}
+C {lab_pin.sym} 480 2210 0 1 {name=l1624 lab=VSS}
+C {capa.sym} 600 2180 0 0 {name=CW41 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 600 2150 0 1 {name=l1625 lab=nr1s}
+C {lab_pin.sym} 600 2210 0 1 {name=l1626 lab=VSS}
+C {capa.sym} 720 2180 0 0 {name=CW42 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 720 2150 0 1 {name=l1627 lab=nr2s}
+C {lab_pin.sym} 720 2210 0 1 {name=l1628 lab=VSS}
+C {capa.sym} 840 2180 0 0 {name=CW43 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 840 2150 0 1 {name=l1629 lab=nrl1s}
+C {lab_pin.sym} 840 2210 0 1 {name=l1630 lab=VSS}
+C {capa.sym} 960 2180 0 0 {name=CW44 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 960 2150 0 1 {name=l1631 lab=nrl2s}
+C {lab_pin.sym} 960 2210 0 1 {name=l1632 lab=VSS}
+C {capa.sym} 1080 2180 0 0 {name=CW45 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1080 2150 0 1 {name=l1633 lab=nb1s}
+C {lab_pin.sym} 1080 2210 0 1 {name=l1634 lab=VSS}
+C {capa.sym} 1200 2180 0 0 {name=CW46 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1200 2150 0 1 {name=l1635 lab=nb2s}
+C {lab_pin.sym} 1200 2210 0 1 {name=l1636 lab=VSS}
+C {capa.sym} 1320 2180 0 0 {name=CW47 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1320 2150 0 1 {name=l1637 lab=nbl1s}
+C {lab_pin.sym} 1320 2210 0 1 {name=l1638 lab=VSS}
+C {capa.sym} 0 2300 0 0 {name=CW48 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 0 2270 0 1 {name=l1639 lab=nbl2s}
+C {lab_pin.sym} 0 2330 0 1 {name=l1640 lab=VSS}

@@ -32,30 +32,54 @@ C {lab_pin.sym} 420 0 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 460 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 460 0 0 1 {name=l12 lab=VSS}
 T {EN low: amplifier off} 400 50 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 660 0 0 0 {name=N1 model=nmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 680 -30 0 1 {name=l13 lab=d}
-C {lab_pin.sym} 640 0 0 0 {name=l14 lab=VRING}
-C {lab_pin.sym} 680 30 0 1 {name=l15 lab=t}
-C {lab_pin.sym} 680 0 0 1 {name=l16 lab=VSS}
+C {asap7_nfet.sym} 660 0 0 0 {name=N1A model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 680 -30 0 1 {name=l20001 lab=d}
+C {lab_pin.sym} 640 0 0 0 {name=l20002 lab=VRING}
+C {lab_pin.sym} 680 30 0 1 {name=l20003 lab=n1s}
+C {lab_pin.sym} 680 0 0 1 {name=l20004 lab=VSS}
 T {input pair, feedback side} 620 50 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 880 0 0 0 {name=N2 model=nmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 900 -30 0 1 {name=l17 lab=g}
-C {lab_pin.sym} 860 0 0 0 {name=l18 lab=V_REG}
-C {lab_pin.sym} 900 30 0 1 {name=l19 lab=t}
-C {lab_pin.sym} 900 0 0 1 {name=l20 lab=VSS}
+C {asap7_nfet.sym} 660 130 0 0 {name=N1B model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 680 100 0 1 {name=l20005 lab=n1s}
+C {lab_pin.sym} 640 130 0 0 {name=l20006 lab=VRING}
+C {lab_pin.sym} 680 160 0 1 {name=l20007 lab=t}
+C {lab_pin.sym} 680 130 0 1 {name=l20008 lab=VSS}
+T {stacked for gain} 620 180 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 880 0 0 0 {name=N2A model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 900 -30 0 1 {name=l20009 lab=g}
+C {lab_pin.sym} 860 0 0 0 {name=l10010 lab=V_REG}
+C {lab_pin.sym} 900 30 0 1 {name=l10011 lab=n2s}
+C {lab_pin.sym} 900 0 0 1 {name=l10012 lab=VSS}
 T {input pair, reference side} 840 50 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 1100 0 0 0 {name=NL1 model=pmos_slvt nfin=32 l=20n}
-C {lab_pin.sym} 1120 -30 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 1080 0 0 0 {name=l22 lab=d}
-C {lab_pin.sym} 1120 30 0 1 {name=l23 lab=d}
-C {lab_pin.sym} 1120 0 0 1 {name=l24 lab=VDD}
+C {asap7_nfet.sym} 880 130 0 0 {name=N2B model=nmos_lvt nfin=16 l=20n}
+C {lab_pin.sym} 900 100 0 1 {name=l10013 lab=n2s}
+C {lab_pin.sym} 860 130 0 0 {name=l10014 lab=V_REG}
+C {lab_pin.sym} 900 160 0 1 {name=l10015 lab=t}
+C {lab_pin.sym} 900 130 0 1 {name=l10016 lab=VSS}
+T {stacked with N2A} 840 180 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1100 0 0 0 {name=NL1A model=pmos_slvt nfin=64 l=20n}
+C {lab_pin.sym} 1120 -30 0 1 {name=l10017 lab=VDD}
+C {lab_pin.sym} 1080 0 0 0 {name=l10018 lab=d}
+C {lab_pin.sym} 1120 30 0 1 {name=l10019 lab=nl1s}
+C {lab_pin.sym} 1120 0 0 1 {name=l10020 lab=VDD}
 T {32 fins: pass density at 80 uA, offset under 10 mV} 1060 50 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 1320 0 0 0 {name=NL2 model=pmos_slvt nfin=32 l=20n}
-C {lab_pin.sym} 1340 -30 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 1300 0 0 0 {name=l26 lab=d}
-C {lab_pin.sym} 1340 30 0 1 {name=l27 lab=g}
-C {lab_pin.sym} 1340 0 0 1 {name=l28 lab=VDD}
+C {asap7_pfet.sym} 1100 130 0 0 {name=NL1B model=pmos_slvt nfin=64 l=20n}
+C {lab_pin.sym} 1120 100 0 1 {name=l10021 lab=nl1s}
+C {lab_pin.sym} 1080 130 0 0 {name=l10022 lab=d}
+C {lab_pin.sym} 1120 160 0 1 {name=l10023 lab=d}
+C {lab_pin.sym} 1120 130 0 1 {name=l10024 lab=VDD}
+T {stacked for output resistance} 1060 180 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1320 0 0 0 {name=NL2A model=pmos_slvt nfin=64 l=20n}
+C {lab_pin.sym} 1340 -30 0 1 {name=l10025 lab=VDD}
+C {lab_pin.sym} 1300 0 0 0 {name=l10026 lab=d}
+C {lab_pin.sym} 1340 30 0 1 {name=l10027 lab=nl2s}
+C {lab_pin.sym} 1340 0 0 1 {name=l10028 lab=VDD}
 T {matches NL1} 1280 50 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1320 130 0 0 {name=NL2B model=pmos_slvt nfin=64 l=20n}
+C {lab_pin.sym} 1340 100 0 1 {name=l10029 lab=nl2s}
+C {lab_pin.sym} 1300 130 0 0 {name=l10030 lab=d}
+C {lab_pin.sym} 1340 160 0 1 {name=l10031 lab=g}
+C {lab_pin.sym} 1340 130 0 1 {name=l10032 lab=VDD}
+T {stacked with NL2A} 1280 180 0 0 0.15 0.15 {}
 T {pass device and decoupling} 0 170 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} 0 260 0 0 {name=NP model=pmos_slvt nfin=256 l=20n}
 C {lab_pin.sym} 20 230 0 1 {name=l29 lab=VDD}
@@ -89,3 +113,15 @@ C {lab_pin.sym} 360 550 0 1 {name=l46 lab=VSS}
 C {capa.sym} 480 520 0 0 {name=CW5 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 480 490 0 1 {name=l47 lab=VRING}
 C {lab_pin.sym} 480 550 0 1 {name=l48 lab=VSS}
+C {capa.sym} 600 520 0 0 {name=CW6 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 600 490 0 1 {name=l49 lab=n1s}
+C {lab_pin.sym} 600 550 0 1 {name=l50 lab=VSS}
+C {capa.sym} 720 520 0 0 {name=CW7 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 720 490 0 1 {name=l51 lab=n2s}
+C {lab_pin.sym} 720 550 0 1 {name=l52 lab=VSS}
+C {capa.sym} 840 520 0 0 {name=CW8 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 840 490 0 1 {name=l53 lab=nl1s}
+C {lab_pin.sym} 840 550 0 1 {name=l54 lab=VSS}
+C {capa.sym} 960 520 0 0 {name=CW9 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 960 490 0 1 {name=l55 lab=nl2s}
+C {lab_pin.sym} 960 550 0 1 {name=l56 lab=VSS}
