@@ -120,11 +120,11 @@ set failed 0
 set rows {}
 foreach bench $benches {
     foreach {name options} $crossings {
-        set status $status($bench,$name)
-        if {$status != 0} {
+        set code $status($bench,$name)
+        if {$code != 0} {
             incr failed
         }
-        lappend rows [list $bench $name $status [summary $bench $text($bench,$name)]]
+        lappend rows [list $bench $name $code [summary $bench $text($bench,$name)]]
     }
 }
 
