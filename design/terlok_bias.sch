@@ -177,7 +177,7 @@ C {lab_pin.sym} 900 490 0 1 {name=l10009 lab=VDD}
 C {lab_pin.sym} 860 520 0 0 {name=l10010 lab=da}
 C {lab_pin.sym} 900 550 0 1 {name=l10011 lab=nal2s}
 C {lab_pin.sym} 900 520 0 1 {name=l10012 lab=VDD}
-T {matches NAL1} 840 570 0 0 0.15 0.15 {}
+T {matches NAL1A} 840 570 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 880 650 0 0 {name=NAL2B model=pmos_slvt nfin=8 l=20n}
 C {lab_pin.sym} 900 620 0 1 {name=l10013 lab=nal2s}
 C {lab_pin.sym} 860 650 0 0 {name=l10014 lab=da}
@@ -353,7 +353,7 @@ C {lab_pin.sym} 900 1530 0 1 {name=l11025 lab=VDD}
 C {lab_pin.sym} 860 1560 0 0 {name=l11026 lab=dr}
 C {lab_pin.sym} 900 1590 0 1 {name=l11027 lab=nrl2s}
 C {lab_pin.sym} 900 1560 0 1 {name=l11028 lab=VDD}
-T {matches NRL1} 840 1610 0 0 0.15 0.15 {}
+T {matches NRL1A} 840 1610 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 880 1690 0 0 {name=NRL2B model=pmos_slvt nfin=16 l=20n}
 C {lab_pin.sym} 900 1660 0 1 {name=l11029 lab=nrl2s}
 C {lab_pin.sym} 860 1690 0 0 {name=l11030 lab=dr}
@@ -547,7 +547,7 @@ C {lab_pin.sym} 900 2470 0 1 {name=l12025 lab=VDD}
 C {lab_pin.sym} 860 2500 0 0 {name=l12026 lab=db}
 C {lab_pin.sym} 900 2530 0 1 {name=l12027 lab=nbl2s}
 C {lab_pin.sym} 900 2500 0 1 {name=l12028 lab=VDD}
-T {matches NBL1} 840 2550 0 0 0.15 0.15 {}
+T {matches NBL1A} 840 2550 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 880 2630 0 0 {name=NBL2B model=pmos_slvt nfin=8 l=20n}
 C {lab_pin.sym} 900 2600 0 1 {name=l12029 lab=nbl2s}
 C {lab_pin.sym} 860 2630 0 0 {name=l12030 lab=db}

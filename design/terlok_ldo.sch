@@ -61,7 +61,7 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l10017 lab=VDD}
 C {lab_pin.sym} 1080 0 0 0 {name=l10018 lab=d}
 C {lab_pin.sym} 1120 30 0 1 {name=l10019 lab=nl1s}
 C {lab_pin.sym} 1120 0 0 1 {name=l10020 lab=VDD}
-T {32 fins: pass density at 80 uA, offset under 10 mV} 1060 50 0 0 0.15 0.15 {}
+T {2 x 64 fins: pass density at 80 uA} 1060 50 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1100 130 0 0 {name=NL1B model=pmos_slvt nfin=64 l=20n}
 C {lab_pin.sym} 1120 100 0 1 {name=l10021 lab=nl1s}
 C {lab_pin.sym} 1080 130 0 0 {name=l10022 lab=d}
@@ -73,14 +73,14 @@ C {lab_pin.sym} 1340 -30 0 1 {name=l10025 lab=VDD}
 C {lab_pin.sym} 1300 0 0 0 {name=l10026 lab=d}
 C {lab_pin.sym} 1340 30 0 1 {name=l10027 lab=nl2s}
 C {lab_pin.sym} 1340 0 0 1 {name=l10028 lab=VDD}
-T {matches NL1} 1280 50 0 0 0.15 0.15 {}
+T {matches NL1A} 1280 50 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1320 130 0 0 {name=NL2B model=pmos_slvt nfin=64 l=20n}
 C {lab_pin.sym} 1340 100 0 1 {name=l10029 lab=nl2s}
 C {lab_pin.sym} 1300 130 0 0 {name=l10030 lab=d}
 C {lab_pin.sym} 1340 160 0 1 {name=l10031 lab=g}
 C {lab_pin.sym} 1340 130 0 1 {name=l10032 lab=VDD}
 T {stacked with NL2A} 1280 180 0 0 0.15 0.15 {}
-T {pass device and decoupling} 0 170 0 0 0.3 0.3 {}
+T {pass device and decoupling} 0 210 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} 0 260 0 0 {name=NP model=pmos_slvt nfin=256 l=20n}
 C {lab_pin.sym} 20 230 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} -20 260 0 0 {name=l30 lab=g}

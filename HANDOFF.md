@@ -1,0 +1,162 @@
+# HANDOFF from h-bias (bias and regulators, findings L6 and L7)
+
+Everything below was run on the schematic netlists of this branch with `signoff sim`, unless it says
+"scratch deck" (a DC operating-point sweep of terlok_bias and terlok_ldo with a 1.8 kΩ ring load and
+100 µA on V_RST, run outside the project and not committed).
+
+## 1 What changed
+
+- `design/terlok_bias.sch`
+  - V_X is no longer V_GS + I·R. It is the sum of two threshold differences of NMOS flavours, each taken
+    by a diode and a source follower at the same current density: sram against slvt (b1, 0.21 V), then lvt
+    against slvt on top of it (V_X, 0.26 V). The follower of the second stage runs at twice its diode's
+    current, which trims the drift to near zero. These differences move by about 1 mV over ss/tt/ff and
+    −40 to 125 C, and not with rscale, where the old V_GS term moved 18 mV with process and 14 mV with
+    rscale (scratch deck).
+  - The feedback divider is retuned to V_REG = V_X·(1 + 10.68k/9.32k). Its tap (now the internal node
+    `mr`, 0.36 V) feeds a new V_MID follower (5-transistor amplifier, 32-fin PMOS from VDD, 40 µA sink,
+    10 pF). The hold charge therefore comes from VDD and never reaches V_REG's divider.
+  - The V_REG amplifier's PMOS loads, and the V_RST amplifier's loads and input pair, are stacked (two
+    devices in series, twice the fins) for output resistance: V_RST's load regulation at ss_hot fell from
+    21 mV to 14 mV over 0 to 200 µA (scratch deck), and V_REG's DC supply rejection at ss_hot rose from
+    −27.1 dB to −29.7 dB.
+- `design/terlok_ldo.sch`: loads and input pair stacked in the same way. The LDO's own rejection at ss_hot
+  (ideal reference) rose from −29.4 dB to −32.8 dB (scratch deck).
+- `bench/vco.tcl`: the window floor no longer comes from a table keyed on the corner's name. A first run
+  measures bands 0 and 15 at VC = 0.25 V over a fixed 2.5 ns window, and the floor of each band is
+  interpolated between them, less 12 %.
+- `bench/vco_supply.sp`: V_MID no longer taps the divider, so the supply-gain run raises V_REG through
+  200 kΩ on the feedback tap inside the bias (`xbias.fb`). A wrong node name leaves VRING unmoved, which the
+  bench already reports as an error.
+- New: `bench/vmid.tcl`, `bench/vmid.sp`, `bench/lib/settle.tcl` (mean, moving mean, excursion, settling
+  time) with `tests/unit/settle.test.tcl` (22 checks), `bench/crossings.tcl` and the generated
+  `doc/crossings.rst`.
+
+Other benches keyed on the corner's name: `grep -n 'SIGNOFF_CORNER\|run::corner' bench/*.tcl` finds only
+`run::corner` itself in `bench/lib/run.tcl`, which no bench calls any more. No bench of another helper keys
+a setting on the name. `run::corner` can be removed from `bench/lib/run.tcl`.
+
+Note for the crossing commands: `--at temp=125,vdd=0.665` is read by signoff as a sweep of temp over
+"125" and "vdd=0.665" and fails ("at.temp takes numbers"). Two flags are needed:
+`--at temp=125 --at vdd=0.665`. The crossings script uses that form.
+
+## 2 Configuration entries
+
+Add to `signoff/terlok.toml`, after the startup bench:
+
+```toml
+[[bench]]
+name    = "vmid"
+command = "tclsh bench/vmid.tcl"
+cell    = ["terlok_bias", "terlok_ldo", "terlok_ring", "terlok_clkbuf", "terlok_prescaler", "terlok_slf"]
+minutes = 25
+```
+
+Project rows (after `startup_settle`):
+
+```toml
+[[spec]]
+name   = "hold_ring_quiet"
+figure = "vmid.vring_dev_mv"
+max    = 1.0
+unit   = "mV"
+about  = "largest VRING excursion (1 ns mean) while HOLD puts C_I and C_C at 50 mV onto V_MID, against the band search's 0.8 % count resolution (1 mV is 0.23 % at G_s = 2.3 /V)"
+
+[[spec]]
+name   = "hold_mid_settle"
+figure = "vmid.t_mid_ns"
+max    = 16
+unit   = "ns"
+about  = "HOLD rising to V_MID within 1 mV of its final value, against the four reference cycles between a band change and its count window"
+```
+
+## 3 Makefile target
+
+Add `crossings` to `.PHONY` and this target. The divider bench joins the list once it exists.
+
+```make
+# Shortest block benches at the corner crossings, recorded in doc/crossings.rst
+crossings: netlists
+	tclsh bench/crossings.tcl -jobs 2 startup vco clkbuf vmid pd pdbias swctl
+```
+
+## 4 Pending list
+
+- Replace the `crossings` row: `crossings   make crossings is built (bench/crossings.tcl); its table in
+  doc/crossings.rst holds the startup, vco, clkbuf and vmid benches only, and the pd, pdbias, swctl and
+  divider benches have not been run at the crossings yet`. Drop it once the whole table is run and any
+  failing case is kept as a row or listed.
+- In the `terlok_ctrl` row, V_RST now settles in 58 ns at ss_hot (was 64 ns).
+
+## 5 Design notes
+
+Replace the second and third paragraphs of 1.1 Bias and references with the following.
+
+```rst
+The beta multiplier and the reference run from V_REG, which has its own regulator (a five-transistor amplifier
+and a PMOS pass device). The reference V_X is the sum of two threshold differences of NMOS flavours. An sram
+diode and an slvt follower at the same current give 0.21 V, and an lvt diode stacked on that node with a second
+slvt follower adds 45 mV, so V_X is 0.26 V. These differences hold within about 1 mV over the ss, tt and ff
+cards and from −40 to 125 C, and they do not follow the current, so rscale drops out. The second follower runs
+at twice its diode's current, which adds −n·V_T·ln 2 and cancels the residual drift. V_REG is
+V_X·(1 + 10.68k/9.32k) = 0.55 V. A DC sweep of bias and LDO over ss, tt and ff, −40 to 125 C, 0.665 to 0.735 V
+and rscale 0.85 to 1.15 (a scratch deck) kept V_REG between 0.539 and 0.562 V and V_RST between 0.588 and
+0.615 V.
+
+V_MID comes from its own follower, whose input is the tap of V_REG's feedback divider. The follower's pass
+device runs from VDD with 10 pF at its output, so the charge of the hold capacitors never reaches the divider.
+
+V_RST is a second small regulator of the same form with 100 pF at its output, since an NMOS follower cannot pass
+0.60 V from a 0.665 V gate. The loads of all three amplifiers (V_REG, V_RST and terlok_ldo) are two devices in
+series, and so are the input pairs of V_RST and terlok_ldo, for output resistance and supply rejection. The
+V_REG amplifier keeps single input devices, because its tail has less than 0.1 V at an input of 0.26 V.
+```
+
+Add to 2.1 terlok_bias and terlok_ldo (the runs are named in each item):
+
+```rst
+* At ss with −40 C and at ff with 125 C and 0.665 V, V_REG was 0.586 V and 0.507 V and V_RST 0.639 V and
+  0.567 V (startup bench). V_X = V_GS + I·R moved about 18 mV with the process card, 14 mV with rscale and
+  −0.14 mV/K with temperature, and its centre had been set at ss_hot and ff_cold, where process and
+  temperature cancel. V_X is now the sum of two threshold differences.
+* A first version of that reference with 16-fin devices and stacked current sources fell 15 mV at ss with
+  rscale = 0.85 (scratch deck), because the source of the second diode ran out of headroom under V_REG and a
+  lower V_REG cut it further. The diodes and followers are now 64 and 96 fins, deeper in weak inversion, and
+  the second source is a single device with 0.17 V to spare.
+* C_I and C_C switched onto V_MID at 50 mV by HOLD raised V_REG by 57 mV and VRING by 50 mV at ss_hot, and
+  V_REG had not recovered 150 ns later (vmid bench), because V_MID was a tap of V_REG's feedback divider. V_MID
+  now has its own follower.
+* That follower, first biased at 4.8 µA, still let V_MID dip 5.6 mV and took 41 ns to settle within 1 mV at
+  ss_hot (vmid bench), because the hold switch charges C_I for about 60 ns through its own resistance. It now
+  runs at 40 µA with stacked amplifier devices.
+* The vco bench's supply-gain run raised V_REG through a load on V_MID, which no longer reaches V_REG. It now
+  loads the feedback tap inside terlok_bias.
+* The DC supply rejection of VRING at ss_hot was −23.0 dB (scratch deck, 1 % step), against the −30 dB aim.
+  Stacked amplifier devices bring it to −25.3 dB. The pass devices work with 0.12 V across them at 0.665 V,
+  so at 125 C they sit near the edge of saturation and the loop gain is low. With G_s of at most 2.3 /V this
+  is 0.09 % of frequency per 1 % of supply, inside the specification's 0.2 %, but the −30 dB aim is not met.
+```
+
+## 6 Review table (section 3 of doc/design_review.rst)
+
+```rst
+   * - L6
+     - At ss with −40 C and 0.665 V, V_REG was 0.586 V and V_RST 0.635 V, 30 mV under VDD. At ff with 125 C
+       and 0.665 V, V_REG was 0.507 V and VRING 0.503 V. The reference had been centred where process and
+       temperature cancel. The vco bench also chose its windows by the corner's name.
+     - B
+     - V_X is the sum of two threshold differences of NMOS flavours, flat within about 1 mV over process,
+       temperature and rscale. V_RST stays at 0.60 V with its 128-fin pass device. The vco bench takes its
+       window floor from a first run of bands 0 and 15.
+     - make crossings (doc/crossings.rst) for the startup, vco, clkbuf and vmid benches, @L6RUN@
+   * - L7
+     - V_MID was a tap of V_REG's feedback divider. C_I and C_C switched onto it at 50 mV raised V_REG by
+       57 mV and VRING by 50 mV at ss_hot, and V_REG took over 150 ns to recover.
+     - C
+     - V_MID has its own follower from VDD (40 µA, 10 pF) on the divider tap.
+     - vmid bench at every corner: @L7RUN@ Rows hold_ring_quiet and hold_mid_settle.
+```
+
+## 7 Figures
+
+@FIGURES@
