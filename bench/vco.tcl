@@ -26,10 +26,10 @@ set settleStep 0.15e-9
 set periods    4
 set vdd        $::env(SIGNOFF_VDD)
 
-# Supply gain at mid VC, with V_REG raised by a load on its feedback tap
+# Supply gain at mid VC, with V_REG lowered by a current into its feedback tap
 set supplyBands  {0 5 8 10 15}
 set supplySettle 1.0e-9
-set supplyLoad   200e3
+set supplyLoad   300e3
 
 # First run: bands 0 and 15 at the lowest VC, each over a fixed window long
 # enough for any ring above 2 GHz
@@ -226,7 +226,7 @@ foreach band $supplyBands {
     set key $band,$vcMid
     set shift [expr {[dict get $moved $key supply] - $supply($key)}]
     if {abs($shift) < 5e-3} {
-        error "the feedback-tap load moved VRING by only [format %.2f [expr {1e3 * $shift}]] mV at band $band"
+        error "the feedback-tap current moved VRING by only [format %.2f [expr {1e3 * $shift}]] mV at band $band"
     }
     set gs [expr {log([dict get $moved $key frequency] / $frequency($key)) / $shift}]
     lappend gsList $gs

@@ -1,4 +1,4 @@
-* TERLOK vco supply-gain testbench: V_REG raised by a load on its feedback tap
+* TERLOK vco supply-gain testbench: V_REG lowered through its feedback tap
 * ============================================================================
 * vco_supply.sp   the vco bench with V_REG moved
 * ============================================================================
@@ -47,10 +47,12 @@ xvco    VDD 0 EN V_REG IB_OTA VC BAND0 BAND1 BAND2 BAND3 CK terlok_vco
 xpre    VDD 0 CK MC CK2 terlok_prescaler
 ccount  CK2     0       '1f*cscale'
 
-* A current drawn from the feedback tap inside terlok_bias raises V_REG by the
-* drop across the divider above it, while the tap itself stays regulated. A
-* wrong node name would leave VRING unmoved, which the bench reports.
-rfb     xbias.fb 0      @RFB@
+* A current fed into the feedback tap inside terlok_bias lowers V_REG by its
+* drop across the divider above the tap, which stays regulated. V_REG moves
+* down, because raising it put the pass devices into dropout at 0.665 V and
+* the operating point failed. A wrong node name would leave VRING unmoved,
+* which the bench reports.
+rfb     xbias.fb VDD    @RFB@
 
 * OSC is held 0.1 V below its balance point for the operating point, so that
 * the ring starts at once, and CK high, its DC level. Holding OSC at 0 V
