@@ -32,6 +32,20 @@ Everything below was run on the schematic netlists of this branch with `signoff 
   time) with `tests/unit/settle.test.tcl` (22 checks), `bench/crossings.tcl` and the generated
   `doc/crossings.rst`.
 
+V_RST stays at 0.60 V with its 128-fin SLVT pass device. With V_REG held, V_RST measured 0.598 to 0.615 V
+in the startup bench over the corners and crossings (no detector load, so the amplifier's light-load offset
+of up to +10 mV at 125 C shows), and 0.589 to 0.607 V over 200 to 0 µA of load at ss_hot (scratch deck).
+The pass device keeps 50 to 65 mV at 0.665 V, enough in this range, so neither the level nor the device
+was changed, and the detector's K_PD and lock offset, which depend on V_RST − VC, keep their design values.
+The old failure at ss with −40 C (0.635 V, 30 mV under VDD) came from V_REG at 0.586 V, not from V_RST's
+own headroom.
+
+Margin lost: VRING settles in 50.0 ns from EN at ss with −40 C (row startup_settle ≤ 64 ns, was 38.1 ns).
+V_REG rises as before, but the core starts about 16 ns later, because the new current sinks of the
+reference and of the V_MID follower roughly double the gate load on nb, which the 1-fin start device
+NS1 charges. A 2-fin NS1, or V_MID's 32-fin sink taken from its own mirror, should recover it. Neither was
+tried, for lack of time to rerun the crossings.
+
 Other benches keyed on the corner's name: `grep -n 'SIGNOFF_CORNER\|run::corner' bench/*.tcl` finds only
 `run::corner` itself in `bench/lib/run.tcl`, which no bench calls any more. No bench of another helper keys
 a setting on the name. `run::corner` can be removed from `bench/lib/run.tcl`.
@@ -148,15 +162,98 @@ Add to 2.1 terlok_bias and terlok_ldo (the runs are named in each item):
      - V_X is the sum of two threshold differences of NMOS flavours, flat within about 1 mV over process,
        temperature and rscale. V_RST stays at 0.60 V with its 128-fin pass device. The vco bench takes its
        window floor from a first run of bands 0 and 15.
-     - make crossings (doc/crossings.rst) for the startup, vco, clkbuf and vmid benches, @L6RUN@
+     - make crossings (doc/crossings.rst) for the startup, vco, clkbuf and vmid benches, the startup bench at the four crossings (V_REG 0.539 to 0.556 V, V_RST 0.598 to 0.615 V,
+       startup_settle met with t_ring at most 50 ns) and the vco bench there (range and overlap rows met). A
+       DC sweep over ss/tt/ff, −40 to 125 C, 0.665 to 0.735 V and rscale 0.85 to 1.15 kept V_REG within 0.539
+       to 0.562 V. The −30 dB supply-rejection aim for VRING at ss_hot is not met (−25.3 dB, listed).
    * - L7
      - V_MID was a tap of V_REG's feedback divider. C_I and C_C switched onto it at 50 mV raised V_REG by
        57 mV and VRING by 50 mV at ss_hot, and V_REG took over 150 ns to recover.
      - C
      - V_MID has its own follower from VDD (40 µA, 10 pF) on the divider tap.
-     - vmid bench at every corner: @L7RUN@ Rows hold_ring_quiet and hold_mid_settle.
+     - vmid bench at every corner: V_REG and VRING move at most 0.04 mV and V_MID settles within 1 mV in 1.5
+       to 7.4 ns at ss_hot and the crossings, against 57 mV and over 120 ns before. Rows hold_ring_quiet and hold_mid_settle.
 ```
 
 ## 7 Figures
 
-@FIGURES@
+All from the schematic. "Before" is this branch's starting commit (c1889d0); "intermediate" marks runs
+made before the last changes (V_RST amplifier stacking, the 40 µA V_MID follower), which were not repeated.
+
+Startup bench (levels after 140 ns; settling from EN to within 1 %):
+
+| run | V_REG (V) | V_RST (V) | V_MID (V) | VRING (V) | t_ring (ns) | t_rst (ns) | t_mid (ns) |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 0.5489 | 0.6069 | 0.3595 | 0.5461 | 26.2 | 58.3 | 37.5 (intermediate) |
+| ff_cold (intermediate) | 0.5529 | 0.6048 | 0.3622 | 0.5515 | 16.6 | 20.2 | 16.5 |
+| tt | not run on this netlist | | | | | | |
+| ss, −40 C (ss_cold) | 0.5508 | 0.6017 | 0.3608 | 0.5496 | 50.0 | 66.6 | 44.8 |
+| ff, 125 C, 0.665 V (ff_hot_low) | 0.5563 | 0.6149 | 0.3645 | 0.5522 | 13.2 | 29.7 | 9.7 |
+| ss_hot, rscale = cscale = 0.85 | 0.5394 | 0.5979 | 0.3532 | 0.5377 | 19.4 | 41.6 | 14.8 |
+| ff_cold, rscale = cscale = 1.15 | 0.5539 | 0.6051 | 0.3629 | 0.5523 | 22.6 | 27.5 | 23.6 |
+| before, ss_cold | 0.5856 | 0.6392 | 0.3835 | 0.5821 | 38.1 | 65.7 | 27.3 |
+| before, ff_hot_low | 0.5066 | 0.5673 | 0.3318 | 0.5030 | 10.9 | 25.8 | 10.2 |
+
+The row startup_settle (t_ring ≤ 64 ns) is met in every run above.
+
+vco bench (ranges at VC = 0.25 and 0.47 V; G_s from the supply run):
+
+| run | f_low (GHz) | f_high (GHz) | overlap min (%) | step max (%) | G_c (/V) | G_s (/V) |
+|---|---|---|---|---|---|---|
+| tt | 3.823 | 9.159 | 10.83 | 6.65 | 0.715 to 0.774 | 1.97 to 2.25 (V_REG raised) |
+| ss_hot | 3.063 | 7.277 | 10.18 | 6.56 | 0.651 to 0.814 | 1.76 to 2.09 (V_REG raised) |
+| ff_cold | @VCOFF@ |
+| ss_cold | 3.571 | 8.170 | 12.72 | 6.07 | 0.657 to 0.928 | 2.74 to 3.06 |
+| ff_hot_low | 4.026 | 10.249 | 7.96 | 7.47 | 0.559 to 0.787 | 1.82 to 2.05 |
+| ss_hot, RC 0.85 | 3.015 | 7.228 | 10.30 | 6.56 | 0.649 to 0.838 | 2.14 to 2.40 |
+| ff_cold, RC 1.15 | 4.648 | 11.314 | 10.73 | 6.94 | 0.662 to 0.812 | 2.28 to 2.68 |
+
+range_low, range_high and band_overlap are met in every run above. G_c falls to 0.56 /V at ff with 125 C
+and 0.665 V, under the plan's 0.6 /V (the ring's own figure), and G_s reaches 3.1 /V at ss with −40 C. The
+tt and ss_hot G_s figures come from the first form of the supply run, which raised V_REG by 17 mV.
+
+clkbuf bench (crossings only; worst duty from 50 %):
+
+| run | CK duty (%) | CLK_OUT duty (%) | CK/CK2 |
+|---|---|---|---|
+| ss_cold | 51.59 | 51.74 | 1.9996 |
+| ff_hot_low | 51.00 | 51.57 | 2.0000 |
+| ss_hot, RC 0.85 | 51.10 | 51.85 | 2.0000 |
+| ff_cold, RC 1.15 | fails: the operating point of the band-8 case does not converge (timestep too small); band 0 ran (50.48 %, 50.49 %) @CLKFIX@ |
+
+vmid bench (HOLD puts C_I and C_C at 50 mV onto V_MID for 150 ns; V_REG, VRING and V_RST as 1 ns means):
+
+| run | V_REG (mV) | VRING (mV) | V_RST (mV) | V_MID dip (mV) | V_MID within 1 mV (ns) |
+|---|---|---|---|---|---|
+| before, ss_hot | +56.8 | +50.1 | +34.9 | −12.3 | 128.6, still moving at the end |
+| intermediate (4.8 µA follower), ss_hot | 0.011 | 0.010 | 0.004 | −5.6 | 40.7 |
+| ss_hot | 0.013 | 0.008 | 0.003 | −2.0 | 7.4 |
+| ss_cold | 0.021 | 0.020 | 0.009 | −1.9 | 1.5 |
+| ff_hot_low | 0.019 | 0.014 | 0.004 | −2.4 | 4.5 |
+| ss_hot, RC 0.85 | 0.013 | 0.008 | 0.002 | −1.9 | 3.8 |
+| ff_cold, RC 1.15 | 0.035 | 0.039 | 0.015 | −2.7 | 3.9 |
+@VMIDCORNERS@
+
+DC supply rejection, 1 % step of VDD (scratch deck; resistive ring load, 100 µA on V_RST):
+
+| point | V_REG before | V_REG now | VRING before | VRING now |
+|---|---|---|---|---|
+| tt, 27 C, 0.70 V | −44.2 dB | −44.3 dB | −36.4 dB | −38.8 dB |
+| ss_hot | −28.2 dB | −29.7 dB | −23.0 dB | −25.3 dB |
+| ff_cold | −47.6 dB | −48.9 dB | −40.8 dB | −44.1 dB |
+| ss, −40 C, 0.665 V | −39.9 dB | −46.1 dB | −27.0 dB | −37.6 dB |
+| ff, 125 C, 0.665 V | −32.5 dB | −28.6 dB | −28.4 dB | −24.9 dB |
+
+The ff point at 125 C and 0.665 V is worse than before only because V_REG there was 49 mV low before, which
+gave the pass devices more room. The −30 dB aim for VRING at ss_hot is not met (−25.3 dB, 0.09 % of
+frequency per 1 % of supply at G_s = 2.3 /V, against the specification's 0.2 %). The supply bench itself is
+not built.
+
+DC sweep of V_REG, V_RST and V_MID (scratch deck, ss/tt/ff × −40, 15, 70, 125 C × 0.665, 0.735 V × rscale
+0.85, 1.0, 1.15, 72 points): V_REG 0.539 to 0.562 V, V_RST 0.588 to 0.615 V, V_MID 0.353 to 0.369 V,
+VRING 0.536 to 0.560 V. Before: V_REG 0.474 to 0.613 V, V_RST 0.519 to 0.667 V.
+
+doc/crossings.rst was generated by `tclsh bench/crossings.tcl -config build/dev.toml -jobs 2 startup vco
+clkbuf vmid`, where build/dev.toml is signoff/terlok.toml with the vmid entry of section 2 added (the shared
+configuration cannot be edited here). The pd, pdbias and swctl benches were not run at the crossings.
+
