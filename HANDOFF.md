@@ -18,16 +18,20 @@ Everything below was run on the schematic netlists of this branch with `signoff 
     10 pF). The hold charge therefore comes from VDD and never reaches V_REG's divider.
   - The V_REG amplifier's PMOS loads, and the V_RST amplifier's loads and input pair, are stacked (two
     devices in series, twice the fins) for output resistance: V_RST's load regulation at ss_hot fell from
-    21 mV to 14 mV over 0 to 200 µA (scratch deck), and V_REG's DC supply rejection at ss_hot rose from
-    −27.1 dB to −29.7 dB.
+    21 mV to 14 mV over 0 to 200 µA (scratch deck), and V_REG's DC supply rejection at ss_hot is −29.7 dB
+    (−28.2 dB before).
 - `design/terlok_ldo.sch`: loads and input pair stacked in the same way. The LDO's own rejection at ss_hot
   (ideal reference) rose from −29.4 dB to −32.8 dB (scratch deck).
 - `bench/vco.tcl`: the window floor no longer comes from a table keyed on the corner's name. A first run
   measures bands 0 and 15 at VC = 0.25 V over a fixed 2.5 ns window, and the floor of each band is
   interpolated between them, less 12 %.
-- `bench/vco_supply.sp`: V_MID no longer taps the divider, so the supply-gain run raises V_REG through
-  200 kΩ on the feedback tap inside the bias (`xbias.fb`). A wrong node name leaves VRING unmoved, which the
-  bench already reports as an error.
+- `bench/vco_supply.sp`: V_MID no longer taps the divider, so the supply-gain run moves V_REG through
+  300 kΩ from VDD into the feedback tap inside the bias (`xbias.fb`), which lowers V_REG by 15 to 21 mV.
+  Raising V_REG (200 kΩ to ground) put the pass devices into dropout at 0.665 V and the operating point
+  failed at ss with −40 C and at ff with 125 C. A wrong node name leaves VRING unmoved, which the bench
+  already reports as an error.
+- `bench/clkbuf.sp`: OSC is held at 0.2 V for the operating point, as in the vco bench, since 0 V failed
+  at ff_cold with rscale = cscale = 1.15 (crossings run).
 - New: `bench/vmid.tcl`, `bench/vmid.sp`, `bench/lib/settle.tcl` (mean, moving mean, excursion, settling
   time) with `tests/unit/settle.test.tcl` (22 checks), `bench/crossings.tcl` and the generated
   `doc/crossings.rst`.
@@ -47,8 +51,10 @@ NS1 charges. A 2-fin NS1, or V_MID's 32-fin sink taken from its own mirror, shou
 tried, for lack of time to rerun the crossings.
 
 Other benches keyed on the corner's name: `grep -n 'SIGNOFF_CORNER\|run::corner' bench/*.tcl` finds only
-`run::corner` itself in `bench/lib/run.tcl`, which no bench calls any more. No bench of another helper keys
-a setting on the name. `run::corner` can be removed from `bench/lib/run.tcl`.
+`run::corner` itself in `bench/lib/run.tcl`, which no bench calls any more, and no .sp or other bench
+file in this branch reads SIGNOFF_CORNER or SIGNOFF_PROCESS. Benches added on other branches since
+(the divider bench, the model's fits) were not checked. `run::corner` can be removed from
+`bench/lib/run.tcl`.
 
 Note for the crossing commands: `--at temp=125,vdd=0.665` is read by signoff as a sweep of temp over
 "125" and "vdd=0.665" and fails ("at.temp takes numbers"). Two flags are needed:
@@ -162,17 +168,20 @@ Add to 2.1 terlok_bias and terlok_ldo (the runs are named in each item):
      - V_X is the sum of two threshold differences of NMOS flavours, flat within about 1 mV over process,
        temperature and rscale. V_RST stays at 0.60 V with its 128-fin pass device. The vco bench takes its
        window floor from a first run of bands 0 and 15.
-     - make crossings (doc/crossings.rst) for the startup, vco, clkbuf and vmid benches, the startup bench at the four crossings (V_REG 0.539 to 0.556 V, V_RST 0.598 to 0.615 V,
-       startup_settle met with t_ring at most 50 ns) and the vco bench there (range and overlap rows met). A
-       DC sweep over ss/tt/ff, −40 to 125 C, 0.665 to 0.735 V and rscale 0.85 to 1.15 kept V_REG within 0.539
-       to 0.562 V. The −30 dB supply-rejection aim for VRING at ss_hot is not met (−25.3 dB, listed).
+     - make crossings (doc/crossings.rst). The startup bench at the four crossings gives V_REG 0.539 to
+       0.556 V and V_RST 0.598 to 0.615 V, with startup_settle met (t_ring at most 50 ns), and the vco bench
+       meets its range and overlap rows there. A DC sweep over ss/tt/ff, −40 to 125 C, 0.665 to 0.735 V and
+       rscale 0.85 to 1.15 kept V_REG within 0.539 to 0.562 V. The −30 dB supply-rejection aim for VRING at
+       ss_hot is not met (−25.3 dB in a DC sweep); the supply bench is not built, so supply_sensitivity
+       stays pending.
    * - L7
      - V_MID was a tap of V_REG's feedback divider. C_I and C_C switched onto it at 50 mV raised V_REG by
        57 mV and VRING by 50 mV at ss_hot, and V_REG took over 150 ns to recover.
      - C
      - V_MID has its own follower from VDD (40 µA, 10 pF) on the divider tap.
      - vmid bench at every corner: V_REG and VRING move at most 0.04 mV and V_MID settles within 1 mV in 1.5
-       to 7.4 ns at ss_hot and the crossings, against 57 mV and over 120 ns before. Rows hold_ring_quiet and hold_mid_settle.
+       to 7.4 ns at ss_hot and the crossings, against 57 mV and over 120 ns before. Rows hold_ring_quiet and
+       hold_mid_settle.
 ```
 
 ## 7 Figures
@@ -202,7 +211,7 @@ vco bench (ranges at VC = 0.25 and 0.47 V; G_s from the supply run):
 |---|---|---|---|---|---|---|
 | tt | 3.823 | 9.159 | 10.83 | 6.65 | 0.715 to 0.774 | 1.97 to 2.25 (V_REG raised) |
 | ss_hot | 3.063 | 7.277 | 10.18 | 6.56 | 0.651 to 0.814 | 1.76 to 2.09 (V_REG raised) |
-| ff_cold | @VCOFF@ |
+| ff_cold | 4.644 | 11.402 | 10.70 | 6.99 | 0.655 to 0.805 | 2.27 to 2.69 |
 | ss_cold | 3.571 | 8.170 | 12.72 | 6.07 | 0.657 to 0.928 | 2.74 to 3.06 |
 | ff_hot_low | 4.026 | 10.249 | 7.96 | 7.47 | 0.559 to 0.787 | 1.82 to 2.05 |
 | ss_hot, RC 0.85 | 3.015 | 7.228 | 10.30 | 6.56 | 0.649 to 0.838 | 2.14 to 2.40 |
@@ -219,7 +228,9 @@ clkbuf bench (crossings only; worst duty from 50 %):
 | ss_cold | 51.59 | 51.74 | 1.9996 |
 | ff_hot_low | 51.00 | 51.57 | 2.0000 |
 | ss_hot, RC 0.85 | 51.10 | 51.85 | 2.0000 |
-| ff_cold, RC 1.15 | fails: the operating point of the band-8 case does not converge (timestep too small); band 0 ran (50.48 %, 50.49 %) @CLKFIX@ |
+| ff_cold, RC 1.15 | fails: the operating point of the band-8 case does not converge (timestep too small); band 0 ran (50.48 %, 50.49 %) |
+| ff_cold, RC 1.15, after the clkbuf bench fix | 51.03 | 51.08 | 2.0002 |
+@CLKTT@
 
 vmid bench (HOLD puts C_I and C_C at 50 mV onto V_MID for 150 ns; V_REG, VRING and V_RST as 1 ns means):
 
