@@ -30,8 +30,6 @@ Everything below was run on the schematic netlists of this branch with `signoff 
   Raising V_REG (200 kΩ to ground) put the pass devices into dropout at 0.665 V and the operating point
   failed at ss with −40 C and at ff with 125 C. A wrong node name leaves VRING unmoved, which the bench
   already reports as an error.
-- `bench/clkbuf.sp`: OSC is held at 0.2 V for the operating point, as in the vco bench, since 0 V failed
-  at ff_cold with rscale = cscale = 1.15 (crossings run).
 - New: `bench/vmid.tcl`, `bench/vmid.sp`, `bench/lib/settle.tcl` (mean, moving mean, excursion, settling
   time) with `tests/unit/settle.test.tcl` (22 checks), `bench/crossings.tcl` and the generated
   `doc/crossings.rst`.
@@ -229,8 +227,15 @@ clkbuf bench (crossings only; worst duty from 50 %):
 | ff_hot_low | 51.00 | 51.57 | 2.0000 |
 | ss_hot, RC 0.85 | 51.10 | 51.85 | 2.0000 |
 | ff_cold, RC 1.15 | fails: the operating point of the band-8 case does not converge (timestep too small); band 0 ran (50.48 %, 50.49 %) |
-| ff_cold, RC 1.15, after the clkbuf bench fix | 51.03 | 51.08 | 2.0002 |
-@CLKTT@
+
+The clkbuf failure at ff_cold with rscale = cscale = 1.15 is a listed miss of the bench, not of the buffer:
+holding OSC at 0.2 V instead of 0 V for the operating point (as the vco bench does) made that case run
+(CK 51.03 %, CLK_OUT 51.08 %, CK/CK2 2.0002), but then the same band-8 case failed its operating point at tt,
+so the change was taken back. The clkbuf bench needs an operating point that does not hang on the ring's
+start node, for example a start from EN as in the startup bench. Add to the pending list:
+`clkbuf_crossing   the clkbuf bench's band-8 case fails its operating point at ff_cold with rscale =
+cscale = 1.15 (timestep too small); OSC held at 0.2 V cures it there but fails tt, so the bench's start needs
+rework`.
 
 vmid bench (HOLD puts C_I and C_C at 50 mV onto V_MID for 150 ns; V_REG, VRING and V_RST as 1 ns means):
 
