@@ -105,6 +105,9 @@ crossings: netlists
   divider benches have not been run at the crossings yet`. Drop it once the whole table is run and any
   failing case is kept as a row or listed.
 - In the `terlok_ctrl` row, V_RST now settles in 58 ns at ss_hot (was 64 ns).
+- Add `clkbuf_crossing` as worded in section 7 (clkbuf at ff_cold with rscale = cscale = 1.15).
+- `supply_sensitivity` stays: the supply bench is not built, and a DC sweep gives −25.3 dB for VRING at
+  ss_hot, short of the −30 dB aim though inside the row's 0.2 % per 1 %.
 
 ## 5 Design notes
 
@@ -232,7 +235,7 @@ The clkbuf failure at ff_cold with rscale = cscale = 1.15 is a listed miss of th
 holding OSC at 0.2 V instead of 0 V for the operating point (as the vco bench does) made that case run
 (CK 51.03 %, CLK_OUT 51.08 %, CK/CK2 2.0002), but then the same band-8 case failed its operating point at tt,
 so the change was taken back. The clkbuf bench needs an operating point that does not hang on the ring's
-start node, for example a start from EN as in the startup bench. Add to the pending list:
+start node, for example a start from EN as in the startup bench. Pending row:
 `clkbuf_crossing   the clkbuf bench's band-8 case fails its operating point at ff_cold with rscale =
 cscale = 1.15 (timestep too small); OSC held at 0.2 V cures it there but fails tt, so the bench's start needs
 rework`.
@@ -248,7 +251,8 @@ vmid bench (HOLD puts C_I and C_C at 50 mV onto V_MID for 150 ns; V_REG, VRING a
 | ff_hot_low | 0.019 | 0.014 | 0.004 | −2.4 | 4.5 |
 | ss_hot, RC 0.85 | 0.013 | 0.008 | 0.002 | −1.9 | 3.8 |
 | ff_cold, RC 1.15 | 0.035 | 0.039 | 0.015 | −2.7 | 3.9 |
-@VMIDCORNERS@
+| ff_cold | 0.034 | 0.037 | 0.017 | −2.6 | 2.8 |
+@VMIDTT@
 
 DC supply rejection, 1 % step of VDD (scratch deck; resistive ring load, 100 µA on V_RST):
 
