@@ -181,7 +181,7 @@ Add to 2.1 terlok_bias and terlok_ldo (the runs are named in each item):
      - C
      - V_MID has its own follower from VDD (40 µA, 10 pF) on the divider tap.
      - vmid bench at every corner: V_REG and VRING move at most 0.04 mV and V_MID settles within 1 mV in 1.5
-       to 7.4 ns at ss_hot and the crossings, against 57 mV and over 120 ns before. Rows hold_ring_quiet and
+       to 7.4 ns at the three corners and the four crossings, against 57 mV and over 120 ns before. Rows hold_ring_quiet and
        hold_mid_settle.
 ```
 
@@ -252,7 +252,7 @@ vmid bench (HOLD puts C_I and C_C at 50 mV onto V_MID for 150 ns; V_REG, VRING a
 | ss_hot, RC 0.85 | 0.013 | 0.008 | 0.002 | −1.9 | 3.8 |
 | ff_cold, RC 1.15 | 0.035 | 0.039 | 0.015 | −2.7 | 3.9 |
 | ff_cold | 0.034 | 0.037 | 0.017 | −2.6 | 2.8 |
-@VMIDTT@
+| tt | 0.024 | 0.022 | 0.008 | −2.2 | 1.4 |
 
 DC supply rejection, 1 % step of VDD (scratch deck; resistive ring load, 100 µA on V_RST):
 
