@@ -20,12 +20,23 @@ beta multiplier whose current is set by a resistor, so I_PD follows rscale and K
 together. The bias therefore has no REF port. The β spread that the switched-capacitor reference was meant to
 cancel (finding R2 of the design review) is open until the model measures the bandwidth at every corner.
 
-The beta multiplier and its reference run from V_REG rather than from VDD. Fed from VDD, the V_REG path had
-115 mV of headroom at ss_hot and the supply rejection was about −8 dB. V_REG now comes from its own regulator
-(a five-transistor OTA and a PMOS pass device), and the V_MID tap sits on the same divider.
+The beta multiplier and the reference run from V_REG, which has its own regulator (a five-transistor amplifier
+and a PMOS pass device). The reference V_X is the sum of two threshold differences of NMOS flavours. An sram
+diode and an slvt follower at the same current give 0.21 V, and an lvt diode stacked on that node with a second
+slvt follower adds 45 mV, so V_X is 0.26 V. These differences hold within about 1 mV over the ss, tt and ff
+cards and from −40 to 125 C, and they do not follow the current, so rscale drops out. The second follower runs
+at twice its diode's current, which adds −n·V_T·ln 2 and cancels the residual drift. V_REG is
+V_X·(1 + 10.68k/9.32k) = 0.55 V. A DC sweep of bias and LDO over ss, tt and ff, −40 to 125 C, 0.665 to 0.735 V
+and rscale 0.85 to 1.15 (a scratch deck) kept V_REG between 0.539 and 0.562 V and V_RST between 0.588 and
+0.615 V.
+
+V_MID comes from its own follower, whose input is the tap of V_REG's feedback divider. The follower's pass
+device runs from VDD with 10 pF at its output, so the charge of the hold capacitors never reaches the divider.
 
 V_RST is a second small regulator of the same form with 100 pF at its output, since an NMOS follower cannot pass
-0.60 V from a 0.665 V gate.
+0.60 V from a 0.665 V gate. The loads of all three amplifiers (V_REG, V_RST and terlok_ldo) are two devices in
+series, and so are the input pairs of V_RST and terlok_ldo, for output resistance and supply rejection. The
+V_REG amplifier keeps single input devices, because its tail has less than 0.1 V at an input of 0.26 V.
 
 1.2 Divider and switch timing
 -----------------------------
@@ -39,13 +50,25 @@ S_R is defined from the end of S_P to the rising edge of TCE, so the precharge c
 window. At N = 20 and 5 GHz this leaves a precharge of about 0.57 ns, and the precharge switch is sized for
 0.5 ns. The S_R lead on DIV is six VCO cycles, 0.89 to 0.90 ns at 6.5 GHz, a little short of the 1 ns of the plan.
 
-RST must be held for at least five CK2 cycles, because a ring of five inverting stages can also run in cycles
-other than the ten-state count, and only RST clears them. The first DIV edge after RST falls comes 6, 7 or 8 VCO
-cycles later, since the prescaler has no reset and its phase during RST is not known.
+The counter corrects itself. Stage 0 takes not O4 and not (I0 and I3) instead of not O4, that is
+J0 = not J4 and (J0 or not J3). The ten states of the count and the decodes of MC, DIV and TCE are unchanged,
+and each of the other 22 states enters the count within ten CK2 cycles (three from all outputs low), so a
+start from 0 V or an upset in lock needs no reset.
+
+RST holds O1 and O2 of the prescaler high, so CK2 stays high, and keepers force the counter into state 5.
+Every storage node of the divider then has a DC state, and RST acts without CK2 cycles. It must be high for
+at least 0.3 ns (0.1 ns was too short at ss_hot). The first DIV edge comes 7 or 8 VCO cycles after RST
+falls, set by the CK phase at the release.
 
 The switch timing is a six-stage Johnson counter clocked by CK and started by DIV. S_P and S_I come from two NOR
 gates that each hold off the other's output, so both gaps are positive by construction (12.5 ps at ff_cold, one
 gate delay, rather than the 20 ps of the plan).
+
+While LOOP_EN is low every master and slave of the switch timing's counter is forced to its idle level by
+one small device, and DIV reaches the first stage only through a device that LOOP_EN turns on. LKW runs from
+the end of TCE to the fifth VCO cycle of the count, 0.71 to 0.97 ns, which covers the lock offset of 0.13 to
+0.6 ns with at least 55 ps to spare at each end. A loop that slips by more than 1.1 % of T_REF per cycle
+leaves it within 16 cycles, and the controller asks for 48.
 
 1.3 Detector
 ------------
@@ -53,6 +76,13 @@ gate delay, rather than the 20 ps of the plan).
 The I_PD sink runs all the time and is steered either into VP or into VDD, so its bias node is never kicked. The
 detector therefore draws about 0.67 mA, 0.48 mW, against the 0.1 mW of the power plan. A 160-fin dummy on VP,
 driven one gate after the precharge switch, takes back the switch's release charge.
+
+The REF-first latch is armed during S_P, once the window is shut, and not by the precharge. A REF edge at
+any time between S_P and the next DIV edge therefore counts as REF first, and VP stays at V_RST. Only a REF
+edge during S_P itself (three VCO cycles, 1.33 to 1.83 ns after DIV) is not kept, and that cycle's window
+has already run to S_P. While the loop is open a timer arms the latch, so REF edges before the loop closes
+never count. The timer is a 40 fF capacitor discharged by IB_PD/6 while S_R is high. It runs out 2.5 to
+7.8 ns after S_R rises, against the 1.36 ns of the longest precharge in lock.
 
 1.4 Oscillator
 --------------
@@ -91,15 +121,85 @@ of 0.2 to 0.5 ps within 40 cycles, as the transistor run does.
 1.6 Convergence aids
 --------------------
 
-The TSPC stages leave nodes with no DC path, so decks that hold the divider or the clock buffer fail their
-operating point. terlok_divider.spice sets a shunt of 10 GΩ on every node (at most 70 pA), and the benches hold
-the clock buffer's output at VDD during the operating point. Neither element acts in the transient beyond that
+The TSPC stages of the divider have a DC state while RST is high, so a deck that holds RST high through its
+operating point needs no shunt for the divider, and terlok_divider.spice sets no option. The divider bench
+sets none and raises the Newton limit to 1000 iterations, which the operating point at ss with −40 C and CK
+low needs. The clock buffer's stages still leave nodes with no DC path, so the vco, vco_supply and clkbuf
+benches set a shunt of 10 GΩ on every node (at most 70 pA) and hold the clock buffer's output at VDD during
+the operating point. They hold the prescaler with RST low, under the same shunt. The swctl bench keeps a
+shunt of 1 GΩ because the detector leaves a node with no DC path. No shunt acts in the transient beyond that
 leakage.
 
-The loop bench also presets CK to VDD, S_R to VDD and S_P and S_I to 0 V for the operating point. The switch
-timing's clocked stages hold no defined state at DC, and with S_R part way on the 320-fin precharge switch leaves
-the detector without an operating point. Holding S_R high statically while LOOP_EN is low would remove that
-preset, and is left for the next revision of terlok_swctl.
+While LOOP_EN is low the switch timing holds its counter in the idle state, S_R high and S_P and S_I low, and
+the detector keeps both latches armed, so neither cell needs a preset at the operating point. The core
+operating-point bench (coreop) runs the whole core with LOOP_EN low and RST held at N = 20, 24 and 26 with
+only V_RST, VC, VI and the oscillator preset. C_C and C_I float while S_P, S_I and HOLD are off, so the deck
+sets a shunt of 10 GΩ on every node, as the loop bench does. With the divider held by RST it converges at N = 20,
+24 and 26 at tt, ss_hot and ff_cold and at both crossings (ss at −40 C, ff at 125 C and 0.665 V).
+
+1.7 Controller
+--------------
+
+The controller follows the plan with these changes. The start-up wait is 32 REF cycles (128 ns) rather than 16,
+because V_RST settles in 64 ns at ss_hot. Each search step holds its band for six REF cycles before its window,
+since the Gray-code synchronizer delays the counter by two cycles and the band must settle for four cycles before
+the first counted DIV edge. Lock needs 48 consecutive REF edges inside LKW rather than 16, so a loop slipping by
+1 % is never declared locked while LKW stays under 1.88 ns (it is 0.71 to 0.97 ns). The divider is held in reset for
+two REF cycles before every search and for four while the loop closes, which also clears a divider in a wrong
+cycle. After a loss of lock the controller searches again unless CONTROL.relock is cleared.
+
+The divider is released on the falling REF edge after the loop closes, half a reference cycle after hold falls.
+Its first DIV edge comes 7 or 8 VCO cycles later, so it leads the next rising REF edge by about 0.7 ns, close to
+the lock offset of 0.13 to 0.6 ns. Released on the rising edge, as first built, the first DIV led REF by about
+2.8 ns and the loop spent its first cycles pulling in from a full-window slow-down.
+
+The logic bench closes the loop around a behavioural SV model of its own, with LKW 0.79 ns wide as the swctl bench
+measures it at N = 24 (0.96 ns at N = 20). Its detector follows the plan, with the REF-first latch for a REF edge in
+the six VCO cycles before DIV, the window closing at S_P and a memory of the last saturated direction elsewhere. A first model that took a DIV edge just after REF as a lead of almost a whole cycle
+lost the band that reaches its target only at the end of its fine range (see 2.9), so the controller relies on
+the detector's defined sign over the whole cycle.
+
+1.8 Loop model
+--------------
+
+The behavioural loop (``model/``) keeps the transistor loop's structure and takes every number from block
+simulations that the same script runs at the same corner (``bench/lib/fit.tcl``). The oscillator is a
+Verilog-A module compiled by OpenVAF. It integrates f/N onto an internal node, so the node holds the phase in
+divider cycles, and it derives DIV, TCE, LKW, S_P, S_I, S_R and CK as tanh steps of the position inside the
+divider cycle. The position is taken with floor() at a point 12.5 VCO cycles after DIV, where every output is
+flat, so no event function is needed (OpenVAF's cross, timer, transition, idtmod and absdelay compile but give
+wrong results). The frequency is interpolated per band as ln f, quadratic through the fitted points at VC =
+0.25, 0.36 and 0.47 V and straight beyond them. RST pulls the phase to the point from which the first DIV edge
+comes the fitted latency after the release, and EN scales the frequency by a first-order supply with the fitted
+time constant. A free-running oscillator at 6 GHz kept its DIV edges within 0.6 fs of an ideal 4 ns grid over
+900 divider cycles (3.6 µs), so the integrated phase loses no precision over a cold start.
+
+The detector is a second Verilog-A module. Three memory nodes, each driven to 0 or 1 in about a picosecond,
+hold whether DIV, REF and S_P have been seen in the cycle. I_PD = K_PD·C_P discharges C_P while DIV has been
+seen and neither REF nor S_P has. S_P clears the REF memory and S_R the other two, so a REF edge that comes
+after S_P and before the next DIV keeps the next window shut and leaves VP at V_RST. This is the defined sign
+over the whole cycle that finding L3 asks for, and the transistor detector must show the same on its own bench.
+The detector sees REF moved by the fitted zero offset θ0. C_P, C_C and C_I are the values of terlok_slf at the
+corner, and the switches are smooth conductances of 1.5 kΩ (S_P), 2 kΩ (S_I) and 5 kΩ (HOLD).
+
+The controller ``rtl/terlok_ctrl.sv`` runs inside the model through d_cosim, compiled by Verilator with
+ngspice's ``vlnggen`` script. Its ports are packed into one input and one output vector
+(``model/terlok_ctrl_cosim.sv``), since the shim lists ports in its own order, and the shim takes each vector
+most significant bit first. The bridges act in 0.1 ps and the shim's outputs after 1 ps, against the 1 ns
+default. The DAC bridges start UNKNOWN, and a two-state output that never changes would stay so, so they read
+UNKNOWN as 0.
+
+The model's time step is held at 5 ps or less, because the outputs are algebraic in the phase and the
+simulator's error control does not see their edges. A phase-step run at tt gave REF-to-DIV offsets within
+0.035 ps of the same run at 2 ps, in half the CPU time.
+
+The model bench runs the loop at N = 20, 24 and 26 from its locked point twice, once with a 5 ps reference
+phase step and once without. The difference of the DIV edges is the step response, and its discrete Fourier
+transform gives the −3 dB frequency of the reference-to-output transfer. A cold start at N = 24 then runs the
+controller from reset through the band search to lock, two monitor windows of 1,024 reference cycles (the
+reading is taken from the LAST_COUNT register on reg_rdata) and a forced 1 % offset, for which VC is sampled and
+held and a step of ln(1.01)/G_c is added at the oscillator input. Last, a run with fixed controls starts one band
+below the band that the search chose, with VC and VI at V_MID and the first DIV edge 0.3 ns after REF.
 
 2 Design failures
 =================
@@ -128,6 +228,26 @@ The runs are the startup bench and scratch decks of the bias and regulator at tt
   dropped.
 * The LDO had 28 mV of offset at light load at ss_hot with a 128-fin SLVT pass device, and an LVT pass device
   gave −15 dB of rejection. The pass device is now 256 fins of SLVT with 32-fin loads.
+* At ss with −40 C and at ff with 125 C and 0.665 V, V_REG was 0.586 V and 0.507 V and V_RST 0.639 V and
+  0.567 V (startup bench). V_X = V_GS + I·R moved about 18 mV with the process card, 14 mV with rscale and
+  −0.14 mV/K with temperature, and its centre had been set at ss_hot and ff_cold, where process and
+  temperature cancel. V_X is now the sum of two threshold differences.
+* A first version of that reference with 16-fin devices and stacked current sources fell 15 mV at ss with
+  rscale = 0.85 (scratch deck), because the source of the second diode ran out of headroom under V_REG and a
+  lower V_REG cut it further. The diodes and followers are now 64 and 96 fins, deeper in weak inversion, and
+  the second source is a single device with 0.17 V to spare.
+* C_I and C_C switched onto V_MID at 50 mV by HOLD raised V_REG by 57 mV and VRING by 50 mV at ss_hot, and
+  V_REG had not recovered 150 ns later (vmid bench), because V_MID was a tap of V_REG's feedback divider. V_MID
+  now has its own follower.
+* That follower, first biased at 4.8 µA, still let V_MID dip 5.6 mV and took 41 ns to settle within 1 mV at
+  ss_hot (vmid bench), because the hold switch charges C_I for about 60 ns through its own resistance. It now
+  runs at 40 µA with stacked amplifier devices.
+* The vco bench's supply-gain run raised V_REG through a load on V_MID, which no longer reaches V_REG. It now
+  loads the feedback tap inside terlok_bias.
+* The DC supply rejection of VRING at ss_hot was −23.0 dB (scratch deck, 1 % step), against the −30 dB aim.
+  Stacked amplifier devices bring it to −25.3 dB. The pass devices work with 0.12 V across them at 0.665 V,
+  so at 125 C they sit near the edge of saturation and the loop gain is low. With G_s of at most 2.3 /V this
+  is 0.09 % of frequency per 1 % of supply, inside the specification's 0.2 %, but the −30 dB aim is not met.
 
 2.2 terlok_pd and terlok_slf
 ----------------------------
@@ -146,11 +266,26 @@ The runs are the pd and pdbias benches and scratch decks of the detector.
   through a device in series that S_R turns off.
 * The static offset was 5.6 % from the expected value at ff_cold, since the mean window current was below
   32·IB_PD. The sink ratio is now 33.3 : 1 and the error −3.0 %.
+* The loop bench's operating point failed with a singular matrix at the precharge switch and VP. The loop
+  deck preset VP and V_RST with S_R on, which fixes both ends of the 320-fin switch, and most of the
+  singular-matrix warnings then named the internal nodes of the switch and of its dummy. With S_R held on
+  while LOOP_EN is low, VP needs no preset. At ss, −40 C, N = 26, with the divider's stand-ins, the core
+  failed with VP preset and passed without it, and the coreop bench leaves VP free.
+* A REF edge in the precharge was lost, because S_R held NR armed for the whole precharge. A DIV more than
+  six VCO cycles late then opened a window that only S_P closed, and a slow ring was slowed further. NR is
+  now armed by S_P and by an idle timer, and the window is shut through ND. In the pd bench REF 0.6 to
+  2.0 ns ahead of DIV now gives VP within 3.6 mV of V_RST and a speed-up at tt, ss_hot and ff_cold.
+* Arming NR at S_P while the window was still open could reopen it for the gate delay of ND. The arming
+  pair conducts only once DIVSEEN is low.
+* With C_TM of 25 fF the idle timer ran out 1.58 ns after S_R rose at ff, 125 C, 0.665 V, where IB_PD is
+  about 1.7 times its tt value, only 0.22 ns after the longest precharge. At ss, −40 C it took 5.0 ns and
+  outran the bench's 4 ns window, so the bench failed there. C_TM is now 40 fF with a 2-fin recharge device
+  (2.48 and 7.84 ns at those crossings), and the bench waits 12 ns.
 
 2.3 terlok_prescaler and terlok_counter
 ---------------------------------------
 
-The runs are scratch decks of the divider at N = 20 to 26 and 5.0 to 7.5 GHz at tt, ss_hot and ff_cold.
+The runs are the divider bench and scratch decks of the divider at N = 20 to 26 and 5.0 to 7.5 GHz at tt, ss_hot and ff_cold.
 
 * The first prescaler divided by one at 7.5 GHz and ss_hot. With the clocked PMOS at the VDD end of the first
   stage, its internal node shared charge onto the output and discharged the next stage at 125 C. The clocked
@@ -160,8 +295,21 @@ The runs are scratch decks of the divider at N = 20 to 26 and 5.0 to 7.5 GHz at 
   pull-down hold the dip at 0.52 V.
 * A 1 ns reset left the Johnson ring in a wrong cycle (DIV intervals of 4, 9 and 9 at N = 24). RST is now held
   for at least five CK2 cycles.
-* The operating point failed on nodes with no DC path while CK2 sat high. The divider's netlist sets a 10 GΩ
-  shunt on every node.
+* The operating point failed on nodes with no DC path while CK2 sat high. The divider's netlist first set a
+  10 GΩ shunt on every node, which reached every deck that included it. RST now holds the prescaler with
+  O1 and O2 high and forces the counter's floating nodes, and the netlist sets no option.
+* With those keepers the divider bench's operating point at ff_cold with CK high still failed, since A1 of
+  the prescaler sat between three PMOS that were all off. A 1-fin NMOS that RST turns on now holds A1 low, and
+  A0, A1 and A3 of the counter, which lie between two PMOS that are off, have the same keeper.
+* A cold start of the first counter from 0 V with RST low (a scratch copy of the divider bench's deck at
+  N = 24 and tt) gave DIV every fourth VCO cycle, every second CK2 cycle, for the whole 39 ns run, since all
+  five outputs low and all five high follow each other outside the count. With the self-correcting stage 0
+  the same run holds N = 24 from the fourth CK2 cycle.
+* A start from the counter state farthest from the count, set with uic, lost that state in the first step,
+  because the device charges start at zero. The divider bench holds the state through an operating point
+  instead.
+* A 0.1 ns reset pulse at ss_hot left the counter in a state of the count other than state 5, so the first
+  DIV came 13.6 VCO cycles after the release instead of 7 or 8. Pulses of 0.3 and 1 ns gave 7.4 and 8.2.
 
 2.4 terlok_swctl
 ----------------
@@ -179,6 +327,16 @@ The runs are the swctl bench and its scratch decks.
 * The swctl bench holds terlok_pd and terlok_slf only as the load of the switch controls, and feeds the
   detector's IB_PD and V_RST from bench sources, since terlok_bias is not among its cells. Those sources set only
   the load conditions, not the timing that the bench measures.
+* The core's operating point failed at ss_hot and at ff with 125 C even with the detector's switch controls
+  preset, while the same deck with the switch timing's outputs as sources converged. The counter's master
+  latches float while CK is high at the operating point and settle between the rails through leakage at
+  125 C. Every master and slave is now forced to its idle level while LOOP_EN is low, and DIV is gated by
+  LOOP_EN at the first stage.
+* With the lock window ended by Q5, TCE at the supply end of the three-input NOR made LKW rise 99 ps after
+  DIV at ss_hot, 31 ps ahead of the smallest lock offset. TCE now drives the device next to the output, and
+  LKW rises 75 ps after DIV.
+* The two extra gate loads on Q5 lengthen S_P by up to 4 ps (503.9 ps at N = 24, ss_hot); T_PROP is within
+  4 ps of three cycles at every corner.
 
 2.5 terlok_clkbuf and terlok_outbuf
 -----------------------------------
@@ -257,3 +415,61 @@ IP).
 * At ff_cold the loop locks (0.527 ps over the last eight cycles) but the offset first moves 24 ps further from
   lock over four cycles (512.9 to 537.3 ps), so the preset control voltage is off at that corner, as it was at tt
   before the settled start. This is open.
+
+2.9 terlok_ctrl and its benches
+-------------------------------
+
+The runs are the logic and reset benches by hand and through ``signoff sim``, and the unit tests.
+
+* In the first logic run the cases at N = 20 and 26 and with a forced band kept N = 24 and the searched band.
+  Their register writes came in the first two REF cycles after rst_n rose, while the synchronized reset still
+  held the registers. The testbench now writes from the third REF edge, and the register map says so.
+* The band that reaches the target only at the end of its fine range never locked, and cal_fail rose after two
+  timeouts. The first loop model took a DIV edge just after REF as a lead of almost a whole cycle, which slowed a
+  slow ring. The model now marks such an edge late, as the REF-first latch does.
+* The register case read 124 from LAST_COUNT, a search count, because it read right after a lock before any
+  monitor window had ended. The case now reads after a full window.
+* Icarus refused an enum state assigned from a conditional expression, and Verilator's -Wall reported the Gray
+  decoding loop as a variable read before it was written. The state is now assigned in an if statement, and each
+  binary bit is the XOR reduction of the shifted Gray code.
+* Verilator 5.046 stopped with an internal error on a cast of nsel to int inside a real expression of the model.
+  The model widens nsel by concatenation instead.
+* Built with Verilator 5.032 (the release in /usr/bin), the testbench reported every lock time as negative. A
+  real written in an ``always @(posedge lock)`` process stayed unseen by the main process. The lock time is now
+  taken in the task that waits for lock, and both releases give the same results.
+* A comment line in the testbench that began with the simulator's name was read as a Verilator directive and
+  stopped the build. It was reworded.
+* The reset unit test first expected one unknown output from a copy without the reset value of lol and counted
+  two, because reg_rdata carries lol in STATUS. That test now expects two, and a copy without the reset value of
+  hold gives one.
+
+2.10 Loop model and block fits
+------------------------------
+
+The first co-simulation of the controller left every output at its reset value or unknown, because the d_cosim
+shim takes the bits of a vector most significant first and they had been listed least significant first. The
+vectors are now listed from the top bit down.
+
+The detector fit deck failed its operating point at tt (singular matrix at the detector's dummy gates and the
+filter's switch complements), although the detector bench with pulse sources converges. The fit deck carries a
+shunt of 1 Gohm on every node (``rshunt=1e9``), as the switch timing bench does.
+
+The startup fit first ran the bias, regulator and ring for 90 ns and took 196 s of CPU at tt, half of the fit
+budget. It was cut to 44 ns after EN, which is long enough for VRING (at most 27 ns) but not for V_RST: at ss_hot
+it read 0.560 V against 0.610 V settled, which would have moved the model's lock offset by about 90 ps. V_RST and
+V_MID now come from a run of the bias block alone for 160 ns, which fails unless both have moved by less than
+1 mV over its last 30 ns (120 s of CPU at ss_hot).
+
+The first cold start with two monitor windows wrote every DIV sample (6.4 million points over 12.9 µs), and
+``wrdata`` of an edge vector collected by ``meas`` crashed ngspice. The edges between 2 and 4.5 µs are now
+printed one by one by ``meas`` into a file, and the step limit went from 2 ps to 5 ps, which cut the run from
+about 12 to 5 minutes of CPU.
+
+The wrapper's first comment began with the word Verilator, which Verilator reads as a directive
+(BADVLTPRAGMA), and ``vlnggen`` names its library after the first ``.v`` file, so a call with only ``.sv``
+files wrote a hidden ``.so``. The comment was reworded, and the build copies the wrapper under a ``.v`` name.
+
+At ss_hot and ff_cold the band search ended one band below the table's choice, on band 13 (5.976 GHz at V_MID,
+0.4 % under the target) and band 5 (5.988 GHz, 0.2 % under). Both lie inside the 0.8 % resolution of the
+128-cycle count, so the search can end on a band slightly slow at V_MID rather than on the fast side. The loop
+locked from both, and the slow-start run starts one band below the band that the search chose, not the table's.
