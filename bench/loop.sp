@@ -53,7 +53,7 @@ cload    clk_out 0 20f
 +   v(xcore.s_r)=@VDD@ v(xcore.s_p)=0 v(xcore.s_i)=0
 .include @START@
 
-.options method=trap interp
+.options method=trap interp rshunt=1e10
 .tran 1p @STOP@ 0 1p
 
 .control

@@ -1,0 +1,109 @@
+# ============================================================================
+# core.test.tcl   known-answer tests of the loop bench's presets and measures
+# ============================================================================
+
+source [file join $check::root bench lib measure.tcl]
+source [file join $check::root bench lib core.tcl]
+
+# Band table with 5 % steps from 5 GHz at band 0 and G_c = 0.8 /V
+proc table {{step 1.05} {gain 0.8}} {
+    set result {}
+    for {set band 0} {$band < 16} {incr band} {
+        set points {}
+        foreach vc {0.25 0.36 0.47} {
+            lappend points [list $vc [expr {5e9 * pow($step, $band) * exp($gain * ($vc - 0.36))}]]
+        }
+        dict set result $band $points
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Fitted curve and preset
+# ----------------------------------------------------------------------------
+set points {{0.25 4.0e9} {0.36 5.0e9} {0.47 5.5e9}}
+check::near "ln f passes through its points" \
+    {lmap vc {0.25 0.36 0.47} {core::ln_f $points $vc}} [lmap f {4.0e9 5.0e9 5.5e9} {expr {log($f)}}] 1e-12
+check::near "ln f of an exponential curve between points" \
+    {core::ln_f [dict get [table] 0] 0.30} [expr {log(5e9) - 0.8 * 0.06}] 1e-9
+check::near "slope and curvature of ln f" \
+    {lrange [core::ln_f_terms [dict get [table] 0] 0.36] 1 2} {0.8 0.0} 1e-6
+check::fails "ln f: two points" {core::ln_f {{0.25 4e9} {0.36 5e9}} 0.3}
+check::fails "ln f: garbled frequency" {core::ln_f {{0.25 4e9} {0.36 x} {0.47 5e9}} 0.3}
+check::fails "ln f: negative frequency" {core::ln_f {{0.25 4e9} {0.36 -5e9} {0.47 5e9}} 0.3}
+check::fails "ln f: repeated voltage" {core::ln_f {{0.25 4e9} {0.25 5e9} {0.47 5e9}} 0.3}
+
+# 1.05^3 = 1.158 < 1.2 <= 1.05^4 = 1.216, so band 4 and VC below V_MID
+set expected [expr {0.36 + log(1.2 / pow(1.05, 4)) / 0.8}]
+check::equal "preset band is the slowest reaching the target" \
+    {dict get [core::preset [table] 0.36 6e9] band} 4
+check::near "preset VC from the fitted curve" \
+    {dict get [core::preset [table] 0.36 6e9] vc} $expected 1e-9
+check::equal "target just below band 4 at V_MID" \
+    {dict get [core::preset [table] 0.36 [expr {5e9 * pow(1.05, 4) * 0.9999}]] band} 4
+check::equal "target just above band 4 at V_MID" \
+    {dict get [core::preset [table] 0.36 [expr {5e9 * pow(1.05, 4) * 1.0001}]] band} 5
+check::equal "target inside band 0" {dict get [core::preset [table] 0.36 4.9e9] band} 0
+check::fails "preset: target under the range of band 0" {core::preset [table] 0.36 4e9} "band 0: *does not reach*"
+check::fails "preset: no band reaches the target" {core::preset [table] 0.36 20e9} "*does not reach*"
+check::fails "preset: band missing" {core::preset [dict remove [table] 7] 0.36 6e9} "*lacks band 7*"
+check::fails "preset: garbled band key" {core::preset [dict set [table] x {}] 0.36 6e9}
+
+set fits {kpd 0.6e9 theta0 50e-12 v_rst 0.60}
+check::near "lock offset from the detector fit" {core::lock_offset $fits 0.36} [expr {50e-12 + 0.24 / 0.6e9}] 1e-15
+check::fails "lock offset: negative slope" {core::lock_offset [dict set fits kpd -0.6e9] 0.36}
+check::fails "lock offset: missing theta0" {core::lock_offset [dict remove $fits theta0] 0.36}
+
+# ----------------------------------------------------------------------------
+# CK count per DIV
+# ----------------------------------------------------------------------------
+set ck {}
+for {set k 0} {$k < 80} {incr k} {
+    lappend ck [expr {$k + 0.5}]
+}
+check::equal "24 CK edges per DIV" {core::counts {1 25 49 73} $ck} {24 24 24}
+check::equal "a short and a long cycle" {core::counts {1 24 49} $ck} {23 25}
+check::equal "a missing CK edge" {core::counts {1 25 49} [lsearch -all -inline -not $ck 30.5]} {24 23}
+check::fails "counts: one DIV edge" {core::counts {1} $ck}
+check::fails "counts: CK edges end early" {core::counts {1 25 90} $ck} "*span*"
+check::fails "counts: garbled DIV edge" {core::counts {1 x 49} $ck}
+check::fails "counts: DIV edges out of order" {core::counts {25 1 49} $ck}
+
+# ----------------------------------------------------------------------------
+# Direction of the first corrections
+# ----------------------------------------------------------------------------
+check::equal "from above toward lock" {core::toward {540 530 522 516} 500 2} 1
+check::equal "from below toward lock" {core::toward {460 470 478 484} 500 2} 1
+check::equal "first step away from lock" {core::toward {540 545 530 516} 500 2} 0
+check::equal "second step away from lock" {core::toward {540 530 535 516} 500 2} 0
+check::equal "from below moving down" {core::toward {460 455 470} 500 2} 0
+check::equal "overshoot past lock by more" {core::toward {540 455 480} 500 2} 0
+check::equal "small overshoot is closer" {core::toward {540 490 498} 500 2} 1
+check::fails "toward: too few offsets" {core::toward {540 530} 500 2}
+check::fails "toward: garbled offset" {core::toward {540 x 520} 500 2}
+check::fails "toward: zero steps" {core::toward {540 530 520} 500 0}
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+check::near "largest gap over the shared cycles" {core::trajectory_error {40 30 22} {40 28 21 99} 40} 5.0 1e-9
+check::near "largest gap last" {core::trajectory_error {40 30 22} {40 30 14} 40} 20.0 1e-9
+check::near "largest gap first" {core::trajectory_error {40 30 22} {32 30 22} 40} 20.0 1e-9
+check::near "negative initial error" {core::trajectory_error {-40 -30} {-40 -26} -40} 10.0 1e-9
+check::fails "trajectory: one shared cycle" {core::trajectory_error {40} {40 30} 40}
+check::fails "trajectory: zero initial error" {core::trajectory_error {40 30} {40 30} 0}
+check::fails "trajectory: garbled value" {core::trajectory_error {40 30} {40 y} 40}
+
+# ----------------------------------------------------------------------------
+# Preset refined by a settled point
+# ----------------------------------------------------------------------------
+set points {{0.25 5.75e9} {0.36 6.25e9} {0.47 6.78e9}}
+check::equal "settled point replaces the farthest" {core::refit $points 0.30 5.9e9} {{0.25 5.75e9} {0.36 6.25e9} {0.30 5.9e9}}
+check::equal "settled point replaces the farthest from above" {core::refit $points 0.42 6.5e9} {{0.42 6.5e9} {0.36 6.25e9} {0.47 6.78e9}}
+check::equal "settled point on a fitted one replaces it" {core::refit $points 0.362 6.2e9} {{0.25 5.75e9} {0.362 6.2e9} {0.47 6.78e9}}
+check::near "solve on an exponential curve" \
+    {core::solve {{0.25 5e9} {0.36 5.5e9} {0.47 6.05e9}} 5.5e9} 0.36 1e-9
+check::near "solve a third of the way up" \
+    {core::solve [list {0.25 5e9} [list 0.36 [expr {5e9 * exp(0.11)}]] [list 0.47 [expr {5e9 * exp(0.22)}]]] \
+    [expr {5e9 * exp(0.05)}]} 0.30 1e-9
+check::fails "solve: target out of reach" {core::solve {{0.25 5e9} {0.36 5.5e9} {0.47 6.05e9}} 7e9} "*does not reach*"
