@@ -381,24 +381,23 @@ proc core::start {fits} {
     set target [expr {$ratio * $fRef}]
     set preset [preset [dict get $fits f_table] [dict get $fits v_mid] $target]
     set band [dict get $preset band]
-    set vc [dict get $preset vc]
-    set lock [lock_offset $fits $vc]
-    note [format "preset     band %d, VC %.5f V, lock offset %.2f ps, DIV latency %.1f cycles (fits)" \
-        $band $vc [expr {$lock * 1e12}] [dict get $fits div_latency]]
-    # The three fitted points leave ln f up to about 1 % off between them, so
-    # the ring is settled at the fitted VC, that point replaces the farthest
-    # fitted one, and a second settled run at the new VC gives the start.
-    set first [settle $band $vc $fits]
-    set points [refit [dict get $fits f_table $band] $vc $first]
-    set vc [solve $points $target]
-    set lock [lock_offset $fits $vc]
+    set fitted [dict get $preset vc]
+    note [format "preset     band %d, VC %.5f V, lock offset %.2f ps, DIV latency %.2f cycles (fits)" \
+        $band $fitted [expr {[lock_offset $fits $fitted] * 1e12}] [dict get $fits div_latency]]
+
+    # Three fitted points can leave ln f about 1 % off between them, so the
+    # ring is settled at the fitted VC, that point takes the place of one
+    # fitted point, and VC is solved once more. A second settled run at the
+    # new VC checks it and gives the start of every transistor run.
+    set first [settle $band $fitted $fits]
+    set vc [solve [refit [dict get $fits f_table $band] $fitted $first] $target]
     set f [settle $band $vc $fits]
-    note [format "preset     %.5f GHz on transistors at the fitted VC, %.5f GHz at VC %.5f V (%+.3f %%)" \
-        [expr {$first / 1e9}] [expr {$f / 1e9}] $vc [expr {100.0 * ($f / $target - 1.0)}]]
-    note [format "preset     lock offset %.2f ps" [expr {$lock * 1e12}]]
-    return [dict create band $band vc $vc lock $lock v_rst [format %.6f [dict get $fits v_rst]] \
-        latency [expr {[dict get $fits div_latency] / $target}] f $f \
-        preset_error [expr {$f / $target - 1.0}]]
+    set lock [lock_offset $fits $vc]
+    note [format "preset     %.5f GHz at the fitted VC, %.5f GHz at VC %.5f V (%+.3f %%), lock offset %.2f ps" \
+        [expr {$first / 1e9}] [expr {$f / 1e9}] $vc [expr {100.0 * ($f / $target - 1.0)}] [expr {$lock * 1e12}]]
+    return [dict create band $band vc $vc lock $lock vc_fit $fitted lock_fit [lock_offset $fits $fitted] \
+        v_rst [format %.6f [dict get $fits v_rst]] latency [expr {[dict get $fits div_latency] / $target}] \
+        f $f preset_error [expr {$f / $target - 1.0}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -450,12 +449,16 @@ proc core::transistor {name start cycles tail} {
 # ----------------------------------------------------------------------------
 # Detector, filter, switch timing and bias stay on transistors.
 
+# The stand-in follows the fitted curve, so it starts from the fitted VC
+# and its lock offset.
 proc core::behavioural {name start fits cycles} {
     variable fRef
     variable release
     set folder [::run::folder]
     set tRef [expr {1.0 / $fRef}]
     dict with start {}
+    set vc $vc_fit
+    set lock $lock_fit
     set standins [file join $folder standins.spice]
     lassign [ln_f_terms [dict get $fits f_table $band] $vc] lnF slope curve
     set out [open $standins w]
@@ -492,6 +495,48 @@ proc core::behavioural {name start fits cycles} {
 }
 
 # ----------------------------------------------------------------------------
+# Model from the same start
+# ----------------------------------------------------------------------------
+# The model runs at its own fitted VC and lock offset, with its first REF
+# edge placed so that its initial error equals that of the transistor run.
+# A short first run gives the model's first DIV edge. Returns the model's
+# offsets from its lock offset.
+
+proc core::model {start fits error cycles} {
+    variable fRef
+    variable ratio
+    variable release
+    set tRef [expr {1.0 / $fRef}]
+    dict with start {}
+    # LOOP_EN is high from the start in the model, so its switch timing can
+    # fire one S_P between the release and the first DIV edge. C_P starts at
+    # VC to make that share a no-op; S_R precharges it before the first DIV.
+    set common [dict create fits $fits ratio $ratio band $band release $release \
+        vc0 $vc_fit vi0 $vc_fit vp0 $vc_fit]
+
+    set guess [expr {$release + $latency + 1.0e-9}]
+    set result [::model::run [dict merge $common [dict create name model_start \
+        stop [expr {$guess + 0.2e-9}] ref [list $guess [expr {$guess + $tRef}]]]]]
+    set divs [measure::within [dict get $result div] $release 1]
+    if {[llength $divs] == 0} {
+        error "model_start: no DIV edge after the release"
+    }
+    set firstDiv [lindex $divs 0]
+
+    # REF begins after the first DIV edge, where the transistor switch
+    # timing starts to act.
+    set first [expr {$firstDiv + $lock_fit + $error}]
+    set ref {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        lappend ref [expr {$first + $k * $tRef}]
+    }
+    set result [::model::run [dict merge $common [dict create name model \
+        stop [expr {[lindex $ref end] + 0.15e-9}] ref $ref]]]
+    set offsets [measure::offsets $ref [measure::within [dict get $result div] $release 1]]
+    return [lmap value $offsets {expr {$value - $lock_fit}}]
+}
+
+# ----------------------------------------------------------------------------
 # Loop bench: ten cycles on transistors and the settling run
 # ----------------------------------------------------------------------------
 
@@ -514,16 +559,15 @@ proc core::loop {fits} {
     set final [lindex $settling end]
     set initial [expr {abs([lindex $settling 0] - $final)}]
     set spread [measure::spread [lrange $settling end-[expr {$lastCycles - 1}] end]]
-    note [format "settling lock offset %.2f ps, fitted %.2f ps" [expr {$final * 1e12}] [expr {$lock * 1e12}]]
+    note [format "settling lock offset %.2f ps, fitted %.2f ps" [expr {$final * 1e12}] [expr {[dict get $start lock_fit] * 1e12}]]
 
     set modelError {}
     if {[llength [info commands ::model::run]]} {
-        set from [dict create band [dict get $start band] vc [dict get $start vc] \
-            vi [dict get $start vc] vp [dict get $fits v_rst] offset [lindex $offsets 0] \
-            lock $lock cycles [llength $offsets] ratio $ratio]
-        set modelOffsets [::model::run $fits $from]
-        note "model offsets (ps): [lmap value $modelOffsets {format %.2f [expr {$value * 1e12}]}]"
-        set modelError [trajectory_error $offsets $modelOffsets $checkError]
+        set modelErrors [model $start $fits $checkError [llength $offsets]]
+        set checkErrors [lmap value $offsets {expr {$value - $lock}}]
+        note "model      errors (ps): [lmap value $modelErrors {format %.2f [expr {$value * 1e12}]}]"
+        note "check      errors (ps): [lmap value $checkErrors {format %.2f [expr {$value * 1e12}]}]"
+        set modelError [trajectory_error $checkErrors $modelErrors $checkError]
     } else {
         note "model      model::run is not loaded, so model_error_pct is not measured"
     }

@@ -108,6 +108,8 @@ array set glyph {
 
 proc text {x y string color} {
     global glyph
+    set x [expr {int(round($x))}]
+    set y [expr {int(round($y))}]
     foreach char [split [string toupper $string] ""] {
         if {[info exists glyph($char)]} {
             set r 0
@@ -157,13 +159,13 @@ proc frame {x0 y0 x1 y1 xlow xhigh ylow yhigh xname yname} {
     lassign [ticks $xlow $xhigh] xticks xstep
     lassign [ticks $ylow $yhigh] yticks ystep
     foreach v $xticks {
-        set x [expr {$x0 + ($v - $xlow) / ($xhigh - $xlow) * ($x1 - $x0)}]
+        set x [expr {$x0 + double($v - $xlow) / ($xhigh - $xlow) * ($x1 - $x0)}]
         line $x $y0 $x $y1 $grey
         set s [label $v $xstep]
         text [expr {$x - 3 * [string length $s]}] [expr {$y1 + 5}] $s $black
     }
     foreach v $yticks {
-        set y [expr {$y1 - ($v - $ylow) / ($yhigh - $ylow) * ($y1 - $y0)}]
+        set y [expr {$y1 - double($v - $ylow) / ($yhigh - $ylow) * ($y1 - $y0)}]
         line $x0 $y $x1 $y $grey
         set s [label $v $ystep]
         text [expr {$x0 - 6 * [string length $s] - 4}] [expr {$y - 3}] $s $black
@@ -181,8 +183,8 @@ proc curve {map xs ys color {marks 0}} {
     lassign $map x0 y0 x1 y1 xlow xhigh ylow yhigh
     set last {}
     foreach xv $xs yv $ys {
-        set x [expr {$x0 + ($xv - $xlow) / ($xhigh - $xlow) * ($x1 - $x0)}]
-        set y [expr {$y1 - ($yv - $ylow) / ($yhigh - $ylow) * ($y1 - $y0)}]
+        set x [expr {$x0 + double($xv - $xlow) / ($xhigh - $xlow) * ($x1 - $x0)}]
+        set y [expr {$y1 - double($yv - $ylow) / ($yhigh - $ylow) * ($y1 - $y0)}]
         if {$last ne {}} {
             line {*}$last $x $y $color
         }
