@@ -44,11 +44,11 @@ xcore    vdd 0 en ref band0 band1 band2 band3 nsel0 nsel1 nsel2 hold loop_en rst
 cload    clk_out 0 20f
 
 * Preset loop voltages; the follower and filter capacitors start charged so
-* that the run does not wait for them. The start file presets the regulator,
-* ring and bias, either from a settled run or with OSC low, which kicks the
-* ring, and CK high. CK and the switch controls are preset because the
-* clocked stages hold no defined state at the operating point, and with S_R
-* half on the detector's operating point does not converge.
+* that the run does not wait for them. The start file holds the settled
+* node voltages of the bias, and of the regulator, ring and clock buffer
+* where they are on transistors. CK and the switch controls are preset
+* because the clocked stages hold no defined state at the operating point,
+* and with S_R half on the detector's operating point does not converge.
 .ic v(xcore.vp)=@V_RST@ v(xcore.v_rst)=@V_RST@ v(xcore.vc)=@VC@ v(xcore.vi)=@VC@
 +   v(xcore.s_r)=@VDD@ v(xcore.s_p)=0 v(xcore.s_i)=0
 .include @START@
@@ -58,7 +58,7 @@ cload    clk_out 0 20f
 
 .control
 run
-wrdata @WAVES@ v(ref) v(div) v(clk_out) i(vdd) v(xcore.vp) v(xcore.vc) v(xcore.vi) v(xcore.s_p) v(xcore.xvco.vring)
+wrdata @WAVES@ v(ref) v(div) v(clk_out) i(vdd) v(xcore.vp) v(xcore.vc) v(xcore.vi) v(xcore.s_p) v(xcore.xvco.vring) v(xcore.s_r)
 rusage time
 echo TERLOK_END
 .endc

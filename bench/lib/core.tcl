@@ -13,7 +13,7 @@ namespace eval core {
     variable powerCycles 4
     variable settleStop  12e-9
     variable refEdgeDelay 11e-12
-    variable vectors     {ref div clk_out ivdd vp vc vi sp vring}
+    variable vectors     {ref div clk_out ivdd vp vc vi sp vring sr}
     variable log         {}
 }
 
@@ -322,7 +322,7 @@ proc core::simulate {name standins start band vc vRst refDelay stop} {
 # First DIV edge after the release, REF held low
 proc core::first_div {name standins start band vc vRst latency} {
     variable release
-    set stop [expr {$release + $latency + 0.6e-9}]
+    set stop [expr {$release + $latency + 1.0e-9}]
     set waves [simulate $name $standins $start $band $vc $vRst 1 $stop]
     set edges [measure::within [edges $waves div] $release $stop]
     if {[llength $edges] == 0} {
@@ -472,7 +472,7 @@ proc core::behavioural {name start fits cycles} {
 
     # The stand-ins alone give the first DIV edge: VC holds its preset until
     # the first S_P, so the detector and the bias need not be simulated.
-    set stop [expr {$release + $latency + 0.6e-9}]
+    set stop [expr {$release + $latency + 1.0e-9}]
     set values [dict create STANDINS $standins VC [format %.6f $vc] RELEASE $release \
         RELEASE_END [expr {$release + 20e-12}] STOP $stop WAVES [file join $folder ${name}_start.txt]]
     ::run::ngspice [::run::deck loop_div.sp ${name}_start $values]
@@ -589,6 +589,7 @@ proc core::loop {fits} {
     ::run::figure preset_band [dict get $start band] %d
     ::run::figure preset_vc [dict get $start vc] %.4f
     ::run::figure preset_error_pct [expr {100.0 * [dict get $start preset_error]}] %.3f
+    ::run::finish
 }
 
 # ----------------------------------------------------------------------------

@@ -33,7 +33,7 @@ if {[llength $offsets] < 2} {
     error "$name.offsets.txt holds [llength $offsets] cycles"
 }
 
-# Waveform columns: time, ref, div, clk_out, ivdd, vp, vc, vi, sp, vring
+# Waveform columns: time, ref, div, clk_out, ivdd, vp, vc, vi, sp, vring, sr
 set times {}
 set vcs {}
 set vis {}
@@ -41,7 +41,7 @@ set in [open [file join $folder $name.txt]]
 set row 0
 while {[gets $in line] >= 0} {
     set words [regexp -all -inline {\S+} $line]
-    if {[llength $words] != 18} continue
+    if {[llength $words] != 20} continue
     # every 20th sample is plenty for a 600-pixel plot
     if {[incr row] % 20} continue
     lappend times [expr {[lindex $words 0] * 1e9}]
