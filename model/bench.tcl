@@ -27,7 +27,12 @@ proc model::lock_point {fits ratio} {
     variable fref
     set target [expr {$ratio * $fref}]
     set table [dict get $fits f_table]
-    set band [searched_band $table [dict get $fits v_mid] $target]
+    if {[catch {searched_band $table [dict get $fits v_mid] $target} band]} {
+        # The search ends on the top band when no band reaches the target at
+        # V_MID, and the loop can still pull it in higher up the control range.
+        set band 15
+        puts "N = $ratio: no band reaches [format %.4g $target] Hz at V_MID, band 15 taken"
+    }
     set vc [control_for $table $band $target]
     set lead [expr {([dict get $fits v_rst] - $vc) / [dict get $fits kpd] + [dict get $fits theta0]}]
     return [list $band $vc $lead]
@@ -145,21 +150,21 @@ proc model::cold_start {fits} {
 # ----------------------------------------------------------------------------
 # Slow start: band one step slow, first DIV 0.3 ns after REF
 # ----------------------------------------------------------------------------
-# The controls are fixed, so the run shows the analog loop's own pull-in from
-# the case that the band search's fast-side choice must survive.
+# One band below the band that the co-simulated search chose. The controls
+# are fixed, so the run shows the analog loop's own pull-in from the case
+# that the band search's fast-side choice must survive.
 
-proc model::slow_start {fits} {
+proc model::slow_start {fits searched} {
     variable fref
     variable tolerance
     set ratio 24
-    lassign [lock_point $fits $ratio] searched
     if {$searched == 0} {
-        error "the searched band is 0, so no band lies one step slow"
+        error "the search ended on band 0, so no band lies one step slow"
     }
     set band [expr {$searched - 1}]
     set vmid [dict get $fits v_mid]
     set first 10e-9
-    set stop 3.0e-6
+    set stop 1.5e-6
     set count [expr {int(($stop - $first) * $fref)}]
     set release [release_for $fits $ratio [expr {$first + 0.3e-9}]]
     set result [run [dict create fits $fits name slow_start ratio $ratio stop $stop band $band \
@@ -199,7 +204,7 @@ proc model::bench {fits} {
     run::figure settle_time_us [expr {$settle * 1e6}] %.4f
     run::figure cold_start_band $band %d
 
-    lassign [slow_start $fits] ok settle
+    lassign [slow_start $fits $band] ok settle
     run::figure slow_start_ok $ok %d
     run::figure slow_start_settle_us [expr {$settle * 1e6}] %.4f
 }
