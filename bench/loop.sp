@@ -46,11 +46,10 @@ cload    clk_out 0 20f
 * Preset loop voltages; the follower and filter capacitors start charged so
 * that the run does not wait for them. The start file holds the settled
 * node voltages of the bias, and of the regulator, ring and clock buffer
-* where they are on transistors. CK and the switch controls are preset
-* because the clocked stages hold no defined state at the operating point,
-* and with S_R half on the detector's operating point does not converge.
-.ic v(xcore.vp)=@V_RST@ v(xcore.v_rst)=@V_RST@ v(xcore.vc)=@VC@ v(xcore.vi)=@VC@
-+   v(xcore.s_r)=@VDD@ v(xcore.s_p)=0 v(xcore.s_i)=0
+* where they are on transistors, CK included: the ring has no DC state of
+* its own and needs that kick to start. The switch controls and VP are left
+* to the circuit, which holds S_R on while LOOP_EN is low.
+.ic v(xcore.v_rst)=@V_RST@ v(xcore.vc)=@VC@ v(xcore.vi)=@VC@
 .include @START@
 
 .options method=trap interp rshunt=1e10

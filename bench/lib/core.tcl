@@ -427,7 +427,7 @@ proc core::transistor {name start cycles tail} {
     set counts [counts $divEdges [edges $waves clk_out]]
     set countOk [expr {[llength $counts] >= $cycles - 1 && [lsearch -exact -not $counts $ratio] < 0}]
     note "$name CK cycles per DIV: $counts"
-    note [format "$name initial error %.2f ps against the fitted lock offset %.2f ps" \
+    note [format "$name initial error %.2f ps against the lock offset %.2f ps" \
         [expr {([lindex $offsets 0] - $lock) * 1e12}] [expr {$lock * 1e12}]]
 
     set windowEnd [lindex $refEdges end]
@@ -453,6 +453,7 @@ proc core::transistor {name start cycles tail} {
 # and its lock offset.
 proc core::behavioural {name start fits cycles} {
     variable fRef
+    variable ratio
     variable release
     set folder [::run::folder]
     set tRef [expr {1.0 / $fRef}]
@@ -471,8 +472,10 @@ proc core::behavioural {name start fits cycles} {
     set bias [file join $folder start_bias.spice]
 
     # The stand-ins alone give the first DIV edge: VC holds its preset until
-    # the first S_P, so the detector and the bias need not be simulated.
-    set stop [expr {$release + $latency + 1.0e-9}]
+    # the first S_P, so the detector and the bias need not be simulated. The
+    # stand-in counter restarts from its own state, so the run covers a whole
+    # divider cycle rather than the fitted latency.
+    set stop [expr {$release + ($ratio + 2.0) / $f + 0.5e-9}]
     set values [dict create STANDINS $standins VC [format %.6f $vc] RELEASE $release \
         RELEASE_END [expr {$release + 20e-12}] STOP $stop WAVES [file join $folder ${name}_start.txt]]
     ::run::ngspice [::run::deck loop_div.sp ${name}_start $values]
@@ -548,18 +551,24 @@ proc core::loop {fits} {
     variable ratio
     variable log
     set log [open [file join [::run::folder] loop_runs.txt] w]
-
     set start [start $fits]
-    set lock [dict get $start lock]
-    set check [transistor check $start $checkCycles $powerCycles]
-    set offsets [dict get $check offsets]
-    set checkError [expr {[lindex $offsets 0] - $lock}]
 
     set settling [behavioural settling $start $fits $settleCycles]
     set final [lindex $settling end]
     set initial [expr {abs([lindex $settling 0] - $final)}]
     set spread [measure::spread [lrange $settling end-[expr {$lastCycles - 1}] end]]
-    note [format "settling lock offset %.2f ps, fitted %.2f ps" [expr {$final * 1e12}] [expr {[dict get $start lock_fit] * 1e12}]]
+
+    # The settling run has the transistor detector, filter and switches, so
+    # its final offset holds the switches' charge injection that the fitted
+    # lock offset leaves out. Moved by the detector slope to the VC of the
+    # transistor run, it is the lock offset that run is placed and judged by.
+    set lock [expr {$final + ([dict get $start vc_fit] - [dict get $start vc]) / [dict get $fits kpd]}]
+    note [format "settling   lock offset %.2f ps (fitted %.2f ps), so %.2f ps at the transistor run's VC" \
+        [expr {$final * 1e12}] [expr {[dict get $start lock_fit] * 1e12}] [expr {$lock * 1e12}]]
+    dict set start lock $lock
+    set check [transistor check $start $checkCycles $powerCycles]
+    set offsets [dict get $check offsets]
+    set checkError [expr {[lindex $offsets 0] - $lock}]
 
     set modelError {}
     if {[llength [info commands ::model::run]]} {
@@ -607,6 +616,7 @@ proc core::full {fits} {
     set run [transistor full $start $settleCycles $lastCycles]
     set offsets [dict get $run offsets]
     set final [lindex $offsets end]
+    dict set run toward [toward $offsets $final 2]
     close $log
 
     puts "# every figure: transistor run of $settleCycles cycles"
