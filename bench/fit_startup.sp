@@ -47,7 +47,7 @@ viota   IB_OTA  IB_OTA_L 0
 xldo    VDD_L 0 V_REG IB_OTA_L EN VRING terlok_ldo
 xring   VRING 0 VC BAND0 BAND1 BAND2 BAND3 OSC terlok_ring
 xclk    VDD_C 0 OSC CK terlok_clkbuf
-xpre    VDD_C 0 CK MC CK2 terlok_prescaler
+xpre    VDD_C 0 CK MC 0 CK2 terlok_prescaler
 cswctl  CK      0       '1.5f*cscale'
 ccount  CK2     0       '1f*cscale'
 

@@ -44,7 +44,7 @@ rmc     MC_D    MC      200
 xbias   VDD 0 EN IB_OTA IB_PD V_REG V_RST V_MID terlok_bias
 npd     IB_PD IB_PD 0 0 nmos_rvt nfin=4 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 xvco    VDD 0 EN V_REG IB_OTA VC BAND0 BAND1 BAND2 BAND3 CK terlok_vco
-xpre    VDD 0 CK MC CK2 terlok_prescaler
+xpre    VDD 0 CK MC 0 CK2 terlok_prescaler
 ccount  CK2     0       '1f*cscale'
 
 * OSC is held 0.1 V below its balance point for the operating point, so that

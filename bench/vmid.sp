@@ -51,7 +51,7 @@ rsi     S_I_D   S_I     200
 xbias   VDD 0 EN IB_OTA IB_PD V_REG V_RST V_MID terlok_bias
 npd     IB_PD IB_PD 0 0 nmos_rvt nfin=4 l=20n asej=5.84e-15 adej=5.84e-15 psej=4.32e-7 pdej=4.32e-7
 xvco    VDD 0 EN V_REG IB_OTA VC BAND0 BAND1 BAND2 BAND3 CK terlok_vco
-xpre    VDD 0 CK MC CK2 terlok_prescaler
+xpre    VDD 0 CK MC 0 CK2 terlok_prescaler
 ccount  CK2     0       '1f*cscale'
 xslf    VDD 0 VP VCF VI S_P S_I HOLD V_MID terlok_slf
 rsr     V_RST   VP      150
