@@ -3,18 +3,18 @@
 # ============================================================================
 
 namespace eval core {
-    variable fRef        250e6
-    variable ratio       24
-    variable release     1.5e-9
-    variable errorPs     40
-    variable checkCycles 12
-    variable settleCycles 40
-    variable lastCycles  8
-    variable powerCycles 4
-    variable settleStop  12e-9
-    variable refEdgeDelay 11e-12
-    variable vectors     {ref div clk_out ivdd vp vc vi sp vring sr}
-    variable log         {}
+    variable fRef          250e6
+    variable ratio         24
+    variable release       1.5e-9
+    variable errorPs       40
+    variable checkCycles   12
+    variable settleCycles  40
+    variable lastCycles    8
+    variable powerCycles   4
+    variable settleStop    12e-9
+    variable refEdgeDelay  11e-12
+    variable vectors       {ref div clk_out ivdd vp vc vi sp vring sr}
+    variable log           {}
 }
 
 # ----------------------------------------------------------------------------

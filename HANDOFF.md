@@ -1,29 +1,32 @@
 # HANDOFF from h-loop (closed loop on transistors)
 
-Branch h-loop. Merged: h-model (block fits, model, pll.tcl). Not yet landed when this was written:
-h-pdswctl, h-divider, h-bias (see "Open" at the end).
+Branch h-loop. It has merged h-model (block fits, model, bench/pll.tcl), h-pdswctl (switch timing idle while
+LOOP_EN is low), h-divider (self-correcting counter, no shunt in the divider) and h-bias (reference over
+corners). Every HANDOFF.md conflict was resolved to this file alone, so the other branches' hand-offs must be
+taken from their own branches.
 
 ## 1. What the branch adds
 
 | file | what |
 |---|---|
-| bench/lib/core.tcl | `core::loop $fits` (two-run loop bench), `core::full $fits` (forty cycles on transistors), presets from the fits, CK count, first-correction and trajectory measures |
-| bench/loop.sp | core deck; now carries `rshunt=1e10` itself (L8), start file from the settled run |
-| bench/loop_settle.sp | bias, LDO, ring and buffers alone at the preset (unchanged deck) |
-| bench/loop_div.sp | new: behavioural oscillator and dividers alone, first DIV edge for the settling run |
-| bench/behav/terlok_vco.spice | new: oscillator stand-in fitted at the preset band (ln f quadratic from the band table) |
+| bench/lib/core.tcl | `core::loop $fits` (two-run loop bench, called by `tclsh bench/pll.tcl loop`), `core::full $fits` (forty cycles on transistors), presets from the fits, CK count, first-correction and trajectory measures |
+| bench/loop.sp | core deck; carries `rshunt=1e10` itself (L8); the presets on S_R, S_P, S_I and VP are gone (L1) |
+| bench/loop_settle.sp | bias, LDO, ring and buffers alone at the preset (unchanged) |
+| bench/loop_div.sp | new: behavioural oscillator and dividers alone, for the settling run's first DIV edge (5 s) |
+| bench/behav/terlok_vco.spice | new: oscillator stand-in, ln f quadratic through the fitted points of the preset band |
 | bench/behav/{logic,terlok_prescaler,terlok_counter}.spice | divider stand-ins, kept |
-| bench/lock_full.tcl | `make lock-full`: forty-cycle all-transistor run at every corner and crossing, writes doc/lock_full.rst |
-| doc/plots/lock.tcl | PNG of a lock transient (offset per cycle, VC and VI) from a run folder; pure Tcl, since neither matplotlib nor gnuplot is installed |
-| doc/plots/*.png | plots drawn by it (see section 6) |
-| tests/unit/core.test.tcl | known-answer tests of the new procedures |
+| bench/lock_full.tcl | `make lock-full`: forty cycles on transistors at every corner and crossing, writes doc/lock_full.rst |
+| doc/plots/lock.tcl | PNG of a lock transient (offset per cycle, VC and VI) from a run folder. Pure Tcl with a 5x7 font and Tcl's zlib, because neither matplotlib nor gnuplot is installed |
+| doc/plots/lock_tt.png | drawn by it from the tt transistor run of section 4 |
+| tests/unit/core.test.tcl | known-answer tests of the new procedures (53 checks) |
 
-Removed: bench/loop.tcl (its flow is `core::full`, with presets from the fits instead of the secant search)
-and the stand-ins that only its `-behav` mode used (terlok_bias, pd, slf, swctl, ldo, ring, clkbuf, outbuf).
+Removed: bench/loop.tcl (its flow lives on as `core::full`, with presets from the fits instead of the secant
+search, L9) and the stand-ins that only its `-behav` mode used (terlok_bias, pd, slf, swctl, ldo, ring, clkbuf,
+outbuf). design_notes 1.5 and 2.8 mention `tclsh bench/loop.tcl -behav all`; section 5 below replaces them.
 
 ## 2. signoff/terlok.toml
 
-Replace the loop bench entry with:
+The loop bench entry becomes:
 
 ```toml
 [[bench]]
@@ -34,7 +37,7 @@ cell    = ["terlok_bias", "terlok_pd", "terlok_slf", "terlok_swctl", "terlok_ldo
 minutes = 45
 ```
 
-Add the long run as its own bench (only `make lock-full` runs it; it has no row):
+The long run is its own bench, which only `make lock-full` runs and which has no row:
 
 ```toml
 [[bench]]
@@ -52,7 +55,7 @@ Project rows:
 name   = "first_correction"
 figure = "loop.first_correction_ok"
 min    = 1
-about  = "the first two corrections of the transistor run move the offset toward the fitted lock offset (L2)"
+about  = "the first two corrections of the transistor run each bring the offset closer to lock (review finding L2)"
 
 [[spec]]
 name   = "divider_count"
@@ -61,24 +64,124 @@ min    = 1
 about  = "every reference cycle of the transistor run holds exactly 24 CK cycles between DIV edges"
 ```
 
+The pending line `loop_two_run_form` goes once the CPU figure of section 4 is confirmed in the sign-off run.
+
 ## 3. Makefile
 
 ```make
-# Forty cycles on transistors at every corner and crossing; about 40 min of CPU a case
+# Forty reference cycles on transistors at every corner and both crossings,
+# about 40 minutes of CPU a case; writes doc/lock_full.rst
 lock-full: netlists
 	tclsh bench/lock_full.tcl
 ```
 
-(and `lock-full` in `.PHONY`).
+and `lock-full` joins `.PHONY`. The script runs each case through `signoff sim signoff/terlok.toml lock_full
+--corner C [--at ...]` and reads the bench's own figures from its log. It has not been run (see section 7).
 
 ## 4. Figures per corner
 
-(filled in below as runs finish)
+FIGURES
 
-## 5. Design notes
+## 5. Design notes (replacing 1.5 Loop bench, adding to 1.6 and 2.8)
 
-(see below)
+Replace section 1.5 with:
 
-## 6. Review rows
+```rst
+1.5 Loop bench
+--------------
 
-(see below)
+The loop bench (``tclsh bench/pll.tcl loop``) measures the block fits of its own corner first. The preset band
+is the one that the controller's binary search leaves when it is replayed on the fitted frequency at V_MID, and VC
+comes from the fitted curve of that band. Bias, regulator, ring and buffers are then settled alone at that preset
+for 12 ns. Three fitted points can leave ln f about 1 % off between them (0.95 % at tt), so the settled point
+takes the place of the farthest fitted one, VC is solved once more, and a second settled run at the new VC checks
+it. Its node voltages start every transistor run.
+
+A single run from preset to lock would take about 40 minutes of CPU a corner, over the 30 minutes of the
+specification, so two runs stand in for it, as the specification allows:
+
+* The settling run covers 40 reference cycles with the oscillator and dividers behavioural and the detector,
+  filter, switch timing and bias on transistors. The oscillator stand-in follows the fitted curve of the preset
+  band, and the divider stand-ins count as the counter does. It starts at the fitted VC with REF 40 ps later
+  than the fitted lock offset and gives the initial error and the lock error (spread over the last eight
+  cycles).
+* The transistor run covers 12 reference cycles with all ten cells on transistors at N = 24. It starts at the
+  settled preset with REF 40 ps later than the settling run's lock offset, moved to this VC by the detector
+  slope. It gives the CK count per DIV, the direction of the first two corrections, and the power and spur over
+  its last four cycles.
+
+The model is started from the fitted VC with the transistor run's initial error, and the model error is the
+largest difference of the two error trajectories over the transistor run's cycles, as a share of the initial
+error. The bench log names the run behind each figure. The long form, 40 cycles with every cell on transistors
+from the same preset, is ``make lock-full`` (``bench/lock_full.tcl``), whose results are kept in
+``doc/lock_full.rst``.
+```
+
+In section 1.6, replace the paragraph on the loop bench's presets with:
+
+```rst
+The loop bench presets V_RST, VC and VI, and starts the bias and oscillator from their settled node voltages,
+CK among them, because the ring has no DC state of its own and needs that kick to start. The switch timing
+holds S_R on while LOOP_EN is low, so S_R, S_P, S_I and VP get no preset. The deck sets the 10 GΩ shunt itself
+now that the divider's own file no longer does.
+```
+
+Add to section 2.8:
+
+```rst
+* In the first two-run transistor runs at tt and ff_cold the offset moved 99 to 131 ps away from lock in the
+  first cycle (tt) or first turned away and then overshot lock by 140 ps (ff_cold). The switch timing fired an
+  S_P 0.1 ns after LOOP_EN rose, before any DIV edge, and shared the precharged V_RST on C_P onto C_C. VC rose to
+  0.46 to 0.50 V and VI by 4 to 8.5 mV, and the ring ran 0.7 to 1.5 % fast until the integral path pulled it
+  back. The first DIV edge after the release then also met C_P still at V_RST. This first charge sharing is the
+  cause of the 24 ps excursion at ff_cold (review finding L2). With the switch timing held idle while LOOP_EN
+  is low, the tt transistor run moves 8.9 ps toward lock in its first cycle and settles without overshoot.
+* The VC preset from the three fitted points ran the ring 0.95 % slow at tt, because G_c changes from 0.6 to
+  0.9 /V between the fitted control voltages. The settled point now replaces one fitted point, which leaves
+  0.03 % at tt.
+* The settling run's first DIV edge was not found within the fitted divider latency of 6.4 cycles, because the
+  divider stand-in restarts from its own reset state. Its first DIV edge now comes from a run of the stand-ins
+  alone over a whole divider cycle.
+* The transistor loop settled 21 ps below the lock offset from the detector fit at tt, because the S_P and S_I
+  switches inject charge that the detector bench does not see (C_P held 7 mV above VC at each S_P in lock). The
+  transistor run is now placed and judged by the settling run's final offset, which holds the same switches.
+* The model in its fixed-control mode holds LOOP_EN high from the start, so its switch timing fired an S_P
+  before the first DIV edge and raised VC by 5.7 mV. The comparison starts the model's C_P at VC, which makes
+  that share a no-op.
+
+
+## 6. Review rows (section 3 of doc/design_review.rst)
+
+In the list-table format of sections 1 and 2 (Case, Failing case, Sev., Fix, Test or run). Each row names
+only the loop part; the rest of L1 belongs to the switch timing, detector and divider rows.
+
+```rst
+   * - L1
+     - The loop bench's operating point failed at ss_hot, and presets on CK, S_R, S_P and S_I hid the missing
+       DC state at tt.
+     - A
+     - The switch timing holds S_R on while LOOP_EN is low and the divider nodes take a state from RST, so the
+       loop deck presets only V_RST, VC, VI and the settled bias and oscillator nodes (CK among them, since
+       the ring needs a kick).
+     - loop bench at tt, ss_hot and ff_cold (transistor run); the crossings and N = 20 and 26 in
+       ``make lock-full`` and the divider and core operating-point benches.
+   * - L2
+     - At ff_cold the offset moved 24 ps away from lock over four cycles before settling.
+     - B
+     - The cause was an S_P fired as LOOP_EN rose, before any DIV edge, which shared V_RST onto C_C and ran the
+       ring up to 1.5 % fast. The switch timing now stays idle until LOOP_EN, and the preset VC is solved again
+       from a settled point (0.03 % at tt).
+     - project row ``first_correction`` (loop.first_correction_ok = 1 at every corner).
+   * - L9
+     - The loop bench trimmed VC itself by a secant search from runs too short to settle, failed to converge
+       with the band one step slow and stepped VC to −1.26 V at ss with −40 C.
+     - B
+     - The band is the binary search replayed on the fits of the same script at V_MID, and VC comes from the
+       fitted curve, checked by one settled run. No search is left in the bench.
+     - loop bench (preset band and VC printed); model cold start from the searched band at V_MID.
+```
+
+
+## 7. Open
+
+OPEN
