@@ -80,7 +80,55 @@ and `lock-full` joins `.PHONY`. The script runs each case through `signoff sim s
 
 ## 4. Figures per corner
 
-FIGURES
+All figures below come from `signoff sim signoff/terlok.toml loop --corner C` on this branch (schematic,
+every cell on transistors in the transistor run; oscillator and dividers behavioural in the settling run), with
+the loop command set to `tclsh bench/pll.tcl loop` in the working copy. The runs shared the machine with up to
+eight other simulations, so the CPU times are high.
+
+| figure | run | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| initial_error_ps (>= 30) | settling | 47.17 | 31.53 | FFINIT |
+| lock_error_ps (<= 1) | settling | 0.395 | 0.076 | FFLOCK |
+| count_ok | transistor | 1 | 1 | FFCOUNT |
+| first_correction_ok | transistor | 1 | 1 | FFFIRST |
+| power_mw (<= 20 at tt) | transistor, last 4 cycles | 0.99 | 0.95 | FFPOWER |
+| spur_dbc (<= -35 at ss_hot) | transistor, last 4 cycles | -44 | **-34.9** | FFSPUR |
+| model_error_pct (<= 20) | model against transistor | 13.78 | **41.37** | FFMODEL |
+| check_initial_error_ps | transistor | 39.05 | 39.04 | FFCHECK |
+| preset_band | fits | 10 | 14 | FFBAND |
+| preset_vc (V) | fits, one settled point | 0.3038 | 0.2885 | FFVC |
+| preset_error_pct | settled run at the preset | +0.029 | -0.004 | FFPRESET |
+| cpu_s | whole bench, fits included | lost (see below) | 2430.1 | FFCPU |
+
+Offsets per cycle (ps, REF-to-DIV, positive when DIV leads):
+
+* tt, settling run: 584.25 573.83 563.56 554.64 547.14 540.99 536.09 532.32 529.60 527.74 526.63 526.14
+  526.13 526.50 527.15 527.99 528.95 529.97 530.99 531.98 532.92 533.77 534.54 535.21 535.78 536.24 536.63
+  536.93 537.15 537.29 537.39 537.45 537.47 537.46 537.42 537.36 537.29 537.22 537.15 537.08 (fitted lock
+  offset 543.77 ps).
+* tt, transistor run, error from the lock offset 513.81 ps: 39.05 32.84 25.81 19.07 13.03 7.81 3.48 0.05
+  -2.53 -4.33 -5.48 -6.06; model from the same start: 39.05 29.35 20.90 13.69 7.66 2.75 -1.15 -4.14 -6.33
+  -7.82 -8.73 -9.16.
+* ss_hot, settling run: 521.16 518.23 520.54 525.63 531.72 537.68 543.05 547.49 551.15 553.95 556.02 557.41
+  558.33 558.80 558.96 558.80 558.46 558.07 557.49 556.98 556.36 555.82 555.29 554.81 554.37 554.03 553.66
+  553.39 553.21 553.04 552.89 552.77 552.69 552.64 552.62 552.61 552.62 552.63 552.66 552.68 (fitted lock
+  offset 480.18 ps).
+* ss_hot, transistor run: 577.41 559.03 544.65 534.52 528.22 524.75 523.18 522.88 523.44 524.58 526.06
+  527.76 (lock offset 538.37 ps from the settling run); model errors 39.04 28.38 19.41 12.00 6.01 1.27 -2.36
+  -5.02 -6.87 -8.04 -8.64 -8.81 against transistor errors 39.04 20.67 6.28 -3.85 -10.15 -13.62 -15.19 -15.48
+  -14.92 -13.79 -12.30 -10.61.
+FFOFFSETS
+
+CPU at ss_hot: fits 579 s, two settled runs 88 s, settling run 1089 s, transistor run 666 s (first-DIV run
+included), model and stand-in runs about 10 s. The tt run folder was emptied by the next `signoff sim` before
+its cpu_s was copied; its parts seen in the log were fits 549 s and settled runs 94 s. On an idle machine at
+13:30 the same flow measured fits 412 s, settled runs 47 s, transistor run 369 s + 38 s and settling run
+about 800 s (5 s/ns), about 1670 s in all.
+
+Plots (committed, drawn by `tclsh doc/plots/lock.tcl RUN_FOLDER NAME OUT.png TITLE` from the ss_hot run
+folder): doc/plots/lock_ss_hot_check.png (transistor run) and doc/plots/lock_ss_hot_settling.png (settling
+run).
+
 
 ## 5. Design notes (replacing 1.5 Loop bench, adding to 1.6 and 2.8)
 
