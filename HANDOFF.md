@@ -177,22 +177,24 @@ now that the divider's own file no longer does.
 Add to section 2.8:
 
 ```rst
-* In the first two-run transistor runs at tt and ff_cold the offset moved 99 to 131 ps away from lock in the
-  first cycle (tt) or first turned away and then overshot lock by 140 ps (ff_cold). The switch timing fired an
-  S_P 0.1 ns after LOOP_EN rose, before any DIV edge, and shared the precharged V_RST on C_P onto C_C. VC rose to
-  0.46 to 0.50 V and VI by 4 to 8.5 mV, and the ring ran 0.7 to 1.5 % fast until the integral path pulled it
-  back. The first DIV edge after the release then also met C_P still at V_RST. This first charge sharing is the
-  cause of the 24 ps excursion at ff_cold (review finding L2). With the switch timing held idle while LOOP_EN
-  is low, the tt transistor run moves 8.9 ps toward lock in its first cycle and settles without overshoot.
+* In the first two-run transistor runs at tt (before the switch timing had an idle state) the offset moved
+  99 to 131 ps away from lock in the first cycle, and at ff_cold it first moved 2.9 ps away and then fell 185 ps
+  over ten cycles, far past lock. The switch timing fired an S_P 0.1 ns after LOOP_EN rose, before any DIV
+  edge, and shared the precharged V_RST on C_P onto C_C. VC rose toward V_RST (0.46 to 0.60 V) and VI by 8 to 15 mV,
+  so the ring ran 0.7 to 1.4 % fast until the integral path pulled it back. The first DIV edge after the release
+  then also met C_P still at V_RST and gave a second such share. This first charge sharing is the cause of the
+  24 ps excursion at ff_cold (review finding L2). With the switch timing held idle while LOOP_EN is low, the
+  transistor run at tt and ss_hot moves toward lock from its first cycle (by 6.2 and 18.4 ps).
 * The VC preset from the three fitted points ran the ring 0.95 % slow at tt, because G_c changes from 0.6 to
   0.9 /V between the fitted control voltages. The settled point now replaces one fitted point, which leaves
   0.03 % at tt.
 * The settling run's first DIV edge was not found within the fitted divider latency of 6.4 cycles, because the
   divider stand-in restarts from its own reset state. Its first DIV edge now comes from a run of the stand-ins
   alone over a whole divider cycle.
-* The transistor loop settled 21 ps below the lock offset from the detector fit at tt, because the S_P and S_I
-  switches inject charge that the detector bench does not see (C_P held 7 mV above VC at each S_P in lock). The
-  transistor run is now placed and judged by the settling run's final offset, which holds the same switches.
+* The transistor loop settled 21 ps below the lock offset from the detector fit at tt, where C_P was held 7 mV
+  above VC at each S_P in lock, so the S_P and S_I switches inject charge that the detector bench does not see.
+  At ss_hot the settling run locked 72 ps above the fitted offset. The transistor run is now placed and judged
+  by the settling run's final offset, which holds the same detector and switches.
 * The model in its fixed-control mode holds LOOP_EN high from the start, so its switch timing fired an S_P
   before the first DIV edge and raised VC by 5.7 mV. The comparison starts the model's C_P at VC, which makes
   that share a no-op.
@@ -232,4 +234,35 @@ only the loop part; the rest of L1 belongs to the switch timing, detector and di
 
 ## 7. Open
 
-OPEN
+* **CPU.** The whole loop bench took 2430 s at ss_hot on a loaded machine (fits 579 s, settling run 1089 s,
+  transistor run 666 s), over the 30 minutes a corner. On an idle machine the same flow came to about 1670 s.
+  The settling run needs its 40 cycles: at tt the integral path still moved the offset by 1.7 ps over cycles
+  25 to 32. Keep `loop_two_run_form` in the pending list until the sign-off run prints cpu_s under 1800; the
+  fits (a quarter of it) and the slow integral tail of the loop are the places to cut.
+* **Spur at ss_hot, -34.9 dBc** (limit -35). The transistor run is 12 cycles long and its last four cycles
+  are still settling (offset moving 1.1 to 1.7 ps a cycle at ss_hot), so the figure holds the settling
+  transient and is pessimistic; tt, which had settled further, gave -44 dBc. A spur in lock needs a transistor
+  run started at the lock offset with no error, or `make lock-full`. The row stays failing until then.
+* **Model agreement at ss_hot, 41 %.** The transistor loop undershoots to -15.5 ps where the model reaches
+  -8.8 ps; VI fell by 2 mV in the first three transistor cycles. The comparison itself is the brief's metric
+  (largest gap of the error trajectories over the 12 shared cycles, over the initial error). The model's
+  integral path is weaker than the transistors' at ss_hot; this is for the model.
+* **Initial error margin at ss_hot, 31.53 ps.** The settling run places REF 40 ps from the fitted lock offset,
+  which was 72 ps below the settled one at ss_hot, so the error came out 31.5 ps and of the other sign. Its
+  first S_P also moved VC the wrong way (0.2804 to 0.274 V) while later ones were right; the cause was not
+  found. A one-cycle run of the same deck that reads C_P at S_P (as the old bench's offset run did) before
+  placing REF would make the 30 ps margin safe.
+* **Fits.** The fitted VC runs the ring 0.6 to 1.1 % slow at every corner tried (three points cannot follow
+  G_c, which changes from 0.6 to 0.9 /V between them). The bench corrects its own preset; the model uses the
+  table as fitted. More VC points in `fit::vco` would help both.
+* **Model in fixed-control mode.** `model::run` holds LOOP_EN high from t = 0, so the oscillator model fires
+  S_P between the release and the first DIV edge whenever its latency is under about 20 cycles. The loop bench
+  works round it with `vp0 = vc0`; the model bench's own runs may see it too.
+* **Presets left.** V_RST, VC and VI (the filter and follower capacitors), and the settled bias and oscillator
+  nodes with CK, because the ring has no DC state and needs a kick. `rshunt=1e10` stays in bench/loop.sp as
+  the divider branch asked, and was not tried without.
+* **Not run.** `make lock-full` (the driver was dry-run with a stub signoff to check its report, and one case
+  was started at tt, see the final report); the crossings; N = 20 and 26.
+* Decks of other branches fixed here for the prescaler's new RST port: bench/fit_startup.sp, bench/fit_vco.sp
+  (model branch) and bench/vmid.sp (bias branch).
+
