@@ -219,7 +219,7 @@ only the loop part; the rest of L1 belongs to the switch timing, detector and di
      - At ff_cold the offset moved 24 ps away from lock over four cycles before settling.
      - B
      - The cause was an S_P fired as LOOP_EN rose, before any DIV edge, which shared V_RST onto C_C and ran the
-       ring up to 1.5 % fast. The switch timing now stays idle until LOOP_EN, and the preset VC is solved again
+       ring up to 1.4 % fast. The switch timing now stays idle until LOOP_EN, and the preset VC is solved again
        from a settled point (0.03 % at tt).
      - project row ``first_correction`` (loop.first_correction_ok = 1 at every corner).
    * - L9
