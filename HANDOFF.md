@@ -64,7 +64,16 @@ min    = 1
 about  = "every reference cycle of the transistor run holds exactly 24 CK cycles between DIV edges"
 ```
 
-The pending line `loop_two_run_form` goes once the CPU figure of section 4 is confirmed in the sign-off run.
+Pending lines, replacing the present ones for these rows (figures from section 4):
+
+```
+terlok:spec:reference_spur         -34.9 dBc at ss_hot from the 12-cycle transistor run, whose last four cycles are still settling (offset moving 1.1 to 1.7 ps a cycle); a transistor run in lock is owed (tt: -44 dBc)
+terlok:spec:model_agreement        41.4 % at ss_hot (13.8 % at tt): the transistor loop undershoots to -15.5 ps where the model reaches -8.8 ps, so the model's integral path is too weak at ss_hot
+loop_two_run_form                  the two-run loop bench took 2430 s of CPU at ss_hot on a loaded machine (about 1670 s idle at tt), over the 30 minutes a corner; the fits take a quarter of it and the settling run needs its 40 cycles for the slow integral tail
+```
+
+The lines for `lock_start` and `lock` go if ff_cold passes in the sign-off run (section 4); the row
+`lock_start` holds at ss_hot by 1.5 ps only (section 7).
 
 ## 3. Makefile
 
