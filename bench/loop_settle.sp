@@ -31,6 +31,7 @@ xout     vdd 0 ck clk_out terlok_outbuf
 cload    clk_out 0 20f
 
 .ic v(v_rst)=@V_RST@ v(xvco.vring)=@VRING@ v(xvco.osc)=0 v(ck)=@VDD@
+.include @START@
 
 .options method=trap interp rshunt=1e10
 .tran 1p @STOP@ 0 1p

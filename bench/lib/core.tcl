@@ -262,7 +262,26 @@ proc core::settle {band vc fits} {
     set out [open $none w]
     puts $out "* no stand-ins"
     close $out
-    set values [dict create VDD $vdd STANDINS $none STOP $settleStop VC [format %.6f $vc] \
+
+    # A later settled run starts the bias from the last one, because the
+    # operating point of the bias alone failed at ff_cold from the bare presets.
+    set start $none
+    set last [file join $folder settle.ic]
+    if {[file exists $last]} {
+        set lines {}
+        set in [open $last]
+        while {[gets $in line] >= 0} {
+            if {[regexp {^\.ic v\(((?:xbias)\.[^)]+|v_reg|v_mid|ib_ota)\) = (\S+)$} $line -> node value]} {
+                lappend lines ".ic v($node)=$value"
+            }
+        }
+        close $in
+        set start [file join $folder settle_start.spice]
+        set out [open $start w]
+        puts $out [join $lines \n]
+        close $out
+    }
+    set values [dict create VDD $vdd STANDINS $none START $start STOP $settleStop VC [format %.6f $vc] \
         V_RST [dict get $fits v_rst] VRING [format %.6f [dict get $fits vring]] \
         WAVES [file join $folder settle.txt] NODES [file join $folder settle.ic] {*}[band_values $band]]
     set before $::run::cpu
