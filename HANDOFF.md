@@ -204,6 +204,9 @@ Add to section 2.8:
   above VC at each S_P in lock, so the S_P and S_I switches inject charge that the detector bench does not see.
   At ss_hot the settling run locked 72 ps above the fitted offset. The transistor run is now placed and judged
   by the settling run's final offset, which holds the same detector and switches.
+* At ff_cold the operating point of the second settled run (bias, LDO and ring alone at the corrected VC of
+  0.3473 V) failed with a time step too small at the bias node NB, after the first at 0.3416 V had converged.
+  The second settled run now starts the bias from the node voltages of the first.
 * The model in its fixed-control mode holds LOOP_EN high from the start, so its switch timing fired an S_P
   before the first DIV edge and raised VC by 5.7 mV. The comparison starts the model's C_P at VC, which makes
   that share a no-op.
