@@ -11,14 +11,14 @@ taken from their own branches.
 |---|---|
 | bench/lib/core.tcl | `core::loop $fits` (two-run loop bench, called by `tclsh bench/pll.tcl loop`), `core::full $fits` (forty cycles on transistors), presets from the fits, CK count, first-correction and trajectory measures |
 | bench/loop.sp | core deck; carries `rshunt=1e10` itself (L8); the presets on S_R, S_P, S_I and VP are gone (L1) |
-| bench/loop_settle.sp | bias, LDO, ring and buffers alone at the preset (unchanged) |
+| bench/loop_settle.sp | bias, LDO, ring and buffers alone at the preset; a second run starts its bias from the first |
 | bench/loop_div.sp | new: behavioural oscillator and dividers alone, for the settling run's first DIV edge (5 s) |
 | bench/behav/terlok_vco.spice | new: oscillator stand-in, ln f quadratic through the fitted points of the preset band |
 | bench/behav/{logic,terlok_prescaler,terlok_counter}.spice | divider stand-ins, kept |
 | bench/lock_full.tcl | `make lock-full`: forty cycles on transistors at every corner and crossing, writes doc/lock_full.rst |
 | doc/plots/lock.tcl | PNG of a lock transient (offset per cycle, VC and VI) from a run folder. Pure Tcl with a 5x7 font and Tcl's zlib, because neither matplotlib nor gnuplot is installed |
 | doc/plots/lock_tt.png | drawn by it from the tt transistor run of section 4 |
-| tests/unit/core.test.tcl | known-answer tests of the new procedures (53 checks) |
+| tests/unit/core.test.tcl | known-answer tests of the new procedures (49 checks: known answers, both orders where a worst is picked, garbled and missing input) |
 
 Removed: bench/loop.tcl (its flow lives on as `core::full`, with presets from the fits instead of the secant
 search, L9) and the stand-ins that only its `-behav` mode used (terlok_bias, pd, slf, swctl, ldo, ring, clkbuf,
