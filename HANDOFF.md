@@ -2,8 +2,11 @@
 
 Branch h-loop. It has merged h-model (block fits, model, bench/pll.tcl), h-pdswctl (switch timing idle while
 LOOP_EN is low), h-divider (self-correcting counter, no shunt in the divider) and h-bias (reference over
-corners). Every HANDOFF.md conflict was resolved to this file alone, so the other branches' hand-offs must be
-taken from their own branches.
+corners), each as it stood at about 14:12 (h-model at 7ba0ea2, h-pdswctl at 11c8720, h-divider at 11a941a,
+h-bias at 862bb95). Their later commits are not merged here, because the figures below were being made from
+this state; merging them after 15:35 met a conflict in bench/swctl.sp between h-divider and h-pdswctl, which
+was left to the final merge. Every HANDOFF.md conflict was resolved to this file alone, so the other branches'
+hand-offs must be taken from their own branches.
 
 ## 1. What the branch adds
 
