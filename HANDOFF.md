@@ -129,7 +129,28 @@ Offsets per cycle (ps, REF-to-DIV, positive when DIV leads):
   527.76 (lock offset 538.37 ps from the settling run); model errors 39.04 28.38 19.41 12.00 6.01 1.27 -2.36
   -5.02 -6.87 -8.04 -8.64 -8.81 against transistor errors 39.04 20.67 6.28 -3.85 -10.15 -13.62 -15.19 -15.48
   -14.92 -13.79 -12.30 -10.61.
-FFOFFSETS
+
+The long form was run once at tt (`signoff sim signoff/terlok.toml lock_full --corner tt`, the lock_full
+bench of section 2, started 15:05): forty cycles with every cell on transistors from the same fitted preset.
+
+| figure | tt, forty cycles on transistors |
+|---|---|
+| initial_error_ps | 44.41 |
+| lock_error_ps | 0.562 |
+| count_ok | 1 |
+| first_correction_ok | 1 |
+| power_mw | 0.99 |
+| spur_dbc | -53.5 |
+| f_lock_ghz | 5.9999 |
+| lock_offset_ps (fitted 520.50) | 515.14 |
+| cpu_s (fits included, loaded machine) | 2176.3 |
+
+Its offsets: 559.55 551.93 543.52 535.49 528.29 522.10 516.99 512.97 509.98 507.91 506.64 506.04 505.97
+506.31 506.93 507.75 508.68 509.66 510.64 511.57 512.42 513.18 513.84 514.39 514.84 515.19 515.45 515.62
+515.73 515.78 515.79 515.75 515.70 515.62 515.54 515.45 515.36 515.28 515.21 515.14. The settling run at tt
+has the same shape (a fall of 58 ps to cycle 12, then 11 ps back over 20 cycles, against 54 ps and 9 ps here),
+which supports the two-run form at tt. The plot is doc/plots/lock_tt_full.png. doc/lock_full.rst was not
+written, since the driver's loop over all five cases was not run.
 
 CPU at ss_hot: fits 579 s, two settled runs 88 s, settling run 1089 s, transistor run 666 s (first-DIV run
 included), model and stand-in runs about 10 s. The tt run folder was emptied by the next `signoff sim` before
@@ -137,9 +158,9 @@ its cpu_s was copied; its parts seen in the log were fits 549 s and settled runs
 13:30 the same flow measured fits 412 s, settled runs 47 s, transistor run 369 s + 38 s and settling run
 about 800 s (5 s/ns), about 1670 s in all.
 
-Plots (committed, drawn by `tclsh doc/plots/lock.tcl RUN_FOLDER NAME OUT.png TITLE` from the ss_hot run
-folder): doc/plots/lock_ss_hot_check.png (transistor run) and doc/plots/lock_ss_hot_settling.png (settling
-run).
+Plots (committed, drawn by `tclsh doc/plots/lock.tcl RUN_FOLDER NAME OUT.png TITLE` from the run folders):
+doc/plots/lock_ss_hot_check.png (ss_hot transistor run), doc/plots/lock_ss_hot_settling.png (ss_hot settling
+run) and doc/plots/lock_tt_full.png (tt, forty cycles on transistors).
 
 
 ## 5. Design notes (replacing 1.5 Loop bench, adding to 1.6 and 2.8)
@@ -276,8 +297,8 @@ only the loop part; the rest of L1 belongs to the switch timing, detector and di
 * **Presets left.** V_RST, VC and VI (the filter and follower capacitors), and the settled bias and oscillator
   nodes with CK, because the ring has no DC state and needs a kick. `rshunt=1e10` stays in bench/loop.sp as
   the divider branch asked, and was not tried without.
-* **Not run.** `make lock-full` (the driver was dry-run with a stub signoff to check its report, and one case
-  was started at tt, see the final report); the crossings; N = 20 and 26.
+* **Not run.** `make lock-full` over all five cases (the driver was dry-run with a stub signoff command to
+  check its report, and its tt case was run alone, section 4); the crossings; N = 20 and 26.
 * Decks of other branches fixed here for the prescaler's new RST port: bench/fit_startup.sp, bench/fit_vco.sp
   (model branch) and bench/vmid.sp (bias branch).
 
