@@ -99,18 +99,18 @@ eight other simulations, so the CPU times are high.
 
 | figure | run | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| initial_error_ps (>= 30) | settling | 47.17 | 31.53 | FFINIT |
-| lock_error_ps (<= 1) | settling | 0.395 | 0.076 | FFLOCK |
-| count_ok | transistor | 1 | 1 | FFCOUNT |
-| first_correction_ok | transistor | 1 | 1 | FFFIRST |
-| power_mw (<= 20 at tt) | transistor, last 4 cycles | 0.99 | 0.95 | FFPOWER |
-| spur_dbc (<= -35 at ss_hot) | transistor, last 4 cycles | -44 | **-34.9** | FFSPUR |
-| model_error_pct (<= 20) | model against transistor | 13.78 | **41.37** | FFMODEL |
-| check_initial_error_ps | transistor | 39.05 | 39.04 | FFCHECK |
-| preset_band | fits | 10 | 14 | FFBAND |
-| preset_vc (V) | fits, one settled point | 0.3038 | 0.2885 | FFVC |
-| preset_error_pct | settled run at the preset | +0.029 | -0.004 | FFPRESET |
-| cpu_s | whole bench, fits included | lost (see below) | 2430.1 | FFCPU |
+| initial_error_ps (>= 30) | settling | 47.17 | 31.53 | 48.46 |
+| lock_error_ps (<= 1) | settling | 0.395 | 0.076 | 0.56 |
+| count_ok | transistor | 1 | 1 | running at 16:05 |
+| first_correction_ok | transistor | 1 | 1 | running at 16:05 |
+| power_mw (<= 20 at tt) | transistor, last 4 cycles | 0.99 | 0.95 | running at 16:05 |
+| spur_dbc (<= -35 at ss_hot) | transistor, last 4 cycles | -44 | **-34.9** | running at 16:05 |
+| model_error_pct (<= 20) | model against transistor | 13.78 | **41.37** | running at 16:05 |
+| check_initial_error_ps | transistor | 39.05 | 39.04 | running at 16:05 |
+| preset_band | fits | 10 | 14 | 5 |
+| preset_vc (V) | fits, one settled point | 0.3038 | 0.2885 | 0.3473 |
+| preset_error_pct | settled run at the preset | +0.029 | -0.004 | -0.009 |
+| cpu_s | whole bench, fits included | lost (see below) | 2430.1 | running at 16:05 |
 
 Offsets per cycle (ps, REF-to-DIV, positive when DIV leads):
 
@@ -121,6 +121,12 @@ Offsets per cycle (ps, REF-to-DIV, positive when DIV leads):
 * tt, transistor run, error from the lock offset 513.81 ps: 39.05 32.84 25.81 19.07 13.03 7.81 3.48 0.05
   -2.53 -4.33 -5.48 -6.06; model from the same start: 39.05 29.35 20.90 13.69 7.66 2.75 -1.15 -4.14 -6.33
   -7.82 -8.73 -9.16.
+* ff_cold, settling run: 465.95 455.03 444.63 435.55 427.83 421.42 416.28 412.31 409.40 407.42 406.23
+  405.69 405.69 406.12 406.83 407.76 408.82 409.95 411.08 412.18 413.21 414.15 414.99 415.71 416.34 416.85
+  417.26 417.55 417.79 417.95 418.03 418.06 418.05 418.01 417.94 417.85 417.76 417.66 417.57 417.49 (fitted
+  lock offset 425.70 ps). The ff_cold sign-off run was started at 15:23 after the settled-run fix of section 5;
+  its transistor run and model comparison were still running when this file was committed, and their
+  figures are in its log (build/signoff/terlok.sim.loop/spec/loop/ff_cold/command.log) if it was kept.
 * ss_hot, settling run: 521.16 518.23 520.54 525.63 531.72 537.68 543.05 547.49 551.15 553.95 556.02 557.41
   558.33 558.80 558.96 558.80 558.46 558.07 557.49 556.98 556.36 555.82 555.29 554.81 554.37 554.03 553.66
   553.39 553.21 553.04 552.89 552.77 552.69 552.64 552.62 552.61 552.62 552.63 552.66 552.68 (fitted lock
