@@ -95,7 +95,8 @@ and `lock-full` joins `.PHONY`. The script runs each case through `signoff sim s
 All figures below come from `signoff sim signoff/terlok.toml loop --corner C` on this branch (schematic,
 every cell on transistors in the transistor run; oscillator and dividers behavioural in the settling run), with
 the loop command set to `tclsh bench/pll.tcl loop` in the working copy (tt and ss_hot ran the code of commit
-fbf9b5e; ff_cold ran b713ee6, which adds only the bias start of the second settled run). The runs shared the machine with up to
+fbf9b5e, ss_hot under a second bench name with the same command so that two corners could run at once;
+ff_cold ran b713ee6, which adds only the bias start of the second settled run). The runs shared the machine with up to
 eight other simulations, so the CPU times are high.
 
 | figure | run | tt | ss_hot | ff_cold |
