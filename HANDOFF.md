@@ -75,7 +75,7 @@ terlok:spec:model_agreement        41.4 % at ss_hot (13.8 % at tt): the transist
 loop_two_run_form                  the two-run loop bench took 2430 s of CPU at ss_hot on a loaded machine (about 1670 s idle at tt), over the 30 minutes a corner; the fits take a quarter of it and the settling run needs its 40 cycles for the slow integral tail
 ```
 
-The lines for `lock_start` and `lock` go if ff_cold passes in the sign-off run (section 4); the row
+The lines for `lock_start` and `lock` can go: both rows are met at tt, ss_hot and ff_cold (section 4), though
 `lock_start` holds at ss_hot by 1.5 ps only (section 7).
 
 ## 3. Makefile
@@ -103,16 +103,16 @@ eight other simulations, so the CPU times are high.
 |---|---|---|---|---|
 | initial_error_ps (>= 30) | settling | 47.17 | 31.53 | 48.46 |
 | lock_error_ps (<= 1) | settling | 0.395 | 0.076 | 0.56 |
-| count_ok | transistor | 1 | 1 | running at 16:05 |
-| first_correction_ok | transistor | 1 | 1 | running at 16:05 |
-| power_mw (<= 20 at tt) | transistor, last 4 cycles | 0.99 | 0.95 | running at 16:05 |
-| spur_dbc (<= -35 at ss_hot) | transistor, last 4 cycles | -44 | **-34.9** | running at 16:05 |
-| model_error_pct (<= 20) | model against transistor | 13.78 | **41.37** | running at 16:05 |
-| check_initial_error_ps | transistor | 39.05 | 39.04 | running at 16:05 |
+| count_ok | transistor | 1 | 1 | 1 |
+| first_correction_ok | transistor | 1 | 1 | 1 |
+| power_mw (<= 20 at tt) | transistor, last 4 cycles | 0.99 | 0.95 | 1.113 |
+| spur_dbc (<= -35 at ss_hot) | transistor, last 4 cycles | -44 | **-34.9** | -37.4 |
+| model_error_pct (<= 20) | model against transistor | 13.78 | **41.37** | 11.99 |
+| check_initial_error_ps | transistor | 39.05 | 39.04 | 39.06 |
 | preset_band | fits | 10 | 14 | 5 |
 | preset_vc (V) | fits, one settled point | 0.3038 | 0.2885 | 0.3473 |
 | preset_error_pct | settled run at the preset | +0.029 | -0.004 | -0.009 |
-| cpu_s | whole bench, fits included | lost (see below) | 2430.1 | running at 16:05 |
+| cpu_s | whole bench, fits included | lost (see below) | 2430.1 | 1989.8 |
 
 Offsets per cycle (ps, REF-to-DIV, positive when DIV leads):
 
@@ -126,9 +126,11 @@ Offsets per cycle (ps, REF-to-DIV, positive when DIV leads):
 * ff_cold, settling run: 465.95 455.03 444.63 435.55 427.83 421.42 416.28 412.31 409.40 407.42 406.23
   405.69 405.69 406.12 406.83 407.76 408.82 409.95 411.08 412.18 413.21 414.15 414.99 415.71 416.34 416.85
   417.26 417.55 417.79 417.95 418.03 418.06 418.05 418.01 417.94 417.85 417.76 417.66 417.57 417.49 (fitted
-  lock offset 425.70 ps). The ff_cold sign-off run was started at 15:23 after the settled-run fix of section 5;
-  its transistor run and model comparison were still running when this file was committed, and their
-  figures are in its log (build/signoff/terlok.sim.loop/spec/loop/ff_cold/command.log) if it was kept.
+  lock offset 425.70 ps). The ff_cold sign-off run was started at 15:23 after the settled-run fix of section 5.
+* ff_cold, transistor run: 447.04 436.55 426.52 418.22 411.66 406.79 403.44 401.37 400.34 400.10 400.44
+  401.17 (lock offset 407.98 ps from the settling run); transistor errors 39.06 28.57 18.54 10.24 3.68 -1.19
+  -4.54 -6.61 -7.65 -7.88 -7.54 -6.82 against model errors 39.06 29.78 21.55 14.41 8.36 3.36 -0.66 -3.78 -6.11
+  -7.74 -8.77 -9.30. CPU: fits 469 s, settled runs 72 s, settling run 927 s, transistor run 516 s.
 * ss_hot, settling run: 521.16 518.23 520.54 525.63 531.72 537.68 543.05 547.49 551.15 553.95 556.02 557.41
   558.33 558.80 558.96 558.80 558.46 558.07 557.49 556.98 556.36 555.82 555.29 554.81 554.37 554.03 553.66
   553.39 553.21 553.04 552.89 552.77 552.69 552.64 552.62 552.61 552.62 552.63 552.66 552.68 (fitted lock
