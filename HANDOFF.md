@@ -280,8 +280,8 @@ only the loop part; the rest of L1 belongs to the switch timing, detector and di
 
 ## 7. Open
 
-* **CPU.** The whole loop bench took 2430 s at ss_hot on a loaded machine (fits 579 s, settling run 1089 s,
-  transistor run 666 s), over the 30 minutes a corner. On an idle machine the same flow came to about 1670 s.
+* **CPU.** The whole loop bench took 2430 s at ss_hot and 1990 s at ff_cold on a loaded machine (at ss_hot:
+  fits 579 s, settling run 1089 s, transistor run 666 s), over the 30 minutes a corner. On an idle machine the same flow came to about 1670 s.
   The settling run needs its 40 cycles: at tt the integral path still moved the offset by 1.7 ps over cycles
   25 to 32. Keep `loop_two_run_form` in the pending list until the sign-off run prints cpu_s under 1800; the
   fits (a quarter of it) and the slow integral tail of the loop are the places to cut.
