@@ -197,11 +197,52 @@ proc measure::spread {values} {
 # ----------------------------------------------------------------------------
 # Reference spur from edge times
 # ----------------------------------------------------------------------------
-# The time error against the least-squares edge grid is taken at h * fref,
-# X = (2/M) sum x_k exp(-j 2 pi h fref t_k), as a phase amplitude
-# Phi = 2 pi |X| / T and a sideband of 20 log10(Phi / 2) dBc. The window
-# should hold a whole number of reference periods, because the fit and the
-# transform leak otherwise. A spotless grid is floored at -300 dBc.
+# The edge times are fitted in one least-squares solve by a quadratic grid
+# and a cosine and sine at each h * fref. The quadratic takes the slow drift
+# of a loop that is still settling, which would otherwise leak into the
+# tones. The time amplitude A of a tone gives a phase amplitude
+# Phi = 2 pi A / T and a sideband of 20 log10(Phi / 2) dBc. The window should
+# hold a whole number of reference periods. A spotless grid is floored at
+# -300 dBc.
+
+proc measure::solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "the least-squares system is singular"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $column]
+            lset vector $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set index $column} {$index < $size} {incr index} {
+                lset matrix $row $index [expr {[lindex $matrix $row $index] - $factor * [lindex $matrix $column $index]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set index [expr {$row + 1}]} {$index < $size} {incr index} {
+            set sum [expr {$sum - [lindex $matrix $row $index] * [lindex $result $index]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
 
 proc measure::spurs {edges fref harmonics} {
     variable pi
@@ -214,44 +255,48 @@ proc measure::spurs {edges fref harmonics} {
         error "harmonics must be a positive integer, not $harmonics"
     }
     enough $edges 3 "the edge list"
-    set span [expr {[lindex $edges end] - [lindex $edges 0]}]
+    set first [lindex $edges 0]
+    set span [expr {[lindex $edges end] - $first}]
     if {$span * $fref < 2.0} {
         error "the edges span [format %.3g [expr {$span * $fref}]] reference periods, fewer than 2"
     }
-
-    # Least-squares grid
     set count [llength $edges]
-    set sumK 0.0
-    set sumT 0.0
-    set sumKK 0.0
-    set sumKT 0.0
+    if {$count < 3 + 2 * $harmonics + 1} {
+        error "$count edges are too few for a grid and $harmonics tones"
+    }
+    set period [expr {$span / ($count - 1)}]
+
+    # Normal equations, times taken from the first edge
+    set half [expr {($count - 1) / 2.0}]
+    set size [expr {3 + 2 * $harmonics}]
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
     set k 0
     foreach t $edges {
-        set sumK [expr {$sumK + $k}]
-        set sumT [expr {$sumT + $t}]
-        set sumKK [expr {$sumKK + $k * $k}]
-        set sumKT [expr {$sumKT + $k * $t}]
+        set u [expr {($k - $half) / $half}]
+        set row [list 1.0 $u [expr {$u * $u}]]
+        for {set h 1} {$h <= $harmonics} {incr h} {
+            set angle [expr {2.0 * $pi * $h * $fref * $t}]
+            lappend row [expr {cos($angle)}] [expr {sin($angle)}]
+        }
+        set y [expr {$t - $first}]
+        for {set i 0} {$i < $size} {incr i} {
+            set ri [lindex $row $i]
+            lset vector $i [expr {[lindex $vector $i] + $ri * $y}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + $ri * [lindex $row $j]}]
+            }
+        }
         incr k
     }
-    set period [expr {($count * $sumKT - $sumK * $sumT) / ($count * $sumKK - $sumK * $sumK)}]
-    set offset [expr {($sumT - $period * $sumK) / $count}]
+    set fit [solve $matrix $vector]
 
-    # Fourier components of the time error
+    # Tones as sidebands
     set result {}
     for {set h 1} {$h <= $harmonics} {incr h} {
-        set real 0.0
-        set imag 0.0
-        set k 0
-        foreach t $edges {
-            set residual [expr {$t - ($offset + $k * $period)}]
-            set angle [expr {2.0 * $pi * $h * $fref * $t}]
-            set real [expr {$real + $residual * cos($angle)}]
-            set imag [expr {$imag - $residual * sin($angle)}]
-            incr k
-        }
-        set magnitude [expr {2.0 / $count * hypot($real, $imag)}]
-        set phase [expr {2.0 * $pi * $magnitude / $period}]
-        if {$phase > 0} {
+        set amplitude [expr {hypot([lindex $fit [expr {1 + 2 * $h}]], [lindex $fit [expr {2 + 2 * $h}]])}]
+        set phase [expr {2.0 * $pi * $amplitude / $period}]
+        if {$phase > 1e-15} {
             lappend result [expr {max(-300.0, 20.0 * log10($phase / 2.0))}]
         } else {
             lappend result -300.0

@@ -179,6 +179,24 @@ check::near "worst spur at 2 fref" {measure::spur_worst [modulated $fout $fref {
     $expected 0.2
 check::near "worst spur defaults to three harmonics" \
     {measure::spur_worst [modulated $fout $fref {0 0 1e-12}] $fref} $expected 0.2
+# A settling loop adds a slow drift, here 20 ps of bow over four periods,
+# which the quadratic grid takes out of the tones.
+proc drifted {edges bow} {
+    set count [llength $edges]
+    set result {}
+    set k 0
+    foreach t $edges {
+        set u [expr {2.0 * $k / ($count - 1) - 1.0}]
+        lappend result [expr {$t + $bow * $u * $u}]
+        incr k
+    }
+    return $result
+}
+check::near "spur of a 1 ps modulation under a 20 ps drift" \
+    {measure::spur [drifted $edges 20e-12] $fref} $expected 0.2
+check::true "a 20 ps drift alone gives no spur" \
+    {[measure::spur [drifted [modulated $fout $fref {0}] 20e-12] $fref] < -80}
+check::fails "spur: too few edges for the tones" {measure::spurs [lrange $edges 0 7] 1e9 3}
 check::fails "spur: under two reference periods" {measure::spur [lrange $edges 0 40] $fref}
 check::fails "spur: empty" {measure::spur {} $fref}
 check::fails "spur: garbled edge" {measure::spur [lreplace $edges 7 7 x] $fref}
