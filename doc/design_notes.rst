@@ -18,7 +18,8 @@ listed below with its reason.
 The switched-capacitor reference for I_PD is not built in this first cut. terlok_bias takes its currents from a
 beta multiplier whose current is set by a resistor, so I_PD follows rscale and K_PD follows rscale and cscale
 together. The bias therefore has no REF port. The β spread that the switched-capacitor reference was meant to
-cancel (finding R2 of the design review) is open until the model measures the bandwidth at every corner.
+cancel (finding R2 of the design review) stays small enough without it: the model bench measures a bandwidth of
+15.1 to 16.6 MHz over N = 20, 24 and 26 at the three corners, against the 25 MHz limit.
 
 The beta multiplier and the reference run from V_REG, which has its own regulator (a five-transistor amplifier
 and a PMOS pass device). The reference V_X is the sum of two threshold differences of NMOS flavours. An sram
@@ -106,17 +107,31 @@ plan's probe, since most of each stage's current flows through devices whose gat
 1.5 Loop bench
 --------------
 
-The loop bench finds its own start at each corner. It first runs bias, LDO and ring alone to settle VRING, then
-searches the band and the VC that give 6 GHz at N = 24, settles bias, regulator, ring and clock buffer at that
-preset and starts every later core run from those node voltages. A short run places the first DIV edge, and the
-main run moves REF so that the first comparison is about 50 ps off the predicted lock offset. The main run covers
-40 reference cycles (160 ns) with all ten cells on transistors. The same driver closes the loop on behavioural
-stand-ins of any subset of the cells (``tclsh bench/loop.tcl -behav all``), which is how the loop was first
-closed. The stand-ins in ``bench/behav`` are bench parts and never part of the IP.
+The loop bench (``tclsh bench/pll.tcl loop``) measures the block fits of its own corner first. The preset band
+is the one that the controller's binary search leaves when it is replayed on the fitted frequency at V_MID, and VC
+comes from the fitted curve of that band. Bias, regulator, ring and buffers are then settled alone at that preset
+for 12 ns. Three fitted points can leave ln f about 1 % off between them (0.95 % at tt), so the settled point
+takes the place of the farthest fitted one, VC is solved once more, and a second settled run at the new VC checks
+it. Its node voltages start every transistor run.
 
-The loop needed no change of β. With the measured K_PD of 0.578 mV/ps and G_c of about 0.9 to 1.0 /V at the
-preset, G_c·K_PD·T_PROP is 0.26 to 0.29, and a per-cycle map with these values settles a 50 ps step to a spread
-of 0.2 to 0.5 ps within 40 cycles, as the transistor run does.
+A single run from preset to lock would take about 40 minutes of CPU a corner, over the 30 minutes of the
+specification, so two runs stand in for it, as the specification allows:
+
+* The settling run covers 40 reference cycles with the oscillator and dividers behavioural and the detector,
+  filter, switch timing and bias on transistors. The oscillator stand-in follows the fitted curve of the preset
+  band, and the divider stand-ins count as the counter does. It starts at the fitted VC with REF 40 ps later
+  than the fitted lock offset and gives the initial error and the lock error (spread over the last eight
+  cycles).
+* The transistor run covers 12 reference cycles with all ten cells on transistors at N = 24. It starts at the
+  settled preset with REF 40 ps later than the settling run's lock offset, moved to this VC by the detector
+  slope. It gives the CK count per DIV, the direction of the first two corrections, and the power and spur over
+  its last four cycles.
+
+The model is started from the fitted VC with the transistor run's initial error, and the model error is the
+largest difference of the two error trajectories over the transistor run's cycles, as a share of the initial
+error. The bench log names the run behind each figure. The long form, 40 cycles with every cell on transistors
+from the same preset, is ``make lock-full`` (``bench/lock_full.tcl``), whose results are kept in
+``doc/lock_full.rst``.
 
 1.6 Convergence aids
 --------------------
@@ -136,6 +151,11 @@ operating-point bench (coreop) runs the whole core with LOOP_EN low and RST held
 only V_RST, VC, VI and the oscillator preset. C_C and C_I float while S_P, S_I and HOLD are off, so the deck
 sets a shunt of 10 GΩ on every node, as the loop bench does. With the divider held by RST it converges at N = 20,
 24 and 26 at tt, ss_hot and ff_cold and at both crossings (ss at −40 C, ff at 125 C and 0.665 V).
+
+The loop bench presets V_RST, VC and VI, and starts the bias and oscillator from their settled node voltages,
+CK among them, because the ring has no DC state of its own and needs that kick to start. The switch timing
+holds S_R on while LOOP_EN is low, so S_R, S_P, S_I and VP get no preset. The deck sets the 10 GΩ shunt itself
+now that the divider's own file no longer does.
 
 1.7 Controller
 --------------
@@ -383,9 +403,9 @@ The runs are the vco bench and scratch decks of the ring.
 2.8 The closed loop
 -------------------
 
-The runs are the loop bench at tt, ss_hot and ff_cold through ``signoff sim``, and hand runs of the same driver
-with behavioural stand-ins for some or all cells (the stand-ins live in ``bench/behav`` and are never part of the
-IP).
+The runs are the loop bench at tt, ss_hot and ff_cold through ``signoff sim``, and hand runs of the first driver
+with behavioural stand-ins for some or all cells (the stand-ins that remain live in ``bench/behav`` and are never
+part of the IP).
 
 * The first behavioural loop failed its operating point, because the stand-in drivers had no conductance at
   equilibrium. Each driver is now one linear current source.
@@ -411,10 +431,41 @@ IP).
   nodes of devices in the switch timing's S_P and S_I gates and in the detector. A 10 GΩ or 1 GΩ shunt, a larger
   gmin, and leaving S_P or S_I free did not help. A 100 MΩ shunt with a larger gmin converged, but leaks 6 nA
   from every node, which would move the 1 pF filter nodes by about 1 mV over a run, and skipping the operating
-  point leaves the bias without a start. This is open, and the ss_hot rows of the loop stand in the pending list.
+  point leaves the bias without a start. The idle state of the switch timing and the reset state of the divider
+  (sections 1.2 and 1.6) closed it, and the coreop bench now converges at every corner and both crossings.
 * At ff_cold the loop locks (0.527 ps over the last eight cycles) but the offset first moves 24 ps further from
   lock over four cycles (512.9 to 537.3 ps), so the preset control voltage is off at that corner, as it was at tt
-  before the settled start. This is open.
+  before the settled start. The cause was the early S_P of the next item.
+* In the first two-run transistor runs at tt (before the switch timing had an idle state) the offset moved
+  99 to 131 ps away from lock in the first cycle, and at ff_cold it first moved 2.9 ps away and then fell 185 ps
+  over ten cycles, far past lock. The switch timing fired an S_P 0.1 ns after LOOP_EN rose, before any DIV
+  edge, and shared the precharged V_RST on C_P onto C_C. VC rose toward V_RST (0.46 to 0.60 V) and VI by 8 to 15 mV,
+  so the ring ran 0.7 to 1.4 % fast until the integral path pulled it back. The first DIV edge after the release
+  then also met C_P still at V_RST and gave a second such share. This first charge sharing is the cause of the
+  24 ps excursion at ff_cold (review finding L2). With the switch timing held idle while LOOP_EN is low, the
+  transistor run at tt and ss_hot moves toward lock from its first cycle (by 6.2 and 18.4 ps).
+* The VC preset from the three fitted points ran the ring 0.95 % slow at tt, because G_c changes from 0.6 to
+  0.9 /V between the fitted control voltages. The settled point now replaces one fitted point, which leaves
+  0.03 % at tt.
+* The settling run's first DIV edge was not found within the fitted divider latency of 6.4 cycles, because the
+  divider stand-in restarts from its own reset state. Its first DIV edge now comes from a run of the stand-ins
+  alone over a whole divider cycle.
+* The transistor loop settled 21 ps below the lock offset from the detector fit at tt, where C_P was held 7 mV
+  above VC at each S_P in lock, so the S_P and S_I switches inject charge that the detector bench does not see.
+  At ss_hot the settling run locked 72 ps above the fitted offset. The transistor run is now placed and judged
+  by the settling run's final offset, which holds the same detector and switches.
+* At ff_cold the operating point of the second settled run (bias, LDO and ring alone at the corrected VC of
+  0.3473 V) failed with a time step too small at the bias node NB, after the first at 0.3416 V had converged.
+  The second settled run now starts the bias from the node voltages of the first.
+* The model in its fixed-control mode holds LOOP_EN high from the start, so its switch timing fired an S_P
+  before the first DIV edge and raised VC by 5.7 mV. The comparison starts the model's C_P at VC, which makes
+  that share a no-op.
+
+
+## 6. Review rows (section 3 of doc/design_review.rst)
+
+In the list-table format of sections 1 and 2 (Case, Failing case, Sev., Fix, Test or run). Each row names
+only the loop part; the rest of L1 belongs to the switch timing, detector and divider rows.
 
 2.9 terlok_ctrl and its benches
 -------------------------------
