@@ -34,7 +34,7 @@ The findings on the first plan are listed below.
      - B
      - T_PROP is counted in VCO cycles (swctl bench: within 2 ps of three cycles at every corner). The
        switched-capacitor I_PD reference is not built in the first cut, so I_PD still follows rscale.
-     - Open: the model's bandwidth at N = 20, 24 and 26 at every corner is not built yet (listed).
+     - model bench at every corner, N = 20, 24 and 26, row loop_bandwidth: 15.1 to 16.6 MHz.
    * - R3
      - At 9 /V the jitter terms added to 4.3 ps against the 4 ps limit.
      - B
@@ -45,8 +45,8 @@ The findings on the first plan are listed below.
      - B
      - The loop run is held to about 40 reference cycles, and its settling is the phase-step response that the
        model will be compared with.
-     - loop bench, which prints its CPU time: 2390 s at tt and 2502 s at ff_cold for 370 devices, so the two-run
-       form is owed (listed).
+     - The all-transistor run took 2390 s at tt for 370 devices, so the loop bench now uses the two-run form of
+       the specification and prints its CPU time. The 40-cycle run is make lock-full.
    * - R5
      - A −17 dB regulator gave 0.85 % of frequency per 1 % of supply against the 0.2 % limit.
      - B
@@ -57,15 +57,18 @@ The findings on the first plan are listed below.
      - A late first DIV edge gave V_P = 0 and drove V_I to the floor. A ring 7 % slow failed from 63 of 80
        first-edge phases.
      - A
-     - A REF-first latch leaves VP at V_RST, and the window closes at S_P. The band search, the counter restart
-       and the lock timeout belong to the controller.
-     - pd bench over lead and lag: VP stays within 1 mV of V_RST when REF comes first, at every corner. The model
-       cold start and the logic case are not built yet (listed).
+     - A REF-first latch leaves VP at V_RST, and the window closes at S_P. The search ends on the fast side,
+       the counter restarts from REF when the loop closes, and a lock timeout of 256 REF cycles restarts the
+       search once.
+     - pd bench over lead and lag at every corner. Logic case one_band_slow_eight_phases. model bench slow
+       start at every corner.
    * - R7
      - DIV had fallen at every REF edge, so lock never rose and the monitor never started.
      - A
-     - terlok_swctl gives LKW, high from the DIV rising edge to S_P.
-     - swctl bench: LKW is 1.36 to 1.39 ns wide at N = 24. The logic bench is not built yet (listed).
+     - terlok_swctl gives LKW, high for five VCO cycles from the DIV rising edge, and the controller samples it
+       on REF.
+     - swctl bench (LKW 0.71 to 0.97 ns). Logic bench with the measured LKW: lock at N = 20, 24 and 26. model
+       bench cold start with the controller co-simulated, row lock_time.
    * - R8
      - Resetting C_P drew 90 to 102 µA with 1.3 mA peaks, so a 10 kΩ V_RST source cut θ_SO from 0.9 to
        0.15 ns.
@@ -89,8 +92,10 @@ The findings on the first plan are listed below.
    * - R11
      - cal_fail rose for reachable targets, and a search ending at band 0 judged an unmeasured band.
      - B
-     - The search rules and thresholds belong to the controller.
-     - Open: the controller and its bench are not built yet (listed).
+     - The search ends on the slowest band counting at least 128. A fifth window counts band 0 when every step
+       reads fast. The thresholds are registers (117 to 140).
+     - Logic cases search_every_band, top_band_end_of_fine_range, bottom_band_end_of_fine_range,
+       target_above_fastest_band and target_below_slowest_band.
    * - R12
      - A common offset of 28 mV σ in the OTA moved every band by G_s·V_os and lost N = 26 or N = 20 about once in
        six, while the mismatch bench printed only the overlap.
@@ -135,5 +140,100 @@ The cases found by reading the revised plan are listed below.
      - The startup bench starts bias, LDO, ring, clock buffer and prescaler from EN with every node at 0 V.
        VRING settles within 1 % in 20 to 27 ns and V_RST in 64 ns at ss_hot. The sequencer's wait must cover
        the VRING figure with margin, and V_RST must settle before the loop closes.
-     - startup bench at every corner and the row startup_settle. The controller's wait is not built yet (listed
-       with this rule).
+     - startup bench at every corner and the row startup_settle. The controller waits 32 REF cycles (128 ns)
+       with the divider held, which the logic bench checks.
+
+3 Findings on the first loop
+============================
+
+The first loop on transistors was read for faults between the blocks, and its loop and oscillator benches were
+rerun at tt, at N = 20 and 26, with the band one step off, and at the two crossings (ss at −40 C and 0.665 V,
+ff at 125 C and 0.665 V). The findings and what now covers them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 5 30 25
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix, or reason for none
+     - Test or run
+   * - L1
+     - The core had no defined operating point. The loop bench failed it at ss_hot, at ff with 125 C and
+       0.665 V and at tt with N = 26 (singular matrix at the precharge switch and VP), and presets on CK, S_R,
+       S_P and S_I hid it at tt.
+     - A
+     - While LOOP_EN is low the switch timing forces its counter idle with S_R high and S_P and S_I low, and the
+       detector's latches are armed at DC. RST holds the prescaler with CK2 high and forces the counter into
+       state 5. The loop deck presets only V_RST, VC, VI and the settled bias and oscillator nodes, CK among
+       them, because the ring has no DC state of its own.
+     - coreop bench at N = 20, 24 and 26 with no preset on S_R, S_P, S_I or VP: converges at tt, ss_hot,
+       ff_cold and both crossings (row core_operating_point). divider bench operating point without a shunt
+       (row divider_reset_state). loop bench at the three corners.
+   * - L2
+     - At ff_cold the offset moved 24 ps away from lock over four cycles before settling.
+     - B
+     - The cause was an S_P fired as LOOP_EN rose, before any DIV edge, which shared the precharged V_RST onto
+       C_C and ran the ring up to 1.4 % fast. The switch timing now stays idle until LOOP_EN, and the preset VC
+       is solved again from a settled point.
+     - Project row first_correction (loop bench transistor run, every corner).
+   * - L3
+     - A REF edge that fell in the precharge was lost, so a DIV more than about 1.0 ns late opened a window
+       that only S_P closed and slowed a slow ring further.
+     - A
+     - The REF-first latch is armed at S_P and by an idle timer instead of by the precharge, so every REF edge
+       between S_P and the next DIV counts as REF first and leaves VP at V_RST. The controller releases the
+       divider on the falling REF edge after the loop closes, so the first DIV leads REF by about 0.7 ns. A REF
+       edge during S_P itself (2.2 to 2.7 ns ahead of DIV) still gives a slow-down, since no memory of the
+       last saturated direction is built.
+     - pd bench with REF 0.6, 0.9, 1.1, 1.4 and 2.0 ns ahead of DIV at the three corners and both crossings:
+       speed-up in every case (row detector_sign). model bench slow start, band one step slow and the first DIV
+       0.3 ns late, at every corner (slow_start_ok).
+   * - L4
+     - The divider's Johnson counter had 22 states outside its count, including the loop of all outputs low and
+       all high that a start from 0 V enters, and only RST left them.
+     - B
+     - Stage 0 takes not O4 and not (I0 and I3), so every state enters the count within ten CK2 cycles. RST is
+       held through the start-up wait, and a monitor reading more than 2 from 1,024 starts a new search with
+       the divider reset.
+     - divider bench from 0 V with RST low and from the worst state, at every corner (rows divider_recovery
+       and divider_ratio). Logic case divider_wrong_cycle. Unit test counter_states.
+   * - L5
+     - LKW was 34 % of T_REF, so a loop slipping by up to 2.1 % was declared locked after 16 edges.
+     - C
+     - LKW ends five VCO cycles after DIV (0.71 to 0.97 ns), and lock needs 48 consecutive REF edges inside it.
+       The model bench reports beside the lock flag the first time at which the phase error stays within 1 ps
+       over eight cycles.
+     - swctl bench, row lock_window_covers_offset. Logic cases lkw_measured_slip_1pct_not_locked and
+       lkw_slip_1pct_sixteen_hits_false_lock. model bench, project row settle_time.
+   * - L6
+     - At ss with −40 C and 0.665 V, V_REG was 0.586 V and V_RST 0.635 V. At ff with 125 C and 0.665 V, V_REG
+       was 0.507 V and VRING 0.503 V. The reference had been centred where process and temperature cancel, and
+       the vco bench chose its windows by the corner's name.
+     - B
+     - V_X is the sum of two threshold differences of NMOS flavours, flat within about 1 mV over process,
+       temperature and rscale. V_RST stays at 0.60 V. The vco bench takes its window floor from a first run of
+       bands 0 and 15, and no bench keys a setting on the corner's name.
+     - make crossings (doc/crossings.rst) for the startup, vco, clkbuf and vmid benches. The clkbuf bench fails
+       its operating point at ff_cold with the passives at +15 % (listed).
+   * - L7
+     - V_MID was a tap of V_REG's feedback divider. C_I and C_C switched onto it at 50 mV raised V_REG by 57 mV
+       and VRING by 50 mV at ss_hot, and V_REG took over 150 ns to recover.
+     - C
+     - V_MID has its own follower from VDD (40 µA, 10 pF) on the divider tap.
+     - vmid bench at every corner, rows hold_ring_quiet and hold_mid_settle.
+   * - L8
+     - ``.option rshunt`` was set inside terlok_divider.spice and reached every deck that included it.
+     - C
+     - The option is gone from the netlist. Decks that keep a shunt set it themselves and say why.
+     - Reading of the netlists and decks. divider bench operating point without a shunt.
+   * - L9
+     - The loop bench locked only from a VC that it trimmed itself with a secant search, did not converge with
+       the band one step slow, and stepped VC to −1.26 V at ss with −40 C.
+     - B
+     - The preset band is the binary search replayed on the fits of the same script at V_MID, and VC comes from
+       the fitted curve, checked by one settled run. The model locks from the band that the co-simulated
+       search leaves.
+     - loop bench (preset band and VC printed). model bench cold start at every corner (rows lock_time and
+       settle_time).
