@@ -113,7 +113,7 @@ proc summary {bench text} {
     if {![llength $parts]} {
         return "no result printed"
     }
-    return [join $parts "; "]
+    return [string map [list "$::root/" ""] [join $parts "; "]]
 }
 
 set failed 0

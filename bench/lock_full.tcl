@@ -30,25 +30,38 @@ set cases {
     {tt      {}                   "typical"}
     {ss_hot  {}                   "slow, hot"}
     {ff_cold {}                   "fast, cold"}
-    {ss_hot  temp=-40             "slow process at -40 C"}
-    {ff_cold temp=125,vdd=0.665   "fast process at 125 C and 0.665 V"}
+    {ss_hot  {temp=-40}           "slow process at -40 C"}
+    {ff_cold {temp=125 vdd=0.665} "fast process at 125 C and 0.665 V"}
 }
 set figures {initial_error_ps lock_error_ps count_ok first_correction_ok power_mw spur_dbc
     f_lock_ghz lock_offset_ps fitted_lock_offset_ps preset_band preset_vc preset_error_pct cpu_s}
 
+# The cases run at once, each with its own output folder, since one takes
+# about 40 minutes of CPU.
 cd $root
-set rows {}
+file mkdir [file join build lock_full]
+set runs {}
 foreach case $cases {
     lassign $case corner at label
-    set command [list signoff sim $config $bench --corner $corner]
-    if {$at ne {}} {
-        lappend command --at $at
+    set name [join [concat $corner [string map {= _} $at]] _]
+    set folder [file join build lock_full $name]
+    set command [list signoff sim $config $bench --corner $corner --out $folder]
+    foreach setting $at {
+        lappend command --at $setting
     }
     puts "running: $command"
-    set status [catch {exec {*}$command 2>@1} output]
+    lappend runs [list $case $folder [open |[concat $command [list 2>@1]] r]]
+}
+
+set rows {}
+foreach run $runs {
+    lassign $run case folder pipe
+    lassign $case corner at label
+    set output [read $pipe]
+    set status [catch {close $pipe}]
 
     # The bench's own log holds its figures; signoff keeps it per case.
-    set logs [glob -nocomplain -directory [file join build signoff terlok.sim.$bench spec $bench] */command.log]
+    set logs [glob -nocomplain -directory [file join $folder spec $bench] */command.log]
     set values [dict create]
     set failure {}
     if {[llength $logs] != 1} {
@@ -104,7 +117,7 @@ foreach heading {"initial error (ps)" "lock error (ps)" "CK count" "first correc
 }
 foreach row $rows {
     lassign $row label corner at values failure
-    puts $out "   * - $label ($corner[expr {$at ne {} ? ", $at" : ""}])"
+    puts $out "   * - $label ($corner[expr {$at ne {} ? ", [join $at {, }]" : ""}])"
     foreach name {initial_error_ps lock_error_ps count_ok first_correction_ok power_mw spur_dbc
         preset_band preset_vc preset_error_pct cpu_s} {
         puts $out "     - [cell $values $name]"
