@@ -80,7 +80,7 @@ logic-lint:
 
 # Shortest block benches at the corner crossings, into doc/crossings.rst
 crossings: build
-	tclsh bench/crossings.tcl -jobs 4 startup vco clkbuf vmid pd pdbias swctl divider
+	tclsh bench/crossings.tcl -jobs 4 startup vco clkbuf vmid pd pdbias swctl divider coreop
 
 # Forty reference cycles on transistors at every corner and both crossings,
 # about 40 minutes of CPU a case, into doc/lock_full.rst
