@@ -7,16 +7,12 @@ namespace eval run {
     variable cpu 0.0
 }
 
-# Run folder and corner files
+# Run folder
 proc run::folder {} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set: run the bench through signoff"
     }
     return $::env(SIGNOFF_DIR)
-}
-
-proc run::corner {} {
-    return [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "none"}]
 }
 
 # Deck from a template
