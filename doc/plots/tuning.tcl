@@ -36,13 +36,14 @@ foreach pair [lrange $argv 1 end] {
 
 source [file join [file dirname [info script]] png.tcl]
 set panels [expr {[llength $corners] / 2}]
-canvas 640 [expr {40 + 230 * $panels}]
+canvas 640 [expr {50 + 230 * $panels}]
 
 # ----------------------------------------------------------------------------
 # Panels
 # ----------------------------------------------------------------------------
 set black {0 0 0}
-set top 20
+text 80 6 "vco bench (schematic): bands 0 (blue) to 15 (red), lines at 5.0 and 6.5 GHz" $black
+set top 30
 foreach {corner bands} $corners {
     set all {}
     dict for {band points} $bands {
