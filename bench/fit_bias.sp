@@ -25,7 +25,9 @@ crst    V_RST   0       '5f*cscale'
 cmid    V_MID   0       '1f*cscale'
 
 * Results are interpolated onto a 50 ps grid; the time step stays at 1 ps.
-.tran 50p @STOP@ 0 1p
+* The bias starts from 0 V as at a cold start, since with EN low its
+* operating point does not converge at ff_cold.
+.tran 50p @STOP@ 0 1p uic
 
 .control
 set num_threads=1
