@@ -8,9 +8,10 @@
 .include @ROOT@/design/terlok_vco.spice
 .param mismatch=0
 
-* The self-biased input stage of the clock buffer needs the shunt to converge
-* at -40 C. The 10 Gohm leaks at most 70 pA from any node.
-.option method=trap rshunt=1e10
+* The self-biased input stage of the clock buffer needs a shunt to converge
+* at -40 C, and with 10 Gohm this sweep stopped on a time step too small at
+* a band change at ff_cold. The 1 Gohm leaks at most 0.7 nA from any node.
+.option method=trap rshunt=1e9
 
 * ----------------------------------------------------------------------------
 * Supply and controls
