@@ -9,9 +9,9 @@
 .param mismatch=0
 
 * The self-biased input stage of the clock buffer needs a shunt to converge
-* at -40 C, and with 10 Gohm this sweep stopped on a time step too small at
-* a band change at ff_cold. The 1 Gohm leaks at most 0.7 nA from any node.
-.option method=trap rshunt=1e9
+* at -40 C. The fit sets 10 Gohm (at most 70 pA from any node) and repeats a
+* sweep that stops on a time step too small with 1 Gohm (0.7 nA).
+.option method=trap rshunt=@SHUNT@
 
 * ----------------------------------------------------------------------------
 * Supply and controls

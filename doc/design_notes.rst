@@ -399,6 +399,11 @@ The runs are the vco bench and scratch decks of the ring.
   so no error line was ever caught. A unit test on a deck with an error showed it, and the pattern now uses
   ``\y``.
 * A deck that printed no analysis time gave a CPU time of zero. The run now fails instead.
+* The spur of the loop bench's twelve-cycle transistor run read −34.9 dBc at ss_hot and −44 dBc at tt, against
+  −53.5 dBc over the last cycles of the forty-cycle run at tt, because the offset still moved by 1 to 2 ps a
+  cycle and the linear edge grid left that drift in the tones. The edge times are now fitted by a quadratic grid
+  together with the tones in one least-squares solve, and the unit tests hold a 1 ps tone under a 20 ps drift
+  to 0.2 dB. The same run then reads −50.2 dBc at ss_hot.
 
 2.8 The closed loop
 -------------------
@@ -524,3 +529,15 @@ At ss_hot and ff_cold the band search ended one band below the table's choice, o
 0.4 % under the target) and band 5 (5.988 GHz, 0.2 % under). Both lie inside the 0.8 % resolution of the
 128-cycle count, so the search can end on a band slightly slow at V_MID rather than on the fast side. The loop
 locked from both, and the slow-start run starts one band below the band that the search chose, not the table's.
+
+* In the first sign-off run with the new bias reference the bias fit, which started with EN low, failed its
+  operating point at ff_cold, and the model and loop benches stopped there. The bias fit now starts from 0 V
+  with EN rising, as the startup bench does.
+* The oscillator fit's band sweep then stopped at ff_cold on a time step too small at one band change with the
+  10 GΩ shunt, and went through with 1 GΩ. With 1 GΩ the sweep's operating point failed at ss_hot in the next
+  sign-off run. The fit now runs the sweep with 10 GΩ and repeats a stopped sweep once with 1 GΩ, and the log
+  says so.
+* At ss_hot the model's response to the 39 ps phase step of the transistor run differs from the transistors' by
+  25.6 % of the step (sign-off run A), against 16.0 % at tt and 13.4 % at ff_cold. The transistor loop
+  undershoots to about −15 ps where the model reaches about −9 ps, so the model's integral path, or the charge
+  that the fitted switches inject, is short at that corner. This is open.

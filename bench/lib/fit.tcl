@@ -215,7 +215,19 @@ proc fit::sweep {name segments} {
         dict set values BAND$bit [steps $segments "expr {((\$band >> $bit) & 1) * $vdd}"]
     }
     dict set values VC [steps $segments {set vc}]
-    run::ngspice [run::deck fit_vco.sp $name $values]
+
+    # A band change can stop the sweep on a time step too small with one
+    # shunt and not with the other (ff_cold with 10 Gohm, the operating point
+    # at ss_hot with 1 Gohm), so a stopped sweep is run once more.
+    dict set values SHUNT 1e10
+    if {[catch {run::ngspice [run::deck fit_vco.sp $name $values]} message]} {
+        if {![string match -nocase "*timestep too small*" $message]} {
+            error $message
+        }
+        puts "$name: $message; repeated with a 1 Gohm shunt"
+        dict set values SHUNT 1e9
+        run::ngspice [run::deck fit_vco.sp ${name}_1g $values]
+    }
     lassign [run::columns $waves 2] times ck vring
     file delete $waves
 
