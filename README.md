@@ -17,69 +17,130 @@ small C_C at the oscillator control, and a long integral window shares C_C into 
             │ S_R                  │                   terlok_bias ─V_REG─► terlok_ldo                                          │
             │                terlok_swctl ◄──────────────────────────────────── CK ◄─────────────────────────────────────────────────┤
             └──── DIV ◄── terlok_counter (P = 10, S = N - 20) ◄── CK2 ◄── terlok_prescaler (÷2/3) ◄──────────────────────────────┘
+ terlok_ctrl (REF domain): start-up wait, band search, lock and loss of lock, monitor, registers ─► BAND, NSEL, HOLD, LOOP_EN, EN, RST
 ```
 
 The ten leaf cells are xschem schematics in `design/`. The levels above them (`terlok_vco.spice`,
-`terlok_divider.spice`, `terlok_core.spice`) are hand-written SPICE and are included by the benches.
+`terlok_divider.spice`, `terlok_core.spice`) are hand-written SPICE and are included by the benches. The
+controller `rtl/terlok_ctrl.sv` is synthesisable SystemVerilog. The behavioural loop model in `model/` holds a
+Verilog-A oscillator and detector compiled by OpenVAF, and runs the same controller through d_cosim with
+Verilator.
 
-## 2 Results
+## 2 Controller
 
-The figures below are schematic simulations of the ten transistor cells in ngspice, with wire loads, at the
-three corners of the locked limits: tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C, passives +15 %) and ff_cold
-(0.735 V, −40 C, passives −15 %). Each names the bench that made it, in a run of `signoff run
-signoff/terlok.toml` on a clean clone. A figure in parentheses is printed but not judged at that corner. Every
-row not yet met stands in `signoff/pending` with its reason.
+After reset the controller raises bias_en and holds the divider reset for 32 REF cycles (128 ns). It then
+searches the sixteen bands by a binary search that counts DIV cycles over 128 REF cycles for each bit, and ends on
+the slowest band that counts at least 128. The loop closes with the divider released on the falling REF edge, and
+lock is declared after 48 consecutive REF edges inside LKW. In lock the monitor counts DIV cycles over
+back-to-back windows of 1,024 REF cycles and raises lol when a reading is more than 2 from 1,024 or when four
+consecutive REF edges fall outside LKW. Its ports are listed below.
 
-The loop bench runs the whole transistor core at N = 24 from the band and control voltage that it finds itself,
-with the first DIV edge placed about 50 ps off its lock position, for 40 reference cycles. At tt the offset moves
-toward lock from the first comparison (537 ps, then 528, 519 and so on to 486.8 ps). At ss_hot the operating
-point of the whole core fails, so the loop bench cannot start there (see `doc/design_notes.rst`). The sign-off
-run takes about 43 minutes of wall time on eight cores, set by the loop bench.
+| port | dir | function |
+|---|---|---|
+| clk_ref, rst_n | in | REF at 250 MHz; asynchronous reset, released synchronously |
+| div_clk, lock_window | in | DIV, counted by the monitor; LKW from terlok_swctl, sampled on REF |
+| reg_addr[3:0], reg_wdata[15:0], reg_we, reg_rdata[15:0] | in, out | register port, REF domain, combinational read |
+| band[3:0], nsel[2:0], hold, loop_en, bias_en, div_rst | out | analog controls (band 0 slowest, nsel = N − 20) |
+| lock, lol, cal_done, cal_fail | out | status, lol sticky until cleared |
 
-| row | limit | tt | ss_hot | ff_cold | bench | status |
-|---|---|---|---|---|---|---|
-| lowest frequency of any band | ≤ 5.0 GHz | 3.78 | 3.05 | 4.56 | vco | met |
-| highest frequency of any band | ≥ 6.5 GHz | 9.07 | 7.26 | 11.22 | vco | met |
-| least overlap of adjacent bands | ≥ 2 % | 11.1 | 10.2 | 11.1 | vco | met |
-| phase error at the first comparison | ≥ 30 ps | 50.4 | no run | 53.5 | loop | met at tt and ff_cold, pending at ss_hot |
-| lock, spread of the REF-to-DIV offset, last 8 cycles | ≤ 1 ps | 0.439 | no run | 0.527 | loop | lock_tt met; lock pending at ss_hot |
-| power in lock | ≤ 20 mW | 0.941 | | (1.046) | loop | met |
-| reference spur in lock | ≤ −35 dBc | (−53.4) | no run | (−56.3) | loop | pending, judged at ss_hot |
-| CPU time of the loop bench (s) | | 2390 | fails at its operating point | 2502 | loop | over 30 min a corner |
-| supply sensitivity, mismatch and model agreement rows | | | | | | not built, pending |
-| model, logic, jitter rows | | | | | | not built, pending |
+The registers are listed below.
 
-The block benches below have no locked row. Their figures feed the design review table in `doc/design_review.rst`,
-and three of them hold rows of the project's own. The vco, startup and swctl figures come from the same sign-off
-run. The pd, pdbias and clkbuf benches have no row, so `signoff run` does not run them. Their tt figures come from
-`signoff sim signoff/terlok.toml BENCH --corner tt` on the final netlists, and their ss_hot and ff_cold figures from
-runs of the same benches made while the cells were designed, which were not repeated.
+| address | name | reset | bits |
+|---|---|---|---|
+| 0x0 | CONTROL | 0x0003 | [0] enable, [1] relock, [15] restart |
+| 0x1 | DIVIDE | 24 | [4:0] N, 20 to 26 |
+| 0x2 | BAND | 0x0000 | [3:0] band, [4] override |
+| 0x3, 0x4 | COUNT_LOW, COUNT_HIGH | 117, 140 | [11:0] accepted range of the final search count |
+| 0x5 | WAIT | 32 | [7:0] start-up wait in REF cycles |
+| 0x6 | LOCK_COUNT | 48 | [7:0] consecutive REF edges inside LKW for lock |
+| 0x7 | TIMEOUT | 256 | [9:0] REF cycles from closure to a lock timeout |
+| 0x8 | STATUS | 0x0100 | [0] lock, [1] lol (write 1 to clear), [2] cal_done, [3] cal_fail, [7:4] band, [11:8] state, [12] restart used |
+| 0x9, 0xA | LAST_COUNT, SEARCH_COUNT | 0 | [11:0] last window reading, count of the searched band |
 
-| figure | tt | ss_hot | ff_cold | bench |
-|---|---|---|---|---|
-| G_c of the ring (/V) | 0.72 to 0.79 | 0.65 to 0.82 | 0.69 to 0.81 | vco |
-| G_s of the ring with its LDO (/V) | 2.02 to 2.32 | 1.78 to 2.10 | 2.10 to 2.31 | vco |
-| largest band step (%) | 6.69 | 6.58 | 6.93 | vco |
-| VRING settling from EN (ns), project row ≤ 64 | 23.8 | 27.1 | 20.4 | startup |
-| V_RST settling from EN (ns) | 28.0 | 63.7 | 24.7 | startup |
-| V_REG (V) | 0.5485 | 0.5494 | 0.5475 | startup |
-| K_PD (mV/ps) | 0.575 | 0.577 | 0.592 | pd |
-| precharge residue after 0.5 ns (mV) | −0.018 | −0.029 | −0.017 | pdbias |
-| static offset against (V_RST − V_C)/K_PD (%) | +2.1 | +2.3 | −3.0 | pdbias |
-| T_PROP at N = 24 (ps) | 499.2 | 498.5 | 499.9 | swctl |
-| least switch gap (ps), project row ≥ 5 | 17.4 | 24.1 | 12.5 | swctl |
-| shortest precharge at N = 20 (ps), project row ≥ 500 | 582.5 | 571.8 | 589.2 | swctl |
-| CK duty, worst (%) | 51.06 | 51.28 | 50.91 | clkbuf |
-| CLK_OUT duty, worst (%) | 51.38 | 51.90 | 51.01 | clkbuf |
+## 3 Results
 
-No figure here comes from the model or from an extracted layout, since neither exists yet, and no jitter figure is
-given.
+The figures below are simulations of the ten cells on transistors (schematic netlists with wire loads) and of the
+behavioural loop model, at the three corners of the locked limits: tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C,
+passives +15 %) and ff_cold (0.735 V, −40 C, passives −15 %). Unless a figure is marked, it comes from the
+sign-off run of `.ci/run` on a clean clone of commit be136df (run B, 16:47 to 17:29, 42 minutes on eight
+cores). At ss_hot the model and loop benches of run B stopped in their oscillator fit (an operating point that
+failed with a time step too small), so their ss_hot figures, marked A, come from the sign-off run of commit
+a938ac7 (run A, 44 minutes), whose fits differed only in how two fit decks converge. The fit was then made to
+repeat a stopped sweep with a second shunt, and that change was checked with the fits alone at the three
+corners, not with a whole sign-off run. A figure in parentheses is printed but not judged at that corner.
 
-## 3 Setting up
+The loop bench uses the two-run form of the specification, because one run of forty reference cycles with every
+cell on transistors takes about 40 minutes of CPU a corner. The settling run covers forty cycles with the
+oscillator and dividers behavioural, fitted at the corner, and the detector, filter, switch timing and bias on
+transistors. The transistor run covers twelve cycles with all ten cells on transistors, started at the settled
+preset with a phase error of 39 ps. The model is started from the same point. The locked rows are listed below.
 
-The machine needs ngspice 45 with the OSDI BSIM-CMG model, xschem, Tcl 8.6, GNU make, the ASAP7 kit under
-`$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. The main job builds the
-netlists and runs the sign-off:
+| row | limit | tt | ss_hot | ff_cold | run and source |
+|---|---|---|---|---|---|
+| lowest frequency of any band (GHz) | ≤ 5.0 | 3.82 | 3.06 | 4.64 | vco, schematic |
+| highest frequency of any band (GHz) | ≥ 6.5 | 9.16 | 7.28 | 11.40 | vco, schematic |
+| least overlap of adjacent bands (%) | ≥ 2 | 10.83 | 10.18 | 10.70 | vco, schematic |
+| phase error at the first comparison (ps) | ≥ 30 | 49.21 | 56.51 (A) | 48.30 | loop, settling run |
+| spread of the REF-to-DIV offset, last 8 cycles (ps) | ≤ 1 | 0.374 | 0.208 (A) | 0.481 | loop, settling run |
+| power in lock (mW) | ≤ 20 at tt | 1.002 | (0.949, A) | (1.113) | loop, transistor run, last 4 cycles |
+| reference spur (dBc) | ≤ −35 at ss_hot | (−43.4) | −50.2 (A) | (−36.8) | loop, transistor run, last 4 cycles |
+| model against transistors, phase step (%) | ≤ 20 | 15.97 | **25.55 (A), missed** | 13.39 | loop, model and transistor run |
+| loop bandwidth, largest of N = 20, 24, 26 (MHz) | ≤ 25 | 15.43 | 16.73 (A) | 15.21 | model |
+| cold start to lock flag (µs) | ≤ 3 | 2.515 | 2.507 (A) | 2.519 | model, controller co-simulated |
+| monitor reading in lock, distance from 1,024 | ≤ 1 | 0 | 0 (A) | 0 | model, controller co-simulated |
+| monitor flags in lock | 0 | 0 | 0 (A) | 0 | model, controller co-simulated |
+| windows from a 1 % offset to the flag | ≤ 2 | 1 | 1 (A) | 1 | model, controller co-simulated |
+| failed checks of the logic bench, cases run | 0, ≥ 10 | 0, 20 | | | logic, Verilator |
+| outputs unknown after reset | 0 | 0 | | | reset, Icarus |
+| jitter, mismatch, supply, controller flow | | | | | not built, listed |
+
+The spur is taken from the time error of the CLK_OUT edges over the last four cycles of the transistor run, fitted
+by a quadratic edge grid together with the tones at one to three times f_REF, so that the slow settling of the
+loop is not read as a spur. The forty-cycle transistor run at tt (`make lock-full`, by hand) gave −53.5 dBc. The
+model misses the transistors at ss_hot because the transistor loop undershoots to −15.5 ps after the step while
+the model reaches −8.8 ps, and it stays on the pending list.
+
+The project's own rows, from the same runs, are listed below.
+
+| row | limit | tt | ss_hot | ff_cold | run and source |
+|---|---|---|---|---|---|
+| core operating point with LOOP_EN low, no preset on S_R, S_P, S_I or VP | 1 | 1 | 1 | 1 | coreop, schematic |
+| detector sign errors, REF 0.6 to 2.0 ns ahead of DIV | 0 | 0 | 0 | 0 | pd, schematic |
+| least gap between S_P, S_I and S_R (ps) | ≥ 5 | 18.0 | 24.7 | 13.2 | swctl, schematic |
+| shortest precharge (ps) | ≥ 500 | 578.6 | 566.3 | 586.2 | swctl, schematic |
+| shortest LKW over N = 20, 24, 26 (ps) | ≥ 650 | 722.5 | 704.8 | 734.7 | swctl, schematic |
+| divider recovery from 0 V or the worst state (CK2 cycles) | ≤ 12 | 11 | 11 | 11 | divider, schematic |
+| divider ratio and reset state | 1, 1 | 1, 1 | 1, 1 | 1, 1 | divider, schematic |
+| EN to VRING within 1 % (ns) | ≤ 64 | 20.3 | 26.7 | 19.8 | startup, schematic |
+| VRING excursion when HOLD closes (mV) | ≤ 1 | 0.022 | 0.008 | 0.037 | vmid, schematic |
+| V_MID settling after HOLD (ns) | ≤ 16 | 1.39 | 7.41 | 2.76 | vmid, schematic |
+| first two corrections toward lock | 1 | 1 | 1 (A) | 1 | loop, transistor run |
+| 24 CK cycles in every DIV cycle | 1 | 1 | 1 (A) | 1 | loop, transistor run |
+| cold start to phase settled within 1 ps over 8 cycles (µs) | ≤ 3 | 2.514 | 2.506 (A) | 2.594 | model |
+
+The loop bench took 2248, 2254 (A) and 2229 s of CPU at tt, ss_hot and ff_cold, and the model bench 1184, 1165 (A)
+and 1106 s. Both are below the loop's single forty-cycle run, and the sign-off runs took 42 and 44 minutes of wall
+time on eight cores.
+
+The runs outside CI are recorded as follows. `make lock-full` has run at tt only: forty cycles with every cell on
+transistors gave an initial error of 44.4 ps, a lock error of 0.562 ps, 0.99 mW, −53.5 dBc and 2176 s of CPU; the
+other corners and the crossings are listed. `make crossings` (`doc/crossings.rst`) has run the startup, vco,
+clkbuf and vmid benches at ss with −40 C, ff with 125 C and 0.665 V, and the passives against the process. Every
+range, overlap and start-up row holds there, and the clkbuf bench fails its operating point at ff_cold with the
+passives at +15 % (listed). The coreop bench converged at N = 20, 24 and 26 at both temperature crossings in a
+hand run of `signoff sim`.
+
+No figure comes from an extracted layout, and no jitter figure is given. The plots in `doc/plots/` are the band
+tuning curves of run A (`tuning.png`, drawn by `doc/plots/tuning.tcl` from the vco bench logs) and the lock
+transients of the forty-cycle run at tt and of the ss_hot runs of the loop bench during design (`lock_*.png`,
+drawn by `doc/plots/lock.tcl`).
+
+## 4 Setting up
+
+The machine needs ngspice 45 with the OSDI BSIM-CMG model, xschem, OpenVAF, Verilator, Icarus Verilog, a C++
+compiler, Tcl 8.6, GNU make, the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project
+needs and does not ship. `.ci/run` installs the Debian packages among them when they are missing. The main job
+builds the netlists, the Verilog-A models and the co-simulated controller and runs the sign-off:
 
 ```
 make
@@ -95,12 +156,20 @@ make test
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failed item is on the pending list `signoff/pending`, which CI prints; it passes CI but is not a sign-off.
 
-## 4 Layout of the repository
+Two longer runs are make targets outside CI, and their results are recorded in `doc/`. `make lock-full` runs forty
+reference cycles with every cell on transistors at the three corners and both crossings (about 40 minutes of CPU
+a case) and writes `doc/lock_full.rst`. `make crossings` runs each block's shortest bench at the corner crossings
+and writes `doc/crossings.rst`. `make logic`, `make reset` and `make logic-lint` run the controller's benches,
+its lint and a latch check by hand.
+
+## 5 Layout of the repository
 
 | folder | contents |
 |---|---|
 | `design/` | leaf schematics, device symbols, SPICE levels above the cells |
-| `bench/` | Tcl bench drivers, ngspice deck templates, measurement code in `bench/lib/` |
+| `rtl/` | the controller |
+| `model/` | Verilog-A oscillator and detector, behavioural loop deck, controller wrapper for d_cosim, model runs |
+| `bench/` | Tcl bench drivers, ngspice deck templates, measurement and fit code in `bench/lib/`, logic testbenches in `bench/logic/` |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
-| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | design notes and the design-review table |
+| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design notes, design-review table, generated run records, plots and the scripts that draw them |
