@@ -119,8 +119,10 @@ The project's own rows, from the same runs, are listed below.
 | cold start to phase settled within 1 ps over 8 cycles (µs) | ≤ 3 | 2.514 | 2.506 (A) | 2.594 | model |
 
 The loop bench took 2248, 2254 (A) and 2229 s of CPU at tt, ss_hot and ff_cold, and the model bench 1184, 1165 (A)
-and 1106 s. Both are below the loop's single forty-cycle run, and the sign-off runs took 42 and 44 minutes of wall
-time on eight cores.
+and 1106 s. The two-run loop bench is therefore about as long as the single forty-cycle run (2176 s at tt with its
+fits), because its fits take about 750 s and its settling run still holds the detector, filter, switch timing and
+bias on transistors. It saves no time yet, and it stands on the pending list. The sign-off runs took 42 and 44
+minutes of wall time on eight cores.
 
 The runs outside CI are recorded as follows. `make lock-full` has run at tt only: forty cycles with every cell on
 transistors gave an initial error of 44.4 ps, a lock error of 0.562 ps, 0.99 mW, −53.5 dBc and 2176 s of CPU; the
