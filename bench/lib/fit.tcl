@@ -220,8 +220,16 @@ proc fit::sweep {name segments} {
     # shunt and not with the other (ff_cold with 10 Gohm, the operating point
     # at ss_hot with 1 Gohm), so a stopped sweep is run once more.
     dict set values SHUNT 1e10
-    if {[catch {run::ngspice [run::deck fit_vco.sp $name $values]} message]} {
-        if {![string match -nocase "*timestep too small*" $message]} {
+    set deck [run::deck fit_vco.sp $name $values]
+    if {[catch {run::ngspice $deck} message]} {
+        set log [file rootname $deck].log
+        set text {}
+        if {[file exists $log]} {
+            set in [open $log]
+            set text [read $in]
+            close $in
+        }
+        if {![string match -nocase "*timestep too small*" $text]} {
             error $message
         }
         puts "$name: $message; repeated with a 1 Gohm shunt"
