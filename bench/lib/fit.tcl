@@ -232,7 +232,7 @@ proc fit::sweep {name segments} {
         if {![string match -nocase "*timestep too small*" $text]} {
             error $message
         }
-        puts "$name: $message; repeated with a 1 Gohm shunt"
+        puts "$name stopped on a time step too small; repeated with a 1 Gohm shunt"
         dict set values SHUNT 1e9
         run::ngspice [run::deck fit_vco.sp ${name}_1g $values]
     }
