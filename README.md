@@ -67,7 +67,9 @@ cores). At ss_hot the model and loop benches of run B stopped in their oscillato
 failed with a time step too small), so their ss_hot figures, marked A, come from the sign-off run of commit
 a938ac7 (run A, 44 minutes), whose fits differed only in how two fit decks converge. The fit was then made to
 repeat a stopped sweep with a second shunt, and that change was checked with the fits alone at the three
-corners, not with a whole sign-off run. A figure in parentheses is printed but not judged at that corner.
+corners, not with a whole sign-off run. Runs A and B both ended SIGNOFF FAIL on those fit stops, and every
+other item in them passed or is on the pending list. A figure in parentheses is printed but not judged at that
+corner.
 
 The loop bench uses the two-run form of the specification, because one run of forty reference cycles with every
 cell on transistors takes about 40 minutes of CPU a corner. The settling run covers forty cycles with the
