@@ -57,7 +57,7 @@ cload    clk_out 0 20f
 
 .control
 run
-wrdata @WAVES@ v(ref) v(div) v(clk_out) i(vdd) v(xcore.vp) v(xcore.vc) v(xcore.vi) v(xcore.s_p) v(xcore.xvco.vring) v(xcore.s_r)
+wrdata @WAVES@ v(ref) v(div) v(clk_out) i(vdd) v(xcore.vp) v(xcore.vc) v(xcore.vi) v(xcore.s_p) v(xcore.xvco.vring) v(xcore.s_r) v(xcore.v_rst)
 rusage time
 echo TERLOK_END
 .endc

@@ -13,7 +13,7 @@ namespace eval core {
     variable powerCycles   4
     variable settleStop    12e-9
     variable refEdgeDelay  11e-12
-    variable vectors       {ref div clk_out ivdd vp vc vi sp vring sr}
+    variable vectors       {ref div clk_out ivdd vp vc vi sp vring sr vrst}
     variable log           {}
 }
 
@@ -513,7 +513,10 @@ proc core::behavioural {name start fits cycles} {
     if {[llength $offsets] < $cycles} {
         error "$name: [llength $offsets] reference cycles compared, not $cycles"
     }
-    return $offsets
+    # V_RST under the precharge load, over the last reference cycle
+    set loaded [measure::average [dict get $waves time] [dict get $waves vrst] \
+        [expr {$stop - $tRef}] $stop]
+    return [list $offsets $loaded]
 }
 
 # ----------------------------------------------------------------------------
@@ -572,7 +575,7 @@ proc core::loop {fits} {
     set log [open [file join [::run::folder] loop_runs.txt] w]
     set start [start $fits]
 
-    set settling [behavioural settling $start $fits $settleCycles]
+    lassign [behavioural settling $start $fits $settleCycles] settling vRstLoaded
     set final [lindex $settling end]
     set initial [expr {abs([lindex $settling 0] - $final)}]
     set spread [measure::spread [lrange $settling end-[expr {$lastCycles - 1}] end]]
@@ -585,6 +588,14 @@ proc core::loop {fits} {
     note [format "settling   lock offset %.2f ps (fitted %.2f ps), so %.2f ps at the transistor run's VC" \
         [expr {$final * 1e12}] [expr {[dict get $start lock_fit] * 1e12}] [expr {$lock * 1e12}]]
     dict set start lock $lock
+
+    # The precharge of C_P draws about 80 uA from V_RST, which sits some
+    # 10 mV under its unloaded fit in lock and takes five cycles to get
+    # there from its 100 pF. The check run starts in lock, so it starts
+    # from the loaded level of the settling run; from the unloaded one its
+    # first corrections would answer a smaller error than the one placed.
+    note [format "settling   V_RST %.5f V loaded (fitted unloaded %.5f V)" $vRstLoaded [dict get $start v_rst]]
+    dict set start v_rst [format %.6f $vRstLoaded]
     set check [transistor check $start $checkCycles $powerCycles]
     set offsets [dict get $check offsets]
     set checkError [expr {[lindex $offsets 0] - $lock}]
