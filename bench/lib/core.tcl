@@ -514,8 +514,8 @@ proc core::behavioural {name start fits cycles} {
         error "$name: [llength $offsets] reference cycles compared, not $cycles"
     }
     # V_RST under the precharge load, over the last reference cycle
-    set loaded [measure::average [dict get $waves time] [dict get $waves vrst] \
-        [expr {$stop - $tRef}] $stop]
+    set end [lindex [dict get $waves time] end]
+    set loaded [measure::average [dict get $waves time] [dict get $waves vrst] [expr {$end - $tRef}] $end]
     return [list $offsets $loaded]
 }
 
