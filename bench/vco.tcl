@@ -3,8 +3,7 @@
 # ============================================================================
 
 set here [file dirname [info script]]
-source [file join $here lib run.tcl]
-source [file join $here lib measure.tcl]
+source [file join $here lib fit.tcl]
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -19,7 +18,6 @@ source [file join $here lib measure.tcl]
 
 set controls   {0.25 0.36 0.47}
 set bands      16
-set edge       20e-12
 set settleRun  1.2e-9
 set settleBand 0.5e-9
 set settleStep 0.15e-9
@@ -70,34 +68,15 @@ proc schedule {settings firstSettle bandSettle stepSettle} {
     return $segments
 }
 
-# Piecewise-linear points that step at each segment start
-proc steps {segments script} {
-    global edge
-    set points {}
-    set last {}
-    foreach segment $segments {
-        lassign $segment band vc start
-        set level [eval $script]
-        if {$last eq {}} {
-            lappend points 0 $level
-        } elseif {$level != $last} {
-            lappend points [format %.6g $start] $last [format %.6g [expr {$start + $edge}]] $level
-        }
-        set last $level
-    }
-    lappend points [format %.6g [lindex $segments end 4]] $last
-    return [join $points " "]
-}
-
 # Deck values, with the run 20 ps past the last window
 proc stimulus {segments} {
     global vdd
     set stop [expr {[lindex $segments end 4] + 20e-12}]
     set values [dict create STOP [format %.6g $stop]]
     for {set bit 0} {$bit < 4} {incr bit} {
-        dict set values BAND$bit [steps $segments "expr {((\$band >> $bit) & 1) * $vdd}"]
+        dict set values BAND$bit [fit::steps $segments "expr {((\$band >> $bit) & 1) * $vdd}"]
     }
-    dict set values VC [steps $segments {set vc}]
+    dict set values VC [fit::steps $segments {set vc}]
     return $values
 }
 
