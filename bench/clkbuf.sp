@@ -9,8 +9,9 @@
 .param mismatch=0
 
 * Every node gets 10 Gohm to ground, because at -40 C the DC point of the
-* inverter chains fails to converge without it (a 70 pA leak at most).
-.option method=trap rshunt=1e10
+* inverter chains fails to converge without it (a 70 pA leak at most). A run
+* that stops on a time step too small is repeated with 1 Gohm.
+.option method=trap rshunt=@SHUNT@
 
 * ----------------------------------------------------------------------------
 * Supply and controls

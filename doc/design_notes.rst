@@ -145,6 +145,12 @@ the operating point. They hold the prescaler with RST low, under the same shunt.
 shunt of 1 GΩ because the detector leaves a node with no DC path. No shunt acts in the transient beyond that
 leakage.
 
+The oscillator fit and the clkbuf bench repeat a run once with 1 GΩ when it stops on a time step too small
+with 10 GΩ. Each shunt fails one case that the other passes: the fit's band sweep at ff_cold stops at a band
+change with 10 GΩ, its operating point at ss_hot fails with 1 GΩ, and the clkbuf bench's operating point at
+ff_cold with the passives at +15 % fails with 10 GΩ and converges with 1 GΩ. Any other failure stands, and
+the log names the repeat.
+
 While LOOP_EN is low the switch timing holds its counter in the idle state, S_R high and S_P and S_I low, and
 the detector keeps both latches armed, so neither cell needs a preset at the operating point. The core
 operating-point bench (coreop) runs the whole core with LOOP_EN low and RST held at N = 20, 24 and 26 with

@@ -216,26 +216,7 @@ proc fit::sweep {name segments} {
     }
     dict set values VC [steps $segments {set vc}]
 
-    # A band change can stop the sweep on a time step too small with one
-    # shunt and not with the other (ff_cold with 10 Gohm, the operating point
-    # at ss_hot with 1 Gohm), so a stopped sweep is run once more.
-    dict set values SHUNT 1e10
-    set deck [run::deck fit_vco.sp $name $values]
-    if {[catch {run::ngspice $deck} message]} {
-        set log [file rootname $deck].log
-        set text {}
-        if {[file exists $log]} {
-            set in [open $log]
-            set text [read $in]
-            close $in
-        }
-        if {![string match -nocase "*timestep too small*" $text]} {
-            error $message
-        }
-        puts "$name stopped on a time step too small; repeated with a 1 Gohm shunt"
-        dict set values SHUNT 1e9
-        run::ngspice [run::deck fit_vco.sp ${name}_1g $values]
-    }
+    run::shunted fit_vco.sp $name $values
     lassign [run::columns $waves 2] times ck vring
     file delete $waves
 

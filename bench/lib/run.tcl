@@ -76,6 +76,35 @@ proc run::ngspice {path} {
     return $text
 }
 
+# Deck with a shunt on every node
+# The ring, clock buffer and prescaler decks can stop on a time step too
+# small with one shunt and not with the other: the band sweep at ff_cold with
+# 10 Gohm, the operating point at ss_hot with 1 Gohm, the clock buffer's
+# operating point at ff_cold with the passives at +15 % with 10 Gohm. A run
+# that stops so is repeated once with 1 Gohm (0.7 nA at most from any node);
+# any other failure stands.
+proc run::shunted {template name values} {
+    dict set values SHUNT 1e10
+    set deck [deck $template $name $values]
+    if {![catch {ngspice $deck} text]} {
+        return $text
+    }
+    set message $text
+    set log [file rootname $deck].log
+    set text {}
+    if {[file exists $log]} {
+        set in [open $log]
+        set text [read $in]
+        close $in
+    }
+    if {![string match -nocase "*timestep too small*" $text]} {
+        error $message
+    }
+    puts "$name stopped on a time step too small; repeated with a 1 Gohm shunt"
+    dict set values SHUNT 1e9
+    return [ngspice [deck $template ${name}_1g $values]]
+}
+
 # Measured value from a log
 proc run::value {text name} {
     if {![regexp {^\w+$} $name]} {

@@ -101,3 +101,51 @@ set broken [case deck_broken.sp [join {
 } \n]\n]
 check::fails "ngspice: failed meas line" {run::ngspice $broken}
 check::fails "ngspice: missing deck" {run::ngspice [file join $check::cases no_such_deck.sp]}
+
+# ----------------------------------------------------------------------------
+# Shunt repeat
+# ----------------------------------------------------------------------------
+# The deck reports a time-step stop while its shunt is 10 Gohm, and a failed
+# measurement when asked to.
+
+set project [file join $check::root build tests shunt_project]
+file delete -force $project
+file mkdir [file join $project bench] [file join $project run]
+set out [open [file join $project bench shunt.sp] w]
+puts $out [join {
+    "* shunt repeat"
+    "v1 a 0 pulse(0 1 0 10p 10p 1n 2n)"
+    "r1 a 0 1k"
+    ".control"
+    "let shunt = @SHUNT@"
+    "let fail = @FAIL@"
+    "tran 10p 4n"
+    "if fail > 0"
+    "meas tran late find v(a) at=5n"
+    "else"
+    "if shunt > 5e9"
+    "echo doAnalyses: TRAN:  Timestep too small; stand-in"
+    "end"
+    "end"
+    "meas tran vtop max v(a)"
+    "rusage"
+    "echo TERLOK_END"
+    ".endc"
+    ".end"
+} \n]
+close $out
+set saved [list $run::root [array get ::env SIGNOFF_*]]
+set run::root $project
+set ::env(SIGNOFF_DIR) [file join $project run]
+set ::env(SIGNOFF_HEADER) none
+set ::env(SIGNOFF_NETLIST) none
+
+check::near "shunted: a time-step stop is run again with 1 Gohm" \
+    {run::value [run::shunted shunt.sp stopped {FAIL 0}] vtop} 1.0 1e-9
+check::true "shunted: the repeat has its own deck" {[file exists [file join $project run stopped_1g.sp]]}
+check::fails "shunted: another failure is not repeated" {run::shunted shunt.sp measured {FAIL 1}} "*out of interval*"
+check::true "shunted: no repeat after another failure" {![file exists [file join $project run measured_1g.sp]]}
+
+lassign $saved run::root signoff
+array unset ::env SIGNOFF_*
+array set ::env $signoff
