@@ -52,7 +52,7 @@ cload    clk_out 0 20f
 .ic v(xcore.v_rst)=@V_RST@ v(xcore.vc)=@VC@ v(xcore.vi)=@VC@
 .include @START@
 
-.options method=trap interp rshunt=1e10
+.options method=trap interp rshunt=@SHUNT@
 .tran 1p @STOP@ 0 1p
 
 .control

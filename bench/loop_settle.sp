@@ -33,7 +33,7 @@ cload    clk_out 0 20f
 .ic v(v_rst)=@V_RST@ v(xvco.vring)=@VRING@ v(xvco.osc)=0 v(ck)=@VDD@
 .include @START@
 
-.options method=trap interp rshunt=1e10
+.options method=trap interp rshunt=@SHUNT@
 .tran 1p @STOP@ 0 1p
 
 .control

@@ -285,7 +285,7 @@ proc core::settle {band vc fits} {
         V_RST [dict get $fits v_rst] VRING [format %.6f [dict get $fits vring]] \
         WAVES [file join $folder settle.txt] NODES [file join $folder settle.ic] {*}[band_values $band]]
     set before $::run::cpu
-    ::run::ngspice [::run::deck loop_settle.sp settle $values]
+    ::run::shunted loop_settle.sp settle $values
     lassign [::run::columns [file join $folder settle.txt] 2] time ring clock
     set waves [dict create time $time vring $ring clk_out $clock]
     set edges [measure::within [edges $waves clk_out] [expr {$settleStop - 4e-9}] $settleStop]
@@ -327,7 +327,7 @@ proc core::simulate {name standins start band vc vRst refDelay stop} {
         START $start V_RST $vRst VC [format %.6f $vc] WAVES [file join $folder $name.txt] \
         {*}[band_values $band]]
     set before $::run::cpu
-    ::run::ngspice [::run::deck loop.sp $name $values]
+    ::run::shunted loop.sp $name $values
     set columns [::run::columns [file join $folder $name.txt] [llength $vectors]]
     set waves [dict create time [lindex $columns 0]]
     foreach vector $vectors column [lrange $columns 1 end] {
