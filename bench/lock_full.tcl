@@ -37,14 +37,35 @@ set figures {initial_error_ps lock_error_ps count_ok first_correction_ok power_m
     f_lock_ghz lock_offset_ps fitted_lock_offset_ps preset_band preset_vc preset_error_pct cpu_s}
 
 # The cases run at once, each with its own output folder, since one takes
-# about 40 minutes of CPU.
+# about 40 minutes of CPU. Names given on the command line (tt, ss_hot,
+# ss_hot_temp_-40, ...) run those cases alone, and the table takes the others
+# from the folders of their last run.
 cd $root
 file mkdir [file join build lock_full]
-set runs {}
+set names {}
 foreach case $cases {
+    lassign $case corner at
+    lappend names [join [concat $corner [string map {= _} $at]] _]
+}
+foreach name $argv {
+    if {$name ni $names} {
+        error "no lock case $name; the cases are [join $names {, }]"
+    }
+}
+set runs {}
+foreach case $cases name $names {
     lassign $case corner at label
-    set name [join [concat $corner [string map {= _} $at]] _]
     set folder [file join build lock_full $name]
+    if {[llength $argv] && $name ni $argv} {
+        lappend runs [list $case $folder {}]
+        continue
+    }
+    file delete -force $folder
+    file mkdir $folder
+    set out [open [file join $folder commit.txt] w]
+    puts $out "[exec git rev-parse --short HEAD][expr {[exec git status --porcelain] ne {} ? " with changes" : ""}],\
+        [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -timezone :UTC] UTC"
+    close $out
     set command [list signoff sim $config $bench --corner $corner --out $folder]
     foreach setting $at {
         lappend command --at $setting
@@ -57,8 +78,11 @@ set rows {}
 foreach run $runs {
     lassign $run case folder pipe
     lassign $case corner at label
-    set output [read $pipe]
-    set status [catch {close $pipe}]
+    set status 0
+    if {$pipe ne {}} {
+        set output [read $pipe]
+        set status [catch {close $pipe}]
+    }
 
     # The bench's own log holds its figures; signoff keeps it per case.
     set logs [glob -nocomplain -directory [file join $folder spec $bench] */command.log]
@@ -82,7 +106,13 @@ foreach run $runs {
             set failure "no figure $name (signoff sim exit [expr {$status ? "non-zero" : 0}])"
         }
     }
-    lappend rows [list $label $corner $at $values $failure]
+    set commit unknown
+    if {[file exists [file join $folder commit.txt]]} {
+        set in [open [file join $folder commit.txt]]
+        set commit [string trim [read $in]]
+        close $in
+    }
+    lappend rows [list $label $corner $at $values [string map [list "$root/" ""] $failure] $commit]
 }
 
 # ----------------------------------------------------------------------------
@@ -105,24 +135,28 @@ puts $out "phase error of about 40 ps, over forty reference cycles. The lock err
 puts $out "reference-to-divider offset over the last eight cycles, and power and spur are taken over those"
 puts $out "cycles. A case that failed is listed with its failure."
 puts $out ""
-puts $out "The results of the last run of this script are given in the following table."
+puts $out "The results of the last run of each case are given in the following table, with the commit that it"
+puts $out "ran on. The lock offset is the REF-to-DIV offset in lock, DIV leading. The CPU time is the analysis time"
+puts $out "that ngspice reports, fits included, and grows when more runs share the machine than it has cores."
 puts $out ""
 puts $out ".. list-table::"
 puts $out "   :header-rows: 1"
 puts $out ""
 puts $out "   * - case"
 foreach heading {"initial error (ps)" "lock error (ps)" "CK count" "first correction"
-    "power (mW)" "spur (dBc)" "band" "VC (V)" "preset error (%)" "CPU (s)" "failure"} {
+    "power (mW)" "spur (dBc)" "lock offset (ps)" "band" "VC (V)" "preset error (%)" "CPU (s)" "failure"
+    "run"} {
     puts $out "     - $heading"
 }
 foreach row $rows {
-    lassign $row label corner at values failure
+    lassign $row label corner at values failure commit
     puts $out "   * - $label ($corner[expr {$at ne {} ? ", [join $at {, }]" : ""}])"
     foreach name {initial_error_ps lock_error_ps count_ok first_correction_ok power_mw spur_dbc
-        preset_band preset_vc preset_error_pct cpu_s} {
+        lock_offset_ps preset_band preset_vc preset_error_pct cpu_s} {
         puts $out "     - [cell $values $name]"
     }
     puts $out "     - [expr {$failure eq {} ? "none" : $failure}]"
+    puts $out "     - $commit"
 }
 close $out
 puts "wrote $path"

@@ -448,24 +448,37 @@ proc fit::swctl {} {
 # ----------------------------------------------------------------------------
 # Ring supply and references from EN
 # ----------------------------------------------------------------------------
-# The ring supply's level is the mean of the last 8 ns, 36 ns after EN, and
-# its time constant the time from EN to 63 % of its move.
+# The ring supply's level is the mean of the last 8 ns, and its time
+# constant the time from EN to 63 % of its move. VRING settles in 20 to 27 ns
+# at the three corners but takes about 50 ns at ss with -40 C, so a run whose
+# level still moves by 2 mV against the 8 ns before is run again twice as
+# long, up to 180 ns. The level only presets the settled runs of the loop
+# bench, and 2 mV is about 0.4 % of the ring's frequency.
 
 proc fit::startup {} {
     set vdd $::env(SIGNOFF_VDD)
     set enable 1e-9
-    set stop 45e-9
     set tail 8e-9
     set waves [file join [run::folder] fit_startup.txt]
-    run::ngspice [run::deck fit_startup.sp fit_startup [dict create TEN $enable STOP $stop WAVES $waves]]
-    lassign [run::columns $waves 4] times vRst vMid vRing en
-    file delete $waves
-    set start [lindex [measure::crossings $times $en [expr {$vdd / 2.0}] rise] 0]
-    if {$start eq {}} {
-        error "EN never rose"
+    foreach stop {45e-9 90e-9 180e-9} {
+        run::ngspice [run::deck fit_startup.sp fit_startup [dict create TEN $enable STOP $stop WAVES $waves]]
+        lassign [run::columns $waves 4] times vRst vMid vRing en
+        file delete $waves
+        set start [lindex [measure::crossings $times $en [expr {$vdd / 2.0}] rise] 0]
+        if {$start eq {}} {
+            error "EN never rose"
+        }
+        set end [lindex $times end]
+        set final [measure::average $times $vRing [expr {$end - $tail}] $end]
+        set before [measure::average $times $vRing [expr {$end - 2 * $tail}] [expr {$end - $tail}]]
+        set move [expr {$final - $before}]
+        if {abs($move) <= 2e-3} {
+            lassign [settling $times $vRing $start [expr {1.0 - exp(-1.0)}] $tail] vring tau
+            return [dict create vring $vring ldo_tau $tau]
+        }
+        puts [format "fit_startup: VRING still moves by %.2f mV at %.0f ns" [expr {$move * 1e3}] [expr {$stop * 1e9}]]
     }
-    lassign [settling $times $vRing $start [expr {1.0 - exp(-1.0)}] $tail] vring tau
-    return [dict create vring $vring ldo_tau $tau]
+    error [format "VRING still moves by %.2f mV at the end of a %.0f ns run" [expr {$move * 1e3}] [expr {$stop * 1e9}]]
 }
 
 # ----------------------------------------------------------------------------
