@@ -61,8 +61,7 @@ foreach case $cases name $names {
         continue
     }
     file delete -force $folder
-    file mkdir $folder
-    set out [open [file join $folder commit.txt] w]
+    set out [open $folder.commit w]
     puts $out "[exec git rev-parse --short HEAD][expr {[exec git status --porcelain] ne {} ? " with changes" : ""}],\
         [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -timezone :UTC] UTC"
     close $out
@@ -107,8 +106,8 @@ foreach run $runs {
         }
     }
     set commit unknown
-    if {[file exists [file join $folder commit.txt]]} {
-        set in [open [file join $folder commit.txt]]
+    if {[file exists $folder.commit]} {
+        set in [open $folder.commit]
         set commit [string trim [read $in]]
         close $in
     }
