@@ -62,7 +62,7 @@ foreach case $cases name $names {
     }
     file delete -force $folder
     set out [open $folder.commit w]
-    puts $out "[exec git rev-parse --short HEAD][expr {[exec git status --porcelain] ne {} ? " with changes" : ""}],\
+    puts $out "[exec git rev-parse --short HEAD][expr {[exec git status --porcelain --untracked-files=no] ne {} ? " with changes" : ""}],\
         [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -timezone :UTC] UTC"
     close $out
     set command [list signoff sim $config $bench --corner $corner --out $folder]
