@@ -543,7 +543,22 @@ locked from both, and the slow-start run starts one band below the band that the
   10 GΩ shunt, and went through with 1 GΩ. With 1 GΩ the sweep's operating point failed at ss_hot in the next
   sign-off run. The fit now runs the sweep with 10 GΩ and repeats a stopped sweep once with 1 GΩ, and the log
   says so.
-* At ss_hot the model's response to the 39 ps phase step of the transistor run differs from the transistors' by
-  25.6 % of the step (sign-off run A), against 16.0 % at tt and 13.4 % at ff_cold. The transistor loop
-  undershoots to about −15 ps where the model reaches about −9 ps, so the model's integral path, or the charge
-  that the fitted switches inject, is short at that corner. This is open.
+* At ss_hot the model's response to the 39 ps phase step of the transistor run differed from the
+  transistors' by 25.6 % of the step (sign-off run A), against 16.0 % at tt and 13.4 % at ff_cold. The
+  transistor loop took about 5 ps a cycle in its first cycles where the model took 10.8 ps. Its traces showed
+  the cause: the transistor run started V_RST at its unloaded fit (0.607 V), and the precharge of C_P, about
+  80 µA, pulled it down by 10 mV onto its 100 pF over the first five cycles. Each millivolt lost from V_RST
+  moves the lock point by 1.8 ps, so the first corrections answered an error some 15 ps smaller than the one
+  placed. The settling run holds the same detector and bias, so the transistor run now starts from the V_RST
+  of its last cycle (0.597 V at ss_hot). The first ss_hot correction is then 8.4 ps, and the model error is
+  9.5 % at ss_hot and 12.6 % at tt (loop bench by ``signoff sim`` at commit 06af616).
+* With that start the loop bench first failed at every corner, because the loaded V_RST was averaged over a
+  window that ended at the requested stop time, a little past the last written point. The window now ends at
+  the last point of the data.
+* At ff_cold the first settled run of the bias, regulator and ring then failed its operating point with the
+  10 GΩ shunt (time step too small at the bias's start-up node), once the fitted preset moved to band 5. The
+  loop decks now repeat a run stopped on a time step with 1 GΩ, as the oscillator fit and the clkbuf bench do.
+* The startup fit took VRING as the mean of the last 8 ns of a 45 ns run. At ss with −40 C, where VRING takes
+  about 50 ns, it read 0.19 V, and the settled run of the long lock case at that crossing, preset from it,
+  found the ring 3.6 % slow and no VC that reached the target. The fit now runs twice as long, up to 180 ns,
+  while VRING still moves by more than 2 mV over its last 8 ns.

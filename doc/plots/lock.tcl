@@ -31,7 +31,8 @@ if {[llength $offsets] < 2} {
     error "$name.offsets.txt holds [llength $offsets] cycles"
 }
 
-# Waveform columns: time, ref, div, clk_out, ivdd, vp, vc, vi, sp, vring, sr
+# Waveform columns: time, ref, div, clk_out, ivdd, vp, vc, vi, sp, vring, sr,
+# and v_rst in runs written since the loop bench recorded it
 set times {}
 set vcs {}
 set vis {}
@@ -39,7 +40,7 @@ set in [open [file join $folder $name.txt]]
 set row 0
 while {[gets $in line] >= 0} {
     set words [regexp -all -inline {\S+} $line]
-    if {[llength $words] != 20} continue
+    if {[llength $words] ni {20 22}} continue
     # every 20th sample is plenty for a 600-pixel plot
     if {[incr row] % 20} continue
     lappend times [expr {[lindex $words 0] * 1e9}]
