@@ -39,13 +39,17 @@ set figures {initial_error_ps lock_error_ps count_ok first_correction_ok power_m
 # The cases run at once, each with its own output folder, since one takes
 # about 40 minutes of CPU. Names given on the command line (tt, ss_hot,
 # ss_hot_temp_-40, ...) run those cases alone, and the table takes the others
-# from the folders of their last run.
+# from the folders of their last run; -report runs none.
 cd $root
 file mkdir [file join build lock_full]
 set names {}
 foreach case $cases {
     lassign $case corner at
     lappend names [join [concat $corner [string map {= _} $at]] _]
+}
+set report [expr {$argv eq "-report"}]
+if {$report} {
+    set argv {}
 }
 foreach name $argv {
     if {$name ni $names} {
@@ -56,7 +60,7 @@ set runs {}
 foreach case $cases name $names {
     lassign $case corner at label
     set folder [file join build lock_full $name]
-    if {[llength $argv] && $name ni $argv} {
+    if {$report || ([llength $argv] && $name ni $argv)} {
         lappend runs [list $case $folder {}]
         continue
     }
@@ -136,7 +140,9 @@ puts $out "cycles. A case that failed is listed with its failure."
 puts $out ""
 puts $out "The results of the last run of each case are given in the following table, with the commit that it"
 puts $out "ran on. The lock offset is the REF-to-DIV offset in lock, DIV leading. The CPU time is the analysis time"
-puts $out "that ngspice reports, fits included, and grows when more runs share the machine than it has cores."
+puts $out "that ngspice reports, fits included, and depends on the load of the machine: the typical case took"
+puts $out "2176 s with few other runs and about 4000 s with all eight cores busy. The table does not judge the"
+puts $out "figures, and the specification's limits apply at the three corners."
 puts $out ""
 puts $out ".. list-table::"
 puts $out "   :header-rows: 1"
