@@ -2,24 +2,28 @@
 # crossings.tcl   block benches at the corner crossings
 # ============================================================================
 
-# Usage: tclsh bench/crossings.tcl ?-config FILE? ?-out FILE? ?-jobs N? BENCH...
+# Usage: tclsh bench/crossings.tcl ?-config FILE? ?-out FILE? ?-jobs N? ?-saved BENCH? BENCH...
+# A bench given with -saved is not run; its rows are read from what signoff
+# printed in its last run, kept beside its output folders.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set config signoff/terlok.toml
 set output doc/crossings.rst
 set jobs 1
 set benches {}
+set saved {}
 while {[llength $argv]} {
     set argv [lassign $argv word]
     switch -- $word {
         -config { set argv [lassign $argv config] }
         -out    { set argv [lassign $argv output] }
         -jobs   { set argv [lassign $argv jobs] }
+        -saved  { set argv [lassign $argv bench]; lappend benches $bench; lappend saved $bench }
         default { lappend benches $word }
     }
 }
 if {![llength $benches]} {
-    puts stderr "usage: tclsh bench/crossings.tcl ?-config FILE? ?-out FILE? ?-jobs N? BENCH..."
+    puts stderr "usage: tclsh bench/crossings.tcl ?-config FILE? ?-out FILE? ?-jobs N? ?-saved BENCH? BENCH..."
     exit 2
 }
 if {![string is integer -strict $jobs] || $jobs < 1} {
@@ -50,7 +54,21 @@ file mkdir [file join build crossings]
 set queue {}
 foreach bench $benches {
     foreach {name options} $crossings {
-        lappend queue [list $bench $name $options]
+        if {$bench ni $saved} {
+            lappend queue [list $bench $name $options]
+            continue
+        }
+        set path [file join build crossings ${bench}_$name.out]
+        if {![file exists $path]} {
+            error "no saved output of $bench at $name ($path)"
+        }
+        set in [open $path]
+        set status($bench,$name) [gets $in]
+        set text($bench,$name) [read $in]
+        close $in
+        if {![string is integer -strict $status($bench,$name)]} {
+            error "$path does not begin with an exit code"
+        }
     }
 }
 
@@ -82,6 +100,10 @@ proc collect {pipe bench name} {
         set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
     }
     set ::status($bench,$name) $status
+    set out [open [file join build crossings ${bench}_$name.out] w]
+    puts $out $status
+    puts -nonewline $out $::text($bench,$name)
+    close $out
     incr running -1
     incr done
     puts "finished $bench at $name (exit $status)"
