@@ -72,6 +72,21 @@ foreach bench $benches {
     }
 }
 
+# The commit of the runs, kept for tables built from saved output
+set commitFile [file join build crossings commit.txt]
+if {[llength $queue]} {
+    set out [open $commitFile w]
+    puts $out "[exec git rev-parse --short HEAD][expr {[exec git status --porcelain --untracked-files=no] ne {} ? " with changes" : ""}],\
+        [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -timezone :UTC] UTC"
+    close $out
+}
+if {![file exists $commitFile]} {
+    error "no record of the commit of the saved runs ($commitFile)"
+}
+set in [open $commitFile]
+set commit [string trim [read $in]]
+close $in
+
 set running 0
 set done 0
 proc start {} {
@@ -176,7 +191,7 @@ puts $out "TERLOK corner crossings"
 puts $out "=========================="
 puts $out ""
 puts $out "Each bench below was run once with ``signoff sim`` on the schematic netlists at the crossings of the"
-puts $out "specification's ranges. The crossings are the following."
+puts $out "specification's ranges, at commit $commit. The crossings are the following."
 puts $out ""
 puts $out [rule $crossingWidths]
 puts $out [line $crossingWidths {Crossing {signoff sim options}}]

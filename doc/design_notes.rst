@@ -156,7 +156,10 @@ the detector keeps both latches armed, so neither cell needs a preset at the ope
 operating-point bench (coreop) runs the whole core with LOOP_EN low and RST held at N = 20, 24 and 26 with
 only V_RST, VC, VI and the oscillator preset. C_C and C_I float while S_P, S_I and HOLD are off, so the deck
 sets a shunt of 10 GΩ on every node, as the loop bench does. With the divider held by RST it converges at N = 20,
-24 and 26 at tt, ss_hot and ff_cold and at both crossings (ss at −40 C, ff at 125 C and 0.665 V).
+24 and 26 at tt, ss_hot and ff_cold and at ff with 125 C and 0.665 V. At N = 24 it fails at ss with −40 C and at
+both crossings of the passives against the process in ``make crossings`` at commit 5ee6063 (singular matrix at
+the detector's dummy device and at a switch of the filter, then a time step too small), although a hand run at
+ss with −40 C had converged during design. This is open.
 
 The loop bench presets V_RST, VC and VI, and starts the bias and oscillator from their settled node voltages,
 CK among them, because the ring has no DC state of its own and needs that kick to start. The switch timing
@@ -443,7 +446,8 @@ part of the IP).
   gmin, and leaving S_P or S_I free did not help. A 100 MΩ shunt with a larger gmin converged, but leaks 6 nA
   from every node, which would move the 1 pF filter nodes by about 1 mV over a run, and skipping the operating
   point leaves the bias without a start. The idle state of the switch timing and the reset state of the divider
-  (sections 1.2 and 1.6) closed it, and the coreop bench now converges at every corner and both crossings.
+  (sections 1.2 and 1.6) closed it at the three corners. The coreop bench still fails at N = 24 at three of
+the four crossings (section 1.6).
 * At ff_cold the loop locks (0.527 ps over the last eight cycles) but the offset first moves 24 ps further from
   lock over four cycles (512.9 to 537.3 ps), so the preset control voltage is off at that corner, as it was at tt
   before the settled start. The cause was the early S_P of the next item.
@@ -562,3 +566,32 @@ locked from both, and the slow-start run starts one band below the band that the
   about 50 ns, it read 0.19 V, and the settled run of the long lock case at that crossing, preset from it,
   found the ring 3.6 % slow and no VC that reached the target. The fit now runs twice as long, up to 180 ns,
   while VRING still moves by more than 2 mV over its last 8 ns.
+
+2.11 Corner crossings and the detector gain
+-------------------------------------------
+
+The forty-cycle lock on transistors (``make lock-full``, ``doc/lock_full.rst``) and the model bench were run at
+the two crossings besides the three corners. The loop settles at all five, but the detector gain follows IB_PD, which
+the bias block mirrors from its beta-multiplier core. That current rises with temperature and falls with the
+resistors, and C_P follows the capacitors, so K_PD = IB_PD / C_P holds within 5 % at the three corners, where
+temperature and the passives cancel, and not at the crossings. The fitted gain is 0.33 mV/ps at ss with −40 C,
+0.56 to 0.59 mV/ps at the corners and about 1.0 mV/ps at ff with 125 C and 0.665 V.
+
+The figures that follow are schematic runs by ``signoff sim``: the forty-cycle runs at commit 3c7de3d (894e043
+for ff with 125 C), the model bench at 7728f38 and the swctl bench of ``make crossings`` at 5ee6063. The circuits
+are the same in all of them.
+
+* At ss with −40 C the loop locks with REF 849 ps after DIV, because the precharged C_P must droop by
+  V_RST − VC at the lower gain. LKW ends 844 ps after DIV there (swctl bench at that crossing), so the model
+  bench's cold start never raises LOCK and the controller ends in CAL_FAIL after its retry. The loop is
+  also 40 % slower (model bandwidth 9.7 to 10.3 MHz), and the forty-cycle run ends with a lock error of 1.09 ps
+  where the corners give 0.15 to 0.53 ps. This is open. The cause is the detector current's temperature
+  coefficient, so the fix belongs there (a current that holds over temperature, or one set against REF by a
+  switched capacitor) rather than in a wider LKW, which would let a larger slip pass as lock.
+* At ff with 125 C and 0.665 V the loop locks with REF 270 ps after DIV, the model bandwidth is 23.2 MHz against
+  the limit of 25 MHz, and the cold start locks in 2.51 µs.
+* The clkbuf bench's operating point at ff_cold with the passives at +15 % converged once the bench repeated a
+  time-step stop with the 1 GΩ shunt.
+* The vmid bench met both its rows at the crossings, but signoff did not judge the VRING excursion of 0.02 mV
+  against its 1 mV limit, reading so small a figure as a unit slip. The bench now declares that figure as
+  printed in mV.

@@ -169,8 +169,9 @@ ff at 125 C and 0.665 V). The findings and what now covers them are listed below
        state 5. The loop deck presets only V_RST, VC, VI and the settled bias and oscillator nodes, CK among
        them, because the ring has no DC state of its own.
      - coreop bench at N = 20, 24 and 26 with no preset on S_R, S_P, S_I or VP: converges at tt, ss_hot,
-       ff_cold and both crossings (row core_operating_point). divider bench operating point without a shunt
-       (row divider_reset_state). loop bench at the three corners.
+       ff_cold and at ff with 125 C and 0.665 V (row core_operating_point), and fails at N = 24 at ss with
+       −40 C and at both passive crossings (make crossings, listed). divider bench operating point without a
+       shunt (row divider_reset_state). loop bench at the three corners.
    * - L2
      - At ff_cold the offset moved 24 ps away from lock over four cycles before settling.
      - B
@@ -215,8 +216,9 @@ ff at 125 C and 0.665 V). The findings and what now covers them are listed below
      - V_X is the sum of two threshold differences of NMOS flavours, flat within about 1 mV over process,
        temperature and rscale. V_RST stays at 0.60 V. The vco bench takes its window floor from a first run of
        bands 0 and 15, and no bench keys a setting on the corner's name.
-     - make crossings (doc/crossings.rst) for the startup, vco, clkbuf and vmid benches. The clkbuf bench fails
-       its operating point at ff_cold with the passives at +15 % (listed).
+     - make crossings (doc/crossings.rst) for every block bench, and make lock-full (doc/lock_full.rst) at both
+       crossings. At ss with −40 C the detector gain falls to 0.33 mV/ps, the loop locks 5 ps past the end
+       of LKW and the model's lock flag never rises (listed).
    * - L7
      - V_MID was a tap of V_REG's feedback divider. C_I and C_C switched onto it at 50 mV raised V_REG by 57 mV
        and VRING by 50 mV at ss_hot, and V_REG took over 150 ns to recover.

@@ -62,47 +62,46 @@ The registers are listed below.
 The figures below are simulations of the ten cells on transistors (schematic netlists with wire loads) and of the
 behavioural loop model, at the three corners of the locked limits: tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C,
 passives +15 %) and ff_cold (0.735 V, −40 C, passives −15 %). Unless a figure is marked, it comes from the
-sign-off run of `.ci/run` on a clean clone of commit be136df (run B, 16:47 to 17:29, 42 minutes on eight
-cores). At ss_hot the model and loop benches of run B stopped in their oscillator fit (an operating point that
-failed with a time step too small), so their ss_hot figures, marked A, come from the sign-off run of commit
-a938ac7 (run A, 44 minutes), whose fits differed only in how two fit decks converge. The fit was then made to
-repeat a stopped sweep with a second shunt, and that change was checked with the fits alone at the three
-corners, not with a whole sign-off run. Runs A and B both ended SIGNOFF FAIL on those fit stops, and every
-other item in them passed or is on the pending list. A figure in parentheses is printed but not judged at that
-corner.
+sign-off run of `.ci/run` on a clean clone of commit 5ee6063 (run C, 21:06 to 22:03 UTC, 57 minutes on eight
+cores), which ended SIGNOFF OPEN with exit 0: every item passed except those on the pending list. A figure in
+parentheses is printed but not judged at that corner.
 
 The loop bench uses the two-run form of the specification, because one run of forty reference cycles with every
 cell on transistors takes about 40 minutes of CPU a corner. The settling run covers forty cycles with the
 oscillator and dividers behavioural, fitted at the corner, and the detector, filter, switch timing and bias on
-transistors. The transistor run covers twelve cycles with all ten cells on transistors, started at the settled
-preset with a phase error of 39 ps. The model is started from the same point. The locked rows are listed below.
+transistors. The transistor run covers twelve cycles with all ten cells on transistors, started in lock (the
+settled preset, with V_RST at its level under the precharge load in the settling run) with a phase error of
+39 ps. The model is started from the same point. The locked rows are listed below.
 
 | row | limit | tt | ss_hot | ff_cold | run and source |
 |---|---|---|---|---|---|
 | lowest frequency of any band (GHz) | ≤ 5.0 | 3.82 | 3.06 | 4.64 | vco, schematic |
 | highest frequency of any band (GHz) | ≥ 6.5 | 9.16 | 7.28 | 11.40 | vco, schematic |
 | least overlap of adjacent bands (%) | ≥ 2 | 10.83 | 10.18 | 10.70 | vco, schematic |
-| phase error at the first comparison (ps) | ≥ 30 | 49.21 | 56.51 (A) | 48.30 | loop, settling run |
-| spread of the REF-to-DIV offset, last 8 cycles (ps) | ≤ 1 | 0.374 | 0.208 (A) | 0.481 | loop, settling run |
-| power in lock (mW) | ≤ 20 at tt | 1.002 | (0.949, A) | (1.113) | loop, transistor run, last 4 cycles |
-| reference spur (dBc) | ≤ −35 at ss_hot | (−43.4) | −50.2 (A) | (−36.8) | loop, transistor run, last 4 cycles |
-| model against transistors, phase step (%) | ≤ 20 | 15.97 | **25.55 (A), missed** | 13.39 | loop, model and transistor run |
-| loop bandwidth, largest of N = 20, 24, 26 (MHz) | ≤ 25 | 15.43 | 16.73 (A) | 15.21 | model |
-| cold start to lock flag (µs) | ≤ 3 | 2.515 | 2.507 (A) | 2.519 | model, controller co-simulated |
-| monitor reading in lock, distance from 1,024 | ≤ 1 | 0 | 0 (A) | 0 | model, controller co-simulated |
-| monitor flags in lock | 0 | 0 | 0 (A) | 0 | model, controller co-simulated |
-| windows from a 1 % offset to the flag | ≤ 2 | 1 | 1 (A) | 1 | model, controller co-simulated |
+| phase error at the first comparison (ps) | ≥ 30 | 46.68 | 56.45 | 48.29 | loop, settling run |
+| spread of the REF-to-DIV offset, last 8 cycles (ps) | ≤ 1 | 0.326 | 0.211 | 0.480 | loop, settling run |
+| power in lock (mW) | ≤ 20 at tt | 0.990 | (0.949) | (1.113) | loop, transistor run, last 4 cycles |
+| reference spur (dBc) | ≤ −35 at ss_hot | (−42.8) | −43.0 | (−36.1) | loop, transistor run, last 4 cycles |
+| model against transistors, phase step (%) | ≤ 20 | 12.64 | 9.47 | 17.05 | loop, model and transistor run |
+| loop bandwidth, largest of N = 20, 24, 26 (MHz) | ≤ 25 | 15.59 | 16.73 | 15.22 | model |
+| cold start to lock flag (µs) | ≤ 3 | 2.515 | 2.507 | 2.519 | model, controller co-simulated |
+| monitor reading in lock, distance from 1,024 | ≤ 1 | 0 | 0 | 0 | model, controller co-simulated |
+| monitor flags in lock | 0 | 0 | 0 | 0 | model, controller co-simulated |
+| windows from a 1 % offset to the flag | ≤ 2 | 1 | 1 | 1 | model, controller co-simulated |
 | failed checks of the logic bench, cases run | 0, ≥ 10 | 0, 20 | | | logic, Verilator |
 | outputs unknown after reset | 0 | 0 | | | reset, Icarus |
 | jitter, mismatch, supply, controller flow | | | | | not built, listed |
 
 The spur is taken from the time error of the CLK_OUT edges over the last four cycles of the transistor run, fitted
 by a quadratic edge grid together with the tones at one to three times f_REF, so that the slow settling of the
-loop is not read as a spur. The forty-cycle transistor run at tt (`make lock-full`, by hand) gave −53.5 dBc. The
-model misses the transistors at ss_hot because the transistor loop undershoots to −15.5 ps after the step while
-the model reaches −8.8 ps, and it stays on the pending list.
+loop is not read as a spur. The forty-cycle runs on transistors give −54.1, −43.9 and −58.3 dBc (below).
 
-The project's own rows, from the same runs, are listed below.
+The model's response to the phase step agrees with the transistors' within 20 % at every corner since the
+transistor run starts from the loaded V_RST. Started from its unloaded level, V_RST fell by 10 mV over the
+first five cycles, which moved the lock point by about 15 ps and gave 25.6 % at ss_hot in an earlier sign-off
+run.
+
+The project's own rows, from the same run, are listed below.
 
 | row | limit | tt | ss_hot | ff_cold | run and source |
 |---|---|---|---|---|---|
@@ -113,31 +112,50 @@ The project's own rows, from the same runs, are listed below.
 | shortest LKW over N = 20, 24, 26 (ps) | ≥ 650 | 722.5 | 704.8 | 734.7 | swctl, schematic |
 | divider recovery from 0 V or the worst state (CK2 cycles) | ≤ 12 | 11 | 11 | 11 | divider, schematic |
 | divider ratio and reset state | 1, 1 | 1, 1 | 1, 1 | 1, 1 | divider, schematic |
-| EN to VRING within 1 % (ns) | ≤ 64 | 20.3 | 26.7 | 19.8 | startup, schematic |
+| EN to VRING within 1 % (ns) | ≤ 64 | 20.32 | 26.68 | 19.76 | startup, schematic |
 | VRING excursion when HOLD closes (mV) | ≤ 1 | 0.022 | 0.008 | 0.037 | vmid, schematic |
 | V_MID settling after HOLD (ns) | ≤ 16 | 1.39 | 7.41 | 2.76 | vmid, schematic |
-| first two corrections toward lock | 1 | 1 | 1 (A) | 1 | loop, transistor run |
-| 24 CK cycles in every DIV cycle | 1 | 1 | 1 (A) | 1 | loop, transistor run |
-| cold start to phase settled within 1 ps over 8 cycles (µs) | ≤ 3 | 2.514 | 2.506 (A) | 2.594 | model |
+| first two corrections toward lock | 1 | 1 | 1 | 1 | loop, transistor run |
+| 24 CK cycles in every DIV cycle | 1 | 1 | 1 | 1 | loop, transistor run |
+| cold start to phase settled within 1 ps over 8 cycles (µs) | ≤ 3 | 2.490 | 2.506 | 2.582 | model |
 
-The loop bench took 2248, 2254 (A) and 2229 s of CPU at tt, ss_hot and ff_cold, and the model bench 1184, 1165 (A)
-and 1106 s. The two-run loop bench is therefore about as long as the single forty-cycle run (2176 s at tt with its
-fits), because its fits take about 750 s and its settling run still holds the detector, filter, switch timing and
-bias on transistors. It saves no time yet, and it stands on the pending list. The sign-off runs took 42 and 44
-minutes of wall time on eight cores.
+In run C the loop bench took 3072, 3117 and 3048 s of CPU at tt, ss_hot and ff_cold (fits about 900 s,
+settling run about 1320 s, transistor run about 680 s), and the model bench 1387, 1400 and 1287 s. The same
+loop benches took 2440 to 2580 s in runs by `signoff sim` with fewer runs sharing the machine, and the earlier
+sign-off runs of commits a938ac7 and be136df took 44 and 42 minutes. The two-run loop bench is therefore about as long as the single forty-cycle
+run, because its fits and its settling run, which holds the detector, filter, switch timing and bias on
+transistors, take most of its time. It saves no time yet, and it stands on the pending list. Run C's 57 minutes
+are nearly twice the specification's aim of 30 minutes.
 
-The runs outside CI are recorded as follows. `make lock-full` has run at tt only: forty cycles with every cell on
-transistors gave an initial error of 44.4 ps, a lock error of 0.562 ps, 0.99 mW, −53.5 dBc and 2176 s of CPU; the
-other corners and the crossings are listed. `make crossings` (`doc/crossings.rst`) has run the startup, vco,
-clkbuf and vmid benches at ss with −40 C, ff with 125 C and 0.665 V, and the passives against the process. Every
-range, overlap and start-up row holds there, and the clkbuf bench fails its operating point at ff_cold with the
-passives at +15 % (listed). The coreop bench converged at N = 20, 24 and 26 at both temperature crossings in a
-hand run of `signoff sim`.
+The runs outside CI are recorded as follows. `make lock-full` (`doc/lock_full.rst`) ran forty reference cycles
+with every cell on transistors at the three corners and both crossings, at commits 894e043 and 3c7de3d, whose
+circuits are those of run C. The loop settles in every case, and the table below gives the main figures.
+
+| case | initial error (ps) | lock error (ps) | power (mW) | spur (dBc) | lock offset (ps) |
+|---|---|---|---|---|---|
+| tt | 44.06 | 0.531 | 0.990 | −54.1 | 515.0 |
+| ss_hot | 52.16 | 0.500 | 0.949 | −43.9 | 540.5 |
+| ff_cold | 47.45 | 0.147 | 1.113 | −58.3 | 408.1 |
+| ss at −40 C | 33.85 | 1.090 | 0.697 | −54.0 | 849.1 |
+| ff at 125 C and 0.665 V | 53.23 | 0.005 | 1.346 | −38.8 | 269.6 |
+
+At ss with −40 C the detector gain falls to 0.33 mV/ps (0.56 to 0.59 mV/ps at the corners), because the
+detector current comes from the bias block's beta-multiplier core, which rises with temperature and falls with
+the resistors. The loop then locks with REF 849 ps after DIV, 5 ps past the end of LKW at that crossing, its
+forty-cycle lock error is 1.09 ps, and in the model bench there (commit 7728f38) the lock flag never rises and
+the controller ends in CAL_FAIL. This stands on the pending list. At ff with 125 C and 0.665 V the model's
+bandwidth is 23.2 MHz and the cold start locks in 2.51 µs.
+
+`make crossings` (`doc/crossings.rst`) ran all nine block benches at ss with −40 C, at ff with 125 C and 0.665 V,
+and with the passives at −15 % at ss_hot and +15 % at ff_cold, at commit 5ee6063. Of the 36 runs, 33 met every
+row. The band range and overlap hold at every crossing (least overlap 7.96 % at ff with 125 C), and the clkbuf
+bench now converges with the passives at +15 %. The coreop bench fails its operating point at N = 24 at ss with
+−40 C and at both passive crossings, while N = 20 and 26 converge there. This is on the pending list.
 
 No figure comes from an extracted layout, and no jitter figure is given. The plots in `doc/plots/` are the band
-tuning curves of run A (`tuning.png`, drawn by `doc/plots/tuning.tcl` from the vco bench logs) and the lock
-transients of the forty-cycle run at tt and of the ss_hot runs of the loop bench during design (`lock_*.png`,
-drawn by `doc/plots/lock.tcl`).
+tuning curves of sign-off run A of commit a938ac7 (`tuning.png`, drawn by `doc/plots/tuning.tcl` from the vco
+bench logs), the lock transient of the forty-cycle run at tt (`lock_tt_full.png`) and the settling and transistor
+runs of the loop bench at ss_hot, commit 06af616 (`lock_ss_hot_*.png`), drawn by `doc/plots/lock.tcl`.
 
 ## 4 Setting up
 
