@@ -145,8 +145,8 @@ the operating point. They hold the prescaler with RST low, under the same shunt.
 shunt of 1 GΩ because the detector leaves a node with no DC path. No shunt acts in the transient beyond that
 leakage.
 
-The oscillator fit and the clkbuf bench repeat a run once with 1 GΩ when it stops on a time step too small
-with 10 GΩ. Each shunt fails one case that the other passes: the fit's band sweep at ff_cold stops at a band
+The oscillator fit, the clkbuf bench and the loop decks repeat a run once with 1 GΩ when it stops on a time
+step too small with 10 GΩ. Each shunt fails one case that the other passes: the fit's band sweep at ff_cold stops at a band
 change with 10 GΩ, its operating point at ss_hot fails with 1 GΩ, and the clkbuf bench's operating point at
 ff_cold with the passives at +15 % fails with 10 GΩ and converges with 1 GΩ. Any other failure stands, and
 the log names the repeat.
@@ -447,7 +447,7 @@ part of the IP).
   from every node, which would move the 1 pF filter nodes by about 1 mV over a run, and skipping the operating
   point leaves the bias without a start. The idle state of the switch timing and the reset state of the divider
   (sections 1.2 and 1.6) closed it at the three corners. The coreop bench still fails at N = 24 at three of
-the four crossings (section 1.6).
+  the four crossings (section 1.6).
 * At ff_cold the loop locks (0.527 ps over the last eight cycles) but the offset first moves 24 ps further from
   lock over four cycles (512.9 to 537.3 ps), so the preset control voltage is off at that corner, as it was at tt
   before the settled start. The cause was the early S_P of the next item.
@@ -583,7 +583,7 @@ are the same in all of them.
 
 * At ss with −40 C the loop locks with REF 849 ps after DIV, because the precharged C_P must droop by
   V_RST − VC at the lower gain. LKW ends 844 ps after DIV there (swctl bench at that crossing), so the model
-  bench's cold start never raises LOCK and the controller ends in CAL_FAIL after its retry. The loop is
+  bench's cold start never raises LOCK, and CAL_FAIL rises at 6.54 µs. The loop is
   also 40 % slower (model bandwidth 9.7 to 10.3 MHz), and the forty-cycle run ends with a lock error of 1.09 ps
   where the corners give 0.15 to 0.53 ps. This is open. The cause is the detector current's temperature
   coefficient, so the fix belongs there (a current that holds over temperature, or one set against REF by a
@@ -595,3 +595,6 @@ are the same in all of them.
 * The vmid bench met both its rows at the crossings, but signoff did not judge the VRING excursion of 0.02 mV
   against its 1 mV limit, reading so small a figure as a unit slip. The bench now declares that figure as
   printed in mV.
+* The first partial rerun of ``make lock-full`` wrote each case's commit record into the case's output folder
+  before starting ``signoff sim``, which refused a folder holding files it had not written, so both cases
+  ended at once with no figures. The record now sits beside the folder.

@@ -98,8 +98,8 @@ loop is not read as a spur. The forty-cycle runs on transistors give −54.1, �
 
 The model's response to the phase step agrees with the transistors' within 20 % at every corner since the
 transistor run starts from the loaded V_RST. Started from its unloaded level, V_RST fell by 10 mV over the
-first five cycles, which moved the lock point by about 15 ps and gave 25.6 % at ss_hot in an earlier sign-off
-run.
+first five cycles, which moved the lock point by about 15 ps and gave 25.6 % at ss_hot in the sign-off run of
+commit a938ac7.
 
 The project's own rows, from the same run, are listed below.
 
@@ -122,14 +122,17 @@ The project's own rows, from the same run, are listed below.
 In run C the loop bench took 3072, 3117 and 3048 s of CPU at tt, ss_hot and ff_cold (fits about 900 s,
 settling run about 1320 s, transistor run about 680 s), and the model bench 1387, 1400 and 1287 s. The same
 loop benches took 2440 to 2580 s in runs by `signoff sim` with fewer runs sharing the machine, and the earlier
-sign-off runs of commits a938ac7 and be136df took 44 and 42 minutes. The two-run loop bench is therefore about as long as the single forty-cycle
-run, because its fits and its settling run, which holds the detector, filter, switch timing and bias on
-transistors, take most of its time. It saves no time yet, and it stands on the pending list. Run C's 57 minutes
+sign-off runs of commits a938ac7 and be136df took 44 and 42 minutes. The CPU time counts the runs that
+finished, so a run stopped on a time step and repeated with the 1 GΩ shunt (the oscillator fit and the first
+settled run at ff_cold) adds only its repeat. The two-run loop bench is therefore about as long as the single
+forty-cycle run, because its fits and its settling run, which holds the detector, filter, switch timing and
+bias on transistors, take most of its time. It saves no time yet, and it stands on the pending list. Run C's 57 minutes
 are nearly twice the specification's aim of 30 minutes.
 
 The runs outside CI are recorded as follows. `make lock-full` (`doc/lock_full.rst`) ran forty reference cycles
 with every cell on transistors at the three corners and both crossings, at commits 894e043 and 3c7de3d, whose
-circuits are those of run C. The loop settles in every case, and the table below gives the main figures.
+circuits are those of run C. The loop settles in every case, and the table below gives the main figures
+(schematic).
 
 | case | initial error (ps) | lock error (ps) | power (mW) | spur (dBc) | lock offset (ps) |
 |---|---|---|---|---|---|
