@@ -10,7 +10,7 @@ COSIM    := build/cosim/terlok_ctrl_cosim.so
 XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile design/xschemrc
 
 .PHONY: all lock build netlists osdi cosim test unit logic reset logic-lint \
-        crossings lock-full clean
+        crossings lock-full wire-report clean
 
 all: lock
 
@@ -86,6 +86,11 @@ crossings: build
 # about 40 minutes of CPU a case, into doc/lock_full.rst
 lock-full: build
 	tclsh bench/lock_full.tcl
+
+# vco, loop and supply benches at the three corners with the wire loads at
+# one and two times, into doc/wire_report.rst
+wire-report: build
+	tclsh bench/wire_report.tcl -jobs 3
 
 clean:
 	rm -rf build

@@ -566,6 +566,7 @@ proc core::model {start fits error cycles} {
 # ----------------------------------------------------------------------------
 
 proc core::loop {fits} {
+    variable fRef
     variable checkCycles
     variable settleCycles
     variable lastCycles
@@ -625,6 +626,11 @@ proc core::loop {fits} {
         ::run::figure model_error_pct $modelError %.2f
     }
     ::run::figure check_initial_error_ps [expr {$checkError * 1e12}] %.2f
+
+    # Lock needs REF inside LKW, which closes lkw_end VCO cycles after DIV
+    set lkwEnd [expr {[dict get $fits lkw_end] / ($ratio * $fRef)}]
+    ::run::figure lock_offset_ps [expr {$lock * 1e12}] %.2f
+    ::run::figure lkw_margin_ps [expr {($lkwEnd - $lock) * 1e12}] %.2f
     ::run::figure preset_band [dict get $start band] %d
     ::run::figure preset_vc [dict get $start vc] %.4f
     ::run::figure preset_error_pct [expr {100.0 * [dict get $start preset_error]}] %.3f

@@ -1,0 +1,155 @@
+# ============================================================================
+# wire_report.tcl   margins at one and two times the wire loads
+# ============================================================================
+# Usage: tclsh bench/wire_report.tcl ?-jobs N? ?-report? ?RUN...?
+# A run is BENCH_CORNER_xSCALE (vco_tt_x2, loop_ss_hot_x1, ...). Without
+# names every run starts; with names only those, and the table takes the
+# others from their last saved output. -report starts none.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench lib wire.tcl]
+
+set config  signoff/terlok.toml
+set output  doc/wire_report.rst
+set jobs    3
+set report  0
+set chosen  {}
+while {[llength $argv]} {
+    set argv [lassign $argv word]
+    switch -- $word {
+        -jobs   { set argv [lassign $argv jobs] }
+        -report { set report 1 }
+        default { lappend chosen $word }
+    }
+}
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    puts stderr "-jobs takes a positive count, not $jobs"
+    exit 2
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+set benches {vco loop supply}
+set corners {tt ss_hot ff_cold}
+set scales  {1 2}
+
+set names {}
+foreach bench $benches {
+    foreach corner $corners {
+        foreach scale $scales {
+            lappend names [wire::run_name $bench $corner $scale]
+        }
+    }
+}
+foreach name $chosen {
+    if {$name ni $names} {
+        error "no run $name; the runs are [join $names {, }]"
+    }
+}
+
+cd $root
+set folder [file join build wire]
+file mkdir $folder
+set queue {}
+if {!$report} {
+    foreach name $names {
+        if {![llength $chosen] || $name in $chosen} {
+            lappend queue $name
+        }
+    }
+}
+
+set running 0
+set done 0
+proc start {} {
+    global queue running folder config
+    if {![llength $queue]} return
+    set queue [lassign $queue name]
+    lassign [wire::split_name $name] bench corner scale
+    set out [file join $folder $name]
+    file delete -force $out
+    set commit [open $out.commit w]
+    puts $commit "[exec git rev-parse --short HEAD][expr {[exec git status --porcelain --untracked-files=no] ne {} ? " with changes" : ""}],\
+        [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -timezone :UTC] UTC"
+    close $commit
+    set command [list signoff sim $config $bench --corner $corner --at wire_scale=$scale --out $out]
+    set pipe [open "|$command 2>@1" r]
+    fconfigure $pipe -blocking 0
+    set ::text($name) {}
+    fileevent $pipe readable [list collect $pipe $name]
+    incr running
+    puts "started $name"
+}
+
+proc collect {pipe name} {
+    global running done folder
+    append ::text($name) [read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [lindex [dict get $options -errorcode] 0]
+        set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
+    }
+    set out [open [file join $folder $name.out] w]
+    puts $out $status
+    puts -nonewline $out $::text($name)
+    close $out
+    incr running -1
+    incr done
+    puts "finished $name (exit $status)"
+    start
+}
+
+for {set i 0} {$i < $jobs} {incr i} {
+    start
+}
+while {$running > 0} {
+    vwait done
+}
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+# A run never made, or one that printed no figures, stands in the table as
+# such and makes the script exit 1.
+
+set missing 0
+foreach name $names {
+    set saved [file join $folder $name.out]
+    set commitFile [file join $folder $name.commit]
+    if {![file exists $saved] || ![file exists $commitFile]} {
+        set result($name) [dict create status none figures {} commit {}]
+        incr missing
+        continue
+    }
+    lassign [wire::split_name $name] bench
+    set in [open $saved]
+    set status [gets $in]
+    set text [read $in]
+    close $in
+    set in [open $commitFile]
+    set commit [string trim [read $in]]
+    close $in
+    if {[catch {wire::figures $bench $text} figures]} {
+        puts "$name: $figures"
+        set figures {}
+        incr missing
+    }
+    set result($name) [dict create status $status figures $figures commit $commit]
+}
+
+set out [open $output w]
+puts -nonewline $out [wire::document [array get result] $corners]
+close $out
+
+set failed 0
+foreach name $names {
+    if {[dict get $result($name) status] ni {0 none}} {
+        incr failed
+    }
+}
+puts "[llength $names] runs, $failed exited non-zero, $missing without figures; table in $output"
+exit [expr {$failed + $missing > 0}]
