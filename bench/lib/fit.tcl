@@ -375,7 +375,10 @@ proc fit::swctl {} {
     set edge 17e-12
     set release [expr {16 * $period}]
     set loopOn [expr {$release + 24 * $period}]
-    set stop [expr {$release + (2 * $ratio + 16) * $period}]
+    # The run ends about 16 cycles after the third DIV edge, so the S_I fall
+    # before the next S_P falls inside it for S_P up to 2 ns after DIV. Ending
+    # 8 cycles earlier missed it at ss_hot with doubled wire loads.
+    set stop [expr {$release + (3 * $ratio) * $period}]
     set select [expr {$ratio - 20}]
     set waves [file join [run::folder] fit_swctl.txt]
     set values [dict create \
