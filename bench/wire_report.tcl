@@ -1,10 +1,12 @@
 # ============================================================================
 # wire_report.tcl   margins at one and two times the wire loads
 # ============================================================================
-# Usage: tclsh bench/wire_report.tcl ?-jobs N? ?-report? ?RUN...?
+# Usage: tclsh bench/wire_report.tcl ?-jobs N? ?-report? ?-baseline DIR? ?RUN...?
 # A run is BENCH_CORNER_xSCALE (vco_tt_x2, loop_ss_hot_x1, ...). Without
 # names every run starts; with names only those, and the table takes the
-# others from their last saved output. -report starts none.
+# others from their last saved output. -report starts none. -baseline takes
+# the runs at one times the wire loads from the folder of a whole sign-off
+# run (build/signoff/terlok of a clone), whose commit is the clone's.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench lib wire.tcl]
@@ -14,11 +16,13 @@ set output  doc/wire_report.rst
 set jobs    3
 set report  0
 set chosen  {}
+set baseline {}
 while {[llength $argv]} {
     set argv [lassign $argv word]
     switch -- $word {
         -jobs   { set argv [lassign $argv jobs] }
         -report { set report 1 }
+        -baseline { set argv [lassign $argv baseline] }
         default { lappend chosen $word }
     }
 }
@@ -117,7 +121,30 @@ while {$running > 0} {
 # such and makes the script exit 1.
 
 set missing 0
+if {$baseline ne {}} {
+    set clone [file normalize [file join $baseline .. .. ..]]
+    set baseCommit "[exec git -C $clone rev-parse --short HEAD], sign-off run in [file tail $clone]"
+}
 foreach name $names {
+    lassign [wire::split_name $name] bench corner scale
+    if {$baseline ne {} && $scale == 1} {
+        set log [file join $baseline spec $bench $corner command.log]
+        if {![file exists $log]} {
+            set result($name) [dict create status none figures {} commit $baseCommit]
+            incr missing
+            continue
+        }
+        set in [open $log]
+        set text [read $in]
+        close $in
+        if {[catch {wire::logged_figures $text} figures]} {
+            puts "$name: $figures"
+            set figures {}
+            incr missing
+        }
+        set result($name) [dict create status 0 figures $figures commit $baseCommit]
+        continue
+    }
     set saved [file join $folder $name.out]
     set commitFile [file join $folder $name.commit]
     if {![file exists $saved] || ![file exists $commitFile]} {
@@ -125,7 +152,6 @@ foreach name $names {
         incr missing
         continue
     }
-    lassign [wire::split_name $name] bench
     set in [open $saved]
     set status [gets $in]
     set text [read $in]

@@ -48,6 +48,24 @@ proc wire::figures {bench text} {
     error "no summary line of $bench in the output"
 }
 
+# Figures of a bench's own log, printed as "name = value" lines
+# A sign-off run keeps each bench's log, so a run at one times the wire
+# loads can come from there.
+proc wire::logged_figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^([a-z_0-9]+) = (\S+)$} [string trim $line] -> name value]} continue
+        if {![string is double -strict $value]} {
+            error "unreadable figure \"[string trim $line]\""
+        }
+        dict set figures $name $value
+    }
+    if {![dict size $figures]} {
+        error "no figures in the log"
+    }
+    return $figures
+}
+
 # Margin to a limit, positive where the figure meets it
 proc wire::margin {sense limit value} {
     if {![string is double -strict $value] || ![string is double -strict $limit]} {
@@ -76,6 +94,9 @@ proc wire::cell {results name figure} {
     }
     if {[dict get $result status] eq "none"} {
         return "not run"
+    }
+    if {[dict get $result status] == 0} {
+        return "not printed"
     }
     return "failed (exit [dict get $result status])"
 }

@@ -51,3 +51,15 @@ check::equal "cell of a run that failed" {wire::cell $results vco_tt_x2 overlap_
 check::equal "cell of a run never made" {wire::cell $results vco_ss_hot_x1 overlap_min_pct} "not run"
 check::equal "cell of a run not in the results" {wire::cell $results loop_tt_x1 spur_dbc} "not run"
 check::true "document names the failed run" {[string first "failed (exit 1)" [wire::document $results {tt}]] >= 0}
+
+# ----------------------------------------------------------------------------
+# Bench logs of a sign-off run
+# ----------------------------------------------------------------------------
+
+set logged "# lock_error_ps: settling run\ninitial_error_ps = 46.68\nlock_error_ps = 0.326\nspur_dbc = -42.8\nfit band  0  0.25 V 3.8 GHz\n"
+check::near "logged lock error" {dict get [wire::logged_figures $logged] lock_error_ps} 0.326 1e-12
+check::near "logged spur keeps its sign" {dict get [wire::logged_figures $logged] spur_dbc} -42.8 1e-12
+check::equal "comment and table lines skipped" {dict size [wire::logged_figures $logged]} 3
+check::fails "logged figure not a number" {wire::logged_figures "power_mw = nan?\n"} "unreadable figure*"
+check::fails "log without figures" {wire::logged_figures "running\n"} "no figures*"
+check::equal "cell of a run that printed other figures" {wire::cell $results vco_tt_x1 f_low_ghz} "not printed"
