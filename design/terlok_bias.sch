@@ -326,13 +326,13 @@ C {lab_pin.sym} 240 1690 0 1 {name=l11008 lab=VSS}
 T {stacked for gain} 180 1740 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 440 1560 0 0 {name=NR2A model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 460 1530 0 1 {name=l11009 lab=gr}
-C {lab_pin.sym} 420 1560 0 0 {name=l11010 lab=V_REG}
+C {lab_pin.sym} 420 1560 0 0 {name=l11010 lab=vrf}
 C {lab_pin.sym} 460 1590 0 1 {name=l11011 lab=nr2s}
 C {lab_pin.sym} 460 1560 0 1 {name=l11012 lab=VSS}
 T {input pair} 400 1610 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 440 1690 0 0 {name=NR2B model=nmos_lvt nfin=8 l=20n}
 C {lab_pin.sym} 460 1660 0 1 {name=l11013 lab=nr2s}
-C {lab_pin.sym} 420 1690 0 0 {name=l11014 lab=V_REG}
+C {lab_pin.sym} 420 1690 0 0 {name=l11014 lab=vrf}
 C {lab_pin.sym} 460 1720 0 1 {name=l11015 lab=tr}
 C {lab_pin.sym} 460 1690 0 1 {name=l11016 lab=VSS}
 T {stacked with NR2A} 400 1740 0 0 0.15 0.15 {}
@@ -606,3 +606,15 @@ C {lab_pin.sym} 1320 2210 0 1 {name=l1638 lab=VSS}
 C {capa.sym} 0 2300 0 0 {name=CW48 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 0 2270 0 1 {name=l1639 lab=nbl2s}
 C {lab_pin.sym} 0 2330 0 1 {name=l1640 lab=VSS}
+T {V_RST reference filter} 0 2500 0 0 0.3 0.3 {}
+C {res.sym} 0 2600 0 0 {name=RRF value="'200k*rscale'"}
+C {lab_pin.sym} 0 2570 0 1 {name=lrf1 lab=V_REG}
+C {lab_pin.sym} 0 2630 0 1 {name=lrf2 lab=vrf}
+T {200k with CRF: pole at 0.8 MHz, keeps the core noise off V_RST} -40 2650 0 0 0.15 0.15 {}
+C {capa.sym} 220 2600 0 0 {name=CRF value="'1p*cscale'" m=1}
+C {lab_pin.sym} 220 2570 0 1 {name=lrf3 lab=vrf}
+C {lab_pin.sym} 220 2630 0 1 {name=lrf4 lab=VSS}
+T {1 pF: filter pole with RRF} 180 2650 0 0 0.15 0.15 {}
+C {capa.sym} 440 2600 0 0 {name=CW49 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 440 2570 0 1 {name=lrf5 lab=vrf}
+C {lab_pin.sym} 440 2630 0 1 {name=lrf6 lab=VSS}

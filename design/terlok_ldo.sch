@@ -46,13 +46,13 @@ C {lab_pin.sym} 680 130 0 1 {name=l20008 lab=VSS}
 T {stacked for gain} 620 180 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 880 0 0 0 {name=N2A model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 900 -30 0 1 {name=l20009 lab=g}
-C {lab_pin.sym} 860 0 0 0 {name=l10010 lab=V_REG}
+C {lab_pin.sym} 860 0 0 0 {name=l10010 lab=vf}
 C {lab_pin.sym} 900 30 0 1 {name=l10011 lab=n2s}
 C {lab_pin.sym} 900 0 0 1 {name=l10012 lab=VSS}
 T {input pair, reference side} 840 50 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 880 130 0 0 {name=N2B model=nmos_lvt nfin=16 l=20n}
 C {lab_pin.sym} 900 100 0 1 {name=l10013 lab=n2s}
-C {lab_pin.sym} 860 130 0 0 {name=l10014 lab=V_REG}
+C {lab_pin.sym} 860 130 0 0 {name=l10014 lab=vf}
 C {lab_pin.sym} 900 160 0 1 {name=l10015 lab=t}
 C {lab_pin.sym} 900 130 0 1 {name=l10016 lab=VSS}
 T {stacked with N2A} 840 180 0 0 0.15 0.15 {}
@@ -125,3 +125,68 @@ C {lab_pin.sym} 840 550 0 1 {name=l54 lab=VSS}
 C {capa.sym} 960 520 0 0 {name=CW9 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 960 490 0 1 {name=l55 lab=nl2s}
 C {lab_pin.sym} 960 550 0 1 {name=l56 lab=VSS}
+T {reference filter and its start-up bypass} 0 700 0 0 0.3 0.3 {}
+C {res.sym} 0 800 0 0 {name=RF value="'160k*rscale'"}
+C {lab_pin.sym} 0 770 0 1 {name=lf1 lab=V_REG}
+C {lab_pin.sym} 0 830 0 1 {name=lf2 lab=vf}
+T {160k with CF: pole at 0.5 MHz, keeps the bias noise off VRING} -40 850 0 0 0.15 0.15 {}
+C {capa.sym} 220 800 0 0 {name=CF value="'2p*cscale'" m=1}
+C {lab_pin.sym} 220 770 0 1 {name=lf3 lab=vf}
+C {lab_pin.sym} 220 830 0 1 {name=lf4 lab=VSS}
+T {2 pF: filter pole with RF} 180 850 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 440 800 0 0 {name=NBYN model=nmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 460 770 0 1 {name=lf5 lab=V_REG}
+C {lab_pin.sym} 420 800 0 0 {name=lf6 lab=FAST}
+C {lab_pin.sym} 460 830 0 1 {name=lf7 lab=vf}
+C {lab_pin.sym} 460 800 0 1 {name=lf8 lab=VSS}
+T {8 fins: shorts RF while FAST, VRING starts in 30 ns} 400 850 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 660 800 0 0 {name=NBYP model=pmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 680 770 0 1 {name=lf9 lab=V_REG}
+C {lab_pin.sym} 640 800 0 0 {name=lf10 lab=FASTB}
+C {lab_pin.sym} 680 830 0 1 {name=lf11 lab=vf}
+C {lab_pin.sym} 680 800 0 1 {name=lf12 lab=VDD}
+T {8 fins: passes the 0.45 V reference} 620 850 0 0 0.15 0.15 {}
+C {res.sym} 880 800 0 0 {name=RT value="'200k*rscale'"}
+C {lab_pin.sym} 880 770 0 1 {name=lf13 lab=EN}
+C {lab_pin.sym} 880 830 0 1 {name=lf14 lab=et}
+T {200k with CT: bypass opens 70 ns after EN} 840 850 0 0 0.15 0.15 {}
+C {capa.sym} 1100 800 0 0 {name=CT value="'0.5p*cscale'" m=1}
+C {lab_pin.sym} 1100 770 0 1 {name=lf15 lab=et}
+C {lab_pin.sym} 1100 830 0 1 {name=lf16 lab=VSS}
+T {0.5 pF: start-up timer} 1060 850 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 0 1000 0 0 {name=NTIP model=pmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 20 970 0 1 {name=lf17 lab=VDD}
+C {lab_pin.sym} -20 1000 0 0 {name=lf18 lab=et}
+C {lab_pin.sym} 20 1030 0 1 {name=lf19 lab=FAST}
+C {lab_pin.sym} 20 1000 0 1 {name=lf20 lab=VDD}
+T {timer inverter} -40 1050 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 220 1000 0 0 {name=NTIN model=nmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 240 970 0 1 {name=lf21 lab=FAST}
+C {lab_pin.sym} 200 1000 0 0 {name=lf22 lab=et}
+C {lab_pin.sym} 240 1030 0 1 {name=lf23 lab=VSS}
+C {lab_pin.sym} 240 1000 0 1 {name=lf24 lab=VSS}
+T {timer inverter} 180 1050 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 440 1000 0 0 {name=NTBP model=pmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 460 970 0 1 {name=lf25 lab=VDD}
+C {lab_pin.sym} 420 1000 0 0 {name=lf26 lab=FAST}
+C {lab_pin.sym} 460 1030 0 1 {name=lf27 lab=FASTB}
+C {lab_pin.sym} 460 1000 0 1 {name=lf28 lab=VDD}
+T {bypass gate driver} 400 1050 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 660 1000 0 0 {name=NTBN model=nmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 680 970 0 1 {name=lf29 lab=FASTB}
+C {lab_pin.sym} 640 1000 0 0 {name=lf30 lab=FAST}
+C {lab_pin.sym} 680 1030 0 1 {name=lf31 lab=VSS}
+C {lab_pin.sym} 680 1000 0 1 {name=lf32 lab=VSS}
+T {bypass gate driver} 620 1050 0 0 0.15 0.15 {}
+C {capa.sym} 1080 520 0 0 {name=CW10 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1080 490 0 1 {name=lf40 lab=vf}
+C {lab_pin.sym} 1080 550 0 1 {name=lf41 lab=VSS}
+C {capa.sym} 1200 520 0 0 {name=CW11 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1200 490 0 1 {name=lf42 lab=et}
+C {lab_pin.sym} 1200 550 0 1 {name=lf43 lab=VSS}
+C {capa.sym} 1320 520 0 0 {name=CW12 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1320 490 0 1 {name=lf44 lab=FAST}
+C {lab_pin.sym} 1320 550 0 1 {name=lf45 lab=VSS}
+C {capa.sym} 1440 520 0 0 {name=CW13 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1440 490 0 1 {name=lf46 lab=FASTB}
+C {lab_pin.sym} 1440 550 0 1 {name=lf47 lab=VSS}

@@ -37,13 +37,13 @@ C {lab_pin.sym} 1160 0 0 0 {name=l12 lab=VSS}
 T {lower gate of the stacked diode} 1200 40 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1560 0 0 0 {name=NSA model=nmos_lvt nfin=200 l=20n}
 C {lab_pin.sym} 1580 -30 0 0 {name=l13 lab=X}
-C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=IB_PD}
+C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=GS}
 C {lab_pin.sym} 1580 30 0 0 {name=l15 lab=MSINK}
 C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=VSS}
 T {200 fins: 33.3 x NBA, mean window current 32 x IB_PD} 1620 40 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 300 200 0 0 {name=NSB model=nmos_lvt nfin=200 l=20n}
 C {lab_pin.sym} 320 170 0 0 {name=l17 lab=MSINK}
-C {lab_pin.sym} 280 200 0 0 {name=l18 lab=IB_PD}
+C {lab_pin.sym} 280 200 0 0 {name=l18 lab=GS}
 C {lab_pin.sym} 320 230 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 200 0 0 {name=l20 lab=VSS}
 T {stacked gate: output resistance for the 0.2 V end} 360 240 0 0 0.15 0.15 {}
@@ -420,3 +420,15 @@ C {lab_pin.sym} 1260 4630 0 0 {name=l260 lab=VSS}
 C {capa.sym} 1420 4600 0 0 {name=CW28 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 1420 4570 0 0 {name=l261 lab=TMD}
 C {lab_pin.sym} 1420 4630 0 0 {name=l262 lab=VSS}
+T {sink gate filter} 0 4800 0 0 0.3 0.3 {}
+C {res.sym} 0 4900 0 0 {name=RGS value="'100k*rscale'"}
+C {lab_pin.sym} 0 4870 0 1 {name=lgs1 lab=IB_PD}
+C {lab_pin.sym} 0 4930 0 1 {name=lgs2 lab=GS}
+T {100k with CGS: pole at 0.8 MHz, keeps the bias core noise off the 33x sink} -40 4950 0 0 0.15 0.15 {}
+C {capa.sym} 220 4900 0 0 {name=CGS value="'2p*cscale'" m=1}
+C {lab_pin.sym} 220 4870 0 1 {name=lgs3 lab=GS}
+C {lab_pin.sym} 220 4930 0 1 {name=lgs4 lab=VSS}
+T {2 pF: filter pole with RGS, settled 1 us after EN} 180 4950 0 0 0.15 0.15 {}
+C {capa.sym} 440 4900 0 0 {name=CW29 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 440 4870 0 1 {name=lgs5 lab=GS}
+C {lab_pin.sym} 440 4930 0 1 {name=lgs6 lab=VSS}
