@@ -289,13 +289,12 @@ proc fit::vco {} {
 # ----------------------------------------------------------------------------
 # Detector gain and zero offset
 # ----------------------------------------------------------------------------
-# One reference cycle for each REF delay after DIV; the first cycle only
+# One reference cycle for each REF delay (ps) after DIV; the first cycle only
 # lets the bias settle. The delays span the detector's operating range
 # around lock (VC from 0.25 to 0.47 V).
 
-proc fit::pd {} {
+proc fit::pd {{delays {300 150 250 350 450 550}} {name fit_pd}} {
     set vdd $::env(SIGNOFF_VDD)
-    set delays {300 150 250 350 450 550}
     set period 4e-9
     set cycle [expr {1.0 / 6e9}]
     set edge 18e-12
@@ -329,7 +328,7 @@ proc fit::pd {} {
     dict for {key points} $lists {
         dict set values $key [join $points " "]
     }
-    set log [run::ngspice [run::deck fit_pd.sp fit_pd $values]]
+    set log [run::ngspice [run::deck fit_pd.sp $name $values]]
     set points {}
     for {set i 1} {$i < [llength $delays]} {incr i} {
         set droop [expr {[run::value $log start$i] - [run::value $log window$i]}]

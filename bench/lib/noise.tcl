@@ -27,6 +27,9 @@ namespace eval noise {
     # Supply gain run
     variable tap       300e3
     variable gainCycles 8
+
+    # Detector gain run: a settling cycle, then two REF delays (ps) about lock
+    variable delays    {300 250 450}
 }
 source [file join $noise::here run.tcl]
 source [file join $noise::here measure.tcl]
@@ -268,18 +271,18 @@ proc noise::level {spectrum freq} {
 }
 
 # White level and flicker corner of a current PSD: the white level is the
-# median of the top decade below fstop, the corner where the PSD first falls
-# to twice that level
-proc noise::corner {spectrum} {
-    set top [lindex $spectrum end 0]
+# median of the decade below top, the corner where the PSD first falls to
+# twice that level
+proc noise::corner {spectrum {top 1e9}} {
     set white {}
     foreach point $spectrum {
-        if {[lindex $point 0] >= $top / 10.0} {
+        set f [lindex $point 0]
+        if {$f >= $top / 10.0 && $f <= $top} {
             lappend white [lindex $point 1]
         }
     }
     if {[llength $white] < 3} {
-        error "the spectrum has too few points in its top decade"
+        error "the spectrum has too few points in the decade below [format %g $top] Hz"
     }
     set white [lindex [lsort -real $white] [expr {[llength $white] / 2}]]
     set previous {}
@@ -437,6 +440,7 @@ proc noise::sources {band vc} {
     set total [expr {[llength [concat [lrepeat $kicks 0] $checks]]}]
     set stop [expr {$settle + ($total * $spacing + 3) * $nominal * 1.1}]
     lassign [oscillator noise_reference $band $vc $stop {}] times osc n1 n2 vring ildo
+    set stop [lindex $times end]
     set vringMean [measure::average $times $vring $settle $stop]
     set level [expr {$vringMean / 2.0}]
     set rises [measure::crossings $times $n1 $level rise]
@@ -570,7 +574,8 @@ proc noise::sources {band vc} {
     set cp [fit::capacitor $netlist terlok_slf CP $cscale]
     set cc [fit::capacitor $netlist terlok_slf CC $cscale]
     set ci [fit::capacitor $netlist terlok_slf CI $cscale]
-    set parts [detector $kelvin $cp $cc $ci [dict get $bench sink_a] [dict get $bench sink] \
+    set kpd [lindex [fit::pd $delays noise/noise_kpd] 0]
+    set parts [detector $kelvin $cp $cc $ci $kpd [dict get $bench sink_a] [dict get $bench sink] \
         [dict get $bench v_rst] [dict get $bench rst] $vc]
     set metadata [dict create sigma_t_s [format %.6g [dict get $parts sigma_t_s]] \
         kpd_v_per_s [format %.6g [dict get $parts kpd_v_per_s]]]
@@ -582,7 +587,8 @@ proc noise::sources {band vc} {
         "kT/C of C_P at the precharge release, of C_P with C_C at S_P and of C_C with C_I at S_I" \
         "ipd: the sink's current noise from .noise integrated over the ramp of [format %.1f [expr {1e12 * [dict get $parts ramp_s]}]] ps" \
         "v_rst: V_RST noise from .noise integrated over the sweep, taken as independent each cycle" \
-        "K_PD is the sink current at the operating point over C_P"] \
+        "K_PD from a transient of the bias, detector and filter at two REF delays" \
+        "kT/C parts on the drawn capacitors alone; the sink's part is its charge noise over its current"] \
         $metadata {} {}
 
     # Operating point
@@ -671,17 +677,17 @@ proc noise::bias_noise {rload resistance} {
 # the proportional share of C_P with C_C, and the integral share of C_C with
 # C_I, whose charge reaches C_I from VP through both shares. The sink's
 # current noise is integrated over the ramp (a window of the ramp's length)
-# and V_RST's noise over the whole sweep.
+# and taken against the sink current, which holds whatever the capacitance
+# at VP. V_RST's noise is integrated over the whole sweep.
 
-proc noise::detector {kelvin cp cc ci sink sinkSpectrum vrst rstSpectrum vc} {
+proc noise::detector {kelvin cp cc ci kpd sink sinkSpectrum vrst rstSpectrum vc} {
     variable boltzmann
-    foreach value [list $kelvin $cp $cc $ci $sink] {
+    foreach value [list $kelvin $cp $cc $ci $kpd $sink] {
         if {![string is double -strict $value] || !($value > 0)} {
             error "a detector input is not a positive number: \"$value\""
         }
     }
     set kt [expr {$boltzmann * $kelvin}]
-    set kpd [expr {$sink / $cp}]
     set ramp [expr {($vrst - $vc) / $kpd}]
     if {!($ramp > 0)} {
         error "V_RST ([format %.4f $vrst] V) lies below VC ([format %.4f $vc] V)"

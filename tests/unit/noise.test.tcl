@@ -82,7 +82,8 @@ proc flicker {white corner} {
 }
 
 check::near "white level and flicker corner" {noise::corner [flicker 1e-22 2e6]} {1e-22 2e6} 4e4
-check::near "white level alone, corner of a tenfold flicker" {lindex [noise::corner [flicker 1e-22 2e7]] 1} 2e7 4e5
+check::near "corner of a lower flicker" {lindex [noise::corner [flicker 1e-22 5e5]] 1} 5e5 1e4
+check::fails "a spectrum that stops short of the white decade" {noise::corner [lrange [flicker 1e-22 5e5] 0 40]} "*too few points*"
 check::near "log interpolation of a power law" {noise::level {{1e3 1e-12} {1e5 1e-16}} 1e4} 1e-14 1e-20
 check::fails "a frequency above the spectrum" {noise::level {{1e3 1e-12} {1e5 1e-16}} 1e6} "*above*"
 check::near "a wrdata noise file" {concat {*}[noise::spectrum [file join $check::cases noise_spectrum.txt]]} \
@@ -109,7 +110,7 @@ proc white {level from to perDecade} {
 
 set sink [white 1e-20 1e3 1e13 200]
 set reset [white 1e-16 1e3 1e9 20]
-set parts [noise::detector 300 1e-12 20e-15 1e-12 0.6e-3 $sink 0.6 $reset 0.36]
+set parts [noise::detector 300 1e-12 20e-15 1e-12 6e8 0.6e-3 $sink 0.6 $reset 0.36]
 set kt [expr {1.380649e-23 * 300}]
 check::near "detector gain" {dict get $parts kpd_v_per_s} 6e8 1
 check::near "kT/C of C_P" {dict get $parts ktc_cp} [expr {sqrt($kt / 1e-12) / 6e8}] 1e-17
@@ -126,8 +127,11 @@ check::near "parts add in squares" {
     }
     expr {sqrt($sum) - [dict get $parts sigma_t_s]}
 } 0.0 1e-18
-check::fails "VC above V_RST" {noise::detector 300 1e-12 20e-15 1e-12 0.6e-3 $sink 0.3 $reset 0.36} "*below VC*"
-check::fails "a sink that draws nothing" {noise::detector 300 1e-12 20e-15 1e-12 0 $sink 0.6 $reset 0.36} "*positive*"
+check::fails "VC above V_RST" {noise::detector 300 1e-12 20e-15 1e-12 6e8 0.6e-3 $sink 0.3 $reset 0.36} "*below VC*"
+check::fails "a sink that draws nothing" {noise::detector 300 1e-12 20e-15 1e-12 6e8 0 $sink 0.6 $reset 0.36} "*positive*"
+check::near "sink noise holds with a larger capacitance at VP" {
+    dict get [noise::detector 300 1e-12 20e-15 1e-12 5e8 0.6e-3 $sink 0.6 $reset 0.36] ipd
+} [expr {sqrt(1e-20 * 480e-12 / 2) / 0.6e-3}] 5e-14
 
 # ----------------------------------------------------------------------------
 # CSV files
