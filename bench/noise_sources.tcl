@@ -97,9 +97,6 @@ foreach name {ktc_cp ktc_prop ktc_int ipd v_rst} {
 }
 set oscillator [noise::read_csv [file join $folder oscillator.csv]]
 
-# Detector gain from the block fit's five delays, beside the two used above
-lassign [fit::pd] kpdFit theta0
-
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -117,7 +114,6 @@ run::figure vring_noise_1mhz_nv [expr {1e9 * sqrt([noise::level $vring 1e6])}]
 run::figure vring_noise_10mhz_nv [expr {1e9 * sqrt([noise::level $vring 1e7])}]
 run::figure gs_per_v [noise::meta $supply gs_per_v]
 run::figure kpd_mv_per_ps [expr {[noise::meta $detector kpd_v_per_s] * 1e-9}]
-run::figure kpd_fit_mv_per_ps [expr {$kpdFit * 1e-9}]
 run::figure detector_sigma_ps [expr {1e12 * [noise::meta $detector sigma_t_s]}]
 run::figure f0_ghz [expr {[noise::meta $oscillator f0_hz] / 1e9}]
 run::figure ring_power_mw [expr {1e3 * [noise::meta $oscillator ring_power_w]}]

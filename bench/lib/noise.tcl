@@ -29,7 +29,7 @@ namespace eval noise {
     variable gainCycles 8
 
     # Detector gain run: a settling cycle, then two REF delays (ps) about lock
-    variable delays    {300 250 450}
+    variable kpdDelays {300 250 450}
 }
 source [file join $noise::here run.tcl]
 source [file join $noise::here measure.tcl]
@@ -427,6 +427,7 @@ proc noise::sources {band vc} {
     variable fstop
     variable tap
     variable gainCycles
+    variable kpdDelays
     variable boltzmann
 
     set vdd $::env(SIGNOFF_VDD)
@@ -574,7 +575,7 @@ proc noise::sources {band vc} {
     set cp [fit::capacitor $netlist terlok_slf CP $cscale]
     set cc [fit::capacitor $netlist terlok_slf CC $cscale]
     set ci [fit::capacitor $netlist terlok_slf CI $cscale]
-    set kpd [lindex [fit::pd $delays noise/noise_kpd] 0]
+    set kpd [lindex [fit::pd $kpdDelays noise/noise_kpd] 0]
     set parts [detector $kelvin $cp $cc $ci $kpd [dict get $bench sink_a] [dict get $bench sink] \
         [dict get $bench v_rst] [dict get $bench rst] $vc]
     set metadata [dict create sigma_t_s [format %.6g [dict get $parts sigma_t_s]] \
