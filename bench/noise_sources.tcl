@@ -53,6 +53,9 @@ for {set attempt 0} {$attempt < 3} {incr attempt} {
     }
     break
 }
+if {log($target) < $low || log($target) > $high} {
+    error "band $band does not reach [format %.4g $target] Hz between [lindex $controls 0] and [lindex $controls end] V"
+}
 set vc [log_interpolate $points [expr {log($target)}]]
 puts [format "point  band %d  VC %.4f V" $band $vc]
 

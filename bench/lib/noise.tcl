@@ -438,7 +438,7 @@ proc noise::sources {band vc} {
     # Reference run, long enough for every kick. The period is taken as
     # 1/6 GHz to lay out the run and measured from it afterwards.
     set nominal [expr {1.0 / 6e9}]
-    set total [expr {[llength [concat [lrepeat $kicks 0] $checks]]}]
+    set total [expr {$kicks + [llength $checks]}]
     set stop [expr {$settle + ($total * $spacing + 3) * $nominal * 1.1}]
     lassign [oscillator noise_reference $band $vc $stop {}] times osc n1 n2 vring ildo
     set stop [lindex $times end]
@@ -450,8 +450,8 @@ proc noise::sources {band vc} {
         error "the reference run shows [llength $late] N1 rising edges after [format %.3g $settle] s"
     }
     set period [measure::period $late]
-    set power [expr {$vdd * abs([measure::average $times $ildo [lindex $late 0] [lindex $late end]])}]
     set current [expr {abs([measure::average $times $ildo [lindex $late 0] [lindex $late end]])}]
+    set power [expr {$vdd * $current}]
     set charge [expr {$fraction * $current * $period / 3.0}]
 
     # Kicks on every third edge, stepping through the cycle, then the
@@ -472,15 +472,19 @@ proc noise::sources {band vc} {
     }
     lassign [oscillator noise_kicked $band $vc $stop $plan] timesK oscK n1K n2K vringK ildoK
 
-    # Edge delays over all three ring nodes
+    # Edge delays over all three ring nodes. The reference edges stop one
+    # period short of the end, so that an edge moved by the kicks cannot
+    # leave the kicked run's list.
     set kickTimes [lmap item $plan {lindex $item 0}]
     set from [lindex $late 0]
     set reference {}
     set kicked {}
     foreach pair [list [list $n1 $n1K] [list $n2 $n2K] [list $osc $oscK]] {
         lassign $pair a b
-        set reference [concat $reference [measure::within [edges $times $a $level] $from $stop]]
-        set kicked [concat $kicked [measure::within [edges $timesK $b $level] $from $stop]]
+        set nodeReference [measure::within [edges $times $a $level] $from [expr {$stop - $period}]]
+        set nodeKicked [measure::within [edges $timesK $b $level] $from [lindex $timesK end]]
+        lappend reference {*}$nodeReference
+        lappend kicked {*}[lrange $nodeKicked 0 [expr {[llength $nodeReference] - 1}]]
     }
     set reference [lsort -real $reference]
     set kicked [lsort -real $kicked]

@@ -36,7 +36,7 @@ CSV reading with missing metadata, short and garbled rows and a missing file). `
 ## Figures at tt
 
 Run: `signoff sim signoff/terlok.toml noisesrc --corner tt --out /tmp/ns_run3`, schematic, commit
-`NOISESRC_COMMIT`, 21 December 2026. The bench's probe picked band 9 at VC = 0.3610 V. Every jitter-related
+e67b392, 21 December 2026. The bench's probe picked band 9 at VC = 0.3610 V. Every jitter-related
 figure is an estimate from a noiseless transient and `.noise`.
 
 | figure | value |
