@@ -35,8 +35,9 @@ CSV reading with missing metadata, short and garbled rows and a missing file). `
 
 ## Figures at tt
 
-Run: `signoff sim signoff/terlok.toml noisesrc --corner tt --out /tmp/ns_run3`, schematic, commit
-e67b392, 21 December 2026. The bench's probe picked band 9 at VC = 0.3610 V. Every jitter-related
+Run: `signoff sim signoff/terlok.toml noisesrc --corner tt --out /tmp/ns_run4`, schematic, commit
+f8739b4, 21 December 2026 (the same figures as the run at e67b392, but for the double-charge check, 4.53 against
+4.54 %). The bench's probe picked band 9 at VC = 0.3610 V. Every jitter-related
 figure is an estimate from a noiseless transient and `.noise`.
 
 | figure | value |
@@ -54,13 +55,19 @@ figure is an estimate from a noiseless transient and `.noise`.
 | K_PD (two delays) | 0.563 mV/ps (0.5634 from the five-delay `fit::pd`, same corner) |
 | detector σ_t per reference cycle | 11.3 ps |
 | its parts: kT/C of C_P, proportional share, integral share, sink current, V_RST | 0.11, 0.81, 0.83, 11.07, 2.03 ps |
-| CPU of `noise::sources` | 207 s (reference 81 s, kicks 81 s, G_s 19 s, K_PD 25 s, .noise 2 s) |
+| CPU of `noise::sources` | 185 s in this run, 207 s at e67b392 (reference 81 s, kicks 81 s, G_s 19 s, K_PD 25 s, .noise 2 s) |
 
 The ISF crosses zero near phases 0.20 and 0.67, is most negative (edges earlier) while N1 rises and most
 positive near phase 0.4, when N1 is high and about to fall. Two runs under signoff repeat exactly. A run of the
 same point outside signoff, from another folder with its own ngspice start-up file, gave ISF samples within 4 %
 of the peak (and 1.7 % for the double-charge check), which shows the numerical floor of the edge-shift method
 at 0.8 ps steps.
+
+A check at ss_hot (`--corner ss_hot --out /tmp/ns_ss`, commit e67b392, the probe picked band 13 at
+VC = 0.3624 V) ran through as well: f0 5.9951 GHz, 0.180 mW, ISF peak −3.416, mean −0.244, rms 2.319 ps/fC
+(double charge 5.2 %), white noise current 2.2e-23 to 5.4e-23 A²/Hz with flicker corners of 38 kHz to 4.0 MHz,
+VRING 168 and 151 nV/√Hz at 1 and 10 MHz, G_s 2.24 /V, K_PD 0.569 mV/ps, detector σ_t 8.9 ps (sink 8.78, V_RST
+0.83, kT/C 0.12, 0.87 and 0.89 ps), 199 s of CPU in the procedure.
 
 ## For the lead: design findings
 
@@ -97,7 +104,7 @@ minutes = 20
 ## Pending rows to add
 
 ```
-noise_sources_corners  the noise sources ran at tt only (signoff sim, noisesrc bench); ss_hot and ff_cold and the crossings are not run yet
+noise_sources_corners  the noise sources ran at tt and ss_hot only (signoff sim, noisesrc bench); ff_cold and the crossings are not recorded yet
 detector_noise         the detector's sink noise from the bias core gives 11.3 ps per reference cycle at tt (noise sources, schematic estimate), and VRING carries 142 nV/rtHz at 1 MHz against the plan's 2 nV/rtHz; neither block is filtered yet
 ```
 
