@@ -69,6 +69,12 @@ VC = 0.3624 V) ran through as well: f0 5.9951 GHz, 0.180 mW, ISF peak −3.416, 
 VRING 168 and 151 nV/√Hz at 1 and 10 MHz, G_s 2.24 /V, K_PD 0.569 mV/ps, detector σ_t 8.9 ps (sink 8.78, V_RST
 0.83, kT/C 0.12, 0.87 and 0.89 ps), 199 s of CPU in the procedure.
 
+A check at ff_cold (`--corner ff_cold --out /tmp/ns_ff`, commit 56f8d47, band 5 at VC = 0.3426 V) ran through:
+f0 5.9727 GHz, 0.309 mW, ISF peak +1.847, mean −0.169, rms 1.297 ps/fC (double charge 2.8 %; the most negative
+sample is a little smaller than the positive peak there), white noise current 2.3e-23 to 6.2e-23 A²/Hz with
+flicker corners of 8 kHz to 7.8 MHz, VRING 115 and 112 nV/√Hz at 1 and 10 MHz, G_s 2.37 /V, K_PD 0.591 mV/ps,
+detector σ_t 13.0 ps (sink 12.68, V_RST 2.57, kT/C 0.10, 0.74 and 0.76 ps), 228 s of CPU in the procedure.
+
 ## For the lead: design findings
 
 * The detector's σ_t of 11.3 ps per reference cycle is almost all the sink's current noise (3.7e-10 A/√Hz, white
@@ -104,7 +110,7 @@ minutes = 20
 ## Pending rows to add
 
 ```
-noise_sources_corners  the noise sources ran at tt and ss_hot only (signoff sim, noisesrc bench); ff_cold and the crossings are not recorded yet
+noise_sources_crossings  the noise sources ran at tt, ss_hot and ff_cold (signoff sim, noisesrc bench); the crossings are not run
 detector_noise         the detector's sink noise from the bias core gives 11.3 ps per reference cycle at tt (noise sources, schematic estimate), and VRING carries 142 nV/rtHz at 1 MHz against the plan's 2 nV/rtHz; neither block is filtered yet
 ```
 
