@@ -606,15 +606,68 @@ C {lab_pin.sym} 1320 2210 0 1 {name=l1638 lab=VSS}
 C {capa.sym} 0 2300 0 0 {name=CW48 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 0 2270 0 1 {name=l1639 lab=nbl2s}
 C {lab_pin.sym} 0 2330 0 1 {name=l1640 lab=VSS}
-T {V_RST reference filter} 0 2500 0 0 0.3 0.3 {}
-C {res.sym} 0 2600 0 0 {name=RRF value="'200k*rscale'"}
-C {lab_pin.sym} 0 2570 0 1 {name=lrf1 lab=V_REG}
-C {lab_pin.sym} 0 2630 0 1 {name=lrf2 lab=vrf}
-T {200k with CRF: pole at 0.8 MHz, keeps the core noise off V_RST} -40 2650 0 0 0.15 0.15 {}
-C {capa.sym} 220 2600 0 0 {name=CRF value="'1p*cscale'" m=1}
-C {lab_pin.sym} 220 2570 0 1 {name=lrf3 lab=vrf}
-C {lab_pin.sym} 220 2630 0 1 {name=lrf4 lab=VSS}
-T {1 pF: filter pole with RRF} 180 2650 0 0 0.15 0.15 {}
-C {capa.sym} 440 2600 0 0 {name=CW49 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 440 2570 0 1 {name=lrf5 lab=vrf}
-C {lab_pin.sym} 440 2630 0 1 {name=lrf6 lab=VSS}
+T {V_RST reference filter and its start-up bypass} 0 3100 0 0 0.3 0.3 {}
+C {res.sym} 0 3200 0 0 {name=RRF value="'200k*rscale'"}
+C {lab_pin.sym} 0 3170 0 1 {name=lrf1 lab=V_REG}
+C {lab_pin.sym} 0 3230 0 1 {name=lrf2 lab=vrf}
+T {200k with CRF: pole at 0.8 MHz, keeps the core noise off V_RST} -40 3250 0 0 0.15 0.15 {}
+C {capa.sym} 220 3200 0 0 {name=CRF value="'1p*cscale'" m=1}
+C {lab_pin.sym} 220 3170 0 1 {name=lrf3 lab=vrf}
+C {lab_pin.sym} 220 3230 0 1 {name=lrf4 lab=VSS}
+T {1 pF: filter pole with RRF} 180 3250 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 440 3200 0 0 {name=NRYN model=nmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 460 3170 0 1 {name=lrf7 lab=V_REG}
+C {lab_pin.sym} 420 3200 0 0 {name=lrf8 lab=rfast}
+C {lab_pin.sym} 460 3230 0 1 {name=lrf9 lab=vrf}
+C {lab_pin.sym} 460 3200 0 1 {name=lrf10 lab=VSS}
+T {8 fins: shorts RRF while rfast, V_RST starts in 30 ns} 400 3250 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 660 3200 0 0 {name=NRYP model=pmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 680 3170 0 1 {name=lrf11 lab=V_REG}
+C {lab_pin.sym} 640 3200 0 0 {name=lrf12 lab=rfastb}
+C {lab_pin.sym} 680 3230 0 1 {name=lrf13 lab=vrf}
+C {lab_pin.sym} 680 3200 0 1 {name=lrf14 lab=VDD}
+T {8 fins: passes the 0.55 V reference} 620 3250 0 0 0.15 0.15 {}
+C {res.sym} 880 3200 0 0 {name=RRT value="'200k*rscale'"}
+C {lab_pin.sym} 880 3170 0 1 {name=lrf15 lab=EN}
+C {lab_pin.sym} 880 3230 0 1 {name=lrf16 lab=ret}
+T {200k with CRT: bypass opens 70 ns after EN} 840 3250 0 0 0.15 0.15 {}
+C {capa.sym} 1100 3200 0 0 {name=CRT value="'0.5p*cscale'" m=1}
+C {lab_pin.sym} 1100 3170 0 1 {name=lrf17 lab=ret}
+C {lab_pin.sym} 1100 3230 0 1 {name=lrf18 lab=VSS}
+T {0.5 pF: start-up timer} 1060 3250 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 0 3400 0 0 {name=NRIP model=pmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 20 3370 0 1 {name=lrf19 lab=VDD}
+C {lab_pin.sym} -20 3400 0 0 {name=lrf20 lab=ret}
+C {lab_pin.sym} 20 3430 0 1 {name=lrf21 lab=rfast}
+C {lab_pin.sym} 20 3400 0 1 {name=lrf22 lab=VDD}
+T {timer inverter} -40 3450 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 220 3400 0 0 {name=NRIN model=nmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 240 3370 0 1 {name=lrf23 lab=rfast}
+C {lab_pin.sym} 200 3400 0 0 {name=lrf24 lab=ret}
+C {lab_pin.sym} 240 3430 0 1 {name=lrf25 lab=VSS}
+C {lab_pin.sym} 240 3400 0 1 {name=lrf26 lab=VSS}
+T {timer inverter} 180 3450 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 440 3400 0 0 {name=NRBP model=pmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 460 3370 0 1 {name=lrf27 lab=VDD}
+C {lab_pin.sym} 420 3400 0 0 {name=lrf28 lab=rfast}
+C {lab_pin.sym} 460 3430 0 1 {name=lrf29 lab=rfastb}
+C {lab_pin.sym} 460 3400 0 1 {name=lrf30 lab=VDD}
+T {bypass gate driver} 400 3450 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 660 3400 0 0 {name=NRBN model=nmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 680 3370 0 1 {name=lrf31 lab=rfastb}
+C {lab_pin.sym} 640 3400 0 0 {name=lrf32 lab=rfast}
+C {lab_pin.sym} 680 3430 0 1 {name=lrf33 lab=VSS}
+C {lab_pin.sym} 680 3400 0 1 {name=lrf34 lab=VSS}
+T {bypass gate driver} 620 3450 0 0 0.15 0.15 {}
+C {capa.sym} 880 3400 0 0 {name=CW49 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 880 3370 0 1 {name=lrf40 lab=vrf}
+C {lab_pin.sym} 880 3430 0 1 {name=lrf41 lab=VSS}
+C {capa.sym} 1000 3400 0 0 {name=CW50 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1000 3370 0 1 {name=lrf42 lab=ret}
+C {lab_pin.sym} 1000 3430 0 1 {name=lrf43 lab=VSS}
+C {capa.sym} 1120 3400 0 0 {name=CW51 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1120 3370 0 1 {name=lrf44 lab=rfast}
+C {lab_pin.sym} 1120 3430 0 1 {name=lrf45 lab=VSS}
+C {capa.sym} 1240 3400 0 0 {name=CW52 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1240 3370 0 1 {name=lrf46 lab=rfastb}
+C {lab_pin.sym} 1240 3430 0 1 {name=lrf47 lab=VSS}
