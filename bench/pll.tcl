@@ -36,6 +36,7 @@ switch $mode {
         core::loop $fits
     }
     model {
+        source [file join $here lib noise.tcl]
         source [file join $here .. model bench.tcl]
         model::bench $fits
         run::finish

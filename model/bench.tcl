@@ -1,5 +1,5 @@
 # ============================================================================
-# bench.tcl   model bench: bandwidth, cold start, monitor, slow start
+# bench.tcl   model bench: bandwidth, cold start, monitor, noise budget
 # ============================================================================
 
 namespace eval model {
@@ -83,7 +83,7 @@ proc model::bandwidth_at {fits ratio} {
     puts [format "bandwidth N = %d  band %2d  VC %.4f V  DIV lead %.1f ps  -3 dB at %.2f MHz" \
         $ratio $band $vc [expr {$lead * 1e12}] [expr {$bandwidth / 1e6}]]
     puts "step response N = $ratio: [join [lmap value [lrange $response 0 15] {format %.3f $value}] { }]"
-    return $bandwidth
+    return [list $bandwidth $response]
 }
 
 # ----------------------------------------------------------------------------
@@ -242,13 +242,65 @@ proc model::slow_start {fits searched} {
 }
 
 # ----------------------------------------------------------------------------
+# Noise budget at N = 24
+# ----------------------------------------------------------------------------
+# The sources are measured on transistors at the model's lock point; the
+# Python budget shapes them with the step response of the same point and
+# prints the jitter estimate, each source's share and the ring's FOM.
+
+proc model::write_step {folder response ratio} {
+    variable fref
+    set out [open [file join $folder loop_step.csv] w]
+    puts $out "# loop_step.csv   REF-to-DIV step response of the loop model"
+    puts $out "# fref_hz = $fref"
+    puts $out "# ratio = $ratio"
+    puts $out "k,step"
+    set k 0
+    foreach value $response {
+        puts $out "$k,$value"
+        incr k
+    }
+    close $out
+}
+
+proc model::noise_budget {fits response} {
+    variable root
+    set ratio 24
+    lassign [lock_point $fits $ratio] band vc
+    set folder [noise::sources $band $vc]
+    write_step $folder $response $ratio
+    set script [file join $root model noise_budget.py]
+    if {[catch {exec python3 $script $folder 2>@1} text]} {
+        error "the noise budget failed: $text"
+    }
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            run::figure $name $value %s
+            dict set figures $name $value
+        } else {
+            puts $line
+        }
+    }
+    foreach name {jitter_rms_ps fom_dbc_hz l_1mhz_dbc_hz} {
+        if {![dict exists $figures $name]} {
+            error "the noise budget printed no $name"
+        }
+    }
+    puts "noise budget written to [file join $folder budget.csv]"
+}
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
 proc model::bench {fits} {
     set widest {}
     foreach ratio {20 24 26} {
-        set bandwidth [bandwidth_at $fits $ratio]
+        lassign [bandwidth_at $fits $ratio] bandwidth response
+        if {$ratio == 24} {
+            set stepResponse $response
+        }
         run::figure bandwidth_mhz_n$ratio [expr {$bandwidth / 1e6}] %.3f
         if {$widest eq {} || $bandwidth > $widest} {
             set widest $bandwidth
@@ -267,4 +319,6 @@ proc model::bench {fits} {
     lassign [slow_start $fits $band] ok settle
     run::figure slow_start_ok $ok %d
     run::figure slow_start_settle_us [expr {$settle * 1e6}] %.4f
+
+    noise_budget $fits $stepResponse
 }
