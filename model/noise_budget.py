@@ -3,13 +3,7 @@
 # noise_budget.py   random jitter estimate from ISF and device noise
 # ============================================================================
 # Usage: python3 model/noise_budget.py FOLDER
-#
-# Works in excess time x(t) of the output edges (s). The ring's white noise
-# reaches dx/dt through the mean of ISF^2 * S_i over the cycle. Its flicker
-# reaches it through the mean of ISF * sqrt(S_i), taken apart for the
-# phases of positive and of negative ISF, because those are the falling and
-# the rising transitions, driven by different devices whose flicker is not
-# correlated. The white floor of each phase is its lowest S_i over frequency.
+# Every spectrum is of the excess time x(t) of the output edges, in s^2/Hz.
 
 import cmath
 import math
@@ -196,6 +190,11 @@ def budget(folder):
                           "supply_noise.csv") for f in freqs]
 
     # Ring: white and flicker into dx/dt
+    # White noise enters through the mean of ISF^2 * S_i over the cycle.
+    # Flicker enters through the mean of ISF * sqrt(S_i), taken apart for
+    # the phases of positive and of negative ISF, because those are the
+    # falling and the rising transitions, driven by different devices whose
+    # flicker is not correlated. The white floor of a phase is its lowest S_i.
     grid = [(i + 0.5) / PHASE_GRID for i in range(PHASE_GRID)]
     isf = [periodic(isf_phases, isf_values, p) for p in grid]
     white_floor = [periodic(noise_phases, floor, p) for p in grid]
