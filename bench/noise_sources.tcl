@@ -60,7 +60,9 @@ puts [format "point  band %d  VC %.4f V" $band $vc]
 # Sources
 # ----------------------------------------------------------------------------
 
+set before $run::cpu
 set folder [noise::sources $band $vc]
+set sourcesCpu [expr {$run::cpu - $before}]
 
 set isf [noise::read_csv [file join $folder isf.csv]]
 set samples [lmap row [dict get $isf rows] {list [lindex $row 0] [lindex $row 1]}]
@@ -115,4 +117,5 @@ run::figure kpd_mv_per_ps [expr {[noise::meta $detector kpd_v_per_s] * 1e-9}]
 run::figure detector_sigma_ps [expr {1e12 * [noise::meta $detector sigma_t_s]}]
 run::figure f0_ghz [expr {[noise::meta $oscillator f0_hz] / 1e9}]
 run::figure ring_power_mw [expr {1e3 * [noise::meta $oscillator ring_power_w]}]
+run::figure sources_cpu_s $sourcesCpu %.1f
 run::finish
