@@ -4,7 +4,10 @@
 # Usage: tclsh bench/pll.tcl model|loop|fits
 
 set here [file dirname [file normalize [info script]]]
+# noise.tcl sources run.tcl again, which clears the CPU count, so every
+# library is loaded before the first run.
 source [file join $here lib fit.tcl]
+source [file join $here lib noise.tcl]
 source [file join $here .. model model.tcl]
 
 if {[llength $argv] != 1 || [lindex $argv 0] ni {model loop fits}} {
@@ -36,7 +39,6 @@ switch $mode {
         core::loop $fits
     }
     model {
-        source [file join $here lib noise.tcl]
         source [file join $here .. model bench.tcl]
         model::bench $fits
         run::finish
