@@ -52,7 +52,7 @@ set curves {
     l_supply_dbc_hz       {VRING}            {0 150 60}
     l_detector_dbc_hz     {detector}         {220 120 0}
     l_total_dbc_hz        {total, in lock}   {0 0 0}
-    l_free_ring_dbc_hz    {ring, free}       {160 160 160}
+    l_free_ring_dbc_hz    {free-running}     {160 160 160}
 }
 set logs [lmap row $rows {expr {log10([lindex $row 0])}}]
 set all {}
