@@ -116,8 +116,8 @@ def periodic(phases, values, phase):
 # ----------------------------------------------------------------------------
 # The loop has no static phase error, so the step is taken to reach 1 right
 # after its last sample. Without that, a few parts in a thousand of
-# numerical error at the end would leave the oscillator's 1/f^3 noise unsuppressed
-# below 100 kHz.
+# numerical error at the end would leave the oscillator's 1/f^3 noise
+# unsuppressed below 100 kHz.
 
 def loop_transfer(step, fref, frequencies):
     impulse = [b - a for a, b in zip([0.0] + step, step + [1.0])]
