@@ -123,6 +123,7 @@ set high [level_run supply_raised $raised $segments]
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
+# The drift column is the shift of the second window less that of the first.
 
 puts [format "VDD %.5f V and %.5f V, VC %.3f V" $vdd $raised $vc]
 puts [format "%-5s %11s %11s %9s %9s %8s %8s %8s %8s %9s" band "f (GHz)" "f raised" \
