@@ -15,19 +15,19 @@
 * ----------------------------------------------------------------------------
 * Supply and controls
 * ----------------------------------------------------------------------------
-* EN and the BAND drivers swing to the supply of this run, so the bank's
-* switches see it. VC is held from ground. Everything reaches the cells
-* through 200 ohm, and the bands step with 20 ps edges.
+* EN and the set BAND bits sit at the supply of this run, so the bank's
+* switches see it, while VC is held from ground. Each reaches its cell
+* through 200 ohm.
 
 vdd     VDD     0       @SUPPLY@
 ren     VDD     EN      200
-vband0  BAND0_D 0       pwl(@BAND0@)
+vband0  BAND0_D 0       @BAND0@
 rband0  BAND0_D BAND0   200
-vband1  BAND1_D 0       pwl(@BAND1@)
+vband1  BAND1_D 0       @BAND1@
 rband1  BAND1_D BAND1   200
-vband2  BAND2_D 0       pwl(@BAND2@)
+vband2  BAND2_D 0       @BAND2@
 rband2  BAND2_D BAND2   200
-vband3  BAND3_D 0       pwl(@BAND3@)
+vband3  BAND3_D 0       @BAND3@
 rband3  BAND3_D BAND3   200
 vvc     VC_D    0       @VC@
 rvc     VC_D    VC      200

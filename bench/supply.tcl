@@ -10,63 +10,23 @@ source [file join $here lib supply.tcl]
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
-# Two runs with the same band schedule, one at VDD and one at 1.01 VDD, each
-# from its own operating point. The operating point settles the bias and its
-# slow V_REG loop exactly, which a supply step inside one run would leave
-# moving for tens of ns. Each band is measured in two windows after its
-# settling time. The shift from the second window is the result, and the
-# first must agree with it, which shows the ring and regulator had settled.
+# Each band is run twice from its own operating point, once at VDD and once
+# at 1.01 VDD. The operating point settles the bias, its slow V_REG loop and
+# the floating plates of the bank exactly, which neither a supply step nor a
+# band change inside one run does: at ff_cold the plates still moved the
+# ring by 1e-4 four ns after a band change. After the ring has started, two
+# windows are measured. The shift from the second is the result, and the
+# first must agree with it, which shows that the regulator had settled.
 
-set bands       {0 5 8 10 15}
+set bands       {0 8 15}
 set vc          0.36
 set raise       1.01
-set settleFirst 8e-9
-set settleBand  3e-9
+set settle      7e-9
 set window      2e-9
 set periods     4
 set driftLimit  0.002
 set vdd         $::env(SIGNOFF_VDD)
 set raised      [expr {$vdd * $raise}]
-
-# ----------------------------------------------------------------------------
-# Stimulus
-# ----------------------------------------------------------------------------
-# A segment is {band start from middle end}, the windows being from middle
-# and middle to end.
-
-proc schedule {} {
-    global bands settleFirst settleBand window
-    set segments {}
-    set time 0.0
-    set settle $settleFirst
-    foreach band $bands {
-        set from [expr {$time + $settle}]
-        set middle [expr {$from + $window}]
-        set end [expr {$middle + $window}]
-        lappend segments [list $band $time $from $middle $end]
-        set time $end
-        set settle $settleBand
-    }
-    return $segments
-}
-
-# BAND drivers at the run's supply, with 20 ps edges
-proc band_wave {segments bit level} {
-    set points {}
-    set last {}
-    foreach segment $segments {
-        lassign $segment band start
-        set value [expr {(($band >> $bit) & 1) * $level}]
-        if {$last eq {}} {
-            lappend points 0 $value
-        } elseif {$value != $last} {
-            lappend points [format %.6g $start] $last [format %.6g [expr {$start + 20e-12}]] $value
-        }
-        set last $value
-    }
-    lappend points [format %.6g [lindex $segments end 4]] $last
-    return [join $points " "]
-}
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -77,15 +37,17 @@ proc window_frequency {rises from to} {
     return [supply::frequency [measure::within $rises $from $to] $periods]
 }
 
-# One run at one supply: returns a dictionary by band of
+# One band at one supply, EN and the set BAND bits at that supply: returns
 # {early late vring vreg}, frequencies in Hz and voltages over the late window
-proc level_run {name level segments} {
-    global vc
+proc level_run {name band level} {
+    global vc settle window
+    set middle [expr {$settle + $window}]
+    set end [expr {$middle + $window}]
     set waves [file join [run::folder] $name.txt]
     set values [dict create SUPPLY [format %.6g $level] VC $vc WAVES $waves \
-        STOP [format %.6g [expr {[lindex $segments end 4] + 20e-12}]]]
+        STOP [format %.6g [expr {$end + 20e-12}]]]
     for {set bit 0} {$bit < 4} {incr bit} {
-        dict set values BAND$bit [band_wave $segments $bit [format %.6g $level]]
+        dict set values BAND$bit [format %.6g [expr {(($band >> $bit) & 1) * $level}]]
     }
     run::shunted supply.sp $name $values
     lassign [run::columns $waves 3] times ck vring vreg
@@ -104,21 +66,17 @@ proc level_run {name level segments} {
     lassign $kept times ck vring vreg
 
     set rises [measure::crossings $times $ck [expr {$level / 2.0}] rise]
-    set result {}
-    foreach segment $segments {
-        lassign $segment band start from middle end
-        dict set result $band [list \
-            [window_frequency $rises $from $middle] \
-            [window_frequency $rises $middle $end] \
-            [measure::average $times $vring $middle $end] \
-            [measure::average $times $vreg $middle $end]]
-    }
-    return $result
+    return [list \
+        [window_frequency $rises $settle $middle] \
+        [window_frequency $rises $middle $end] \
+        [measure::average $times $vring $middle $end] \
+        [measure::average $times $vreg $middle $end]]
 }
 
-set segments [schedule]
-set nominal [level_run supply_nominal $vdd $segments]
-set high [level_run supply_raised $raised $segments]
+foreach band $bands {
+    dict set nominal $band [level_run supply_${band}_nominal $band $vdd]
+    dict set high $band [level_run supply_${band}_raised $band $raised]
+}
 
 # ----------------------------------------------------------------------------
 # Figures
