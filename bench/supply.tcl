@@ -39,17 +39,17 @@ proc window_frequency {rises from to} {
 
 # One band at one supply, EN and the set BAND bits at that supply: returns
 # {early late vring vreg}, frequencies in Hz and voltages over the late window
-proc level_run {name band level} {
+proc level_run {name band level shunt} {
     global vc settle window
     set middle [expr {$settle + $window}]
     set end [expr {$middle + $window}]
     set waves [file join [run::folder] $name.txt]
-    set values [dict create SUPPLY [format %.6g $level] VC $vc WAVES $waves \
+    set values [dict create SUPPLY [format %.6g $level] VC $vc WAVES $waves SHUNT $shunt \
         STOP [format %.6g [expr {$end + 20e-12}]]]
     for {set bit 0} {$bit < 4} {incr bit} {
         dict set values BAND$bit [format %.6g [expr {(($band >> $bit) & 1) * $level}]]
     }
-    run::shunted supply.sp $name $values
+    run::ngspice [run::deck supply.sp $name $values]
     lassign [run::columns $waves 3] times ck vring vreg
 
     # A breakpoint can be written twice at the printed precision
@@ -73,9 +73,45 @@ proc level_run {name band level} {
         [measure::average $times $vreg $middle $end]]
 }
 
+# Both supplies of one band with one shunt
+# A run that stops on a time step too small with 10 Gohm is repeated with
+# 1 Gohm, as in the other ring benches, and then its partner is repeated
+# too: the 1 Gohm shunt alone moved V_REG by 0.11 mV at ss_hot, as much as
+# the supply step does.
+proc band_runs {band} {
+    global vdd raised
+    foreach shunt {1e10 1e9} suffix {{} _1g} {
+        set result {}
+        set stopped 0
+        foreach level [list $vdd $raised] tag {nominal raised} {
+            set name supply_${band}_$tag$suffix
+            if {[catch {level_run $name $band $level $shunt} value]} {
+                set log [file join [run::folder] $name.log]
+                set text {}
+                if {[file exists $log]} {
+                    set in [open $log]
+                    set text [read $in]
+                    close $in
+                }
+                if {$shunt < 1e10 || ![string match -nocase "*timestep too small*" $text]} {
+                    error $value
+                }
+                set stopped 1
+                break
+            }
+            lappend result $value
+        }
+        if {!$stopped} {
+            return $result
+        }
+        puts "band $band stopped on a time step too small; both supplies repeated with a 1 Gohm shunt"
+    }
+}
+
 foreach band $bands {
-    dict set nominal $band [level_run supply_${band}_nominal $band $vdd]
-    dict set high $band [level_run supply_${band}_raised $band $raised]
+    lassign [band_runs $band] nominalRun highRun
+    dict set nominal $band $nominalRun
+    dict set high $band $highRun
 }
 
 # ----------------------------------------------------------------------------
