@@ -9,7 +9,8 @@
 .param mismatch=0
 
 * The self-biased input stage of the clock buffer needs the shunt to converge
-* at -40 C. The 10 Gohm leaks at most 70 pA from any node.
+* at -40 C. The 10 Gohm leaks at most 70 pA from any node, the 1 Gohm of a
+* repeated pair at most 0.7 nA.
 .option method=trap rshunt=@SHUNT@
 
 * ----------------------------------------------------------------------------

@@ -14,7 +14,7 @@ source [file join $here lib supply.tcl]
 # at 1.01 VDD. The operating point settles the bias, its slow V_REG loop and
 # the floating plates of the bank exactly, which neither a supply step nor a
 # band change inside one run does: at ff_cold the plates still moved the
-# ring by 1e-4 four ns after a band change. After the ring has started, two
+# ring by 1e-4 a ns, four ns after a band change. After the ring starts, two
 # windows are measured. The shift from the second is the result, and the
 # first must agree with it, which shows that the regulator had settled.
 
