@@ -4,10 +4,16 @@
 
 namespace eval supply {}
 
-proc supply::number {value what} {
+# Input checks
+# string is double accepts NaN, which passes every comparison unseen.
+proc supply::real {value what} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
         error "$what is not a number: \"$value\""
     }
+}
+
+proc supply::number {value what} {
+    real $value $what
     if {!($value > 0)} {
         error "$what must be positive, not $value"
     }
@@ -16,10 +22,13 @@ proc supply::number {value what} {
 # Frequency from the rising edges of a window over an even number of
 # periods, because the prescaler makes alternate CK periods differ
 proc supply::frequency {edges least} {
+    set last {}
     foreach edge $edges {
-        if {![string is double -strict $edge]} {
-            error "the edge list holds a non-number: \"$edge\""
+        real $edge "an edge"
+        if {$last ne {} && !($edge > $last)} {
+            error "the edges do not increase at $edge"
         }
+        set last $edge
     }
     set count [llength $edges]
     if {$count % 2 == 0} {
@@ -30,9 +39,6 @@ proc supply::frequency {edges least} {
     }
     set first [lindex $edges 0]
     set last [lindex $edges [expr {$count - 1}]]
-    if {!($last > $first)} {
-        error "the edges do not increase"
-    }
     return [expr {($count - 1) / ($last - $first)}]
 }
 
@@ -57,9 +63,7 @@ proc supply::worst {shifts} {
     }
     set result {}
     foreach {band value} $shifts {
-        if {![string is double -strict $value]} {
-            error "the shift of band $band is not a number: \"$value\""
-        }
+        real $value "the shift of band $band"
         if {$result eq {} || abs($value) > abs([lindex $result 1])} {
             set result [list $band $value]
         }
@@ -70,11 +74,9 @@ proc supply::worst {shifts} {
 # Settling check: the shift from a later window must agree with the shift
 # from an earlier one
 proc supply::settled {early late limit} {
-    foreach value [list $early $late $limit] {
-        if {![string is double -strict $value]} {
-            error "the settling check holds a non-number: \"$value\""
-        }
-    }
+    real $early "the shift of the first window"
+    real $late "the shift of the second window"
+    real $limit "the settling limit"
     set drift [expr {$late - $early}]
     if {abs($drift) > $limit} {
         error [format "the shift moved by %.5f %%/%% between windows, more than %.5f" $drift $limit]

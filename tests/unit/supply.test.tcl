@@ -20,7 +20,8 @@ check::near "frequency drops the odd last period" {supply::frequency $edges 4} 5
 check::near "frequency at 4 GHz" {supply::frequency {0 0.25e-9 0.5e-9 0.75e-9 1e-9} 4} 4e9 1.0
 check::fails "frequency: too few periods" {supply::frequency {0 0.25e-9 0.5e-9 0.75e-9} 4} "*fewer than 4*"
 check::fails "frequency: no edges" {supply::frequency {} 2} "*fewer than 2*"
-check::fails "frequency: garbled edge" {supply::frequency {0 0.25e-9 x 0.75e-9 1e-9} 2} "*non-number*"
+check::fails "frequency: garbled edge" {supply::frequency {0 0.25e-9 x 0.75e-9 1e-9} 2} "*not a number*"
+check::fails "frequency: edge out of order inside" {supply::frequency {0 0.5e-9 0.25e-9 0.75e-9 1e-9} 2} "*do not increase*"
 check::fails "frequency: edges not increasing" {supply::frequency {1e-9 0.75e-9 0.5e-9} 2} "*do not increase*"
 
 # ----------------------------------------------------------------------------
@@ -52,6 +53,7 @@ check::equal "worst: one band" {supply::worst {5 -0.02}} {5 -0.02}
 check::fails "worst: nothing measured" {supply::worst {}} "*pairs*"
 check::fails "worst: band without a value" {supply::worst {0 0.05 8}} "*pairs*"
 check::fails "worst: garbled value" {supply::worst {0 0.05 8 fast}} "*not a number*"
+check::fails "worst: NaN value" {supply::worst {0 0.05 8 NaN}} "*not a number*"
 
 # ----------------------------------------------------------------------------
 # Settling between windows
@@ -61,4 +63,5 @@ check::near "settled within the limit" {supply::settled 0.100 0.102 0.005} 0.002
 check::near "settled: drift keeps its sign" {supply::settled 0.102 0.100 0.005} -0.002 1e-12
 check::fails "settled: drift beyond the limit" {supply::settled 0.100 0.110 0.005} "*moved*"
 check::fails "settled: falling drift beyond the limit" {supply::settled 0.110 0.100 0.005} "*moved*"
-check::fails "settled: garbled window" {supply::settled 0.100 {} 0.005} "*non-number*"
+check::fails "settled: missing window" {supply::settled 0.100 {} 0.005} "*not a number*"
+check::fails "settled: NaN window" {supply::settled NaN 0.100 0.005} "*not a number*"

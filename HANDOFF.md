@@ -10,7 +10,7 @@ Files on the branch:
   0.36 V from ground, each through 200 ohm).
 - `bench/lib/supply.tcl`: frequency over an even number of periods, the signed shift per percent of supply,
   the worst-band selection and the settling check between two windows.
-- `tests/unit/supply.test.tcl`: 31 checks (`tclsh tests/run.tcl`: 11 files, 347 passed, 0 failed).
+- `tests/unit/supply.test.tcl`: 34 checks (`tclsh tests/run.tcl`: 11 files, 350 passed, 0 failed).
 
 ## Method
 
