@@ -111,8 +111,9 @@ For section 2.6 (terlok_ring and the vco bench), new bullet:
 For section 2.7 (Measurement code), new bullets:
 
 ```rst
-* Tcl's ``string is double`` accepts ``NaN``, so a check built on it lets a NaN frequency through. The supply
-  shift rejects it by name, and a unit test holds a NaN frequency.
+* Tcl's ``string is double`` accepts ``NaN``, and a NaN passes every comparison unseen, so a settling check
+  built on it would pass a NaN drift. The supply measurements reject NaN by name, and unit tests hold a NaN
+  frequency, shift and window.
 * The supply bench first repeated only the run that stopped on a time step too small with the 1 GΩ shunt. The
   shunt alone raised V_REG by 0.11 mV at ss_hot, as much as the 1 % supply step, and band 15 read 0.0072 %/%
   instead of 0.0328 %/%. Both runs of a band now share one shunt.
