@@ -1,0 +1,149 @@
+# ============================================================================
+# supply.tcl   ring frequency shift per percent of DC supply
+# ============================================================================
+
+set here [file dirname [info script]]
+source [file join $here lib run.tcl]
+source [file join $here lib measure.tcl]
+source [file join $here lib supply.tcl]
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+# Each band is run twice from its own operating point, once at VDD and once
+# at 1.01 VDD. The operating point settles the bias, its slow V_REG loop and
+# the floating plates of the bank exactly, which neither a supply step nor a
+# band change inside one run does: at ff_cold the plates still moved the
+# ring by 1e-4 a ns, four ns after a band change. After the ring starts, two
+# windows are measured. The shift from the second is the result, and the
+# first must agree with it, which shows that the regulator had settled.
+
+set bands       {0 8 15}
+set vc          0.36
+set raise       1.01
+set settle      7e-9
+set window      2e-9
+set periods     4
+set driftLimit  0.002
+set vdd         $::env(SIGNOFF_VDD)
+set raised      [expr {$vdd * $raise}]
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+proc window_frequency {rises from to} {
+    global periods
+    return [supply::frequency [measure::within $rises $from $to] $periods]
+}
+
+# One band at one supply, EN and the set BAND bits at that supply: returns
+# {early late vring vreg}, frequencies in Hz and voltages over the late window
+proc level_run {name band level shunt} {
+    global vc settle window
+    set middle [expr {$settle + $window}]
+    set end [expr {$middle + $window}]
+    set waves [file join [run::folder] $name.txt]
+    set values [dict create SUPPLY [format %.6g $level] VC $vc WAVES $waves SHUNT $shunt \
+        STOP [format %.6g [expr {$end + 20e-12}]]]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set values BAND$bit [format %.6g [expr {(($band >> $bit) & 1) * $level}]]
+    }
+    run::ngspice [run::deck supply.sp $name $values]
+    lassign [run::columns $waves 3] times ck vring vreg
+
+    # A breakpoint can be written twice at the printed precision
+    set kept [list {} {} {} {}]
+    set last {}
+    foreach t $times c $ck v $vring r $vreg {
+        if {$last ne {} && $t <= $last} continue
+        lset kept 0 end+1 $t
+        lset kept 1 end+1 $c
+        lset kept 2 end+1 $v
+        lset kept 3 end+1 $r
+        set last $t
+    }
+    lassign $kept times ck vring vreg
+
+    set rises [measure::crossings $times $ck [expr {$level / 2.0}] rise]
+    return [list \
+        [window_frequency $rises $settle $middle] \
+        [window_frequency $rises $middle $end] \
+        [measure::average $times $vring $middle $end] \
+        [measure::average $times $vreg $middle $end]]
+}
+
+# Both supplies of one band with one shunt
+# A run that stops on a time step too small with 10 Gohm is repeated with
+# 1 Gohm, as in the other ring benches, and then its partner is repeated
+# too: the 1 Gohm shunt alone moved V_REG by 0.11 mV at ss_hot, as much as
+# the supply step does.
+proc band_runs {band} {
+    global vdd raised
+    foreach shunt {1e10 1e9} suffix {{} _1g} {
+        set result {}
+        set stopped 0
+        foreach level [list $vdd $raised] tag {nominal raised} {
+            set name supply_${band}_$tag$suffix
+            if {[catch {level_run $name $band $level $shunt} value]} {
+                set log [file join [run::folder] $name.log]
+                set text {}
+                if {[file exists $log]} {
+                    set in [open $log]
+                    set text [read $in]
+                    close $in
+                }
+                if {$shunt < 1e10 || ![string match -nocase "*timestep too small*" $text]} {
+                    error $value
+                }
+                set stopped 1
+                break
+            }
+            lappend result $value
+        }
+        if {!$stopped} {
+            return $result
+        }
+        puts "band $band stopped on a time step too small; both supplies repeated with a 1 Gohm shunt"
+    }
+}
+
+foreach band $bands {
+    lassign [band_runs $band] nominalRun highRun
+    dict set nominal $band $nominalRun
+    dict set high $band $highRun
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+# The drift column is the shift of the second window less that of the first.
+
+puts [format "VDD %.5f V and %.5f V, VC %.3f V" $vdd $raised $vc]
+puts [format "%-5s %11s %11s %9s %9s %8s %8s %8s %8s %9s" band "f (GHz)" "f raised" \
+    "shift" "drift" "VRING" "raised" "V_REG" "raised" "VRING dB"]
+set shifts {}
+set vringMax 0.0
+set vregMax 0.0
+foreach band $bands {
+    lassign [dict get $nominal $band] early late vring vreg
+    lassign [dict get $high $band] earlyHigh lateHigh vringHigh vregHigh
+    set shift [supply::shift $vdd $raised $late $lateHigh]
+    set drift [supply::settled [supply::shift $vdd $raised $early $earlyHigh] $shift $driftLimit]
+    lappend shifts $band $shift
+    set moved [expr {$vringHigh - $vring}]
+    set vringMax [expr {max($vringMax, abs($moved))}]
+    set vregMax [expr {max($vregMax, abs($vregHigh - $vreg))}]
+    puts [format "%-5d %11.6f %11.6f %+9.5f %+9.5f %8.5f %8.5f %8.5f %8.5f %9.2f" $band \
+        [expr {$late / 1e9}] [expr {$lateHigh / 1e9}] $shift $drift $vring $vringHigh \
+        $vreg $vregHigh [expr {20.0 * log10(max(abs($moved), 1e-9) / ($raised - $vdd))}]]
+}
+lassign [supply::worst $shifts] worstBand worst
+puts [format "largest shift %+.5f %%/%% at band %d" $worst $worstBand]
+
+# The row is a one-sided maximum, so a negative shift must not meet it: the
+# figure is the magnitude.
+run::figure shift_pct_per_pct [expr {abs($worst)}]
+run::figure vring_shift_mv [expr {1e3 * $vringMax}]
+run::figure vreg_shift_mv [expr {1e3 * $vregMax}]
+run::finish
