@@ -1,0 +1,225 @@
+# ============================================================================
+# bands.tcl   band sweeps of the ring and their band edges
+# ============================================================================
+
+namespace eval bands {
+    variable here [file dirname [file normalize [info script]]]
+    variable periods     4
+    variable probeWindow 2.5e-9
+    variable floorMargin 0.88
+    variable floor0      {}
+    variable span        {}
+}
+source [file join $bands::here fit.tcl]
+
+proc bands::vdd {} {
+    if {![info exists ::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set: run the bench through signoff"
+    }
+    return $::env(SIGNOFF_VDD)
+}
+
+# ----------------------------------------------------------------------------
+# Measurement windows
+# ----------------------------------------------------------------------------
+# A segment settles first, then four CK periods are measured, an even number
+# because the prescaler loads alternate CK cycles differently. The windows
+# follow a floor taken from a short probe run of the slowest and fastest
+# bands, so slow bands get long windows. A window that catches fewer than
+# four rising edges is an error.
+
+# Band floor between the measured ends, geometric in the band code, less the
+# margin, and rising with VC no faster than the lowest G_c of the ring
+proc bands::floor_hz {band vc} {
+    variable floor0
+    variable span
+    return [expr {$floor0 * pow($span, $band / 15.0) * exp(0.55 * ($vc - 0.25))}]
+}
+
+# A segment is {band vc start measureFrom end}.
+proc bands::schedule {settings firstSettle bandSettle stepSettle} {
+    variable periods
+    set segments {}
+    set time 0.0
+    set settle $firstSettle
+    set last {}
+    foreach setting $settings {
+        lassign $setting band vc
+        if {$last ne {}} {
+            set settle [expr {$band == $last ? $stepSettle : $bandSettle}]
+        }
+        set from [expr {$time + $settle}]
+        set end [expr {$from + $periods / [floor_hz $band $vc]}]
+        lappend segments [list $band $vc $time $from $end]
+        set time $end
+        set last $band
+    }
+    return $segments
+}
+
+# Deck values, with the run 20 ps past the last window
+proc bands::stimulus {segments} {
+    set vdd [vdd]
+    set stop [expr {[lindex $segments end 4] + 20e-12}]
+    set values [dict create STOP [format %.6g $stop]]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set values BAND$bit [fit::steps $segments "expr {((\$band >> $bit) & 1) * $vdd}"]
+    }
+    dict set values VC [fit::steps $segments {set vc}]
+    return $values
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+proc bands::segment_frequency {times ck level from to} {
+    set rises [measure::within [measure::crossings $times $ck $level rise] $from $to]
+    if {[llength $rises] < 4} {
+        error "only [llength $rises] CK rising edges between [format %.4g $from] and [format %.4g $to] s"
+    }
+    return [measure::frequency $rises]
+}
+
+# Runs one deck and returns {band,vc frequency band,vc supply ...}
+proc bands::sweep {template name segments extra} {
+    set vdd [vdd]
+    set waves [file join [run::folder] $name.txt]
+    set values [dict merge [stimulus $segments] $extra [dict create WAVES $waves]]
+    run::ngspice [run::deck $template $name $values]
+    lassign [run::columns $waves 2] times ck vring
+
+    # A breakpoint can be written twice at the printed precision
+    set kept [list {} {} {}]
+    set last {}
+    foreach t $times c $ck v $vring {
+        if {$last ne {} && $t <= $last} continue
+        lset kept 0 end+1 $t
+        lset kept 1 end+1 $c
+        lset kept 2 end+1 $v
+        set last $t
+    }
+    lassign $kept times ck vring
+    set result {}
+    foreach segment $segments {
+        lassign $segment band vc start from end
+        dict set result $band,$vc frequency [segment_frequency $times $ck [expr {$vdd / 2.0}] $from $end]
+        dict set result $band,$vc supply [measure::average $times $vring $from $end]
+    }
+    return $result
+}
+
+# Bands 0 and 15 at the lowest VC, each over a fixed window long enough for
+# any ring above 2 GHz, set the floor. Returns {slowest fastest} in hertz.
+proc bands::probe {template name vc firstSettle bandSettle extra} {
+    variable probeWindow
+    variable floorMargin
+    variable floor0
+    variable span
+    set probeEnd [expr {$firstSettle + $probeWindow}]
+    set probeTop [expr {$probeEnd + $bandSettle}]
+    set probe [sweep $template $name [list \
+        [list 0 $vc 0.0 $firstSettle $probeEnd] \
+        [list 15 $vc $probeEnd $probeTop [expr {$probeTop + $probeWindow}]]] $extra]
+    set slowest [dict get $probe 0,$vc frequency]
+    set fastest [dict get $probe 15,$vc frequency]
+    if {!($fastest > $slowest)} {
+        error "band 15 ([format %.4g $fastest] Hz) is not faster than band 0 ([format %.4g $slowest] Hz)"
+    }
+    set floor0 [expr {$floorMargin * $slowest}]
+    set span [expr {$fastest / $slowest}]
+    return [list $slowest $fastest]
+}
+
+# ----------------------------------------------------------------------------
+# Band edges
+# ----------------------------------------------------------------------------
+# From a dictionary of band,vc to hertz for bands 0 to count-1 at the two
+# ends of the control range. The overlap of band b with the band below is
+# 100 * (f(b-1, top) - f(b, bottom)) / f(b, bottom), and "pair" names the
+# bands of the least overlap as b-1/b. A band that does not rise with VC is
+# an error.
+
+proc bands::edges {frequency count bottom top} {
+    if {![string is integer -strict $count] || $count < 2} {
+        error "the bank needs at least two bands, not \"$count\""
+    }
+    if {!($bottom < $top)} {
+        error "the control range $bottom to $top is empty"
+    }
+    for {set band 0} {$band < $count} {incr band} {
+        foreach vc [list $bottom $top] {
+            if {![dict exists $frequency $band,$vc]} {
+                error "no frequency for band $band at VC = $vc"
+            }
+            set value [dict get $frequency $band,$vc]
+            if {![string is double -strict $value] || !($value > 0)} {
+                error "the frequency of band $band at VC = $vc is not a positive number: \"$value\""
+            }
+        }
+        if {!([dict get $frequency $band,$top] > [dict get $frequency $band,$bottom])} {
+            error "band $band does not rise with VC: [dict get $frequency $band,$bottom] [dict get $frequency $band,$top]"
+        }
+    }
+
+    set low {}
+    set high {}
+    set overlapMin {}
+    set pair {}
+    for {set band 0} {$band < $count} {incr band} {
+        set fBottom [dict get $frequency $band,$bottom]
+        set fTop [dict get $frequency $band,$top]
+        if {$low eq {} || $fBottom < $low} { set low $fBottom }
+        if {$high eq {} || $fTop > $high} { set high $fTop }
+        if {$band > 0} {
+            set below [dict get $frequency [expr {$band - 1}],$top]
+            set overlap [expr {100.0 * ($below - $fBottom) / $fBottom}]
+            if {$overlapMin eq {} || $overlap < $overlapMin} {
+                set overlapMin $overlap
+                set pair [expr {$band - 1}]/$band
+            }
+        }
+    }
+    return [dict create f_low $low f_high $high overlap_min $overlapMin pair $pair]
+}
+
+# Worst of several draws, from a dictionary of draw to band edges: the
+# highest f_low, the lowest f_high and the least overlap, each with the draw
+# that gave it (the first on a tie)
+proc bands::worst {draws} {
+    if {[dict size $draws] == 0} {
+        error "no draws to take the worst of"
+    }
+    set result [dict create]
+    dict for {draw figures} $draws {
+        if {[catch {dict size $figures}]} {
+            error "draw $draw holds no figures: \"$figures\""
+        }
+        foreach {name sense} {f_low max f_high min overlap_min min} {
+            if {![dict exists $figures $name]} {
+                error "draw $draw has no $name"
+            }
+            set value [dict get $figures $name]
+            if {![string is double -strict $value]} {
+                error "the $name of draw $draw is not a number: \"$value\""
+            }
+            if {![dict exists $result $name]} {
+                set better 1
+            } else {
+                set held [dict get $result $name]
+                set better [expr {$sense eq "max" ? $value > $held : $value < $held}]
+            }
+            if {$better} {
+                dict set result $name $value
+                dict set result ${name}_draw $draw
+                if {$name eq "overlap_min"} {
+                    if {![dict exists $figures pair]} {
+                        error "draw $draw has no pair"
+                    }
+                    dict set result pair [dict get $figures pair]
+                }
+            }
+        }
+    }
+    return $result
+}

@@ -1,0 +1,91 @@
+# ============================================================================
+# mismatch.tcl   band edges of the ring under seeded threshold mismatch
+# ============================================================================
+
+set here [file dirname [info script]]
+source [file join $here lib bands.tcl]
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+# Each seed draws delvtrand afresh for every device and gets its own probe
+# run, since its band floor moves with the draw. Only the ends of the
+# control range are measured, and the bands are walked in a serpentine, so
+# VC steps inside a band and never at a band change.
+
+set seeds      {1 2 3 4 5 6 7 8}
+set controls   {0.25 0.47}
+set bands      16
+set settleRun  1.2e-9
+set settleBand 0.5e-9
+set settleStep 0.15e-9
+
+lassign $controls vcMin vcMax
+set settings {}
+for {set band 0} {$band < $bands} {incr band} {
+    set order [expr {$band % 2 ? [list $vcMax $vcMin] : [list $vcMin $vcMax]}]
+    foreach vc $order {
+        lappend settings [list $band $vc]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+set draws [dict create]
+set lines {}
+foreach seed $seeds {
+    set extra [dict create SEED $seed]
+    lassign [bands::probe mismatch.sp mismatch_probe_$seed $vcMin $settleRun $settleBand $extra] \
+        slowest fastest
+    set main [bands::sweep mismatch.sp mismatch_sweep_$seed \
+        [bands::schedule $settings $settleRun $settleBand $settleStep] $extra]
+
+    set frequency [dict create]
+    dict for {key measured} $main {
+        dict set frequency $key [dict get $measured frequency]
+    }
+    set figures [bands::edges $frequency $bands $vcMin $vcMax]
+    dict set draws $seed $figures
+
+    # Band table of the draw
+    puts [format "seed %d  first run  band 0 %.4f GHz  band 15 %.4f GHz" $seed \
+        [expr {$slowest / 1e9}] [expr {$fastest / 1e9}]]
+    puts [format "%-5s %9s %9s %7s %8s" band "f($vcMin)" "f($vcMax)" overlap VRING]
+    for {set band 0} {$band < $bands} {incr band} {
+        set bottom [dict get $frequency $band,$vcMin]
+        set top [dict get $frequency $band,$vcMax]
+        set overlap -
+        if {$band > 0} {
+            set below [dict get $frequency [expr {$band - 1}],$vcMax]
+            set overlap [format %.2f [expr {100.0 * ($below - $bottom) / $bottom}]]
+        }
+        puts [format "%-5d %9.4f %9.4f %7s %8.4f" $band [expr {$bottom / 1e9}] [expr {$top / 1e9}] \
+            $overlap [dict get $main $band,$vcMin supply]]
+    }
+
+    set line [format "seed %d  f_low %.4f GHz  f_high %.4f GHz  overlap_min %.2f %%  bands %s" $seed \
+        [expr {[dict get $figures f_low] / 1e9}] [expr {[dict get $figures f_high] / 1e9}] \
+        [dict get $figures overlap_min] [dict get $figures pair]]
+    puts $line
+    lappend lines $line
+}
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+puts "draws"
+foreach line $lines {
+    puts $line
+}
+set worst [bands::worst $draws]
+puts [format "worst  f_low seed %s  f_high seed %s  overlap_min seed %s, bands %s" \
+    [dict get $worst f_low_draw] [dict get $worst f_high_draw] \
+    [dict get $worst overlap_min_draw] [dict get $worst pair]]
+
+run::figure f_low_ghz [expr {[dict get $worst f_low] / 1e9}]
+run::figure f_high_ghz [expr {[dict get $worst f_high] / 1e9}]
+run::figure overlap_min_pct [dict get $worst overlap_min]
+run::finish
