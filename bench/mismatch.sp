@@ -18,8 +18,10 @@
 .param mismatch=1
 
 * The self-biased input stage of the clock buffer needs the shunt to converge
-* at -40 C. The 10 Gohm leaks at most 70 pA from any node.
-.option method=trap rshunt=1e10
+* at -40 C. The operating point of the seed 1 draw at tt fails with 10 Gohm
+* and converges with 1 Gohm, so the run is repeated with 1 Gohm on a time
+* step too small.
+.option method=trap rshunt=@SHUNT@
 
 * ----------------------------------------------------------------------------
 * Supply and controls

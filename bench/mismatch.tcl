@@ -37,10 +37,10 @@ set draws [dict create]
 set lines {}
 foreach seed $seeds {
     set extra [dict create SEED $seed]
-    lassign [bands::probe mismatch.sp mismatch_probe_$seed $vcMin $settleRun $settleBand $extra] \
+    lassign [bands::probe mismatch.sp mismatch_probe_$seed $vcMin $settleRun $settleBand $extra 1] \
         slowest fastest
     set main [bands::sweep mismatch.sp mismatch_sweep_$seed \
-        [bands::schedule $settings $settleRun $settleBand $settleStep] $extra]
+        [bands::schedule $settings $settleRun $settleBand $settleStep] $extra 1]
 
     set frequency [dict create]
     dict for {key measured} $main {

@@ -81,12 +81,17 @@ proc bands::segment_frequency {times ck level from to} {
     return [measure::frequency $rises]
 }
 
-# Runs one deck and returns {band,vc frequency band,vc supply ...}
-proc bands::sweep {template name segments extra} {
+# Runs one deck and returns {band,vc frequency band,vc supply ...}. A
+# shunted deck names its shunt as @SHUNT@ and goes through run::shunted.
+proc bands::sweep {template name segments extra {shunted 0}} {
     set vdd [vdd]
     set waves [file join [run::folder] $name.txt]
     set values [dict merge [stimulus $segments] $extra [dict create WAVES $waves]]
-    run::ngspice [run::deck $template $name $values]
+    if {$shunted} {
+        run::shunted $template $name $values
+    } else {
+        run::ngspice [run::deck $template $name $values]
+    }
     lassign [run::columns $waves 2] times ck vring
 
     # A breakpoint can be written twice at the printed precision
@@ -111,7 +116,7 @@ proc bands::sweep {template name segments extra} {
 
 # Bands 0 and 15 at the lowest VC, each over a fixed window long enough for
 # any ring above 2 GHz, set the floor. Returns {slowest fastest} in hertz.
-proc bands::probe {template name vc firstSettle bandSettle extra} {
+proc bands::probe {template name vc firstSettle bandSettle extra {shunted 0}} {
     variable probeWindow
     variable floorMargin
     variable floor0
@@ -120,7 +125,7 @@ proc bands::probe {template name vc firstSettle bandSettle extra} {
     set probeTop [expr {$probeEnd + $bandSettle}]
     set probe [sweep $template $name [list \
         [list 0 $vc 0.0 $firstSettle $probeEnd] \
-        [list 15 $vc $probeEnd $probeTop [expr {$probeTop + $probeWindow}]]] $extra]
+        [list 15 $vc $probeEnd $probeTop [expr {$probeTop + $probeWindow}]]] $extra $shunted]
     set slowest [dict get $probe 0,$vc frequency]
     set fastest [dict get $probe 15,$vc frequency]
     if {!($fastest > $slowest)} {
