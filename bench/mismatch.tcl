@@ -33,9 +33,9 @@ for {set band 0} {$band < $bands} {incr band} {
 # Runs
 # ----------------------------------------------------------------------------
 
-set draws [dict create]
-set lines {}
-foreach seed $seeds {
+# One draw: probe, sweep and band table. Returns the band edges.
+proc draw {seed} {
+    global settings bands vcMin vcMax settleRun settleBand settleStep
     set extra [dict create SEED $seed]
     lassign [bands::probe mismatch.sp mismatch_probe_$seed $vcMin $settleRun $settleBand $extra 1] \
         slowest fastest
@@ -47,9 +47,7 @@ foreach seed $seeds {
         dict set frequency $key [dict get $measured frequency]
     }
     set figures [bands::edges $frequency $bands $vcMin $vcMax]
-    dict set draws $seed $figures
 
-    # Band table of the draw
     puts [format "seed %d  first run  band 0 %.4f GHz  band 15 %.4f GHz" $seed \
         [expr {$slowest / 1e9}] [expr {$fastest / 1e9}]]
     puts [format "%-5s %9s %9s %7s %8s" band "f($vcMin)" "f($vcMax)" overlap VRING]
@@ -64,10 +62,24 @@ foreach seed $seeds {
         puts [format "%-5d %9.4f %9.4f %7s %8.4f" $band [expr {$bottom / 1e9}] [expr {$top / 1e9}] \
             $overlap [dict get $main $band,$vcMin supply]]
     }
+    return $figures
+}
 
-    set line [format "seed %d  f_low %.4f GHz  f_high %.4f GHz  overlap_min %.2f %%  bands %s" $seed \
-        [expr {[dict get $figures f_low] / 1e9}] [expr {[dict get $figures f_high] / 1e9}] \
-        [dict get $figures overlap_min] [dict get $figures pair]]
+# A draw that cannot be measured is listed and the others still run, so
+# that the log shows every draw before the bench fails.
+set draws [dict create]
+set lines {}
+set missing {}
+foreach seed $seeds {
+    if {[catch {draw $seed} figures]} {
+        set line "seed $seed  not measured: [lindex [split $figures \n] 0]"
+        lappend missing $seed
+    } else {
+        dict set draws $seed $figures
+        set line [format "seed %d  f_low %.4f GHz  f_high %.4f GHz  overlap_min %.2f %%  bands %s" $seed \
+            [expr {[dict get $figures f_low] / 1e9}] [expr {[dict get $figures f_high] / 1e9}] \
+            [dict get $figures overlap_min] [dict get $figures pair]]
+    }
     puts $line
     lappend lines $line
 }
@@ -80,10 +92,17 @@ puts "draws"
 foreach line $lines {
     puts $line
 }
-set worst [bands::worst $draws]
-puts [format "worst  f_low seed %s  f_high seed %s  overlap_min seed %s, bands %s" \
-    [dict get $worst f_low_draw] [dict get $worst f_high_draw] \
-    [dict get $worst overlap_min_draw] [dict get $worst pair]]
+if {[dict size $draws] > 0} {
+    set worst [bands::worst $draws]
+    puts [format "worst of %d measured  f_low %.4f GHz (seed %s)  f_high %.4f GHz (seed %s)  overlap_min %.2f %% (seed %s, bands %s)" \
+        [dict size $draws] [expr {[dict get $worst f_low] / 1e9}] [dict get $worst f_low_draw] \
+        [expr {[dict get $worst f_high] / 1e9}] [dict get $worst f_high_draw] \
+        [dict get $worst overlap_min] [dict get $worst overlap_min_draw] [dict get $worst pair]]
+}
+if {[llength $missing] > 0} {
+    puts [format "cpu %.1f s" $run::cpu]
+    error "no figure is given, because these seeds were not measured: [join $missing {, }]"
+}
 
 run::figure f_low_ghz [expr {[dict get $worst f_low] / 1e9}]
 run::figure f_high_ghz [expr {[dict get $worst f_high] / 1e9}]

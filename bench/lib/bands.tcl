@@ -115,17 +115,30 @@ proc bands::sweep {template name segments extra {shunted 0}} {
 }
 
 # Bands 0 and 15 at the lowest VC, each over a fixed window long enough for
-# any ring above 2 GHz, set the floor. Returns {slowest fastest} in hertz.
+# any ring above 2 GHz, set the floor. A window with too few CK edges is run
+# again four times as long, for rings down to 0.5 GHz, since a draw of
+# threshold mismatch can slow the whole bank. Returns {slowest fastest} in
+# hertz.
 proc bands::probe {template name vc firstSettle bandSettle extra {shunted 0}} {
     variable probeWindow
     variable floorMargin
     variable floor0
     variable span
-    set probeEnd [expr {$firstSettle + $probeWindow}]
-    set probeTop [expr {$probeEnd + $bandSettle}]
-    set probe [sweep $template $name [list \
-        [list 0 $vc 0.0 $firstSettle $probeEnd] \
-        [list 15 $vc $probeEnd $probeTop [expr {$probeTop + $probeWindow}]]] $extra $shunted]
+    foreach stretch {1 4} {
+        set window [expr {$stretch * $probeWindow}]
+        set probeEnd [expr {$firstSettle + $window}]
+        set probeTop [expr {$probeEnd + $bandSettle}]
+        set run [expr {$stretch == 1 ? $name : "${name}_long"}]
+        if {![catch {sweep $template $run [list \
+                [list 0 $vc 0.0 $firstSettle $probeEnd] \
+                [list 15 $vc $probeEnd $probeTop [expr {$probeTop + $window}]]] $extra $shunted} probe]} {
+            break
+        }
+        if {$stretch > 1 || ![string match "only * CK rising edges *" $probe]} {
+            error $probe
+        }
+        puts "$name: $probe; repeated with windows four times as long"
+    }
     set slowest [dict get $probe 0,$vc frequency]
     set fastest [dict get $probe 15,$vc frequency]
     if {!($fastest > $slowest)} {
