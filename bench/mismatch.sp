@@ -18,9 +18,9 @@
 .param mismatch=1
 
 * The self-biased input stage of the clock buffer needs the shunt to converge
-* at -40 C. The operating point of the seed 1 draw at tt fails with 10 Gohm
-* and converges with 1 Gohm, so the run is repeated with 1 Gohm on a time
-* step too small.
+* at -40 C. Some draws stop on a time step too small with 10 Gohm and
+* converge with 1 Gohm (seeds 1, 4, 6 and 8 at tt), so such a run is
+* repeated with 1 Gohm.
 .option method=trap rshunt=@SHUNT@
 
 * ----------------------------------------------------------------------------
