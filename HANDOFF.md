@@ -165,3 +165,7 @@ the design notes, 2.12)."
 * The mismatch bench was run at tt only. It keys nothing on the corner's name and should run at the other corners,
   but it was not tried there.
 * The `[[bench]]` entry is not committed, since the configuration is shared.
+* Draws whose ring runs near 1 GHz with VRING still drifting (seeds 5 and 7 now) can leave a window of the main
+  sweep with three CK edges, and the draw is then listed as not measured. Repeating such a sweep with windows twice
+  as long would measure them, at about 1000 s of CPU a draw. It was not added, because it matters only while the
+  bias block is out of its range and it could not be run again before the hand-off.
