@@ -207,6 +207,23 @@ proc fit::schedule {settings} {
     return $segments
 }
 
+# Columns without the repeated samples of a breakpoint, which wrdata can
+# write twice at its printed precision
+proc fit::distinct {columns} {
+    set kept [lrepeat [llength $columns] {}]
+    set last {}
+    set count [llength [lindex $columns 0]]
+    for {set i 0} {$i < $count} {incr i} {
+        set t [lindex $columns 0 $i]
+        if {$last ne {} && $t <= $last} continue
+        for {set c 0} {$c < [llength $columns]} {incr c} {
+            lset kept $c end+1 [lindex $columns $c $i]
+        }
+        set last $t
+    }
+    return $kept
+}
+
 proc fit::sweep {name segments} {
     set vdd $::env(SIGNOFF_VDD)
     set waves [file join [run::folder] $name.txt]
@@ -220,16 +237,7 @@ proc fit::sweep {name segments} {
     lassign [run::columns $waves 2] times ck vring
     file delete $waves
 
-    # A breakpoint can be written twice at the printed precision
-    set kept [list {} {}]
-    set last {}
-    foreach t $times c $ck {
-        if {$last ne {} && $t <= $last} continue
-        lset kept 0 end+1 $t
-        lset kept 1 end+1 $c
-        set last $t
-    }
-    lassign $kept times ck
+    lassign [distinct [list $times $ck]] times ck
     set rises [measure::crossings $times $ck [expr {$vdd / 2.0}] rise]
     set result {}
     foreach segment $segments {
@@ -397,7 +405,7 @@ proc fit::swctl {} {
         STOP        [seconds $stop] \
         WAVES       $waves]
     run::ngspice [run::deck fit_swctl.sp fit_swctl $values]
-    lassign [run::columns $waves 7] time div tce sp si sr lkw ck
+    lassign [distinct [run::columns $waves 7]] time div tce sp si sr lkw ck
     file delete $waves
     set half [expr {$vdd / 2.0}]
     foreach name {div tce sp si sr lkw ck} {

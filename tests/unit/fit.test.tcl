@@ -61,3 +61,12 @@ check::true "a rise twice as slow is told apart" {
 check::fails "a flat trace" {fit::settling {0 1 2 3} {0.5 0.5 0.5 0.5} 0 0.5 1} "*moves by only*"
 check::fails "a start inside the tail" {fit::settling $times $values 85e-9 0.5 8e-9} "*tail*"
 check::fails "a garbled trace" {fit::settling {0 1 2 3} {0 x 1 1} 0 0.5 1} "*non-number*"
+
+# ----------------------------------------------------------------------------
+# Repeated breakpoint samples
+# ----------------------------------------------------------------------------
+
+check::equal "a repeated time is dropped in every column" \
+    {fit::distinct {{0 1e-12 1e-12 2e-12} {0.1 0.2 0.25 0.3} {5 6 7 8}}} {{0 1e-12 2e-12} {0.1 0.2 0.3} {5 6 8}}
+check::equal "increasing times are kept" {fit::distinct {{0 1 2} {3 4 5}}} {{0 1 2} {3 4 5}}
+check::equal "a time going back is dropped" {fit::distinct {{0 2 1 3} {a b c d}}} {{0 2 3} {a b d}}
