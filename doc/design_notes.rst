@@ -35,7 +35,10 @@ V_MID comes from its own follower, whose input is the tap of V_REG's feedback di
 device runs from VDD with 10 pF at its output, so the charge of the hold capacitors never reaches the divider.
 
 V_RST is a second small regulator of the same form with 100 pF at its output, since an NMOS follower cannot pass
-0.60 V from a 0.665 V gate. The loads of all three amplifiers (V_REG, V_RST and terlok_ldo) are two devices in
+0.60 V from a 0.665 V gate. Its amplifier sees V_REG through 200 kΩ and 1 pF (a pole at 0.8 MHz), because V_REG
+carries the bias core's noise at about 150 nV/√Hz and V_RST's noise reaches the detector's sample unfiltered.
+A transmission gate shorts the resistor for about 70 ns after EN rises, timed by its own 200 kΩ and 0.5 pF and
+two inverters, so V_RST still starts within 60 ns (startup bench). The loads of all three amplifiers (V_REG, V_RST and terlok_ldo) are two devices in
 series, and so are the input pairs of V_RST and terlok_ldo, for output resistance and supply rejection. The
 V_REG amplifier keeps single input devices, because its tail has less than 0.1 V at an input of 0.26 V.
 
@@ -85,6 +88,12 @@ has already run to S_P. While the loop is open a timer arms the latch, so REF ed
 never count. The timer is a 40 fF capacitor discharged by IB_PD/6 while S_R is high. It runs out 2.5 to
 7.8 ns after S_R rises, against the 1.36 ns of the longest precharge in lock.
 
+The sink's gate is fed from the IB_PD diode through 100 kΩ with 2 pF to ground, a pole at 0.8 MHz. Without it
+the bias core's noise, multiplied by the sink mirror's 33 : 1, gave a timing error of 11.3 ps rms per reference
+cycle at tt, which alone would have used most of the jitter limit (noise sources, schematic estimate). With it
+the detector gives 1.35 ps per cycle, and its gain rose from 0.563 to 0.584 mV/ps, because the sink's gate no
+longer follows the steering edges. The filter settles within 1 µs of EN, well before the loop closes.
+
 1.4 Oscillator
 --------------
 
@@ -103,6 +112,22 @@ adjacent bands. The band search works, since the fine range is about ±8 %.
 
 The supply gain G_s measured with the LDO in place is 1.8 to 2.3 /V, well below the 6.6 to 12.2 /V of the
 plan's probe, since most of each stage's current flows through devices whose gates do not follow VRING.
+
+A 1 % rise of the DC supply moves the ring by at most 0.064 % at ss_hot, 0.016 % at tt and 0.010 % at ff_cold
+(supply bench, schematic, bands 0, 8 and 15 at V_C = 0.36 V, with EN and the bank drivers on VDD, commit
+774ba63). At ss_hot VRING rises by 0.33 mV for 6.65 mV of VDD (−26.1 dB), of which V_REG accounts for 0.22 mV
+(−29.6 dB), so the reference sets two thirds of it. At tt and ff_cold the chain is at −39 and −44 dB. The bank
+drivers act against the regulator. With the BAND bits held at the nominal supply while VDD rose (scratch deck at
+ss_hot), bands 8 and 15 moved by 0.068 and 0.073 %/%, against 0.050 and 0.033 %/% with the bits following VDD.
+Band 0, which has no bit set, is therefore the worst band at ss_hot.
+
+terlok_ldo takes V_REG through 160 kΩ with 2 pF at its input pair, a pole at 0.5 MHz. Unfiltered, VRING carried
+the bias core's noise at 142 nV/√Hz at 1 MHz and 136 nV/√Hz at 10 MHz, 70 times the plan's 2 nV/√Hz, and
+through G_s it made up 24 of the 25 ps of the first jitter estimate. With the filter VRING carries 68 nV/√Hz at
+1 MHz, mostly the resistor's own noise below the pole, and 13.6 nV/√Hz at 10 MHz (noise sources, tt). A
+transmission gate shorts the resistor for about 70 ns after EN, timed by 200 kΩ, 0.5 pF and two inverters
+inside the LDO, so VRING still settles within 1 % in 21.6, 32.1 and 20.1 ns at tt, ss_hot and ff_cold (startup
+bench, commit 82eebb8, against 20.3, 26.7 and 19.8 ns before).
 
 1.5 Loop bench
 --------------
@@ -230,6 +255,36 @@ reading is taken from the LAST_COUNT register on reg_rdata) and a forced 1 % off
 held and a step of ln(1.01)/G_c is added at the oscillator input. Last, a run with fixed controls starts one band
 below the band that the search chose, with VC and VI at V_MID and the first DIV edge 0.3 ns after REF.
 
+1.9 Noise budget
+----------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter is an
+estimate. The model bench calls ``noise::sources`` (``bench/lib/noise.tcl``) at the band and VC of its locked
+point at N = 24 and then ``model/noise_budget.py``, which works in the excess time x(t) of the output edges.
+
+The ring's impulse sensitivity function (ISF) comes from one transient of the oscillator bench's circuit, in
+which 24 charge kicks of 1 % of a node's charge per cycle are placed on N1 every third cycle, stepping through
+the phase. A second run without kicks is the reference, and a kick's ISF is the shift of the crossings of all
+three ring nodes after it, less the shift before it, over its charge. Four kicks of twice the charge check the
+linearity. The device noise current into N1 comes from ``.noise`` of the ring alone at 12 bias points of the
+unkicked cycle, with the nodes held through noiseless 1 Ω resistors (4 Ω moves it by 0.5 %). VRING's noise is
+taken with the ring replaced by a noiseless resistor at its mean current, and the detector's from the sink
+current's noise over the ramp, V_RST's noise and the kT/C of C_P and of the two filter switches, referred to
+time through K_PD.
+
+The white noise of the three nodes drives dx/dt with a PSD of 3·mean(ISF²·S_i) over the cycle, so the noise is
+weighted at its own bias point. Flicker is the part of S_i above its floor, and only the mean of ISF·√S_i reaches
+dx/dt. That mean is taken apart over the phases of positive and of negative ISF, which are the falling and rising
+transitions, driven by devices whose flicker is not correlated. VRING noise enters as G_s²·S_v. Each of these
+gives S_x = S_(dx/dt)/(2πf)² and reaches the output through |1 − H|², where H is the discrete transfer of the
+model's step response at N = 24. The detector's σ_t, one independent sample a reference cycle, is white with
+2σ_t²/f_REF and reaches the output through |H|². The sum is integrated from 10 kHz to 125 MHz. The step
+response is taken to reach 1 right after its last sample, because a loop with no static phase error does.
+
+The reference clock's own noise is not part of the IP and is left out. The detector's V_RST part is mostly
+flicker integrated from 1 kHz, and treating it as white spreads its low-frequency power over the whole Nyquist
+band, so the budget may understate that share.
+
 2 Design failures
 =================
 
@@ -277,6 +332,12 @@ The runs are the startup bench and scratch decks of the bias and regulator at tt
   Stacked amplifier devices bring it to −25.3 dB. The pass devices work with 0.12 V across them at 0.665 V,
   so at 125 C they sit near the edge of saturation and the loop gain is low. With G_s of at most 2.3 /V this
   is 0.09 % of frequency per 1 % of supply, inside the specification's 0.2 %, but the −30 dB aim is not met.
+* The first RC filter on V_RST's reference had no bypass, and V_RST stood at 0.30 V of its 0.61 V 150 ns after
+  EN (startup bench at tt, commit 37a7fd8), because the amplifier's input had to follow a 200 ns pole from 0 V.
+  The filter now has a start-up bypass, as the regulator's has.
+* The first drawing of that bypass put its devices on pins of existing nets, and the netlist tied the
+  transmission gate to VDD and nbl1s. A diff of the netlist against the previous one showed it before any run,
+  and the devices were moved clear.
 
 2.2 terlok_pd and terlok_slf
 ----------------------------
@@ -310,6 +371,9 @@ The runs are the pd and pdbias benches and scratch decks of the detector.
   about 1.7 times its tt value, only 0.22 ns after the longest precharge. At ss, −40 C it took 5.0 ns and
   outran the bench's 4 ns window, so the bench failed there. C_TM is now 40 fF with a 2-fin recharge device
   (2.48 and 7.84 ns at those crossings), and the bench waits 12 ns.
+* The sink's current noise gave 11.3 ps rms of timing error per reference cycle at tt (noise sources, commit
+  f8739b4), nearly all of it the bias core's noise on IB_PD times the sink mirror's 33 : 1. The sink's gate now
+  has a 0.8 MHz RC filter, and the figure is 1.35 ps.
 
 2.3 terlok_prescaler and terlok_counter
 ---------------------------------------
@@ -366,6 +430,17 @@ The runs are the swctl bench and its scratch decks.
   LKW rises 75 ps after DIV.
 * The two extra gate loads on Q5 lengthen S_P by up to 4 ps (503.9 ps at N = 24, ss_hot); T_PROP is within
   4 ps of three cycles at every corner.
+* The switch-timing fit of the loop and model benches stopped with no S_I fall before the next S_P at ss_hot
+  with the wire loads doubled (``make wire-report``, commit b2e9e0a), because its run ended eight VCO cycles
+  after the third DIV edge and S_P came 10.3 cycles after DIV. At one times the wire loads it had ended 30 ps
+  after that S_I fall. The fit now runs 16 cycles past the third DIV edge. That run then wrote one breakpoint
+  twice, and the edge search refused the repeated time, so the fit drops repeated samples as the oscillator fit
+  already did.
+* At ss_hot with the wire loads doubled the counter takes DIV one VCO cycle late and its twist another, at 6 and
+  6.5 GHz (swctl bench, commit 6127aed): the first master falls 1.01 cycles after DIV against 0.34 at one times
+  the loads, so S_P starts 10.3 cycles after DIV instead of 8.2 and LKW lasts 940 ps instead of 768 ps. The
+  rows of the switch timing still hold there. Twice the fins in stage 1 moved nothing (a scratch copy), since
+  DIV reaches the first master late in the low half of CK. This is open.
 
 2.5 terlok_clkbuf and terlok_outbuf
 -----------------------------------
@@ -400,6 +475,11 @@ The runs are the vco bench and scratch decks of the ring.
 * The bench's operating point failed at ff_cold with OSC held at 0 V. It now holds OSC at 0.2 V.
 * Ten periods at each of 48 settings took 443 s of CPU. One transient with four-period windows, an even number
   because the prescaler makes alternate periods differ by 0.02 %, now takes 220 to 270 s.
+* At ff_cold the ring read 0.23 % above its settled frequency over the first ns after a change from band 5 to
+  band 8, and still moved by 1e-4 per ns 3 to 6 ns after it, while VRING stayed within 10 µV (supply bench,
+  first form). The floating plates therefore take several ns to settle there, not the 1 ns given beside their
+  100 kΩ resistors. The vco bench measures from 0.5 ns after a band change, so its band frequencies at ff_cold
+  may carry up to about 0.2 % of this, small against the 10 % overlap. The vco bench was not rerun to show it.
 
 2.7 Measurement code
 --------------------
@@ -413,6 +493,16 @@ The runs are the vco bench and scratch decks of the ring.
   cycle and the linear edge grid left that drift in the tones. The edge times are now fitted by a quadratic grid
   together with the tones in one least-squares solve, and the unit tests hold a 1 ps tone under a 20 ps drift
   to 0.2 dB. The same run then reads −50.2 dBc at ss_hot.
+* Tcl's ``string is double`` accepts ``NaN``, and a NaN passes every comparison unseen, so a settling check
+  built on it would pass a NaN drift. The supply measurements reject NaN by name, and unit tests hold a NaN
+  frequency, shift and window.
+* The supply bench first repeated only the run that stopped on a time step too small with the 1 GΩ shunt. The
+  shunt alone raised V_REG by 0.11 mV at ss_hot, as much as the 1 % supply step, and band 15 read 0.0072 %/%
+  instead of 0.0328 %/%. Both runs of a band now share one shunt.
+* The supply bench first stepped through the bands in one run with 3 ns after each change, and at ff_cold its
+  two windows of band 8 disagreed by 0.005 %/%, so its settling check failed. Each band now runs from its own
+  operating point. A single run with a 0.5 ns supply step was dropped as well, because V_REG settles with a
+  time constant of about 5 ns.
 
 2.8 The closed loop
 -------------------
@@ -598,3 +688,44 @@ are the same in all of them.
 * The first partial rerun of ``make lock-full`` wrote each case's commit record into the case's output folder
   before starting ``signoff sim``, which refused a folder holding files it had not written, so both cases
   ended at once with no figures. The record now sits beside the folder.
+
+2.12 Threshold mismatch and the mismatch bench
+----------------------------------------------
+
+The runs are the mismatch bench at tt (commit d28df3c) and scratch decks of its first draws.
+
+* A seed option placed after the corner header was ignored. ngspice takes the first ``seed`` option of a deck and
+  only warns about later ones, so every draw would have used the header's seed 1. The bench now places its seed
+  option ahead of the header, and two runs give identical figures for the same seed.
+* The operating points of several draws stop on a time step too small with the 10 GΩ shunt (seeds 1, 4, 6 and
+  8) and converge with 1 GΩ. The bench repeats such a run with 1 GΩ, as the oscillator fit does.
+* Over eight draws of 20 mV per device, V_REG ranged from 0.25 to 0.69 V against 0.55 V without mismatch, and
+  VRING followed it from 0.29 to 0.64 V. The band range moved from 3.85 to 9.22 GHz (seed 1) down to 0.99 to
+  2.42 GHz (seed 4), so the highest band reached 6.5 GHz in only three draws, and two draws (seeds 5 and 7) ran
+  near 1 GHz and could not be measured in the bench's windows. Drawn one group at a time (scratch decks at seeds
+  2, 4 and 5), the bias block alone reproduces the shift, while the regulator's draw moves VRING by 3 to 13 mV
+  and the ring's by less than 1 mV. Inside the bias block, the reference chain of V_X alone moved V_REG by −268,
+  −159 and −53 mV, the V_REG amplifier alone by +77, −69 and −272 mV and the beta multiplier alone by −19, −30
+  and −69 mV. V_X is a sum of threshold differences, so its own spread is at least 40 mV, and the divider
+  multiplies it and the amplifier's offset by 2.15. The chain also runs from V_REG, so a low V_REG starves it
+  further.
+
+2.13 Noise sources and budget
+-----------------------------
+
+The runs are the noise sources through a bench of their own (``noisesrc``) and the model bench at tt.
+
+* The first estimate was 25.1 ps at tt against the 4 ps limit (model bench, commit 38aeeaa). VRING noise of
+  136 nV/√Hz through G_s = 2.61 /V gave 24.3 ps and the detector 6.1 ps, almost all of it the I_PD sink's current
+  noise. Both came from the bias core. The regulator's reference and V_RST's reference are now filtered, and so
+  is the sink's gate (sections 1.1, 1.3 and 1.4).
+* The first reference deck's operating point failed with the regulator's 0 V ammeter written one way round, and
+  converged with it reversed. That deck now runs through ``run::shunted`` as well.
+* The first ``.noise`` deck stopped on "ac input not found". The input source of a ``.noise`` needs an ``ac 1``
+  value.
+* The window of the reference run ended at the requested stop time, a rounding past the last written point,
+  and the average refused it. The window now ends at the last point of the data.
+* The detector's delay list was shadowed by the list of kick delays in the same procedure, and the K_PD run ran
+  28 cycles without REF edges until the line fit failed. The list has its own name now.
+* The noise library sourced ``bench/lib/run.tcl`` again, which cleared the CPU count, so the model bench printed
+  591 s and left out the fits. The entry script now loads every library before the first run.

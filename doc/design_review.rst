@@ -52,7 +52,9 @@ The findings on the first plan are listed below.
      - B
      - The reference, LDO and bank drivers are held to −30 dB. Scratch runs gave −23 to −25 dB for VRING at
        ss_hot, short of it, because the pass devices have 115 mV of headroom there.
-     - Open: the supply bench is not built yet (listed).
+     - supply bench at ss_hot (bias, LDO, ring and bank drivers on VDD, VC held): 0.064 %/% at ss_hot, 0.016 at
+       tt and 0.010 at ff_cold against 0.2 (row supply_sensitivity). The chain gives −26.1 dB at ss_hot, short
+       of the −30 dB aim, which G_s of 2.2 /V makes unnecessary.
    * - R6
      - A late first DIV edge gave V_P = 0 and drove V_I to the floor. A ring 7 % slow failed from 63 of 80
        first-edge phases.
@@ -102,7 +104,9 @@ The findings on the first plan are listed below.
      - B
      - The bank is sized for process, temperature and a margin for mismatch, and every device carries its own
        threshold draw.
-     - Open: the mismatch bench is not built yet (listed).
+     - mismatch bench at tt over eight seeds, each device drawn with 20 mV: V_REG spread from 0.25 to 0.69 V,
+       so the rows range_high_mismatch and band_overlap_mismatch are not met (listed). The cause is the
+       bias block's reference (design notes 2.12).
 
 2 Cases on the revised plan
 ===========================

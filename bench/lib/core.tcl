@@ -283,9 +283,18 @@ proc core::settle {band vc fits} {
     }
     set values [dict create VDD $vdd STANDINS $none START $start STOP $settleStop VC [format %.6f $vc] \
         V_RST [dict get $fits v_rst] VRING [format %.6f [dict get $fits vring]] \
-        WAVES [file join $folder settle.txt] NODES [file join $folder settle.ic] {*}[band_values $band]]
+        WAVES [file join $folder settle.txt] NODES settle.ic {*}[band_values $band]]
     set before $::run::cpu
-    ::run::shunted loop_settle.sp settle $values
+
+    # ngspice writes wrnodev's file under its name in lower case, so the run
+    # starts in the run folder and the file is named there.
+    set here [pwd]
+    cd $folder
+    set failed [catch {::run::shunted loop_settle.sp settle $values} message options]
+    cd $here
+    if {$failed} {
+        return -options $options $message
+    }
     lassign [::run::columns [file join $folder settle.txt] 2] time ring clock
     set waves [dict create time $time vring $ring clk_out $clock]
     set edges [measure::within [edges $waves clk_out] [expr {$settleStop - 4e-9}] $settleStop]
