@@ -708,7 +708,16 @@ The runs are the mismatch bench at tt (commit d28df3c) and scratch decks of its 
   −159 and −53 mV, the V_REG amplifier alone by +77, −69 and −272 mV and the beta multiplier alone by −19, −30
   and −69 mV. V_X is a sum of threshold differences, so its own spread is at least 40 mV, and the divider
   multiplies it and the amplifier's offset by 2.15. The chain also runs from V_REG, so a low V_REG starves it
-  further.
+  further. This is open.
+* A second reference was tried in a scratch copy of the bias block: V_REG as the gate-source voltage of one
+  2-fin lvt device near its zero-drift current, fed from VDD through 10 kΩ, divided up by 1.2, with a PMOS
+  second stage driving the pass gate, and the threshold-difference chain and its amplifier removed. Over the
+  same eight seeds V_REG held within −36 and +30 mV of 0.550 V, and the mismatch bench met its three rows
+  (f_low 4.49 GHz, f_high 8.25 GHz, least overlap 8.70 %). It was not taken into the design, because the supply
+  bench gave 0.180 %/% at ss_hot against 0.064 before (the second stage's current follows VDD), V_REG spread to
+  0.51 to 0.58 V over the corners and crossings against 0.539 to 0.562 V, and terlok_ldo's own offset still
+  moved VRING by −71 to +95 mV from V_REG. The loop, model and vmid benches were not run on it. A load of the
+  second stage that does not follow VDD and a lower-offset amplifier in terlok_ldo are the next steps.
 
 2.13 Noise sources and budget
 -----------------------------
