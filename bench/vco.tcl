@@ -28,7 +28,7 @@ set supplyLoad   300e3
 # ----------------------------------------------------------------------------
 
 set vcMin [lindex $controls 0]
-lassign [bands::probe vco.sp vco_probe $vcMin $settleRun $settleBand {}] slowest fastest
+lassign [bands::probe vco.sp vco_probe $vcMin $settleRun $settleBand {} 1] slowest fastest
 puts [format "first run  band 0 %.4f GHz  band 15 %.4f GHz" [expr {$slowest / 1e9}] [expr {$fastest / 1e9}]]
 
 set settings {}
@@ -37,7 +37,7 @@ for {set band 0} {$band < $bands} {incr band} {
         lappend settings [list $band $vc]
     }
 }
-set main [bands::sweep vco.sp vco_sweep [bands::schedule $settings $settleRun $settleBand $settleStep] {}]
+set main [bands::sweep vco.sp vco_sweep [bands::schedule $settings $settleRun $settleBand $settleStep] {} 1]
 foreach key [dict keys $main] {
     set frequency($key) [dict get $main $key frequency]
     set supply($key) [dict get $main $key supply]
@@ -48,8 +48,10 @@ set settings {}
 foreach band $supplyBands {
     lappend settings [list $band $vcMid]
 }
+# A run repeated with the 1 Gohm shunt moves V_REG by about 0.1 mV, under 1 %
+# of the shift that the tap current makes.
 set moved [bands::sweep vco_supply.sp vco_supply [bands::schedule $settings $settleRun $supplySettle $settleStep] \
-    [dict create RFB $supplyLoad]]
+    [dict create RFB $supplyLoad] 1]
 
 # ----------------------------------------------------------------------------
 # Figures

@@ -9,8 +9,9 @@
 .param mismatch=0
 
 * The self-biased input stage of the clock buffer needs the shunt to converge
-* at -40 C. The 10 Gohm leaks at most 70 pA from any node.
-.option method=trap rshunt=1e10
+* at -40 C. The 10 Gohm leaks at most 70 pA from any node, and a run stopped
+* on a time step too small is repeated with 1 Gohm.
+.option method=trap rshunt=@SHUNT@
 
 * ----------------------------------------------------------------------------
 * Supply and controls
