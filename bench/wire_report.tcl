@@ -135,9 +135,9 @@ foreach name $names {
             continue
         }
         set in [open $log]
-        set text [read $in]
+        set logged [read $in]
         close $in
-        if {[catch {wire::logged_figures $text} figures]} {
+        if {[catch {wire::logged_figures $logged} figures]} {
             puts "$name: $figures"
             set figures {}
             incr missing
@@ -154,12 +154,12 @@ foreach name $names {
     }
     set in [open $saved]
     set status [gets $in]
-    set text [read $in]
+    set printed [read $in]
     close $in
     set in [open $commitFile]
     set commit [string trim [read $in]]
     close $in
-    if {[catch {wire::figures $bench $text} figures]} {
+    if {[catch {wire::figures $bench $printed} figures]} {
         puts "$name: $figures"
         set figures {}
         incr missing
