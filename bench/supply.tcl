@@ -75,12 +75,12 @@ proc level_run {name band level shunt} {
 
 # Both supplies of one band with one shunt
 # A run that stops on a time step too small with 10 Gohm is repeated with
-# 1 Gohm, as in the other ring benches, and then its partner is repeated
-# too: the 1 Gohm shunt alone moved V_REG by 0.11 mV at ss_hot, as much as
-# the supply step does.
+# 1 Gohm and then 100 Mohm, as in the other ring benches, and its partner is
+# repeated too: the 1 Gohm shunt alone moved V_REG by 0.11 mV at ss_hot, as
+# much as the supply step does.
 proc band_runs {band} {
     global vdd raised
-    foreach shunt {1e10 1e9} suffix {{} _1g} {
+    foreach shunt {1e10 1e9 1e8} suffix {{} _1g _100m} {
         set result {}
         set stopped 0
         foreach level [list $vdd $raised] tag {nominal raised} {
@@ -93,7 +93,7 @@ proc band_runs {band} {
                     set text [read $in]
                     close $in
                 }
-                if {$shunt < 1e10 || ![string match -nocase "*timestep too small*" $text]} {
+                if {$shunt < 1e9 || ![string match -nocase "*timestep too small*" $text]} {
                     error $value
                 }
                 set stopped 1
@@ -104,7 +104,7 @@ proc band_runs {band} {
         if {!$stopped} {
             return $result
         }
-        puts "band $band stopped on a time step too small; both supplies repeated with a 1 Gohm shunt"
+        puts "band $band stopped on a time step too small with a [format %g $shunt] ohm shunt; both supplies repeated with a smaller one"
     }
 }
 

@@ -78,31 +78,33 @@ proc run::ngspice {path} {
 
 # Deck with a shunt on every node
 # The ring, clock buffer and prescaler decks can stop on a time step too
-# small with one shunt and not with the other: the band sweep at ff_cold with
+# small with one shunt and not with another: the band sweep at ff_cold with
 # 10 Gohm, the operating point at ss_hot with 1 Gohm, the clock buffer's
-# operating point at ff_cold with the passives at +15 % with 10 Gohm. A run
-# that stops so is repeated once with 1 Gohm (0.7 nA at most from any node);
+# operating point at ff_cold with the passives at +15 % with 10 Gohm, and the
+# vco bench's supply-gain run at ff_cold with both. A run that stops so is
+# repeated with 1 Gohm and then with 100 Mohm (7 nA at most from any node);
 # any other failure stands.
 proc run::shunted {template name values} {
-    dict set values SHUNT 1e10
-    set deck [deck $template $name $values]
-    if {![catch {ngspice $deck} text]} {
-        return $text
+    set steps {1e10 {} 1e9 _1g 1e8 _100m}
+    foreach {shunt suffix} $steps {
+        dict set values SHUNT $shunt
+        set deck [deck $template $name$suffix $values]
+        if {![catch {ngspice $deck} text]} {
+            return $text
+        }
+        set message $text
+        set log [file rootname $deck].log
+        set text {}
+        if {[file exists $log]} {
+            set in [open $log]
+            set text [read $in]
+            close $in
+        }
+        if {![string match -nocase "*timestep too small*" $text] || $shunt == [lindex $steps end-1]} {
+            error $message
+        }
+        puts "$name$suffix stopped on a time step too small with a [format %g $shunt] ohm shunt; repeated with a smaller one"
     }
-    set message $text
-    set log [file rootname $deck].log
-    set text {}
-    if {[file exists $log]} {
-        set in [open $log]
-        set text [read $in]
-        close $in
-    }
-    if {![string match -nocase "*timestep too small*" $text]} {
-        error $message
-    }
-    puts "$name stopped on a time step too small; repeated with a 1 Gohm shunt"
-    dict set values SHUNT 1e9
-    return [ngspice [deck $template ${name}_1g $values]]
 }
 
 # Measured value from a log

@@ -105,8 +105,8 @@ check::fails "ngspice: missing deck" {run::ngspice [file join $check::cases no_s
 # ----------------------------------------------------------------------------
 # Shunt repeat
 # ----------------------------------------------------------------------------
-# The deck reports a time-step stop while its shunt is 10 Gohm, and a failed
-# measurement when asked to.
+# The deck reports a time-step stop while its shunt is above LIMIT, and a
+# failed measurement when asked to.
 
 set project [file join $check::root build tests shunt_project]
 file delete -force $project
@@ -123,7 +123,7 @@ puts $out [join {
     "if fail > 0"
     "meas tran late find v(a) at=5n"
     "else"
-    "if shunt > 5e9"
+    "if shunt > @LIMIT@"
     "echo doAnalyses: TRAN:  Timestep too small; stand-in"
     "end"
     "end"
@@ -141,9 +141,14 @@ set ::env(SIGNOFF_HEADER) none
 set ::env(SIGNOFF_NETLIST) none
 
 check::near "shunted: a time-step stop is run again with 1 Gohm" \
-    {run::value [run::shunted shunt.sp stopped {FAIL 0}] vtop} 1.0 1e-9
+    {run::value [run::shunted shunt.sp stopped {FAIL 0 LIMIT 5e9}] vtop} 1.0 1e-9
 check::true "shunted: the repeat has its own deck" {[file exists [file join $project run stopped_1g.sp]]}
-check::fails "shunted: another failure is not repeated" {run::shunted shunt.sp measured {FAIL 1}} "*out of interval*"
+check::true "shunted: no third run once 1 Gohm converges" {![file exists [file join $project run stopped_100m.sp]]}
+check::near "shunted: a second time-step stop is run again with 100 Mohm" \
+    {run::value [run::shunted shunt.sp twice {FAIL 0 LIMIT 5e8}] vtop} 1.0 1e-9
+check::true "shunted: the second repeat has its own deck" {[file exists [file join $project run twice_100m.sp]]}
+check::fails "shunted: a stop at every shunt fails" {run::shunted shunt.sp always {FAIL 0 LIMIT 1e7}} "*Timestep too small*"
+check::fails "shunted: another failure is not repeated" {run::shunted shunt.sp measured {FAIL 1 LIMIT 5e9}} "*out of interval*"
 check::true "shunted: no repeat after another failure" {![file exists [file join $project run measured_1g.sp]]}
 
 lassign $saved run::root signoff

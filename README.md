@@ -163,8 +163,9 @@ runs of the loop bench at ss_hot, commit 06af616 (`lock_ss_hot_*.png`), drawn by
 ## 4 Setting up
 
 The machine needs ngspice 45 with the OSDI BSIM-CMG model, xschem, OpenVAF, Verilator, Icarus Verilog, a C++
-compiler, Tcl 8.6, GNU make, the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which the project
-needs and does not ship. `.ci/run` installs the Debian packages among them when they are missing. The main job
+compiler, Tcl 8.6, GNU make, Python 3 (standard library only, for the noise budget), the ASAP7 kit under
+`$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. `.ci/run` installs
+the Debian packages among them when they are missing. The main job
 builds the netlists, the Verilog-A models and the co-simulated controller and runs the sign-off:
 
 ```
@@ -181,10 +182,12 @@ make test
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failed item is on the pending list `signoff/pending`, which CI prints; it passes CI but is not a sign-off.
 
-Two longer runs are make targets outside CI, and their results are recorded in `doc/`. `make lock-full` runs forty
-reference cycles with every cell on transistors at the three corners and both crossings (about 40 minutes of CPU
-a case) and writes `doc/lock_full.rst`. `make crossings` runs each block's shortest bench at the corner crossings
-and writes `doc/crossings.rst`. `make logic`, `make reset` and `make logic-lint` run the controller's benches,
+Three longer runs are make targets outside CI, and their results are recorded in `doc/`. `make lock-full` runs
+forty reference cycles with every cell on transistors at the three corners and both crossings (about 40 minutes
+of CPU a case) and writes `doc/lock_full.rst`. `make crossings` runs each block's shortest bench at the corner
+crossings and writes `doc/crossings.rst`. `make wire-report` runs the vco, loop and supply benches at the three
+corners with every wire load doubled and writes `doc/wire_report.rst`, with the runs at one times the loads taken
+from its own runs or, with `-baseline`, from the bench logs of a whole sign-off run. `make logic`, `make reset` and `make logic-lint` run the controller's benches,
 its lint and a latch check by hand.
 
 ## 5 Layout of the repository
