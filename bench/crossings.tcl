@@ -7,6 +7,7 @@
 # printed in its last run, kept beside its output folders.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench lib jobs.tcl]
 set config signoff/terlok.toml
 set output doc/crossings.rst
 set jobs 1
@@ -87,49 +88,21 @@ set in [open $commitFile]
 set commit [string trim [read $in]]
 close $in
 
-set running 0
-set done 0
-proc start {} {
-    global queue running
-    if {![llength $queue]} return
-    set queue [lassign $queue job]
+set list {}
+foreach job $queue {
     lassign $job bench name options
-    set out [file join build crossings ${bench}_$name]
-    set command [list signoff sim $::config $bench {*}$options --out $out]
-    set pipe [open "|$command 2>@1" r]
-    fconfigure $pipe -blocking 0
-    set ::text($bench,$name) {}
-    fileevent $pipe readable [list collect $pipe $bench $name]
-    incr running
-    puts "started $bench at $name"
+    lappend list [list ${bench}_$name [list signoff sim $config $bench {*}$options \
+        --out [file join build crossings ${bench}_$name]]]
 }
-
-proc collect {pipe bench name} {
-    global running done
-    append ::text($bench,$name) [read $pipe]
-    if {![eof $pipe]} return
-    fconfigure $pipe -blocking 1
-    set status 0
-    if {[catch {close $pipe} message options]} {
-        set code [lindex [dict get $options -errorcode] 0]
-        set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
-    }
-    set ::status($bench,$name) $status
-    set out [open [file join build crossings ${bench}_$name.out] w]
-    puts $out $status
-    puts -nonewline $out $::text($bench,$name)
-    close $out
-    incr running -1
-    incr done
-    puts "finished $bench at $name (exit $status)"
-    start
+if {[llength $list]} {
+    jobs::run $list $jobs [file join build crossings]
 }
-
-for {set i 0} {$i < $jobs} {incr i} {
-    start
-}
-while {$running > 0} {
-    vwait done
+foreach job $queue {
+    lassign $job bench name
+    set in [open [file join build crossings ${bench}_$name.out]]
+    set status($bench,$name) [gets $in]
+    set text($bench,$name) [read $in]
+    close $in
 }
 
 # ----------------------------------------------------------------------------

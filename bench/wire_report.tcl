@@ -10,6 +10,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench lib wire.tcl]
+source [file join $root bench lib jobs.tcl]
 
 set config  signoff/terlok.toml
 set output  doc/wire_report.rst
@@ -65,12 +66,8 @@ if {!$report} {
     }
 }
 
-set running 0
-set done 0
-proc start {} {
-    global queue running folder config
-    if {![llength $queue]} return
-    set queue [lassign $queue name]
+set list {}
+foreach name $queue {
     lassign [wire::split_name $name] bench corner scale
     set out [file join $folder $name]
     file delete -force $out
@@ -78,40 +75,10 @@ proc start {} {
     puts $commit "[exec git rev-parse --short HEAD][expr {[exec git status --porcelain --untracked-files=no] ne {} ? " with changes" : ""}],\
         [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -timezone :UTC] UTC"
     close $commit
-    set command [list signoff sim $config $bench --corner $corner --at wire_scale=$scale --out $out]
-    set pipe [open "|$command 2>@1" r]
-    fconfigure $pipe -blocking 0
-    set ::text($name) {}
-    fileevent $pipe readable [list collect $pipe $name]
-    incr running
-    puts "started $name"
+    lappend list [list $name [list signoff sim $config $bench --corner $corner --at wire_scale=$scale --out $out]]
 }
-
-proc collect {pipe name} {
-    global running done folder
-    append ::text($name) [read $pipe]
-    if {![eof $pipe]} return
-    fconfigure $pipe -blocking 1
-    set status 0
-    if {[catch {close $pipe} message options]} {
-        set code [lindex [dict get $options -errorcode] 0]
-        set status [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
-    }
-    set out [open [file join $folder $name.out] w]
-    puts $out $status
-    puts -nonewline $out $::text($name)
-    close $out
-    incr running -1
-    incr done
-    puts "finished $name (exit $status)"
-    start
-}
-
-for {set i 0} {$i < $jobs} {incr i} {
-    start
-}
-while {$running > 0} {
-    vwait done
+if {[llength $list]} {
+    jobs::run $list $jobs $folder
 }
 
 # ----------------------------------------------------------------------------

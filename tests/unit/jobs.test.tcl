@@ -1,0 +1,28 @@
+# ============================================================================
+# jobs.test.tcl   side-by-side command runs
+# ============================================================================
+
+source [file join $check::root bench lib jobs.tcl]
+
+set folder [file join $check::root build tests jobs]
+file delete -force $folder
+file mkdir $folder
+
+set list [list \
+    [list good [list sh -c "echo line one; echo line two"]] \
+    [list bad [list sh -c "echo partial; exit 3"]] \
+    [list third [list sh -c "echo three"]]]
+set codes [jobs::run $list 2 $folder]
+
+proc saved {folder name} {
+    set in [open [file join $folder $name.out]]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+check::equal "exit codes in the order given" {set codes} {good 0 bad 3 third 0}
+check::equal "output kept under its exit code" {saved $folder good} "0\nline one\nline two\n"
+check::equal "a failed run keeps its output" {saved $folder bad} "3\npartial\n"
+check::equal "more runs than slots all run" {saved $folder third} "0\nthree\n"
+check::fails "a run count of zero" {jobs::run $list 0 $folder} "*positive integer*"
