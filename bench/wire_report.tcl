@@ -126,7 +126,22 @@ foreach name $names {
     set in [open $commitFile]
     set commit [string trim [read $in]]
     close $in
-    if {[catch {wire::figures $bench $printed} figures]} {
+    # signoff shortens its summary line, so the figures come from the bench's
+    # own log in the run folder.
+    # A run that failed shows as failed, whatever it printed before.
+    set logs [glob -nocomplain -directory [file join $folder $name spec $bench] */command.log]
+    if {$status != 0} {
+        set figures {}
+    } elseif {[llength $logs] != 1} {
+        set figures {}
+        puts "$name: [llength $logs] bench logs in its run folder"
+        incr missing
+    } elseif {[catch {
+        set in [open [lindex $logs 0]]
+        set logged [read $in]
+        close $in
+        wire::logged_figures $logged
+    } figures]} {
         puts "$name: $figures"
         set figures {}
         incr missing

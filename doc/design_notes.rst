@@ -281,6 +281,13 @@ model's step response at N = 24. The detector's σ_t, one independent sample a r
 2σ_t²/f_REF and reaches the output through |H|². The sum is integrated from 10 kHz to 125 MHz. The step
 response is taken to reach 1 right after its last sample, because a loop with no static phase error does.
 
+At tt the estimate is 3.07 ps from 10 kHz to 125 MHz (model bench of the sign-off run of commit 6d77917), of
+which VRING noise through G_s gives 2.73 ps, the ring's own white noise 1.18 ps and its flicker 0.36 ps, and the
+detector 0.65 ps, root-sum-square. It is 2.61 ps at ff_cold. The free-running ring with its supply noise has
+L(1 MHz) = −62.5 dBc/Hz and a figure of merit of −144.6 dBc/Hz at 0.21 mW. Before the filters of sections 1.1,
+1.3 and 1.4 the same estimate was 25.1 ps. The stretch row's 3 ps is missed by 0.07 ps, and VRING's noise, now
+mostly the regulator's own devices and its filter resistor above the loop bandwidth, is where the rest lies.
+
 The reference clock's own noise is not part of the IP and is left out. The detector's V_RST part is mostly
 flicker integrated from 1 kHz, and treating it as white spreads its low-frequency power over the whole Nyquist
 band, so the budget may understate that share.

@@ -38,8 +38,11 @@ The findings on the first plan are listed below.
    * - R3
      - At 9 /V the jitter terms added to 4.3 ps against the 4 ps limit.
      - B
-     - Low G_c and a fixed VRING remove the filter and detector terms from the budget.
-     - Open: the noise budget is not built yet (listed).
+     - Low G_c and a fixed VRING remove the filter and detector terms from the budget. On the schematic the
+       bias core's noise on VRING (136 nV/√Hz) and on the detector sink undid that (25.1 ps), so the
+       regulator's reference, V_RST's reference and the sink's gate are now filtered.
+     - model bench at tt, noise budget from the ISF and ``.noise``: 3.07 ps estimated against 4 ps (VRING
+       2.73, ring 1.18 and 0.36, detector 0.65 ps), row jitter; the 3 ps stretch row is missed by 0.07 ps.
    * - R4
      - A 470-device loop over 264 ns needed 49 to 78 minutes of CPU.
      - B
