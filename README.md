@@ -62,44 +62,54 @@ The registers are listed below.
 The figures below are simulations of the ten cells on transistors (schematic netlists with wire loads) and of the
 behavioural loop model, at the three corners of the locked limits: tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C,
 passives +15 %) and ff_cold (0.735 V, −40 C, passives −15 %). Unless a figure is marked, it comes from the
-sign-off run of `.ci/run` on a clean clone of commit 5ee6063 (run C, 21:06 to 22:03 UTC, 57 minutes on eight
-cores), which ended SIGNOFF OPEN with exit 0: every item passed except those on the pending list. A figure in
-parentheses is printed but not judged at that corner.
+sign-off run of `.ci/run` on a clean clone of commit 6d77917 (run D, 03:20 to 04:45 UTC, 85 minutes on eight
+cores, with other runs sharing the machine), which ended SIGNOFF OPEN with exit 0: every item passed except those on the pending list. A figure in parentheses is printed but not
+judged at that corner.
 
 The loop bench uses the two-run form of the specification, because one run of forty reference cycles with every
 cell on transistors takes about 40 minutes of CPU a corner. The settling run covers forty cycles with the
 oscillator and dividers behavioural, fitted at the corner, and the detector, filter, switch timing and bias on
 transistors. The transistor run covers twelve cycles with all ten cells on transistors, started in lock (the
 settled preset, with V_RST at its level under the precharge load in the settling run) with a phase error of
-39 ps. The model is started from the same point. The locked rows are listed below.
+about 40 ps. The model is started from the same point. The locked rows are listed below.
 
 | row | limit | tt | ss_hot | ff_cold | run and source |
 |---|---|---|---|---|---|
 | lowest frequency of any band (GHz) | ≤ 5.0 | 3.82 | 3.06 | 4.64 | vco, schematic |
 | highest frequency of any band (GHz) | ≥ 6.5 | 9.16 | 7.28 | 11.40 | vco, schematic |
-| least overlap of adjacent bands (%) | ≥ 2 | 10.83 | 10.18 | 10.70 | vco, schematic |
-| phase error at the first comparison (ps) | ≥ 30 | 46.68 | 56.45 | 48.29 | loop, settling run |
-| spread of the REF-to-DIV offset, last 8 cycles (ps) | ≤ 1 | 0.326 | 0.211 | 0.480 | loop, settling run |
-| power in lock (mW) | ≤ 20 at tt | 0.990 | (0.949) | (1.113) | loop, transistor run, last 4 cycles |
-| reference spur (dBc) | ≤ −35 at ss_hot | (−42.8) | −43.0 | (−36.1) | loop, transistor run, last 4 cycles |
-| model against transistors, phase step (%) | ≤ 20 | 12.64 | 9.47 | 17.05 | loop, model and transistor run |
-| loop bandwidth, largest of N = 20, 24, 26 (MHz) | ≤ 25 | 15.59 | 16.73 | 15.22 | model |
-| cold start to lock flag (µs) | ≤ 3 | 2.515 | 2.507 | 2.519 | model, controller co-simulated |
+| least overlap of adjacent bands (%) | ≥ 2 | 10.83 | 10.19 | 10.71 | vco, schematic |
+| the same three, worst of eight mismatch draws (GHz, GHz, %) | ≤ 5.0, ≥ 6.5, ≥ 2 at tt | (4.82, 3.31, 6.69 over seven draws; one draw not measured) | | | mismatch, schematic; not met, listed |
+| ring frequency per 1 % of DC supply, largest of bands 0, 8, 15 (%/%) | ≤ 0.2 at ss_hot | (0.0155) | 0.064 | (0.0101) | supply, schematic (tt and ff_cold: signoff sim at 774ba63) |
+| phase error at the first comparison (ps) | ≥ 30 | 51.30 | 67.29 | 49.56 | loop, settling run |
+| spread of the REF-to-DIV offset, last 8 cycles (ps) | ≤ 1 | 0.047 | 0.650 | 0.272 | loop, settling run |
+| power in lock (mW) | ≤ 20 at tt | 0.994 | (0.961) | (1.116) | loop, transistor run, last 4 cycles |
+| reference spur (dBc) | ≤ −35 at ss_hot | (−40.4) | −39.3 | (−36.0) | loop, transistor run, last 4 cycles |
+| model against transistors, phase step (%) | ≤ 20 | 7.58 | 13.28 | 18.24 | loop, model and transistor run |
+| loop bandwidth, largest of N = 20, 24, 26 (MHz) | ≤ 25 | 15.97 | 17.02 | 15.95 | model |
+| cold start to lock flag (µs) | ≤ 3 | 2.514 | 2.506 | 2.518 | model, controller co-simulated |
 | monitor reading in lock, distance from 1,024 | ≤ 1 | 0 | 0 | 0 | model, controller co-simulated |
 | monitor flags in lock | 0 | 0 | 0 | 0 | model, controller co-simulated |
 | windows from a 1 % offset to the flag | ≤ 2 | 1 | 1 | 1 | model, controller co-simulated |
+| random jitter, 10 kHz to 125 MHz (ps) | ≤ 4 at tt (3, stretch) | 3.07 | (3.24) | (2.61) | model estimate from the ISF and .noise |
 | failed checks of the logic bench, cases run | 0, ≥ 10 | 0, 20 | | | logic, Verilator |
 | outputs unknown after reset | 0 | 0 | | | reset, Icarus |
-| jitter, mismatch, supply, controller flow | | | | | not built, listed |
+| controller flow | | | | | not built, listed |
 
 The spur is taken from the time error of the CLK_OUT edges over the last four cycles of the transistor run, fitted
 by a quadratic edge grid together with the tones at one to three times f_REF, so that the slow settling of the
-loop is not read as a spur. The forty-cycle runs on transistors give −54.1, −43.9 and −58.3 dBc (below).
+loop is not read as a spur.
 
-The model's response to the phase step agrees with the transistors' within 20 % at every corner since the
-transistor run starts from the loaded V_RST. Started from its unloaded level, V_RST fell by 10 mV over the
-first five cycles, which moved the lock point by about 15 ps and gave 25.6 % at ss_hot in the sign-off run of
-commit a938ac7.
+The jitter is an estimate, since ngspice's devices are silent in a transient. At tt it splits into VRING noise
+through G_s 2.73 ps, the ring's own white noise 1.18 ps and flicker
+0.36 ps, and the detector 0.65 ps (root-sum-square). The free-running ring with
+its supply noise gives L(1 MHz) = −62.5 dBc/Hz and a figure of merit of −144.6 dBc/Hz. Before the
+regulator's reference and the detector sink's gate were filtered, the same estimate was 25.1 ps (commit
+38aeeaa).
+
+The mismatch bench draws a 20 mV threshold offset on every device of the bias, the regulator and the ring (and of
+the clock buffer and prescaler) for eight fixed seeds. V_REG then spreads from about 0.25 to 0.69 V, because its
+reference is built from threshold differences, and several draws run the ring far below 6.5 GHz. The design notes
+(section 2.12) give the cause and a second reference, measured in a scratch copy, that meets the rows.
 
 The project's own rows, from the same run, are listed below.
 
@@ -112,27 +122,33 @@ The project's own rows, from the same run, are listed below.
 | shortest LKW over N = 20, 24, 26 (ps) | ≥ 650 | 722.5 | 704.8 | 734.7 | swctl, schematic |
 | divider recovery from 0 V or the worst state (CK2 cycles) | ≤ 12 | 11 | 11 | 11 | divider, schematic |
 | divider ratio and reset state | 1, 1 | 1, 1 | 1, 1 | 1, 1 | divider, schematic |
-| EN to VRING within 1 % (ns) | ≤ 64 | 20.32 | 26.68 | 19.76 | startup, schematic |
-| VRING excursion when HOLD closes (mV) | ≤ 1 | 0.022 | 0.008 | 0.037 | vmid, schematic |
+| EN to VRING within 1 % (ns) | ≤ 64 | 21.58 | 32.10 | 20.14 | startup, schematic |
+| VRING excursion when HOLD closes (mV) | ≤ 1 | 0.001 | 0.001 | 0.002 | vmid, schematic |
 | V_MID settling after HOLD (ns) | ≤ 16 | 1.39 | 7.41 | 2.76 | vmid, schematic |
 | first two corrections toward lock | 1 | 1 | 1 | 1 | loop, transistor run |
 | 24 CK cycles in every DIV cycle | 1 | 1 | 1 | 1 | loop, transistor run |
-| cold start to phase settled within 1 ps over 8 cycles (µs) | ≤ 3 | 2.490 | 2.506 | 2.582 | model |
+| cold start to phase settled within 1 ps over 8 cycles (µs) | ≤ 3 | 2.486 | 2.506 | 2.486 | model |
 
-In run C the loop bench took 3072, 3117 and 3048 s of CPU at tt, ss_hot and ff_cold (fits about 900 s,
-settling run about 1320 s, transistor run about 680 s), and the model bench 1387, 1400 and 1287 s. The same
-loop benches took 2440 to 2580 s in runs by `signoff sim` with fewer runs sharing the machine, and the earlier
-sign-off runs of commits a938ac7 and be136df took 44 and 42 minutes. The CPU time counts the runs that
-finished, so a run stopped on a time step and repeated with the 1 GΩ shunt (the oscillator fit and the first
-settled run at ff_cold) adds only its repeat. The two-run loop bench is therefore about as long as the single
-forty-cycle run, because its fits and its settling run, which holds the detector, filter, switch timing and
-bias on transistors, take most of its time. It saves no time yet, and it stands on the pending list. Run C's 57 minutes
-are nearly twice the specification's aim of 30 minutes.
+In run D the loop bench took 3700, 4142 and 3749 s of CPU at tt, ss_hot and ff_cold, the
+model bench 1898, 2436 and 1932 s (the noise sources about 250 s of it) and the mismatch bench about
+45 minutes, most of it in draws whose ring runs near 1 GHz. The machine carried other runs at the same time, which inflates CPU time by a quarter or
+more. The two-run loop bench is about as long as the single forty-cycle run, because its fits and its settling
+run take most of its time, and it stands on the pending list with the CI time.
 
-The runs outside CI are recorded as follows. `make lock-full` (`doc/lock_full.rst`) ran forty reference cycles
-with every cell on transistors at the three corners and both crossings, at commits 894e043 and 3c7de3d, whose
-circuits are those of run C. The loop settles in every case, and the table below gives the main figures
-(schematic).
+The wire-load report (`make wire-report`, `doc/wire_report.rst`) gives every margin at one and two times the
+wire loads. Doubling them lowers the top band by 2.6 % at tt and 3.0 % at ss_hot, leaving
+7.06 GHz there against 6.5 GHz, and moves the least overlap and the supply sensitivity by less than 0.2 points.
+The loop runs at twice the loads did not finish in the time the machine allowed (a loaded machine ran out of
+the loop bench's time limit), so the spur, lock and power margins at 2× are not measured, and this stands on the
+pending list. At one times the loads the least margins are the ff_cold spur (1.0 dB) and the ff_cold model
+agreement (1.8 points), both at rows that are judged elsewhere or met. At ss_hot with doubled loads the switch
+timing's counter starts two VCO cycles late at 6 and 6.5 GHz (swctl bench), which lengthens LKW but meets its
+rows; it is listed as well.
+
+The runs outside CI below were made before the noise filters of terlok_ldo, terlok_bias and terlok_pd, on the
+circuits of sign-off run C (commit 5ee6063). `make lock-full` (`doc/lock_full.rst`) ran forty reference cycles
+with every cell on transistors at the three corners and both crossings, at commits 894e043 and 3c7de3d. The loop
+settles in every case, and the table below gives the main figures (schematic).
 
 | case | initial error (ps) | lock error (ps) | power (mW) | spur (dBc) | lock offset (ps) |
 |---|---|---|---|---|---|
@@ -155,10 +171,12 @@ row. The band range and overlap hold at every crossing (least overlap 7.96 % at 
 bench now converges with the passives at +15 %. The coreop bench fails its operating point at N = 24 at ss with
 −40 C and at both passive crossings, while N = 20 and 26 converge there. This is on the pending list.
 
-No figure comes from an extracted layout, and no jitter figure is given. The plots in `doc/plots/` are the band
-tuning curves of sign-off run A of commit a938ac7 (`tuning.png`, drawn by `doc/plots/tuning.tcl` from the vco
-bench logs), the lock transient of the forty-cycle run at tt (`lock_tt_full.png`) and the settling and transistor
-runs of the loop bench at ss_hot, commit 06af616 (`lock_ss_hot_*.png`), drawn by `doc/plots/lock.tcl`.
+No figure comes from an extracted layout. The jitter figures are estimates from charge kicks and `.noise`, not a
+simulation of noise. The plots in `doc/plots/` are the band tuning curves of sign-off run A of commit a938ac7
+(`tuning.png`, drawn by `doc/plots/tuning.tcl` from the vco bench logs), the lock transient of the forty-cycle
+run at tt (`lock_tt_full.png`) and the settling and transistor runs of the loop bench at ss_hot, commit 06af616
+(`lock_ss_hot_*.png`), drawn by `doc/plots/lock.tcl`, and the phase noise by source of run D's model bench at tt
+(`phase_noise.png`, a model estimate, drawn by `doc/plots/noise.tcl` from the budget's table).
 
 ## 4 Setting up
 
