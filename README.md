@@ -62,7 +62,7 @@ The registers are listed below.
 The figures below are simulations of the ten cells on transistors (schematic netlists with wire loads) and of the
 behavioural loop model, at the three corners of the locked limits: tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C,
 passives +15 %) and ff_cold (0.735 V, −40 C, passives −15 %). Unless a figure is marked, it comes from the
-sign-off run of `.ci/run` on a clean clone of commit 6d77917 (run D, 03:20 to 04:45 UTC, 85 minutes on eight
+sign-off run of `.ci/run` on a clean clone of commit 6d77917 (run D, 03:20 to 04:40 UTC, 80 minutes on eight
 cores, with other runs sharing the machine), which ended SIGNOFF OPEN with exit 0: every item passed except those on the pending list. A figure in parentheses is printed but not
 judged at that corner.
 
