@@ -510,6 +510,20 @@ The runs are the vco bench and scratch decks of the ring.
   two windows of band 8 disagreed by 0.005 %/%, so its settling check failed. Each band now runs from its own
   operating point. A single run with a 0.5 ns supply step was dropped as well, because V_REG settles with a
   time constant of about 5 ns.
+* The loop bench failed at every corner in a whole sign-off run made in a folder whose name held capitals
+  (commit 22f361c), because ngspice writes the file of ``wrnodev`` under its path in lower case and the settled
+  run's node file was never found. The settling run now starts ngspice in its run folder and names the file
+  there.
+* Once the regulator's reference was filtered, the vco bench's supply-gain run stopped its operating point on a
+  time step too small at ss_hot and ff_cold (commit a3b59c9), and at ff_cold it stopped with 1 GΩ as well
+  (commit 0e0024f). The vco runs now use the shunt repeat, and ``run::shunted`` and the supply bench step from
+  10 GΩ to 1 GΩ and then 100 MΩ (7 nA at most from any node), which converged in a hand run of that deck.
+* With sign-off runs and wire-load runs sharing the eight cores, the loop bench ran past its 75 minutes and the
+  model bench past 40, so both time-outs were raised (120 and 60 minutes). These are wall-clock limits of the
+  runs, not limits of the specification.
+* The wire-load report first read its figures from the summary line that ``signoff sim`` prints, which the tool
+  shortens (``and 5 more``), and its table reused the name of the array that held the runs' output. It now
+  reads each run's own bench log, under another name.
 
 2.8 The closed loop
 -------------------
