@@ -95,16 +95,7 @@ proc bands::sweep {template name segments extra {shunted 0}} {
     lassign [run::columns $waves 2] times ck vring
 
     # A breakpoint can be written twice at the printed precision
-    set kept [list {} {} {}]
-    set last {}
-    foreach t $times c $ck v $vring {
-        if {$last ne {} && $t <= $last} continue
-        lset kept 0 end+1 $t
-        lset kept 1 end+1 $c
-        lset kept 2 end+1 $v
-        set last $t
-    }
-    lassign $kept times ck vring
+    lassign [fit::distinct [list $times $ck $vring]] times ck vring
     set result {}
     foreach segment $segments {
         lassign $segment band vc start from end
