@@ -251,10 +251,11 @@ proc area::document {totals source} {
     append text "``cscale`` = 1. Capacitors whose value carries ``cwire`` are the estimated wire loads at\n"
     append text "``wire_scale`` = 1 and take no area. A device's fins are ``nfin`` times ``m``.\n\n"
     append text "The area is an estimate, since nothing is drawn. It assumes the densities below.\n\n"
-    append text "* Capacitors: [format %g $cap_density_ff_um2] fF/um^2, a finger (MOM) capacitor over M2 to M5 at the kit's\n"
-    append text "  minimum pitches of 36 and 48 nm, derated from about 5 fF/um^2 of lateral field for vias, ends and spacing.\n"
-    append text "* Devices: [format %g $fin_area_um2] um^2 per fin, twice the kit's inverter cell (0.162 um by 0.27 um for six\n"
-    append text "  fins, diffusion breaks included) for dummies, guard rings and analog wiring.\n\n"
+    append text "* Capacitors: [format %g $cap_density_ff_um2] fF/um^2. A finger (MOM) capacitor over M2 to M5 at the\n"
+    append text "  kit's minimum pitches of 36 and 48 nm gives about 5 fF/um^2 of lateral field at an assumed aspect\n"
+    append text "  ratio of 2 and dielectric constant of 3, and the rest is left for vias, ends and spacing.\n"
+    append text "* Devices: [format %g $fin_area_um2] um^2 per fin, twice the kit's INVx1 cell (0.162 um by 0.27 um for six\n"
+    append text "  fins, diffusion breaks included), for dummies, guard rings and analog wiring.\n\n"
     append text "Resistors are left out, and so are the controller's standard cells, whose area comes from the flow.\n"
     append text "The totals by cell are listed below.\n\n"
     set heading [row {cell "C (pF)" "wires (fF)" fins "C (um^2)" "MOS (um^2)" "sum (um^2)"}]
@@ -274,7 +275,6 @@ proc area::document {totals source} {
         incr sum_fins [dict get $total fins]
     }
     lassign [estimate $sum_cap $sum_fins] cap_area fin_area
-    append text "$rule\n"
     append text [row [list total [format %.3f [expr {$sum_cap * 1e12}]] [format %.2f [expr {$sum_wire * 1e15}]] \
         $sum_fins [format %.0f $cap_area] [format %.1f $fin_area] [format %.0f [expr {$cap_area + $fin_area}]]]]\n
     append text "$rule\n\n"

@@ -1,0 +1,448 @@
+==============================
+TERLOK datasheet
+==============================
+
+1 Description
+=============
+
+TERLOK is a 6 GHz ring-oscillator PLL that clocks the transmit serializer of a serial-link PHY. It multiplies a
+250 MHz reference by N = 20 to 26 and drives a 20 fF serializer clock load at 5.0 to 6.5 GHz. A built-in monitor
+counts the divided output against the reference and flags a loss of lock.
+
+The loop filter is a switched-loop filter with fast phase-error correction. A charge-sampling phase detector
+discharges C_P from the divider edge to the reference edge. A short proportional window (T_PROP, three VCO cycles)
+then shares C_P onto the small C_C at the oscillator control VC, and a long integral window (T_INT) shares C_C
+into C_I, which equals C_P. The proportional window corrects each measured error within its own reference
+cycle, and the integral path keeps the loop's integrator, which holds the reference spur low.
+
+The oscillator is a three-stage inverter ring on a regulated supply (VRING) with a 4-bit bank of switched MOS
+capacitors, which gives sixteen bands. A TSPC prescaler and a Johnson counter divide by N. A small controller on
+REF powers the blocks up, selects the band by a binary search, closes the loop and watches lock.
+
+The design targets the ASAP7 predictive FinFET models at 0.70 V ±5 % from −40 to 125 C. It is pre-layout. The ten
+analog cells are xschem schematics with estimated wire loads, and the controller is synthesisable SystemVerilog
+that goes through the kit's stock OpenROAD flow. No figure in this datasheet comes from an extracted layout.
+
+2 Block diagram
+===============
+
+The blocks and their connections are shown below. The analog cells run from VDD except the ring, which runs
+from VRING. The controller's outputs all change on REF edges.
+
+::
+
+     REF --+-> terlok_pd -VP-> terlok_slf -VC-> terlok_ring -OSC-> terlok_clkbuf -CK-+-> terlok_outbuf -> CLK_OUT
+           |    ^  ^  ^ S_R      ^ S_P, S_I      ^ VRING                             |
+           |    |  |  |          |               |                                   |
+           |    |  |  +------ terlok_swctl <-----|------------- CK ------------------+
+           |    |  |             ^ DIV, TCE      |                                   |
+           |    |  +- DIV - terlok_counter <CK2--|-- terlok_prescaler <-- CK --------+
+           |    |                                |
+           |    +-- IB_PD, V_RST --+         terlok_ldo <- V_REG, IB_OTA -+
+           |                       +-------- terlok_bias -----------------+
+           |                                 (V_MID to terlok_slf)
+           |
+           +-> terlok_ctrl <- DIV, LKW            rst_n, reg_addr, reg_wdata, reg_we in
+                  |                               reg_rdata, lock, lol, cal_done, cal_fail out
+                  +-> EN to terlok_bias and terlok_ldo, HOLD to terlok_slf, LOOP_EN to terlok_swctl,
+                      BAND[3:0] to terlok_ring, NSEL[2:0] and RST to terlok_counter and terlok_prescaler
+
+The levels above the cells are hand-written SPICE. terlok_vco holds the regulator, ring and clock buffer,
+terlok_divider holds the prescaler and counter, and terlok_core holds every analog cell. Each cell appears once
+in terlok_core.
+
+3 Pins and registers
+====================
+
+3.1 Pins
+--------
+
+TERLOK is terlok_core and terlok_ctrl connected as in section 2. Its pins are listed below.
+
+==================  =========  ======  ==============================================================
+Pin                 Direction  Domain  Description
+==================  =========  ======  ==============================================================
+VDD, VSS            supply     ---     0.70 V supply and ground of the core and the controller
+REF                 in         REF     250 MHz reference (clk_ref of the controller)
+rst_n               in         REF     reset, asserted low at any time and released on REF
+reg_addr[3:0]       in         REF     register address
+reg_wdata[15:0]     in         REF     register write data
+reg_we              in         REF     register write strobe, sampled on the rising REF edge
+reg_rdata[15:0]     out        REF     register read data, combinational from reg_addr
+CLK_OUT             out        VCO     N × f_REF into the 20 fF serializer clock load
+lock                out        REF     high while the loop is locked
+lol                 out        REF     loss of lock, held until cleared through STATUS
+cal_done            out        REF     band search finished with a count inside its thresholds
+cal_fail            out        REF     band search count out of range, or a second lock timeout
+==================  =========  ======  ==============================================================
+
+The controller and the core are connected by the nets below, which are not pins of the IP.
+
+==================  ==============  ======  =======================================================
+Controller port     Core net        Domain  Function
+==================  ==============  ======  =======================================================
+bias_en             EN              REF     enables the bias, the regulators and their start-up
+band[3:0]           BAND0 to BAND3  REF     oscillator band, band 0 slowest
+nsel[2:0]           NSEL0 to NSEL2  REF     divide ratio less 20
+hold                HOLD            REF     ties VC and VI to V_MID during the band search
+loop_en             LOOP_EN         REF     starts the switch timing, closing the loop
+div_rst             RST             REF     holds the divider in reset, released on the falling REF edge
+div_clk             DIV             DIV     divided output, counted by the monitor
+lock_window         LKW             DIV     lock window from the switch timing, sampled on REF
+==================  ==============  ======  =======================================================
+
+3.2 Registers
+-------------
+
+The registers are 16 bits wide and are written on the rising REF edge while reg_we is high. Writes in the first
+two REF cycles after rst_n rises are lost, because the synchronized reset still holds the registers. The
+register map is listed below.
+
+=======  ============  ======  ==================================================================
+Address  Name          Reset   Fields
+=======  ============  ======  ==================================================================
+0x0      CONTROL       0x0003  [0] enable, [1] relock after a loss of lock, [15] restart (write only)
+0x1      DIVIDE        24      [4:0] N from 20 to 26, other values ignored, a valid write restarts
+0x2      BAND          0x0000  [3:0] band, [4] override, which counts this band instead of searching
+0x3      COUNT_LOW     117     [11:0] lowest accepted count of the final band
+0x4      COUNT_HIGH    140     [11:0] highest accepted count of the final band
+0x5      WAIT          32      [7:0] REF cycles from enable to the band search
+0x6      LOCK_COUNT    48      [7:0] consecutive REF edges inside LKW that declare lock
+0x7      TIMEOUT       256     [9:0] REF cycles from loop closure to a lock timeout
+0x8      STATUS        0x0100  [0] lock, [1] lol (write 1 to clear), [2] cal_done, [3] cal_fail,
+                               [7:4] band, [11:8] state, [12] restart used
+0x9      LAST_COUNT    0       [11:0] last search or monitor window count
+0xA      SEARCH_COUNT  0       [11:0] count of the final band
+=======  ============  ======  ==================================================================
+
+4 Operating conditions
+======================
+
+The conditions under which the figures of section 6 were simulated are listed below.
+
+==============================  ========================================================================
+Condition                       Value
+==============================  ========================================================================
+Supply VDD                      0.665 to 0.735 V, 0.70 V typical
+Temperature                     −40 to 125 C
+Process                         ASAP7 BSIM-CMG cards tt, ss and ff
+Corners                         tt (0.70 V, 25 C, passives ×1.00), ss_hot (0.665 V, 125 C, ×1.15),
+                                ff_cold (0.735 V, −40 C, ×0.85)
+Crossings                       ss at −40 C, ff at 125 C and 0.665 V, ss_hot with passives ×0.85,
+                                ff_cold with passives ×1.15
+Reference                       250 MHz, CMOS levels
+Divide ratio N                  20 to 26, 24 at reset
+Output frequency                5.0 to 6.5 GHz, 6.0 GHz at N = 24
+Output load                     20 fF
+Wire load                       0.15 fF on every local net (cwire), doubled in section 7
+Resistor and capacitor spread   ±15 % over corners (rscale, cscale), ideal elements
+Threshold mismatch              20 mV per device (vt_sigma), eight fixed seeds at tt
+==============================  ========================================================================
+
+The reference's own phase noise is not part of the IP and is left out of the jitter estimate.
+
+5 Operation
+===========
+
+5.1 Start-up and band search
+----------------------------
+
+After rst_n rises the controller raises EN and waits 32 REF cycles (128 ns) for the bias and the regulators.
+VRING settles within 1 % in 21.6, 32.1 and 20.1 ns at tt, ss_hot and ff_cold (startup bench, run D, schematic).
+During the search HOLD ties VC and VI to V_MID (0.36 V) and the loop is open.
+
+The search starts at band 8 and decides one band bit in each of four steps, the most significant first. Each
+step lets the band settle for six REF cycles and counts DIV cycles over a 128-cycle window against 128. The
+search ends on the slowest band whose count is at least 128, so the final band runs at or just above
+N × f_REF at V_MID, within the 0.8 % resolution of the count. A fifth window runs only when every step read
+fast, to measure band 0. A final count outside COUNT_LOW to COUNT_HIGH raises cal_fail.
+
+5.2 Lock
+--------
+
+The loop closes when HOLD falls and LOOP_EN rises at one REF edge. The divider is released on the next falling
+REF edge, so the first DIV edge leads REF by about 0.7 ns, close to the lock offset. Lock is declared after 48
+consecutive REF edges inside LKW. A lock not reached within 256 REF cycles restarts the search once, and a second
+timeout raises cal_fail. In lock DIV leads REF by 497, 521 and 392 ps at tt, ss_hot and ff_cold (loop bench,
+run D, settling run), well inside LKW, which lasts at least 705 ps.
+
+5.3 Monitor and loss of lock
+----------------------------
+
+In lock the monitor counts DIV cycles over back-to-back windows of 1,024 REF cycles. A reading more than two
+counts from 1,024, or four consecutive REF edges outside LKW, raises lol and clears lock. lol stays high until a
+1 is written to STATUS bit 1. With CONTROL.relock set the controller then searches again, and otherwise it tries
+to reacquire lock in the same band.
+
+6 Results
+=========
+
+6.1 Runs
+--------
+
+Unless a figure names another run, it comes from sign-off run D, the whole sign-off of commit 6d77917 on a clean
+clone. It ended SIGNOFF OPEN, which means that every failed item is on the pending list. Three kinds of source
+are named in the tables below. A schematic figure is a transistor simulation of the cell netlists with wire
+loads. A model figure comes from the behavioural loop in ngspice, fitted at its corner to block simulations of the
+same run, with the controller co-simulated through Verilator. An estimate is computed from simulated
+sensitivities and device noise, since ngspice devices are silent in a transient. The logic rows come from
+simulations of the RTL.
+
+The loop bench uses the two-run form, because one run of forty cycles with every cell on transistors takes about
+40 minutes of CPU a corner. The settling run holds the detector, filter, switch timing and bias on transistors,
+with the oscillator and dividers behavioural and fitted at the corner, for forty reference cycles. The
+transistor run holds all ten cells on transistors for twelve cycles, started in lock with a phase error of about
+40 ps. The model is started from the same point, and the model error compares the two.
+
+6.2 Rows of the specification
+-----------------------------
+
+Every row of the specification's limits is listed below. A figure in parentheses was printed but is not judged
+at that corner, and a blank cell means that the row is not run there.
+=====================  ===================  ============  =======  ========  =================================
+Row                    Limit                tt            ss_hot   ff_cold   Run and source
+=====================  ===================  ============  =======  ========  =================================
+range_low              ≤ 5.0 GHz            3.82          3.06     4.64      vco, schematic
+range_high             ≥ 6.5 GHz            9.16          7.28     11.40     vco, schematic
+band_overlap           ≥ 2 %                10.83         10.19    10.71     vco, schematic
+band_overlap_mismatch  ≥ 2 % at tt          not met                          mismatch, schematic, see 6.5
+range_low_mismatch     ≤ 5.0 GHz at tt      not met                          mismatch, schematic, see 6.5
+range_high_mismatch    ≥ 6.5 GHz at tt      not met                          mismatch, schematic, see 6.5
+supply_sensitivity     ≤ 0.2 %/% at ss_hot  (0.0155)      0.064    (0.0101)  supply, schematic
+lock_start             ≥ 30 ps              51.30         67.29    49.56     loop settling run, schematic and model
+lock_tt                ≤ 1 ps at tt         0.047                            loop settling run, schematic and model
+lock                   ≤ 1 ps               0.047         0.650    0.272     loop settling run, schematic and model
+power                  ≤ 20 mW at tt        0.994         (0.961)  (1.116)   loop transistor run, schematic
+reference_spur         ≤ −35 dBc at ss_hot  (−40.4)       −39.3    (−36.0)   loop transistor run, schematic
+model_agreement        ≤ 20 %               7.58          13.28    18.24     loop, model against schematic
+loop_bandwidth         ≤ 25 MHz             15.97         17.02    15.95     model
+lock_time              ≤ 3 µs               2.514         2.506    2.518     model
+monitor_count          ≤ 1 count            0             0        0         model
+monitor_quiet          0 flags              0             0        0         model
+loss_of_lock           ≤ 2 windows          1             1        1         model
+jitter                 ≤ 4 ps at tt         3.07          (3.24)   (2.61)    model, estimate
+jitter_stretch         ≤ 3 ps at tt         3.07                             model, estimate (stretch, missed)
+logic_bench            0 checks             0                                logic, Verilator, RTL
+logic_cases            ≥ 10 cases           20                               logic, Verilator, RTL
+logic_reset            0 outputs            0                                reset, Icarus, RTL
+logic_setup            ≥ 0 ns               FLOW-FIGURES                     flow
+logic_hold             ≥ 0 ns               FLOW-FIGURES                     flow
+logic_route            0 violations         FLOW-FIGURES                     flow
+=====================  ===================  ============  =======  ========  =================================
+
+The supply row is judged at ss_hot alone, so run D has no supply run at tt or ff_cold. The figures in parentheses
+there come from the supply bench by ``signoff sim`` at commit 774ba63, whose circuits lack only the noise
+filters of the bias block, the regulator and the detector. Power and spur are
+taken over the last four cycles of the transistor run. The spur is fitted from the CLK_OUT edge times together
+with a quadratic edge grid, so that the slow settling of the loop is not read as a spur.
+
+The jitter is an estimate at N = 24, integrated from 10 kHz to 125 MHz. At tt it splits into VRING noise through
+the ring's supply gain (2.73 ps), the ring's own white noise (1.18 ps) and flicker (0.36 ps), and the detector
+(0.65 ps), added as root-sum-square. The stretch row misses its 3 ps by 0.07 ps and gates nothing.
+
+6.3 Project rows
+----------------
+
+The project adds the rows below, which guard the design's own assumptions. All are met in run D.
+
+=========================  =============  ======  ======  =======  ===============================
+Row                        Limit          tt      ss_hot  ff_cold  Run and source
+=========================  =============  ======  ======  =======  ===============================
+core_operating_point       1              1       1       1        coreop, schematic
+detector_sign              0 errors       0       0       0        pd, schematic
+precharge_clear_of_window  ≥ 5 ps         18.0    24.7    13.2     swctl, schematic
+precharge_width            ≥ 500 ps       578.6   566.3   586.2    swctl, schematic
+lock_window_covers_offset  ≥ 650 ps       722.5   704.8   734.7    swctl, schematic
+divider_recovery           ≤ 12 cycles    11      11      11       divider, schematic
+divider_ratio              1              1       1       1        divider, schematic
+divider_reset_state        1              1       1       1        divider, schematic
+startup_settle             ≤ 64 ns        21.58   32.10   20.14    startup, schematic
+hold_ring_quiet            ≤ 1 mV         0.001   0.001   0.002    vmid, schematic
+hold_mid_settle            ≤ 16 ns        1.39    7.41    2.76     vmid, schematic
+first_correction           1              1       1       1        loop transistor run, schematic
+divider_count              1              1       1       1        loop transistor run, schematic
+settle_time                ≤ 3 µs         2.486   2.506   2.486    model
+=========================  =============  ======  ======  =======  ===============================
+
+6.4 Faults
+----------
+
+Each planted fault and the row that must catch it are listed below.
+
+FAULTS
+
+6.5 Unmet rows and open items
+-----------------------------
+
+The rows that are not met and the items of the pending list are given below with their best figures.
+
+* The three mismatch rows are not met. The mismatch bench draws 20 mV of threshold offset on every device of the
+  bias, regulator, ring, clock buffer and prescaler for eight fixed seeds at tt. Seed 5 ran the ring so slowly
+  that its bands could not be measured, so the bench prints no figure. Over the seven measured draws the least
+  overlap is 6.69 % and the highest f_low is 4.82 GHz, both inside their limits, but the top band of seeds 2, 3,
+  4 and 7 reaches only 4.29, 4.32, 3.44 and 3.31 GHz. The cause is the bias block's reference, a sum of
+  threshold differences that the feedback divider multiplies by 2.15, so V_REG spreads from about 0.25 to
+  0.69 V. A reference built on one device's gate-source voltage met the three rows in a scratch copy, but it
+  raised the supply sensitivity at ss_hot to 0.180 %/% and has not been run at every corner.
+* FLOW-FIGURES and FAULTS: state of the flow rows and of the faults after their runs.
+* At ss with −40 C the detector gain falls to 0.33 mV/ps (0.56 to 0.59 mV/ps at the corners), because I_PD
+  comes from the bias block's beta multiplier, whose current rises with temperature. The loop locks with REF
+  849 ps after DIV, 5 ps past the end of LKW there, so the lock flag never rises in the model and the controller
+  ends in CAL_FAIL. The forty-cycle lock error there is 1.09 ps against 1 ps (section 7.2).
+* The core's operating point with LOOP_EN low fails at N = 24 at ss with −40 C and at both crossings of the
+  passives against the process. N = 20 and 26 converge there.
+* The loop runs at twice the wire loads did not finish, so the spur, lock and power margins at 2× are not
+  measured (section 7.1).
+* The two-run loop bench took 3700 to 4142 s of CPU a corner in run D, so CI exceeds its aim of 30 minutes.
+
+7 Margins
+=========
+
+7.1 Doubled wire loads
+----------------------
+
+The vco, loop and supply benches were run at the three corners with every wire load doubled (``make
+wire-report``, report "Margins at doubled wire loads", schematic). The figures at one and two times the loads
+are listed below. The runs at one times are those of run D, and the runs at two times were made on the same
+circuits. The supply bench at tt ran at two times only, and at ff_cold it did not run.
+
+=======  ==============================  ============  ============  ============
+Corner   Figure                          Limit         1×            2×
+=======  ==============================  ============  ============  ============
+tt       highest band frequency (GHz)    ≥ 6.5         9.158         8.924
+tt       lowest band frequency (GHz)     ≤ 5.0         3.823         3.808
+tt       least band overlap (%)          ≥ 2           10.83         10.97
+tt       supply sensitivity (%/%)        ≤ 0.2                       0.0166
+ss_hot   highest band frequency (GHz)    ≥ 6.5         7.276         7.061
+ss_hot   lowest band frequency (GHz)     ≤ 5.0         3.063         3.048
+ss_hot   least band overlap (%)          ≥ 2           10.19         10.38
+ss_hot   supply sensitivity (%/%)        ≤ 0.2         0.0638        0.0644
+ff_cold  highest band frequency (GHz)    ≥ 6.5         11.40         11.17
+ff_cold  lowest band frequency (GHz)     ≤ 5.0         4.644         4.630
+ff_cold  least band overlap (%)          ≥ 2           10.71         10.83
+=======  ==============================  ============  ============  ============
+
+Doubling the loads lowers the top band by 2.6 % at tt and 3.0 % at ss_hot, which leaves 0.56 GHz of margin at
+ss_hot. The loop runs at 2× failed at every corner, because they did not finish within the bench's time limit on
+a loaded machine, so the lock, spur and power margins at 2× are not measured. At one times the loads the
+smallest loop margins are the ff_cold spur (1.0 dB, not judged there) and the ff_cold model agreement
+(1.8 points). At ss_hot with doubled loads the switch timing starts S_P two VCO cycles late at 6 and 6.5 GHz,
+which lengthens LKW to 940 ps and still meets every switch-timing row (swctl bench by ``signoff sim``).
+
+7.2 Corner crossings
+--------------------
+
+Each block's shortest bench ran once at the four crossings of section 4 (``make crossings``, report "TERLOK
+corner crossings", commit 5ee6063, schematic). The circuits of that commit lack only the noise filters of the
+bias block, the regulator and the detector. Of the 36 runs, 33 met every row. The band range and overlap hold
+at every crossing, with a least overlap of 7.96 % at ff with 125 C and 0.665 V and a top band of 7.23 GHz at
+ss_hot with the passives at ×0.85. The three failures are the core operating point of section 6.5.
+
+The loop also ran forty reference cycles with every cell on transistors at the three corners and the two
+temperature crossings (``make lock-full``, report "Forty-cycle lock on transistors", commits 894e043 and
+3c7de3d, schematic), on the same circuits as the crossings. The results are listed below.
+
+============================  ==================  ===============  ==========  ==========  =================
+Case                          Initial error (ps)  Lock error (ps)  Power (mW)  Spur (dBc)  Lock offset (ps)
+============================  ==================  ===============  ==========  ==========  =================
+tt                            44.06               0.531            0.990       −54.1       515.0
+ss_hot                        52.16               0.500            0.949       −43.9       540.5
+ff_cold                       47.45               0.147            1.113       −58.3       408.1
+ss at −40 C                   33.85               1.090            0.697       −54.0       849.1
+ff at 125 C and 0.665 V       53.23               0.005            1.346       −38.8       269.6
+============================  ==================  ===============  ==========  ==========  =================
+
+The loop settles in every case. The lock error at ss with −40 C exceeds 1 ps and its lock offset lies past LKW,
+as section 6.5 describes.
+
+7.3 Mismatch
+------------
+
+Threshold mismatch moves the band range through V_REG rather than through the ring. Drawn one group at a time
+in scratch decks, the regulator's own draw moved VRING by 3 to 13 mV and the ring's draw by less than 1 mV, while
+the bias block alone reproduced the whole shift. The mismatch rows therefore depend on the bias block's
+reference, as section 6.5 describes, and the ring and band bank hold their overlap of at least 6.69 % in every
+draw that could be measured.
+
+8 Capacitors and area
+=====================
+
+Nothing is drawn, so the area is an estimate. The generator ``bench/area.tcl`` (``make area``) reads the ten
+cell netlists, sums every capacitor at cscale = 1 and the fins of every device (nfin × m) by cell, and converts
+them at an assumed capacitor density of 2 fF/µm² and an assumed 0.015 µm² per fin. Its output, "Capacitor total
+and area estimate", gives the reasons for both densities. The totals are listed below.
+
+==============================  ==============
+Quantity                        Value
+==============================  ==============
+Capacitors, drawn               248.4 pF
+Wire loads at 1×                39.5 fF
+Device fins                     6,446
+Capacitor area                  0.124 mm²
+Device area                     97 µm²
+Analog cells                    0.124 mm²
+Controller                      FLOW-FIGURES
+==============================  ==============
+
+The capacitors take nearly all of the area. The V_RST and VRING decoupling capacitors (100 pF each) take 80.5 %
+of the capacitor total, and the V_REG and V_MID capacitors (20 and 10 pF) a further 12.1 %. MOS capacitors under
+the routing could hold these at a higher density, which the estimate does not assume.
+
+9 Plots
+=======
+
+.. figure:: plots/tuning.png
+
+   Band tuning curves at tt, ss_hot and ff_cold, sixteen bands at VC = 0.25, 0.36 and 0.47 V (vco bench,
+   sign-off run A at commit a938ac7, schematic, drawn by doc/plots/tuning.tcl). The circuits of that commit lack
+   only the noise filters of the bias block, the regulator and the detector. Run D's band edges are those of
+   section 6.2.
+
+.. figure:: plots/lock_tt_full.png
+
+   REF-to-DIV offset per reference cycle and VC and VI over forty cycles at tt with every cell on transistors
+   (``make lock-full``, commit 894e043, schematic, drawn by doc/plots/lock.tcl).
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise by source in lock at tt and N = 24, with the free-running ring for comparison (model bench of run
+   D, model estimate from the ISF and ``.noise``, drawn by doc/plots/noise.tcl).
+
+FLOW-FIGURES: routed controller, plots/routed_ctrl.png, with its run and commit.
+
+10 Comparison with the published SLF PLL
+========================================
+
+TERLOK follows the SLF PLL with fast phase-error correction of "Low-Jitter and Low-Spur Ring-Oscillator-Based
+Phase-Locked Loops", Chapter 3. The published figures of Table 3-I (section 3.6) are measured silicon in 65 nm
+CMOS. TERLOK's are simulations of a pre-layout design, from run D unless marked. Both are listed below.
+
+==============================  ===================================  ===========================
+Quantity                        TERLOK                               Chapter 3, Table 3-I
+==============================  ===================================  ===========================
+Source                          pre-layout simulation, ASAP7 models  measured, 65 nm CMOS
+Output frequency                6.0 GHz (5.0 to 6.5)                 3.008 GHz
+Reference                       250 MHz                              47 MHz
+N                               24 (20 to 26)                        64
+L(1 MHz), in lock               −95.3 dBc/Hz, estimate               −121.6 dBc/Hz
+Integrated jitter               3.07 ps, estimate                    357 fs
+Integration range               10 kHz to 125 MHz                    1 kHz to 80 MHz
+Reference spur                  −40.4 dBc tt, −39.3 dBc ss_hot       −71 dBc
+Power                           0.994 mW, analog core                4.6 mW
+Area                            0.124 mm², analog cells, estimate    0.047 mm²
+FOM_JIT                         −230.3 dB                            −242.3 dB
+==============================  ===================================  ===========================
+
+FOM_JIT is 10 log10(σ_t² · P / 1 mW) with σ_t in seconds, so TERLOK's is 10 log10((3.07e−12)² × 0.994) =
+−230.3 dB. The model bench prints only the free-running L(1 MHz), −62.5 dBc/Hz at tt. The locked figure is read
+at 1 MHz from the total of the same budget, whose ring runs at 5.94 GHz. At the same carrier the published
+−121.6 dBc/Hz at 3.008 GHz is −115.7 dBc/Hz.
+
+TERLOK falls short of the published loop by a wide margin. Its jitter is 8.6 times larger and its FOM_JIT
+12.0 dB worse, and its spur is about 30 dB higher. The noise budget gives two causes. VRING noise reaches the
+ring through its supply gain and makes up 2.73 ps of the 3.07 ps, mostly from the regulator's own devices and
+its input filter resistor above the loop bandwidth. The ring and its regulator also draw only
+0.21 mW against the published oscillator's 4.12 mW, so the ring's own white noise (1.18 ps) alone exceeds the
+published total. The published loop runs a bandwidth above 20 MHz from a 47 MHz reference, close to half of it,
+where TERLOK's specification holds the bandwidth to 25 MHz from 250 MHz, and TERLOK runs at 16 to 17 MHz. The
+published loop therefore suppresses its oscillator's noise over a much larger share of the integration range.
