@@ -164,7 +164,7 @@ The loop closes when HOLD falls and LOOP_EN rises at one REF edge. The divider i
 REF edge, so the first DIV edge leads REF by about 0.7 ns, close to the lock offset. Lock is declared after 48
 consecutive REF edges inside LKW. A lock not reached within 256 REF cycles restarts the search once, and a second
 timeout raises cal_fail. In lock DIV leads REF by 497, 521 and 392 ps at tt, ss_hot and ff_cold (loop bench,
-run D, settling run), well inside LKW, which lasts at least 705 ps.
+run D, settling run), and LKW ends 340, 326 and 441 ps after that point.
 
 5.3 Monitor and loss of lock
 ----------------------------
@@ -199,6 +199,7 @@ transistor run holds all ten cells on transistors for twelve cycles, started in 
 
 Every row of the specification's limits is listed below. A figure in parentheses was printed but is not judged
 at that corner, and a blank cell means that the row is not run there.
+
 =====================  ===================  ============  =======  ========  =================================
 Row                    Limit                tt            ss_hot   ff_cold   Run and source
 =====================  ===================  ============  =======  ========  =================================
@@ -276,7 +277,7 @@ FAULTS
 
 The rows that are not met and the items of the pending list are given below with their best figures.
 
-* The three mismatch rows are not met. The mismatch bench draws 20 mV of threshold offset on every device of the
+* The three mismatch rows are not met. The mismatch bench of run D draws 20 mV of threshold offset on every device of the
   bias, regulator, ring, clock buffer and prescaler for eight fixed seeds at tt. Seed 5 ran the ring so slowly
   that its bands could not be measured, so the bench prints no figure. Over the seven measured draws the least
   overlap is 6.69 % and the highest f_low is 4.82 GHz, both inside their limits, but the top band of seeds 2, 3,
@@ -284,7 +285,6 @@ The rows that are not met and the items of the pending list are given below with
   threshold differences that the feedback divider multiplies by 2.15, so V_REG spreads from about 0.25 to
   0.69 V. A reference built on one device's gate-source voltage met the three rows in a scratch copy, but it
   raised the supply sensitivity at ss_hot to 0.180 %/% and has not been run at every corner.
-* FLOW-FIGURES and FAULTS: state of the flow rows and of the faults after their runs.
 * At ss with −40 C the detector gain falls to 0.33 mV/ps (0.56 to 0.59 mV/ps at the corners), because I_PD
   comes from the bias block's beta multiplier, whose current rises with temperature. The loop locks with REF
   849 ps after DIV, 5 ps past the end of LKW there, so the lock flag never rises in the model and the controller
@@ -294,6 +294,7 @@ The rows that are not met and the items of the pending list are given below with
 * The loop runs at twice the wire loads did not finish, so the spur, lock and power margins at 2× are not
   measured (section 7.1).
 * The two-run loop bench took 3700 to 4142 s of CPU a corner in run D, so CI exceeds its aim of 30 minutes.
+* FLOW-FIGURES and FAULTS: state of the flow rows and of the faults after their runs.
 
 7 Margins
 =========
@@ -359,7 +360,7 @@ as section 6.5 describes.
 ------------
 
 Threshold mismatch moves the band range through V_REG rather than through the ring. Drawn one group at a time
-in scratch decks, the regulator's own draw moved VRING by 3 to 13 mV and the ring's draw by less than 1 mV, while
+in scratch decks (seeds 2, 4 and 5), the regulator's own draw moved VRING by 3 to 13 mV and the ring's draw by less than 1 mV, while
 the bias block alone reproduced the whole shift. The mismatch rows therefore depend on the bias block's
 reference, as section 6.5 describes, and the ring and band bank hold their overlap of at least 6.69 % in every
 draw that could be measured.
@@ -375,7 +376,7 @@ and area estimate", gives the reasons for both densities. The totals are listed 
 ==============================  ==============
 Quantity                        Value
 ==============================  ==============
-Capacitors, drawn               248.4 pF
+Capacitors in the schematics    248.4 pF
 Wire loads at 1×                39.5 fF
 Device fins                     6,446
 Capacitor area                  0.124 mm²
@@ -435,7 +436,7 @@ FOM_JIT                         −230.3 dB                            −242.3 
 
 FOM_JIT is 10 log10(σ_t² · P / 1 mW) with σ_t in seconds, so TERLOK's is 10 log10((3.07e−12)² × 0.994) =
 −230.3 dB. The model bench prints only the free-running L(1 MHz), −62.5 dBc/Hz at tt. The locked figure is read
-at 1 MHz from the total of the same budget, whose ring runs at 5.94 GHz. At the same carrier the published
+at 1 MHz from the total of the budget table that the same bench writes, whose ring runs at 5.94 GHz. At the same carrier the published
 −121.6 dBc/Hz at 3.008 GHz is −115.7 dBc/Hz.
 
 TERLOK falls short of the published loop by a wide margin. Its jitter is 8.6 times larger and its FOM_JIT
