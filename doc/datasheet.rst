@@ -130,7 +130,7 @@ Corners                         tt (0.70 V, 25 C, passives ×1.00), ss_hot (0.66
                                 ff_cold (0.735 V, −40 C, ×0.85)
 Crossings                       ss at −40 C, ff at 125 C and 0.665 V, ss_hot with passives ×0.85,
                                 ff_cold with passives ×1.15
-Reference                       250 MHz, CMOS levels
+Reference                       250 MHz, 0 to VDD, 20 ps edges through 200 Ω in the loop bench
 Divide ratio N                  20 to 26, 24 at reset
 Output frequency                5.0 to 6.5 GHz, 6.0 GHz at N = 24
 Output load                     20 fF
@@ -170,9 +170,9 @@ run D, settling run), and LKW ends 340, 326 and 441 ps after that point.
 ----------------------------
 
 In lock the monitor counts DIV cycles over back-to-back windows of 1,024 REF cycles. A reading more than two
-counts from 1,024, or four consecutive REF edges outside LKW, raises lol and clears lock. lol stays high until a
-1 is written to STATUS bit 1. With CONTROL.relock set the controller then searches again, and otherwise it tries
-to reacquire lock in the same band.
+counts from 1,024, or four consecutive REF edges outside LKW, raises lol and clears lock. The controller then
+searches again if CONTROL.relock is set, and otherwise it tries to reacquire lock in the same band. lol stays high
+until a 1 is written to STATUS bit 1.
 
 6 Results
 =========
