@@ -10,7 +10,7 @@ COSIM    := build/cosim/terlok_ctrl_cosim.so
 XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile design/xschemrc
 
 .PHONY: all lock build netlists osdi cosim test unit logic reset logic-lint \
-        crossings lock-full wire-report clean
+        crossings lock-full wire-report area clean
 
 all: lock
 
@@ -91,6 +91,10 @@ lock-full: build
 # one and two times, into doc/wire_report.rst
 wire-report: build
 	tclsh bench/wire_report.tcl -jobs 3
+
+# Capacitor total and area estimate from the cell netlists, into doc/area.rst
+area: netlists
+	tclsh bench/area.tcl
 
 clean:
 	rm -rf build

@@ -524,6 +524,13 @@ The runs are the vco bench and scratch decks of the ring.
 * The wire-load report first read its figures from the summary line that ``signoff sim`` prints, which the tool
   shortens (``and 5 more``), and its table reused the name of the array that held the runs' output. It now
   reads each run's own bench log, under another name.
+* The area generator's first draft failed to load, because a brace inside a regular expression's bracket
+  expression counts as a brace in a Tcl body. It is escaped now. Its unit tests hold a netlist with a known
+  capacitor and fin total, a capital F read as femto, a garbled value and a missing file.
+* The divider bench took 17 of its 20 minutes in a whole sign-off run on the loaded machine, so the divider,
+  startup, vmid and pd benches now have 30 to 40 minutes. The band sweep drops repeated breakpoint samples
+  through ``fit::distinct`` and no longer keeps its own copy of that loop (vco bench at tt unchanged: 3.823,
+  9.158 GHz and 10.834 %).
 
 2.8 The closed loop
 -------------------

@@ -171,6 +171,10 @@ row. The band range and overlap hold at every crossing (least overlap 7.96 % at 
 bench now converges with the passives at +15 %. The coreop bench fails its operating point at N = 24 at ss with
 −40 C and at both passive crossings, while N = 20 and 26 converge there. This is on the pending list.
 
+The datasheet (`doc/datasheet.rst`) gives the pins and registers, the operating conditions, every row with its
+run and source, the margins at doubled wire loads, the crossings and mismatch, a capacitor total and area
+estimate (`make area`, `doc/area.rst`) and a comparison with the SLF PLL of the thesis.
+
 No figure comes from an extracted layout. The jitter figures are estimates from charge kicks and `.noise`, not a
 simulation of noise. The plots in `doc/plots/` are the band tuning curves of sign-off run A of commit a938ac7
 (`tuning.png`, drawn by `doc/plots/tuning.tcl` from the vco bench logs), the lock transient of the forty-cycle
@@ -218,4 +222,4 @@ its lint and a latch check by hand.
 | `bench/` | Tcl bench drivers, ngspice deck templates, measurement and fit code in `bench/lib/`, logic testbenches in `bench/logic/` |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design notes, design-review table, generated run records, plots and the scripts that draw them |
+| `doc/` | datasheet, design notes, design-review table, generated run records and area estimate, plots and the scripts that draw them |
