@@ -1,0 +1,44 @@
+# ============================================================================
+# config.mk   ORFS settings for the controller on ASAP7
+# ============================================================================
+
+TERLOK_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/..)
+
+export PLATFORM      = asap7
+export DESIGN_NAME   = terlok_ctrl
+export VERILOG_FILES = $(TERLOK_ROOT)/rtl/terlok_ctrl.sv
+export SDC_FILE      = $(TERLOK_ROOT)/flow/terlok_ctrl.sdc
+
+# The controller is SystemVerilog, read by the slang frontend built into Yosys
+export SYNTH_HDL_FRONTEND = slang
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+# Synthesis maps at the slow corner. The stock default is the fast one, which
+# leaves the slow paths to repair.
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# Hold is repaired 20 ps past zero, since the flow's slack came within 25 ps
+# of a separate timing run on small blocks.
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 20
+
+# ----------------------------------------------------------------------------
+# Floorplan and placement
+# ----------------------------------------------------------------------------
+
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+export NUM_CORES ?= 2
+export OR_SEED   = 7
