@@ -6,8 +6,16 @@ set here [file dirname [info script]]
 source [file join $here lib logic.tcl]
 source [file join $here lib flow.tcl]
 
+# A run by hand can name its folder in FLOW_RUN, so that the picture of the
+# routed design can be drawn from it afterwards.
+if {[info exists env(FLOW_RUN)] && ![info exists env(SIGNOFF_DIR)]} {
+    set folder [file normalize $env(FLOW_RUN)]
+    file mkdir $folder
+} else {
+    set folder [logic::folder flow]
+}
+
 set root    $logic::root
-set folder  [logic::folder flow]
 set work    [file join $folder orfs]
 set config  [file join $root flow config.mk]
 set sdc     [file join $root flow terlok_ctrl.sdc]

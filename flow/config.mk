@@ -22,8 +22,8 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
-# Hold is repaired 20 ps past zero, since the flow's slack came within 25 ps
-# of a separate timing run on small blocks.
+# Repair goes 20 ps past zero, so that the timing run after the flow, with
+# one corner loaded at a time, still finds positive slack.
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 20
 
