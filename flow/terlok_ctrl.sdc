@@ -11,10 +11,11 @@ current_design terlok_ctrl
 
 set ref_period 4000
 
-# DIV is fastest at band 15 of the ff_cold ring, 11.2 GHz divided by N = 20,
-# or 560 MHz (1786 ps). The period is rounded down so that the bound stays
-# on the fast side of every band the search can select.
-set div_period 1780
+# DIV is fastest with band 15 of the ff_cold ring at N = 20. That band reaches
+# 11.40 GHz at the top of the V_C range, which a loop pulling in can visit,
+# so DIV can run at 570 MHz (1754 ps). The period is rounded down to keep
+# the bound on the fast side.
+set div_period 1750
 
 create_clock -name REF -period $ref_period [get_ports clk_ref]
 create_clock -name DIV -period $div_period [get_ports div_clk]
