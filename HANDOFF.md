@@ -10,7 +10,7 @@ it drew, `doc/plots/routed_ctrl.png` (185 kB).
 | run | where | result |
 |---|---|---|
 | `signoff sim signoff/terlok.toml flow` (the bench entry below added to the worktree's toml, not committed) | worktree at d22e026, DIV at 1.75 ns | rows logic_setup, logic_hold, logic_route met; 8 min 26 s wall at a load of 8 to 9, cpu_s = 702.5 |
-| the same with `tests/faults/flow_div_period.patch` applied | scratch copy `/tmp/flowfault2` of d22e026 | FAULT_RESULT |
+| the same with `tests/faults/flow_div_period.patch` applied | scratch copy `/tmp/flowfault2` of d22e026 | logic_setup missed: −0.6027 ns (slow), −0.2250 ns (fast); hold 0.0193 ns and 0 violations still met; exit 1; 7 min 28 s wall |
 | `signoff sim signoff/terlok.toml flow` | worktree at e431604, DIV at 1.78 ns | rows met: setup 0.4468 ns, hold 0.0201 ns, 0 violations, 2004 cells; 6 min 55 s wall, cpu_s = 630.6 |
 | the same with the fault patch of that commit (178 ps) | scratch copy `/tmp/flowfault` | logic_setup missed (−0.5832 ns slow, −0.2172 ns fast), exit 1; 10 min 50 s wall |
 | `FLOW_RUN=$PWD/build/flow tclsh bench/flow.tcl` (what `make flow` runs) | worktree at e431604 content | the same figures as that signoff sim run to the last digit, and a bit-identical 6_final.def; 8 min 28 s wall, cpu_s = 733.4 |
@@ -55,8 +55,8 @@ patch = "tests/faults/flow_div_period.patch"
 fails = "spec:logic_setup"
 ```
 
-The clean run takes about 7 minutes on two cores and the faulted one about 11 (repair_timing works longer on
-the impossible DIV paths), so 20 minutes leaves room on a loaded machine.
+The clean run took 7 to 8.5 minutes on two cores and the faulted ones 7.5 and 11 (repair_timing works longer
+on the impossible DIV paths), so 20 minutes leaves room on a loaded machine.
 
 ## signoff/pending
 
