@@ -77,7 +77,7 @@ Add `flow flow-plot` to `.PHONY`, and this section after "Tests" (or before "Lon
 # Controller layout
 # ----------------------------------------------------------------------------
 
-# Stock ORFS flow on ASAP7 in build/flow, about 7 minutes on two cores
+# Stock ORFS flow on ASAP7 in build/flow, about 8 minutes on two cores
 flow:
 	FLOW_RUN=$(CURDIR)/build/flow tclsh bench/flow.tcl
 
@@ -108,7 +108,7 @@ In "3 Results", replace the row `| controller flow | | | | | not built, listed |
 ```
 
 (Replace the run by the sign-off run once one has been made.) In section 4, after the sentence on
-`make logic`, add: "`make flow` runs the controller through the stock flow in `build/flow` (about 7 minutes),
+`make logic`, add: "`make flow` runs the controller through the stock flow in `build/flow` (about 8 minutes),
 and `make flow-plot` draws the routed controller into `doc/plots/routed_ctrl.png`." In section 5, the `flow/`
 folder: `| `flow/` | ORFS settings, constraints and the timing script of the controller's layout |`.
 
@@ -170,7 +170,7 @@ replaces their setup check.
   check_setup listed them as unclocked inputs. Fix: a zero input delay against REF for both, with the
   max-delay bound and a hold false path on top. The bench now fails on any check_setup finding.
 - First picture drawn at 700 px: 428 kB; at 540 px still 305 kB, since detailed routing compresses badly.
-  Fix: cell outlines, power, ground and fill hidden, 520 px wide: 186 kB.
+  Fix: cell outlines, power, ground and fill hidden, 520 px wide: 185 kB.
 - `signoff sim` first stopped with "there is no file build/osdi/terlok_osc.osdi": the worktree had not been
   built. Fix: `make osdi` first (CI builds it before sign-off).
 
@@ -180,11 +180,11 @@ replaces their setup check.
   at ff_cold (run D), above the 11.2 GHz that gives 1.78 ns, so 11.40 GHz / 20 = 570 MHz (1754 ps) was
   rounded down. It bounds DIV whatever band and V_C the loop holds. The first two runs in this handoff's
   history (e431604) used 1.78 ns, with figures within 2 ps of these; the figures above are from 1.75 ns.
-
 - Port budgets count from the REF edge at the port, not from the mean clock arrival of the tree
   (`/opt/signoff/sdc.tcl`, `at_mean_arrival`), so SKIP_CTS_REPAIR_TIMING and POST_CTS_TCL are not used. A
   configuration of kind `models` does not time the layout itself, and the bench's own figures come from the
   committed SDC.
 - The timing is taken from OpenSTA sessions on 6_final.odb and 6_final.spef (one corner each), not from the
-  flow's final report, which loads both corners in one session. The flow's own last worst setup slack
-  (450.3 ps in the first run) agreed with the bench's slow-corner figure (450.3 ps) on the same layout.
+  flow's final report, which loads both corners in one session. On the d22e026 layout the flow's own worst
+  setup slack (447.865 ps) matches the bench's slow-corner figure (447.9 ps), and its hold slack (18.4 ps) is
+  1.3 ps below the bench's fast-corner figure.
