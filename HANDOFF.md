@@ -41,23 +41,26 @@ sign-off run D).
 
 | figure | without (clean, tt) | with the patch (tt) | row limit |
 |---|---|---|---|
-| model.jitter_rms_ps (estimate) | CLEAN_JITTER | 25.87 | ≤ 4 (row jitter), ≤ 3 (jitter_stretch) |
-| jitter_supply_ps (VRING through G_s, estimate) | CLEAN_SUPPLY | 25.83 | |
-| jitter_ring_white_ps | CLEAN_WHITE | 1.19 | |
-| jitter_detector_ps | CLEAN_DET | 0.65 | |
-| l_1mhz_dbc_hz (free-running ring) | CLEAN_L1M | −55.62 | |
-| model.bandwidth_mhz | CLEAN_BW | 16.121 | ≤ 25 |
-| model.lock_time_us | CLEAN_LOCK | 2.5145 | ≤ 3 |
-| model.monitor_error | CLEAN_MONERR | 0 | ≤ 1 |
-| model.monitor_flags | CLEAN_MONFL | 0 | 0 |
-| model.lol_windows | CLEAN_LOL | 1 | ≤ 2 |
-| model.settle_time_us | CLEAN_SETTLE | 2.51 | ≤ 3 |
+| model.jitter_rms_ps (estimate) | 3.0701 | 25.8684 | ≤ 4 (row jitter), ≤ 3 (jitter_stretch) |
+| jitter_supply_ps (VRING through G_s, estimate) | 2.73 | 25.83 | |
+| jitter_ring_white_ps | 1.18 | 1.19 | |
+| jitter_detector_ps | 0.65 | 0.65 | |
+| l_1mhz_dbc_hz (free-running ring) | −62.46 | −55.62 | |
+| model.bandwidth_mhz | 15.966 | 16.121 | ≤ 25 |
+| model.lock_time_us | 2.5145 | 2.5145 | ≤ 3 |
+| model.monitor_error | 0 | 0 | ≤ 1 |
+| model.monitor_flags | 0 | 0 | 0 |
+| model.lol_windows | 1 | 1 | ≤ 2 |
+| model.settle_time_us | 2.486 | 2.51 | ≤ 3 |
 
 With the patch every model row still printed and was judged (no crash); only `jitter` and `jitter_stretch` were
-missed. Sign-off run D at 6d77917 gave 3.07 ps for the same estimate at tt.
+missed. The clean run repeats sign-off run D (6d77917), which gave 3.07 ps at tt. The patch also changes the
+regulator's fitted time constant (fit_ldo_tau_ns 16.48 to 15.77), the N = 24 bandwidth (+0.16 MHz) and the
+settle time (+0.024 µs), far inside their limits.
 
 CPU time of the fault run (model bench at tt, the only corner of row jitter): the bench printed cpu_s = 1417.3;
-the `signoff sim` process took 24 min 01 s wall and 23 min 11 s user time.
+the `signoff sim` process took 24 min 01 s wall and 23 min 11 s user time. The clean run took cpu_s = 1524.2,
+25 min 59 s wall, on a machine loaded with about nine other simulations.
 
 ### circuit_precharge_source, coreop bench at every corner
 
@@ -67,7 +70,7 @@ the `signoff sim` process took 24 min 01 s wall and 23 min 11 s user time.
 | ss_hot | 1 (0.6000 V, 0.6000 V) | 0 (0.6650 V, 0.6000 V) | 6.3 |
 | ff_cold | 1 (0.6000 V, 0.6000 V) | 0 (0.7350 V, 0.6000 V) | 14.8 |
 
-The same at N = 20, 24 and 26 at each corner; S_R, S_P and S_I were at their idle levels (S_R at VDD, S_P and
+V_RST is preset to 0.6 V by the coreop deck. The same at N = 20, 24 and 26 at each corner; S_R, S_P and S_I were at their idle levels (S_R at VDD, S_P and
 S_I at 0 V) in both. The clean runs took cpu_s 10.5, 5.8 and 15.3. The fault run (patch, `make netlists` and
 the three corners) took 35 s wall and 33 s user time.
 
@@ -94,7 +97,7 @@ rebuilds the netlists and reruns one row. A fault is caught when that row, met b
 pole with the 160 kΩ RF moves from 0.5 MHz to 0.5 GHz, above the 125 MHz end of the jitter band, so the bias
 core's noise on V_REG reaches the regulator's input and VRING without a filter (section 1.4). Row jitter
 catches it. The model bench at tt estimates 25.87 ps, of which VRING through G_s gives 25.83 ps, against
-CLEAN_JITTER ps without the patch (schematic, commit 1ae64f5). Every other model row is still met, since a
+3.07 ps without the patch (schematic, commit 1ae64f5). Every other model row is still met, since a
 capacitor does not move the DC level at the regulator's input.
 
 3.2 Detector precharge source
