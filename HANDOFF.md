@@ -129,7 +129,8 @@ and that of L1 with:
 
 None in the product. One note on the scratch copies: a copied worktree keeps the `.git` file that points to the
 worktree's own git folder, so `git diff` in a copy compares against the worktree's index and HEAD. The first
-draft of a patch made that way listed a patch file committed meanwhile as deleted. The patches were then made
-with `git diff` in the worktree itself (the slip applied, the diff written, the file checked out again), and
-each was applied with `patch -p1` to a fresh `git archive` of HEAD, whose rebuilt netlist matched the measured
-one.
+draft of a patch made that way listed a patch file committed meanwhile as deleted. The filter patch was then
+remade with `git diff` in the worktree itself (the slip applied, the diff written, the file checked out again).
+Each patch was applied with `patch -p1` to a fresh `git archive` of HEAD with the built files: the filter
+patch's rebuilt netlist matched the one measured, and the precharge patch was rerun there at the three corners
+(the figures in its table come from that copy).
