@@ -276,9 +276,9 @@ The white noise of the three nodes drives dx/dt with a PSD of 3·mean(ISF²·S_i
 weighted at its own bias point. Flicker is the part of S_i above its floor, and only the mean of ISF·√S_i reaches
 dx/dt. That mean is taken apart over the phases of positive and of negative ISF, which are the falling and rising
 transitions, driven by devices whose flicker is not correlated. VRING noise enters as G_s²·S_v. Each of these
-gives S_x = S_(dx/dt)/(2πf)² and reaches the output through |1 − H|², where H is the discrete transfer of the
+gives S_x = S_(dx/dt)/(2πf)² and reaches the output through ``|1 − H|²``, where H is the discrete transfer of the
 model's step response at N = 24. The detector's σ_t, one independent sample a reference cycle, is white with
-2σ_t²/f_REF and reaches the output through |H|². The sum is integrated from 10 kHz to 125 MHz. The step
+2σ_t²/f_REF and reaches the output through ``|H|²``. The sum is integrated from 10 kHz to 125 MHz. The step
 response is taken to reach 1 right after its last sample, because a loop with no static phase error does.
 
 At tt the estimate is 3.07 ps from 10 kHz to 125 MHz (model bench of the sign-off run of commit 6d77917), of
@@ -291,6 +291,51 @@ mostly the regulator's own devices and its filter resistor above the loop bandwi
 The reference clock's own noise is not part of the IP and is left out. The detector's V_RST part is mostly
 flicker integrated from 1 kHz, and treating it as white spreads its low-frequency power over the whole Nyquist
 band, so the budget may understate that share.
+
+1.10 Controller layout
+----------------------
+
+The controller is placed and routed by the stock ORFS flow for ASAP7 (``tclsh bench/flow.tcl``, settings in
+``flow/config.mk``, constraints in ``flow/terlok_ctrl.sdc``). The flow runs in a folder of its own, reads the
+SystemVerilog through the slang frontend built into Yosys, and maps at the slow corner (CORNER = WC), because
+the stock default is the fast one. It repairs at the slow and fast corners together (CORNERS = slow fast, the
+kit's SS and FF libraries) with 20 ps of setup and hold margin. The core is 40 % utilized with a 2 µm margin,
+and the seed is fixed. ``make lvs`` fails as installed and is not run.
+
+The constraints are in ps and fF, the units of the kit's Liberty. REF runs at 250 MHz. DIV is constrained at
+1.75 ns, the period of 11.40 GHz divided by 20 rounded down. That is the highest frequency of any band at
+ff_cold (vco bench, sign-off run D), so it bounds DIV whatever band and V_C the loop holds. The two clocks are
+asynchronous. The Gray-coded DIV count is the only path from DIV to REF, and it keeps a data-path bound of one
+DIV period (``set_max_delay -ignore_clock_latency``, no hold check) rather than a false path, so that its bits
+arrive within one DIV edge of each other. The reset and LKW enter two-flop synchronizers and keep a bound of
+1 ns on their wire in the same way. The register port and every output are given 30 % of the REF period
+outside the block on each side, measured from the REF edge at the port, which leaves 40 % for the read
+multiplexer from reg_addr to reg_rdata. Inputs are driven by a BUFx2 and outputs load 4 fF. A derate of 5 %,
+early and late, is part of the constraints, so the flow repairs with it.
+
+After the flow, the routed design is timed with the extracted parasitics by OpenROAD, with one corner loaded a
+session, so that a propagated clock never mixes the latencies of two corners. A session whose report lacks a
+section, names an unconstrained endpoint or prints no number fails the bench. The route violations come from
+the detailed router's metrics. The results are listed below (signoff sim at commit d22e026, routed layout with
+extracted parasitics).
+
+=========================================  =========  =========
+figure                                     slow       fast
+=========================================  =========  =========
+worst setup slack (ns)                     0.448      0.604
+worst hold slack (ns)                      0.055      0.020
+route violations                           0
+standard cells (fill excluded)             1998
+core area (µm²)                            472.4
+run time, two cores (min)                  8.4
+=========================================  =========  =========
+
+The critical setup path at both corners is the div_rst output, launched on the falling REF edge against the
+30 % output budget. The longest register path, the 12-bit DIV counter's ripple carry, takes 0.8 ns of the
+1.75 ns period at the slow corner.
+The first run left rst_n and lock_window without an input delay, so check_setup reported two unclocked inputs
+and an unconstrained endpoint. They now start at a REF edge with a zero input delay, and the bound above
+replaces their setup check.
 
 2 Design failures
 =================
@@ -766,3 +811,55 @@ The runs are the noise sources through a bench of their own (``noisesrc``) and t
   28 cycles without REF edges until the line fit failed. The list has its own name now.
 * The noise library sourced ``bench/lib/run.tcl`` again, which cleared the CPU count, so the model bench printed
   591 s and left out the fits. The entry script now loads every library before the first run.
+
+3 Planted faults
+================
+
+Each planted fault is a patch in ``tests/faults/`` that the sign-off applies to a copy of the project before it
+rebuilds what the patch touches and reruns one row at that row's corners. A fault is caught when that row, met
+by the design, is missed. The four faults are listed below.
+
+===========================  =====================  ==========================  ===============================
+Fault                        File                   Row that must fail          Bench and corners
+===========================  =====================  ==========================  ===============================
+logic_lock_count             rtl/terlok_ctrl.sv     logic_bench                 logic, no corner
+flow_div_period              flow/terlok_ctrl.sdc   logic_setup                 flow, no corner
+circuit_filter_unit          design/terlok_ldo.sch  jitter                      model, tt
+circuit_precharge_source     design/terlok_pd.sch   core_operating_point        coreop, tt, ss_hot and ff_cold
+===========================  =====================  ==========================  ===============================
+
+3.1 Lock count
+--------------
+
+``logic_lock_count`` puts the reset value of LOCK_COUNT back at 16 hits, the value of the first plan (design
+review L5). A loop that slips by 1 % of T_REF a cycle then stays inside LKW for 16 edges and is declared locked,
+and the logic bench's slipping case fails.
+
+3.2 DIV period
+--------------
+
+``flow_div_period`` types DIV's period in the constraints a decade short (175 ps). The flow cannot close the DIV
+counter or the Gray-code crossing at that period, and the routed controller shows −0.60 ns of setup slack at the
+slow corner, so row logic_setup fails (flow bench in a scratch copy, branch commit 085f36d). Hold and routing
+still pass, and the flow completes, so the catch is not a crash.
+
+3.3 Regulator reference filter
+------------------------------
+
+``circuit_filter_unit`` writes terlok_ldo's filter capacitor CF as 2 fF instead of 2 pF, a unit slip. The pole
+with the 160 kΩ RF moves from 0.5 MHz to 0.5 GHz, above the 125 MHz end of the jitter band, so the bias core's
+noise on V_REG reaches the regulator's input and VRING without a filter (section 1.4). Row jitter catches it.
+The model bench at tt estimates 25.87 ps, of which VRING through G_s gives 25.83 ps, against 3.07 ps without
+the patch (schematic, commit 1ae64f5). Every other model row is still met, since a capacitor does not move the
+DC level at the regulator's input.
+
+3.4 Detector precharge source
+-----------------------------
+
+``circuit_precharge_source`` labels the source of terlok_pd's precharge switch NPRE as VDD, the label of its
+bulk, instead of V_RST. While LOOP_EN is low, S_R is high and the precharge holds VP at the supply instead of at
+the reset level. Row core_operating_point catches it, because the coreop bench requires VP within 1 mV of
+V_RST. VP sits at 0.700, 0.665 and 0.735 V at tt, ss_hot and ff_cold against V_RST at 0.600 V, at N = 20, 24
+and 26 (schematic, commit 1ae64f5). A first version wired NPRE's gate to S_R instead of its complement. Its
+leakage then held VP within 3.5 mV of V_RST at tt and within 1 mV at ss_hot, so that slip was caught at tt
+only through leakage and not at ss_hot, and the source slip was chosen instead.

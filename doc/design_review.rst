@@ -43,6 +43,7 @@ The findings on the first plan are listed below.
        regulator's reference, V_RST's reference and the sink's gate are now filtered.
      - model bench at tt, noise budget from the ISF and ``.noise``: 3.07 ps estimated against 4 ps (VRING
        2.73, ring 1.18 and 0.36, detector 0.65 ps), row jitter; the 3 ps stretch row is missed by 0.07 ps.
+       Planted fault circuit_filter_unit (CF at 2 fF) raises the estimate to 25.87 ps, a miss of row jitter.
    * - R4
      - A 470-device loop over 264 ns needed 49 to 78 minutes of CPU.
      - B
@@ -179,6 +180,8 @@ ff at 125 C and 0.665 V). The findings and what now covers them are listed below
        ff_cold and at ff with 125 C and 0.665 V (row core_operating_point), and fails at N = 24 at ss with
        −40 C and at both passive crossings (make crossings, listed). divider bench operating point without a
        shunt (row divider_reset_state). loop bench at the three corners.
+       Planted fault circuit_precharge_source (NPRE's source on VDD) leaves VP at VDD, a miss of row
+       core_operating_point at the three corners.
    * - L2
      - At ff_cold the offset moved 24 ps away from lock over four cycles before settling.
      - B
@@ -215,6 +218,7 @@ ff at 125 C and 0.665 V). The findings and what now covers them are listed below
        over eight cycles.
      - swctl bench, row lock_window_covers_offset. Logic cases lkw_measured_slip_1pct_not_locked and
        lkw_slip_1pct_sixteen_hits_false_lock. model bench, project row settle_time.
+       Planted fault logic_lock_count (16 hits) fails the logic bench.
    * - L6
      - At ss with −40 C and 0.665 V, V_REG was 0.586 V and V_RST 0.635 V. At ff with 125 C and 0.665 V, V_REG
        was 0.507 V and VRING 0.503 V. The reference had been centred where process and temperature cancel, and
