@@ -10,7 +10,7 @@ COSIM    := build/cosim/terlok_ctrl_cosim.so
 XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile design/xschemrc
 
 .PHONY: all lock build netlists osdi cosim test unit logic reset logic-lint \
-        crossings lock-full wire-report area clean
+        flow flow-plot crossings lock-full wire-report area clean
 
 all: lock
 
@@ -73,6 +73,18 @@ reset:
 logic-lint:
 	verilator --lint-only -Wall rtl/terlok_ctrl.sv
 	yosys -q -p 'read_slang rtl/terlok_ctrl.sv; synth -top terlok_ctrl; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*'
+
+# ----------------------------------------------------------------------------
+# Controller layout
+# ----------------------------------------------------------------------------
+
+# Stock ORFS flow on ASAP7 in build/flow, about 8 minutes on two cores
+flow:
+	FLOW_RUN=$(CURDIR)/build/flow tclsh bench/flow.tcl
+
+# Routed controller of the last make flow, into doc/plots/routed_ctrl.png
+flow-plot:
+	FLOW_RUN=$(CURDIR)/build/flow QT_QPA_PLATFORM=offscreen openroad -no_splash -exit doc/plots/routed_ctrl.tcl
 
 # ----------------------------------------------------------------------------
 # Long runs outside CI, their results recorded in doc/

@@ -93,7 +93,9 @@ about 40 ps. The model is started from the same point. The locked rows are liste
 | random jitter, 10 kHz to 125 MHz (ps) | ≤ 4 at tt (3, stretch) | 3.07 | (3.24) | (2.61) | model estimate from the ISF and .noise |
 | failed checks of the logic bench, cases run | 0, ≥ 10 | 0, 20 | | | logic, Verilator |
 | outputs unknown after reset | 0 | 0 | | | reset, Icarus |
-| controller flow | | | | | not built, listed |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.448 | | | flow, ORFS asap7 routed, OpenRCX parasitics, one corner a timing session (signoff sim at d22e026) |
+| worst hold slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.020 | | | flow, as above |
+| violations left by the detailed router | 0 | 0 | | | flow, detailed router's metrics |
 
 The spur is taken from the time error of the CLK_OUT edges over the last four cycles of the transistor run, fitted
 by a quadratic edge grid together with the tones at one to three times f_REF, so that the slow settling of the
@@ -210,7 +212,8 @@ of CPU a case) and writes `doc/lock_full.rst`. `make crossings` runs each block'
 crossings and writes `doc/crossings.rst`. `make wire-report` runs the vco, loop and supply benches at the three
 corners with every wire load doubled and writes `doc/wire_report.rst`, with the runs at one times the loads taken
 from its own runs or, with `-baseline`, from the bench logs of a whole sign-off run. `make logic`, `make reset` and `make logic-lint` run the controller's benches,
-its lint and a latch check by hand.
+its lint and a latch check by hand. `make flow` runs the controller through the stock flow in `build/flow` (about 8 minutes),
+and `make flow-plot` draws the routed controller into `doc/plots/routed_ctrl.png`.
 
 ## 5 Layout of the repository
 
@@ -218,6 +221,7 @@ its lint and a latch check by hand.
 |---|---|
 | `design/` | leaf schematics, device symbols, SPICE levels above the cells |
 | `rtl/` | the controller |
+| `flow/` | ORFS settings, constraints and the timing script of the controller's layout |
 | `model/` | Verilog-A oscillator and detector, behavioural loop deck, controller wrapper for d_cosim, model runs |
 | `bench/` | Tcl bench drivers, ngspice deck templates, measurement and fit code in `bench/lib/`, logic testbenches in `bench/logic/` |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
