@@ -226,10 +226,16 @@ jitter_stretch         ≤ 3 ps at tt         3.07                             m
 logic_bench            0 checks             0                                logic, Verilator, RTL
 logic_cases            ≥ 10 cases           20                               logic, Verilator, RTL
 logic_reset            0 outputs            0                                reset, Icarus, RTL
-logic_setup            ≥ 0 ns               FLOW-FIGURES                     flow
-logic_hold             ≥ 0 ns               FLOW-FIGURES                     flow
-logic_route            0 violations         FLOW-FIGURES                     flow
+logic_setup            ≥ 0 ns               0.448                            flow, routed, see below
+logic_hold             ≥ 0 ns               0.020                            flow, routed, see below
+logic_route            0 violations         0                                flow, routed, see below
 =====================  ===================  ============  =======  ========  =================================
+
+The flow rows come from the flow bench by ``signoff sim`` at commit d22e026. The controller is placed and
+routed by the stock ORFS flow for ASAP7 and timed with OpenRCX parasitics at the slow and fast corners, one
+corner to a timing session, with a 5 % derate. The worst setup slack is 0.448 ns at the slow corner (0.604 ns
+at the fast one), and the worst hold slack is 0.020 ns at the fast corner (0.055 ns at the slow one). REF is
+constrained at 4 ns and DIV at 1.75 ns, the period of the fastest band at ff_cold (11.40 GHz) divided by 20.
 
 The supply row is judged at ss_hot alone, so run D has no supply run at tt or ff_cold. The figures in parentheses
 there come from the supply bench by ``signoff sim`` at commit 774ba63, whose circuits lack only the noise
@@ -268,9 +274,20 @@ settle_time                ≤ 3 µs         2.486   2.506   2.486    model
 6.4 Faults
 ----------
 
-Each planted fault and the row that must catch it are listed below.
+Each planted fault is a patch that the sign-off applies to a copy of the project, and the row that must catch
+it is listed below. No fault has a switch in the product.
 
-FAULTS
+========================  =================================================  ====================  ==================
+Fault                     Slip                                               Row that must fail    Figure with fault
+========================  =================================================  ====================  ==================
+logic_lock_count          LOCK_COUNT reset value 16 instead of 48            logic_bench           7 failed checks
+flow_div_period           DIV period typed a decade short (175 ps)           logic_setup           −0.603 ns
+circuit_filter_unit       regulator filter capacitor 2 fF instead of 2 pF    jitter                25.87 ps at tt
+circuit_precharge_source  detector precharge source on VDD, not V_RST        core_operating_point  VP 0.665–0.735 V
+========================  =================================================  ====================  ==================
+
+The logic fault's figure is from run D. The others come from ``signoff sim`` of the bench in a patched copy
+(flow at commit 085f36d, model and coreop at 1ae64f5, schematic).
 
 6.5 Unmet rows and open items
 -----------------------------
@@ -294,7 +311,6 @@ The rows that are not met and the items of the pending list are given below with
 * The loop runs at twice the wire loads did not finish, so the spur, lock and power margins at 2× are not
   measured (section 7.1).
 * The two-run loop bench took 3700 to 4142 s of CPU a corner in run D, so CI exceeds its aim of 30 minutes.
-* FLOW-FIGURES and FAULTS: state of the flow rows and of the faults after their runs.
 
 7 Margins
 =========
@@ -382,7 +398,7 @@ Device fins                     6,446
 Capacitor area                  0.124 mm²
 Device area                     97 µm²
 Analog cells                    0.124 mm²
-Controller                      FLOW-FIGURES
+Controller (routed core)        472 µm²
 ==============================  ==============
 
 The capacitors take nearly all of the area. The V_RST and VRING decoupling capacitors (100 pF each) take 80.5 %
@@ -409,7 +425,10 @@ the routing could hold these at a higher density, which the estimate does not as
    Phase noise by source in lock at tt and N = 24, with the free-running ring for comparison (model bench of run
    D, model estimate from the ISF and ``.noise``, drawn by doc/plots/noise.tcl).
 
-FLOW-FIGURES: routed controller, plots/routed_ctrl.png, with its run and commit.
+.. figure:: plots/routed_ctrl.png
+
+   The routed controller, 1,998 cells in a core of 472 µm² (flow bench by ``signoff sim`` at commit d22e026,
+   stock ORFS flow for ASAP7, drawn by doc/plots/routed_ctrl.tcl).
 
 10 Comparison with the published SLF PLL
 ========================================
