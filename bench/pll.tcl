@@ -15,10 +15,14 @@ if {[llength $argv] != 1 || [lindex $argv 0] ni {model loop fits}} {
 }
 set mode [lindex $argv 0]
 
+# The model bench runs up to four ngspice side by side; the fits of the loop
+# bench run one at a time.
+set slots [expr {$mode eq "model" ? 4 : 1}]
+
 # ----------------------------------------------------------------------------
 # Fits at this corner
 # ----------------------------------------------------------------------------
-set fits [fit::all]
+set fits [fit::all $slots]
 fit::report $fits
 set fitCpu $run::cpu
 puts [format "fit cpu_s %.1f" $fitCpu]
@@ -40,7 +44,7 @@ switch $mode {
     }
     model {
         source [file join $here .. model bench.tcl]
-        model::bench $fits
+        model::bench $fits $slots
         run::finish
     }
 }

@@ -263,11 +263,15 @@ proc model::write_step {folder response ratio} {
     close $out
 }
 
-proc model::noise_budget {fits response} {
-    variable root
+proc model::noise_sources {fits} {
     set ratio 24
     lassign [lock_point $fits $ratio] band vc
-    set folder [noise::sources $band $vc]
+    return [noise::sources $band $vc]
+}
+
+proc model::noise_budget {folder response} {
+    variable root
+    set ratio 24
     write_step $folder $response $ratio
     set script [file join $root model noise_budget.py]
     if {[catch {exec python3 $script $folder 2>@1} text]} {
@@ -294,10 +298,22 @@ proc model::noise_budget {fits response} {
 # Figures
 # ----------------------------------------------------------------------------
 
-proc model::bench {fits} {
+# The bandwidth runs, the cold start and the noise sources need nothing but
+# the fits, so they run side by side in up to count slots, the cold start
+# first as the longest. The slow start needs the band that the cold start's
+# search chose, and the budget the step response at N = 24, so both follow.
+proc model::bench {fits count} {
+    set tasks [list \
+        cold_start [list model::cold_start $fits] \
+        noise      [list model::noise_sources $fits]]
+    foreach ratio {20 24 26} {
+        lappend tasks bandwidth_n$ratio [list model::bandwidth_at $fits $ratio]
+    }
+    set runs [run::together $count $tasks]
+
     set widest {}
     foreach ratio {20 24 26} {
-        lassign [bandwidth_at $fits $ratio] bandwidth response
+        lassign [run::take $runs bandwidth_n$ratio] bandwidth response
         if {$ratio == 24} {
             set stepResponse $response
         }
@@ -308,7 +324,7 @@ proc model::bench {fits} {
     }
     run::figure bandwidth_mhz [expr {$widest / 1e6}] %.3f
 
-    lassign [cold_start $fits] lock settle band error flags windows
+    lassign [run::take $runs cold_start] lock settle band error flags windows
     run::figure lock_time_us [expr {$lock * 1e6}] %.4f
     run::figure settle_time_us [expr {$settle * 1e6}] %.4f
     run::figure cold_start_band $band %d
@@ -320,5 +336,5 @@ proc model::bench {fits} {
     run::figure slow_start_ok $ok %d
     run::figure slow_start_settle_us [expr {$settle * 1e6}] %.4f
 
-    noise_budget $fits $stepResponse
+    noise_budget [run::take $runs noise] $stepResponse
 }

@@ -535,19 +535,28 @@ proc fit::corner_parameter {name} {
 
 # ----------------------------------------------------------------------------
 
-proc fit::all {} {
+# The fits share no input, so they can run side by side in up to count
+# slots. The frequency table, the longest of them, is started first.
+proc fit::all {{count 1}} {
     set netlist $::env(SIGNOFF_NETLIST)
     set cscale [corner_parameter cscale]
     set fits [dict create]
     dict set fits c_p [capacitor $netlist terlok_slf CP $cscale]
     dict set fits c_c [capacitor $netlist terlok_slf CC $cscale]
     dict set fits c_i [capacitor $netlist terlok_slf CI $cscale]
-    set fits [dict merge $fits [startup] [bias]]
-    lassign [pd] kpd theta0
+    set runs [run::together $count {
+        vco     fit::vco
+        startup fit::startup
+        bias    fit::bias
+        pd      fit::pd
+        swctl   fit::swctl
+    }]
+    set fits [dict merge $fits [run::take $runs startup] [run::take $runs bias]]
+    lassign [run::take $runs pd] kpd theta0
     dict set fits kpd $kpd
     dict set fits theta0 $theta0
-    set fits [dict merge $fits [swctl]]
-    dict set fits f_table [vco]
+    set fits [dict merge $fits [run::take $runs swctl]]
+    dict set fits f_table [run::take $runs vco]
     return $fits
 }
 

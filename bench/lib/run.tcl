@@ -5,7 +5,13 @@
 namespace eval run {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable cpu 0.0
+    variable serial 0
+    variable pending 0
+    variable task
+    variable held
+    variable outcome
 }
+source [file join [file dirname [info script]] jobs.tcl]
 
 # Run folder
 proc run::folder {} {
@@ -44,9 +50,21 @@ proc run::deck {template name {values {}}} {
 # because ngspice can abort a transient and still exit with code 0.
 proc run::ngspice {path} {
     variable cpu
-    set folder [file dirname $path]
+    variable task
     set log [file rootname $path].log
-    set status [catch {exec ngspice -b $path > $log 2>@1} message]
+    set coroutine [info coroutine]
+    if {$coroutine ne {} && [info exists task($coroutine)]} {
+        # Side-by-side task: wait for a slot and for the end of the run
+        jobs::submit [list ngspice -b $path] [list [namespace current]::resume $coroutine]
+        lassign [yield] code output
+        set out [open $log w]
+        puts -nonewline $out $output
+        close $out
+        set status [expr {$code != 0}]
+        set message "exit code $code"
+    } else {
+        set status [catch {exec ngspice -b $path > $log 2>@1} message]
+    }
     set in [open $log]
     set text [read $in]
     close $in
@@ -74,6 +92,127 @@ proc run::ngspice {path} {
     }
     set cpu [expr {$cpu + [lindex $totals end]}]
     return $text
+}
+
+# ----------------------------------------------------------------------------
+# Runs side by side
+# ----------------------------------------------------------------------------
+# Every task is a script run at global level in its own coroutine. Inside a
+# task run::ngspice queues its run on the job slots and yields until ngspice
+# ends, so the tasks take turns only at their ngspice runs and must share no
+# file. What a task prints is held back and returned with its result, so the
+# log keeps one order whatever the order in which the runs end. With one
+# slot the tasks run one after another in the order given, printing as they
+# go.
+
+proc run::together {count tasks} {
+    variable serial
+    variable pending
+    variable task
+    variable held
+    variable outcome
+    jobs::check_count $count
+    if {[llength $tasks] % 2 || [dict size $tasks] != [llength $tasks] / 2} {
+        error "tasks come as pairs of a name and a script, each name once"
+    }
+    if {[info coroutine] ne {}} {
+        error "side-by-side tasks cannot start further tasks"
+    }
+    set result [dict create]
+    if {$count == 1} {
+        dict for {name script} $tasks {
+            dict set result $name [list [uplevel #0 $script] {}]
+        }
+        return $result
+    }
+
+    # puts is swapped for the capturing one only while the tasks run, and
+    # put back even when one of them fails.
+    set before [jobs::slots $count]
+    array unset outcome
+    set pending [dict size $tasks]
+    rename ::puts [namespace current]::write
+    proc ::puts {args} "tailcall [namespace current]::captured {*}\$args"
+    try {
+        dict for {name script} $tasks {
+            set coroutine [namespace current]::task[incr serial]
+            set task($coroutine) $name
+            set held($name) {}
+            coroutine $coroutine [namespace current]::perform $coroutine $script
+        }
+        while {$pending > 0} {
+            vwait [namespace current]::pending
+        }
+    } finally {
+        rename ::puts {}
+        rename [namespace current]::write ::puts
+        jobs::slots $before
+    }
+
+    # A failure carries every task's output and stack in its error
+    # information, which tclsh prints when the bench stops on it.
+    set failed {}
+    set outputs {}
+    dict for {name script} $tasks {
+        lassign $outcome($name) code value output
+        if {$code} {
+            lappend failed "$name: $value"
+        }
+        dict set result $name [list $value $output]
+        append outputs $output
+    }
+    if {[llength $failed]} {
+        set message "[llength $failed] of [dict size $tasks] side-by-side tasks failed: [join $failed {; }]"
+        return -code error -errorcode {TERLOK TOGETHER} -errorinfo "$outputs$message" $message
+    }
+    return $result
+}
+
+proc run::perform {coroutine script} {
+    variable pending
+    variable task
+    variable held
+    variable outcome
+    set name $task($coroutine)
+    set code [catch {uplevel #0 $script} value options]
+    if {$code == 1} {
+        append held($name) [dict get $options -errorinfo] \n
+    }
+    set outcome($name) [list [expr {$code == 1}] $value $held($name)]
+    unset task($coroutine) held($name)
+    incr pending -1
+}
+
+proc run::resume {coroutine code output} {
+    $coroutine [list $code $output]
+}
+
+proc run::captured {args} {
+    variable task
+    variable held
+    set coroutine [info coroutine]
+    set words $args
+    set newline \n
+    if {[lindex $words 0] eq "-nonewline" && [llength $words] > 1} {
+        set words [lrange $words 1 end]
+        set newline {}
+    }
+    if {$coroutine ne {} && [info exists task($coroutine)] &&
+        ([llength $words] == 1 || ([llength $words] == 2 && [lindex $words 0] eq "stdout"))} {
+        append held($task($coroutine)) [lindex $words end] $newline
+        return
+    }
+    tailcall [namespace current]::write {*}$args
+}
+
+# Result of one task from run::together, its held output printed first
+proc run::take {results name} {
+    if {![dict exists $results $name]} {
+        error "no side-by-side task $name"
+    }
+    lassign [dict get $results $name] value output
+    puts -nonewline $output
+    return $value
 }
 
 # Deck with a shunt on every node

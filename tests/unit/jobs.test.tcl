@@ -26,3 +26,29 @@ check::equal "output kept under its exit code" {saved $folder good} "0\nline one
 check::equal "a failed run keeps its output" {saved $folder bad} "3\npartial\n"
 check::equal "more runs than slots all run" {saved $folder third} "0\nthree\n"
 check::fails "a run count of zero" {jobs::run $list 0 $folder} "*positive integer*"
+
+# ----------------------------------------------------------------------------
+# Queue with callbacks
+# ----------------------------------------------------------------------------
+
+proc heard {args} {
+    lappend ::heard $args
+}
+
+set heard {}
+set before [jobs::slots 1]
+jobs::submit [list sh -c "sleep 0.2; echo slow"] heard [list heard started slow]
+jobs::submit [list sh -c "echo quick; exit 2"] heard [list heard started quick]
+while {[llength $heard] < 4} {
+    vwait heard
+}
+check::equal "queue: one slot runs the commands in turn" {set heard} \
+    [list {started slow} [list 0 "slow\n"] {started quick} [list 2 "quick\n"]]
+check::equal "queue: slots returns the count before" {jobs::slots $before} 1
+
+set heard {}
+jobs::submit [list [file join $folder no_such_command]] heard
+vwait heard
+check::equal "queue: a command that cannot start ends with 127" {lindex $heard 0 0} 127
+check::fails "queue: zero slots" {jobs::slots 0} "*positive integer*"
+check::fails "queue: slots that are not a number" {jobs::slots many} "*positive integer*"
