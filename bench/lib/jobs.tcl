@@ -33,10 +33,21 @@ proc jobs::slots {count} {
 
 # Queues a command. When it ends, the callback is called from the event loop
 # with the exit code and everything the command printed; started, if given,
-# is called when the command is started.
-proc jobs::submit {command callback {started {}}} {
+# is called when the command is started. A free slot goes to the waiting
+# command of lowest rank, and among equal ranks to the first queued.
+proc jobs::submit {command callback {started {}} {rank 0}} {
     variable waiting
-    lappend waiting [list $command $callback $started]
+    if {![string is integer -strict $rank]} {
+        error "a rank is an integer, not \"$rank\""
+    }
+    set index 0
+    foreach job $waiting {
+        if {[lindex $job 3] > $rank} {
+            break
+        }
+        incr index
+    }
+    set waiting [linsert $waiting $index [list $command $callback $started $rank]]
     fill
 }
 

@@ -8,6 +8,7 @@ namespace eval run {
     variable serial 0
     variable pending 0
     variable task
+    variable rank
     variable held
     variable outcome
 }
@@ -51,17 +52,25 @@ proc run::deck {template name {values {}}} {
 proc run::ngspice {path} {
     variable cpu
     variable task
+    variable rank
     set log [file rootname $path].log
     set coroutine [info coroutine]
     if {$coroutine ne {} && [info exists task($coroutine)]} {
-        # Side-by-side task: wait for a slot and for the end of the run
-        jobs::submit [list ngspice -b $path] [list [namespace current]::resume $coroutine]
+        # Side-by-side task: the shell writes the log as the run goes, as
+        # exec does, so a run stopped by a time-out still leaves its log.
+        # The shell must not exec ngspice, because its own output is the
+        # pipe whose end tells the job queue that the run is over.
+        set command [list sh -c {ngspice -b "$1" > "$2" 2>&1} sh $path $log]
+        jobs::submit $command [list [namespace current]::resume $coroutine] {} $rank($coroutine)
         lassign [yield] code output
-        set out [open $log w]
-        puts -nonewline $out $output
-        close $out
         set status [expr {$code != 0}]
         set message "exit code $code"
+        if {[string trim $output] ne {}} {
+            append message ": [string trim $output]"
+        }
+        if {![file exists $log]} {
+            error "ngspice failed on [file tail $path]: $message"
+        }
     } else {
         set status [catch {exec ngspice -b $path > $log 2>@1} message]
     }
@@ -100,15 +109,17 @@ proc run::ngspice {path} {
 # Every task is a script run at global level in its own coroutine. Inside a
 # task run::ngspice queues its run on the job slots and yields until ngspice
 # ends, so the tasks take turns only at their ngspice runs and must share no
-# file. What a task prints is held back and returned with its result, so the
-# log keeps one order whatever the order in which the runs end. With one
-# slot the tasks run one after another in the order given, printing as they
-# go.
+# file. A free slot goes to the earliest task in the list, so the longest
+# chain of runs should be listed first. What a task prints is held back and
+# returned with its result, so the log keeps one order whatever the order in
+# which the runs end. With one slot the tasks run one after another in the
+# order given, printing as they go.
 
 proc run::together {count tasks} {
     variable serial
     variable pending
     variable task
+    variable rank
     variable held
     variable outcome
     jobs::check_count $count
@@ -133,10 +144,12 @@ proc run::together {count tasks} {
     set pending [dict size $tasks]
     rename ::puts [namespace current]::write
     proc ::puts {args} "tailcall [namespace current]::captured {*}\$args"
+    set index 0
     try {
         dict for {name script} $tasks {
             set coroutine [namespace current]::task[incr serial]
             set task($coroutine) $name
+            set rank($coroutine) [incr index]
             set held($name) {}
             coroutine $coroutine [namespace current]::perform $coroutine $script
         }
@@ -171,6 +184,7 @@ proc run::together {count tasks} {
 proc run::perform {coroutine script} {
     variable pending
     variable task
+    variable rank
     variable held
     variable outcome
     set name $task($coroutine)
@@ -179,7 +193,7 @@ proc run::perform {coroutine script} {
         append held($name) [dict get $options -errorinfo] \n
     }
     set outcome($name) [list [expr {$code == 1}] $value $held($name)]
-    unset task($coroutine) held($name)
+    unset task($coroutine) rank($coroutine) held($name)
     incr pending -1
 }
 

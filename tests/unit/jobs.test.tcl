@@ -52,3 +52,15 @@ vwait heard
 check::equal "queue: a command that cannot start ends with 127" {lindex $heard 0 0} 127
 check::fails "queue: zero slots" {jobs::slots 0} "*positive integer*"
 check::fails "queue: slots that are not a number" {jobs::slots many} "*positive integer*"
+
+set heard {}
+jobs::slots 1
+jobs::submit [list sh -c "sleep 0.2"] heard [list heard started first] 5
+jobs::submit [list sh -c "true"] heard [list heard started late] 5
+jobs::submit [list sh -c "true"] heard [list heard started urgent] 1
+while {[llength $heard] < 6} {
+    vwait heard
+}
+check::equal "queue: a free slot goes to the lowest rank, then to the first queued" \
+    {lmap entry $heard {if {[lindex $entry 0] eq "started"} {lindex $entry 1} else continue}} {first urgent late}
+check::fails "queue: a rank that is not a number" {jobs::submit true heard {} soon} "*rank is an integer*"

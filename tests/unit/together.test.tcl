@@ -8,8 +8,9 @@ source [file join $check::root bench lib run.tcl]
 # Stand-in ngspice
 # ----------------------------------------------------------------------------
 # A shell script named ngspice, first on the path, that notes when it starts
-# and ends, waits a little, prints the deck and a fixed analysis time of
-# 0.5 s and exits with the code named in the deck's first line.
+# and ends, waits 0.3 s (0.9 s for a deck named long), prints the deck and a
+# fixed analysis time of 0.5 s and exits with the code named in the deck's
+# first line.
 
 set folder [file join $check::root build tests together]
 file delete -force $folder
@@ -19,8 +20,8 @@ set fake [file join $folder bin ngspice]
 set out [open $fake w]
 puts $out [join [list \
     "#!/bin/sh" \
-    "echo \"begin \$(date +%s%N)\" >> '$trace'" \
-    "sleep 0.3" \
+    "echo \"begin \$(date +%s%N) \$(basename \"\$2\" .sp)\" >> '$trace'" \
+    "case \"\$2\" in */long*) sleep 0.9 ;; *) sleep 0.3 ;; esac" \
     "cat \"\$2\"" \
     "echo 'Total analysis time (seconds) = 0.5'" \
     "echo \"end \$(date +%s%N)\" >> '$trace'" \
@@ -39,6 +40,7 @@ proc deck {name lines} {
 
 set good    [deck good    {0 "value = 2" TERLOK_END}]
 set other   [deck other   {0 "value = 3" TERLOK_END}]
+set long    [deck long    {0 "value = 4" TERLOK_END}]
 set broken  [deck broken  {0 "Error: no such vector" TERLOK_END}]
 set crashed [deck crashed {3 "partial"}]
 
@@ -47,7 +49,7 @@ proc overlap {path} {
     set in [open $path]
     set events {}
     foreach line [split [read $in] \n] {
-        if {[regexp {^(begin|end) (\d+)$} $line -> kind time]} {
+        if {[regexp {^(begin|end) (\d+)} $line -> kind time]} {
             lappend events [list $time [expr {$kind eq "begin" ? 1 : -1}]]
         }
     }
@@ -61,8 +63,28 @@ proc overlap {path} {
     return $most
 }
 
+# Decks in the order in which they started
+proc started {path} {
+    set in [open $path]
+    set events {}
+    foreach line [split [read $in] \n] {
+        if {[regexp {^begin (\d+) (\S+)$} $line -> time name]} {
+            lappend events [list $time [regsub {_\d+$} $name {}]]
+        }
+    }
+    close $in
+    return [lmap event [lsort -integer -index 0 $events] {lindex $event 1}]
+}
+
+# Value printed by a run of a copy of a deck, since two runs of one deck at
+# once would write one log
 proc value_of {path} {
-    run::value [run::ngspice $path] value
+    global copies
+    set copy [file rootname $path]_[incr copies].sp
+    if {[file exists $path]} {
+        file copy -force $path $copy
+    }
+    run::value [run::ngspice $copy] value
 }
 
 set savedPath $::env(PATH)
@@ -87,12 +109,21 @@ check::equal "together: output held with its task" {lindex [dict get $results fi
 check::equal "together: no output, none held" {lindex [dict get $results second] 1} {}
 check::near "together: every run's analysis time counted" {set run::cpu} 2.5 1e-9
 check::equal "together: two runs at once, never more" {overlap $trace} 2
-check::true "together: each run keeps its own log" {[file exists [file join $folder other.log]]}
+check::true "together: each run keeps its own log" {[llength [glob -directory $folder other_*.log]] == 3}
 check::equal "together: puts is put back" {info commands ::run::write} {}
 
 file delete $trace
 run::together 4 [list a [list value_of $good] b [list value_of $other] c [list value_of $good]]
 check::equal "together: three tasks in four slots all start" {overlap $trace} 3
+
+# The chain's second run is queued after the last task's only run, but the
+# chain comes first in the list, so it gets the slot that its first run frees.
+file delete $trace
+run::together 2 [list \
+    chain [list apply {{a b} {value_of $a; value_of $b}} $good $other] \
+    slow  [list value_of $long] \
+    last  [list value_of $good]]
+check::equal "together: a free slot goes to the earliest task" {started $trace} {good long other good}
 
 # ----------------------------------------------------------------------------
 # Failures
@@ -102,10 +133,10 @@ unset -nocomplain finished
 set tasks [list \
     slow   [list apply {{a b} {value_of $a; value_of $b; set ::finished 1}} $good $other] \
     failed [list value_of $broken]]
-check::fails "together: an error line fails the bench" {run::together 2 $tasks} "1 of 2 side-by-side tasks failed: failed: ngspice on broken.sp: Error: no such vector*"
+check::fails "together: an error line fails the bench" {run::together 2 $tasks} "1 of 2 side-by-side tasks failed: failed: ngspice on broken_*.sp: Error: no such vector*"
 check::true "together: the other task still ran to its end" {[info exists finished]}
 check::equal "together: puts is put back after a failure" {info commands ::run::write} {}
-check::fails "together: a non-zero exit fails" {run::together 2 [list crash [list value_of $crashed]]} "*crash: ngspice failed on crashed.sp: exit code 3*"
+check::fails "together: a non-zero exit fails" {run::together 2 [list crash [list value_of $crashed]]} "*crash: ngspice failed on crashed_*.sp: exit code 3*"
 check::fails "together: a script error fails" {run::together 2 [list bad {error "no fit"}]} "*bad: no fit"
 check::fails "together: two failures both named" \
     {run::together 3 [list one [list value_of $broken] two [list value_of $crashed] three [list value_of $good]]} \
