@@ -31,7 +31,8 @@ Dependencies kept: fit_vco_probe sets the windows of fit_vco (same task); the fi
 their predecessor (same task); every model run needs all fits (stage order); the noise runs after
 noise_reference need its period, bias points and ring current (same task, in turn); slow_start needs the
 cold start's band; the budget needs the step response. The noise runs stay serial inside their task because
-the noise chain (about 4.5 min at tt) is no longer than the cold start (5 to 7 min).
+the noise chain ends before the cold start does (3.9 against 5.6 min at tt, 4.4 against 6.0 min at ss_hot,
+final runs).
 
 File names: every run has its own deck name, so its `.sp`, `.log`, `.txt`, `.traces.txt` and `.div.txt`
 differ. No deck of the model bench uses `wrnodev` (only `loop_settle.sp` of the loop bench does). The only
@@ -58,7 +59,7 @@ ss_hot was not rerun serially here. At tt the final bench takes 48 % of the seri
 | side by side | e66e295 | ss_hot | 18:19 (1099 s) | 1971.9 s | 2702.9 | 2014.5 |
 
 The first cut queued runs first come, first served, so the second VCO run waited a minute behind the
-switch-timing fit; ranks fixed that (failure 2 of 6).
+switch-timing fit; ranks fixed that (section 7, item 1).
 
 Stage times of the side-by-side runs (from the deck and log times):
 
@@ -69,12 +70,13 @@ Stage times of the side-by-side runs (from the deck and log times):
 | ss_hot (e66e295) | 11.9 min | fit_startup 45 ns then 90 ns, 11.9 min | 6.4 min | cold start 6.0 min, then slow start 0.3 min |
 
 **cpu_s.** It still sums ngspice's `Total analysis time` over every run, as before. In ngspice-45 that time
-follows each run's elapsed time, not its CPU time: in the side-by-side tt run, fit_bias reported 353.7 s over
-354 s of wall time while `ps` showed it at 53 % CPU, and the bench's sum (2294 s) exceeds the CPU of every
-process of the run (1625 s). With four runs side by side on a loaded machine, `cpu_s` therefore counts the
-waiting as well and reads 40 to 65 % above the serial figure, while the CPU actually used rose by 15 % (tt,
-1419 s to 1625 s in the first tt run and to 1507 s in the last, from contention for the cores). The README's remark that load inflates CPU time applies
-even more strongly to the side-by-side bench.
+follows each run's elapsed time, not its CPU time: in the first side-by-side tt run, fit_bias reported
+353.7 s over 354 s of wall time while `ps` showed it at 53 % CPU, and the bench's sum (2294 s) exceeded the
+CPU of every process of the run (1625 s). With runs side by side on a loaded machine, `cpu_s` therefore
+also counts the time a run waits for a core: it read 5 % (last tt run) to 64 % (first tt run) above the
+serial 1399.6 s, while the CPU actually used rose by 6 % and 15 % (1419 s to 1507 s and 1625 s), from
+contention for the cores. The README's remark that load inflates the CPU time applies even more to the
+side-by-side bench.
 
 ## 4 Figures
 
@@ -107,7 +109,16 @@ not be tested here. Note that `core::settle` changes the process's working folde
 
 With one slot (`loop`, `fits`, `lock_full.tcl`) `fit::all` runs its fits one after another in the order of
 the task list, which now starts with the VCO table. The fits share no input, so their results do not
-change, but the log line of a `fit_vco` shunt repeat would now come before the `fit_startup` lines.
+change, but the log line of a `fit_vco` shunt repeat would now come before the `fit_startup` lines. This
+path was run by hand at tt (`tclsh bench/pll.tcl fits` at e66e295, with the corner files and the
+`.spiceinit` folder of the last tt model run in the environment that signoff would set): exit 0, one
+ngspice at a time, 10:56 wall, and its 37 fit lines equal those of the side-by-side model bench; `cpu_s`
+650.0 against 653.6 s of user time, so on a free core the analysis time is the CPU time. A first attempt
+without `SPICE_USERINIT_DIR` failed on fit_vco_probe, as it must, because no BSIM-CMG model was loaded.
+
+At ss_hot the fits' longest chain is fit_startup, whose 45 ns run is repeated at 90 ns there (11.9 min
+under load, against 9.1 min for the VCO table). Starting the longer run alongside would shorten it but
+would run decks that the serial bench never runs, so it was left as it is.
 
 ## 6 Text for doc/design_notes.rst
 
@@ -124,9 +135,10 @@ budget, which needs the step response at N = 24. Each group of runs is a set of 
 the task listed first, so the longest chain (the VCO probe and table, the cold start) is listed first. What a
 task prints is held back and printed in the serial order, so the log reads as the serial one. A failed task
 fails the bench once every other task has ended. The figures equal those of the serial bench to the printed
-digit at tt and ss_hot. On a machine shared with other runs the wall time fell from 24 to 11 minutes at tt,
-and ss_hot took 18 minutes against 41 in the serial sign-off run. The bench's cpu_s is the sum of ngspice's analysis times, which
-follow each run's elapsed time, so with runs side by side it also counts the time a run waits for a core.
+digit at tt and ss_hot. On a machine shared with other runs the wall time fell from 24 to 11 minutes at
+tt, and ss_hot took 18 minutes against 41 in the serial sign-off run. The bench's cpu_s is the sum of
+ngspice's analysis times, which follow each run's elapsed time, so with runs side by side it also counts
+the time a run waits for a core.
 ```
 
 Items for section 2.7 (Measurement code):
