@@ -255,6 +255,20 @@ reading is taken from the LAST_COUNT register on reg_rdata) and a forced 1 % off
 held and a step of ln(1.01)/G_c is added at the oscillator input. Last, a run with fixed controls starts one band
 below the band that the search chose, with VC and VI at V_MID and the first DIV edge 0.3 ns after REF.
 
+The model bench runs up to four ngspice at once, a fixed count. The five block fits share no input, so they
+run side by side, and so do the bandwidth runs, the cold start and the noise sources, which need nothing but
+the fits. The slow start follows, because it needs the band that the search chose, and so does the noise
+budget, which needs the step response at N = 24. Each group of runs is a set of tasks (``run::together`` in
+``bench/lib/run.tcl``), each task a coroutine that waits for a free slot of the job queue in
+``bench/lib/jobs.tcl`` at every ngspice run and otherwise runs the serial code unchanged. A free slot goes to
+the task listed first, so the longest chain (the VCO probe and table, the cold start) is listed first. What a
+task prints is held back and printed in the serial order, so the log reads as the serial one. A failed task
+fails the bench once every other task has ended. The figures equal those of the serial bench to the printed
+digit at tt and ss_hot. On a machine shared with other runs the wall time fell from 24 to 11 minutes at
+tt, and ss_hot took 18 minutes against 41 in the serial sign-off run. The bench's cpu_s is the sum of
+ngspice's analysis times, which follow each run's elapsed time, so with runs side by side it also counts
+the time a run waits for a core.
+
 1.9 Noise budget
 ----------------
 
@@ -569,6 +583,13 @@ The runs are the vco bench and scratch decks of the ring.
 * The wire-load report first read its figures from the summary line that ``signoff sim`` prints, which the tool
   shortens (``and 5 more``), and its table reused the name of the array that held the runs' output. It now
   reads each run's own bench log, under another name.
+* The first side-by-side model bench queued its runs first come, first served, so the VCO table's second
+  run waited a minute for a slot behind the switch-timing fit (tt, commit c9c1e5f). A free slot now goes to
+  the task listed first.
+* A side-by-side run first had its shell hand over to ngspice with its output sent to the log, which closed
+  the pipe that the job queue watches as soon as the run began. The queue then waited inside one job's
+  close and saw the others end late, which a unit test with a stand-in ngspice showed as runs starting out
+  of rank order. The shell now stays the parent of ngspice.
 * The area generator's first draft failed to load, because a brace inside a regular expression's bracket
   expression counts as a brace in a Tcl body. It is escaped now. Its unit tests hold a netlist with a known
   capacitor and fin total, a capital F read as femto, a garbled value and a missing file.
