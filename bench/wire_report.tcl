@@ -128,9 +128,10 @@ foreach name $names {
     close $in
     # signoff shortens its summary line, so the figures come from the bench's
     # own log in the run folder.
-    # A run that failed shows as failed, whatever it printed before.
+    # A run whose bench failed shows as failed, whatever it printed before.
+    # One that only missed a row keeps its figures, and the margin is negative.
     set logs [glob -nocomplain -directory [file join $folder $name spec $bench] */command.log]
-    if {$status != 0} {
+    if {[wire::bench_failed $status $printed]} {
         set figures {}
     } elseif {[llength $logs] != 1} {
         set figures {}

@@ -67,6 +67,25 @@ proc wire::logged_figures {text} {
 }
 
 # Margin to a limit, positive where the figure meets it
+# signoff sim exits 1 both when the bench fails and when a row is missed.
+# Only the first kind says that the command exited, and only that one voids
+# the run's figures.
+proc wire::bench_failed {status printed} {
+    if {![string is integer -strict $status]} {
+        error "exit status is not a number: $status"
+    }
+    if {$status == 0} {
+        return 0
+    }
+    if {[regexp {the command of bench \S+ exited with} $printed]} {
+        return 1
+    }
+    if {![regexp -line {^row \S+, missed } $printed]} {
+        error "signoff sim exited with $status and names neither a failed command nor a missed row"
+    }
+    return 0
+}
+
 proc wire::margin {sense limit value} {
     if {![string is double -strict $value] || ![string is double -strict $limit]} {
         error "margin of \"$value\" against \"$limit\""
@@ -132,7 +151,7 @@ proc wire::document {results corners} {
         }
     }
     append text "\nThe runs were made at the following commits.\n\n"
-    append text ".. list-table::\n   :header-rows: 1\n\n   * - run\n     - commit and time\n     - exit\n"
+    append text ".. list-table::\n   :header-rows: 1\n\n   * - run\n     - commit and time\n     - exit of signoff sim (1 also where a row is missed)\n"
     foreach name [lsort [dict keys $results]] {
         set result [dict get $results $name]
         set commit [dict get $result commit]

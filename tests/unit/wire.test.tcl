@@ -27,6 +27,25 @@ check::fails "garbled figure" {wire::figures loop "loop tt: lock_error_ps=0.2, s
 check::fails "empty output" {wire::figures loop {}} "no summary line*"
 
 # ----------------------------------------------------------------------------
+# Failed bench or missed row
+# ----------------------------------------------------------------------------
+
+set missedRow [join {
+    "loop ss_hot wire_scale=2.0: lock_error_ps=0.582, model_error_pct=21.6"
+    "row lock, met on the schematic: 0.582 ps (at most 1) at ss_hot wire_scale=2.0"
+    "row model_agreement, missed on the schematic: 21.6 % (at most 20) at ss_hot wire_scale=2.0"
+} \n]
+set crashed [join {
+    "supply ff_cold wire_scale=2.0: the command of bench supply exited with 1: ngspice on supply_0.sp"
+    "row supply_sensitivity, not measured: 1 of 1 runs gave no value"
+} \n]
+check::equal "clean run" {wire::bench_failed 0 $missedRow} 0
+check::equal "missed row keeps its figures" {wire::bench_failed 1 $missedRow} 0
+check::equal "failed command voids the run" {wire::bench_failed 1 $crashed} 1
+check::fails "exit 1 with neither" {wire::bench_failed 1 "loop tt: lock_error_ps=0.1\n"} "*neither*"
+check::fails "garbled status" {wire::bench_failed one $missedRow} "*not a number*"
+
+# ----------------------------------------------------------------------------
 # Margins
 # ----------------------------------------------------------------------------
 # A margin is positive where the limit is met, for either sense.
