@@ -308,8 +308,8 @@ The rows that are not met and the items of the pending list are given below with
   ends in CAL_FAIL. The forty-cycle lock error there is 1.09 ps against 1 ps (section 7.2).
 * The core's operating point with LOOP_EN low fails at N = 24 at ss with −40 C and at both crossings of the
   passives against the process. N = 20 and 26 converge there.
-* The loop runs at twice the wire loads did not finish, so the spur, lock and power margins at 2× are not
-  measured (section 7.1).
+* At twice the wire loads the model's agreement with the transistor run is 21.6 % at ss_hot and 20.4 % at
+  ff_cold, past its 20 % limit, and the supply bench at ff_cold gave no figure (section 7.1).
 * The two-run loop bench took 3700 to 4142 s of CPU a corner in run D, so CI exceeds its aim of 30 minutes.
 
 7 Margins
@@ -320,8 +320,10 @@ The rows that are not met and the items of the pending list are given below with
 
 The vco, loop and supply benches were run at the three corners with every wire load doubled (``make
 wire-report``, report "Margins at doubled wire loads", schematic). The figures at one and two times the loads
-are listed below. The runs at one times are those of run D, and the runs at two times were made on the same
-circuits. The supply bench at tt ran at two times only, and at ff_cold it did not run.
+are listed below. The runs at one times are those of run D. The vco and supply runs at two times were made on
+the same circuits, and the loop runs at two times at commit 1ae64f5, whose circuits equal run D's. The supply
+bench at tt ran at two times only, and at ff_cold with two times it stopped on a time step too small and gave
+no figure.
 
 =======  ==============================  ============  ============  ============
 Corner   Figure                          Limit         1×            2×
@@ -330,21 +332,37 @@ tt       highest band frequency (GHz)    ≥ 6.5         9.158         8.924
 tt       lowest band frequency (GHz)     ≤ 5.0         3.823         3.808
 tt       least band overlap (%)          ≥ 2           10.83         10.97
 tt       supply sensitivity (%/%)        ≤ 0.2                       0.0166
+tt       lock error (ps)                 ≤ 1           0.047         0.065
+tt       reference spur (dBc)            ≤ −35         −40.4         −39.0
+tt       power (mW)                      ≤ 20          0.994         1.006
+tt       model agreement (%)             ≤ 20          7.58          5.70
+tt       LKW end less lock offset (ps)   ≥ 0           340           372
 ss_hot   highest band frequency (GHz)    ≥ 6.5         7.276         7.061
 ss_hot   lowest band frequency (GHz)     ≤ 5.0         3.063         3.048
 ss_hot   least band overlap (%)          ≥ 2           10.19         10.38
 ss_hot   supply sensitivity (%/%)        ≤ 0.2         0.0638        0.0644
+ss_hot   lock error (ps)                 ≤ 1           0.650         0.582
+ss_hot   reference spur (dBc)            ≤ −35         −39.3         −39.5
+ss_hot   power (mW)                      ≤ 20          0.961         0.975
+ss_hot   model agreement (%)             ≤ 20          13.28         21.60
+ss_hot   LKW end less lock offset (ps)   ≥ 0           326           563
 ff_cold  highest band frequency (GHz)    ≥ 6.5         11.40         11.17
 ff_cold  lowest band frequency (GHz)     ≤ 5.0         4.644         4.630
 ff_cold  least band overlap (%)          ≥ 2           10.71         10.83
+ff_cold  lock error (ps)                 ≤ 1           0.272         0.244
+ff_cold  reference spur (dBc)            ≤ −35         −36.0         −35.8
+ff_cold  power (mW)                      ≤ 20          1.116         1.127
+ff_cold  model agreement (%)             ≤ 20          18.24         20.39
+ff_cold  LKW end less lock offset (ps)   ≥ 0           441           456
 =======  ==============================  ============  ============  ============
 
 Doubling the loads lowers the top band by 2.6 % at tt and 3.0 % at ss_hot, which leaves 0.56 GHz of margin at
-ss_hot. The loop runs at 2× failed at every corner, because they did not finish within the bench's time limit on
-a loaded machine, so the lock, spur and power margins at 2× are not measured. At one times the loads the
-smallest loop margins are the ff_cold spur (1.0 dB, not judged there) and the ff_cold model agreement
-(1.8 points). At ss_hot with doubled loads the switch timing starts S_P two VCO cycles late at 6 and 6.5 GHz,
-which lengthens LKW to 940 ps and still meets every switch-timing row (swctl bench by ``signoff sim``).
+ss_hot. The loop keeps its lock error, spur and power at every corner. The spur at ff_cold, which is not judged
+there, keeps 0.8 dB. The model's agreement with the transistor run is the row that moves most, from 13.3 to
+21.6 % at ss_hot and from 18.2 to 20.4 % at ff_cold, past the 20 % limit at both. Its cause is not analysed yet,
+and the item stays on the pending list. At ss_hot with doubled loads the switch timing starts S_P two VCO cycles
+late at 6 and 6.5 GHz, which lengthens LKW to 940 ps and still meets every switch-timing row (swctl bench by
+``signoff sim``).
 
 7.2 Corner crossings
 --------------------

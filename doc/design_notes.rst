@@ -583,6 +583,10 @@ The runs are the vco bench and scratch decks of the ring.
 * The wire-load report first read its figures from the summary line that ``signoff sim`` prints, which the tool
   shortens (``and 5 more``), and its table reused the name of the array that held the runs' output. It now
   reads each run's own bench log, under another name.
+* The loop runs at twice the wire loads at ss_hot and ff_cold completed but showed as failed in the report,
+  because ``signoff sim`` exits 1 when a row is missed (the model agreement there) as well as when the bench
+  fails. A run whose output says that the command exited is still voided, and one that only missed a row keeps
+  its figures, with a negative margin.
 * The first side-by-side model bench queued its runs first come, first served, so the VCO table's second
   run waited a minute for a slot behind the switch-timing fit (tt, commit c9c1e5f). A free slot now goes to
   the task listed first.
