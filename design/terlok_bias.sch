@@ -74,116 +74,28 @@ C {lab_pin.sym} 1960 0 0 0 {name=l36 lab=pb}
 C {lab_pin.sym} 2000 30 0 1 {name=l37 lab=nb}
 C {lab_pin.sym} 2000 0 0 1 {name=l38 lab=VSS}
 T {core start: off once pb is near nb} 1940 50 0 0 0.15 0.15 {}
-T {reference V_X = 0.26 V from two threshold differences} 0 170 0 0 0.3 0.3 {}
-C {asap7_pfet.sym} 0 260 0 0 {name=NXP1A model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 20 230 0 1 {name=l1001 lab=V_REG}
-C {lab_pin.sym} -20 260 0 0 {name=l1002 lab=pb}
-C {lab_pin.sym} 20 290 0 1 {name=l1003 lab=y6}
-C {lab_pin.sym} 20 260 0 1 {name=l1004 lab=V_REG}
-T {core unit: 2.2 uA} -40 310 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 220 260 0 0 {name=NXP1B model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 240 230 0 1 {name=l1005 lab=y6}
-C {lab_pin.sym} 200 260 0 0 {name=l1006 lab=pb}
-C {lab_pin.sym} 240 290 0 1 {name=l1007 lab=a1}
-C {lab_pin.sym} 240 260 0 1 {name=l1008 lab=V_REG}
-T {stacked as the core} 180 310 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 440 260 0 0 {name=NXD1 model=nmos_sram nfin=64 l=20n}
-C {lab_pin.sym} 460 230 0 1 {name=l1009 lab=a1}
-C {lab_pin.sym} 420 260 0 0 {name=l1010 lab=a1}
-C {lab_pin.sym} 460 290 0 1 {name=l1011 lab=VSS}
-C {lab_pin.sym} 460 260 0 1 {name=l1012 lab=VSS}
-T {64 fins: deep weak inversion} 400 310 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 660 260 0 0 {name=NXF1 model=nmos_slvt nfin=64 l=20n}
-C {lab_pin.sym} 680 230 0 1 {name=l1013 lab=V_REG}
-C {lab_pin.sym} 640 260 0 0 {name=l1014 lab=a1}
-C {lab_pin.sym} 680 290 0 1 {name=l1015 lab=b1}
-C {lab_pin.sym} 680 260 0 1 {name=l1016 lab=VSS}
-T {b1 = Vth(sram) - Vth(slvt), 0.21 V} 620 310 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 880 260 0 0 {name=NXS1A model=nmos_lvt nfin=12 l=20n}
-C {lab_pin.sym} 900 230 0 1 {name=l1017 lab=z1}
-C {lab_pin.sym} 860 260 0 0 {name=l1018 lab=nb}
-C {lab_pin.sym} 900 290 0 1 {name=l1019 lab=VSS}
-C {lab_pin.sym} 900 260 0 1 {name=l1020 lab=VSS}
-T {3 units: NXF1 and NXD2} 840 310 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 1100 260 0 0 {name=NXS1B model=nmos_lvt nfin=12 l=20n}
-C {lab_pin.sym} 1120 230 0 1 {name=l1021 lab=b1}
-C {lab_pin.sym} 1080 260 0 0 {name=l1022 lab=nb}
-C {lab_pin.sym} 1120 290 0 1 {name=l1023 lab=z1}
-C {lab_pin.sym} 1120 260 0 1 {name=l1024 lab=VSS}
-T {stacked as the core} 1060 310 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 1540 260 0 0 {name=NXP2B model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1560 230 0 1 {name=l1029 lab=V_REG}
-C {lab_pin.sym} 1520 260 0 0 {name=l1030 lab=pb}
-C {lab_pin.sym} 1560 290 0 1 {name=l1031 lab=a2}
-C {lab_pin.sym} 1560 260 0 1 {name=l1032 lab=V_REG}
-T {single: 4.4 uA with 0.17 V to spare} 1500 310 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 1760 260 0 0 {name=NXD2 model=nmos_lvt nfin=96 l=20n}
-C {lab_pin.sym} 1780 230 0 1 {name=l1033 lab=a2}
-C {lab_pin.sym} 1740 260 0 0 {name=l1034 lab=a2}
-C {lab_pin.sym} 1780 290 0 1 {name=l1035 lab=b1}
-C {lab_pin.sym} 1780 260 0 1 {name=l1036 lab=VSS}
-T {96 fins: keeps a2 low} 1720 310 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 1980 260 0 0 {name=NXF2 model=nmos_slvt nfin=96 l=20n}
-C {lab_pin.sym} 2000 230 0 1 {name=l1037 lab=V_REG}
-C {lab_pin.sym} 1960 260 0 0 {name=l1038 lab=a2}
-C {lab_pin.sym} 2000 290 0 1 {name=l1039 lab=vx}
-C {lab_pin.sym} 2000 260 0 1 {name=l1040 lab=VSS}
-T {adds Vth(lvt) - Vth(slvt) less 20 mV} 1940 310 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 2200 260 0 0 {name=NXS2A model=nmos_lvt nfin=16 l=20n}
-C {lab_pin.sym} 2220 230 0 1 {name=l1041 lab=z2}
-C {lab_pin.sym} 2180 260 0 0 {name=l1042 lab=nb}
-C {lab_pin.sym} 2220 290 0 1 {name=l1043 lab=VSS}
-C {lab_pin.sym} 2220 260 0 1 {name=l1044 lab=VSS}
-T {4 units: twice NXD2 cancels the drift} 2160 310 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 2420 260 0 0 {name=NXS2B model=nmos_lvt nfin=16 l=20n}
-C {lab_pin.sym} 2440 230 0 1 {name=l1045 lab=vx}
-C {lab_pin.sym} 2400 260 0 0 {name=l1046 lab=nb}
-C {lab_pin.sym} 2440 290 0 1 {name=l1047 lab=z2}
-C {lab_pin.sym} 2440 260 0 1 {name=l1048 lab=VSS}
-T {stacked as the core} 2380 310 0 0 0.15 0.15 {}
-T {V_REG regulator, V_REG = V_X (1 + 10.68k/9.32k)} 0 430 0 0 0.3 0.3 {}
-C {asap7_nfet.sym} 0 520 0 0 {name=NAT model=nmos_lvt nfin=8 l=20n}
-C {lab_pin.sym} 20 490 0 1 {name=l53 lab=ta}
-C {lab_pin.sym} -20 520 0 0 {name=l54 lab=nb}
-C {lab_pin.sym} 20 550 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 20 520 0 1 {name=l56 lab=VSS}
-T {tail 4.8 uA from the core} -40 570 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 220 520 0 0 {name=NA1 model=nmos_slvt nfin=4 l=20n}
-C {lab_pin.sym} 240 490 0 1 {name=l57 lab=da}
-C {lab_pin.sym} 200 520 0 0 {name=l58 lab=fb}
-C {lab_pin.sym} 240 550 0 1 {name=l59 lab=ta}
-C {lab_pin.sym} 240 520 0 1 {name=l60 lab=VSS}
-T {slvt: input near 0.26 V} 180 570 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 440 520 0 0 {name=NA2 model=nmos_slvt nfin=4 l=20n}
-C {lab_pin.sym} 460 490 0 1 {name=l61 lab=ga}
-C {lab_pin.sym} 420 520 0 0 {name=l62 lab=vx}
-C {lab_pin.sym} 460 550 0 1 {name=l63 lab=ta}
-C {lab_pin.sym} 460 520 0 1 {name=l64 lab=VSS}
-T {slvt: input near 0.26 V} 400 570 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 660 520 0 0 {name=NAL1A model=pmos_slvt nfin=8 l=20n}
-C {lab_pin.sym} 680 490 0 1 {name=l10001 lab=VDD}
-C {lab_pin.sym} 640 520 0 0 {name=l10002 lab=da}
-C {lab_pin.sym} 680 550 0 1 {name=l10003 lab=nal1s}
-C {lab_pin.sym} 680 520 0 1 {name=l10004 lab=VDD}
-T {Vsg matches the pass: low offset} 620 570 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 660 650 0 0 {name=NAL1B model=pmos_slvt nfin=8 l=20n}
-C {lab_pin.sym} 680 620 0 1 {name=l10005 lab=nal1s}
-C {lab_pin.sym} 640 650 0 0 {name=l10006 lab=da}
-C {lab_pin.sym} 680 680 0 1 {name=l10007 lab=da}
-C {lab_pin.sym} 680 650 0 1 {name=l10008 lab=VDD}
-T {stacked for output resistance} 620 700 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 880 520 0 0 {name=NAL2A model=pmos_slvt nfin=8 l=20n}
-C {lab_pin.sym} 900 490 0 1 {name=l10009 lab=VDD}
-C {lab_pin.sym} 860 520 0 0 {name=l10010 lab=da}
-C {lab_pin.sym} 900 550 0 1 {name=l10011 lab=nal2s}
-C {lab_pin.sym} 900 520 0 1 {name=l10012 lab=VDD}
-T {matches NAL1A} 840 570 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 880 650 0 0 {name=NAL2B model=pmos_slvt nfin=8 l=20n}
-C {lab_pin.sym} 900 620 0 1 {name=l10013 lab=nal2s}
-C {lab_pin.sym} 860 650 0 0 {name=l10014 lab=da}
-C {lab_pin.sym} 900 680 0 1 {name=l10015 lab=ga}
-C {lab_pin.sym} 900 650 0 1 {name=l10016 lab=VDD}
-T {stacked with NAL2A} 840 700 0 0 0.15 0.15 {}
+T {reference: V_REG = Vgs(NQ) (1 + 3.31k/16.69k)} 0 170 0 0 0.3 0.3 {}
+C {res.sym} 0 260 0 0 {name=RQ value="'10k*rscale'"}
+C {lab_pin.sym} 0 230 0 1 {name=lq1 lab=VDD}
+C {lab_pin.sym} 0 290 0 1 {name=lq2 lab=q}
+T {10k: 32 uA, the Vsg of NQP across it} -40 310 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 220 260 0 0 {name=NQ model=nmos_lvt nfin=2 l=20n}
+C {lab_pin.sym} 240 230 0 1 {name=lq3 lab=q}
+C {lab_pin.sym} 200 260 0 0 {name=lq4 lab=fb}
+C {lab_pin.sym} 240 290 0 1 {name=lq5 lab=VSS}
+C {lab_pin.sym} 240 260 0 1 {name=lq6 lab=VSS}
+T {the reference: 16 uA/fin, near zero TC} 180 310 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 440 260 0 0 {name=NQP model=pmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 460 230 0 1 {name=lq7 lab=VDD}
+C {lab_pin.sym} 420 260 0 0 {name=lq8 lab=q}
+C {lab_pin.sym} 460 290 0 1 {name=lq9 lab=ga}
+C {lab_pin.sym} 460 260 0 1 {name=lq10 lab=VDD}
+T {second stage, its Vsg sets the NQ current} 400 310 0 0 0.15 0.15 {}
+C {res.sym} 660 260 0 0 {name=RQG value="'50k*rscale'"}
+C {lab_pin.sym} 660 230 0 1 {name=lq11 lab=ga}
+C {lab_pin.sym} 660 290 0 1 {name=lq12 lab=VSS}
+T {50k: 10 uA load of NQP} 620 310 0 0 0.15 0.15 {}
+T {V_REG pass device} 0 430 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} 1100 520 0 0 {name=NAP model=pmos_slvt nfin=48 l=20n}
 C {lab_pin.sym} 1120 490 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 1080 520 0 0 {name=l74 lab=ga}
@@ -201,28 +113,28 @@ C {lab_pin.sym} 1540 490 0 1 {name=l81 lab=V_REG}
 C {lab_pin.sym} 1540 550 0 1 {name=l82 lab=VSS}
 T {20 pF: output pole dominant} 1500 570 0 0 0.15 0.15 {}
 T {feedback divider with equal time constants} 0 690 0 0 0.3 0.3 {}
-C {res.sym} 0 780 0 0 {name=RDA value="'6.9k*rscale'"}
+C {res.sym} 0 780 0 0 {name=RDA value="'3.31k*rscale'"}
 C {lab_pin.sym} 0 750 0 1 {name=l1201 lab=V_REG}
-C {lab_pin.sym} 0 810 0 1 {name=l1202 lab=mr}
-T {6.9k: tap at 0.36 V} -40 830 0 0 0.15 0.15 {}
-C {res.sym} 220 780 0 0 {name=RDM value="'3.78k*rscale'"}
-C {lab_pin.sym} 220 750 0 1 {name=l1203 lab=mr}
-C {lab_pin.sym} 220 810 0 1 {name=l1204 lab=fb}
-T {3.78k} 180 830 0 0 0.15 0.15 {}
-C {res.sym} 440 780 0 0 {name=RDB value="'9.32k*rscale'"}
-C {lab_pin.sym} 440 750 0 1 {name=l1205 lab=fb}
+C {lab_pin.sym} 0 810 0 1 {name=l1202 lab=fb}
+T {3.31k: tap at 0.459 V} -40 830 0 0 0.15 0.15 {}
+C {res.sym} 220 780 0 0 {name=RDM value="'3.59k*rscale'"}
+C {lab_pin.sym} 220 750 0 1 {name=l1203 lab=fb}
+C {lab_pin.sym} 220 810 0 1 {name=l1204 lab=mr}
+T {3.59k: tap at 0.36 V} 180 830 0 0 0.15 0.15 {}
+C {res.sym} 440 780 0 0 {name=RDB value="'13.1k*rscale'"}
+C {lab_pin.sym} 440 750 0 1 {name=l1205 lab=mr}
 C {lab_pin.sym} 440 810 0 1 {name=l1206 lab=VSS}
-T {9.32k: 27 uA divider} 400 830 0 0 0.15 0.15 {}
-C {capa.sym} 660 780 0 0 {name=CDA value="'2.9p*cscale'" m=1}
+T {13.1k: 27 uA divider} 400 830 0 0 0.15 0.15 {}
+C {capa.sym} 660 780 0 0 {name=CDA value="'6.04p*cscale'" m=1}
 C {lab_pin.sym} 660 750 0 1 {name=l1207 lab=V_REG}
-C {lab_pin.sym} 660 810 0 1 {name=l1208 lab=mr}
+C {lab_pin.sym} 660 810 0 1 {name=l1208 lab=fb}
 T {20 ns with RDA} 620 830 0 0 0.15 0.15 {}
-C {capa.sym} 880 780 0 0 {name=CDM value="'5.29p*cscale'" m=1}
-C {lab_pin.sym} 880 750 0 1 {name=l1209 lab=mr}
-C {lab_pin.sym} 880 810 0 1 {name=l1210 lab=fb}
+C {capa.sym} 880 780 0 0 {name=CDM value="'5.57p*cscale'" m=1}
+C {lab_pin.sym} 880 750 0 1 {name=l1209 lab=fb}
+C {lab_pin.sym} 880 810 0 1 {name=l1210 lab=mr}
 T {20 ns with RDM} 840 830 0 0 0.15 0.15 {}
-C {capa.sym} 1100 780 0 0 {name=CDB value="'2.15p*cscale'" m=1}
-C {lab_pin.sym} 1100 750 0 1 {name=l1211 lab=fb}
+C {capa.sym} 1100 780 0 0 {name=CDB value="'1.53p*cscale'" m=1}
+C {lab_pin.sym} 1100 750 0 1 {name=l1211 lab=mr}
 C {lab_pin.sym} 1100 810 0 1 {name=l1212 lab=VSS}
 T {20 ns with RDB} 1060 830 0 0 0.15 0.15 {}
 T {start-up} 0 950 0 0 0.3 0.3 {}
@@ -407,20 +319,8 @@ C {capa.sym} 720 1820 0 0 {name=CW7 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 720 1790 0 1 {name=l193 lab=y4}
 C {lab_pin.sym} 720 1850 0 1 {name=l194 lab=VSS}
 C {capa.sym} 840 1820 0 0 {name=CW8 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 840 1790 0 1 {name=l195 lab=vx}
+C {lab_pin.sym} 840 1790 0 1 {name=l195 lab=q}
 C {lab_pin.sym} 840 1850 0 1 {name=l196 lab=VSS}
-C {capa.sym} 960 1820 0 0 {name=CW9 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 960 1790 0 1 {name=l197 lab=y6}
-C {lab_pin.sym} 960 1850 0 1 {name=l198 lab=VSS}
-C {capa.sym} 1080 1820 0 0 {name=CW10 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 1080 1790 0 1 {name=l199 lab=a1}
-C {lab_pin.sym} 1080 1850 0 1 {name=l200 lab=VSS}
-C {capa.sym} 1200 1820 0 0 {name=CW11 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 1200 1790 0 1 {name=l201 lab=ta}
-C {lab_pin.sym} 1200 1850 0 1 {name=l202 lab=VSS}
-C {capa.sym} 1320 1820 0 0 {name=CW12 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 1320 1790 0 1 {name=l203 lab=da}
-C {lab_pin.sym} 1320 1850 0 1 {name=l204 lab=VSS}
 C {capa.sym} 0 1940 0 0 {name=CW13 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 0 1910 0 1 {name=l205 lab=ga}
 C {lab_pin.sym} 0 1970 0 1 {name=l206 lab=VSS}
@@ -475,18 +375,6 @@ C {lab_pin.sym} 480 2090 0 1 {name=l238 lab=VSS}
 C {capa.sym} 600 2060 0 0 {name=CW30 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 600 2030 0 1 {name=l239 lab=V_MID}
 C {lab_pin.sym} 600 2090 0 1 {name=l240 lab=VSS}
-C {capa.sym} 720 2060 0 0 {name=CW31 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 720 2030 0 1 {name=l1601 lab=b1}
-C {lab_pin.sym} 720 2090 0 1 {name=l1602 lab=VSS}
-C {capa.sym} 840 2060 0 0 {name=CW32 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 840 2030 0 1 {name=l1603 lab=z1}
-C {lab_pin.sym} 840 2090 0 1 {name=l1604 lab=VSS}
-C {capa.sym} 1080 2060 0 0 {name=CW33 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 1080 2030 0 1 {name=l1607 lab=a2}
-C {lab_pin.sym} 1080 2090 0 1 {name=l1608 lab=VSS}
-C {capa.sym} 1200 2060 0 0 {name=CW34 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 1200 2030 0 1 {name=l1609 lab=z2}
-C {lab_pin.sym} 1200 2090 0 1 {name=l1610 lab=VSS}
 C {capa.sym} 1320 2060 0 0 {name=CW35 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 1320 2030 0 1 {name=l1611 lab=mr}
 C {lab_pin.sym} 1320 2090 0 1 {name=l1612 lab=VSS}
@@ -576,12 +464,6 @@ C {capa.sym} 1760 2500 0 0 {name=CBM value="'10p*cscale'" m=1}
 C {lab_pin.sym} 1760 2470 0 1 {name=l1433 lab=V_MID}
 C {lab_pin.sym} 1760 2530 0 1 {name=l1434 lab=VSS}
 T {10 pF: output pole dominant} 1720 2550 0 0 0.15 0.15 {}
-C {capa.sym} 360 2180 0 0 {name=CW39 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 360 2150 0 1 {name=l1621 lab=nal1s}
-C {lab_pin.sym} 360 2210 0 1 {name=l1622 lab=VSS}
-C {capa.sym} 480 2180 0 0 {name=CW40 value="'cwire*wire_scale*cscale'" m=1}
-C {lab_pin.sym} 480 2150 0 1 {name=l1623 lab=nal2s}
-C {lab_pin.sym} 480 2210 0 1 {name=l1624 lab=VSS}
 C {capa.sym} 600 2180 0 0 {name=CW41 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 600 2150 0 1 {name=l1625 lab=nr1s}
 C {lab_pin.sym} 600 2210 0 1 {name=l1626 lab=VSS}
