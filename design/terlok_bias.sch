@@ -16,85 +16,16 @@ C {opin.sym} -300 -200 0 0 {name=p6 lab=V_REG}
 C {opin.sym} -300 -180 0 0 {name=p7 lab=V_RST}
 C {opin.sym} -300 -160 0 0 {name=p8 lab=V_MID}
 T {core on V_REG, beta multiplier K = 4} 0 -90 0 0 0.3 0.3 {}
-C {asap7_nfet.sym} 0 0 0 0 {name=NM1A model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=nb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nb}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=x1}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {4 fins: weak inversion at 2.4 uA} -40 50 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 220 0 0 0 {name=NM1B model=nmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 240 -30 0 1 {name=l5 lab=x1}
-C {lab_pin.sym} 200 0 0 0 {name=l6 lab=nb}
-C {lab_pin.sym} 240 30 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 240 0 0 1 {name=l8 lab=VSS}
-T {stacked as NM2 for equal DIBL} 180 50 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 440 0 0 0 {name=NM2A model=nmos_lvt nfin=16 l=20n}
-C {lab_pin.sym} 460 -30 0 1 {name=l9 lab=pb}
-C {lab_pin.sym} 420 0 0 0 {name=l10 lab=nb}
-C {lab_pin.sym} 460 30 0 1 {name=l11 lab=x2}
-C {lab_pin.sym} 460 0 0 1 {name=l12 lab=VSS}
-T {16 fins: K = 4, dV = 45 mV} 400 50 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 660 0 0 0 {name=NM2B model=nmos_lvt nfin=16 l=20n}
-C {lab_pin.sym} 680 -30 0 1 {name=l13 lab=x2}
-C {lab_pin.sym} 640 0 0 0 {name=l14 lab=nb}
-C {lab_pin.sym} 680 30 0 1 {name=l15 lab=nr}
-C {lab_pin.sym} 680 0 0 1 {name=l16 lab=VSS}
-T {stack halves the DIBL} 620 50 0 0 0.15 0.15 {}
 C {res.sym} 880 0 0 0 {name=R1 value="'20k*rscale'"}
 C {lab_pin.sym} 880 -30 0 1 {name=l17 lab=nr}
 C {lab_pin.sym} 880 30 0 1 {name=l18 lab=VSS}
 T {20k: 2.4 uA core current} 840 50 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 1100 0 0 0 {name=NP3A model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1120 -30 0 1 {name=l19 lab=V_REG}
-C {lab_pin.sym} 1080 0 0 0 {name=l20 lab=pb}
-C {lab_pin.sym} 1120 30 0 1 {name=l21 lab=y3}
-C {lab_pin.sym} 1120 0 0 1 {name=l22 lab=V_REG}
-T {2 fins, stacked: high ro} 1060 50 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 1320 0 0 0 {name=NP3B model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1340 -30 0 1 {name=l23 lab=y3}
-C {lab_pin.sym} 1300 0 0 0 {name=l24 lab=pb}
-C {lab_pin.sym} 1340 30 0 1 {name=l25 lab=pb}
-C {lab_pin.sym} 1340 0 0 1 {name=l26 lab=V_REG}
-T {diode of the core mirror} 1280 50 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 1540 0 0 0 {name=NP4A model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1560 -30 0 1 {name=l27 lab=V_REG}
-C {lab_pin.sym} 1520 0 0 0 {name=l28 lab=pb}
-C {lab_pin.sym} 1560 30 0 1 {name=l29 lab=y4}
-C {lab_pin.sym} 1560 0 0 1 {name=l30 lab=V_REG}
-T {matches NP3A} 1500 50 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 1760 0 0 0 {name=NP4B model=pmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 1780 -30 0 1 {name=l31 lab=y4}
-C {lab_pin.sym} 1740 0 0 0 {name=l32 lab=pb}
-C {lab_pin.sym} 1780 30 0 1 {name=l33 lab=nb}
-C {lab_pin.sym} 1780 0 0 1 {name=l34 lab=V_REG}
-T {matches NP3B} 1720 50 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1980 0 0 0 {name=NS1 model=nmos_rvt nfin=1 l=20n}
 C {lab_pin.sym} 2000 -30 0 1 {name=l35 lab=pb}
 C {lab_pin.sym} 1960 0 0 0 {name=l36 lab=pb}
 C {lab_pin.sym} 2000 30 0 1 {name=l37 lab=nb}
 C {lab_pin.sym} 2000 0 0 1 {name=l38 lab=VSS}
 T {core start: off once pb is near nb} 1940 50 0 0 0.15 0.15 {}
-T {reference: V_REG = Vgs(NQ) (1 + 3.31k/16.69k)} 0 170 0 0 0.3 0.3 {}
-C {res.sym} 0 260 0 0 {name=RQ value="'10k*rscale'"}
-C {lab_pin.sym} 0 230 0 1 {name=lq1 lab=VDD}
-C {lab_pin.sym} 0 290 0 1 {name=lq2 lab=q}
-T {10k: 32 uA, the Vsg of NQP across it} -40 310 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 220 260 0 0 {name=NQ model=nmos_lvt nfin=2 l=20n}
-C {lab_pin.sym} 240 230 0 1 {name=lq3 lab=q}
-C {lab_pin.sym} 200 260 0 0 {name=lq4 lab=fb}
-C {lab_pin.sym} 240 290 0 1 {name=lq5 lab=VSS}
-C {lab_pin.sym} 240 260 0 1 {name=lq6 lab=VSS}
-T {the reference: 16 uA/fin, near zero TC} 180 310 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 440 260 0 0 {name=NQP model=pmos_lvt nfin=4 l=20n}
-C {lab_pin.sym} 460 230 0 1 {name=lq7 lab=VDD}
-C {lab_pin.sym} 420 260 0 0 {name=lq8 lab=q}
-C {lab_pin.sym} 460 290 0 1 {name=lq9 lab=ga}
-C {lab_pin.sym} 460 260 0 1 {name=lq10 lab=VDD}
-T {second stage, its Vsg sets the NQ current} 400 310 0 0 0.15 0.15 {}
-C {res.sym} 660 260 0 0 {name=RQG value="'50k*rscale'"}
-C {lab_pin.sym} 660 230 0 1 {name=lq11 lab=ga}
-C {lab_pin.sym} 660 290 0 1 {name=lq12 lab=VSS}
-T {50k: 10 uA load of NQP} 620 310 0 0 0.15 0.15 {}
 T {V_REG pass device} 0 430 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} 1100 520 0 0 {name=NAP model=pmos_slvt nfin=48 l=20n}
 C {lab_pin.sym} 1120 490 0 1 {name=l73 lab=VDD}
@@ -112,31 +43,6 @@ C {capa.sym} 1540 520 0 0 {name=CVA value="'20p*cscale'" m=1}
 C {lab_pin.sym} 1540 490 0 1 {name=l81 lab=V_REG}
 C {lab_pin.sym} 1540 550 0 1 {name=l82 lab=VSS}
 T {20 pF: output pole dominant} 1500 570 0 0 0.15 0.15 {}
-T {feedback divider with equal time constants} 0 690 0 0 0.3 0.3 {}
-C {res.sym} 0 780 0 0 {name=RDA value="'3.31k*rscale'"}
-C {lab_pin.sym} 0 750 0 1 {name=l1201 lab=V_REG}
-C {lab_pin.sym} 0 810 0 1 {name=l1202 lab=fb}
-T {3.31k: tap at 0.459 V} -40 830 0 0 0.15 0.15 {}
-C {res.sym} 220 780 0 0 {name=RDM value="'3.59k*rscale'"}
-C {lab_pin.sym} 220 750 0 1 {name=l1203 lab=fb}
-C {lab_pin.sym} 220 810 0 1 {name=l1204 lab=mr}
-T {3.59k: tap at 0.36 V} 180 830 0 0 0.15 0.15 {}
-C {res.sym} 440 780 0 0 {name=RDB value="'13.1k*rscale'"}
-C {lab_pin.sym} 440 750 0 1 {name=l1205 lab=mr}
-C {lab_pin.sym} 440 810 0 1 {name=l1206 lab=VSS}
-T {13.1k: 27 uA divider} 400 830 0 0 0.15 0.15 {}
-C {capa.sym} 660 780 0 0 {name=CDA value="'6.04p*cscale'" m=1}
-C {lab_pin.sym} 660 750 0 1 {name=l1207 lab=V_REG}
-C {lab_pin.sym} 660 810 0 1 {name=l1208 lab=fb}
-T {20 ns with RDA} 620 830 0 0 0.15 0.15 {}
-C {capa.sym} 880 780 0 0 {name=CDM value="'5.57p*cscale'" m=1}
-C {lab_pin.sym} 880 750 0 1 {name=l1209 lab=fb}
-C {lab_pin.sym} 880 810 0 1 {name=l1210 lab=mr}
-T {20 ns with RDM} 840 830 0 0 0.15 0.15 {}
-C {capa.sym} 1100 780 0 0 {name=CDB value="'1.53p*cscale'" m=1}
-C {lab_pin.sym} 1100 750 0 1 {name=l1211 lab=mr}
-C {lab_pin.sym} 1100 810 0 1 {name=l1212 lab=VSS}
-T {20 ns with RDB} 1060 830 0 0 0.15 0.15 {}
 T {start-up} 0 950 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} 0 1040 0 0 {name=NSP model=pmos_rvt nfin=1 l=20n}
 C {lab_pin.sym} 20 1010 0 1 {name=l95 lab=VDD}
@@ -553,3 +459,286 @@ C {lab_pin.sym} 1120 3430 0 1 {name=lrf45 lab=VSS}
 C {capa.sym} 1240 3400 0 0 {name=CW52 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 1240 3370 0 1 {name=lrf46 lab=rfastb}
 C {lab_pin.sym} 1240 3430 0 1 {name=lrf47 lab=VSS}
+T {beta-multiplier devices as unit arrays, so that the draws average} 0 3710 0 0 0.3 0.3 {}
+C {asap7_nfet.sym} 0 3800 0 0 {name=NM1A1 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 20 3770 0 1 {name=lz1 lab=nb}
+C {lab_pin.sym} -20 3800 0 0 {name=lz2 lab=nb}
+C {lab_pin.sym} 20 3830 0 1 {name=lz3 lab=x1}
+C {lab_pin.sym} 20 3800 0 1 {name=lz4 lab=VSS}
+T {NM1A, 4 x 1 fin: weak inversion at 2.4 uA} -40 3850 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 220 3800 0 0 {name=NM1A2 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 240 3770 0 1 {name=lz5 lab=nb}
+C {lab_pin.sym} 200 3800 0 0 {name=lz6 lab=nb}
+C {lab_pin.sym} 240 3830 0 1 {name=lz7 lab=x1}
+C {lab_pin.sym} 240 3800 0 1 {name=lz8 lab=VSS}
+T {unit of NM1A} 180 3850 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 440 3800 0 0 {name=NM1A3 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 460 3770 0 1 {name=lz9 lab=nb}
+C {lab_pin.sym} 420 3800 0 0 {name=lz10 lab=nb}
+C {lab_pin.sym} 460 3830 0 1 {name=lz11 lab=x1}
+C {lab_pin.sym} 460 3800 0 1 {name=lz12 lab=VSS}
+T {unit of NM1A} 400 3850 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 660 3800 0 0 {name=NM1A4 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 680 3770 0 1 {name=lz13 lab=nb}
+C {lab_pin.sym} 640 3800 0 0 {name=lz14 lab=nb}
+C {lab_pin.sym} 680 3830 0 1 {name=lz15 lab=x1}
+C {lab_pin.sym} 680 3800 0 1 {name=lz16 lab=VSS}
+T {unit of NM1A} 620 3850 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 880 3800 0 0 {name=NM1B1 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 900 3770 0 1 {name=lz17 lab=x1}
+C {lab_pin.sym} 860 3800 0 0 {name=lz18 lab=nb}
+C {lab_pin.sym} 900 3830 0 1 {name=lz19 lab=VSS}
+C {lab_pin.sym} 900 3800 0 1 {name=lz20 lab=VSS}
+T {NM1B: stacked as NM2 for equal DIBL} 840 3850 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1100 3800 0 0 {name=NM1B2 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1120 3770 0 1 {name=lz21 lab=x1}
+C {lab_pin.sym} 1080 3800 0 0 {name=lz22 lab=nb}
+C {lab_pin.sym} 1120 3830 0 1 {name=lz23 lab=VSS}
+C {lab_pin.sym} 1120 3800 0 1 {name=lz24 lab=VSS}
+T {unit of NM1B} 1060 3850 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1320 3800 0 0 {name=NM1B3 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1340 3770 0 1 {name=lz25 lab=x1}
+C {lab_pin.sym} 1300 3800 0 0 {name=lz26 lab=nb}
+C {lab_pin.sym} 1340 3830 0 1 {name=lz27 lab=VSS}
+C {lab_pin.sym} 1340 3800 0 1 {name=lz28 lab=VSS}
+T {unit of NM1B} 1280 3850 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1540 3800 0 0 {name=NM1B4 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1560 3770 0 1 {name=lz29 lab=x1}
+C {lab_pin.sym} 1520 3800 0 0 {name=lz30 lab=nb}
+C {lab_pin.sym} 1560 3830 0 1 {name=lz31 lab=VSS}
+C {lab_pin.sym} 1560 3800 0 1 {name=lz32 lab=VSS}
+T {unit of NM1B} 1500 3850 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1760 3800 0 0 {name=NM2A1 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1780 3770 0 1 {name=lz33 lab=pb}
+C {lab_pin.sym} 1740 3800 0 0 {name=lz34 lab=nb}
+C {lab_pin.sym} 1780 3830 0 1 {name=lz35 lab=x2}
+C {lab_pin.sym} 1780 3800 0 1 {name=lz36 lab=VSS}
+T {NM2A, 4 x 4 fins: K = 4, dV = 45 mV} 1720 3850 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1980 3800 0 0 {name=NM2A2 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 2000 3770 0 1 {name=lz37 lab=pb}
+C {lab_pin.sym} 1960 3800 0 0 {name=lz38 lab=nb}
+C {lab_pin.sym} 2000 3830 0 1 {name=lz39 lab=x2}
+C {lab_pin.sym} 2000 3800 0 1 {name=lz40 lab=VSS}
+T {unit of NM2A} 1940 3850 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 0 4060 0 0 {name=NM2A3 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 20 4030 0 1 {name=lz41 lab=pb}
+C {lab_pin.sym} -20 4060 0 0 {name=lz42 lab=nb}
+C {lab_pin.sym} 20 4090 0 1 {name=lz43 lab=x2}
+C {lab_pin.sym} 20 4060 0 1 {name=lz44 lab=VSS}
+T {unit of NM2A} -40 4110 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 220 4060 0 0 {name=NM2A4 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 240 4030 0 1 {name=lz45 lab=pb}
+C {lab_pin.sym} 200 4060 0 0 {name=lz46 lab=nb}
+C {lab_pin.sym} 240 4090 0 1 {name=lz47 lab=x2}
+C {lab_pin.sym} 240 4060 0 1 {name=lz48 lab=VSS}
+T {unit of NM2A} 180 4110 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 440 4060 0 0 {name=NM2B1 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 460 4030 0 1 {name=lz49 lab=x2}
+C {lab_pin.sym} 420 4060 0 0 {name=lz50 lab=nb}
+C {lab_pin.sym} 460 4090 0 1 {name=lz51 lab=nr}
+C {lab_pin.sym} 460 4060 0 1 {name=lz52 lab=VSS}
+T {NM2B: stack halves the DIBL} 400 4110 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 660 4060 0 0 {name=NM2B2 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 680 4030 0 1 {name=lz53 lab=x2}
+C {lab_pin.sym} 640 4060 0 0 {name=lz54 lab=nb}
+C {lab_pin.sym} 680 4090 0 1 {name=lz55 lab=nr}
+C {lab_pin.sym} 680 4060 0 1 {name=lz56 lab=VSS}
+T {unit of NM2B} 620 4110 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 880 4060 0 0 {name=NM2B3 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 900 4030 0 1 {name=lz57 lab=x2}
+C {lab_pin.sym} 860 4060 0 0 {name=lz58 lab=nb}
+C {lab_pin.sym} 900 4090 0 1 {name=lz59 lab=nr}
+C {lab_pin.sym} 900 4060 0 1 {name=lz60 lab=VSS}
+T {unit of NM2B} 840 4110 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1100 4060 0 0 {name=NM2B4 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1120 4030 0 1 {name=lz61 lab=x2}
+C {lab_pin.sym} 1080 4060 0 0 {name=lz62 lab=nb}
+C {lab_pin.sym} 1120 4090 0 1 {name=lz63 lab=nr}
+C {lab_pin.sym} 1120 4060 0 1 {name=lz64 lab=VSS}
+T {unit of NM2B} 1060 4110 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1320 4060 0 0 {name=NP3A1 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1340 4030 0 1 {name=lz65 lab=V_REG}
+C {lab_pin.sym} 1300 4060 0 0 {name=lz66 lab=pb}
+C {lab_pin.sym} 1340 4090 0 1 {name=lz67 lab=y3}
+C {lab_pin.sym} 1340 4060 0 1 {name=lz68 lab=V_REG}
+T {NP3A, 2 x 1 fin, stacked: high ro} 1280 4110 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1540 4060 0 0 {name=NP3A2 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1560 4030 0 1 {name=lz69 lab=V_REG}
+C {lab_pin.sym} 1520 4060 0 0 {name=lz70 lab=pb}
+C {lab_pin.sym} 1560 4090 0 1 {name=lz71 lab=y3}
+C {lab_pin.sym} 1560 4060 0 1 {name=lz72 lab=V_REG}
+T {unit of NP3A} 1500 4110 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1760 4060 0 0 {name=NP3B1 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1780 4030 0 1 {name=lz73 lab=y3}
+C {lab_pin.sym} 1740 4060 0 0 {name=lz74 lab=pb}
+C {lab_pin.sym} 1780 4090 0 1 {name=lz75 lab=pb}
+C {lab_pin.sym} 1780 4060 0 1 {name=lz76 lab=V_REG}
+T {NP3B: diode of the core mirror} 1720 4110 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1980 4060 0 0 {name=NP3B2 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2000 4030 0 1 {name=lz77 lab=y3}
+C {lab_pin.sym} 1960 4060 0 0 {name=lz78 lab=pb}
+C {lab_pin.sym} 2000 4090 0 1 {name=lz79 lab=pb}
+C {lab_pin.sym} 2000 4060 0 1 {name=lz80 lab=V_REG}
+T {unit of NP3B} 1940 4110 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 0 4320 0 0 {name=NP4A1 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 20 4290 0 1 {name=lz81 lab=V_REG}
+C {lab_pin.sym} -20 4320 0 0 {name=lz82 lab=pb}
+C {lab_pin.sym} 20 4350 0 1 {name=lz83 lab=y4}
+C {lab_pin.sym} 20 4320 0 1 {name=lz84 lab=V_REG}
+T {NP4A: matches NP3A} -40 4370 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 220 4320 0 0 {name=NP4A2 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 240 4290 0 1 {name=lz85 lab=V_REG}
+C {lab_pin.sym} 200 4320 0 0 {name=lz86 lab=pb}
+C {lab_pin.sym} 240 4350 0 1 {name=lz87 lab=y4}
+C {lab_pin.sym} 240 4320 0 1 {name=lz88 lab=V_REG}
+T {unit of NP4A} 180 4370 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 440 4320 0 0 {name=NP4B1 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 460 4290 0 1 {name=lz89 lab=y4}
+C {lab_pin.sym} 420 4320 0 0 {name=lz90 lab=pb}
+C {lab_pin.sym} 460 4350 0 1 {name=lz91 lab=nb}
+C {lab_pin.sym} 460 4320 0 1 {name=lz92 lab=V_REG}
+T {NP4B: matches NP3B} 400 4370 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 660 4320 0 0 {name=NP4B2 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 680 4290 0 1 {name=lz93 lab=y4}
+C {lab_pin.sym} 640 4320 0 0 {name=lz94 lab=pb}
+C {lab_pin.sym} 680 4350 0 1 {name=lz95 lab=nb}
+C {lab_pin.sym} 680 4320 0 1 {name=lz96 lab=V_REG}
+T {unit of NP4B} 620 4370 0 0 0.15 0.15 {}
+T {reference: V_REG = Vgs(NQ) (RDA + RDM + RDB)/RDB} 0 4490 0 0 0.3 0.3 {}
+C {res.sym} 0 4580 0 0 {name=RQ value="'10k*rscale'"}
+C {lab_pin.sym} 0 4550 0 1 {name=lz97 lab=VDD}
+C {lab_pin.sym} 0 4610 0 1 {name=lz98 lab=q}
+T {10k: 32 uA, the Vsg of NQP across it} -40 4630 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 220 4580 0 0 {name=NQ1 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 240 4550 0 1 {name=lz99 lab=q}
+C {lab_pin.sym} 200 4580 0 0 {name=lz100 lab=fb}
+C {lab_pin.sym} 240 4610 0 1 {name=lz101 lab=VSS}
+C {lab_pin.sym} 240 4580 0 1 {name=lz102 lab=VSS}
+T {NQ, 6 x 1 fin: 5.3 uA/fin, same V_REG as the old reference at tt, ss_hot, ff_cold} 180 4630 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 440 4580 0 0 {name=NQ2 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 460 4550 0 1 {name=lz103 lab=q}
+C {lab_pin.sym} 420 4580 0 0 {name=lz104 lab=fb}
+C {lab_pin.sym} 460 4610 0 1 {name=lz105 lab=VSS}
+C {lab_pin.sym} 460 4580 0 1 {name=lz106 lab=VSS}
+T {unit of NQ, the draws average} 400 4630 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 660 4580 0 0 {name=NQ3 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 680 4550 0 1 {name=lz107 lab=q}
+C {lab_pin.sym} 640 4580 0 0 {name=lz108 lab=fb}
+C {lab_pin.sym} 680 4610 0 1 {name=lz109 lab=VSS}
+C {lab_pin.sym} 680 4580 0 1 {name=lz110 lab=VSS}
+T {unit of NQ, the draws average} 620 4630 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 880 4580 0 0 {name=NQ4 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 900 4550 0 1 {name=lz111 lab=q}
+C {lab_pin.sym} 860 4580 0 0 {name=lz112 lab=fb}
+C {lab_pin.sym} 900 4610 0 1 {name=lz113 lab=VSS}
+C {lab_pin.sym} 900 4580 0 1 {name=lz114 lab=VSS}
+T {unit of NQ, the draws average} 840 4630 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1100 4580 0 0 {name=NQ5 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1120 4550 0 1 {name=lz115 lab=q}
+C {lab_pin.sym} 1080 4580 0 0 {name=lz116 lab=fb}
+C {lab_pin.sym} 1120 4610 0 1 {name=lz117 lab=VSS}
+C {lab_pin.sym} 1120 4580 0 1 {name=lz118 lab=VSS}
+T {unit of NQ, the draws average} 1060 4630 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1320 4580 0 0 {name=NQ6 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1340 4550 0 1 {name=lz119 lab=q}
+C {lab_pin.sym} 1300 4580 0 0 {name=lz120 lab=fb}
+C {lab_pin.sym} 1340 4610 0 1 {name=lz121 lab=VSS}
+C {lab_pin.sym} 1340 4580 0 1 {name=lz122 lab=VSS}
+T {unit of NQ, the draws average} 1280 4630 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1540 4580 0 0 {name=NQP1 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1560 4550 0 1 {name=lz123 lab=VDD}
+C {lab_pin.sym} 1520 4580 0 0 {name=lz124 lab=q}
+C {lab_pin.sym} 1560 4610 0 1 {name=lz125 lab=ga}
+C {lab_pin.sym} 1560 4580 0 1 {name=lz126 lab=VDD}
+T {NQP, 4 x 1 fin: second stage, its Vsg sets the NQ current} 1500 4630 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1760 4580 0 0 {name=NQP2 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1780 4550 0 1 {name=lz127 lab=VDD}
+C {lab_pin.sym} 1740 4580 0 0 {name=lz128 lab=q}
+C {lab_pin.sym} 1780 4610 0 1 {name=lz129 lab=ga}
+C {lab_pin.sym} 1780 4580 0 1 {name=lz130 lab=VDD}
+T {unit of NQP} 1720 4630 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1980 4580 0 0 {name=NQP3 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 2000 4550 0 1 {name=lz131 lab=VDD}
+C {lab_pin.sym} 1960 4580 0 0 {name=lz132 lab=q}
+C {lab_pin.sym} 2000 4610 0 1 {name=lz133 lab=ga}
+C {lab_pin.sym} 2000 4580 0 1 {name=lz134 lab=VDD}
+T {unit of NQP} 1940 4630 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 0 4840 0 0 {name=NQP4 model=pmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 20 4810 0 1 {name=lz135 lab=VDD}
+C {lab_pin.sym} -20 4840 0 0 {name=lz136 lab=q}
+C {lab_pin.sym} 20 4870 0 1 {name=lz137 lab=ga}
+C {lab_pin.sym} 20 4840 0 1 {name=lz138 lab=VDD}
+T {unit of NQP} -40 4890 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 220 4840 0 0 {name=NQS11 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 240 4810 0 1 {name=lz139 lab=ga}
+C {lab_pin.sym} 200 4840 0 0 {name=lz140 lab=nb}
+C {lab_pin.sym} 240 4870 0 1 {name=lz141 lab=xq}
+C {lab_pin.sym} 240 4840 0 1 {name=lz142 lab=VSS}
+T {NQS1, 4 x 4 fins: NQP load 4x core, 9.6 uA, does not follow VDD} 180 4890 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 440 4840 0 0 {name=NQS12 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 460 4810 0 1 {name=lz143 lab=ga}
+C {lab_pin.sym} 420 4840 0 0 {name=lz144 lab=nb}
+C {lab_pin.sym} 460 4870 0 1 {name=lz145 lab=xq}
+C {lab_pin.sym} 460 4840 0 1 {name=lz146 lab=VSS}
+T {unit of NQS1} 400 4890 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 660 4840 0 0 {name=NQS13 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 680 4810 0 1 {name=lz147 lab=ga}
+C {lab_pin.sym} 640 4840 0 0 {name=lz148 lab=nb}
+C {lab_pin.sym} 680 4870 0 1 {name=lz149 lab=xq}
+C {lab_pin.sym} 680 4840 0 1 {name=lz150 lab=VSS}
+T {unit of NQS1} 620 4890 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 880 4840 0 0 {name=NQS14 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 900 4810 0 1 {name=lz151 lab=ga}
+C {lab_pin.sym} 860 4840 0 0 {name=lz152 lab=nb}
+C {lab_pin.sym} 900 4870 0 1 {name=lz153 lab=xq}
+C {lab_pin.sym} 900 4840 0 1 {name=lz154 lab=VSS}
+T {unit of NQS1} 840 4890 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1100 4840 0 0 {name=NQS21 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1120 4810 0 1 {name=lz155 lab=xq}
+C {lab_pin.sym} 1080 4840 0 0 {name=lz156 lab=nb}
+C {lab_pin.sym} 1120 4870 0 1 {name=lz157 lab=VSS}
+C {lab_pin.sym} 1120 4840 0 1 {name=lz158 lab=VSS}
+T {NQS2: stacked for output resistance} 1060 4890 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1320 4840 0 0 {name=NQS22 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1340 4810 0 1 {name=lz159 lab=xq}
+C {lab_pin.sym} 1300 4840 0 0 {name=lz160 lab=nb}
+C {lab_pin.sym} 1340 4870 0 1 {name=lz161 lab=VSS}
+C {lab_pin.sym} 1340 4840 0 1 {name=lz162 lab=VSS}
+T {unit of NQS2} 1280 4890 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1540 4840 0 0 {name=NQS23 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1560 4810 0 1 {name=lz163 lab=xq}
+C {lab_pin.sym} 1520 4840 0 0 {name=lz164 lab=nb}
+C {lab_pin.sym} 1560 4870 0 1 {name=lz165 lab=VSS}
+C {lab_pin.sym} 1560 4840 0 1 {name=lz166 lab=VSS}
+T {unit of NQS2} 1500 4890 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1760 4840 0 0 {name=NQS24 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1780 4810 0 1 {name=lz167 lab=xq}
+C {lab_pin.sym} 1740 4840 0 0 {name=lz168 lab=nb}
+C {lab_pin.sym} 1780 4870 0 1 {name=lz169 lab=VSS}
+C {lab_pin.sym} 1780 4840 0 1 {name=lz170 lab=VSS}
+T {unit of NQS2} 1720 4890 0 0 0.15 0.15 {}
+C {capa.sym} 1980 4840 0 0 {name=CW53 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 1980 4810 0 1 {name=lz171 lab=xq}
+C {lab_pin.sym} 1980 4870 0 1 {name=lz172 lab=VSS}
+T {} 1940 4890 0 0 0.15 0.15 {}
+T {feedback divider, mr and fb share one time constant} 0 5010 0 0 0.3 0.3 {}
+C {res.sym} 0 5100 0 0 {name=RDA value="'6.9k*rscale'"}
+C {lab_pin.sym} 0 5070 0 1 {name=lz173 lab=V_REG}
+C {lab_pin.sym} 0 5130 0 1 {name=lz174 lab=mr}
+T {6.9k: tap mr at 0.36 V} -40 5150 0 0 0.15 0.15 {}
+C {res.sym} 220 5100 0 0 {name=RDM value="'0.78k*rscale'"}
+C {lab_pin.sym} 220 5070 0 1 {name=lz175 lab=mr}
+C {lab_pin.sym} 220 5130 0 1 {name=lz176 lab=fb}
+T {0.78k: tap fb at 0.34 V} 180 5150 0 0 0.15 0.15 {}
+C {res.sym} 440 5100 0 0 {name=RDB value="'12.32k*rscale'"}
+C {lab_pin.sym} 440 5070 0 1 {name=lz177 lab=fb}
+C {lab_pin.sym} 440 5130 0 1 {name=lz178 lab=VSS}
+T {12.32k: 27 uA divider} 400 5150 0 0 0.15 0.15 {}
+C {capa.sym} 660 5100 0 0 {name=CDA value="'2.9p*cscale'" m=1}
+C {lab_pin.sym} 660 5070 0 1 {name=lz179 lab=V_REG}
+C {lab_pin.sym} 660 5130 0 1 {name=lz180 lab=mr}
+T {20 ns with RDA} 620 5150 0 0 0.15 0.15 {}
+C {capa.sym} 880 5100 0 0 {name=CDB value="'1.53p*cscale'" m=1}
+C {lab_pin.sym} 880 5070 0 1 {name=lz181 lab=mr}
+C {lab_pin.sym} 880 5130 0 1 {name=lz182 lab=VSS}
+T {20 ns with RDM and RDB} 840 5150 0 0 0.15 0.15 {}

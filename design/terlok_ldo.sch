@@ -32,54 +32,6 @@ C {lab_pin.sym} 420 0 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 460 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 460 0 0 1 {name=l12 lab=VSS}
 T {EN low: amplifier off} 400 50 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 660 0 0 0 {name=N1A model=nmos_lvt nfin=16 l=20n}
-C {lab_pin.sym} 680 -30 0 1 {name=l20001 lab=d}
-C {lab_pin.sym} 640 0 0 0 {name=l20002 lab=VRING}
-C {lab_pin.sym} 680 30 0 1 {name=l20003 lab=n1s}
-C {lab_pin.sym} 680 0 0 1 {name=l20004 lab=VSS}
-T {input pair, feedback side} 620 50 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 660 130 0 0 {name=N1B model=nmos_lvt nfin=16 l=20n}
-C {lab_pin.sym} 680 100 0 1 {name=l20005 lab=n1s}
-C {lab_pin.sym} 640 130 0 0 {name=l20006 lab=VRING}
-C {lab_pin.sym} 680 160 0 1 {name=l20007 lab=t}
-C {lab_pin.sym} 680 130 0 1 {name=l20008 lab=VSS}
-T {stacked for gain} 620 180 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 880 0 0 0 {name=N2A model=nmos_lvt nfin=16 l=20n}
-C {lab_pin.sym} 900 -30 0 1 {name=l20009 lab=g}
-C {lab_pin.sym} 860 0 0 0 {name=l10010 lab=vf}
-C {lab_pin.sym} 900 30 0 1 {name=l10011 lab=n2s}
-C {lab_pin.sym} 900 0 0 1 {name=l10012 lab=VSS}
-T {input pair, reference side} 840 50 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 880 130 0 0 {name=N2B model=nmos_lvt nfin=16 l=20n}
-C {lab_pin.sym} 900 100 0 1 {name=l10013 lab=n2s}
-C {lab_pin.sym} 860 130 0 0 {name=l10014 lab=vf}
-C {lab_pin.sym} 900 160 0 1 {name=l10015 lab=t}
-C {lab_pin.sym} 900 130 0 1 {name=l10016 lab=VSS}
-T {stacked with N2A} 840 180 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 1100 0 0 0 {name=NL1A model=pmos_slvt nfin=64 l=20n}
-C {lab_pin.sym} 1120 -30 0 1 {name=l10017 lab=VDD}
-C {lab_pin.sym} 1080 0 0 0 {name=l10018 lab=d}
-C {lab_pin.sym} 1120 30 0 1 {name=l10019 lab=nl1s}
-C {lab_pin.sym} 1120 0 0 1 {name=l10020 lab=VDD}
-T {2 x 64 fins: pass density at 80 uA} 1060 50 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 1100 130 0 0 {name=NL1B model=pmos_slvt nfin=64 l=20n}
-C {lab_pin.sym} 1120 100 0 1 {name=l10021 lab=nl1s}
-C {lab_pin.sym} 1080 130 0 0 {name=l10022 lab=d}
-C {lab_pin.sym} 1120 160 0 1 {name=l10023 lab=d}
-C {lab_pin.sym} 1120 130 0 1 {name=l10024 lab=VDD}
-T {stacked for output resistance} 1060 180 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 1320 0 0 0 {name=NL2A model=pmos_slvt nfin=64 l=20n}
-C {lab_pin.sym} 1340 -30 0 1 {name=l10025 lab=VDD}
-C {lab_pin.sym} 1300 0 0 0 {name=l10026 lab=d}
-C {lab_pin.sym} 1340 30 0 1 {name=l10027 lab=nl2s}
-C {lab_pin.sym} 1340 0 0 1 {name=l10028 lab=VDD}
-T {matches NL1A} 1280 50 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 1320 130 0 0 {name=NL2B model=pmos_slvt nfin=64 l=20n}
-C {lab_pin.sym} 1340 100 0 1 {name=l10029 lab=nl2s}
-C {lab_pin.sym} 1300 130 0 0 {name=l10030 lab=d}
-C {lab_pin.sym} 1340 160 0 1 {name=l10031 lab=g}
-C {lab_pin.sym} 1340 130 0 1 {name=l10032 lab=VDD}
-T {stacked with NL2A} 1280 180 0 0 0.15 0.15 {}
 T {pass device and decoupling} 0 210 0 0 0.3 0.3 {}
 C {asap7_pfet.sym} 0 260 0 0 {name=NP model=pmos_slvt nfin=256 l=20n}
 C {lab_pin.sym} 20 230 0 1 {name=l29 lab=VDD}
@@ -190,3 +142,196 @@ C {lab_pin.sym} 1320 550 0 1 {name=lf45 lab=VSS}
 C {capa.sym} 1440 520 0 0 {name=CW13 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 1440 490 0 1 {name=lf46 lab=FASTB}
 C {lab_pin.sym} 1440 550 0 1 {name=lf47 lab=VSS}
+T {amplifier devices as unit arrays, so that the draws average} 0 1310 0 0 0.3 0.3 {}
+C {asap7_nfet.sym} 0 1400 0 0 {name=N1A1 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 20 1370 0 1 {name=lz1 lab=d}
+C {lab_pin.sym} -20 1400 0 0 {name=lz2 lab=VRING}
+C {lab_pin.sym} 20 1430 0 1 {name=lz3 lab=n1s}
+C {lab_pin.sym} 20 1400 0 1 {name=lz4 lab=VSS}
+T {N1A, 4 x 4 fins: input pair, feedback side} -40 1450 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 220 1400 0 0 {name=N1A2 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 240 1370 0 1 {name=lz5 lab=d}
+C {lab_pin.sym} 200 1400 0 0 {name=lz6 lab=VRING}
+C {lab_pin.sym} 240 1430 0 1 {name=lz7 lab=n1s}
+C {lab_pin.sym} 240 1400 0 1 {name=lz8 lab=VSS}
+T {unit of N1A} 180 1450 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 440 1400 0 0 {name=N1A3 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 460 1370 0 1 {name=lz9 lab=d}
+C {lab_pin.sym} 420 1400 0 0 {name=lz10 lab=VRING}
+C {lab_pin.sym} 460 1430 0 1 {name=lz11 lab=n1s}
+C {lab_pin.sym} 460 1400 0 1 {name=lz12 lab=VSS}
+T {unit of N1A} 400 1450 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 660 1400 0 0 {name=N1A4 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 680 1370 0 1 {name=lz13 lab=d}
+C {lab_pin.sym} 640 1400 0 0 {name=lz14 lab=VRING}
+C {lab_pin.sym} 680 1430 0 1 {name=lz15 lab=n1s}
+C {lab_pin.sym} 680 1400 0 1 {name=lz16 lab=VSS}
+T {unit of N1A} 620 1450 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 880 1400 0 0 {name=N1B1 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 900 1370 0 1 {name=lz17 lab=n1s}
+C {lab_pin.sym} 860 1400 0 0 {name=lz18 lab=VRING}
+C {lab_pin.sym} 900 1430 0 1 {name=lz19 lab=t}
+C {lab_pin.sym} 900 1400 0 1 {name=lz20 lab=VSS}
+T {N1B: stacked for gain} 840 1450 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1100 1400 0 0 {name=N1B2 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1120 1370 0 1 {name=lz21 lab=n1s}
+C {lab_pin.sym} 1080 1400 0 0 {name=lz22 lab=VRING}
+C {lab_pin.sym} 1120 1430 0 1 {name=lz23 lab=t}
+C {lab_pin.sym} 1120 1400 0 1 {name=lz24 lab=VSS}
+T {unit of N1B} 1060 1450 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1320 1400 0 0 {name=N1B3 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1340 1370 0 1 {name=lz25 lab=n1s}
+C {lab_pin.sym} 1300 1400 0 0 {name=lz26 lab=VRING}
+C {lab_pin.sym} 1340 1430 0 1 {name=lz27 lab=t}
+C {lab_pin.sym} 1340 1400 0 1 {name=lz28 lab=VSS}
+T {unit of N1B} 1280 1450 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1540 1400 0 0 {name=N1B4 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1560 1370 0 1 {name=lz29 lab=n1s}
+C {lab_pin.sym} 1520 1400 0 0 {name=lz30 lab=VRING}
+C {lab_pin.sym} 1560 1430 0 1 {name=lz31 lab=t}
+C {lab_pin.sym} 1560 1400 0 1 {name=lz32 lab=VSS}
+T {unit of N1B} 1500 1450 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1760 1400 0 0 {name=N2A1 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1780 1370 0 1 {name=lz33 lab=g}
+C {lab_pin.sym} 1740 1400 0 0 {name=lz34 lab=vf}
+C {lab_pin.sym} 1780 1430 0 1 {name=lz35 lab=n2s}
+C {lab_pin.sym} 1780 1400 0 1 {name=lz36 lab=VSS}
+T {N2A, 4 x 4 fins: input pair, reference side} 1720 1450 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1980 1400 0 0 {name=N2A2 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 2000 1370 0 1 {name=lz37 lab=g}
+C {lab_pin.sym} 1960 1400 0 0 {name=lz38 lab=vf}
+C {lab_pin.sym} 2000 1430 0 1 {name=lz39 lab=n2s}
+C {lab_pin.sym} 2000 1400 0 1 {name=lz40 lab=VSS}
+T {unit of N2A} 1940 1450 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 0 1660 0 0 {name=N2A3 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 20 1630 0 1 {name=lz41 lab=g}
+C {lab_pin.sym} -20 1660 0 0 {name=lz42 lab=vf}
+C {lab_pin.sym} 20 1690 0 1 {name=lz43 lab=n2s}
+C {lab_pin.sym} 20 1660 0 1 {name=lz44 lab=VSS}
+T {unit of N2A} -40 1710 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 220 1660 0 0 {name=N2A4 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 240 1630 0 1 {name=lz45 lab=g}
+C {lab_pin.sym} 200 1660 0 0 {name=lz46 lab=vf}
+C {lab_pin.sym} 240 1690 0 1 {name=lz47 lab=n2s}
+C {lab_pin.sym} 240 1660 0 1 {name=lz48 lab=VSS}
+T {unit of N2A} 180 1710 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 440 1660 0 0 {name=N2B1 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 460 1630 0 1 {name=lz49 lab=n2s}
+C {lab_pin.sym} 420 1660 0 0 {name=lz50 lab=vf}
+C {lab_pin.sym} 460 1690 0 1 {name=lz51 lab=t}
+C {lab_pin.sym} 460 1660 0 1 {name=lz52 lab=VSS}
+T {N2B: stacked with N2A} 400 1710 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 660 1660 0 0 {name=N2B2 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 680 1630 0 1 {name=lz53 lab=n2s}
+C {lab_pin.sym} 640 1660 0 0 {name=lz54 lab=vf}
+C {lab_pin.sym} 680 1690 0 1 {name=lz55 lab=t}
+C {lab_pin.sym} 680 1660 0 1 {name=lz56 lab=VSS}
+T {unit of N2B} 620 1710 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 880 1660 0 0 {name=N2B3 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 900 1630 0 1 {name=lz57 lab=n2s}
+C {lab_pin.sym} 860 1660 0 0 {name=lz58 lab=vf}
+C {lab_pin.sym} 900 1690 0 1 {name=lz59 lab=t}
+C {lab_pin.sym} 900 1660 0 1 {name=lz60 lab=VSS}
+T {unit of N2B} 840 1710 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1100 1660 0 0 {name=N2B4 model=nmos_lvt nfin=4 l=20n}
+C {lab_pin.sym} 1120 1630 0 1 {name=lz61 lab=n2s}
+C {lab_pin.sym} 1080 1660 0 0 {name=lz62 lab=vf}
+C {lab_pin.sym} 1120 1690 0 1 {name=lz63 lab=t}
+C {lab_pin.sym} 1120 1660 0 1 {name=lz64 lab=VSS}
+T {unit of N2B} 1060 1710 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1320 1660 0 0 {name=NL1A1 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 1340 1630 0 1 {name=lz65 lab=VDD}
+C {lab_pin.sym} 1300 1660 0 0 {name=lz66 lab=d}
+C {lab_pin.sym} 1340 1690 0 1 {name=lz67 lab=nl1s}
+C {lab_pin.sym} 1340 1660 0 1 {name=lz68 lab=VDD}
+T {NL1A, 4 x 16 fins: pass density at 80 uA} 1280 1710 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1540 1660 0 0 {name=NL1A2 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 1560 1630 0 1 {name=lz69 lab=VDD}
+C {lab_pin.sym} 1520 1660 0 0 {name=lz70 lab=d}
+C {lab_pin.sym} 1560 1690 0 1 {name=lz71 lab=nl1s}
+C {lab_pin.sym} 1560 1660 0 1 {name=lz72 lab=VDD}
+T {unit of NL1A} 1500 1710 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1760 1660 0 0 {name=NL1A3 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 1780 1630 0 1 {name=lz73 lab=VDD}
+C {lab_pin.sym} 1740 1660 0 0 {name=lz74 lab=d}
+C {lab_pin.sym} 1780 1690 0 1 {name=lz75 lab=nl1s}
+C {lab_pin.sym} 1780 1660 0 1 {name=lz76 lab=VDD}
+T {unit of NL1A} 1720 1710 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1980 1660 0 0 {name=NL1A4 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 2000 1630 0 1 {name=lz77 lab=VDD}
+C {lab_pin.sym} 1960 1660 0 0 {name=lz78 lab=d}
+C {lab_pin.sym} 2000 1690 0 1 {name=lz79 lab=nl1s}
+C {lab_pin.sym} 2000 1660 0 1 {name=lz80 lab=VDD}
+T {unit of NL1A} 1940 1710 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 0 1920 0 0 {name=NL1B1 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 20 1890 0 1 {name=lz81 lab=nl1s}
+C {lab_pin.sym} -20 1920 0 0 {name=lz82 lab=d}
+C {lab_pin.sym} 20 1950 0 1 {name=lz83 lab=d}
+C {lab_pin.sym} 20 1920 0 1 {name=lz84 lab=VDD}
+T {NL1B: stacked for output resistance} -40 1970 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 220 1920 0 0 {name=NL1B2 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 240 1890 0 1 {name=lz85 lab=nl1s}
+C {lab_pin.sym} 200 1920 0 0 {name=lz86 lab=d}
+C {lab_pin.sym} 240 1950 0 1 {name=lz87 lab=d}
+C {lab_pin.sym} 240 1920 0 1 {name=lz88 lab=VDD}
+T {unit of NL1B} 180 1970 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 440 1920 0 0 {name=NL1B3 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 460 1890 0 1 {name=lz89 lab=nl1s}
+C {lab_pin.sym} 420 1920 0 0 {name=lz90 lab=d}
+C {lab_pin.sym} 460 1950 0 1 {name=lz91 lab=d}
+C {lab_pin.sym} 460 1920 0 1 {name=lz92 lab=VDD}
+T {unit of NL1B} 400 1970 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 660 1920 0 0 {name=NL1B4 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 680 1890 0 1 {name=lz93 lab=nl1s}
+C {lab_pin.sym} 640 1920 0 0 {name=lz94 lab=d}
+C {lab_pin.sym} 680 1950 0 1 {name=lz95 lab=d}
+C {lab_pin.sym} 680 1920 0 1 {name=lz96 lab=VDD}
+T {unit of NL1B} 620 1970 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 880 1920 0 0 {name=NL2A1 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 900 1890 0 1 {name=lz97 lab=VDD}
+C {lab_pin.sym} 860 1920 0 0 {name=lz98 lab=d}
+C {lab_pin.sym} 900 1950 0 1 {name=lz99 lab=nl2s}
+C {lab_pin.sym} 900 1920 0 1 {name=lz100 lab=VDD}
+T {NL2A: matches NL1A} 840 1970 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1100 1920 0 0 {name=NL2A2 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 1120 1890 0 1 {name=lz101 lab=VDD}
+C {lab_pin.sym} 1080 1920 0 0 {name=lz102 lab=d}
+C {lab_pin.sym} 1120 1950 0 1 {name=lz103 lab=nl2s}
+C {lab_pin.sym} 1120 1920 0 1 {name=lz104 lab=VDD}
+T {unit of NL2A} 1060 1970 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1320 1920 0 0 {name=NL2A3 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 1340 1890 0 1 {name=lz105 lab=VDD}
+C {lab_pin.sym} 1300 1920 0 0 {name=lz106 lab=d}
+C {lab_pin.sym} 1340 1950 0 1 {name=lz107 lab=nl2s}
+C {lab_pin.sym} 1340 1920 0 1 {name=lz108 lab=VDD}
+T {unit of NL2A} 1280 1970 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1540 1920 0 0 {name=NL2A4 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 1560 1890 0 1 {name=lz109 lab=VDD}
+C {lab_pin.sym} 1520 1920 0 0 {name=lz110 lab=d}
+C {lab_pin.sym} 1560 1950 0 1 {name=lz111 lab=nl2s}
+C {lab_pin.sym} 1560 1920 0 1 {name=lz112 lab=VDD}
+T {unit of NL2A} 1500 1970 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1760 1920 0 0 {name=NL2B1 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 1780 1890 0 1 {name=lz113 lab=nl2s}
+C {lab_pin.sym} 1740 1920 0 0 {name=lz114 lab=d}
+C {lab_pin.sym} 1780 1950 0 1 {name=lz115 lab=g}
+C {lab_pin.sym} 1780 1920 0 1 {name=lz116 lab=VDD}
+T {NL2B: stacked with NL2A} 1720 1970 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 1980 1920 0 0 {name=NL2B2 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 2000 1890 0 1 {name=lz117 lab=nl2s}
+C {lab_pin.sym} 1960 1920 0 0 {name=lz118 lab=d}
+C {lab_pin.sym} 2000 1950 0 1 {name=lz119 lab=g}
+C {lab_pin.sym} 2000 1920 0 1 {name=lz120 lab=VDD}
+T {unit of NL2B} 1940 1970 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 0 2180 0 0 {name=NL2B3 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 20 2150 0 1 {name=lz121 lab=nl2s}
+C {lab_pin.sym} -20 2180 0 0 {name=lz122 lab=d}
+C {lab_pin.sym} 20 2210 0 1 {name=lz123 lab=g}
+C {lab_pin.sym} 20 2180 0 1 {name=lz124 lab=VDD}
+T {unit of NL2B} -40 2230 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 220 2180 0 0 {name=NL2B4 model=pmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 240 2150 0 1 {name=lz125 lab=nl2s}
+C {lab_pin.sym} 200 2180 0 0 {name=lz126 lab=d}
+C {lab_pin.sym} 240 2210 0 1 {name=lz127 lab=g}
+C {lab_pin.sym} 240 2180 0 1 {name=lz128 lab=VDD}
+T {unit of NL2B} 180 2230 0 0 0.15 0.15 {}

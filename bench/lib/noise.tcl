@@ -24,9 +24,9 @@ namespace eval noise {
     variable fstart    1e3
     variable fstop     1e10
 
-    # Supply gain run. 50k moves V_REG by about 16 mV across the 3.31k above
+    # Supply gain run. 180k moves V_REG by about 15 mV across the 7.68k above
     # the feedback tap.
-    variable tap       50e3
+    variable tap       180e3
     variable gainCycles 8
 
     # Detector gain run: a settling cycle, then two REF delays (ps) about lock
