@@ -19,10 +19,10 @@ set settleBand 0.5e-9
 set settleStep 0.15e-9
 
 # Supply gain at mid VC, with V_REG lowered by a current into its feedback tap.
-# 180k moves V_REG by about 15 mV across the 7.68k above the tap.
+# 140k moves VRING by about 20 mV, as the old tap did, through the 7.68k above it.
 set supplyBands  {0 5 8 10 15}
 set supplySettle 1.0e-9
-set supplyLoad   180e3
+set supplyLoad   140e3
 
 # ----------------------------------------------------------------------------
 # Runs

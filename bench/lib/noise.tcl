@@ -24,9 +24,9 @@ namespace eval noise {
     variable fstart    1e3
     variable fstop     1e10
 
-    # Supply gain run. 180k moves V_REG by about 15 mV across the 7.68k above
+    # Supply gain run. 140k moves VRING by about 20 mV through the 7.68k above
     # the feedback tap.
-    variable tap       180e3
+    variable tap       140e3
     variable gainCycles 8
 
     # Detector gain run: a settling cycle, then two REF delays (ps) about lock
