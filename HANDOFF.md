@@ -48,7 +48,8 @@ before the unit arrays, of which the beta multiplier was 22 mV. Sixteen seeded d
 ## Figures
 
 All runs are `signoff sim` in this worktree, schematic netlists with wire loads, one thread each, on a machine
-shared with other runs. Folders are under build/signoff/ of the worktree.
+shared with other runs. Folders are under build/signoff/ of the worktree. The runs listed at 699f668 started at
+699f668 or at 5f03c4b, which adds only this file.
 
 | bench | corner | figure | limit | this branch | main | commit |
 |---|---|---|---|---|---|---|
@@ -61,14 +62,14 @@ shared with other runs. Folders are under build/signoff/ of the worktree.
 | vco | ss_hot | f_low_ghz, f_high_ghz, overlap_min_pct | ≤ 5.0, ≥ 6.5, ≥ 2 | 3.0649, 7.2808, 10.18 | 3.0630, 7.2760, 10.19 | 699f668 |
 | vco | ff_cold | f_low_ghz, f_high_ghz, overlap_min_pct | ≤ 5.0, ≥ 6.5, ≥ 2 | 4.6490, 11.4147, 10.72 | 4.6438, 11.4016, 10.71 | 699f668 |
 | startup | tt | EN to VRING within 1 % (ns) | ≤ 64 | 19.18 | 21.58 | a64f90b |
-| startup | ss_hot | EN to VRING within 1 % (ns) | ≤ 64 | @ST_SS@ | 32.10 | 699f668 |
-| startup | ff_cold | EN to VRING within 1 % (ns) | ≤ 64 | @ST_FF@ | 20.14 | 699f668 |
-@VMID_ROW@
+| startup | ss_hot | EN to VRING within 1 % (ns) | ≤ 64 | 30.74 | 32.10 | 699f668 |
+| startup | ff_cold | EN to VRING within 1 % (ns) | ≤ 64 | 16.20 | 20.14 | 699f668 |
+| vmid | tt | v_mid_v, v_mid_dev_mv, t_mid_ns, vring_dev_mv | | 0.3614, 2.17, 1.40, 0.001 | 0.3613, 2.17, 1.39, 0.001 | 699f668 |
 
 The vco runs at tt and ss_hot were repeated with the 140k tap. The figures of the first runs (a64f90b, 180k tap)
 are the same to the printed digit for f_low, f_high, overlap, G_c and the band table, and G_s at band 8 was
 2.299 and 2.176 /V. The vco run at ff_cold ran once, on 699f668. CPU: mismatch 2083.6 s (main 3556.1 s), vco
-331.3, 423.4 and 349.0 s, supply 349.4 s, startup at tt 863.1 s@CPU_MORE@.
+331.3, 423.4 and 349.0 s, supply 349.4 s, startup at tt 863.1 s, at ss_hot 696.6 s and at ff_cold 614.1 s, vmid 808.8 s.
 
 ## V_REG, VRING and K_VCO against main
 
@@ -81,11 +82,11 @@ figures are those of its sign-off run (startup, vco).
 | tt, main | 0.55160 | 0.55014 | 0.5502 | 5.7126 | 0.763, 0.741 | 4.36, 4.23 | 2.391 |
 | tt, biasmm3 | 0.55173 | 0.55026 | 0.5503 | 5.7144 | 0.762, 0.741 | 4.35, 4.23 | 2.390 |
 | ss_hot, main | 0.54893 | 0.54613 | 0.5462 | 4.6228 | 0.811, 0.667 | 3.75, 3.08 | 2.174 |
-| ss_hot, biasmm3 | @SS_VREG@ | @SS_VRING@ | 0.5465 | 4.6255 | 0.810, 0.667 | 3.75, 3.09 | 2.172 |
+| ss_hot, biasmm3 | 0.54924 | 0.54640 | 0.5465 | 4.6255 | 0.810, 0.667 | 3.75, 3.09 | 2.172 |
 | ff_cold, main | 0.55290 | 0.55154 | 0.5517 | 6.9468 | 0.711, 0.778 | 4.94, 5.40 | 2.426 |
-| ff_cold, biasmm3 | @FF_VREG@ | @FF_VRING@ | 0.5522 | 6.9568 | 0.709, 0.777 | 4.93, 5.41 | 2.450 |
+| ff_cold, biasmm3 | 0.55336 | 0.55199 | 0.5522 | 6.9568 | 0.709, 0.777 | 4.93, 5.41 | 2.450 |
 
-V_REG moves by +0.1 mV at tt, @SS_DV@ mV at ss_hot and @FF_DV@ mV at ff_cold, and VRING at band 8 by +0.1, +0.3
+V_REG moves by +0.1 mV at tt, +0.3 mV at ss_hot and +0.5 mV at ff_cold, and VRING at band 8 by +0.1, +0.3
 and +0.5 mV. The band-8 frequency moves by +0.03 %, +0.06 % and +0.14 %, and K_VCO by at most 0.2 %. The loop and
 model benches were not run on this branch. Their inputs from the bias block (V_REG, VRING, V_MID, IB_OTA and
 IB_PD) are within these figures of main's (startup bench: IB_OTA 9.336 against 9.335 µA and IB_PD 18.096
@@ -121,24 +122,70 @@ other way. DC operating point of bias and LDO (scratch deck, 1.8 kΩ ring load, 
 | ff card, 125 C, 0.665 V, rscale 0.85 | 0.5012 | 0.5563 |
 | tt, −40 C | 0.5702 | 0.5526 |
 | tt, 125 C | 0.5187 | 0.5549 |
-@SWEEP@
+| ss card, 125 C, 0.665 V, rscale 0.85 (passives at −15 % at ss_hot) | 0.6158 | 0.5395 |
+| ff card, −40 C, 0.735 V, rscale 1.15 (passives at +15 % at ff_cold) | 0.5206 | 0.5540 |
+| all 81 cases of ss/tt/ff, −40/25/125 C, 0.665/0.70/0.735 V, rscale 0.85/1/1.15 | 0.450 to 0.640 | 0.540 to 0.562 |
+
+The extremes of the sweep are 0.640 V (VRING 0.627 V, ss, −40 C, 0.665 V, rscale 0.85) and 0.450 V (ff, 125 C,
+0.735 V, rscale 1.15). The spread comes from NQ's current, which is a voltage over RQ and so follows rscale
+(about ∓35 mV at V_REG for ±15 %), and from the cards (about ±45 mV at 25 C).
 
 At ss with −40 C and 0.665 V, V_REG = 0.594 V leaves the pass devices of V_REG and terlok_ldo about 71 mV,
 against the 115 mV they are sized for. The design notes (section 2.1) name 0.586 and 0.507 V at these crossings
 as a failure of an earlier reference, so these crossings are the risk of this design. A weaker drift over
 temperature moves the sign-off corners away from main: with NQP at 2 fins (scratch deck, V_REG set to 0.5517 V
 at tt) the crossings came to 0.586 and 0.529 V, and ss_hot moved +33 mV from main; with 8 NQ units +21.5 mV.
-@CROSS_RUNS@
+The startup and vco benches were run at the two crossings of `make crossings` and the vco bench also at ss_hot
+with the passives at −15 % (`signoff sim`, HEAD 5f03c4b, whose design is that of 699f668). Main's figures are
+those of `make crossings` at commit 5ee6063 (doc/crossings.rst), whose bias block is main's.
+
+| bench | case | figure | limit | this branch | main (5ee6063) |
+|---|---|---|---|---|---|
+| startup | ss, −40 C | EN to VRING within 1 % (ns) | ≤ 64 | 46.34 | 50.04 |
+| startup | ss, −40 C | V_REG, VRING, V_RST, V_MID (V) | | 0.5943, 0.5921, 0.6480, 0.3893 | 0.5508, 0.5496, 0.6017, 0.3608 |
+| startup | ff, 125 C, 0.665 V | EN to VRING within 1 % (ns) | ≤ 64 | 11.46 | 13.24 |
+| startup | ff, 125 C, 0.665 V | V_REG, VRING, V_RST, V_MID (V) | | 0.5016, 0.4993, 0.5584, 0.3287 | 0.5563, 0.5522, 0.6149, 0.3645 |
+| vco | ss, −40 C | f_low, f_high (GHz), overlap (%) | ≤ 5.0, ≥ 6.5, ≥ 2 | 3.973, 9.045, 10.40 | 3.571, 8.170, 12.72 |
+| vco | ss, −40 C | VRING at band 8 (V), G_c min/max, G_s at band 8 (/V) | | 0.5922, 0.564/0.860, 2.303 | –, 0.657/0.928, 2.906 |
+| vco | ff, 125 C, 0.665 V | f_low, f_high (GHz), overlap (%) | ≤ 5.0, ≥ 6.5, ≥ 2 | 3.601, 9.147, 9.52 | 4.026, 10.25, 7.96 |
+| vco | ff, 125 C, 0.665 V | VRING at band 8 (V), G_c min/max, G_s at band 8 (/V) | | 0.4994, 0.551/0.913, 2.331 | –, 0.557/0.787, 1.900 |
+| vco | ss_hot, passives at −15 % | f_low, f_high (GHz), overlap (%) | ≤ 5.0, ≥ 6.5, ≥ 2 | 3.445, 8.311, 8.20 | 3.015, 7.229, 10.30 |
+| vco | ss_hot, passives at −15 % | VRING at band 8 (V), G_c min/max, G_s at band 8 (/V) | | 0.6075, 0.636/0.695, 1.804 | –, 0.649/0.838, 2.239 |
+
+Every row holds at these crossings. IB_PD at ss with −40 C is 12.29 µA against 11.83 µA. With the passives at −15 % at ss_hot, VRING sits at 0.608 V from a 0.665 V
+supply, and the 20 mV step of V_REG in the G_s run moved VRING by only 9.4 to 10.2 mV, so terlok_ldo is at the
+edge of dropout there. V_MID is the tap mr of V_REG's divider, so it follows V_REG there (+28 mV at
+ss with −40 C), and V_RST follows V_REG as well. G_c and G_s change by up to 16 % and 23 % at the crossings,
+so the loop's gain there differs from main's. The loop, model, swctl and coreop benches were not run at the
+crossings.
 
 ## What is left
 
-- The loop, model, noise-sources, coreop, swctl, pd and crossings benches were not run on this branch. The noise
-  sources' tap was changed (140k) and not run. V_REG's noise comes now from NQ, NQP, the sink and RQ instead of
-  the threshold-difference chain, and it reaches VRING through RF/CF and V_RST through RRF/CRF as before; the
+- The loop, model, noise-sources, coreop, swctl and pd benches were not run on this branch, at any corner.
+  `make crossings` was not run; only the startup and vco benches ran at the crossings above. The noise
+  sources' tap was changed (140k) and not run. V_REG's noise now comes from NQ, NQP, its load and RQ instead of
+  the threshold-difference chain, and it reaches VRING through RF/CF and V_RST through RRF/CRF as before. The
   noise budget was not rerun.
-- The crossings in the table above (ss with −40 C, ff with 125 C) are 43 and −55 mV from main.
-- V_RST's own amplifier is not drawn as arrays; its spread under mismatch is not measured on this branch.
+- V_REG is flat only at the three sign-off corners. Over the PVT sweep it spans 0.450 to 0.640 V, against 0.540
+  to 0.562 V on main, and with it VRING, V_RST and V_MID move at the crossings (+43/−55 mV at V_REG for the
+  crossings of temperature and process, +76/−33 mV for those of the passives, scratch deck). terlok_ldo is at the edge of
+  dropout at ss_hot with the passives at −15 %. A reference whose current does not follow rscale (for example
+  NQ in weak inversion at the core's current with a PTAT term taken from a resistor ratio) would remove most
+  of this, and is not built.
+- Fifteen of the sixteen seeded draws of the scratch deck converged; one stopped in the DC operating point
+  (it was not looked into, and the mismatch bench itself measured all eight of its draws).
+- V_RST's own amplifier is not drawn as arrays, and its spread under mismatch is not measured on this branch.
 - The unit tests pass (`tclsh tests/run.tcl`: 16 files, 486 passed, 0 failed).
+
+## Recommendation
+
+The branch meets the three mismatch rows, lowers the supply figure to 0.039 %/%, and moves V_REG, VRING, K_VCO,
+G_s, V_MID, IB_OTA and IB_PD at tt, ss_hot and ff_cold by no more than 0.5 mV or 0.3 % against main, so the
+loop and model benches at those corners should read as before. It is a candidate for merging on that basis.
+Against that, V_REG is no longer flat over the crossings (table above). Every row run there holds, but the
+loop, model and coreop benches were not run at the crossings, and the crossing of ss with −40 C already
+carried the lock-flag case on the pending list. If the crossings must keep main's V_REG, the branch should not
+be merged as it is.
 
 ## Design notes (doc/design_notes.rst)
 
@@ -174,8 +221,11 @@ voltage of the second stage (NQP, four 1-fin lvt units), and NQP drives the gate
 loaded by four core units (9.6 µA), so neither current follows VDD or V_REG. At 5.3 µA/fin V_GS drifts by
 −0.31 mV/K, and this drift cancels the shift of the ss and ff cards and of rscale at the ss_hot and ff_cold
 corners: V_REG is 0.5517, 0.5493 and 0.5534 V at tt, ss_hot and ff_cold (scratch deck) and 0.594 and 0.501 V
-at the crossings of ss with −40 C and ff with 125 C, both at 0.665 V. NQ, NQP, its load, the beta multiplier
-and terlok_ldo's amplifier are drawn as unit arrays, so that the 20 mV draws per instance average.
+at the crossings of ss with −40 C and ff with 125 C, both at 0.665 V. A DC sweep of bias and LDO over ss, tt
+and ff, −40 to 125 C, 0.665 to 0.735 V and rscale 0.85 to 1.15 (a scratch deck) gives V_REG between 0.450 and
+0.640 V, against 0.540 to 0.562 V for the earlier reference of threshold differences, because NQ's current
+follows rscale and its V_GS follows the card. NQ, NQP, its load, the beta multiplier and terlok_ldo's amplifier
+are drawn as unit arrays, so that the 20 mV draws per instance average.
 ```
 
 and in the third paragraph replace "The loads of all three amplifiers (V_REG, V_RST and terlok_ldo) are two
@@ -204,7 +254,7 @@ terlok:spec:range_high_mismatch    in the sign-off run of 6d77917 the top band o
 
 ## README
 
-Startup row (EN to VRING within 1 %, ns, limit 64): tt 19.18, ss_hot @ST_SS@, ff_cold @ST_FF@ (startup,
+Startup row (EN to VRING within 1 %, ns, limit 64): tt 19.18, ss_hot 30.74, ff_cold 16.20 (startup,
 schematic). Mismatch rows at tt: f_low 4.27 GHz, f_high 8.59 GHz, least overlap 7.79 % (mismatch, schematic,
 commit a64f90b). Supply row at ss_hot: 0.0395 %/% (supply, schematic, commit 699f668). These come from
 `signoff sim` runs, not from a sign-off run.
