@@ -614,7 +614,7 @@ C {lab_pin.sym} 240 4550 0 1 {name=lz99 lab=q}
 C {lab_pin.sym} 200 4580 0 0 {name=lz100 lab=fb}
 C {lab_pin.sym} 240 4610 0 1 {name=lz101 lab=VSS}
 C {lab_pin.sym} 240 4580 0 1 {name=lz102 lab=VSS}
-T {NQ, 6 x 1 fin: 5.3 uA/fin, same V_REG as the old reference at tt, ss_hot, ff_cold} 180 4630 0 0 0.15 0.15 {}
+T {NQ, 6 x 1 fin: at 5.3 uA/fin the drift cancels the card and rscale shifts at ss_hot and ff_cold} 180 4630 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 440 4580 0 0 {name=NQ2 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 460 4550 0 1 {name=lz103 lab=q}
 C {lab_pin.sym} 420 4580 0 0 {name=lz104 lab=fb}

@@ -42,8 +42,11 @@ kept unchanged.
 The linearised sensitivity of V_REG to a 20 mV threshold step of each device (scratch deck, tt, DC operating
 point of bias and LDO with a 1.8 kΩ ring load) gives σ(V_REG) = 196 mV on main and 29.6 mV for this design
 before the unit arrays, of which the beta multiplier was 22 mV. Sixteen seeded draws of the same deck gave
-σ(V_REG) = 179.7 mV on main (0.235 to 0.677 V) and 20.8 mV with the arrays (0.505 to 0.600 V), with σ(VRING) =
-25.8 mV.
+σ(V_REG) = 179.7 mV on main (0.235 to 0.677 V) and 27.5 mV on this branch (0.479 to 0.585 V), with σ(VRING) =
+31.5 mV (0.480 to 0.607 V). The deck draws in the bench's order: its VRING for seeds 1 to 8 (0.527, 0.532,
+0.539, 0.567, 0.607, 0.569, 0.570 and 0.565 V) follows the bench's band-0 VRING below within 8 to 17 mV, the
+difference being the resistor in place of the ring. Seed 9 gives the lowest V_REG and VRING of the sixteen,
+0.479 and 0.480 V.
 
 ## Figures
 
@@ -172,8 +175,6 @@ crossings.
   dropout at ss_hot with the passives at −15 %. A reference whose current does not follow rscale (for example
   NQ in weak inversion at the core's current with a PTAT term taken from a resistor ratio) would remove most
   of this, and is not built.
-- Fifteen of the sixteen seeded draws of the scratch deck converged; one stopped in the DC operating point
-  (it was not looked into, and the mismatch bench itself measured all eight of its draws).
 - V_RST's own amplifier is not drawn as arrays, and its spread under mismatch is not measured on this branch.
 - The unit tests pass (`tclsh tests/run.tcl`: 16 files, 486 passed, 0 failed).
 
@@ -206,8 +207,8 @@ Append to section 2.12 "Threshold mismatch and the mismatch bench":
   their fins unchanged: NQ, NQP and its load, the beta multiplier and terlok_ldo's input pair and loads.
   Linearised over 20 mV steps of single devices (scratch deck), σ(V_REG) was 196 mV for the reference of
   threshold differences and 29.6 mV for the new reference before the arrays, of which the beta multiplier
-  gave 22 mV through NQP's load. Sixteen seeded draws of bias and LDO gave σ(V_REG) = 20.8 mV and
-  σ(VRING) = 25.8 mV with the arrays, against 180 mV before.
+  gave 22 mV through NQP's load. Sixteen seeded draws of bias and LDO gave σ(V_REG) = 27.5 mV and
+  σ(VRING) = 31.5 mV, against 180 mV for V_REG before.
 ```
 
 In section 1.1 "Bias and references", replace the second paragraph ("The beta multiplier and the reference run
