@@ -11,6 +11,7 @@ kept unchanged.
 | 758de90, 65020a6 | cherry-picks of 29b2054 and 92580ef (tap resistors of the G_s runs) |
 | a64f90b | this attempt's design: NQP load, NQ density and arrays, unit arrays in the core and the LDO amplifier, divider |
 | 699f668 | vco bench and noise sources: 140k into the feedback tap |
+| 03e2e7c | size note of NQ reworded (comment only) and this file |
 
 ## What was changed and why
 
@@ -40,11 +41,11 @@ kept unchanged.
   read G_s at band 8 as 2.299 /V at tt against main's 2.391 /V; with 140k it reads 2.390 /V.
 
 The linearised sensitivity of V_REG to a 20 mV threshold step of each device (scratch deck, tt, DC operating
-point of bias and LDO with a 1.8 kΩ ring load) gives σ(V_REG) = 196 mV on main and 29.6 mV for this design
-before the unit arrays, of which the beta multiplier was 22 mV. Sixteen seeded draws of the same deck gave
+point of bias and LDO with a 1.8 kΩ ring load) gives σ(V_REG) = 196 mV on main and 29.6 mV for this design with NQ
+as six units but before the other unit arrays, of which the beta multiplier was 22 mV. Sixteen seeded draws of the same deck gave
 σ(V_REG) = 179.7 mV on main (0.235 to 0.677 V) and 27.5 mV on this branch (0.479 to 0.585 V), with σ(VRING) =
 31.5 mV (0.480 to 0.607 V). The deck draws in the bench's order: its VRING for seeds 1 to 8 (0.527, 0.532,
-0.539, 0.567, 0.607, 0.569, 0.570 and 0.565 V) follows the bench's band-0 VRING below within 8 to 17 mV, the
+0.539, 0.567, 0.607, 0.569, 0.570 and 0.565 V) follows the bench's band-0 VRING below within 1 to 10 mV, the
 difference being the resistor in place of the ring. Seed 9 gives the lowest V_REG and VRING of the sixteen,
 0.479 and 0.480 V.
 
@@ -271,3 +272,5 @@ commit a64f90b). Supply row at ss_hot: 0.0395 %/% (supply, schematic, commit 699
   across RDM (0.78k, which would need 26 pF) was replaced by one from mr to VSS.
 - The first vco runs with a 180k tap stepped VRING by 15.8 mV instead of about 20 mV, and G_s at band 8 read
   3.8 % low at tt. With 140k the step is 20.2 mV and G_s agrees with main within 0.1 %.
+- The first runs at ff with 125 C and 0.665 V stopped at once with "at.temp takes numbers": `--at
+  temp=125,vdd=0.665` is read as a sweep of temp. Each setting needs its own `--at`, as in `make crossings`.
