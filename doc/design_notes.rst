@@ -21,15 +21,18 @@ together. The bias therefore has no REF port. The β spread that the switched-ca
 cancel (finding R2 of the design review) stays small enough without it: the model bench measures a bandwidth of
 15.1 to 16.6 MHz over N = 20, 24 and 26 at the three corners, against the 25 MHz limit.
 
-The beta multiplier and the reference run from V_REG, which has its own regulator (a five-transistor amplifier
-and a PMOS pass device). The reference V_X is the sum of two threshold differences of NMOS flavours. An sram
-diode and an slvt follower at the same current give 0.21 V, and an lvt diode stacked on that node with a second
-slvt follower adds 45 mV, so V_X is 0.26 V. These differences hold within about 1 mV over the ss, tt and ff
-cards and from −40 to 125 C, and they do not follow the current, so rscale drops out. The second follower runs
-at twice its diode's current, which adds −n·V_T·ln 2 and cancels the residual drift. V_REG is
-V_X·(1 + 10.68k/9.32k) = 0.55 V. A DC sweep of bias and LDO over ss, tt and ff, −40 to 125 C, 0.665 to 0.735 V
-and rscale 0.85 to 1.15 (a scratch deck) kept V_REG between 0.539 and 0.562 V and V_RST between 0.588 and
-0.615 V.
+The beta multiplier runs from V_REG. V_REG has its own regulator, whose reference is the gate-source voltage
+of NQ, six 1-fin lvt units at 32 µA in all. The regulator holds NQ's gate at the tap fb of a 20 kΩ divider,
+so V_REG = V_GS·20k/12.32k = 0.55 V. NQ's current comes from VDD through 10 kΩ, whose drop is the source-gate
+voltage of the second stage (NQP, four 1-fin lvt units), and NQP drives the gate of the pass device. NQP is
+loaded by four core units (9.6 µA), so neither current follows VDD or V_REG. At 5.3 µA/fin V_GS drifts by
+−0.31 mV/K, and this drift cancels the shift of the ss and ff cards and of rscale at the ss_hot and ff_cold
+corners: V_REG is 0.5517, 0.5493 and 0.5534 V at tt, ss_hot and ff_cold (scratch deck) and 0.594 and 0.501 V
+at the crossings of ss with −40 C and ff with 125 C, both at 0.665 V. A DC sweep of bias and LDO over ss, tt
+and ff, −40 to 125 C, 0.665 to 0.735 V and rscale 0.85 to 1.15 (a scratch deck) gives V_REG between 0.450 and
+0.640 V, against 0.540 to 0.562 V for the earlier reference of threshold differences, because NQ's current
+follows rscale and its V_GS follows the card. NQ, NQP, its load, the beta multiplier and terlok_ldo's amplifier
+are drawn as unit arrays, so that the 20 mV draws per instance average.
 
 V_MID comes from its own follower, whose input is the tap of V_REG's feedback divider. The follower's pass
 device runs from VDD with 10 pF at its output, so the charge of the hold capacitors never reaches the divider.
@@ -38,9 +41,8 @@ V_RST is a second small regulator of the same form with 100 pF at its output, si
 0.60 V from a 0.665 V gate. Its amplifier sees V_REG through 200 kΩ and 1 pF (a pole at 0.8 MHz), because V_REG
 carries the bias core's noise at about 150 nV/√Hz and V_RST's noise reaches the detector's sample unfiltered.
 A transmission gate shorts the resistor for about 70 ns after EN rises, timed by its own 200 kΩ and 0.5 pF and
-two inverters, so V_RST still starts within 60 ns (startup bench). The loads of all three amplifiers (V_REG, V_RST and terlok_ldo) are two devices in
-series, and so are the input pairs of V_RST and terlok_ldo, for output resistance and supply rejection. The
-V_REG amplifier keeps single input devices, because its tail has less than 0.1 V at an input of 0.26 V.
+two inverters, so V_RST still starts within 60 ns (startup bench). The loads and the input pairs of the V_RST and terlok_ldo amplifiers are two devices in series, for output
+resistance and supply rejection.
 
 1.2 Divider and switch timing
 -----------------------------
@@ -816,6 +818,30 @@ The runs are the mismatch bench at tt (commit d28df3c) and scratch decks of its 
   0.51 to 0.58 V over the corners and crossings against 0.539 to 0.562 V, and terlok_ldo's own offset still
   moved VRING by −71 to +95 mV from V_REG. The loop, model and vmid benches were not run on it. A load of the
   second stage that does not follow VDD and a lower-offset amplifier in terlok_ldo are the next steps.
+* A third reference (mismatch bench at tt, commit a64f90b) met the three rows: f_low 4.27 GHz, f_high
+  8.59 GHz and least overlap 7.79 % over the eight draws, with VRING between 0.526 and 0.613 V. V_REG is
+  V_GS of six 1-fin lvt units (NQ) at 5.3 µA/fin times 20k/12.32k. NQ's current is NQP's V_SG across 10 kΩ,
+  and NQP is loaded by a mirror of the core (9.6 µA) instead of a resistor, so its current no longer follows
+  VDD. The supply bench gave 0.039 %/% at ss_hot (commit 699f668), against 0.180 %/% for the second attempt
+  and 0.064 %/% for the reference of threshold differences. At 5.3 µA/fin V_GS drifts by −0.31 mV/K, which
+  cancels the shift of the ss and ff cards and of rscale at ss_hot and ff_cold, so V_REG stays within 0.5 mV
+  of the earlier reference at the three corners (startup bench) and the vco bench's band-8 frequency within
+  0.14 %. At the crossings it does not cancel: V_REG is 0.594 V at ss with −40 C and 0.665 V and 0.501 V at
+  ff with 125 C and 0.665 V (scratch deck), against 0.551 and 0.556 V before.
+* Mismatch is drawn per instance, so the devices that set V_REG and VRING are drawn as unit arrays with
+  their fins unchanged: NQ, NQP and its load, the beta multiplier and terlok_ldo's input pair and loads.
+  Linearised over 20 mV steps of single devices (scratch deck), σ(V_REG) was 196 mV for the reference of
+  threshold differences and 29.6 mV for the new reference before the arrays, of which the beta multiplier
+  gave 22 mV through NQP's load. Sixteen seeded draws of bias and LDO gave σ(V_REG) = 27.5 mV and
+  σ(VRING) = 31.5 mV, against 180 mV for V_REG before.
+* The second reference's divider had its feedback tap above V_MID's tap. At 5.3 µA/fin NQ's V_GS is 0.34 V,
+  below that tap (0.36 V), so the order of the taps was swapped, and the capacitor across the middle resistor
+  (0.78 kΩ, which would have needed 26 pF for an equal time constant) became one from V_MID's tap to VSS.
+* The first vco runs on the third reference kept the 300 kΩ tap current of the supply-gain run, scaled to
+  180 kΩ, which stepped VRING by 15.8 mV instead of about 20 mV and read G_s 3.8 % low at tt. With 140 kΩ
+  the step is 20.2 mV, and G_s agrees with the earlier reference within 0.1 %.
+* ``signoff sim --at temp=125,vdd=0.665`` is read as a sweep of temp and stops at once. Each setting needs its
+  own ``--at``, as in ``make crossings``.
 
 2.13 Noise sources and budget
 -----------------------------

@@ -107,10 +107,12 @@ The findings on the first plan are listed below.
        six, while the mismatch bench printed only the overlap.
      - B
      - The bank is sized for process, temperature and a margin for mismatch, and every device carries its own
-       threshold draw.
-     - mismatch bench at tt over eight seeds, each device drawn with 20 mV: V_REG spread from 0.25 to 0.69 V,
-       so the rows range_high_mismatch and band_overlap_mismatch are not met (listed). The cause is the
-       bias block's reference (design notes 2.12).
+       threshold draw. V_REG comes from one gate-source voltage of unit devices, and the devices that set
+       V_REG and VRING are drawn as unit arrays, since the first reference of threshold differences spread
+       V_REG from 0.25 to 0.69 V under the draws (design notes 2.12).
+     - mismatch bench at tt over eight seeds, each device drawn with 20 mV: f_low 4.27 GHz, f_high 8.59 GHz,
+       least overlap 7.79 % (commit a64f90b), rows range_low_mismatch, range_high_mismatch and
+       band_overlap_mismatch.
 
 2 Cases on the revised plan
 ===========================
@@ -140,7 +142,7 @@ The cases found by reading the revised plan are listed below.
      - B
      - The vco bench takes V_REG and IB_OTA from terlok_bias. V_REG measured 0.5475 to 0.5494 V over the three
        corners in the startup bench.
-     - vco bench. Mismatch on the bias devices waits for the mismatch bench (listed).
+     - vco bench. Mismatch on the bias devices: mismatch bench (finding R12).
    * - S3
      - No bench started the bias from EN, and a slowly settling V_REG during the first count window would make
        the band search end about 20 % fast.
