@@ -15,9 +15,9 @@ if {[llength $argv] != 1 || [lindex $argv 0] ni {model loop fits}} {
 }
 set mode [lindex $argv 0]
 
-# The model bench runs up to four ngspice side by side; the fits of the loop
-# bench run one at a time.
-set slots [expr {$mode eq "model" ? 4 : 1}]
+# Up to four ngspice side by side. After its fits the loop bench is one
+# chain of runs, each starting from the last.
+set slots 4
 
 # ----------------------------------------------------------------------------
 # Fits at this corner

@@ -134,7 +134,8 @@ bench, commit 82eebb8, against 20.3, 26.7 and 19.8 ns before).
 1.5 Loop bench
 --------------
 
-The loop bench (``tclsh bench/pll.tcl loop``) measures the block fits of its own corner first. The preset band
+The loop bench (``tclsh bench/pll.tcl loop``) measures the block fits of its own corner first, four at a time
+as in the model bench (section 1.8). After the fits its runs form one chain, each starting from the last. The preset band
 is the one that the controller's binary search leaves when it is replayed on the fitted frequency at V_MID, and VC
 comes from the fitted curve of that band. Bias, regulator, ring and buffers are then settled alone at that preset
 for 12 ns. Three fitted points can leave ln f about 1 % off between them (0.95 % at tt), so the settled point
