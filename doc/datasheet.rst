@@ -410,17 +410,17 @@ and area estimate", gives the reasons for both densities. The totals are listed 
 ==============================  ==============
 Quantity                        Value
 ==============================  ==============
-Capacitors in the schematics    248.4 pF
-Wire loads at 1×                39.5 fF
-Device fins                     6,446
-Capacitor area                  0.124 mm²
-Device area                     97 µm²
-Analog cells                    0.124 mm²
+Capacitors in the schematics    242.5 pF
+Wire loads at 1×                38.1 fF
+Device fins                     6,058
+Capacitor area                  0.121 mm²
+Device area                     91 µm²
+Analog cells                    0.121 mm²
 Controller (routed core)        472 µm²
 ==============================  ==============
 
-The capacitors take nearly all of the area. The V_RST and VRING decoupling capacitors (100 pF each) take 80.5 %
-of the capacitor total, and the V_REG and V_MID capacitors (20 and 10 pF) a further 12.1 %. MOS capacitors under
+The capacitors take nearly all of the area. The V_RST and VRING decoupling capacitors (100 pF each) take 82.4 %
+of the capacitor total, and the V_REG and V_MID capacitors (20 and 10 pF) a further 12.3 %. MOS capacitors under
 the routing could hold these at a higher density, which the estimate does not assume.
 
 9 Plots
@@ -467,7 +467,7 @@ Integrated jitter               3.07 ps, estimate                    357 fs
 Integration range               10 kHz to 125 MHz                    1 kHz to 80 MHz
 Reference spur                  −40.4 dBc tt, −39.3 dBc ss_hot       −71 dBc
 Power                           0.994 mW, analog core                4.6 mW
-Area                            0.124 mm², analog cells, estimate    0.047 mm²
+Area                            0.121 mm², analog cells, estimate    0.047 mm²
 FOM_JIT                         −230.3 dB                            −242.3 dB
 ==============================  ===================================  ===========================
 
