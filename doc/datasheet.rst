@@ -294,15 +294,8 @@ The logic fault's figure is from run D. The others come from ``signoff sim`` of 
 
 The rows that are not met and the items of the pending list are given below with their best figures.
 
-* The three mismatch rows are not met. The mismatch bench of run D draws 20 mV of threshold offset on every device of the
-  bias, regulator, ring, clock buffer and prescaler for eight fixed seeds at tt. Seed 5 ran the ring so slowly
-  that its bands could not be measured, so the bench prints no figure. Over the seven measured draws the least
-  overlap is 6.69 % and the highest f_low is 4.82 GHz, both inside their limits, but the top band of seeds 2, 3,
-  4 and 7 reaches only 4.29, 4.32, 3.44 and 3.31 GHz. The cause is the bias block's reference, a sum of
-  threshold differences that the feedback divider multiplies by 2.15, so V_REG spreads from about 0.25 to
-  0.69 V. A reference built on one device's gate-source voltage met the three rows in a scratch copy, but it
-  raised the supply sensitivity at ss_hot to 0.180 %/% and has not been run at every corner.
-* At ss with −40 C the detector gain falls to 0.33 mV/ps (0.56 to 0.59 mV/ps at the corners), because I_PD
+* At ss with −40 C, measured on the circuits before the present V_REG reference, the detector gain falls to
+  0.33 mV/ps (0.56 to 0.59 mV/ps at the corners), because I_PD
   comes from the bias block's beta multiplier, whose current rises with temperature. The loop locks with REF
   849 ps after DIV, 5 ps past the end of LKW there, so the lock flag never rises in the model and the controller
   ends in CAL_FAIL. The forty-cycle lock error there is 1.09 ps against 1 ps (section 7.2).
@@ -393,11 +386,26 @@ as section 6.5 describes.
 7.3 Mismatch
 ------------
 
-Threshold mismatch moves the band range through V_REG rather than through the ring. Drawn one group at a time
-in scratch decks (seeds 2, 4 and 5), the regulator's own draw moved VRING by 3 to 13 mV and the ring's draw by less than 1 mV, while
-the bias block alone reproduced the whole shift. The mismatch rows therefore depend on the bias block's
-reference, as section 6.5 describes, and the ring and band bank hold their overlap of at least 6.69 % in every
-draw that could be measured.
+Threshold mismatch moves the band range mostly through V_REG rather than through the ring. Drawn one group at a
+time in scratch decks of the first reference, the regulator's own draw moved VRING by 3 to 13 mV and the ring's
+draw by less than 1 mV, while the bias block alone reproduced the whole shift, because that reference summed
+threshold differences. The present reference takes V_REG from the gate-source voltage of six unit devices, and
+the devices that set V_REG and VRING are drawn as unit arrays, so the draws average. Over the eight draws of the
+mismatch bench VRING lies between 0.526 and 0.613 V, against 0.316 to 0.652 V with the first reference. The
+worst draws are listed below (mismatch bench by ``signoff sim`` at commit a64f90b, schematic).
+
+=====================  ===================  ============  ======
+Row                    Limit                Worst draw    Seed
+=====================  ===================  ============  ======
+range_low_mismatch     ≤ 5.0 GHz            4.27 GHz      5
+range_high_mismatch    ≥ 6.5 GHz            8.59 GHz      2
+band_overlap_mismatch  ≥ 2 %                7.79 %        5
+=====================  ===================  ============  ======
+
+The price of a reference built on one gate-source voltage is its spread over process and temperature where
+the two do not cancel. At the three sign-off corners V_REG stays within 0.5 mV of the first reference, but at
+ss with −40 C it is 0.594 V and at ff with 125 C and 0.665 V it is 0.501 V (scratch deck). The startup and vco
+benches meet their rows at both crossings (``signoff sim``, commit 699f668).
 
 8 Capacitors and area
 =====================
