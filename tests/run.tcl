@@ -80,6 +80,15 @@ proc check::fails {name script {pattern *}} {
     }
 }
 
+# Text of an input under tests/cases
+proc check::read_case {name} {
+    variable cases
+    set in [open [file join $cases $name]]
+    set text [read $in]
+    close $in
+    return $text
+}
+
 # Test files
 set files [lsort [glob -nocomplain -directory [file join $check::root tests unit] *.test.tcl]]
 foreach path $files {

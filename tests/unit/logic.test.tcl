@@ -4,27 +4,20 @@
 
 source [file join $check::root bench lib logic.tcl]
 
-proc read_case {name} {
-    set in [open [file join $check::cases $name]]
-    set text [read $in]
-    close $in
-    return $text
-}
-
 # ----------------------------------------------------------------------------
 # Testbench summary
 # ----------------------------------------------------------------------------
 
 check::equal "summary of a bench with one failing case" \
-    {logic::summary [read_case logic_summary_good.txt]} {failures 2 cases 3 failed 1}
+    {logic::summary [check::read_case logic_summary_good.txt]} {failures 2 cases 3 failed 1}
 check::fails "summary without its closing lines" \
-    {logic::summary [read_case logic_summary_truncated.txt]} "no \"failures = N\"*"
+    {logic::summary [check::read_case logic_summary_truncated.txt]} "no \"failures = N\"*"
 check::fails "summary with a garbled count" \
-    {logic::summary [read_case logic_summary_garbled.txt]} "*not a count*"
+    {logic::summary [check::read_case logic_summary_garbled.txt]} "*not a count*"
 check::fails "summary counting more cases than it prints" \
-    {logic::summary [read_case logic_summary_short.txt]} "*2 cases but prints 1*"
+    {logic::summary [check::read_case logic_summary_short.txt]} "*2 cases but prints 1*"
 check::fails "summary with a failing case and no failed check" \
-    {logic::summary [read_case logic_summary_hidden.txt]} "*1 failing cases against 0*"
+    {logic::summary [check::read_case logic_summary_hidden.txt]} "*1 failing cases against 0*"
 check::fails "summary of an empty output" {logic::summary {}}
 check::fails "summary holding its count twice" \
     {logic::summary "case a: pass\nfailures = 0\ncases = 1\nfailures = 0\n"} "*2 times*"
