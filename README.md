@@ -187,8 +187,9 @@ run at tt (`lock_tt_full.png`) and the settling and transistor runs of the loop 
 ## 4 Setting up
 
 The machine needs ngspice 45 with the OSDI BSIM-CMG model, xschem, OpenVAF, Verilator, Icarus Verilog, a C++
-compiler, Tcl 8.6, GNU make, Python 3 (standard library only, for the noise budget), the ASAP7 kit under
-`$PDK_ROOT`, and the sign-off command `signoff`, which the project needs and does not ship. `.ci/run` installs
+compiler, Tcl 8.6 with tcllib, GNU make, Python 3 (standard library only, for the noise budget), the ASAP7 kit
+under `$PDK_ROOT`, Yosys and OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME` (by default
+`/opt/orfs/flow`, for the controller's flow bench), and the sign-off command `signoff`, which the project needs and does not ship. `.ci/run` installs
 the Debian packages among them when they are missing. The main job
 builds the netlists, the Verilog-A models and the co-simulated controller and runs the sign-off:
 
@@ -211,9 +212,12 @@ forty reference cycles with every cell on transistors at the three corners and b
 of CPU a case) and writes `doc/lock_full.rst`. `make crossings` runs each block's shortest bench at the corner
 crossings and writes `doc/crossings.rst`. `make wire-report` runs the vco, loop and supply benches at the three
 corners with every wire load doubled and writes `doc/wire_report.rst`, with the runs at one times the loads taken
-from its own runs or, with `-baseline`, from the bench logs of a whole sign-off run. `make logic`, `make reset` and `make logic-lint` run the controller's benches,
-its lint and a latch check by hand. `make flow` runs the controller through the stock flow in `build/flow` (about 8 minutes),
-and `make flow-plot` draws the routed controller into `doc/plots/routed_ctrl.png`.
+from its own runs or, with `-baseline`, from the bench logs of a whole sign-off run.
+
+`make logic`, `make reset` and `make logic-lint` run the controller's benches, its lint and a latch check by
+hand. `make flow` runs the controller through the stock flow in `build/flow` (about 8 minutes), and `make
+flow-plot` draws the routed controller into `doc/plots/routed_ctrl.png`. `make area` writes the capacitor total
+and area estimate into `doc/area.rst`. The flow's `make lvs` fails as installed and is not used.
 
 ## 5 Layout of the repository
 
