@@ -298,12 +298,14 @@ model's step response at N = 24. The detector's σ_t, one independent sample a r
 2σ_t²/f_REF and reaches the output through ``|H|²``. The sum is integrated from 10 kHz to 125 MHz. The step
 response is taken to reach 1 right after its last sample, because a loop with no static phase error does.
 
-At tt the estimate is 3.07 ps from 10 kHz to 125 MHz (model bench of the sign-off run of commit 6d77917), of
-which VRING noise through G_s gives 2.73 ps, the ring's own white noise 1.18 ps and its flicker 0.36 ps, and the
-detector 0.65 ps, root-sum-square. It is 2.61 ps at ff_cold. The free-running ring with its supply noise has
-L(1 MHz) = −62.5 dBc/Hz and a figure of merit of −144.6 dBc/Hz at 0.21 mW. Before the filters of sections 1.1,
-1.3 and 1.4 the same estimate was 25.1 ps. The stretch row's 3 ps is missed by 0.07 ps, and VRING's noise, now
-mostly the regulator's own devices and its filter resistor above the loop bandwidth, is where the rest lies.
+At tt the estimate is 2.38 ps from 10 kHz to 125 MHz (model bench of sign-off run E, commit d9164f4), of which
+VRING noise through G_s gives 1.97 ps, the ring's own white noise 1.14 ps and its flicker 0.34 ps, and the
+detector 0.59 ps, root-sum-square. It is 2.91 ps at ss_hot and 2.05 ps at ff_cold. The free-running ring with its
+supply noise has L(1 MHz) = −69.9 dBc/Hz and a figure of merit of −151.9 dBc/Hz at 0.23 mW. Before the filters
+of sections 1.1, 1.3 and 1.4 the same estimate was 25.1 ps, and with the filters and the first V_REG reference
+3.07 ps (run D, commit 6d77917). The third reference lowered VRING's share from 2.73 to 1.97 ps, so the stretch
+row's 3 ps is met. VRING's noise, mostly the regulator's own devices and its filter resistor above the loop
+bandwidth, is still the largest part.
 
 The reference clock's own noise is not part of the IP and is left out. The detector's V_RST part is mostly
 flicker integrated from 1 kHz, and treating it as white spreads its low-frequency power over the whole Nyquist
@@ -901,9 +903,10 @@ still pass, and the flow completes, so the catch is not a crash.
 ``circuit_filter_unit`` writes terlok_ldo's filter capacitor CF as 2 fF instead of 2 pF, a unit slip. The pole
 with the 160 kΩ RF moves from 0.5 MHz to 0.5 GHz, above the 125 MHz end of the jitter band, so the bias core's
 noise on V_REG reaches the regulator's input and VRING without a filter (section 1.4). Row jitter catches it.
-The model bench at tt estimates 25.87 ps, of which VRING through G_s gives 25.83 ps, against 3.07 ps without
-the patch (schematic, commit 1ae64f5). Every other model row is still met, since a capacitor does not move the
-DC level at the regulator's input.
+With the first V_REG reference the model bench at tt estimated 25.87 ps, of which VRING through G_s gave
+25.83 ps, against 3.07 ps without the patch (schematic, commit 1ae64f5). With the present reference it estimates
+11.35 ps against 2.38 ps (``signoff sim`` on a patched copy of the integration tree that became commit d9164f4).
+Every other model row is still met, since a capacitor does not move the DC level at the regulator's input.
 
 3.4 Detector precharge source
 -----------------------------

@@ -41,9 +41,9 @@ The findings on the first plan are listed below.
      - Low G_c and a fixed VRING remove the filter and detector terms from the budget. On the schematic the
        bias core's noise on VRING (136 nV/√Hz) and on the detector sink undid that (25.1 ps), so the
        regulator's reference, V_RST's reference and the sink's gate are now filtered.
-     - model bench at tt, noise budget from the ISF and ``.noise``: 3.07 ps estimated against 4 ps (VRING
-       2.73, ring 1.18 and 0.36, detector 0.65 ps), row jitter; the 3 ps stretch row is missed by 0.07 ps.
-       Planted fault circuit_filter_unit (CF at 2 fF) raises the estimate to 25.87 ps, a miss of row jitter.
+     - model bench at tt, noise budget from the ISF and ``.noise``: 2.38 ps estimated against 4 ps (VRING
+       1.97, ring 1.14 and 0.34, detector 0.59 ps, sign-off run E), rows jitter and jitter_stretch. Planted
+       fault circuit_filter_unit (CF at 2 fF) raises the estimate to 11.35 ps, a miss of row jitter.
    * - R4
      - A 470-device loop over 264 ns needed 49 to 78 minutes of CPU.
      - B
