@@ -905,7 +905,8 @@ with the 160 kΩ RF moves from 0.5 MHz to 0.5 GHz, above the 125 MHz end of the 
 noise on V_REG reaches the regulator's input and VRING without a filter (section 1.4). Row jitter catches it.
 With the first V_REG reference the model bench at tt estimated 25.87 ps, of which VRING through G_s gave
 25.83 ps, against 3.07 ps without the patch (schematic, commit 1ae64f5). With the present reference it estimates
-11.35 ps against 2.38 ps (``signoff sim`` on a patched copy of the integration tree that became commit d9164f4).
+11.35 ps against 2.38 ps (``signoff sim`` on a patched copy of a tree with the present reference and the
+same netlists as commit d9164f4).
 Every other model row is still met, since a capacitor does not move the DC level at the regulator's input.
 
 3.4 Detector precharge source
