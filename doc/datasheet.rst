@@ -299,8 +299,6 @@ The rows that are not met and the items of the pending list are given below with
   comes from the bias block's beta multiplier, whose current rises with temperature. The loop locks with REF
   849 ps after DIV, 5 ps past the end of LKW there, so the lock flag never rises in the model and the controller
   ends in CAL_FAIL. The forty-cycle lock error there is 1.09 ps against 1 ps (section 7.2).
-* The core's operating point with LOOP_EN low fails at N = 24 at ss with −40 C and at both crossings of the
-  passives against the process. N = 20 and 26 converge there.
 * At twice the wire loads the model's agreement with the transistor run is 21.6 % at ss_hot and 20.4 % at
   ff_cold, past its 20 % limit, and the supply bench at ff_cold gave no figure (section 7.1).
 * The two-run loop bench took 3700 to 4142 s of CPU a corner in run D, so CI exceeds its aim of 30 minutes.
@@ -361,10 +359,14 @@ late at 6 and 6.5 GHz, which lengthens LKW to 940 ps and still meets every switc
 --------------------
 
 Each block's shortest bench ran once at the four crossings of section 4 (``make crossings``, report "TERLOK
-corner crossings", commit 5ee6063, schematic). The circuits of that commit lack only the noise filters of the
-bias block, the regulator and the detector. Of the 36 runs, 33 met every row. The band range and overlap hold
-at every crossing, with a least overlap of 7.96 % at ff with 125 C and 0.665 V and a top band of 7.23 GHz at
-ss_hot with the passives at ×0.85. The three failures are the core operating point of section 6.5.
+corner crossings", commit 5ee6063, schematic). The circuits of that commit lack the noise filters of the
+bias block, the regulator and the detector, and they hold the first V_REG reference. Of the 36 runs, 33 met
+every row. The band range and overlap hold at every crossing, with a least overlap of 7.96 % at ff with 125 C
+and 0.665 V and a top band of 7.23 GHz at ss_hot with the passives at ×0.85. The three failures were the core
+operating point at N = 24 at ss with −40 C and at both passive crossings. With the present reference the coreop
+bench converges at N = 20, 24 and 26 at all four crossings, and the startup and vco benches meet their rows at
+the two temperature crossings (``signoff sim``, circuits of commit d9164f4). The other benches were not rerun
+at the crossings on the present reference.
 
 The loop also ran forty reference cycles with every cell on transistors at the three corners and the two
 temperature crossings (``make lock-full``, report "Forty-cycle lock on transistors", commits 894e043 and

@@ -639,8 +639,9 @@ part of the IP).
   gmin, and leaving S_P or S_I free did not help. A 100 MΩ shunt with a larger gmin converged, but leaks 6 nA
   from every node, which would move the 1 pF filter nodes by about 1 mV over a run, and skipping the operating
   point leaves the bias without a start. The idle state of the switch timing and the reset state of the divider
-  (sections 1.2 and 1.6) closed it at the three corners. The coreop bench still fails at N = 24 at three of
-  the four crossings (section 1.6).
+  (sections 1.2 and 1.6) closed it at the three corners. The coreop bench still failed at N = 24 at three of
+  the four crossings (section 1.6) until the third V_REG reference. With it the bench converges at N = 20, 24
+  and 26 at all four crossings (``signoff sim``, circuits of commit d9164f4).
 * At ff_cold the loop locks (0.527 ps over the last eight cycles) but the offset first moves 24 ps further from
   lock over four cycles (512.9 to 537.3 ps), so the preset control voltage is off at that corner, as it was at tt
   before the settled start. The cause was the early S_P of the next item.

@@ -179,8 +179,8 @@ ff at 125 C and 0.665 V). The findings and what now covers them are listed below
        state 5. The loop deck presets only V_RST, VC, VI and the settled bias and oscillator nodes, CK among
        them, because the ring has no DC state of its own.
      - coreop bench at N = 20, 24 and 26 with no preset on S_R, S_P, S_I or VP: converges at tt, ss_hot,
-       ff_cold and at ff with 125 C and 0.665 V (row core_operating_point), and fails at N = 24 at ss with
-       −40 C and at both passive crossings (make crossings, listed). divider bench operating point without a
+       ff_cold and at ff with 125 C and 0.665 V (row core_operating_point), and, with the present V_REG
+       reference, at all four crossings (signoff sim, circuits of commit d9164f4). divider bench operating point without a
        shunt (row divider_reset_state). loop bench at the three corners.
        Planted fault circuit_precharge_source (NPRE's source on VDD) leaves VP at VDD, a miss of row
        core_operating_point at the three corners.
