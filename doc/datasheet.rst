@@ -148,7 +148,7 @@ The reference's own phase noise is not part of the IP and is left out of the jit
 ----------------------------
 
 After rst_n rises the controller raises EN and waits 32 REF cycles (128 ns) for the bias and the regulators.
-VRING settles within 1 % in 21.6, 32.1 and 20.1 ns at tt, ss_hot and ff_cold (startup bench, run D, schematic).
+VRING settles within 1 % in 19.2, 30.7 and 16.2 ns at tt, ss_hot and ff_cold (startup bench, run E, schematic).
 During the search HOLD ties VC and VI to V_MID (0.36 V) and the loop is open.
 
 The search starts at band 8 and decides one band bit in each of four steps, the most significant first. Each
@@ -163,8 +163,8 @@ fast, to measure band 0. A final count outside COUNT_LOW to COUNT_HIGH raises ca
 The loop closes when HOLD falls and LOOP_EN rises at one REF edge. The divider is released on the next falling
 REF edge, so the first DIV edge leads REF by about 0.7 ns, close to the lock offset. Lock is declared after 48
 consecutive REF edges inside LKW. A lock not reached within 256 REF cycles restarts the search once, and a second
-timeout raises cal_fail. In lock DIV leads REF by 497, 521 and 392 ps at tt, ss_hot and ff_cold (loop bench,
-run D, settling run), and LKW ends 340, 326 and 441 ps after that point.
+timeout raises cal_fail. In lock DIV leads REF by 396, 523 and 394 ps at tt, ss_hot and ff_cold (loop bench,
+run E, settling run), and LKW ends 441, 324 and 438 ps after that point.
 
 5.3 Monitor and loss of lock
 ----------------------------
@@ -180,8 +180,8 @@ until a 1 is written to STATUS bit 1.
 6.1 Runs
 --------
 
-Unless a figure names another run, it comes from sign-off run D, the whole sign-off of commit 6d77917 on a clean
-clone. It ended SIGNOFF OPEN, which means that every failed item is on the pending list. Three kinds of source
+Unless a figure names another run, it comes from sign-off run E, the whole sign-off of commit d9164f4 on a clean
+clone. It ended @VERDICT@. Three kinds of source
 are named in the tables below. A schematic figure is a transistor simulation of the cell netlists with wire
 loads. A model figure comes from the behavioural loop in ngspice, fitted at its corner to block simulations of the
 same run, with the controller co-simulated through Verilator. An estimate is computed from simulated
@@ -203,32 +203,32 @@ at that corner, and a blank cell means that the row is not run there.
 =====================  ===================  ============  =======  ========  =================================
 Row                    Limit                tt            ss_hot   ff_cold   Run and source
 =====================  ===================  ============  =======  ========  =================================
-range_low              ≤ 5.0 GHz            3.82          3.06     4.64      vco, schematic
-range_high             ≥ 6.5 GHz            9.16          7.28     11.40     vco, schematic
-band_overlap           ≥ 2 %                10.83         10.19    10.71     vco, schematic
-band_overlap_mismatch  ≥ 2 % at tt          not met                          mismatch, schematic, see 6.5
-range_low_mismatch     ≤ 5.0 GHz at tt      not met                          mismatch, schematic, see 6.5
-range_high_mismatch    ≥ 6.5 GHz at tt      not met                          mismatch, schematic, see 6.5
-supply_sensitivity     ≤ 0.2 %/% at ss_hot  (0.0155)      0.064    (0.0101)  supply, schematic
-lock_start             ≥ 30 ps              51.30         67.29    49.56     loop settling run, schematic and model
-lock_tt                ≤ 1 ps at tt         0.047                            loop settling run, schematic and model
-lock                   ≤ 1 ps               0.047         0.650    0.272     loop settling run, schematic and model
-power                  ≤ 20 mW at tt        0.994         (0.961)  (1.116)   loop transistor run, schematic
-reference_spur         ≤ −35 dBc at ss_hot  (−40.4)       −39.3    (−36.0)   loop transistor run, schematic
-model_agreement        ≤ 20 %               7.58          13.28    18.24     loop, model against schematic
-loop_bandwidth         ≤ 25 MHz             15.97         17.02    15.95     model
-lock_time              ≤ 3 µs               2.514         2.506    2.518     model
+range_low              ≤ 5.0 GHz            3.82          3.06     4.65      vco, schematic
+range_high             ≥ 6.5 GHz            9.16          7.28     11.41     vco, schematic
+band_overlap           ≥ 2 %                10.83         10.18    10.72     vco, schematic
+band_overlap_mismatch  ≥ 2 % at tt          7.79                             mismatch, schematic, 8 seeds
+range_low_mismatch     ≤ 5.0 GHz at tt      4.27                             mismatch, schematic, 8 seeds
+range_high_mismatch    ≥ 6.5 GHz at tt      8.59                             mismatch, schematic, 8 seeds
+supply_sensitivity     ≤ 0.2 %/% at ss_hot                0.0395             supply, schematic
+lock_start             ≥ 30 ps              50.77         67.22    49.63     loop settling run, schematic and model
+lock_tt                ≤ 1 ps at tt         0.149         (0.650)  (0.303)   loop settling run, schematic and model
+lock                   ≤ 1 ps               0.149         0.650    0.303     loop settling run, schematic and model
+power                  ≤ 20 mW at tt        1.017         (0.968)  (1.134)   loop transistor run, schematic
+reference_spur         ≤ −35 dBc at ss_hot  (−40.7)       −39.2    (−36.1)   loop transistor run, schematic
+model_agreement        ≤ 20 %               10.94         13.68    17.86     loop, model against schematic
+loop_bandwidth         ≤ 25 MHz             15.97         16.97    15.92     model
+lock_time              ≤ 3 µs               2.514         2.554    2.518     model
 monitor_count          ≤ 1 count            0             0        0         model
 monitor_quiet          0 flags              0             0        0         model
 loss_of_lock           ≤ 2 windows          1             1        1         model
-jitter                 ≤ 4 ps at tt         3.07          (3.24)   (2.61)    model, estimate
-jitter_stretch         ≤ 3 ps at tt         3.07                             model, estimate (stretch, missed)
+jitter                 ≤ 4 ps at tt         2.38          (2.91)   (2.05)    model, estimate
+jitter_stretch         ≤ 3 ps at tt         2.38          (2.91)   (2.05)    model, estimate (stretch)
 logic_bench            0 checks             0                                logic, Verilator, RTL
 logic_cases            ≥ 10 cases           20                               logic, Verilator, RTL
 logic_reset            0 outputs            0                                reset, Icarus, RTL
-logic_setup            ≥ 0 ns               0.448                            flow, routed, see below
-logic_hold             ≥ 0 ns               0.020                            flow, routed, see below
-logic_route            0 violations         0                                flow, routed, see below
+logic_setup            ≥ 0 ns               0.448                            flow, routed, OpenRCX
+logic_hold             ≥ 0 ns               0.020                            flow, routed, OpenRCX
+logic_route            0 violations         0                                flow, detailed router
 =====================  ===================  ============  =======  ========  =================================
 
 The flow rows come from the flow bench by ``signoff sim`` at commit d22e026. The controller is placed and
@@ -237,20 +237,19 @@ corner to a timing session, with a 5 % derate. The worst setup slack is 0.448 ns
 at the fast one), and the worst hold slack is 0.020 ns at the fast corner (0.055 ns at the slow one). REF is
 constrained at 4 ns and DIV at 1.75 ns, the period of the fastest band at ff_cold (11.40 GHz) divided by 20.
 
-The supply row is judged at ss_hot alone, so run D has no supply run at tt or ff_cold. The figures in parentheses
-there come from the supply bench by ``signoff sim`` at commit 774ba63, whose circuits lack only the noise
-filters of the bias block, the regulator and the detector. Power and spur are
+The supply row is judged at ss_hot alone, and the supply bench was not run at tt or ff_cold on the present
+circuits. Power and spur are
 taken over the last four cycles of the transistor run. The spur is fitted from the CLK_OUT edge times together
 with a quadratic edge grid, so that the slow settling of the loop is not read as a spur.
 
 The jitter is an estimate at N = 24, integrated from 10 kHz to 125 MHz. At tt it splits into VRING noise through
-the ring's supply gain (2.73 ps), the ring's own white noise (1.18 ps) and flicker (0.36 ps), and the detector
-(0.65 ps), added as root-sum-square. The stretch row misses its 3 ps by 0.07 ps and gates nothing.
+the ring's supply gain (1.97 ps), the ring's own white noise (1.14 ps) and flicker (0.34 ps), and the
+detector (0.59 ps), added as root-sum-square. The stretch row's 3 ps is met.
 
 6.3 Project rows
 ----------------
 
-The project adds the rows below, which guard the design's own assumptions. All are met in run D.
+The project adds the rows below, which guard the design's own assumptions. All are met in run E.
 
 =========================  =============  ======  ======  =======  ===============================
 Row                        Limit          tt      ss_hot  ff_cold  Run and source
@@ -263,12 +262,12 @@ lock_window_covers_offset  ≥ 650 ps       722.5   704.8   734.7    swctl, sche
 divider_recovery           ≤ 12 cycles    11      11      11       divider, schematic
 divider_ratio              1              1       1       1        divider, schematic
 divider_reset_state        1              1       1       1        divider, schematic
-startup_settle             ≤ 64 ns        21.58   32.10   20.14    startup, schematic
+startup_settle             ≤ 64 ns        19.18   30.74   16.20    startup, schematic
 hold_ring_quiet            ≤ 1 mV         0.001   0.001   0.002    vmid, schematic
-hold_mid_settle            ≤ 16 ns        1.39    7.41    2.76     vmid, schematic
+hold_mid_settle            ≤ 16 ns        1.40    7.45    2.72     vmid, schematic
 first_correction           1              1       1       1        loop transistor run, schematic
 divider_count              1              1       1       1        loop transistor run, schematic
-settle_time                ≤ 3 µs         2.486   2.506   2.486    model
+settle_time                ≤ 3 µs         2.538   2.562   2.502    model
 =========================  =============  ======  ======  =======  ===============================
 
 6.4 Faults
@@ -301,7 +300,8 @@ The rows that are not met and the items of the pending list are given below with
   ends in CAL_FAIL. The forty-cycle lock error there is 1.09 ps against 1 ps (section 7.2).
 * At twice the wire loads the model's agreement with the transistor run is 21.6 % at ss_hot and 20.4 % at
   ff_cold, past its 20 % limit, and the supply bench at ff_cold gave no figure (section 7.1).
-* The two-run loop bench took 3700 to 4142 s of CPU a corner in run D, so CI exceeds its aim of 30 minutes.
+* The two-run loop bench took 3660 to 4155 s a corner in run E (summed analysis time), so CI exceeds its aim of
+  30 minutes.
 
 7 Margins
 =========
@@ -311,8 +311,10 @@ The rows that are not met and the items of the pending list are given below with
 
 The vco, loop and supply benches were run at the three corners with every wire load doubled (``make
 wire-report``, report "Margins at doubled wire loads", schematic). The figures at one and two times the loads
-are listed below. The runs at one times are those of run D. The vco and supply runs at two times were made on
-the same circuits, and the loop runs at two times at commit 1ae64f5, whose circuits equal run D's. The supply
+are listed below. They were made before the present V_REG reference, which moves V_REG by less than 0.5 mV at
+the three corners. The runs at one times are those of sign-off run D (commit 6d77917). The vco and supply runs at
+two times were made on the same circuits, and the loop runs at two times at commit 1ae64f5, whose circuits equal
+run D's. The supply
 bench at tt ran at two times only, and at ff_cold with two times it stopped on a time step too small and gave
 no figure.
 
@@ -463,7 +465,7 @@ the routing could hold these at a higher density, which the estimate does not as
 
 TERLOK follows the SLF PLL with fast phase-error correction of "Low-Jitter and Low-Spur Ring-Oscillator-Based
 Phase-Locked Loops", Chapter 3. The published figures of Table 3-I (section 3.6) are measured silicon in 65 nm
-CMOS. TERLOK's are simulations of a pre-layout design, from run D unless marked. Both are listed below.
+CMOS. TERLOK's are simulations of a pre-layout design, from run E unless marked. Both are listed below.
 
 ==============================  ===================================  ===========================
 Quantity                        TERLOK                               Chapter 3, Table 3-I
@@ -472,25 +474,25 @@ Source                          pre-layout simulation, ASAP7 models  measured, 6
 Output frequency                6.0 GHz (5.0 to 6.5)                 3.008 GHz
 Reference                       250 MHz                              47 MHz
 N                               24 (20 to 26)                        64
-L(1 MHz), in lock               −95.3 dBc/Hz, estimate               −121.6 dBc/Hz
-Integrated jitter               3.07 ps, estimate                    357 fs
+L(1 MHz), in lock               −101.7 dBc/Hz, estimate               −121.6 dBc/Hz
+Integrated jitter               2.38 ps, estimate                    357 fs
 Integration range               10 kHz to 125 MHz                    1 kHz to 80 MHz
-Reference spur                  −40.4 dBc tt, −39.3 dBc ss_hot       −71 dBc
-Power                           0.994 mW, analog core                4.6 mW
+Reference spur                  −40.7 dBc tt, −39.2 dBc ss_hot       −71 dBc
+Power                           1.017 mW, analog core                4.6 mW
 Area                            0.121 mm², analog cells, estimate    0.047 mm²
-FOM_JIT                         −230.3 dB                            −242.3 dB
+FOM_JIT                         −232.4 dB                            −242.3 dB
 ==============================  ===================================  ===========================
 
-FOM_JIT is 10 log10(σ_t² · P / 1 mW) with σ_t in seconds, so TERLOK's is 10 log10((3.07e−12)² × 0.994) =
-−230.3 dB. The model bench prints only the free-running L(1 MHz), −62.5 dBc/Hz at tt. The locked figure is read
-at 1 MHz from the total of the budget table that the same bench writes, whose ring runs at 5.94 GHz. At the same carrier the published
-−121.6 dBc/Hz at 3.008 GHz is −115.7 dBc/Hz.
+FOM_JIT is 10 log10(σ_t² · P / 1 mW) with σ_t in seconds, so TERLOK's is 10 log10((2.38e−12)² × 1.017) =
+−232.4 dB. The model bench prints only the free-running L(1 MHz), −69.9 dBc/Hz at tt. The locked figure is read
+at 1 MHz from the total of the budget table that the same bench writes, whose ring runs at 5.99 GHz. At the same
+carrier the published −121.6 dBc/Hz at 3.008 GHz is −115.6 dBc/Hz.
 
-TERLOK falls short of the published loop by a wide margin. Its jitter is 8.6 times larger and its FOM_JIT
-12.0 dB worse, and its spur is about 30 dB higher. The noise budget gives two causes. VRING noise reaches the
-ring through its supply gain and makes up 2.73 ps of the 3.07 ps, mostly from the regulator's own devices and
-its input filter resistor above the loop bandwidth. The ring and its regulator also draw only
-0.21 mW against the published oscillator's 4.12 mW, so the ring's own white noise (1.18 ps) alone exceeds the
-published total. The published loop runs a bandwidth above 20 MHz from a 47 MHz reference, close to half of it,
-where TERLOK's specification holds the bandwidth to 25 MHz from 250 MHz, and TERLOK runs at 16 to 17 MHz. The
-published loop therefore suppresses its oscillator's noise over a much larger share of the integration range.
+TERLOK falls short of the published loop by a wide margin. Its jitter is 6.7 times larger, its FOM_JIT 9.9 dB
+worse and its spur about 30 dB higher. The noise budget gives two causes. VRING noise reaches the ring through its
+supply gain and makes up 1.97 ps of the 2.38 ps, mostly from the regulator's own devices and its input filter
+resistor above the loop bandwidth. The ring and its regulator also draw only 0.23 mW against the published
+oscillator's 4.12 mW, so the ring's own white noise (1.14 ps) alone exceeds the published total. The
+published loop runs a bandwidth above 20 MHz from a 47 MHz reference, close to half of it, where TERLOK's
+specification holds the bandwidth to 25 MHz from 250 MHz, and TERLOK runs at 16 to 17 MHz. The published loop
+therefore suppresses its oscillator's noise over a much larger share of the integration range.
