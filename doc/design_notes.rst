@@ -599,6 +599,10 @@ The runs are the vco bench and scratch decks of the ring.
   the pipe that the job queue watches as soon as the run began. The queue then waited inside one job's
   close and saw the others end late, which a unit test with a stand-in ngspice showed as runs starting out
   of rank order. The shell now stays the parent of ngspice.
+* The unit test of the job queue's slot order failed once in a whole CI run on a loaded machine (run E), with the
+  first two runs of the case in the other order. Those two start together, so their order in the trace is a
+  race. The test now takes them as a set and checks the order only from the third run on, which is the slot
+  that the rule decides.
 * The area generator's first draft failed to load, because a brace inside a regular expression's bracket
   expression counts as a brace in a Tcl body. It is escaped now. Its unit tests hold a netlist with a known
   capacitor and fin total, a capital F read as femto, a garbled value and a missing file.

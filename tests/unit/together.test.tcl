@@ -123,7 +123,10 @@ run::together 2 [list \
     chain [list apply {{a b} {value_of $a; value_of $b}} $good $other] \
     slow  [list value_of $long] \
     last  [list value_of $good]]
-check::equal "together: a free slot goes to the earliest task" {started $trace} {good long other good}
+# The first two runs start together, so their order in the trace is a race.
+set order [started $trace]
+check::equal "together: two runs start at once" {lsort [lrange $order 0 1]} {good long}
+check::equal "together: a free slot goes to the earliest task" {lrange $order 2 end} {other good}
 
 # ----------------------------------------------------------------------------
 # Failures
