@@ -62,8 +62,11 @@ The registers are listed below.
 The figures below are simulations of the ten cells on transistors (schematic netlists with wire loads) and of the
 behavioural loop model, at the three corners of the locked limits: tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C,
 passives +15 %) and ff_cold (0.735 V, −40 C, passives −15 %). Unless a figure is marked, it comes from the
-sign-off run of `.ci/run` on a clean clone of commit 6d77917 (run D, 03:20 to 04:40 UTC, 80 minutes on eight
-cores, with other runs sharing the machine), which ended SIGNOFF OPEN with exit 0: every item passed except those on the pending list. A figure in parentheses is printed but not
+sign-off run of `.ci/run` on a clean clone of commit d9164f4 (run E, 08:04 to 09:18 UTC, 74 minutes on eight
+cores). The sign-off ended SIGNOFF PASS, with every row of the specification (39 of 39) and every fault (4 of 4)
+passed. The unit tests that follow it then had one failure, a race in a test of the job queue, so that run of
+`.ci/run` exited 1. The test was fixed at commit 29723d8, which changes no bench or circuit, and the whole
+`.ci/run` was repeated on a clean clone of it (run F, 09:20 UTC): @RUNF@ A figure in parentheses is printed but not
 judged at that corner.
 
 The loop bench uses the two-run form of the specification, because one run of forty reference cycles with every
@@ -75,25 +78,25 @@ about 40 ps. The model is started from the same point. The locked rows are liste
 
 | row | limit | tt | ss_hot | ff_cold | run and source |
 |---|---|---|---|---|---|
-| lowest frequency of any band (GHz) | ≤ 5.0 | 3.82 | 3.06 | 4.64 | vco, schematic |
-| highest frequency of any band (GHz) | ≥ 6.5 | 9.16 | 7.28 | 11.40 | vco, schematic |
-| least overlap of adjacent bands (%) | ≥ 2 | 10.83 | 10.19 | 10.71 | vco, schematic |
-| the same three, worst of eight mismatch draws (GHz, GHz, %) | ≤ 5.0, ≥ 6.5, ≥ 2 at tt | (4.82, 3.31, 6.69 over seven draws; one draw not measured) | | | mismatch, schematic; not met, listed |
-| ring frequency per 1 % of DC supply, largest of bands 0, 8, 15 (%/%) | ≤ 0.2 at ss_hot | (0.0155) | 0.064 | (0.0101) | supply, schematic (tt and ff_cold: signoff sim at 774ba63) |
-| phase error at the first comparison (ps) | ≥ 30 | 51.30 | 67.29 | 49.56 | loop, settling run |
-| spread of the REF-to-DIV offset, last 8 cycles (ps) | ≤ 1 | 0.047 | 0.650 | 0.272 | loop, settling run |
-| power in lock (mW) | ≤ 20 at tt | 0.994 | (0.961) | (1.116) | loop, transistor run, last 4 cycles |
-| reference spur (dBc) | ≤ −35 at ss_hot | (−40.4) | −39.3 | (−36.0) | loop, transistor run, last 4 cycles |
-| model against transistors, phase step (%) | ≤ 20 | 7.58 | 13.28 | 18.24 | loop, model and transistor run |
-| loop bandwidth, largest of N = 20, 24, 26 (MHz) | ≤ 25 | 15.97 | 17.02 | 15.95 | model |
-| cold start to lock flag (µs) | ≤ 3 | 2.514 | 2.506 | 2.518 | model, controller co-simulated |
+| lowest frequency of any band (GHz) | ≤ 5.0 | 3.82 | 3.06 | 4.65 | vco, schematic |
+| highest frequency of any band (GHz) | ≥ 6.5 | 9.16 | 7.28 | 11.41 | vco, schematic |
+| least overlap of adjacent bands (%) | ≥ 2 | 10.83 | 10.18 | 10.72 | vco, schematic |
+| the same three, worst of eight mismatch draws (GHz, GHz, %) | ≤ 5.0, ≥ 6.5, ≥ 2 at tt | 4.27, 8.59, 7.79 | | | mismatch, schematic |
+| ring frequency per 1 % of DC supply, largest of bands 0, 8, 15 (%/%) | ≤ 0.2 at ss_hot | | 0.039 | | supply, schematic |
+| phase error at the first comparison (ps) | ≥ 30 | 50.77 | 67.22 | 49.63 | loop, settling run |
+| spread of the REF-to-DIV offset, last 8 cycles (ps) | ≤ 1 | 0.149 | 0.650 | 0.303 | loop, settling run |
+| power in lock (mW) | ≤ 20 at tt | 1.017 | (0.968) | (1.134) | loop, transistor run, last 4 cycles |
+| reference spur (dBc) | ≤ −35 at ss_hot | (−40.7) | −39.2 | (−36.1) | loop, transistor run, last 4 cycles |
+| model against transistors, phase step (%) | ≤ 20 | 10.94 | 13.68 | 17.86 | loop, model and transistor run |
+| loop bandwidth, largest of N = 20, 24, 26 (MHz) | ≤ 25 | 15.97 | 16.97 | 15.92 | model |
+| cold start to lock flag (µs) | ≤ 3 | 2.514 | 2.554 | 2.518 | model, controller co-simulated |
 | monitor reading in lock, distance from 1,024 | ≤ 1 | 0 | 0 | 0 | model, controller co-simulated |
 | monitor flags in lock | 0 | 0 | 0 | 0 | model, controller co-simulated |
 | windows from a 1 % offset to the flag | ≤ 2 | 1 | 1 | 1 | model, controller co-simulated |
-| random jitter, 10 kHz to 125 MHz (ps) | ≤ 4 at tt (3, stretch) | 3.07 | (3.24) | (2.61) | model estimate from the ISF and .noise |
+| random jitter, 10 kHz to 125 MHz (ps) | ≤ 4 at tt (3, stretch) | 2.38 | (2.91) | (2.05) | model estimate from the ISF and .noise |
 | failed checks of the logic bench, cases run | 0, ≥ 10 | 0, 20 | | | logic, Verilator |
 | outputs unknown after reset | 0 | 0 | | | reset, Icarus |
-| worst setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.448 | | | flow, ORFS asap7 routed, OpenRCX parasitics, one corner a timing session (signoff sim at d22e026) |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.448 | | | flow, ORFS asap7 routed, OpenRCX parasitics, one corner a timing session |
 | worst hold slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.020 | | | flow, as above |
 | violations left by the detailed router | 0 | 0 | | | flow, detailed router's metrics |
 
@@ -102,16 +105,24 @@ by a quadratic edge grid together with the tones at one to three times f_REF, so
 loop is not read as a spur.
 
 The jitter is an estimate, since ngspice's devices are silent in a transient. At tt it splits into VRING noise
-through G_s 2.73 ps, the ring's own white noise 1.18 ps and flicker
-0.36 ps, and the detector 0.65 ps (root-sum-square). The free-running ring with
-its supply noise gives L(1 MHz) = −62.5 dBc/Hz and a figure of merit of −144.6 dBc/Hz. Before the
+through G_s 1.97 ps, the ring's own white noise 1.14 ps and flicker
+0.34 ps, and the detector 0.59 ps (root-sum-square). The free-running ring with
+its supply noise gives L(1 MHz) = −69.9 dBc/Hz and a figure of merit of −151.9 dBc/Hz. Before the
 regulator's reference and the detector sink's gate were filtered, the same estimate was 25.1 ps (commit
 38aeeaa).
 
 The mismatch bench draws a 20 mV threshold offset on every device of the bias, the regulator and the ring (and of
-the clock buffer and prescaler) for eight fixed seeds. V_REG then spreads from about 0.25 to 0.69 V, because its
-reference is built from threshold differences, and several draws run the ring far below 6.5 GHz. The design notes
-(section 2.12) give the cause and a second reference, measured in a scratch copy, that meets the rows.
+the clock buffer and prescaler) for eight fixed seeds. V_REG is the gate-source voltage of six unit devices, and
+the devices that set V_REG and VRING are drawn as unit arrays, so the draws average. The first reference, built
+from threshold differences, spread V_REG from about 0.25 to 0.69 V under the same draws (design notes, section
+2.12).
+
+Four planted faults, each a patch that the sign-off applies to a copy, were caught by their rows in run E: the
+lock count at 16 (logic_bench), DIV's period typed a decade short in the controller's constraints (logic_setup),
+the regulator's filter capacitor at 2 fF (jitter) and the detector's precharge source on VDD
+(core_operating_point). The datasheet (`doc/datasheet.rst`) gives the pins and registers, the operating
+conditions, every row with its run and source, the margins at doubled wire loads, the crossings and mismatch, a
+capacitor total and area estimate (`make area`, `doc/area.rst`) and a comparison with the SLF PLL of the thesis.
 
 The project's own rows, from the same run, are listed below.
 
@@ -124,32 +135,30 @@ The project's own rows, from the same run, are listed below.
 | shortest LKW over N = 20, 24, 26 (ps) | ≥ 650 | 722.5 | 704.8 | 734.7 | swctl, schematic |
 | divider recovery from 0 V or the worst state (CK2 cycles) | ≤ 12 | 11 | 11 | 11 | divider, schematic |
 | divider ratio and reset state | 1, 1 | 1, 1 | 1, 1 | 1, 1 | divider, schematic |
-| EN to VRING within 1 % (ns) | ≤ 64 | 21.58 | 32.10 | 20.14 | startup, schematic |
+| EN to VRING within 1 % (ns) | ≤ 64 | 19.18 | 30.74 | 16.20 | startup, schematic |
 | VRING excursion when HOLD closes (mV) | ≤ 1 | 0.001 | 0.001 | 0.002 | vmid, schematic |
-| V_MID settling after HOLD (ns) | ≤ 16 | 1.39 | 7.41 | 2.76 | vmid, schematic |
+| V_MID settling after HOLD (ns) | ≤ 16 | 1.40 | 7.45 | 2.72 | vmid, schematic |
 | first two corrections toward lock | 1 | 1 | 1 | 1 | loop, transistor run |
 | 24 CK cycles in every DIV cycle | 1 | 1 | 1 | 1 | loop, transistor run |
-| cold start to phase settled within 1 ps over 8 cycles (µs) | ≤ 3 | 2.486 | 2.506 | 2.486 | model |
+| cold start to phase settled within 1 ps over 8 cycles (µs) | ≤ 3 | 2.538 | 2.562 | 2.502 | model |
 
-In run D the loop bench took 3700, 4142 and 3749 s of CPU at tt, ss_hot and ff_cold, the
-model bench 1898, 2436 and 1932 s (the noise sources about 250 s of it) and the mismatch bench about
-45 minutes, most of it in draws whose ring runs near 1 GHz. The machine carried other runs at the same time, which inflates CPU time by a quarter or
-more. The two-run loop bench is about as long as the single forty-cycle run, because its fits and its settling
-run take most of its time, and it stands on the pending list with the CI time.
+In run E the loop bench took 3660, 4155 and 3680 s at tt, ss_hot and ff_cold and the
+model bench 2549, 3043 and 2573 s, as summed analysis times. Both now run their
+independent ngspice runs four at a time, so these sums also count the time a run waits for a core. After its fits
+the loop bench is one chain of runs, and it keeps CI above its 30-minute aim, which stands on the pending list.
 
 The wire-load report (`make wire-report`, `doc/wire_report.rst`) gives every margin at one and two times the
-wire loads. Doubling them lowers the top band by 2.6 % at tt and 3.0 % at ss_hot, leaving
-7.06 GHz there against 6.5 GHz, and moves the least overlap and the supply sensitivity by less than 0.2 points.
-The loop runs at twice the loads did not finish in the time the machine allowed (a loaded machine ran out of
-the loop bench's time limit), so the spur, lock and power margins at 2× are not measured, and this stands on the
-pending list. At one times the loads the least margins are the ff_cold spur (1.0 dB) and the ff_cold model
-agreement (1.8 points), both at rows that are judged elsewhere or met. At ss_hot with doubled loads the switch
-timing's counter starts two VCO cycles late at 6 and 6.5 GHz (swctl bench), which lengthens LKW but meets its
-rows; it is listed as well.
+wire loads, with the loop at twice the loads from commit 1ae64f5. Doubling them lowers the top band by 2.6 % at tt
+and 3.0 % at ss_hot, leaving 7.06 GHz there against 6.5 GHz. The loop keeps its lock error, spur and power at
+every corner (spur −39.0, −39.5 and −35.8 dBc), but the model's agreement with the transistor run moves from
+13.3 to 21.6 % at ss_hot and from 18.2 to 20.4 % at ff_cold, past its 20 % limit, and the supply bench at
+ff_cold with doubled loads gave no figure. At ss_hot with doubled loads the switch timing's counter starts two
+VCO cycles late at 6 and 6.5 GHz (swctl bench), which lengthens LKW but meets its rows. These stand on the
+pending list.
 
-The runs outside CI below were made before the noise filters of terlok_ldo, terlok_bias and terlok_pd, on the
-circuits of sign-off run C (commit 5ee6063). `make lock-full` (`doc/lock_full.rst`) ran forty reference cycles
-with every cell on transistors at the three corners and both crossings, at commits 894e043 and 3c7de3d. The loop
+The runs outside CI below were made before the noise filters of terlok_ldo, terlok_bias and terlok_pd and before
+the present V_REG reference, on the circuits of sign-off run C (commit 5ee6063), and were not repeated.
+`make lock-full` (`doc/lock_full.rst`) ran forty reference cycles with every cell on transistors at the three corners and both crossings, at commits 894e043 and 3c7de3d. The loop
 settles in every case, and the table below gives the main figures (schematic).
 
 | case | initial error (ps) | lock error (ps) | power (mW) | spur (dBc) | lock offset (ps) |
@@ -163,26 +172,26 @@ settles in every case, and the table below gives the main figures (schematic).
 At ss with −40 C the detector gain falls to 0.33 mV/ps (0.56 to 0.59 mV/ps at the corners), because the
 detector current comes from the bias block's beta-multiplier core, which rises with temperature and falls with
 the resistors. The loop then locks with REF 849 ps after DIV, 5 ps past the end of LKW at that crossing, its
-forty-cycle lock error is 1.09 ps, and in the model bench there (commit 7728f38) the lock flag never rises and
-the controller ends in CAL_FAIL. This stands on the pending list. At ff with 125 C and 0.665 V the model's
+forty-cycle lock error is 1.09 ps, and in the model bench there (commit 7728f38) the lock flag never rose and
+the controller ended in CAL_FAIL. With the present V_REG reference the model bench at ss with −40 C locks, with
+the lock flag at 2.595 µs and every model row met, although K_PD is still 0.349 mV/ps (`signoff sim`, circuits
+of commit d9164f4). The forty-cycle run there was not repeated, and the item stays on the pending list. At ff with 125 C and 0.665 V the model's
 bandwidth is 23.2 MHz and the cold start locks in 2.51 µs.
 
 `make crossings` (`doc/crossings.rst`) ran all nine block benches at ss with −40 C, at ff with 125 C and 0.665 V,
 and with the passives at −15 % at ss_hot and +15 % at ff_cold, at commit 5ee6063. Of the 36 runs, 33 met every
 row. The band range and overlap hold at every crossing (least overlap 7.96 % at ff with 125 C), and the clkbuf
-bench now converges with the passives at +15 %. The coreop bench fails its operating point at N = 24 at ss with
-−40 C and at both passive crossings, while N = 20 and 26 converge there. This is on the pending list.
-
-The datasheet (`doc/datasheet.rst`) gives the pins and registers, the operating conditions, every row with its
-run and source, the margins at doubled wire loads, the crossings and mismatch, a capacitor total and area
-estimate (`make area`, `doc/area.rst`) and a comparison with the SLF PLL of the thesis.
+bench now converges with the passives at +15 %. The coreop bench then failed its operating point at N = 24 at
+ss with −40 C and at both passive crossings. With the present V_REG reference it converges at N = 20, 24 and 26 at all
+four crossings (`signoff sim`, circuits of commit d9164f4).
 
 No figure comes from an extracted layout. The jitter figures are estimates from charge kicks and `.noise`, not a
 simulation of noise. The plots in `doc/plots/` are the band tuning curves of sign-off run A of commit a938ac7
 (`tuning.png`, drawn by `doc/plots/tuning.tcl` from the vco bench logs), the lock transient of the forty-cycle
 run at tt (`lock_tt_full.png`) and the settling and transistor runs of the loop bench at ss_hot, commit 06af616
-(`lock_ss_hot_*.png`), drawn by `doc/plots/lock.tcl`, and the phase noise by source of run D's model bench at tt
-(`phase_noise.png`, a model estimate, drawn by `doc/plots/noise.tcl` from the budget's table).
+(`lock_ss_hot_*.png`), drawn by `doc/plots/lock.tcl`, and the phase noise by source of run E's model bench at tt
+(`phase_noise.png`, a model estimate, drawn by `doc/plots/noise.tcl` from the budget's table), and the routed
+controller of the flow bench at commit d22e026 (`routed_ctrl.png`, drawn by `doc/plots/routed_ctrl.tcl`).
 
 ## 4 Setting up
 
