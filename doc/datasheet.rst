@@ -281,12 +281,13 @@ Fault                     Slip                                               Row
 ========================  =================================================  ====================  ==================
 logic_lock_count          LOCK_COUNT reset value 16 instead of 48            logic_bench           7 failed checks
 flow_div_period           DIV period typed a decade short (175 ps)           logic_setup           −0.603 ns
-circuit_filter_unit       regulator filter capacitor 2 fF instead of 2 pF    jitter                25.87 ps at tt
-circuit_precharge_source  detector precharge source on VDD, not V_RST        core_operating_point  VP 0.665–0.735 V
+circuit_filter_unit       regulator filter capacitor 2 fF instead of 2 pF    jitter                11.35 ps at tt
+circuit_precharge_source  detector precharge source on VDD, not V_RST        core_operating_point  0 at every corner
 ========================  =================================================  ====================  ==================
 
-The logic fault's figure is from run D. The others come from ``signoff sim`` of the bench in a patched copy
-(flow at commit 085f36d, model and coreop at 1ae64f5, schematic).
+Every fault was caught in run E, and the figures are the ones that its fault check printed. With the precharge
+fault VP sits at VDD (0.700, 0.665 and 0.735 V at tt, ss_hot and ff_cold) against V_RST at 0.600 V
+(``signoff sim`` on a patched copy at commit 1ae64f5).
 
 6.5 Unmet rows and open items
 -----------------------------
