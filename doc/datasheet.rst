@@ -294,11 +294,12 @@ fault VP sits at VDD (0.700, 0.665 and 0.735 V at tt, ss_hot and ff_cold) agains
 
 The rows that are not met and the items of the pending list are given below with their best figures.
 
-* At ss with −40 C, measured on the circuits before the present V_REG reference, the detector gain falls to
-  0.33 mV/ps (0.56 to 0.59 mV/ps at the corners), because I_PD
-  comes from the bias block's beta multiplier, whose current rises with temperature. The loop locks with REF
-  849 ps after DIV, 5 ps past the end of LKW there, so the lock flag never rises in the model and the controller
-  ends in CAL_FAIL. The forty-cycle lock error there is 1.09 ps against 1 ps (section 7.2).
+* At ss with −40 C the detector gain falls to 0.349 mV/ps (0.56 to 0.59 mV/ps at the corners), because I_PD
+  comes from the bias block's beta multiplier, whose current rises with temperature. With the present V_REG
+  reference the model bench there locks, with the lock flag at 2.595 µs and every model row met (``signoff
+  sim``, circuits of commit d9164f4). The forty-cycle transistor run there was made only on the earlier
+  circuits, where it locked with REF 849 ps after DIV, 5 ps past the end of LKW, and a lock error of 1.09 ps
+  against 1 ps (section 7.2). It has not been repeated.
 * At twice the wire loads the model's agreement with the transistor run is 21.6 % at ss_hot and 20.4 % at
   ff_cold, past its 20 % limit, and the supply bench at ff_cold gave no figure (section 7.1).
 * The two-run loop bench took 3660 to 4155 s a corner in run E (summed analysis time), so CI exceeds its aim of
