@@ -66,9 +66,8 @@ sign-off run of `.ci/run` on a clean clone of commit d9164f4 (run E, 08:04 to 09
 cores). The sign-off ended SIGNOFF PASS, with every row of the specification (39 of 39) and every fault (4 of 4)
 passed. The unit tests that follow it then had one failure, a race in a test of the job queue, so that run of
 `.ci/run` exited 1. The test was fixed at commit 29723d8, which changes no bench or circuit, and the whole
-`.ci/run` was repeated on a clean clone of it (run F, 09:20 UTC). Run F passed every row
-of the specification (39 of 39) and was running its fault checks when this section was written, so its verdict
-is not recorded here. A figure in parentheses is
+`.ci/run` was repeated on a clean clone of it (run F, 09:20 to 10:49 UTC). Run F ended
+SIGNOFF PASS (spec 39 of 39, faults 4 of 4) and its unit tests passed (589 passed, 0 failed). A figure in parentheses is
 printed but not judged at that corner.
 
 The loop bench uses the two-run form of the specification, because one run of forty reference cycles with every
