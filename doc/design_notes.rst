@@ -603,6 +603,9 @@ The runs are the vco bench and scratch decks of the ring.
   first two runs of the case in the other order. Those two start together, so their order in the trace is a
   race. The test now takes them as a set and checks the order only from the third run on, which is the slot
   that the rule decides.
+* The supply bench at ff_cold with the wire loads doubled stopped on a time step too small even with the
+  100 MΩ shunt (commit 1ae64f5), and the loop at doubled loads missed the model agreement at ss_hot (21.6 %) and
+  ff_cold (20.4 %). Neither is fixed or analysed yet, and both stand on the pending list.
 * The area generator's first draft failed to load, because a brace inside a regular expression's bracket
   expression counts as a brace in a Tcl body. It is escaped now. Its unit tests hold a netlist with a known
   capacitor and fin total, a capital F read as femto, a garbled value and a missing file.
