@@ -91,9 +91,10 @@ flow-plot:
 # Long runs outside CI, their results recorded in doc/
 # ----------------------------------------------------------------------------
 
-# Shortest block benches at the corner crossings, into doc/crossings.rst
+# Shortest block benches, the supply bench and the model at the corner
+# crossings, into doc/crossings.rst
 crossings: build
-	tclsh bench/crossings.tcl -jobs $(JOBS) startup vco clkbuf vmid pd pdbias swctl divider coreop
+	tclsh bench/crossings.tcl -jobs $(JOBS) startup vco supply clkbuf vmid pd pdbias swctl divider coreop model
 
 # Forty reference cycles on transistors at every corner and both crossings,
 # about 40 minutes of CPU a case, into doc/lock_full.rst
