@@ -23,30 +23,6 @@ C {lab_pin.sym} 280 0 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 320 30 0 0 {name=l3 lab=XREP}
 C {lab_pin.sym} 320 0 0 0 {name=l4 lab=VSS}
 T {3 fins: NON at 1/32, sets X of the replica} 360 40 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 720 0 0 0 {name=NBA model=nmos_lvt nfin=6 l=20n}
-C {lab_pin.sym} 740 -30 0 0 {name=l5 lab=XREP}
-C {lab_pin.sym} 700 0 0 0 {name=l6 lab=IB_PD}
-C {lab_pin.sym} 740 30 0 0 {name=l7 lab=MREP}
-C {lab_pin.sym} 740 0 0 0 {name=l8 lab=VSS}
-T {6 fins: 3.3 uA per fin, Vdsat near 0.1 V} 780 40 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 1140 0 0 0 {name=NBB model=nmos_lvt nfin=6 l=20n}
-C {lab_pin.sym} 1160 -30 0 0 {name=l9 lab=MREP}
-C {lab_pin.sym} 1120 0 0 0 {name=l10 lab=IB_PD}
-C {lab_pin.sym} 1160 30 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 1160 0 0 0 {name=l12 lab=VSS}
-T {lower gate of the stacked diode} 1200 40 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 1560 0 0 0 {name=NSA model=nmos_lvt nfin=200 l=20n}
-C {lab_pin.sym} 1580 -30 0 0 {name=l13 lab=X}
-C {lab_pin.sym} 1540 0 0 0 {name=l14 lab=GS}
-C {lab_pin.sym} 1580 30 0 0 {name=l15 lab=MSINK}
-C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=VSS}
-T {200 fins: 33.3 x NBA, mean window current 32 x IB_PD} 1620 40 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 300 200 0 0 {name=NSB model=nmos_lvt nfin=200 l=20n}
-C {lab_pin.sym} 320 170 0 0 {name=l17 lab=MSINK}
-C {lab_pin.sym} 280 200 0 0 {name=l18 lab=GS}
-C {lab_pin.sym} 320 230 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 320 200 0 0 {name=l20 lab=VSS}
-T {stacked gate: output resistance for the 0.2 V end} 360 240 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 720 200 0 0 {name=NON model=nmos_slvt nfin=96 l=20n}
 C {lab_pin.sym} 740 170 0 0 {name=l21 lab=VP}
 C {lab_pin.sym} 700 200 0 0 {name=l22 lab=WIN}
@@ -432,3 +408,147 @@ T {2 pF: filter pole with RGS, settled 1 us after EN} 180 4950 0 0 0.15 0.15 {}
 C {capa.sym} 440 4900 0 0 {name=CW29 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 440 4870 0 1 {name=lgs5 lab=GS}
 C {lab_pin.sym} 440 4930 0 1 {name=lgs6 lab=VSS}
+T {mirror unit arrays} 260 5130 0 0 0.25 0.25 {}
+T {six 1-fin units a level: 3.3 uA per fin, Vdsat near 0.1 V} 260 5160 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 300 5240 0 0 {name=NBA1 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 320 5210 0 0 {name=lba1d lab=XREP}
+C {lab_pin.sym} 280 5240 0 0 {name=lba1g lab=IB_PD}
+C {lab_pin.sym} 320 5270 0 0 {name=lba1s lab=MREP}
+C {lab_pin.sym} 320 5240 0 0 {name=lba1b lab=VSS}
+C {asap7_nfet.sym} 300 5400 0 0 {name=NBB1 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 320 5370 0 0 {name=lbb1d lab=MREP}
+C {lab_pin.sym} 280 5400 0 0 {name=lbb1g lab=IB_PD}
+C {lab_pin.sym} 320 5430 0 0 {name=lbb1s lab=VSS}
+C {lab_pin.sym} 320 5400 0 0 {name=lbb1b lab=VSS}
+C {asap7_nfet.sym} 520 5240 0 0 {name=NBA2 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 540 5210 0 0 {name=lba2d lab=XREP}
+C {lab_pin.sym} 500 5240 0 0 {name=lba2g lab=IB_PD}
+C {lab_pin.sym} 540 5270 0 0 {name=lba2s lab=MREP}
+C {lab_pin.sym} 540 5240 0 0 {name=lba2b lab=VSS}
+C {asap7_nfet.sym} 520 5400 0 0 {name=NBB2 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 540 5370 0 0 {name=lbb2d lab=MREP}
+C {lab_pin.sym} 500 5400 0 0 {name=lbb2g lab=IB_PD}
+C {lab_pin.sym} 540 5430 0 0 {name=lbb2s lab=VSS}
+C {lab_pin.sym} 540 5400 0 0 {name=lbb2b lab=VSS}
+C {asap7_nfet.sym} 740 5240 0 0 {name=NBA3 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 760 5210 0 0 {name=lba3d lab=XREP}
+C {lab_pin.sym} 720 5240 0 0 {name=lba3g lab=IB_PD}
+C {lab_pin.sym} 760 5270 0 0 {name=lba3s lab=MREP}
+C {lab_pin.sym} 760 5240 0 0 {name=lba3b lab=VSS}
+C {asap7_nfet.sym} 740 5400 0 0 {name=NBB3 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 760 5370 0 0 {name=lbb3d lab=MREP}
+C {lab_pin.sym} 720 5400 0 0 {name=lbb3g lab=IB_PD}
+C {lab_pin.sym} 760 5430 0 0 {name=lbb3s lab=VSS}
+C {lab_pin.sym} 760 5400 0 0 {name=lbb3b lab=VSS}
+C {asap7_nfet.sym} 960 5240 0 0 {name=NBA4 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 980 5210 0 0 {name=lba4d lab=XREP}
+C {lab_pin.sym} 940 5240 0 0 {name=lba4g lab=IB_PD}
+C {lab_pin.sym} 980 5270 0 0 {name=lba4s lab=MREP}
+C {lab_pin.sym} 980 5240 0 0 {name=lba4b lab=VSS}
+C {asap7_nfet.sym} 960 5400 0 0 {name=NBB4 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 980 5370 0 0 {name=lbb4d lab=MREP}
+C {lab_pin.sym} 940 5400 0 0 {name=lbb4g lab=IB_PD}
+C {lab_pin.sym} 980 5430 0 0 {name=lbb4s lab=VSS}
+C {lab_pin.sym} 980 5400 0 0 {name=lbb4b lab=VSS}
+C {asap7_nfet.sym} 1180 5240 0 0 {name=NBA5 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1200 5210 0 0 {name=lba5d lab=XREP}
+C {lab_pin.sym} 1160 5240 0 0 {name=lba5g lab=IB_PD}
+C {lab_pin.sym} 1200 5270 0 0 {name=lba5s lab=MREP}
+C {lab_pin.sym} 1200 5240 0 0 {name=lba5b lab=VSS}
+C {asap7_nfet.sym} 1180 5400 0 0 {name=NBB5 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1200 5370 0 0 {name=lbb5d lab=MREP}
+C {lab_pin.sym} 1160 5400 0 0 {name=lbb5g lab=IB_PD}
+C {lab_pin.sym} 1200 5430 0 0 {name=lbb5s lab=VSS}
+C {lab_pin.sym} 1200 5400 0 0 {name=lbb5b lab=VSS}
+C {asap7_nfet.sym} 1400 5240 0 0 {name=NBA6 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1420 5210 0 0 {name=lba6d lab=XREP}
+C {lab_pin.sym} 1380 5240 0 0 {name=lba6g lab=IB_PD}
+C {lab_pin.sym} 1420 5270 0 0 {name=lba6s lab=MREP}
+C {lab_pin.sym} 1420 5240 0 0 {name=lba6b lab=VSS}
+C {asap7_nfet.sym} 1400 5400 0 0 {name=NBB6 model=nmos_lvt nfin=1 l=20n}
+C {lab_pin.sym} 1420 5370 0 0 {name=lbb6d lab=MREP}
+C {lab_pin.sym} 1380 5400 0 0 {name=lbb6g lab=IB_PD}
+C {lab_pin.sym} 1420 5430 0 0 {name=lbb6s lab=VSS}
+C {lab_pin.sym} 1420 5400 0 0 {name=lbb6b lab=VSS}
+T {sink: 8 units of 25 fins a level, 33.3 x the diode, mean window current 32 x IB_PD} 260 5560 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 300 5640 0 0 {name=NSA1 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 320 5610 0 0 {name=lsa1d lab=X}
+C {lab_pin.sym} 280 5640 0 0 {name=lsa1g lab=GS}
+C {lab_pin.sym} 320 5670 0 0 {name=lsa1s lab=MSINK}
+C {lab_pin.sym} 320 5640 0 0 {name=lsa1b lab=VSS}
+C {asap7_nfet.sym} 300 5800 0 0 {name=NSB1 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 320 5770 0 0 {name=lsb1d lab=MSINK}
+C {lab_pin.sym} 280 5800 0 0 {name=lsb1g lab=GS}
+C {lab_pin.sym} 320 5830 0 0 {name=lsb1s lab=VSS}
+C {lab_pin.sym} 320 5800 0 0 {name=lsb1b lab=VSS}
+C {asap7_nfet.sym} 520 5640 0 0 {name=NSA2 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 540 5610 0 0 {name=lsa2d lab=X}
+C {lab_pin.sym} 500 5640 0 0 {name=lsa2g lab=GS}
+C {lab_pin.sym} 540 5670 0 0 {name=lsa2s lab=MSINK}
+C {lab_pin.sym} 540 5640 0 0 {name=lsa2b lab=VSS}
+C {asap7_nfet.sym} 520 5800 0 0 {name=NSB2 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 540 5770 0 0 {name=lsb2d lab=MSINK}
+C {lab_pin.sym} 500 5800 0 0 {name=lsb2g lab=GS}
+C {lab_pin.sym} 540 5830 0 0 {name=lsb2s lab=VSS}
+C {lab_pin.sym} 540 5800 0 0 {name=lsb2b lab=VSS}
+C {asap7_nfet.sym} 740 5640 0 0 {name=NSA3 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 760 5610 0 0 {name=lsa3d lab=X}
+C {lab_pin.sym} 720 5640 0 0 {name=lsa3g lab=GS}
+C {lab_pin.sym} 760 5670 0 0 {name=lsa3s lab=MSINK}
+C {lab_pin.sym} 760 5640 0 0 {name=lsa3b lab=VSS}
+C {asap7_nfet.sym} 740 5800 0 0 {name=NSB3 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 760 5770 0 0 {name=lsb3d lab=MSINK}
+C {lab_pin.sym} 720 5800 0 0 {name=lsb3g lab=GS}
+C {lab_pin.sym} 760 5830 0 0 {name=lsb3s lab=VSS}
+C {lab_pin.sym} 760 5800 0 0 {name=lsb3b lab=VSS}
+C {asap7_nfet.sym} 960 5640 0 0 {name=NSA4 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 980 5610 0 0 {name=lsa4d lab=X}
+C {lab_pin.sym} 940 5640 0 0 {name=lsa4g lab=GS}
+C {lab_pin.sym} 980 5670 0 0 {name=lsa4s lab=MSINK}
+C {lab_pin.sym} 980 5640 0 0 {name=lsa4b lab=VSS}
+C {asap7_nfet.sym} 960 5800 0 0 {name=NSB4 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 980 5770 0 0 {name=lsb4d lab=MSINK}
+C {lab_pin.sym} 940 5800 0 0 {name=lsb4g lab=GS}
+C {lab_pin.sym} 980 5830 0 0 {name=lsb4s lab=VSS}
+C {lab_pin.sym} 980 5800 0 0 {name=lsb4b lab=VSS}
+C {asap7_nfet.sym} 1180 5640 0 0 {name=NSA5 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 1200 5610 0 0 {name=lsa5d lab=X}
+C {lab_pin.sym} 1160 5640 0 0 {name=lsa5g lab=GS}
+C {lab_pin.sym} 1200 5670 0 0 {name=lsa5s lab=MSINK}
+C {lab_pin.sym} 1200 5640 0 0 {name=lsa5b lab=VSS}
+C {asap7_nfet.sym} 1180 5800 0 0 {name=NSB5 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 1200 5770 0 0 {name=lsb5d lab=MSINK}
+C {lab_pin.sym} 1160 5800 0 0 {name=lsb5g lab=GS}
+C {lab_pin.sym} 1200 5830 0 0 {name=lsb5s lab=VSS}
+C {lab_pin.sym} 1200 5800 0 0 {name=lsb5b lab=VSS}
+C {asap7_nfet.sym} 1400 5640 0 0 {name=NSA6 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 1420 5610 0 0 {name=lsa6d lab=X}
+C {lab_pin.sym} 1380 5640 0 0 {name=lsa6g lab=GS}
+C {lab_pin.sym} 1420 5670 0 0 {name=lsa6s lab=MSINK}
+C {lab_pin.sym} 1420 5640 0 0 {name=lsa6b lab=VSS}
+C {asap7_nfet.sym} 1400 5800 0 0 {name=NSB6 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 1420 5770 0 0 {name=lsb6d lab=MSINK}
+C {lab_pin.sym} 1380 5800 0 0 {name=lsb6g lab=GS}
+C {lab_pin.sym} 1420 5830 0 0 {name=lsb6s lab=VSS}
+C {lab_pin.sym} 1420 5800 0 0 {name=lsb6b lab=VSS}
+C {asap7_nfet.sym} 1620 5640 0 0 {name=NSA7 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 1640 5610 0 0 {name=lsa7d lab=X}
+C {lab_pin.sym} 1600 5640 0 0 {name=lsa7g lab=GS}
+C {lab_pin.sym} 1640 5670 0 0 {name=lsa7s lab=MSINK}
+C {lab_pin.sym} 1640 5640 0 0 {name=lsa7b lab=VSS}
+C {asap7_nfet.sym} 1620 5800 0 0 {name=NSB7 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 1640 5770 0 0 {name=lsb7d lab=MSINK}
+C {lab_pin.sym} 1600 5800 0 0 {name=lsb7g lab=GS}
+C {lab_pin.sym} 1640 5830 0 0 {name=lsb7s lab=VSS}
+C {lab_pin.sym} 1640 5800 0 0 {name=lsb7b lab=VSS}
+C {asap7_nfet.sym} 1840 5640 0 0 {name=NSA8 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 1860 5610 0 0 {name=lsa8d lab=X}
+C {lab_pin.sym} 1820 5640 0 0 {name=lsa8g lab=GS}
+C {lab_pin.sym} 1860 5670 0 0 {name=lsa8s lab=MSINK}
+C {lab_pin.sym} 1860 5640 0 0 {name=lsa8b lab=VSS}
+C {asap7_nfet.sym} 1840 5800 0 0 {name=NSB8 model=nmos_lvt nfin=25 l=20n}
+C {lab_pin.sym} 1860 5770 0 0 {name=lsb8d lab=MSINK}
+C {lab_pin.sym} 1820 5800 0 0 {name=lsb8g lab=GS}
+C {lab_pin.sym} 1860 5830 0 0 {name=lsb8s lab=VSS}
+C {lab_pin.sym} 1860 5800 0 0 {name=lsb8b lab=VSS}
+T {stacked gate: output resistance for the 0.2 V end} 260 5860 0 0 0.15 0.15 {}
