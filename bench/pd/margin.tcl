@@ -1,0 +1,151 @@
+# ============================================================================
+# margin.tcl   detector draws, lock margin and settling measures
+# ============================================================================
+
+source [file join [file dirname [info script]] .. lib design.tcl]
+
+namespace eval margin {}
+
+# ----------------------------------------------------------------------------
+# Netlist with one subcircuit drawn
+# ----------------------------------------------------------------------------
+# Every device of the cells carries delvtrand = mismatch * agauss(...). The
+# named subcircuit's devices lose the mismatch factor, so they are drawn
+# while a deck's mismatch = 0 leaves every other cell undrawn. Returns the
+# text and the count of drawn devices.
+proc margin::drawn {text subckt} {
+    set lines {}
+    set inside 0
+    set found 0
+    set count 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [string equal -nocase $name $subckt]
+            if {$inside} {
+                incr found
+            }
+        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^\s*N} $line]} {
+            set changed [regsub -all {\{mismatch\*agauss\(} $line "\{agauss(" line]
+            if {$changed != 1} {
+                error "device line of $subckt has $changed mismatch draws: [string range $line 0 60]"
+            }
+            incr count
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "the netlist holds $found subcircuits named $subckt"
+    }
+    if {$count == 0} {
+        error "subcircuit $subckt has no device to draw"
+    }
+    return [list [join $lines \n] $count]
+}
+
+# ----------------------------------------------------------------------------
+# Lock margin
+# ----------------------------------------------------------------------------
+# Time from the lock offset at a control voltage to the end of LKW, both
+# after the DIV rise; positive while REF samples LKW high
+proc margin::lock {lkwEnd fits vc} {
+    if {![string is double -strict $lkwEnd] || !($lkwEnd > 0)} {
+        error "the end of LKW is not a positive time: \"$lkwEnd\""
+    }
+    return [expr {$lkwEnd - [design::lock_offset $fits $vc]}]
+}
+
+# Least value of a key over rows {name dict}: returns {name value}
+proc margin::least {rows key} {
+    if {[llength $rows] == 0} {
+        error "no rows to take the least $key of"
+    }
+    set best {}
+    foreach {name row} $rows {
+        if {![dict exists $row $key]} {
+            error "row $name has no $key"
+        }
+        set value [dict get $row $key]
+        if {![string is double -strict $value]} {
+            error "$key of row $name is not a number: \"$value\""
+        }
+        if {$best eq {} || $value < [lindex $best 1]} {
+            set best [list $name $value]
+        }
+    }
+    return $best
+}
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+# Time-weighted mean of a trace over its tail
+proc margin::final {times values tail} {
+    set end [lindex $times end]
+    set sum 0.0
+    set weight 0.0
+    set t0 {}
+    foreach t $times v $values {
+        if {$t0 ne {} && $t > $end - $tail} {
+            set from [expr {max($t0, $end - $tail)}]
+            set vFrom [expr {$v0 + ($v - $v0) * ($from - $t0) / ($t - $t0)}]
+            set sum [expr {$sum + ($v + $vFrom) / 2.0 * ($t - $from)}]
+            set weight [expr {$weight + $t - $from}]
+        }
+        set t0 $t
+        set v0 $v
+    }
+    if {!($weight > 0)} {
+        error "the trace has no samples in its tail"
+    }
+    return [expr {$sum / $weight}]
+}
+
+# Time from a start time after which a trace stays within the fraction of its
+# final level, the mean over the tail. A trace that leaves the band inside
+# the tail has not settled.
+proc margin::settle {times values start fraction tail} {
+    if {[llength $times] != [llength $values] || [llength $times] < 3} {
+        error "the trace has [llength $times] times and [llength $values] values"
+    }
+    foreach list [list $times $values] what {times values} {
+        foreach value $list {
+            if {![string is double -strict $value]} {
+                error "the $what hold a non-number: \"$value\""
+            }
+        }
+    }
+    set end [lindex $times end]
+    if {$start < [lindex $times 0] || $start >= $end - $tail} {
+        error "the start time lies outside the trace or in its tail"
+    }
+    set final [final $times $values $tail]
+    if {$final == 0} {
+        error "the final level is zero"
+    }
+    set band [expr {abs($fraction * $final)}]
+    set last {}
+    set index 0
+    foreach t $times v $values {
+        if {$t >= $start && abs($v - $final) > $band} {
+            if {$t > $end - $tail} {
+                error "the trace leaves [expr {$fraction * 100}] % of its final level in its tail"
+            }
+            set last $index
+        }
+        incr index
+    }
+    if {$last eq {}} {
+        return 0.0
+    }
+
+    # Crossing into the band after the last sample outside it
+    set t0 [lindex $times $last]
+    set v0 [lindex $values $last]
+    set t1 [lindex $times [expr {$last + 1}]]
+    set v1 [lindex $values [expr {$last + 1}]]
+    set level [expr {$v0 > $final ? $final + $band : $final - $band}]
+    set crossing [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
+    return [expr {$crossing - $start}]
+}

@@ -1,0 +1,99 @@
+# ============================================================================
+# pd_margin.test.tcl   detector draws, lock margin and settling
+# ============================================================================
+
+source [file join $check::root bench pd margin.tcl]
+
+# ----------------------------------------------------------------------------
+# Detector drawn alone
+# ----------------------------------------------------------------------------
+set cells [check::read_case pd_cells.spice]
+lassign [margin::drawn $cells terlok_pd] drawnText drawnCount
+
+check::equal "every device of the detector drawn" {set drawnCount} 3
+check::equal "no mismatch factor left in the detector" {
+    regexp -all {mismatch\*} [lindex [regexp -inline {\.subckt terlok_pd.*?\.ends} $drawnText] 0]
+} 0
+check::equal "other cells keep their factor" {regexp -all {mismatch\*agauss} $drawnText} 2
+check::true "the bias line is unchanged" {
+    [string first "NB1 IB_PD IB_PD VSS VSS nmos_lvt nfin=2 l=20n delvtrand=\{mismatch*agauss(0,vt_sigma,1)\}" $drawnText] >= 0
+}
+check::true "a capacitor line is unchanged" {[string first "CGS IB_PD VSS '2p*cscale' m=1" $drawnText] >= 0}
+
+check::fails "a missing subcircuit" {margin::drawn $cells terlok_nopd} "*0 subcircuits named terlok_nopd*"
+check::fails "a device without a draw" {
+    margin::drawn [check::read_case pd_cells_undrawn.spice] terlok_pd
+} "*0 mismatch draws*"
+check::fails "a subcircuit given twice" {margin::drawn "$cells\n$cells" terlok_pd} "*2 subcircuits*"
+check::fails "a detector with no device" {margin::drawn ".subckt terlok_pd A B\n.ends" terlok_pd} "*no device*"
+
+# ----------------------------------------------------------------------------
+# Lock margin
+# ----------------------------------------------------------------------------
+# theta_SO = -10 ps + (0.60 - 0.25) V / 0.5 mV/ps = 690 ps, so an LKW that
+# ends 900 ps after DIV leaves 210 ps. V_RST and VC swapped would give
+# 1610 ps, and twice the gain 560 ps.
+
+set fits [dict create kpd 0.5e9 theta0 -10e-12 v_rst 0.60]
+check::near "margin to the end of LKW" {margin::lock 900e-12 $fits 0.25} 210e-12 1e-15
+check::near "a higher VC leaves more margin" {margin::lock 900e-12 $fits 0.45} 610e-12 1e-15
+check::near "a late LKW end past the offset is negative" {margin::lock 600e-12 $fits 0.25} -90e-12 1e-15
+check::fails "a missing gain" {margin::lock 900e-12 [dict remove $fits kpd] 0.25} "*lack kpd*"
+check::fails "a garbled end of LKW" {margin::lock 900x $fits 0.25} "*not a positive time*"
+check::fails "a zero end of LKW" {margin::lock 0 $fits 0.25} "*not a positive time*"
+
+# ----------------------------------------------------------------------------
+# Least over the seeds
+# ----------------------------------------------------------------------------
+set rows [list seed1 [dict create margin 250e-12] seed2 [dict create margin 180e-12] \
+    seed3 [dict create margin 320e-12]]
+check::equal "least margin, worst in the middle" {margin::least $rows margin} {seed2 180e-12}
+check::equal "least margin, worst last" {
+    margin::least [list seed1 [dict create margin 250e-12] seed2 [dict create margin 180e-12]] margin
+} {seed2 180e-12}
+check::equal "least margin, worst first" {
+    margin::least [list seed2 [dict create margin 180e-12] seed1 [dict create margin 250e-12]] margin
+} {seed2 180e-12}
+check::equal "a negative margin is the least" {
+    margin::least [list seed1 [dict create margin 5e-12] seed2 [dict create margin -5e-12]] margin
+} {seed2 -5e-12}
+check::fails "no rows" {margin::least {} margin} "*no rows*"
+check::fails "a row without the key" {margin::least [list seed1 [dict create kpd 1]] margin} "*has no margin*"
+check::fails "a garbled margin" {margin::least [list seed1 [dict create margin 1e-12x]] margin} "*not a number*"
+
+# ----------------------------------------------------------------------------
+# Settling within 1 %
+# ----------------------------------------------------------------------------
+# An exponential with tau = 200 ns stays within 1 % of its end from
+# tau * ln(100) = 921.03 ns on, whichever way it moves. Taking 1 % of the
+# move from a start level of half the end would give 783 ns.
+
+proc exponential {tau sign {offset 0.0}} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 5000} {incr k} {
+        set t [expr {$k * 1e-9}]
+        lappend times $t
+        lappend values [expr {$offset + 1e-4 * (1 + $sign * exp(-$t / $tau))}]
+    }
+    return [list $times $values]
+}
+
+lassign [exponential 200e-9 -1] times rising
+lassign [exponential 200e-9 1] times falling
+check::near "rising trace" {margin::settle $times $rising 0 0.01 200e-9} 921.03e-9 0.5e-9
+check::near "falling trace" {margin::settle $times $falling 0 0.01 200e-9} 921.03e-9 0.5e-9
+check::near "from a later start" {margin::settle $times $rising 100e-9 0.01 200e-9} 821.03e-9 0.5e-9
+check::near "a settled trace" {margin::settle $times $rising 2e-6 0.01 200e-9} 0.0 1e-15
+
+set late [lreplace $rising 4950 4950 0.5e-4]
+check::fails "a step inside the tail" {margin::settle $times $late 0 0.01 200e-9} "*in its tail*"
+check::fails "a garbled sample" {margin::settle $times [lreplace $rising 10 10 1e-4x] 0 0.01 200e-9} "*non-number*"
+check::fails "a short trace" {margin::settle {0 1e-9} {0 1} 0 0.01 1e-10} "*2 times*"
+check::fails "a start in the tail" {margin::settle $times $rising 4.9e-6 0.01 200e-9} "*outside the trace or in its tail*"
+check::fails "a trace that ends at zero" {
+    margin::settle $times [lrepeat [llength $times] 0.0] 0 0.01 200e-9
+} "*final level is zero*"
+check::near "mean over the tail" {margin::final {0 1 2 3 4} {5 5 1 3 3} 2} 2.5 1e-12
+check::near "mean over a tail that starts between samples" {margin::final {0 2 4} {0 2 2} 3} 1.833333333333 1e-9
+check::fails "a tail with no samples" {margin::final {0 1} {1 1} 0} "*no samples in its tail*"
