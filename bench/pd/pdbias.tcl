@@ -4,7 +4,10 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib run.tcl]
+source [file join $here .. lib measure.tcl]
+source [file join $here .. lib op.tcl]
 source [file join $here pulses.tcl]
+source [file join $here margin.tcl]
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -19,6 +22,18 @@ set cP        1e-12
 # The shortest precharge, the one at N = 20, ends 1 ns ahead of DIV.
 set precharge 0.5e-9
 set release   1.0e-9
+
+# Sink current from EN, at a coarse step since no clock edge is simulated.
+# A 1 ns ceiling stopped on a time step too small as the bias started at tt,
+# and 0.2 ns passed, so a stopped run is repeated at 0.1 ns. The loop first
+# closes after the start-up wait and four search steps of six settling and
+# 128 counted REF cycles each.
+set enable      10e-9
+set settleStop  3e-6
+set settleTail  0.3e-6
+set settleSteps {0.2e-9 0.1e-9}
+set settleBand  0.01
+set closeCycles [expr {32 + 4 * (6 + 128)}]
 
 # ----------------------------------------------------------------------------
 # Edges of every cycle
@@ -126,9 +141,30 @@ for {set cycle 0} {$cycle < $cycles} {incr cycle} {
     }
 }
 
+# ----------------------------------------------------------------------------
+# Sink current from EN
+# ----------------------------------------------------------------------------
+set waves [file join [run::folder] pdsettle.txt]
+op::stepped pd/pdsettle.sp pdsettle [dict create TEN [seconds $enable] STOP [seconds $settleStop] WAVES $waves] \
+    $settleSteps
+lassign [run::columns $waves 2] times sink en
+file delete $waves
+set start [lindex [measure::crossings $times $en [expr {$::env(SIGNOFF_VDD) / 2.0}] rise] 0]
+if {$start eq {}} {
+    error "EN never rose in the settling run"
+}
+set sinkSettle [margin::settle $times $sink $start $settleBand $settleTail]
+set sinkFinal [margin::final $times $sink $settleTail]
+set close [expr {$closeCycles * $tRef}]
+puts [format "sink %.2f uA within %.0f %% at %.1f ns after EN, the loop closes %.0f ns after EN" \
+    [expr {$sinkFinal * 1e6}] [expr {$settleBand * 100}] [expr {$sinkSettle * 1e9}] [expr {$close * 1e9}]]
+
 run::figure ib_pd_ua [expr {$ibPd * 1e6}] %.3f
 run::figure kpd_design_mv_per_ps [expr {$gain * 1e-9}] %.4f
 run::figure residue_mv $residue %.4f
 run::figure theta_err_pct $error %.2f
 run::figure v_rst_droop_mv $droop %.3f
+run::figure sink_ua [expr {$sinkFinal * 1e6}] %.2f
+run::figure sink_settle_ns [expr {$sinkSettle * 1e9}] %.1f
+run::figure sink_settle_spare_ns [expr {($close - $sinkSettle) * 1e9}] %.1f
 run::finish
