@@ -3,6 +3,7 @@
 # ============================================================================
 
 source [file join [file dirname [info script]] .. lib design.tcl]
+source [file join [file dirname [info script]] .. lib measure.tcl]
 
 namespace eval margin {}
 
@@ -54,6 +55,21 @@ proc margin::lock {lkwEnd fits vc} {
         error "the end of LKW is not a positive time: \"$lkwEnd\""
     }
     return [expr {$lkwEnd - [design::lock_offset $fits $vc]}]
+}
+
+# End of LKW after the first DIV rise that follows a release time, from the
+# traces of DIV and LKW at one level
+proc margin::lkw_end {times div lkw release level} {
+    set divRise [measure::within [measure::crossings $times $div $level rise] $release [lindex $times end]]
+    if {[llength $divRise] == 0} {
+        error "no DIV rise after the release"
+    }
+    set start [lindex $divRise 0]
+    set lkwFall [measure::within [measure::crossings $times $lkw $level fall] $start [lindex $times end]]
+    if {[llength $lkwFall] == 0} {
+        error "LKW never falls after the DIV rise"
+    }
+    return [expr {[lindex $lkwFall 0] - $start}]
 }
 
 # Least value of a key over rows {name dict}: returns {name value}

@@ -12,7 +12,8 @@ source [file join $here margin.tcl]
 # Only terlok_pd is drawn, with the seeds of the mismatch bench. The margin
 # is taken at N = 26, where LKW is shortest, and at the lowest fitted VC,
 # where the lock offset is largest. The end of LKW takes the 5 ps step of
-# the swctl bench, which gave it within 1 ps of the fit's 3 ps.
+# the swctl bench, which gave it within 1 ps of the fit's 3 ps (916.4 and
+# 915.6 ps at tt on the six-cycle LKW).
 
 set seeds    {1 2 3 4 5 6 7 8}
 set ratio    $design::ratioHigh
@@ -26,20 +27,22 @@ set netlist $::env(SIGNOFF_NETLIST)
 # ----------------------------------------------------------------------------
 # Undrawn parts: V_RST and the end of LKW
 # ----------------------------------------------------------------------------
+# The run ends ten VCO cycles after the first DIV edge, which comes seven to
+# eight cycles after the release.
 proc lkw_end {ratio step} {
     set vdd $::env(SIGNOFF_VDD)
     set period [expr {1.0 / [design::vco_frequency $ratio]}]
     set release [expr {16 * $period}]
     set loopOn [expr {$release - 2 * $period}]
-    set stop [expr {$release + 2 * $ratio * $period}]
+    set stop [expr {$release + 18 * $period}]
     set waves [file join [run::folder] pdmismatch_swctl.txt]
     set values [fit::switch_keys $ratio $period 17e-12 $release $loopOn $stop $waves]
     dict set values STEP [format %.3g $step]
     run::ngspice [run::deck lib/fit_swctl.sp pdmismatch_swctl_n$ratio $values]
-    set columns [fit::distinct [run::columns $waves 7]]
+    lassign [fit::distinct [run::columns $waves 7]] time div tce sp si sr lkw
     file delete $waves
-    set timing [fit::switch_timing $columns [expr {$release + 10e-12}] $period $ratio [expr {$vdd / 2.0}]]
-    return [list [expr {[dict get $timing lkw_end] * $period}] [dict get $timing lkw_end]]
+    set end [margin::lkw_end $time $div $lkw [expr {$release + 10e-12}] [expr {$vdd / 2.0}]]
+    return [list $end [expr {$end / $period}]]
 }
 
 lassign [fit::bias] levels

@@ -97,3 +97,23 @@ check::fails "a trace that ends at zero" {
 check::near "mean over the tail" {margin::final {0 1 2 3 4} {5 5 1 3 3} 2} 2.5 1e-12
 check::near "mean over a tail that starts between samples" {margin::final {0 2 4} {0 2 2} 3} 1.833333333333 1e-9
 check::fails "a tail with no samples" {margin::final {0 1} {1 1} 0} "*no samples in its tail*"
+
+# ----------------------------------------------------------------------------
+# End of LKW after DIV
+# ----------------------------------------------------------------------------
+# DIV rises through 0.35 V at 1.5 ns and again at 5.5 ns, LKW falls through
+# it at 2.6 ns and rises at 4 ns, so LKW ends 1.1 ns after the DIV edge that
+# follows a release at 1 ns. An LKW rise taken for its fall would give 2.5 ns.
+
+set times  {0 1e-9 1.4e-9 1.6e-9 2.5e-9 2.7e-9 3.9e-9 4.1e-9 5.4e-9 5.6e-9 6e-9}
+set div    {0 0 0 0.7 0.7 0 0 0 0 0.7 0.7}
+set lkw    {0.7 0.7 0.7 0.7 0.7 0 0 0.7 0.7 0.7 0.7}
+check::near "LKW end after DIV" {margin::lkw_end $times $div $lkw 1e-9 0.35} 1.1e-9 1e-15
+check::near "a later release takes the next DIV edge" {
+    margin::lkw_end $times $div [lreplace $lkw end end 0] 5e-9 0.35
+} 0.3e-9 1e-15
+check::fails "no DIV edge after the release" {margin::lkw_end $times $div $lkw 5.8e-9 0.35} "*no DIV rise*"
+check::fails "LKW that never falls" {
+    margin::lkw_end $times $div [lrepeat [llength $times] 0.7] 1e-9 0.35
+} "*never falls*"
+check::fails "a garbled sample" {margin::lkw_end $times [lreplace $div 3 3 x] $lkw 1e-9 0.35} "*"
