@@ -1,5 +1,5 @@
 # ============================================================================
-# pdbias.tcl   precharge residue and static offset, lead alternating
+# pdbias.tcl   precharge residue, static offset and sink settling
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
