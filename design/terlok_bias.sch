@@ -459,6 +459,28 @@ C {lab_pin.sym} 1120 3430 0 1 {name=lrf45 lab=VSS}
 C {capa.sym} 1240 3400 0 0 {name=CW52 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 1240 3370 0 1 {name=lrf46 lab=rfastb}
 C {lab_pin.sym} 1240 3430 0 1 {name=lrf47 lab=VSS}
+T {start-up timer reset while EN is low} 0 3500 0 0 0.3 0.3 {}
+C {asap7_pfet.sym} 0 3590 0 0 {name=NRDP model=pmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 20 3560 0 1 {name=lrd1 lab=VDD}
+C {lab_pin.sym} -20 3590 0 0 {name=lrd2 lab=EN}
+C {lab_pin.sym} 20 3620 0 1 {name=lrd3 lab=renb}
+C {lab_pin.sym} 20 3590 0 1 {name=lrd4 lab=VDD}
+T {EN inverter} -40 3640 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 220 3590 0 0 {name=NRDN model=nmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 240 3560 0 1 {name=lrd5 lab=renb}
+C {lab_pin.sym} 200 3590 0 0 {name=lrd6 lab=EN}
+C {lab_pin.sym} 240 3620 0 1 {name=lrd7 lab=VSS}
+C {lab_pin.sym} 240 3590 0 1 {name=lrd8 lab=VSS}
+T {EN inverter} 180 3640 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 440 3590 0 0 {name=NRD model=nmos_rvt nfin=2 l=20n}
+C {lab_pin.sym} 460 3560 0 1 {name=lrd9 lab=ret}
+C {lab_pin.sym} 420 3590 0 0 {name=lrd10 lab=renb}
+C {lab_pin.sym} 460 3620 0 1 {name=lrd11 lab=VSS}
+C {lab_pin.sym} 460 3590 0 1 {name=lrd12 lab=VSS}
+T {empties the timer within 10 ns of EN falling} 400 3640 0 0 0.15 0.15 {}
+C {capa.sym} 660 3590 0 0 {name=CW54 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 660 3560 0 1 {name=lrd13 lab=renb}
+C {lab_pin.sym} 660 3620 0 1 {name=lrd14 lab=VSS}
 T {beta-multiplier devices as unit arrays, so that the draws average} 0 3710 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} 0 3800 0 0 {name=NM1A1 model=nmos_lvt nfin=1 l=20n}
 C {lab_pin.sym} 20 3770 0 1 {name=lz1 lab=nb}

@@ -142,6 +142,28 @@ C {lab_pin.sym} 1320 550 0 1 {name=lf45 lab=VSS}
 C {capa.sym} 1440 520 0 0 {name=CW13 value="'cwire*wire_scale*cscale'" m=1}
 C {lab_pin.sym} 1440 490 0 1 {name=lf46 lab=FASTB}
 C {lab_pin.sym} 1440 550 0 1 {name=lf47 lab=VSS}
+T {start-up timer reset while EN is low} 0 1090 0 0 0.3 0.3 {}
+C {asap7_pfet.sym} 0 1180 0 0 {name=NTDP model=pmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 20 1150 0 1 {name=ltd1 lab=VDD}
+C {lab_pin.sym} -20 1180 0 0 {name=ltd2 lab=EN}
+C {lab_pin.sym} 20 1210 0 1 {name=ltd3 lab=enb}
+C {lab_pin.sym} 20 1180 0 1 {name=ltd4 lab=VDD}
+T {EN inverter} -40 1230 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 220 1180 0 0 {name=NTDN model=nmos_rvt nfin=1 l=20n}
+C {lab_pin.sym} 240 1150 0 1 {name=ltd5 lab=enb}
+C {lab_pin.sym} 200 1180 0 0 {name=ltd6 lab=EN}
+C {lab_pin.sym} 240 1210 0 1 {name=ltd7 lab=VSS}
+C {lab_pin.sym} 240 1180 0 1 {name=ltd8 lab=VSS}
+T {EN inverter} 180 1230 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 440 1180 0 0 {name=NTD model=nmos_rvt nfin=2 l=20n}
+C {lab_pin.sym} 460 1150 0 1 {name=ltd9 lab=et}
+C {lab_pin.sym} 420 1180 0 0 {name=ltd10 lab=enb}
+C {lab_pin.sym} 460 1210 0 1 {name=ltd11 lab=VSS}
+C {lab_pin.sym} 460 1180 0 1 {name=ltd12 lab=VSS}
+T {empties the timer within 10 ns of EN falling} 400 1230 0 0 0.15 0.15 {}
+C {capa.sym} 660 1180 0 0 {name=CW14 value="'cwire*wire_scale*cscale'" m=1}
+C {lab_pin.sym} 660 1150 0 1 {name=ltd13 lab=enb}
+C {lab_pin.sym} 660 1210 0 1 {name=ltd14 lab=VSS}
 T {amplifier devices as unit arrays, so that the draws average} 0 1310 0 0 0.3 0.3 {}
 C {asap7_nfet.sym} 0 1400 0 0 {name=N1A1 model=nmos_lvt nfin=4 l=20n}
 C {lab_pin.sym} 20 1370 0 1 {name=lz1 lab=d}

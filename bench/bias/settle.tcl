@@ -123,3 +123,19 @@ proc settle::time {times values level band from to} {
     }
     return $settled
 }
+
+# First time at or after a given time where the node rises through a level
+# from below it
+proc settle::rise {times values level from} {
+    samples $times $values
+    set below 0
+    foreach time $times value $values {
+        if {$time < $from} continue
+        if {$value < $level} {
+            set below 1
+        } elseif {$below} {
+            return $time
+        }
+    }
+    error "no rise through $level after $from"
+}

@@ -5,6 +5,7 @@
 set here [file dirname [info script]]
 source [file join $here .. lib run.tcl]
 source [file join $here .. lib op.tcl]
+source [file join $here settle.tcl]
 
 # ----------------------------------------------------------------------------
 # Run
@@ -15,6 +16,11 @@ source [file join $here .. lib op.tcl]
 # any VRING settling time that meets its 64 ns limit has those 40 ns behind
 # it.
 #
+# EN then falls for 50 ns and rises again, and VRING's error is its 1 ns
+# mean 50 ns after that second rise against the level of the first start.
+# This catches a start-up timer that keeps its charge through a short EN
+# low and leaves a reference filter without its bypass.
+#
 # The ring only loads VRING here, but the clock buffer and prescaler set the
 # step. At 6 and 8 ps runs at ff_cold stopped on a time step too small, with
 # every node voltage NaN from then on, so the step is 5 ps, as in the band
@@ -24,14 +30,35 @@ set enable 1e-9
 set stop   105e-9
 set tail   10e-9
 set hold   40e-9
+set low    50e-9
+set after  50e-9
+set span   1e-9
 set steps  {5e-12 2.5e-12}
 set vdd    $::env(SIGNOFF_VDD)
 
+set again  [expr {$stop + $low}]
+set end    [expr {$again + $after + $span}]
+
 set waves [file join [run::folder] startup.txt]
-set values [dict create TEN $enable STOP $stop FROM [expr {$stop - $tail}] WAVES $waves]
+set values [dict create TEN $enable TOFF $stop TON $again STOP $end FROM [expr {$stop - $tail}] \
+    WAVES $waves]
 set log [op::stepped bias/startup.sp startup $values $steps STEP]
 
-lassign [run::columns $waves 8] times vReg vRst vMid vRing en iBias iLdo iClk
+lassign [run::columns $waves 8] allTimes allReg allRst allMid allRing allEn iBias iLdo iClk
+
+# First start up to EN falling
+foreach name {times vReg vRst vMid vRing en} {
+    set $name {}
+}
+foreach time $allTimes reg $allReg rst $allRst mid $allMid ring $allRing enable $allEn {
+    if {$time > $stop} break
+    lappend times $time
+    lappend vReg $reg
+    lappend vRst $rst
+    lappend vMid $mid
+    lappend vRing $ring
+    lappend en $enable
+}
 
 # ----------------------------------------------------------------------------
 # Settling
@@ -92,6 +119,23 @@ foreach {name wave} [list reg $vReg rst $vRst mid $vMid ring $vRing] {
 }
 
 # ----------------------------------------------------------------------------
+# Restart
+# ----------------------------------------------------------------------------
+
+set restart [settle::rise $allTimes $allEn [expr {$vdd / 2}] $stop]
+if {$restart > $again + 1e-9} {
+    error "EN rose again only at [format %.2f [expr {$restart * 1e9}]] ns"
+}
+set probe [expr {$restart + $after}]
+if {$probe + 0.5 * $span > [lindex $allTimes end]} {
+    error "the run ends before [format %.2f [expr {$probe * 1e9}]] ns"
+}
+set ringAgain [settle::mean $allTimes $allRing [expr {$probe - 0.5 * $span}] [expr {$probe + 0.5 * $span}]]
+set ringError [expr {$ringAgain - $level(ring)}]
+puts [format "restart: EN low %.0f ns, VRING %.5f V %.0f ns after EN rises again, %+.3f mV from the first start" \
+    [expr {($restart - $stop) * 1e9}] $ringAgain [expr {$after * 1e9}] [expr {1e3 * $ringError}]]
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 # Source currents are negative when they deliver power.
@@ -109,4 +153,5 @@ run::figure ib_pd_ua  [expr {1e6 * [run::value $log i_pd]}] %.3f
 run::figure p_bias_uw [expr {-1e6 * $vdd * [run::value $log i_bias]}] %.2f
 run::figure p_ldo_uw  [expr {-1e6 * $vdd * [run::value $log i_ldo]}] %.2f
 run::figure p_clk_uw  [expr {-1e6 * $vdd * [run::value $log i_clk]}] %.2f
+run::figure vring_restart_mv [expr {1e3 * abs($ringError)}] %.3f
 run::finish

@@ -88,3 +88,16 @@ check::near "the last excursion counts" {settle::time {0 1 2 3 4 5} {1 2 1 2 1 1
 check::fails "settle: outside at the end" {settle::time {0 1 2 3} {1 1 1 2} 1 0.1 0 3} "*outside*"
 check::fails "settle: no band" {settle::time {0 1 2} {1 1 1} 1 0 0 2}
 check::fails "settle: empty span" {settle::time {0 1 2} {1 1 1} 1 0.1 5 6} "*no samples*"
+
+# ----------------------------------------------------------------------------
+# Rising crossing
+# ----------------------------------------------------------------------------
+
+set pulse {0 0 0.7 0.7 0 0 0.7 0.7}
+set ticks {0 1 2 3 4 5 6 7}
+check::near "rise: first edge" {settle::rise $ticks $pulse 0.35 0} 2 1e-12
+check::near "rise: second edge after the fall" {settle::rise $ticks $pulse 0.35 3} 6 1e-12
+check::near "rise: a level high at the start is not a rise" {settle::rise {0 1 2 3} {0.7 0.7 0 0.7} 0.35 0} 3 1e-12
+check::fails "rise: falling only" {settle::rise {0 1 2} {0.7 0.35 0} 0.5 0} "*no rise*"
+check::fails "rise: none after the time" {settle::rise $ticks $pulse 0.35 7} "*no rise*"
+check::fails "rise: garbled sample" {settle::rise {0 1 2} {0 x 0.7} 0.35 0} "*not a number*"
