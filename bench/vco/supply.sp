@@ -7,6 +7,7 @@
 .include @NETLIST@
 .include @ROOT@/design/terlok_vco.spice
 .param mismatch=0
+@PASSIVES@
 
 * The self-biased input stage of the clock buffer needs the shunt to converge
 * at -40 C. The 10 Gohm leaks at most 70 pA from any node, the 1 Gohm of a

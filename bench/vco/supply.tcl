@@ -21,6 +21,11 @@ source [file join $here .. lib design.tcl]
 # ss_hot the shift of band 15 settles with about 1.5 ns from the operating
 # point, and windows from 6 ns on agreed within 0.0002 %/% at every band.
 #
+# The windows are 3 ns long. VRING rings at about 250 MHz when the ring
+# starts, and at ff_cold with doubled wire loads two 2 ns windows fell on
+# opposite half cycles of it at band 15 (10.1 GHz), where they read shifts
+# 0.0027 %/% apart. Two 3 ns windows read them 0.0004 %/% apart.
+#
 # The ring is timed where OSC crosses half of VRING, each crossing placed on
 # a cubic, because at a step of a few ps the 10 ps edges of CK and the
 # straight line between OSC samples both read periods apart by more than the
@@ -32,10 +37,11 @@ set bands       {0 8 15}
 set vc          [design::vc_middle]
 set raise       1.01
 set settle      6e-9
-set window      2e-9
+set window      3e-9
 set periods     4
 set driftLimit  0.002
 set step        5e-12
+set lowEnd      0.85
 set vdd         $::env(SIGNOFF_VDD)
 set raised      [expr {$vdd * $raise}]
 
@@ -50,13 +56,18 @@ proc window_frequency {rises from to} {
 
 # One band at one supply, EN and the set BAND bits at that supply: returns
 # {early late vring vreg}, frequencies in Hz and voltages over the late window
-proc level_run {name band level shunt} {
+proc level_run {name band level shunt passives} {
     global vc settle window step
     set middle [expr {$settle + $window}]
     set end [expr {$middle + $window}]
     set waves [file join [run::folder] $name.txt]
+    set scaled "* passives of the corner"
+    if {[dict size $passives]} {
+        set scaled [format ".param rscale=%.6g cscale=%.6g" [dict get $passives rscale] \
+            [dict get $passives cscale]]
+    }
     set values [dict create SUPPLY [format %.6g $level] VC $vc WAVES $waves SHUNT $shunt \
-        STEP [format %.4g $step] STOP [format %.6g [expr {$end + 20e-12}]]]
+        STEP [format %.4g $step] STOP [format %.6g [expr {$end + 20e-12}]] PASSIVES $scaled]
     foreach bit {0 1 2 3} set [design::band_bits $band] {
         dict set values BAND$bit [format %.6g [expr {$set * $level}]]
     }
@@ -90,14 +101,14 @@ proc level_run {name band level shunt} {
 # 1 Gohm and then 100 Mohm, as in the other ring benches, and its partner is
 # repeated too: the 1 Gohm shunt alone moved V_REG by 0.11 mV at ss_hot, as
 # much as the supply step does.
-proc band_runs {band} {
+proc band_runs {band {passives {}} {prefix supply}} {
     global vdd raised
     foreach shunt $design::shunts suffix {{} _1g _100m} {
         set result {}
         set stopped 0
         foreach level [list $vdd $raised] tag {nominal raised} {
-            set name supply_${band}_$tag$suffix
-            if {[catch {level_run $name $band $level $shunt} value]} {
+            set name ${prefix}_${band}_$tag$suffix
+            if {[catch {level_run $name $band $level $shunt $passives} value]} {
                 if {$shunt < 1e9 || ![run::stopped_on_step [file join [run::folder] $name.sp]]} {
                     error $value
                 }
@@ -146,9 +157,43 @@ foreach band $bands {
 lassign [supply::worst $shifts] worstBand worst
 puts [format "largest shift %+.5f %%/%% at band %d" $worst $worstBand]
 
+# Second case
+set low [supply::low_passives $::env(SIGNOFF_RSCALE) $::env(SIGNOFF_CSCALE) $lowEnd]
+if {[dict size $low]} {
+    lassign [band_runs $worstBand $low low_rc] lowRun lowHighRun
+} else {
+    set lowRun [dict get $nominal $worstBand]
+    set lowHighRun [dict get $high $worstBand]
+}
+lassign $lowRun early late vring vreg
+lassign $lowHighRun earlyHigh lateHigh vringHigh vregHigh
+set lowShift [supply::shift $vdd $raised $late $lateHigh]
+
+# A second case that fails its settling check prints no shift, so that its
+# row fails unmeasured, while the first case's figures still stand.
+set lowSettled [expr {![catch {supply::settled [supply::shift $vdd $raised $early $earlyHigh] \
+    $lowShift $driftLimit} lowDrift]}]
+set levels [list $vdd $vring]
+foreach band $bands {
+    lappend levels $vdd [lindex [dict get $nominal $band] 2]
+}
+set headroom [supply::headroom $levels]
+puts [format "passives at %.2f, band %d: shift %+.5f %%/%%, VRING %.5f V and %.5f V, V_REG %.5f V and %.5f V" \
+    $lowEnd $worstBand $lowShift $vring $vringHigh $vreg $vregHigh]
+if {$lowSettled} {
+    puts [format "passives at %.2f: the windows agree within %+.5f %%/%%" $lowEnd $lowDrift]
+} else {
+    puts "passives at [format %.2f $lowEnd]: $lowDrift; no shift printed"
+}
+puts [format "least headroom VDD - VRING %.1f mV" [expr {1e3 * $headroom}]]
+
 # The row is a one-sided maximum, so a negative shift must not meet it: the
 # figure is the magnitude.
 run::figure shift_pct_per_pct [expr {abs($worst)}]
 run::figure vring_shift_mv [expr {1e3 * $vringMax}]
 run::figure vreg_shift_mv [expr {1e3 * $vregMax}]
+if {$lowSettled} {
+    run::figure low_rc_shift_pct_per_pct [expr {abs($lowShift)}]
+}
+run::figure headroom_mv [expr {1e3 * $headroom}] %.2f
 run::finish

@@ -153,3 +153,32 @@ proc supply::settled {early late limit} {
     }
     return $drift
 }
+
+# Least headroom of the pass device from {supply vring ...} pairs
+proc supply::headroom {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "the levels are not pairs of supply and VRING: \"$pairs\""
+    }
+    set least {}
+    foreach {supply vring} $pairs {
+        number $supply "the supply"
+        number $vring "VRING"
+        set margin [expr {$supply - $vring}]
+        if {$least eq {} || $margin < $least} {
+            set least $margin
+        }
+    }
+    return $least
+}
+
+# Passives of the second case: the low end of the spread, or {} where the
+# corner's own passives are already there and the first case covers it
+proc supply::low_passives {rscale cscale low} {
+    number $rscale "rscale"
+    number $cscale "cscale"
+    number $low "the low end of the spread"
+    if {abs($rscale - $low) < 1e-9 && abs($cscale - $low) < 1e-9} {
+        return {}
+    }
+    return [dict create rscale $low cscale $low]
+}

@@ -115,3 +115,22 @@ check::fails "cubic rises: unequal lengths" {supply::rises {0 1 2 3} {0 1 2} 0.5
 check::fails "cubic rises: garbled value" {supply::rises {0 1 2 3} {0 1 x 3} 0.5} "*not a number*"
 check::fails "cubic rises: times out of order" {supply::rises {0 2 1 3} {0 1 2 3} 0.5} "*do not increase*"
 check::fails "cubic rises: NaN level" {supply::rises {0 1 2 3} {0 1 2 3} NaN} "*not a number*"
+
+# ----------------------------------------------------------------------------
+# Headroom and the second case's passives
+# ----------------------------------------------------------------------------
+
+check::near "headroom of one pair" {supply::headroom {0.665 0.549}} 0.116 1e-12
+check::near "headroom: least last" {supply::headroom {0.7 0.55 0.665 0.60}} 0.065 1e-12
+check::near "headroom: least first" {supply::headroom {0.665 0.60 0.7 0.55}} 0.065 1e-12
+check::near "headroom: VRING above the supply is negative" {supply::headroom {0.665 0.70}} -0.035 1e-12
+check::fails "headroom: no levels" {supply::headroom {}} "*not pairs*"
+check::fails "headroom: odd list" {supply::headroom {0.665 0.6 0.7}} "*not pairs*"
+check::fails "headroom: garbled VRING" {supply::headroom {0.665 0.6x}} "*not a number*"
+check::fails "headroom: NaN VRING" {supply::headroom {0.665 NaN}} "*not a number*"
+check::equal "low passives from the high end" {supply::low_passives 1.15 1.15 0.85} {rscale 0.85 cscale 0.85}
+check::equal "low passives from nominal" {supply::low_passives 1.0 1.0 0.85} {rscale 0.85 cscale 0.85}
+check::equal "low passives already there" {supply::low_passives 0.85 0.85 0.85} {}
+check::equal "low passives: only rscale there" {supply::low_passives 0.85 1.0 0.85} {rscale 0.85 cscale 0.85}
+check::fails "low passives: missing rscale" {supply::low_passives {} 1.0 0.85} "*not a number*"
+check::fails "low passives: garbled cscale" {supply::low_passives 1.0 abc 0.85} "*not a number*"
