@@ -1,6 +1,6 @@
 * TERLOK startup testbench: bias, regulators and ring load from EN rising
 * ============================================================================
-* startup.sp   cold start and short restart of bias, regulators and ring
+* startup.sp   cold start of bias, V_RST, V_MID and the ring supply
 * ============================================================================
 
 .include @HEADER@
@@ -16,8 +16,7 @@
 vbias   VDD_B   0       {vdd}
 vldo    VDD_L   0       {vdd}
 vclk    VDD_C   0       {vdd}
-ven     EN_D    0       pwl(0 0 @TEN@ 0 '@TEN@+20p' {vdd} @TOFF@ {vdd} '@TOFF@+20p' 0
-+                       @TON@ 0 '@TON@+20p' {vdd})
+ven     EN_D    0       pwl(0 0 @TEN@ 0 '@TEN@+20p' {vdd})
 ren     EN_D    EN      200
 vband0  BAND0_D 0       0
 rband0  BAND0_D BAND0   200
@@ -52,9 +51,6 @@ xpre    VDD_C 0 CK MC 0 CK2 terlok_prescaler
 cswctl  CK      0       '1.5f*cscale'
 ccount  CK2     0       '1f*cscale'
 
-* EN falls for a short time after the first start, so that the restart from
-* the start-up timers' state can be measured at the end of the run.
-
 * Every node starts at 0 V. OSC alone starts 10 mV up, because a ring that
 * starts exactly balanced never leaves its metastable point in SPICE.
 .ic v(OSC)=0.01
@@ -65,11 +61,11 @@ ccount  CK2     0       '1f*cscale'
 .control
 set num_threads=1
 run
-meas tran i_bias avg i(vbias) from=@FROM@ to=@TOFF@
-meas tran i_ldo avg i(vldo) from=@FROM@ to=@TOFF@
-meas tran i_clk avg i(vclk) from=@FROM@ to=@TOFF@
-meas tran i_ota avg i(viota) from=@FROM@ to=@TOFF@
-meas tran i_pd avg i(vipd) from=@FROM@ to=@TOFF@
+meas tran i_bias avg i(vbias) from=@FROM@ to=@STOP@
+meas tran i_ldo avg i(vldo) from=@FROM@ to=@STOP@
+meas tran i_clk avg i(vclk) from=@FROM@ to=@STOP@
+meas tran i_ota avg i(viota) from=@FROM@ to=@STOP@
+meas tran i_pd avg i(vipd) from=@FROM@ to=@STOP@
 wrdata @WAVES@ v(V_REG) v(V_RST) v(V_MID) v(VRING) v(EN) i(vbias) i(vldo) i(vclk)
 rusage
 echo TERLOK_END

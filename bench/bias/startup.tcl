@@ -16,10 +16,13 @@ source [file join $here settle.tcl]
 # any VRING settling time that meets its 64 ns limit has those 40 ns behind
 # it.
 #
-# EN then falls for 50 ns and rises again, and VRING's error is its 1 ns
-# mean 50 ns after that second rise against the level of the first start.
-# This catches a start-up timer that keeps its charge through a short EN
-# low and leaves a reference filter without its bypass.
+# A second run starts from the operating point with EN high, where both
+# start-up timers are charged as after a long run. EN falls for 50 ns, and
+# VRING's error is its 1 ns mean 50 ns after EN rises again, against its
+# level at the end of the first run. A timer that keeps its charge through
+# the short low leaves its reference filter without the bypass. The first
+# run cannot stand in, because 105 ns leave the timers only about two thirds
+# charged, and a low of 50 ns then empties them through their own resistors.
 #
 # The ring only loads VRING here, but the clock buffer and prescaler set the
 # step. At 6 and 8 ps runs at ff_cold stopped on a time step too small, with
@@ -30,35 +33,18 @@ set enable 1e-9
 set stop   105e-9
 set tail   10e-9
 set hold   40e-9
+set steps  {5e-12 2.5e-12}
+set vdd    $::env(SIGNOFF_VDD)
+set fall   1e-9
 set low    50e-9
 set after  50e-9
 set span   1e-9
-set steps  {5e-12 2.5e-12}
-set vdd    $::env(SIGNOFF_VDD)
-
-set again  [expr {$stop + $low}]
-set end    [expr {$again + $after + $span}]
 
 set waves [file join [run::folder] startup.txt]
-set values [dict create TEN $enable TOFF $stop TON $again STOP $end FROM [expr {$stop - $tail}] \
-    WAVES $waves]
+set values [dict create TEN $enable STOP $stop FROM [expr {$stop - $tail}] WAVES $waves]
 set log [op::stepped bias/startup.sp startup $values $steps STEP]
 
-lassign [run::columns $waves 8] allTimes allReg allRst allMid allRing allEn iBias iLdo iClk
-
-# First start up to EN falling
-foreach name {times vReg vRst vMid vRing en} {
-    set $name {}
-}
-foreach time $allTimes reg $allReg rst $allRst mid $allMid ring $allRing enable $allEn {
-    if {$time > $stop} break
-    lappend times $time
-    lappend vReg $reg
-    lappend vRst $rst
-    lappend vMid $mid
-    lappend vRing $ring
-    lappend en $enable
-}
+lassign [run::columns $waves 8] times vReg vRst vMid vRing en iBias iLdo iClk
 
 # ----------------------------------------------------------------------------
 # Settling
@@ -122,18 +108,20 @@ foreach {name wave} [list reg $vReg rst $vRst mid $vMid ring $vRing] {
 # Restart
 # ----------------------------------------------------------------------------
 
-set restart [settle::rise $allTimes $allEn [expr {$vdd / 2}] $stop]
-if {$restart > $again + 1e-9} {
-    error "EN rose again only at [format %.2f [expr {$restart * 1e9}]] ns"
-}
-set probe [expr {$restart + $after}]
-if {$probe + 0.5 * $span > [lindex $allTimes end]} {
-    error "the run ends before [format %.2f [expr {$probe * 1e9}]] ns"
-}
-set ringAgain [settle::mean $allTimes $allRing [expr {$probe - 0.5 * $span}] [expr {$probe + 0.5 * $span}]]
+set again [expr {$fall + $low}]
+set restartWaves [file join [run::folder] restart.txt]
+set restartValues [dict create TOFF $fall TON $again WAVES $restartWaves STEP [lindex $steps 0] \
+    STOP [expr {$again + $after + $span}]]
+run::shunted bias/restart.sp restart $restartValues
+lassign [run::columns $restartWaves 2] restartTimes restartRing restartEn
+
+set rise [settle::rise $restartTimes $restartEn [expr {$vdd / 2}] $fall]
+set probe [expr {$rise + $after}]
+set ringAgain [settle::mean $restartTimes $restartRing [expr {$probe - 0.5 * $span}] \
+    [expr {$probe + 0.5 * $span}]]
 set ringError [expr {$ringAgain - $level(ring)}]
-puts [format "restart: EN low %.0f ns, VRING %.5f V %.0f ns after EN rises again, %+.3f mV from the first start" \
-    [expr {($restart - $stop) * 1e9}] $ringAgain [expr {$after * 1e9}] [expr {1e3 * $ringError}]]
+puts [format "restart: EN low %.1f ns, VRING %.5f V %.0f ns after EN rises again, %+.3f mV from the first run" \
+    [expr {($rise - $fall) * 1e9}] $ringAgain [expr {$after * 1e9}] [expr {1e3 * $ringError}]]
 
 # ----------------------------------------------------------------------------
 # Figures
