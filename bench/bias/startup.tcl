@@ -5,6 +5,7 @@
 set here [file dirname [info script]]
 source [file join $here .. lib run.tcl]
 source [file join $here .. lib op.tcl]
+source [file join $here settle.tcl]
 
 # ----------------------------------------------------------------------------
 # Run
@@ -14,6 +15,14 @@ source [file join $here .. lib op.tcl]
 # 40 ns of the run, or the bench fails. The run ends 104 ns after EN, so that
 # any VRING settling time that meets its 64 ns limit has those 40 ns behind
 # it.
+#
+# A second run starts from the operating point with EN high, where both
+# start-up timers are charged as after a long run. EN falls for 50 ns, and
+# VRING's error is its 1 ns mean 50 ns after EN rises again, against its
+# level at the end of the first run. A timer that keeps its charge through
+# the short low leaves its reference filter without the bypass. The first
+# run cannot stand in, because 105 ns leave the timers only about two thirds
+# charged, and a low of 50 ns then empties them through their own resistors.
 #
 # The ring only loads VRING here, but the clock buffer and prescaler set the
 # step. At 6 and 8 ps runs at ff_cold stopped on a time step too small, with
@@ -26,6 +35,10 @@ set tail   10e-9
 set hold   40e-9
 set steps  {5e-12 2.5e-12}
 set vdd    $::env(SIGNOFF_VDD)
+set fall   1e-9
+set low    50e-9
+set after  50e-9
+set span   1e-9
 
 set waves [file join [run::folder] startup.txt]
 set values [dict create TEN $enable STOP $stop FROM [expr {$stop - $tail}] WAVES $waves]
@@ -92,6 +105,25 @@ foreach {name wave} [list reg $vReg rst $vRst mid $vMid ring $vRing] {
 }
 
 # ----------------------------------------------------------------------------
+# Restart
+# ----------------------------------------------------------------------------
+
+set again [expr {$fall + $low}]
+set restartWaves [file join [run::folder] restart.txt]
+set restartValues [dict create TOFF $fall TON $again WAVES $restartWaves STEP [lindex $steps 0] \
+    STOP [expr {$again + $after + $span}]]
+run::shunted bias/restart.sp restart $restartValues
+lassign [run::columns $restartWaves 2] restartTimes restartRing restartEn
+
+set rise [settle::rise $restartTimes $restartEn [expr {$vdd / 2}] $fall]
+set probe [expr {$rise + $after}]
+set ringAgain [settle::mean $restartTimes $restartRing [expr {$probe - 0.5 * $span}] \
+    [expr {$probe + 0.5 * $span}]]
+set ringError [expr {$ringAgain - $level(ring)}]
+puts [format "restart: EN low %.1f ns, VRING %.5f V %.0f ns after EN rises again, %+.3f mV from the first run" \
+    [expr {($rise - $fall) * 1e9}] $ringAgain [expr {$after * 1e9}] [expr {1e3 * $ringError}]]
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 # Source currents are negative when they deliver power.
@@ -109,4 +141,5 @@ run::figure ib_pd_ua  [expr {1e6 * [run::value $log i_pd]}] %.3f
 run::figure p_bias_uw [expr {-1e6 * $vdd * [run::value $log i_bias]}] %.2f
 run::figure p_ldo_uw  [expr {-1e6 * $vdd * [run::value $log i_ldo]}] %.2f
 run::figure p_clk_uw  [expr {-1e6 * $vdd * [run::value $log i_clk]}] %.2f
+run::figure vring_restart_mv [expr {1e3 * abs($ringError)}] %.3f
 run::finish
