@@ -209,9 +209,11 @@ module terlok_ctrl (
     logic [9:0]  cycle;
     logic [10:0] window;
     logic [2:0]  step;
-    logic [3:0]  result;
+    logic [4:0]  low;
+    logic [4:0]  high;
     logic [11:0] origin;
     logic [11:0] reading;
+    logic [11:0] slow_count;
     logic [11:0] fast_count;
     logic [11:0] search_count;
     logic [11:0] last_count;
@@ -219,17 +221,33 @@ module terlok_ctrl (
     logic [2:0]  misses;
     logic        retried;
     logic        forced;
-    logic [3:0]  trial;
     logic        fast;
     logic        in_range;
     logic        monitor_bad;
+    logic [4:0]  low_next;
+    logic [4:0]  high_next;
+    logic [3:0]  trial_next;
+    logic [11:0] slow_next;
+    logic [11:0] fast_next;
+    logic [11:0] count_mean;
 
     assign reading     = div_total - origin;
     assign fast        = reading >= SEARCH_TARGET;
-    assign trial       = result | (4'd8 >> step);
     assign monitor_bad = reading > MONITOR_EXPECTED + MONITOR_TOLERANCE
                       || reading < MONITOR_EXPECTED - MONITOR_TOLERANCE;
     assign in_range    = search_count >= count_low && search_count <= count_high;
+
+    // Search bounds
+    // The answer lies in low..high, where 16 stands for no band fast
+    // enough. The first trial is band 8 and every later one sits just below
+    // the middle, so after four windows the bounds are equal everywhere but
+    // at 7..8, and the top and bottom bands are always measured.
+    assign low_next   = fast ? low : {1'b0, band} + 5'd1;
+    assign high_next  = fast ? {1'b0, band} : high;
+    assign slow_next  = fast ? slow_count : reading;
+    assign fast_next  = fast ? reading : fast_count;
+    assign trial_next = 4'(low_next + ((high_next - low_next - 5'd1) >> 1));
+    assign count_mean = 12'(({1'b0, slow_next} + {1'b0, fast_next}) >> 1);
 
     always_ff @(posedge clk_ref or negedge ref_reset_n)
         if (!ref_reset_n) begin
@@ -237,8 +255,10 @@ module terlok_ctrl (
             cycle        <= '0;
             window       <= '0;
             step         <= '0;
-            result       <= '0;
+            low          <= '0;
+            high         <= '0;
             origin       <= '0;
+            slow_count   <= '0;
             fast_count   <= '0;
             search_count <= '0;
             last_count   <= '0;
@@ -286,8 +306,9 @@ module terlok_ctrl (
                             state    <= SETTLE;
                             cycle    <= '0;
                             forced   <= override;
-                            step     <= override ? 3'd4 : 3'd0;
-                            result   <= '0;
+                            step     <= '0;
+                            low      <= 5'd0;
+                            high     <= 5'd16;
                             band     <= override ? override_band : 4'd8;
                             cal_done <= 1'b0;
                             lock     <= 1'b0;
@@ -300,10 +321,10 @@ module terlok_ctrl (
                             origin <= div_total;
                         end
 
-                    // A step keeps its bit when the band counts under 128.
-                    // The answer is result + 1, counted by the last step that
-                    // cleared a bit. Only an all-fast search leaves band 0
-                    // unmeasured, and step 4 then counts it.
+                    // Four windows narrow low..high. Band 7, when left
+                    // between a slow band 6 and a fast band 8, is taken
+                    // unmeasured with the mean of their counts, and the top
+                    // band with its own slow count.
                     COUNT: begin
                         window <= window + 11'd1;
                         if (window + 11'd1 >= SEARCH_CYCLES) begin
@@ -312,40 +333,26 @@ module terlok_ctrl (
                             if (forced) begin
                                 search_count <= reading;
                                 state        <= CLOSE;
-                            end else if (step == 3'd4) begin
-                                // Band 0, measured only when every step read fast
-                                if (fast) begin
-                                    band         <= 4'd0;
-                                    search_count <= reading;
-                                end else begin
-                                    band         <= 4'd1;
-                                    search_count <= fast_count;
-                                end
-                                state <= CLOSE;
                             end else begin
-                                if (fast) begin
-                                    fast_count <= reading;
-                                end else begin
-                                    result <= trial;
-                                end
-
+                                low        <= low_next;
+                                high       <= high_next;
+                                slow_count <= slow_next;
+                                fast_count <= fast_next;
                                 if (step == 3'd3) begin
-                                    if (!fast && trial == 4'd15) begin
+                                    if (low_next == 5'd16) begin
                                         band         <= 4'd15;
-                                        search_count <= reading;
-                                        state        <= CLOSE;
-                                    end else if (fast && trial == 4'd1) begin
-                                        band  <= 4'd0;
-                                        step  <= 3'd4;
-                                        state <= SETTLE;
+                                        search_count <= slow_next;
+                                    end else if (low_next == high_next) begin
+                                        band         <= low_next[3:0];
+                                        search_count <= fast_next;
                                     end else begin
-                                        band         <= (fast ? result : trial) + 4'd1;
-                                        search_count <= fast ? reading : fast_count;
-                                        state        <= CLOSE;
+                                        band         <= low_next[3:0];
+                                        search_count <= count_mean;
                                     end
+                                    state <= CLOSE;
                                 end else begin
                                     step  <= step + 3'd1;
-                                    band  <= (fast ? result : trial) | (4'd4 >> step);
+                                    band  <= trial_next;
                                     state <= SETTLE;
                                 end
                             end

@@ -207,31 +207,49 @@ proc design::control_for {points target} {
 # Band search and lock point
 # ----------------------------------------------------------------------------
 
-# Band that the controller's search leaves, replayed on the table at V_MID.
-# Each step sets the next bit below the slowest band that read slow so far;
-# the answer is the band above the last slow one, band 0 when every step read
-# fast and band 0 does too, and band 15 when no band reaches the target.
-proc design::searched_band {table vMid target} {
+# Bands that the controller's search counts, replayed on the table at V_MID,
+# as {band fast} pairs in order. The answer lies between low and high, where
+# 16 stands for no band fast enough. Band 8 is counted first and every later
+# trial sits just below the middle of the bounds.
+proc design::search_steps {table vMid target} {
     variable bands
     for {set band 0} {$band < $bands} {incr band} {
         if {![dict exists $table $band]} {
             error "the band table lacks band $band"
         }
     }
-    set slow 0
-    foreach bit {3 2 1 0} {
-        set trial [expr {$slow | (1 << $bit)}]
-        if {[frequency $table $trial $vMid] < $target} {
-            set slow $trial
+    set low 0
+    set high $bands
+    set trial 8
+    set steps {}
+    for {set step 0} {$step < 4} {incr step} {
+        if {$step > 0} {
+            set trial [expr {$low + ($high - $low - 1) / 2}]
+        }
+        set fast [expr {[frequency $table $trial $vMid] >= $target}]
+        if {$fast} {
+            set high $trial
+        } else {
+            set low [expr {$trial + 1}]
+        }
+        lappend steps [list $trial $fast]
+    }
+    return $steps
+}
+
+# Band that the search leaves: the slowest band that reads fast, band 15
+# when none does, and band 7 when the search leaves it between a slow band 6
+# and a fast band 8 without counting it
+proc design::searched_band {table vMid target} {
+    variable bands
+    set low 0
+    foreach step [search_steps $table $vMid $target] {
+        lassign $step band fast
+        if {!$fast} {
+            set low [expr {max($low, $band + 1)}]
         }
     }
-    if {$slow == $bands - 1} {
-        return $slow
-    }
-    if {$slow == 0 && [frequency $table 0 $vMid] >= $target} {
-        return 0
-    }
-    return [expr {$slow + 1}]
+    return [expr {min($low, $bands - 1)}]
 }
 
 # REF-to-DIV offset at which the detector leaves C_P at VC, positive when
@@ -247,4 +265,56 @@ proc design::lock_offset {fits vc} {
         error "detector slope $kpd V/s is not positive"
     }
     return [expr {[dict get $fits theta0] + ([dict get $fits v_rst] - $vc) / $kpd}]
+}
+
+# ----------------------------------------------------------------------------
+# Lock window margin
+# ----------------------------------------------------------------------------
+
+# Margin of the end of LKW, lkw_end VCO cycles after the DIV rise, over the
+# lock offset of a band at a divide ratio
+proc design::lkw_margin {fits ratio band} {
+    foreach key {f_table lkw_end} {
+        if {![dict exists $fits $key]} {
+            error "the fits lack $key"
+        }
+    }
+    set lkwEnd [dict get $fits lkw_end]
+    if {![string is double -strict $lkwEnd] || !($lkwEnd > 0)} {
+        error "the end of LKW must be a positive number of VCO cycles, not \"$lkwEnd\""
+    }
+    set target [vco_frequency $ratio]
+    set table [dict get $fits f_table]
+    if {![dict exists $table $band]} {
+        error "the frequency table has no band $band"
+    }
+    set vc [control_for [dict get $table $band] $target]
+    return [expr {$lkwEnd / $target - [lock_offset $fits $vc]}]
+}
+
+# Least LKW margin over the divide ratios with the band one step fast of the
+# searched band (band 15 when the search ends there), as the margin and a
+# list of {ratio band margin}
+proc design::lkw_margin_min {fits {ratios {}}} {
+    variable bands
+    if {$ratios eq {}} {
+        set ratios $design::ratios
+    }
+    foreach key {f_table v_mid} {
+        if {![dict exists $fits $key]} {
+            error "the fits lack $key"
+        }
+    }
+    set least {}
+    set each {}
+    foreach ratio $ratios {
+        set searched [searched_band [dict get $fits f_table] [dict get $fits v_mid] [vco_frequency $ratio]]
+        set band [expr {min($searched + 1, $bands - 1)}]
+        set margin [lkw_margin $fits $ratio $band]
+        lappend each [list $ratio $band $margin]
+        if {$least eq {} || $margin < $least} {
+            set least $margin
+        }
+    }
+    return [list $least $each]
 }

@@ -18,6 +18,10 @@ module terlok_loop_model (
     input  logic       div_rst
 );
 
+    // LKW closes a fixed number of VCO cycles after DIV, so its width scales
+    // with 1/N from this width at N = 24 (swctl bench)
+    localparam real LKW_WIDTH_N24_PS = 790.0;
+
     // ------------------------------------------------------------------------
     // Settings, written by the testbench
     // ------------------------------------------------------------------------
@@ -33,7 +37,7 @@ module terlok_loop_model (
     real    v_rst            = 0.60;
     real    kpd              = 0.575e-3;     // V/ps
     real    filter_share     = 0.136;        // C_C/C_I sharing per cycle, beta = 0.25
-    real    lkw_width        = 790.0;        // ps, swctl bench at N = 24
+    real    lkw_width        = LKW_WIDTH_N24_PS;  // ps, set from N at every DIV edge
     real    ring_tau         = 6.0e3;        // VRING settling from bias_en (ps)
     int     div_latency      = 7;            // VCO cycles from RST release to DIV
     real    first_delay      = 0.0;          // extra delay of the first DIV (ps)
@@ -80,7 +84,7 @@ module terlok_loop_model (
         band_scale       = 1.0;
         gain_vc          = 0.8;
         filter_share     = 0.136;
-        lkw_width        = 790.0;
+        lkw_width        = LKW_WIDTH_N24_PS;
         div_latency      = 7;
         first_delay      = 0.0;
         lkw_mode         = 0;
@@ -259,6 +263,7 @@ module terlok_loop_model (
                 div_clk     = 1'b1;
                 last_div    = now;
                 div_fall    = now + div_high / (f > 0.0 ? f : 1.0);
+                lkw_width   = LKW_WIDTH_N24_PS * 24.0 / ({29'd0, nsel} + 20);
                 lkw_fall    = now + lkw_width;
                 cycles_left = cycles_left + interval();
                 lock_window = lkw_mode == 2 ? 1'b0 : 1'b1;

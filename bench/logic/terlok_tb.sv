@@ -53,8 +53,14 @@ module terlok_tb;
     localparam logic [3:0] LAST_COUNT   = 4'h9;
     localparam logic [3:0] SEARCH_COUNT = 4'hA;
 
-    localparam real REF_PS       = 4000.0;
-    localparam real LOCK_TIME_PS = 3.0e6;
+    localparam real REF_PS         = 4000.0;
+    localparam real LOCK_TIME_PS   = 3.0e6;
+    localparam real LOCK_TARGET_PS = 2.7e6;
+
+    // Reset synchronizer, wait, divider reset, four search windows of six
+    // plus 128 cycles, closing, then the edges that register and sample
+    // loop_en. A fifth window would add 134.
+    localparam int  SEARCH_CYCLES  = 2 + 32 + 2 + 4 * (6 + 128) + 4 + 2;
 
     // ------------------------------------------------------------------------
     // Bookkeeping
@@ -178,12 +184,25 @@ module terlok_tb;
         return divide / REF_PS;
     endfunction
 
-    // Slowest band that reaches the target at V_MID, or 15
-    function automatic int expected_band(input int divide);
+    // Slowest band that reaches the target at V_MID, or 15. The search
+    // takes band 7 uncounted when band 6 reads slow and band 8 fast.
+    function automatic int slowest_fast_band(input int divide);
         for (int b = 0; b < 16; b++)
             if (band_frequency(b) >= target(divide))
                 return b;
-        return 15;
+        return 16;
+    endfunction
+
+    function automatic int expected_band(input int divide);
+        int b;
+        b = slowest_fast_band(divide);
+        if (b == 8)
+            return 7;
+        return b > 15 ? 15 : b;
+    endfunction
+
+    function automatic real band_count(input int index, input int divide);
+        return 128.0 * band_frequency(index) / target(divide);
     endfunction
 
     // Band scale that puts the target at a given count of one band
@@ -233,9 +252,8 @@ module terlok_tb;
               "the divider was not released at the falling REF edge after the closure");
         note = $sformatf("(band %0d, lock %.2f us after reset, vc %.3f V, lead %.0f ps)",
                          band, (lock_ps - release_ps) / 1.0e6, model.vc, model.lead);
-        if (divide == 24)
-            check(lock_ps > 0.0 && lock_ps - release_ps < LOCK_TIME_PS,
-                  $sformatf("lock %.2f us after reset, over 3 us", (lock_ps - release_ps) / 1.0e6));
+        check(lock_ps > 0.0 && lock_ps - release_ps < LOCK_TARGET_PS,
+              $sformatf("lock %.2f us after reset, over 2.7 us", (lock_ps - release_ps) / 1.0e6));
         if (model.release_time > 0.0)
             check(model.release_time - model.bias_time >= 64000.0 * 1.5,
                   "divider released before V_RST settled with margin");
@@ -254,7 +272,7 @@ module terlok_tb;
             wait_lock(3000, taken);
             check(lock, $sformatf("phase %0d/8: no lock", phase));
             check(band == 4'(expected_band(24)), $sformatf("phase %0d/8: band %0d", phase, band));
-            check(lock && lock_ps - release_ps < LOCK_TIME_PS,
+            check(lock && lock_ps - release_ps < LOCK_TARGET_PS,
                   $sformatf("phase %0d/8: lock %.2f us after reset", phase, (lock_ps - release_ps) / 1.0e6));
             if (lock && lock_ps - release_ps > slowest)
                 slowest = lock_ps - release_ps;
@@ -263,25 +281,63 @@ module terlok_tb;
         end_case();
     endtask
 
-    // Band search against the expected band for a target in every band
+    // Band search against the expected band for a target in every band.
+    // With the target in band 8 the search takes band 7, one band slow and
+    // uncounted, with the mean count of bands 6 and 8: a listed miss.
     task automatic search_sweep();
         logic [15:0] data;
         int          missed;
+        int          taken;
+        int          slowest;
+        real         count;
         begin_case("search_every_band");
-        missed = 0;
+        missed  = 0;
+        slowest = 0;
         for (int k = 0; k < 16; k++) begin
             cold_start();
             model.band_scale = scale_for(k, 131.0, 24);
-            wait_search(1000);
+            taken = 0;
+            while (!loop_en && !cal_fail && taken < 1000) begin
+                @(posedge clk_ref);
+                taken = taken + 1;
+            end
             read(SEARCH_COUNT, data);
-            check(band == 4'(k), $sformatf("target in band %0d: search ended at band %0d", k, band));
-            check(data >= 16'd130 && data <= 16'd132,
-                  $sformatf("target in band %0d: count %0d, expected 130 to 132", k, data));
+            count = k == 8 ? (band_count(6, 24) + band_count(8, 24)) / 2.0 : 131.0;
+            check(band == 4'(expected_band(24)),
+                  $sformatf("target in band %0d: search ended at band %0d, expected %0d", k, band, expected_band(24)));
+            check(data >= 16'($rtoi(count) - 1) && data <= 16'($rtoi(count) + 1),
+                  $sformatf("target in band %0d: count %0d, expected %.1f", k, data, count));
             check(!cal_fail && loop_en, $sformatf("target in band %0d: loop not closed", k));
+            check(taken + 3 <= SEARCH_CYCLES,
+                  $sformatf("target in band %0d: loop closed %0d cycles after reset, over four windows", k, taken + 3));
+            if (taken + 3 > slowest)
+                slowest = taken + 3;
             if (band != 4'(k))
                 missed = missed + 1;
         end
-        note = $sformatf("(16 targets, %0d wrong bands)", missed);
+        note = $sformatf("(16 targets, %0d taken one band slow as listed, closed at most %0d cycles after reset)",
+                         missed, slowest);
+        check(missed == 1, $sformatf("%0d targets off their band, 1 listed", missed));
+        end_case();
+    endtask
+
+    // Band 0 at the low end of N = 20: every trial reads fast, and the
+    // fourth window counts band 0 itself
+    task automatic low_end(input string name, input real count, input int band_low, input int band_high);
+        logic [15:0] data;
+        begin_case(name);
+        cold_start();
+        write(DIVIDE, 16'd20);
+        model.band_scale = scale_for(0, count, 20);
+        check_lock(20, 1);
+        read(SEARCH_COUNT, data);
+        check(band >= 4'(band_low) && band <= 4'(band_high),
+              $sformatf("band %0d, expected %0d to %0d", band, band_low, band_high));
+        check(lock_ps > 0.0 && lock_ps - release_ps < LOCK_TARGET_PS,
+              $sformatf("lock %.2f us after reset, over 2.7 us", (lock_ps - release_ps) / 1.0e6));
+        check(reopenings == 0, $sformatf("%0d restarts", reopenings));
+        note = $sformatf("(band 0 at count %.2f, band %0d, count %0d, lock %.2f us after reset)",
+                         count, band, data, (lock_ps - release_ps) / 1.0e6);
         end_case();
     endtask
 
@@ -579,10 +635,8 @@ module terlok_tb;
         runs = 0;
         for (int run = 0; run < 3; run++) begin
             cold_start();
-            if (run == 2) begin
+            if (run == 2)
                 write(DIVIDE, 16'd20);
-                model.lkw_width = 960.0;
-            end
             model.stall_closures = 2;
             model.stall_offset   = run == 1 ? -0.01 : 0.01;
             wait_lock(5000, taken);
@@ -590,7 +644,8 @@ module terlok_tb;
             check(cal_fail, $sformatf("run %0d: cal_fail not raised", run));
             runs = runs + 1;
         end
-        note = "(+1 % and -1 % at N = 24 with 0.79 ns, +1 % at N = 20 with 0.96 ns)";
+        note = $sformatf("(+1 %% and -1 %% at N = 24 with %.2f ns, +1 %% at N = 20 with %.2f ns)",
+                         model.LKW_WIDTH_N24_PS / 1.0e3, model.LKW_WIDTH_N24_PS * 24.0 / 20.0 / 1.0e3);
         end_case();
     endtask
 
@@ -629,6 +684,9 @@ module terlok_tb;
         out_of_range("target_below_slowest_band", 1.6, 0);
         fine_range_end("top_band_end_of_fine_range", 15, 118.0);
         fine_range_end("bottom_band_end_of_fine_range", 0, 139.5);
+        low_end("band0_just_slow_n20", 127.87, 0, 1);
+        low_end("band0_just_fast_n20", 129.0, 0, 0);
+        low_end("band0_slow_n20", 126.0, 1, 1);
         timeout_restart();
         second_timeout();
         forced_offset();

@@ -91,14 +91,37 @@ proc at_vmid {band {scale 1.0}} {
     return [expr {5e9 * 1.05 ** $band * $scale}]
 }
 check::near "table frequency at V_MID" {design::frequency $table 7 0.36} [at_vmid 7] 1.0
-foreach band {1 4 8 9 15} {
+foreach band {1 4 7 9 15} {
     check::equal "search ends on band $band for a target just under it" \
         {design::searched_band $table 0.36 [at_vmid $band 0.9999]} $band
 }
-foreach band {3 7 8 14} {
+foreach band {3 8 14} {
     check::equal "search passes band $band for a target just over it" \
         {design::searched_band $table 0.36 [at_vmid $band 1.0001]} [expr {$band + 1}]
 }
+check::equal "band 7 taken between a slow band 6 and a fast band 8" \
+    {design::searched_band $table 0.36 [at_vmid 8 0.9999]} 7
+check::equal "band 7 taken when band 7 reads just slow" \
+    {design::searched_band $table 0.36 [at_vmid 7 1.0001]} 7
+
+# Every outcome in four windows, with the answer's own band counted
+# except at 7
+for {set k 0} {$k <= 16} {incr k} {
+    set target [expr {$k < 16 ? [at_vmid $k 0.9999] : [at_vmid 15 1.0001]}]
+    set steps [design::search_steps $table 0.36 $target]
+    set answer [expr {$k == 8 ? 7 : min($k, 15)}]
+    check::equal "four windows with the slowest fast band $k" {llength $steps} 4
+    check::equal "answer with the slowest fast band $k" {design::searched_band $table 0.36 $target} $answer
+    if {$answer != 7} {
+        check::true "band $answer counted when it is the answer" {
+            [lsearch -index 0 $steps $answer] >= 0
+        }
+    }
+}
+check::equal "trials when every band reads fast" {design::search_steps $table 0.36 4.9e9} \
+    {{8 1} {3 1} {1 1} {0 1}}
+check::equal "trials when no band reads fast" {design::search_steps $table 0.36 20e9} \
+    {{8 0} {12 0} {14 0} {15 0}}
 check::equal "search ends on band 0 when it reaches the target" {design::searched_band $table 0.36 4.9e9} 0
 check::equal "search ends on band 15 when no band reaches" {design::searched_band $table 0.36 20e9} 15
 check::fails "search on a table without band 7" {design::searched_band [dict remove $table 7] 0.36 6e9} \
@@ -115,3 +138,55 @@ check::true "a higher VC locks with a shorter lead" {
 }
 check::fails "lock offset: negative slope" {design::lock_offset [dict set fits kpd -0.6e9] 0.36} "*not positive*"
 check::fails "lock offset: missing theta0" {design::lock_offset [dict remove $fits theta0] 0.36} "*lack theta0*"
+
+# ----------------------------------------------------------------------------
+# Lock window margin
+# ----------------------------------------------------------------------------
+# The table above with G_c = 0.8 /V, K_PD 0.6 mV/ps, theta0 50 ps, V_RST
+# 0.60 V and LKW ending 5 VCO cycles after DIV
+
+set fits [dict create f_table $table v_mid 0.36 kpd 0.6e9 theta0 50e-12 v_rst 0.60 lkw_end 5.0]
+proc expected_margin {ratio band} {
+    set f [expr {$ratio * 250e6}]
+    set vc [expr {0.36 + log($f / [at_vmid $band]) / 0.8}]
+    return [expr {5.0 / $f - (50e-12 + (0.60 - $vc) / 0.6e9)}]
+}
+check::near "LKW margin, N = 24, band 4" {design::lkw_margin $fits 24 4} [expected_margin 24 4] 1e-14
+check::near "LKW margin, N = 20, band 1" {design::lkw_margin $fits 20 1} [expected_margin 20 1] 1e-14
+check::true "a faster band leaves less margin" {
+    [design::lkw_margin $fits 24 5] < [design::lkw_margin $fits 24 4]
+}
+check::true "margin in the hundreds of ps, not a factor off" {
+    abs([design::lkw_margin $fits 24 4] - [expected_margin 24 4]) < 1e-12 &&
+    [design::lkw_margin $fits 24 4] > 200e-12 && [design::lkw_margin $fits 24 4] < 600e-12
+}
+
+# Searched bands 0, 4 and 6 at N = 20, 24 and 26, so one step fast gives
+# bands 1, 5 and 7, and N = 26 leaves the least margin
+set expected {}
+foreach ratio {20 24 26} {
+    set band [expr {[design::searched_band $table 0.36 [expr {$ratio * 250e6}]] + 1}]
+    lappend expected [list $ratio $band [expected_margin $ratio $band]]
+}
+set least [tcl::mathfunc::min {*}[lmap entry $expected {lindex $entry 2}]]
+check::near "least margin over N" {lindex [design::lkw_margin_min $fits] 0} $least 1e-14
+check::near "least margin over N, ratios in the other order" \
+    {lindex [design::lkw_margin_min $fits {26 24 20}] 0} $least 1e-14
+check::equal "bands one step fast of the search" \
+    {lmap entry [lindex [design::lkw_margin_min $fits] 1] {lrange $entry 0 1}} \
+    [lmap entry $expected {lrange $entry 0 1}]
+set early [dict replace $fits lkw_end 3.0]
+check::true "an earlier LKW end picks the smallest margin in either order" {
+    [lindex [design::lkw_margin_min $early {20 26}] 0] == [lindex [design::lkw_margin_min $early {26 20}] 0] &&
+    [lindex [design::lkw_margin_min $early {20 26}] 0] ==
+        min([design::lkw_margin $early 20 [lindex [lindex [design::lkw_margin_min $early {20}] 1] 0 1]],
+            [design::lkw_margin $early 26 [lindex [lindex [design::lkw_margin_min $early {26}] 1] 0 1]])
+}
+check::equal "band 15 stays when the search ends there" \
+    {lindex [design::lkw_margin_min [dict replace $fits f_table [dict map {band points} $table {
+        lmap point $points {list [lindex $point 0] [expr {[lindex $point 1] / 2.0}]}}]] {26}] 1 0 1} 15
+check::fails "LKW margin without lkw_end" {design::lkw_margin [dict remove $fits lkw_end] 24 4} "*lack lkw_end*"
+check::fails "LKW margin with a garbled lkw_end" {design::lkw_margin [dict replace $fits lkw_end five] 24 4} \
+    "*positive number*"
+check::fails "LKW margin of a band not in the table" {design::lkw_margin $fits 24 16} "*no band 16*"
+check::fails "least margin without the table" {design::lkw_margin_min [dict remove $fits f_table]} "*lack f_table*"
