@@ -97,12 +97,24 @@ proc model::bandwidth_at {fits ratio {band {}}} {
 # ----------------------------------------------------------------------------
 # Cold start with the controller, monitor windows and a forced offset
 # ----------------------------------------------------------------------------
-# One run: reset, band search, lock, two monitor windows of 1,024 REF
-# cycles, then VC is held and the oscillator moved 1 % fast. The force comes
-# 3.2 us plus two windows after the reset, so two whole windows pass in lock
-# for any lock inside the 3 us of the specification. The monitor reading
-# (register LAST_COUNT) is read on reg_rdata. The DIV edges are kept from
-# 2 us, before the loop closes, to 4.5 us.
+# At N = 24 one run holds the reset, band search, lock, two monitor windows
+# of 1,024 REF cycles, then VC is held and the oscillator moved 1 % fast.
+# The force comes 3.2 us plus two windows after the reset, so two whole
+# windows pass in lock for any lock inside the 3 us of the specification,
+# and the run ends 0.25 us later (the flag comes within 0.1 us). The
+# monitor reading (register LAST_COUNT) is read on reg_rdata. At N = 20 and
+# 26 the run ends 3.4 us after the reset, past the 3 us of the
+# specification, and has no monitor or force. The divide ratio is the
+# oscillator model's own: NSEL leaves the controller but acts only on the
+# divider. DIV edges are kept from 2 us, before the loop closes, to 4.5 us
+# or the end of the run.
+
+namespace eval model {
+    variable coldReset  20e-9
+    variable shortStop  3.4e-6
+    variable errorAt    3.38e-6
+    variable errorCycles 8
+}
 
 proc model::value_at {trace prefix count time} {
     set times [dict get $trace time]
@@ -120,69 +132,106 @@ proc model::value_at {trace prefix count time} {
     return $value
 }
 
-proc model::cold_start {fits} {
+# Spread of the REF-to-DIV offset over the last cycles before a time, from
+# offset pairs {time offset}
+proc model::lock_error {pairs at cycles} {
+    set values {}
+    foreach pair $pairs {
+        if {[lindex $pair 0] < $at} {
+            lappend values [lindex $pair 1]
+        }
+    }
+    if {[llength $values] < $cycles} {
+        error "[llength $values] offsets before [format %.4g $at] s, fewer than $cycles"
+    }
+    return [measure::spread [lrange $values end-[expr {$cycles - 1}] end]]
+}
+
+# Returns a dictionary: lock, settle and lock_error (s), band, and at N = 24
+# the monitor error, flags in lock and windows to the flag
+proc model::cold_start {fits ratio} {
     variable fref
-    variable ratio
     variable tolerance
+    variable coldReset
+    variable shortStop
+    variable errorAt
+    variable errorCycles
+    set full [expr {$ratio == $design::ratio}]
+    set tag "cold start N = $ratio"
     set period [expr {1.0 / $fref}]
     set window [expr {1024 * $period}]
-    set reset 20e-9
+    set reset $coldReset
     set force [expr {$reset + 3.2e-6 + 2 * $window}]
-    set stop [expr {$force + 1.2e-6}]
+    set stop [expr {$full ? $force + 0.25e-6 : $reset + $shortStop}]
+    set keep [expr {min(4.5e-6, $stop)}]
     set first 2e-9
     set count [expr {int(($stop - $first) * $fref)}]
 
     # Offset that moves the oscillator 1 % at the lock point of the band the
     # search will choose, from the gain of its curve there
     lassign [lock_point $fits $ratio] band vc
-    set offset [expr {log(1.01) / [design::gain [dict get $fits f_table $band] $vc]}]
-
-    set result [run [dict create fits $fits name cold_start ratio $ratio stop $stop \
+    set params [dict create fits $fits name cold_start_n$ratio ratio $ratio stop $stop \
         ref [reference $first $count] cosim 1 reset $reset vc0 0 vi0 0 vp0 0 \
-        address 9 rdata 1 grid 1e-9 edges [list 2.0e-6 4.5e-6] freeze [list $force $offset]]]
+        grid 1e-9 edges [list 2.0e-6 $keep]]
+    if {$full} {
+        set offset [expr {log(1.01) / [design::gain [dict get $fits f_table $band] $vc]}]
+        dict set params address 9
+        dict set params rdata 1
+        dict set params freeze [list $force $offset]
+    }
+    set result [run $params]
     set trace [dict get $result trace]
     set times [dict get $trace time]
     set level [expr {$::env(SIGNOFF_VDD) / 2.0}]
     foreach line {en cal_done loop_en lock} {
         if {[catch {first_rise $times [dict get $trace $line] $level $reset} at]} {
             set at {}
-            puts "cold start: [string toupper $line] never rises"
+            puts "$tag: [string toupper $line] never rises"
         } else {
-            puts [format "cold start: %-8s rises at %.4f us" [string toupper $line] [expr {$at * 1e6}]]
+            puts [format "%s: %-8s rises at %.4f us" $tag [string toupper $line] [expr {$at * 1e6}]]
         }
         set rise($line) $at
     }
     if {![catch {first_rise $times [dict get $trace cal_fail] $level $reset} at]} {
-        puts [format "cold start: CAL_FAIL rises at %.4f us" [expr {$at * 1e6}]]
+        puts [format "%s: CAL_FAIL rises at %.4f us" $tag [expr {$at * 1e6}]]
     }
-    set searched [value_at $trace band 4 [expr {$force - 10e-9}]]
-    puts "cold start: band $searched at the force, band $band expected from the table"
+    # A flag at the force starts a new search, so the band is read before it
+    set readAt [expr {($full ? $force : $stop) - 10e-9}]
+    set searched [value_at $trace band 4 $readAt]
+    puts "$tag: band $searched at [format %.3f [expr {$readAt * 1e6}]] us, band $band expected from the table"
 
     # Lock and settling
     if {$rise(loop_en) eq {}} {
-        error "the cold start never closed the loop"
+        error "the cold start at N = $ratio never closed the loop"
     }
     set kept {}
     foreach t [dict get $result ref] {
-        if {$t < 4.5e-6 - $period} {
+        if {$t < $keep - $period} {
             lappend kept $t
         }
     }
     set pairs [offsets $kept [dict get $result div] $period [expr {$rise(loop_en) + 2.0 * $period}]]
     if {[catch {settle_time $pairs $tolerance} settled]} {
-        puts "cold start: not settled within 1 ps by 4.5 us ($settled)"
-        set settle [expr {4.5e-6 - $reset}]
+        puts [format "%s: not settled within 1 ps by %.2f us (%s)" $tag [expr {$keep * 1e6}] $settled]
+        set settle [expr {$keep - $reset}]
     } else {
         lassign $settled at final
         set settle [expr {$at - $reset}]
-        puts [format "cold start: settled at %.4f us with DIV leading by %.2f ps" \
+        puts [format "%s: settled at %.4f us with DIV leading by %.2f ps" $tag \
             [expr {$at * 1e6}] [expr {$final * 1e12}]]
     }
-    if {$rise(lock) eq {} || $rise(lock) > $force} {
-        puts "cold start: no lock flag before the force at [format %.3f [expr {$force * 1e6}]] us"
-        return [list [expr {$force - $reset}] $settle $searched 1024 1 3]
+    set spread [lock_error $pairs [expr {$reset + $errorAt}] $errorCycles]
+    puts [format "%s: offset spread %.3f ps over the %d cycles before %.2f us" $tag \
+        [expr {$spread * 1e12}] $errorCycles [expr {($reset + $errorAt) * 1e6}]]
+    set outcome [dict create lock [expr {$stop - $reset}] settle $settle lock_error $spread band $searched]
+    if {$rise(lock) eq {} || $rise(lock) > ($full ? $force : $stop)} {
+        puts "$tag: no lock flag before [format %.3f [expr {($full ? $force : $stop) * 1e6}]] us"
+        return [dict merge $outcome [dict create error 1024 flags 1 windows 3]]
     }
-    set lock [expr {$rise(lock) - $reset}]
+    dict set outcome lock [expr {$rise(lock) - $reset}]
+    if {!$full} {
+        return $outcome
+    }
 
     # Monitor windows in lock
     set error 0
@@ -206,7 +255,7 @@ proc model::cold_start {fits} {
         puts [format "forced 1 %% offset (VC held, %+.2f mV): LOL after %.1f ns" \
             [expr {$offset * 1e3}] [expr {($at - $force) * 1e9}]]
     }
-    return [list $lock $settle $searched $error $flags $windows]
+    return [dict merge $outcome [dict create error $error flags $flags windows $windows]]
 }
 
 # ----------------------------------------------------------------------------
@@ -304,23 +353,29 @@ proc model::noise_budget {folder response} {
 # Figures
 # ----------------------------------------------------------------------------
 
-# The cold start and the bandwidth runs at N = 20 and 26 need nothing but
-# the fits, so they run side by side in up to count slots, the cold start
-# first as the longest. The noise sources and the step response at N = 24
-# are taken at the band that the cold start's search chose, because a band
-# within 0.1 % of the target at V_MID is told apart by the count window, not
-# by the table. The slow start needs the same band, and the budget the step
-# response, so both follow.
+# The cold starts and the bandwidth runs at N = 20 and 26 need nothing but
+# the fits, so they run side by side in up to count slots, the cold start at
+# N = 24 first as the longest. The noise sources and the step response at
+# N = 24 are taken at the band that the cold start's search chose, because a
+# band within 0.1 % of the target at V_MID is told apart by the count
+# window, not by the table. The slow start needs the same band, and the
+# budget the step response, so both follow.
 proc model::bench {fits count} {
     variable ratio
-    set tasks [list cold_start [list model::cold_start $fits]]
+    set tasks {}
+    foreach other [concat $ratio [lsearch -all -inline -not $design::ratios $ratio]] {
+        lappend tasks cold_start_n$other [list model::cold_start $fits $other]
+    }
     foreach other $design::ratios {
         if {$other != $ratio} {
             lappend tasks bandwidth_n$other [list model::bandwidth_at $fits $other]
         }
     }
     set first [run::together $count $tasks]
-    lassign [run::take $first cold_start] lock settle band error flags windows
+    foreach other $design::ratios {
+        set cold($other) [run::take $first cold_start_n$other]
+    }
+    set band [dict get $cold($ratio) band]
     set second [run::together $count [list \
         noise             [list model::noise_sources $fits $band] \
         bandwidth_n$ratio [list model::bandwidth_at $fits $ratio $band]]]
@@ -339,12 +394,40 @@ proc model::bench {fits count} {
     }
     run::figure bandwidth_mhz [expr {$widest / 1e6}] %.3f
 
-    run::figure lock_time_us [expr {$lock * 1e6}] %.4f
-    run::figure settle_time_us [expr {$settle * 1e6}] %.4f
+    # Cold starts: the locked rows take the largest over N
+    foreach name {lock settle lock_error} {
+        set largest($name) {}
+    }
+    foreach other $design::ratios {
+        foreach name {lock settle lock_error} {
+            set value [dict get $cold($other) $name]
+            if {$largest($name) eq {} || $value > $largest($name)} {
+                set largest($name) $value
+            }
+        }
+        run::figure lock_time_us_n$other [expr {[dict get $cold($other) lock] * 1e6}] %.4f
+        run::figure settle_time_us_n$other [expr {[dict get $cold($other) settle] * 1e6}] %.4f
+        run::figure lock_error_ps_n$other [expr {[dict get $cold($other) lock_error] * 1e12}] %.3f
+        run::figure cold_start_band_n$other [dict get $cold($other) band] %d
+    }
+    run::figure lock_time_us [expr {$largest(lock) * 1e6}] %.4f
+    run::figure settle_time_us [expr {$largest(settle) * 1e6}] %.4f
+    run::figure lock_error_ps [expr {$largest(lock_error) * 1e12}] %.3f
     run::figure cold_start_band $band %d
-    run::figure monitor_error $error %d
-    run::figure monitor_flags $flags %d
-    run::figure lol_windows $windows %d
+    run::figure monitor_error [dict get $cold($ratio) error] %d
+    run::figure monitor_flags [dict get $cold($ratio) flags] %d
+    run::figure lol_windows [dict get $cold($ratio) windows] %d
+
+    # LKW margin, band one step fast of the table's search at each N
+    lassign [design::lkw_margin_min $fits] least each
+    foreach entry $each {
+        lassign $entry other fast margin
+        puts [format "LKW margin N = %d: band %2d, LKW ends %.1f ps after DIV, %.1f ps over the lock offset" \
+            $other $fast [expr {[dict get $fits lkw_end] / [design::vco_frequency $other] * 1e12}] \
+            [expr {$margin * 1e12}]]
+        run::figure lkw_margin_ps_n$other [expr {$margin * 1e12}] %.1f
+    }
+    run::figure lkw_margin_min_ps [expr {$least * 1e12}] %.1f
 
     lassign [slow_start $fits $band] ok settle
     run::figure slow_start_ok $ok %d

@@ -86,6 +86,19 @@ check::fails "an offset still moving" {model::settle_time [pairs {9 8 7 6 5 4 3 
 check::fails "too few offsets" {model::settle_time [pairs {0 0 0}] 1e-12} "*fewer than*"
 check::fails "a garbled offset" {model::settle_time [concat [pairs $ringing] {{1e-9 x}}] 1e-12} "*non-number*"
 
+# Lock error: spread of the eight offsets before a time
+set late {4 -3 0 0 0 0 0 0 0 0.5 0.5}
+check::near "lock error over the eight cycles before 36 ns" {model::lock_error [pairs $late] 36e-9 8} 3e-12 1e-18
+check::near "lock error over the eight cycles before 44 ns" {model::lock_error [pairs $late] 44e-9 8} 0.5e-12 1e-18
+check::near "lock error of the mirrored offsets" {
+    model::lock_error [pairs [lmap v $late {expr {-$v}}]] 36e-9 8
+} 3e-12 1e-18
+check::near "lock error of a ramp" {model::lock_error [pairs {0 1 2 3 4 5 6 7 8 9 10}] 40e-9 8} 7e-12 1e-18
+check::fails "lock error with too few offsets" {model::lock_error [pairs $late] 20e-9 8} "*fewer than 8*"
+check::fails "lock error of a garbled offset" {
+    model::lock_error [lreplace [pairs $late] 5 5 {20e-9 x}] 44e-9 8
+} "*non-number*"
+
 # ----------------------------------------------------------------------------
 # Waveform edges and traces
 # ----------------------------------------------------------------------------
