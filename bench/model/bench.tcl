@@ -107,12 +107,12 @@ proc model::bandwidth_at {fits ratio {band {}}} {
 # specification, and has no monitor or force. The divide ratio is the
 # oscillator model's own: NSEL leaves the controller but acts only on the
 # divider. DIV edges are kept from 2 us, before the loop closes, to 4.5 us
-# or the end of the run.
+# or 20 ns before the end of the run.
 
 namespace eval model {
     variable coldReset  20e-9
     variable shortStop  3.4e-6
-    variable errorAt    3.38e-6
+    variable errorAt    3.36e-6
     variable errorCycles 8
 }
 
@@ -163,7 +163,8 @@ proc model::cold_start {fits ratio} {
     set reset $coldReset
     set force [expr {$reset + 3.2e-6 + 2 * $window}]
     set stop [expr {$full ? $force + 0.25e-6 : $reset + $shortStop}]
-    set keep [expr {min(4.5e-6, $stop)}]
+    # The edge list needs a DIV rise after its window, so it ends before the run
+    set keep [expr {min(4.5e-6, $stop - 20e-9)}]
     set first 2e-9
     set count [expr {int(($stop - $first) * $fref)}]
 
