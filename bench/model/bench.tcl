@@ -196,15 +196,23 @@ proc model::cold_start {fits ratio} {
     if {![catch {first_rise $times [dict get $trace cal_fail] $level $reset} at]} {
         puts [format "%s: CAL_FAIL rises at %.4f us" $tag [expr {$at * 1e6}]]
     }
-    # A flag at the force starts a new search, so the band is read before it
+    if {$rise(loop_en) eq {}} {
+        error "the cold start at N = $ratio never closed the loop"
+    }
+
+    # A flag at the force or a lock timeout opens the loop for a new search,
+    # so the band is read before LOOP_EN first falls, and the offsets end there
     set readAt [expr {($full ? $force : $stop) - 10e-9}]
+    set negated [lmap value [dict get $trace loop_en] {expr {-$value}}]
+    if {![catch {first_rise $times $negated [expr {-$level}] $rise(loop_en)} opened]} {
+        puts [format "%s: LOOP_EN falls at %.4f us" $tag [expr {$opened * 1e6}]]
+        set keep [expr {min($keep, $opened)}]
+        set readAt [expr {min($readAt, $opened - 10e-9)}]
+    }
     set searched [value_at $trace band 4 $readAt]
     puts "$tag: band $searched at [format %.3f [expr {$readAt * 1e6}]] us, band $band expected from the table"
 
     # Lock and settling
-    if {$rise(loop_en) eq {}} {
-        error "the cold start at N = $ratio never closed the loop"
-    }
     set kept {}
     foreach t [dict get $result ref] {
         if {$t < $keep - $period} {
