@@ -427,16 +427,22 @@ proc model::bench {fits count} {
     run::figure monitor_flags [dict get $cold($ratio) flags] %d
     run::figure lol_windows [dict get $cold($ratio) windows] %d
 
-    # LKW margin, band one step fast of the table's search at each N
-    lassign [design::lkw_margin_min $fits] least each
-    foreach entry $each {
-        lassign $entry other fast margin
-        puts [format "LKW margin N = %d: band %2d, LKW ends %.1f ps after DIV, %.1f ps over the lock offset" \
-            $other $fast [expr {[dict get $fits lkw_end] / [design::vco_frequency $other] * 1e12}] \
-            [expr {$margin * 1e12}]]
-        run::figure lkw_margin_ps_n$other [expr {$margin * 1e12}] %.1f
+    # LKW margin, band one step fast of the table's search at each N. A band
+    # that cannot reach the target has no lock point, so the figure is left
+    # out and its row fails as not measured.
+    if {[catch {design::lkw_margin_min $fits} found]} {
+        puts "LKW margin: no lock point one band fast of the search: [lindex [split $found \n] 0]"
+    } else {
+        lassign $found least each
+        foreach entry $each {
+            lassign $entry other fast margin
+            puts [format "LKW margin N = %d: band %2d, LKW ends %.1f ps after DIV, %.1f ps over the lock offset" \
+                $other $fast [expr {[dict get $fits lkw_end] / [design::vco_frequency $other] * 1e12}] \
+                [expr {$margin * 1e12}]]
+            run::figure lkw_margin_ps_n$other [expr {$margin * 1e12}] %.1f
+        }
+        run::figure lkw_margin_min_ps [expr {$least * 1e12}] %.1f
     }
-    run::figure lkw_margin_min_ps [expr {$least * 1e12}] %.1f
 
     lassign [slow_start $fits $band] ok settle
     run::figure slow_start_ok $ok %d
