@@ -20,7 +20,7 @@ module terlok_loop_model (
 
     // LKW closes a fixed number of VCO cycles after DIV, so its width scales
     // with 1/N from this width at N = 24 (swctl bench)
-    localparam real LKW_WIDTH_N24_PS = 790.0;
+    localparam real LKW_WIDTH_N24_PS = 1122.0;
 
     // ------------------------------------------------------------------------
     // Settings, written by the testbench
