@@ -6,7 +6,7 @@
 
 namespace eval measure {
     namespace export crossings period frequency duty offsets spread \
-        spur spurs spur_worst average within
+        spur spurs spur_worst sidebands spur_fft average within
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -311,6 +311,111 @@ proc measure::spur {edges fref} {
 
 proc measure::spur_worst {edges fref {harmonics 3}} {
     return [tcl::mathfunc::max {*}[spurs $edges $fref $harmonics]]
+}
+
+# ----------------------------------------------------------------------------
+# Reference spur from the spectrum of the waveform
+# ----------------------------------------------------------------------------
+# The Fourier integral of the piecewise-linear waveform is taken exactly over
+# each sample interval, so the solver's uneven steps need no resampling. The
+# window must hold a whole number of reference periods and the carrier must
+# be a multiple of fref, which makes every bin orthogonal to the others and
+# to the carrier's harmonics. A sideband below -300 dBc is floored there.
+
+# Complex Fourier integral {re im} of the waveform over [from, to] at
+# frequency f, divided by the window
+proc measure::fourier {times values from to f} {
+    variable pi
+    set w [expr {2.0 * $pi * $f}]
+    set re 0.0
+    set im 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        set left [expr {max($t0, $from)}]
+        set right [expr {min($t1, $to)}]
+        if {$right > $left} {
+            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+            set a [expr {$v0 + $slope * ($left - $t0)}]
+            set b [expr {$v0 + $slope * ($right - $t0)}]
+            set h [expr {$right - $left}]
+            if {$w == 0.0} {
+                set re [expr {$re + 0.5 * ($a + $b) * $h}]
+            } else {
+                # Integral of (a + slope u) exp(-j w (left + u)) du over [0, h]
+                set cl [expr {cos($w * $left)}]
+                set sl [expr {sin($w * $left)}]
+                set cr [expr {cos($w * $right)}]
+                set sr [expr {sin($w * $right)}]
+                set re [expr {$re + ($b * $sr - $a * $sl) / $w + $slope * ($cr - $cl) / ($w * $w)}]
+                set im [expr {$im + ($b * $cr - $a * $cl) / $w - $slope * ($sr - $sl) / ($w * $w)}]
+            }
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    set span [expr {$to - $from}]
+    return [list [expr {$re / $span}] [expr {$im / $span}]]
+}
+
+# Lower and upper sidebands {lower upper} (dBc) at carrier -/+ h * fref for
+# h from 1 to harmonics
+proc measure::sidebands {times values from to carrier fref harmonics} {
+    if {[llength $times] != [llength $values]} {
+        error "[llength $times] times against [llength $values] values"
+    }
+    enough $times 2 "the waveform"
+    increasing $times "the time list"
+    numbers $values "the value list"
+    numbers [list $from $to $carrier $fref $harmonics] "the spectrum arguments"
+    if {$fref <= 0 || $carrier <= 0} {
+        error "the carrier and reference frequencies must be positive, not $carrier and $fref"
+    }
+    if {![string is integer -strict $harmonics] || $harmonics < 1} {
+        error "harmonics must be a positive integer, not $harmonics"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end] || $from >= $to} {
+        error "the window \[$from, $to\] does not lie inside the data \[[lindex $times 0], [lindex $times end]\]"
+    }
+    set periods [expr {($to - $from) * $fref}]
+    if {$periods < 1.999999 || abs($periods - round($periods)) > 1e-6 * $periods} {
+        error "the window holds [format %.6g $periods] reference periods, not a whole number of at least 2"
+    }
+    set ratio [expr {$carrier / $fref}]
+    if {abs($ratio - round($ratio)) > 1e-6 * $ratio || round($ratio) <= $harmonics} {
+        error "the carrier [format %.6g $carrier] Hz is not a multiple of fref above its $harmonics sidebands"
+    }
+
+    lassign [fourier $times $values $from $to $carrier] re im
+    set reference [expr {hypot($re, $im)}]
+    set swing [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+    if {$reference <= 1e-6 * $swing || $swing == 0} {
+        error "the waveform holds no carrier at [format %.6g $carrier] Hz"
+    }
+    set result {}
+    for {set h 1} {$h <= $harmonics} {incr h} {
+        set pair {}
+        foreach sign {-1 1} {
+            lassign [fourier $times $values $from $to [expr {$carrier + $sign * $h * $fref}]] re im
+            set ratio [expr {hypot($re, $im) / $reference}]
+            lappend pair [expr {$ratio > 1e-15 ? max(-300.0, 20.0 * log10($ratio)) : -300.0}]
+        }
+        lappend result $pair
+    }
+    return $result
+}
+
+# Worst tone of the first harmonics, each as the mean power of its two
+# sidebands, which is the phase-modulation sideband that the edge method
+# gives
+proc measure::spur_fft {times values from to carrier fref {harmonics 3}} {
+    set worst -300.0
+    foreach pair [sidebands $times $values $from $to $carrier $fref $harmonics] {
+        lassign $pair lower upper
+        set mean [expr {(pow(10.0, $lower / 10.0) + pow(10.0, $upper / 10.0)) / 2.0}]
+        set worst [expr {max($worst, max(-300.0, 10.0 * log10($mean)))}]
+    }
+    return $worst
 }
 
 # ----------------------------------------------------------------------------

@@ -205,6 +205,107 @@ check::fails "spur: zero fref" {measure::spur $edges 0}
 check::fails "spur: harmonics zero" {measure::spur_worst $edges $fref 0}
 
 # ----------------------------------------------------------------------------
+# Reference spur from the spectrum
+# ----------------------------------------------------------------------------
+# A clock phase-modulated by beta at h * fref has sidebands of
+# 20 log10(J1(beta) / J0(beta)) dBc about its fundamental, -40.00 dBc for
+# beta = 0.02. The samples are spaced unevenly, as a solver spaces them.
+
+# Clock from 0 to 1 at carrier, with phase amplitudes betas at 1, 2, ...
+# times fref; square (steep tanh edges) or sine
+proc pmclock {carrier fref betas step periods {shape square}} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    set stop [expr {$periods / $fref}]
+    set t 0.0
+    set i 0
+    while {$t <= $stop + 2 * $step} {
+        set phase [expr {2 * $pi * $carrier * $t}]
+        set h 1
+        foreach beta $betas {
+            set phase [expr {$phase + $beta * sin(2 * $pi * $h * $fref * $t + 0.3 * $h)}]
+            incr h
+        }
+        if {$shape eq "square"} {
+            lappend values [expr {0.5 * (1.0 + tanh(sin($phase) / 0.2))}]
+        } else {
+            lappend values [expr {0.5 * (1.0 + sin($phase))}]
+        }
+        lappend times $t
+        set t [expr {$t + $step * (($i % 2) ? 1.3 : 0.7)}]
+        incr i
+    }
+    return [list $times $values]
+}
+
+# Clock with one added tone of amplitude a at carrier + offset
+proc toned {carrier offset a step periods fref} {
+    set pi [expr {acos(-1.0)}]
+    lassign [pmclock $carrier $fref {} $step $periods sine] times values
+    set result {}
+    foreach t $times v $values {
+        lappend result [expr {$v + $a * sin(2 * $pi * ($carrier + $offset) * $t)}]
+    }
+    return [list $times $result]
+}
+
+set fc 3e9
+set fr 250e6
+set window [expr {4 / $fr}]
+set sidebandExpected [expr {20 * log10(0.01 * (1 + 0.0001 / 8) / (1 - 0.0001 / 4))}]
+
+lassign [pmclock $fc $fr {0.02} 3e-12 4] times values
+set pair [lindex [measure::sidebands $times $values 0 $window $fc $fr 3] 0]
+check::near "fft: lower sideband of beta 0.02" {lindex $pair 0} $sidebandExpected 0.1
+check::near "fft: upper sideband of beta 0.02" {lindex $pair 1} $sidebandExpected 0.1
+check::near "fft: spur of beta 0.02" {measure::spur_fft $times $values 0 $window $fc $fr} $sidebandExpected 0.1
+check::true "fft: no tone at 2 and 3 fref" \
+    {[tcl::mathfunc::max {*}[concat {*}[lrange [measure::sidebands $times $values 0 $window $fc $fr 3] 1 end]]] < -70}
+check::near "fft: a later window of the same clock" \
+    {measure::spur_fft $times $values 1e-9 [expr {1e-9 + 3 / $fr}] $fc $fr} $sidebandExpected 0.1
+
+lassign [pmclock $fc $fr {0.04} 3e-12 4] times2 values2
+check::near "fft: beta 0.04 is 6.02 dB higher" \
+    {expr {[measure::spur_fft $times2 $values2 0 $window $fc $fr] - [measure::spur_fft $times $values 0 $window $fc $fr]}} \
+    6.02 0.05
+
+# The edge method on the same clock agrees with the spectrum
+set edges [measure::within [measure::crossings $times $values 0.5 rise] 0 [expr {$window - 1e-12}]]
+check::near "fft: agrees with the edge method" \
+    {expr {[measure::spur_fft $times $values 0 $window $fc $fr] - [measure::spur_worst $edges $fr 3]}} 0 0.2
+
+# One tone on one side tells the sidebands apart
+lassign [toned $fc $fr 0.005 3e-12 4 $fr] times3 values3
+set pair [lindex [measure::sidebands $times3 $values3 0 $window $fc $fr 1] 0]
+check::near "fft: a tone at carrier + fref is the upper sideband" {lindex $pair 1} -40.0 0.1
+check::true "fft: no lower sideband for a tone above the carrier" {[lindex $pair 0] < -80}
+lassign [toned $fc -$fr 0.005 3e-12 4 $fr] times4 values4
+set pair [lindex [measure::sidebands $times4 $values4 0 $window $fc $fr 1] 0]
+check::near "fft: a tone at carrier - fref is the lower sideband" {lindex $pair 0} -40.0 0.1
+check::true "fft: no upper sideband for a tone below the carrier" {[lindex $pair 1] < -80}
+check::near "fft: one sideband is the mean power of the two, 3 dB down" \
+    {measure::spur_fft $times4 $values4 0 $window $fc $fr 1} -43.01 0.1
+
+# Worst tone in both orders
+lassign [pmclock $fc $fr {0.02 0.01} 3e-12 4] times5 values5
+check::near "fft: worst tone at fref" {measure::spur_fft $times5 $values5 0 $window $fc $fr} $sidebandExpected 0.15
+lassign [pmclock $fc $fr {0.01 0.02} 3e-12 4] times6 values6
+check::near "fft: worst tone at 2 fref" {measure::spur_fft $times6 $values6 0 $window $fc $fr} $sidebandExpected 0.15
+
+check::fails "fft: garbled value" {measure::spur_fft $times [lreplace $values 9 9 x] 0 $window $fc $fr}
+check::fails "fft: times and values differ in length" {measure::spur_fft $times [lrange $values 1 end] 0 $window $fc $fr}
+check::fails "fft: times out of order" \
+    {measure::spur_fft [lreplace $times 5 6 [lindex $times 6] [lindex $times 5]] $values 0 $window $fc $fr}
+check::fails "fft: window beyond the data" {measure::spur_fft $times $values 0 [expr {5 / $fr}] $fc $fr}
+check::fails "fft: window of 3.5 periods" {measure::spur_fft $times $values 0 [expr {3.5 / $fr}] $fc $fr}
+check::fails "fft: window of one period" {measure::spur_fft $times $values 0 [expr {1 / $fr}] $fc $fr}
+check::fails "fft: carrier not a multiple of fref" {measure::spur_fft $times $values 0 $window 3.1e9 $fr}
+check::fails "fft: no carrier" {measure::spur_fft $times [lrepeat [llength $times] 0.5] 0 $window $fc $fr}
+check::fails "fft: empty" {measure::spur_fft {} {} 0 $window $fc $fr}
+check::fails "fft: harmonics zero" {measure::sidebands $times $values 0 $window $fc $fr 0}
+
+# ----------------------------------------------------------------------------
 # Time average
 # ----------------------------------------------------------------------------
 
