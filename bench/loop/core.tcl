@@ -305,7 +305,8 @@ proc core::settle {band vc fits stop} {
         set in [open $last]
         while {[gets $in line] >= 0} {
             if {[regexp {^\.ic v\(([^)]+)\) = (\S+)$} $line -> node value] &&
-                $node ni {vdd en band0 band1 band2 band3 vc}} {
+                $node ni {vdd en band0 band1 band2 band3 vc vi vp hold sp_source si_source} &&
+                ![string match xslf.* $node]} {
                 lappend lines ".ic v($node)=$value"
             }
         }
