@@ -12,6 +12,7 @@ namespace eval core {
     variable errorPs       40
     variable stepPs        40
     variable lockCycles    4
+    variable lockSpread    0.5e-12
     variable stepCycles    8
     variable settleCycles  40
     variable lastCycles    8
@@ -512,8 +513,10 @@ proc core::transistor {name start cycles stepAt step window} {
     set clock [lrange $clock 0 [expr {$count * $ratio - 1}]]
     note [format "$name power and spur from %.3f to %.3f ns, %d CLK_OUT edges" \
         [expr {$windowStart * 1e9}] [expr {$windowEnd * 1e9}] [llength $clock]]
+    set spurFft [measure::spur_fft [dict get $waves time] [dict get $waves clk_out] $windowStart $windowEnd \
+        [expr {$ratio * $fRef}] $fRef 3]
     return [dict create offsets $offsets counts $counts count_ok $countOk \
-        power $powerW spur [measure::spur_worst $clock $fRef 3] f_lock [measure::frequency $clock]]
+        power $powerW spur [measure::spur_worst $clock $fRef 3] spur_fft $spurFft f_lock [measure::frequency $clock]]
 }
 
 # ----------------------------------------------------------------------------
@@ -612,6 +615,7 @@ proc core::loop {fits} {
     variable stepCycles
     variable stepPs
     variable ratio
+    variable lockSpread
     variable log
     set log [open [file join [::run::folder] loop_runs.txt] w]
     set start [start $fits]
@@ -649,6 +653,8 @@ proc core::loop {fits} {
     note [format "check      in lock %.2f to %.2f ps against the placed %.2f ps; step from %.2f ps" \
         [expr {[tcl::mathfunc::min {*}$inLock] * 1e12}] [expr {[tcl::mathfunc::max {*}$inLock] * 1e12}] \
         [expr {$lock * 1e12}] [expr {$reference * 1e12}]]
+    note [format "check      spur %.1f dBc from the edges, %.1f dBc from the spectrum of CLK_OUT" \
+        [dict get $check spur] [dict get $check spur_fft]]
 
     set modelOffsets [model $start $fits [llength $offsets] $lockCycles $step]
     set modelErrors [lindex [step_errors $modelOffsets $lockCycles] 1]
@@ -659,7 +665,8 @@ proc core::loop {fits} {
 
     puts "# initial_error_ps, lock_error_ps, lock_offset_ps: settling run of $settleCycles cycles,\
         phase-domain oscillator and dividers"
-    puts "# power_mw, spur_dbc, check_lock_spread_ps: transistor run, $lockCycles cycles in lock before its step"
+    puts "# power_mw, spur_dbc, spur_fft_dbc, spur_method_gap_db, check_lock_spread_ps: transistor run,\
+        $lockCycles cycles in lock before its step, spur from the CLK_OUT edges and from its spectrum"
     puts "# count_ok, first_correction_ok, check_initial_error_ps: transistor run, $stepCycles cycles\
         after a $stepPs ps REF step"
     puts "# model_error_pct: model against the transistor run after the step, as a share of the step"
@@ -670,6 +677,8 @@ proc core::loop {fits} {
     ::run::figure first_correction_ok $toward %d
     ::run::figure power_mw [expr {[dict get $check power] * 1e3}] %.3f
     ::run::figure spur_dbc [dict get $check spur] %.1f
+    ::run::figure spur_fft_dbc [dict get $check spur_fft] %.1f
+    ::run::figure spur_method_gap_db [expr {abs([dict get $check spur] - [dict get $check spur_fft])}] %.2f
     ::run::figure model_error_pct $modelError %.2f
     ::run::figure check_initial_error_ps [expr {$checkError * 1e12}] %.2f
     ::run::figure check_lock_spread_ps [expr {[measure::spread $inLock] * 1e12}] %.3f
@@ -682,6 +691,13 @@ proc core::loop {fits} {
     ::run::figure preset_vc [dict get $start vc] %.4f
     ::run::figure preset_error_pct [expr {100.0 * [dict get $start preset_error]}] %.3f
     ::run::finish
+
+    # Power and spur count only from a run in lock. A drift of 0.5 ps over
+    # the window leaks about -60 dBc into the spectrum at f_REF.
+    if {[measure::spread $inLock] > $lockSpread} {
+        error [format "check: the offset moves %.3f ps over the %d cycles of power and spur, more than %.2f ps,\
+            so the run is not in lock" [expr {[measure::spread $inLock] * 1e12}] $lockCycles [expr {$lockSpread * 1e12}]]
+    }
 }
 
 # ----------------------------------------------------------------------------
