@@ -285,7 +285,11 @@ proc fit::distinct {columns} {
 }
 
 # Frequency of every segment ($band,$vc) and its mean ring supply
-# (vring,$band,$vc), from CK rising edges inside the segment's window
+# (vring,$band,$vc), from CK rising edges inside the segment's window. A
+# segment that follows another of its band also gets the capacitance on VC
+# (load,$band,$vc) as the charge that the VC source gives between the last
+# CK rising edges of the two windows over the step in VC. Both ends sit at
+# one phase of the ring, so the ring's own ripple on VC cancels.
 proc fit::sweep {name segments step {count 3}} {
     set vdd $::env(SIGNOFF_VDD)
     set waves [file join [run::folder] $name.txt]
@@ -297,12 +301,13 @@ proc fit::sweep {name segments step {count 3}} {
     dict set values VC [steps $segments {set vc}]
 
     run::shunted lib/fit_vco.sp $name $values
-    lassign [run::columns $waves 2] times ck vring
+    lassign [run::columns $waves 3] times ck vring current
     file delete $waves
 
-    lassign [distinct [list $times $ck $vring]] times ck vring
+    lassign [distinct [list $times $ck $vring $current]] times ck vring current
     set rises [measure::crossings $times $ck [expr {$vdd / 2.0}] rise]
     set result {}
+    set last {}
     foreach segment $segments {
         lassign $segment band vc start from end
         set inside [measure::within $rises $from $end]
@@ -311,8 +316,28 @@ proc fit::sweep {name segments step {count 3}} {
         }
         dict set result $band,$vc [measure::frequency $inside]
         dict set result vring,$band,$vc [measure::average $times $vring $from $end]
+        if {$last ne {} && [lindex $last 0] == $band} {
+            lassign $last -> lastVc lastEdge
+            dict set result load,$band,$vc [charge_load $times $current $lastEdge [lindex $inside end] \
+                [expr {$vc - $lastVc}]]
+        }
+        set last [list $band $vc [lindex $inside end]]
     }
     return $result
+}
+
+# Capacitance that takes the charge of a source current (ngspice sign,
+# positive into the source) between two times over a voltage step
+proc fit::charge_load {times current from to step} {
+    if {![string is double -strict $step] || $step == 0} {
+        error "the voltage step must be a non-zero number, not \"$step\""
+    }
+    set charge [expr {-[measure::average $times $current $from $to] * ($to - $from)}]
+    set load [expr {$charge / $step}]
+    if {$load <= 0} {
+        error [format "the charge over a %.4g V step gives %.4g F, not a positive load" $step $load]
+    }
+    return $load
 }
 
 # Frequency table, and the ring supply at band 8, the band that the search
@@ -357,7 +382,20 @@ proc fit::vco {} {
     foreach vc $inner {
         set sum [expr {$sum + [dict get $main vring,8,$vc]}]
     }
-    return [dict create f_table $table vring [expr {$sum / [llength $inner]}]]
+
+    # Ring's load on VC between the two inner control voltages, mean of
+    # the bands, less the deck's own 20 fF
+    set loads {}
+    for {set band 0} {$band < $design::bands} {incr band} {
+        lappend loads [dict get $main load,$band,[lindex $controls 2]]
+    }
+    set load [expr {[::tcl::mathop::+ {*}$loads] / [llength $loads] - 20e-15 * [corner_parameter cscale]}]
+    puts [format "fit_vco: VC load of the ring %.3f fF (bands %.3f to %.3f fF with the deck's C_C)" \
+        [expr {$load * 1e15}] [expr {[tcl::mathfunc::min {*}$loads] * 1e15}] [expr {[tcl::mathfunc::max {*}$loads] * 1e15}]]
+    if {$load <= 0} {
+        error [format "the ring's load on VC comes out at %.3f fF, not positive" [expr {$load * 1e15}]]
+    }
+    return [dict create f_table $table vring [expr {$sum / [llength $inner]}] c_vc $load]
 }
 
 # ----------------------------------------------------------------------------
@@ -646,7 +684,8 @@ proc fit::ring {} {
     lassign [bias] levels ready
     set oscillator [vco]
     set supply [startup [dict get $oscillator vring] $ready]
-    return [dict merge $levels $supply [dict create f_table [dict get $oscillator f_table]]]
+    return [dict merge $levels $supply [dict create f_table [dict get $oscillator f_table] \
+        c_vc [dict get $oscillator c_vc]]]
 }
 
 proc fit::all {{count 1}} {
@@ -679,7 +718,7 @@ proc fit::measured {count} {
 
 # Fitted figures, the frequency table as log lines
 proc fit::report {fits} {
-    set units {c_p pF 1e12 c_c fF 1e15 c_i pF 1e12 vring V 1 v_rst V 1 v_mid V 1 ldo_tau ns 1e9
+    set units {c_p pF 1e12 c_c fF 1e15 c_vc fF 1e15 c_i pF 1e12 vring V 1 v_rst V 1 v_mid V 1 ldo_tau ns 1e9
         kpd mV/ps 1e-9 theta0 ps 1e12 div_latency cycles 1 div_high cycles 1 tce_lead cycles 1
         sr_lead cycles 1 ck_lead cycles 1 lkw_end cycles 1 sp_delay ps 1e12 t_prop ps 1e12 t_int ps 1e12
         gap_pi ps 1e12 gap_ip ps 1e12 gap_rp ps 1e12}

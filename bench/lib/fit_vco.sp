@@ -58,7 +58,7 @@ ccount  CK2     0       '1f*cscale'
 .control
 set num_threads=1
 run
-wrdata @WAVES@ v(CK) v(xvco.VRING)
+wrdata @WAVES@ v(CK) v(xvco.VRING) i(vvc)
 rusage
 echo TERLOK_END
 .endc

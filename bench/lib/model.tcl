@@ -169,7 +169,7 @@ proc model::run {params} {
     }
     set fits [dict get $params fits]
     foreach key {f_table v_rst v_mid kpd theta0 t_prop sp_delay div_latency div_high tce_lead
-                 sr_lead ck_lead lkw_end gap_pi gap_ip gap_rp c_p c_c c_i ldo_tau} {
+                 sr_lead ck_lead lkw_end gap_pi gap_ip gap_rp c_p c_c c_vc c_i ldo_tau} {
         if {![dict exists $fits $key]} {
             error "the fits hold no $key"
         }
@@ -316,7 +316,8 @@ proc model::run {params} {
         REF_PD [pwl_clock $refPd [expr {$period / 2.0}] $vdd] \
         V_RST [dict get $fits v_rst] V_MID $vmid \
         CONTROLS [join $lines \n] \
-        C_P [dict get $fits c_p] C_C [dict get $fits c_c] C_I [dict get $fits c_i] \
+        C_P [dict get $fits c_p] C_C [format %.6g [expr {[dict get $fits c_c] + [dict get $fits c_vc]}]] \
+        C_I [dict get $fits c_i] \
         VP0 [expr {[dict exists $params vp0] ? [dict get $params vp0] : [dict get $fits v_rst]}] \
         VC0 [expr {[dict exists $params vc0] ? [dict get $params vc0] : $vmid}] \
         VI0 [expr {[dict exists $params vi0] ? [dict get $params vi0] : $vmid}] \

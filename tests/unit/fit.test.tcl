@@ -121,6 +121,22 @@ check::fails "a negative probe frequency" {fit::windows {{0 0.25 -4e9}} {0.25 0.
 check::fails "no probe at all" {fit::windows {} {0.25 0.36 0.47} 3.0} "*no probe results*"
 
 # ----------------------------------------------------------------------------
+# Load on VC from the charge of a step
+# ----------------------------------------------------------------------------
+# A source that gives 1 uA for 1 ns around a 0.1 V step has charged 10 fF;
+# ngspice counts a current that leaves the source as negative.
+
+set times {0 1e-9 1.2e-9 2.2e-9 3e-9}
+set current {0 0 -1e-6 -1e-6 0}
+check::near "10 fF from 1 fC over 0.1 V" {fit::charge_load {0 1e-9 2e-9} {-1e-6 -1e-6 -1e-6} 0 1e-9 0.1} 10e-15 1e-20
+check::near "a step down takes the charge back" {fit::charge_load {0 1e-9 2e-9} {1e-6 1e-6 1e-6} 0 1e-9 -0.1} 10e-15 1e-20
+check::near "charge between two edges of a pulse" {fit::charge_load $times $current 0.5e-9 2.7e-9 0.05} 28.875e-15 1e-20
+check::fails "a current of the wrong sign" {fit::charge_load {0 1e-9} {1e-6 1e-6} 0 1e-9 0.1} "*not a positive load*"
+check::fails "no step" {fit::charge_load {0 1e-9} {-1e-6 -1e-6} 0 1e-9 0} "*non-zero*"
+check::fails "a garbled current" {fit::charge_load {0 1e-9} {-1e-6 x} 0 1e-9 0.1} "*non-number*"
+check::fails "a window outside the trace" {fit::charge_load {0 1e-9} {-1e-6 -1e-6} 0 2e-9 0.1} "*outside*"
+
+# ----------------------------------------------------------------------------
 # Divider and switch timing
 # ----------------------------------------------------------------------------
 # Edges are linear ramps of 10 ps centred on their times, so each crossing
