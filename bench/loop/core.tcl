@@ -403,6 +403,39 @@ proc core::first_div {name start band vc vRst latency} {
     return [lindex $edges 0]
 }
 
+# First DIV edge and the lock offset that the first share gives
+# REF rises once, at the offset lock from the predicted first DIV edge, and
+# the run ends just before the first S_P. VP then holds what the detector
+# took over the actual offset, and in lock it equals VI, so the offset is
+# moved by their difference over the detector gain.
+proc core::probe {name start band vc vRst latency lock kpd spDelay} {
+    variable release
+    variable refEdgeDelay
+    variable refHigh
+    variable refEdge
+    set vdd $::env(SIGNOFF_VDD)
+    set predicted [expr {$release + $latency}]
+    set ref [expr {$predicted + $lock - $refEdgeDelay}]
+    set stop [expr {$predicted + $spDelay + 0.1e-9}]
+    set waves [simulate $name $start $band $vc $vRst [list $ref] $stop]
+    set divs [measure::within [edges $waves div] $release $stop]
+    set refs [measure::within [edges $waves ref] $release $stop]
+    set shares [measure::within [edges $waves sp] $release $stop]
+    if {[llength $divs] == 0 || [llength $refs] == 0 || [llength $shares] == 0} {
+        error "$name: [llength $divs] DIV, [llength $refs] REF and [llength $shares] S_P edges, one of each needed"
+    }
+    set firstDiv [lindex $divs 0]
+    set actual [lindex [measure::offsets [lrange $refs 0 0] [list $firstDiv]] 0]
+    set share [lindex $shares 0]
+    set times [dict get $waves time]
+    set vp [measure::average $times [dict get $waves vp] [expr {$share - 40e-12}] [expr {$share - 10e-12}]]
+    set vi [measure::average $times [dict get $waves vi] [expr {$share - 40e-12}] [expr {$share - 10e-12}]]
+    set corrected [expr {$actual + ($vp - $vi) / $kpd}]
+    note [format "%-10s offset %.2f ps, VP %.5f V against VI %.5f V, so lock at %.2f ps" $name \
+        [expr {$actual * 1e12}] $vp $vi [expr {$corrected * 1e12}]]
+    return [list $firstDiv $corrected]
+}
+
 # Offsets, VC and VI at each REF edge after the first DIV edge
 proc core::trajectory {name waves stop} {
     variable release
@@ -489,7 +522,11 @@ proc core::transistor {name start cycles stepAt step window} {
     dict with start {}
     set core [file join $folder start_core.spice]
 
-    set firstDiv [first_div ${name}_start $core $band $vc $v_rst $latency]
+    if {[info exists probe]} {
+        lassign [probe ${name}_start $core $band $vc $v_rst $latency $lock {*}$probe] firstDiv lock
+    } else {
+        set firstDiv [first_div ${name}_start $core $band $vc $v_rst $latency]
+    }
     set refTimes [ref_times [expr {$firstDiv + $lock - $refEdgeDelay}] $tRef $cycles $stepAt $step]
     set stop [expr {[lindex $refTimes end] + $refEdgeDelay + 0.15e-9}]
     set waves [simulate $name $core $band $vc $v_rst $refTimes $stop]
@@ -515,7 +552,7 @@ proc core::transistor {name start cycles stepAt step window} {
         [expr {$windowStart * 1e9}] [expr {$windowEnd * 1e9}] [llength $clock]]
     set spurFft [measure::spur_fft [dict get $waves time] [dict get $waves clk_out] $windowStart $windowEnd \
         [expr {$ratio * $fRef}] $fRef 3]
-    return [dict create offsets $offsets counts $counts count_ok $countOk \
+    return [dict create offsets $offsets lock $lock counts $counts count_ok $countOk \
         power $powerW spur [measure::spur_worst $clock $fRef 3] spur_fft $spurFft f_lock [measure::frequency $clock]]
 }
 
@@ -641,6 +678,13 @@ proc core::loop {fits} {
     note [format "settling   V_RST %.5f V loaded (fitted unloaded %.5f V)" $vRstLoaded [dict get $start v_rst]]
     dict set start v_rst [format %.6f $vRstLoaded]
 
+    # The transistor run's own lock offset differs from the settling run's
+    # by a few picoseconds (2.6 ps at tt and 8 ps at ss_hot), since its
+    # switch timing and its ring's coupling to VC are the circuit's. Placed
+    # there, it drifted by 0.6 to 1.5 ps a cycle through the lock cycles, so
+    # a short first run corrects the offset from its first share.
+    dict set start probe [list [dict get $fits kpd] [dict get $fits sp_delay]]
+
     # Transistor run: lockCycles in lock for power and spur, then a REF step
     set step [expr {$stepPs * 1e-12}]
     set cycles [expr {$lockCycles + $stepCycles}]
@@ -652,7 +696,7 @@ proc core::loop {fits} {
     set toward [toward [lrange $offsets $lockCycles end] $reference 2]
     note [format "check      in lock %.2f to %.2f ps against the placed %.2f ps; step from %.2f ps" \
         [expr {[tcl::mathfunc::min {*}$inLock] * 1e12}] [expr {[tcl::mathfunc::max {*}$inLock] * 1e12}] \
-        [expr {$lock * 1e12}] [expr {$reference * 1e12}]]
+        [expr {[dict get $check lock] * 1e12}] [expr {$reference * 1e12}]]
     note [format "check      spur %.1f dBc from the edges, %.1f dBc from the spectrum of CLK_OUT" \
         [dict get $check spur] [dict get $check spur_fft]]
 
@@ -682,6 +726,7 @@ proc core::loop {fits} {
     ::run::figure model_error_pct $modelError %.2f
     ::run::figure check_initial_error_ps [expr {$checkError * 1e12}] %.2f
     ::run::figure check_lock_spread_ps [expr {[measure::spread $inLock] * 1e12}] %.3f
+    ::run::figure check_lock_offset_ps [expr {[dict get $check lock] * 1e12}] %.2f
 
     # Lock needs REF inside LKW, which closes lkw_end VCO cycles after DIV
     set lkwEnd [expr {[dict get $fits lkw_end] / [design::vco_frequency $ratio]}]
