@@ -425,7 +425,10 @@ proc core::probe {name start band vc vRst latency lock kpd spDelay} {
         error "$name: [llength $divs] DIV, [llength $refs] REF and [llength $shares] S_P edges, one of each needed"
     }
     set firstDiv [lindex $divs 0]
-    set actual [lindex [measure::offsets [lrange $refs 0 0] [list $firstDiv]] 0]
+    set actual [expr {[lindex $refs 0] - $firstDiv}]
+    if {abs($actual) > [design::ref_period] / 2.0} {
+        error [format "$name: REF lies %.1f ps from the first DIV edge, beyond half a period" [expr {$actual * 1e12}]]
+    }
     set share [lindex $shares 0]
     set times [dict get $waves time]
     set vp [measure::average $times [dict get $waves vp] [expr {$share - 40e-12}] [expr {$share - 10e-12}]]
