@@ -404,19 +404,15 @@ proc core::first_div {name start band vc vRst latency} {
 }
 
 # First DIV edge and the lock offset that the first share gives
-# REF rises once, at the offset lock from the predicted first DIV edge, and
-# the run ends just before the first S_P. VP then holds what the detector
+# REF rises once, at the offset lock from the first DIV edge, and the run
+# ends just after the first S_P rises. VP then holds what the detector
 # took over the actual offset, and in lock it equals VI, so the offset is
 # moved by their difference over the detector gain.
-proc core::probe {name start band vc vRst latency lock kpd spDelay} {
+proc core::probe {name start band vc vRst firstDiv lock kpd spDelay} {
     variable release
     variable refEdgeDelay
-    variable refHigh
-    variable refEdge
-    set vdd $::env(SIGNOFF_VDD)
-    set predicted [expr {$release + $latency}]
-    set ref [expr {$predicted + $lock - $refEdgeDelay}]
-    set stop [expr {$predicted + $spDelay + 0.1e-9}]
+    set ref [expr {$firstDiv + $lock - $refEdgeDelay}]
+    set stop [expr {$firstDiv + $spDelay + 0.1e-9}]
     set waves [simulate $name $start $band $vc $vRst [list $ref] $stop]
     set divs [measure::within [edges $waves div] $release $stop]
     set refs [measure::within [edges $waves ref] $release $stop]
@@ -525,10 +521,9 @@ proc core::transistor {name start cycles stepAt step window} {
     dict with start {}
     set core [file join $folder start_core.spice]
 
+    set firstDiv [first_div ${name}_start $core $band $vc $v_rst $latency]
     if {[info exists probe]} {
-        lassign [probe ${name}_start $core $band $vc $v_rst $latency $lock {*}$probe] firstDiv lock
-    } else {
-        set firstDiv [first_div ${name}_start $core $band $vc $v_rst $latency]
+        lassign [probe ${name}_probe $core $band $vc $v_rst $firstDiv $lock {*}$probe] firstDiv lock
     }
     set refTimes [ref_times [expr {$firstDiv + $lock - $refEdgeDelay}] $tRef $cycles $stepAt $step]
     set stop [expr {[lindex $refTimes end] + $refEdgeDelay + 0.15e-9}]
