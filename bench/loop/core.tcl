@@ -400,8 +400,7 @@ proc core::first_div {name start band vc vRst latency} {
     if {[llength $edges] == 0} {
         error "$name: no DIV edge within [format %.2f [expr {$stop * 1e9}]] ns"
     }
-    set edge [lindex $edges 0]
-    return [list $edge [measure::average [dict get $waves time] [dict get $waves vrst] [expr {$edge - 5e-12}] $edge]]
+    return [lindex $edges 0]
 }
 
 # First DIV edge and the lock offset that the first share gives
@@ -522,18 +521,7 @@ proc core::transistor {name start cycles stepAt step window} {
     dict with start {}
     set core [file join $folder start_core.spice]
 
-    lassign [first_div ${name}_start $core $band $vc $v_rst $latency] firstDiv vRstFirst
-
-    # V_RST recovers towards its unloaded level while S_R is held on before
-    # the release (1.0 mV at ss_hot), and then falls back over ten cycles on
-    # its 100 pF, which moved the lock offset by 1.5 ps over the lock cycles.
-    # Its preset is moved so that the first precharge ends at the level that
-    # the settling run ends its precharges at.
-    if {[info exists v_rst_div]} {
-        set v_rst [format %.6f [expr {$v_rst + $v_rst_div - $vRstFirst}]]
-        note [format "%-10s V_RST %.5f V at the first DIV edge against %.5f V in the settling run, preset %.5f V" \
-            ${name}_start $vRstFirst $v_rst_div $v_rst]
-    }
+    set firstDiv [first_div ${name}_start $core $band $vc $v_rst $latency]
     if {[info exists probe]} {
         lassign [probe ${name}_probe $core $band $vc $v_rst $firstDiv $lock {*}$probe] firstDiv lock
     }
@@ -615,9 +603,7 @@ proc core::settling {name start fits cycles} {
     # V_RST under the precharge load, over the last reference cycle
     set end [lindex [dict get $waves time] end]
     set loaded [measure::average [dict get $waves time] [dict get $waves vrst] [expr {$end - $tRef}] $end]
-    set lastDiv [lindex $divEdges end]
-    set atDiv [measure::average [dict get $waves time] [dict get $waves vrst] [expr {$lastDiv - 5e-12}] $lastDiv]
-    return [list $offsets $loaded $atDiv]
+    return [list $offsets $loaded]
 }
 
 # ----------------------------------------------------------------------------
@@ -669,7 +655,7 @@ proc core::loop {fits} {
     set log [open [file join [::run::folder] loop_runs.txt] w]
     set start [start $fits]
 
-    lassign [settling settling $start $fits $settleCycles] settling vRstLoaded vRstAtDiv
+    lassign [settling settling $start $fits $settleCycles] settling vRstLoaded
     set final [lindex $settling end]
     set initial [expr {abs([lindex $settling 0] - $final)}]
     set spread [measure::spread [lrange $settling end-[expr {$lastCycles - 1}] end]]
@@ -689,7 +675,6 @@ proc core::loop {fits} {
     # from the loaded level of the settling run.
     note [format "settling   V_RST %.5f V loaded (fitted unloaded %.5f V)" $vRstLoaded [dict get $start v_rst]]
     dict set start v_rst [format %.6f $vRstLoaded]
-    dict set start v_rst_div $vRstAtDiv
 
     # The transistor run's own lock offset differs from the settling run's
     # by a few picoseconds (2.6 ps at tt and 8 ps at ss_hot), since its
