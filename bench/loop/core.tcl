@@ -12,6 +12,7 @@ namespace eval core {
     variable errorPs       40
     variable stepPs        40
     variable lockCycles    4
+    variable lockSpread    0.5e-12
     variable stepCycles    8
     variable settleCycles  40
     variable lastCycles    8
@@ -305,7 +306,8 @@ proc core::settle {band vc fits stop} {
         set in [open $last]
         while {[gets $in line] >= 0} {
             if {[regexp {^\.ic v\(([^)]+)\) = (\S+)$} $line -> node value] &&
-                $node ni {vdd en band0 band1 band2 band3 vc}} {
+                $node ni {vdd en band0 band1 band2 band3 vc vi vp hold sp_source si_source} &&
+                ![string match xslf.* $node]} {
                 lappend lines ".ic v($node)=$value"
             }
         }
@@ -401,6 +403,38 @@ proc core::first_div {name start band vc vRst latency} {
     return [lindex $edges 0]
 }
 
+# First DIV edge and the lock offset that the first share gives
+# REF rises once, at the offset lock from the first DIV edge, and the run
+# ends just after the first S_P rises. VP then holds what the detector
+# took over the actual offset, and in lock it equals VI, so the offset is
+# moved by their difference over the detector gain.
+proc core::probe {name start band vc vRst firstDiv lock kpd spDelay} {
+    variable release
+    variable refEdgeDelay
+    set ref [expr {$firstDiv + $lock - $refEdgeDelay}]
+    set stop [expr {$firstDiv + $spDelay + 0.1e-9}]
+    set waves [simulate $name $start $band $vc $vRst [list $ref] $stop]
+    set divs [measure::within [edges $waves div] $release $stop]
+    set refs [measure::within [edges $waves ref] $release $stop]
+    set shares [measure::within [edges $waves sp] $release $stop]
+    if {[llength $divs] == 0 || [llength $refs] == 0 || [llength $shares] == 0} {
+        error "$name: [llength $divs] DIV, [llength $refs] REF and [llength $shares] S_P edges, one of each needed"
+    }
+    set firstDiv [lindex $divs 0]
+    set actual [expr {[lindex $refs 0] - $firstDiv}]
+    if {abs($actual) > [design::ref_period] / 2.0} {
+        error [format "$name: REF lies %.1f ps from the first DIV edge, beyond half a period" [expr {$actual * 1e12}]]
+    }
+    set share [lindex $shares 0]
+    set times [dict get $waves time]
+    set vp [measure::average $times [dict get $waves vp] [expr {$share - 40e-12}] [expr {$share - 10e-12}]]
+    set vi [measure::average $times [dict get $waves vi] [expr {$share - 40e-12}] [expr {$share - 10e-12}]]
+    set corrected [expr {$actual + ($vp - $vi) / $kpd}]
+    note [format "%-10s offset %.2f ps, VP %.5f V against VI %.5f V, so lock at %.2f ps" $name \
+        [expr {$actual * 1e12}] $vp $vi [expr {$corrected * 1e12}]]
+    return [list $firstDiv $corrected]
+}
+
 # Offsets, VC and VI at each REF edge after the first DIV edge
 proc core::trajectory {name waves stop} {
     variable release
@@ -488,6 +522,9 @@ proc core::transistor {name start cycles stepAt step window} {
     set core [file join $folder start_core.spice]
 
     set firstDiv [first_div ${name}_start $core $band $vc $v_rst $latency]
+    if {[info exists probe]} {
+        lassign [probe ${name}_probe $core $band $vc $v_rst $firstDiv $lock {*}$probe] firstDiv lock
+    }
     set refTimes [ref_times [expr {$firstDiv + $lock - $refEdgeDelay}] $tRef $cycles $stepAt $step]
     set stop [expr {[lindex $refTimes end] + $refEdgeDelay + 0.15e-9}]
     set waves [simulate $name $core $band $vc $v_rst $refTimes $stop]
@@ -511,8 +548,10 @@ proc core::transistor {name start cycles stepAt step window} {
     set clock [lrange $clock 0 [expr {$count * $ratio - 1}]]
     note [format "$name power and spur from %.3f to %.3f ns, %d CLK_OUT edges" \
         [expr {$windowStart * 1e9}] [expr {$windowEnd * 1e9}] [llength $clock]]
-    return [dict create offsets $offsets counts $counts count_ok $countOk \
-        power $powerW spur [measure::spur_worst $clock $fRef 3] f_lock [measure::frequency $clock]]
+    set spurFft [measure::spur_fft [dict get $waves time] [dict get $waves clk_out] $windowStart $windowEnd \
+        [expr {$ratio * $fRef}] $fRef 3]
+    return [dict create offsets $offsets lock $lock counts $counts count_ok $countOk \
+        power $powerW spur [measure::spur_worst $clock $fRef 3] spur_fft $spurFft f_lock [measure::frequency $clock]]
 }
 
 # ----------------------------------------------------------------------------
@@ -611,6 +650,7 @@ proc core::loop {fits} {
     variable stepCycles
     variable stepPs
     variable ratio
+    variable lockSpread
     variable log
     set log [open [file join [::run::folder] loop_runs.txt] w]
     set start [start $fits]
@@ -636,6 +676,13 @@ proc core::loop {fits} {
     note [format "settling   V_RST %.5f V loaded (fitted unloaded %.5f V)" $vRstLoaded [dict get $start v_rst]]
     dict set start v_rst [format %.6f $vRstLoaded]
 
+    # The transistor run's own lock offset differs from the settling run's
+    # by a few picoseconds (2.6 ps at tt and 8 ps at ss_hot), since its
+    # switch timing and its ring's coupling to VC are the circuit's. Placed
+    # there, it drifted by 0.6 to 1.5 ps a cycle through the lock cycles, so
+    # a short first run corrects the offset from its first share.
+    dict set start probe [list [dict get $fits kpd] [dict get $fits sp_delay]]
+
     # Transistor run: lockCycles in lock for power and spur, then a REF step
     set step [expr {$stepPs * 1e-12}]
     set cycles [expr {$lockCycles + $stepCycles}]
@@ -647,7 +694,9 @@ proc core::loop {fits} {
     set toward [toward [lrange $offsets $lockCycles end] $reference 2]
     note [format "check      in lock %.2f to %.2f ps against the placed %.2f ps; step from %.2f ps" \
         [expr {[tcl::mathfunc::min {*}$inLock] * 1e12}] [expr {[tcl::mathfunc::max {*}$inLock] * 1e12}] \
-        [expr {$lock * 1e12}] [expr {$reference * 1e12}]]
+        [expr {[dict get $check lock] * 1e12}] [expr {$reference * 1e12}]]
+    note [format "check      spur %.1f dBc from the edges, %.1f dBc from the spectrum of CLK_OUT" \
+        [dict get $check spur] [dict get $check spur_fft]]
 
     set modelOffsets [model $start $fits [llength $offsets] $lockCycles $step]
     set modelErrors [lindex [step_errors $modelOffsets $lockCycles] 1]
@@ -658,7 +707,8 @@ proc core::loop {fits} {
 
     puts "# initial_error_ps, lock_error_ps, lock_offset_ps: settling run of $settleCycles cycles,\
         phase-domain oscillator and dividers"
-    puts "# power_mw, spur_dbc, check_lock_spread_ps: transistor run, $lockCycles cycles in lock before its step"
+    puts "# power_mw, spur_dbc, spur_fft_dbc, spur_method_gap_db, check_lock_spread_ps: transistor run,\
+        $lockCycles cycles in lock before its step, spur from the CLK_OUT edges and from its spectrum"
     puts "# count_ok, first_correction_ok, check_initial_error_ps: transistor run, $stepCycles cycles\
         after a $stepPs ps REF step"
     puts "# model_error_pct: model against the transistor run after the step, as a share of the step"
@@ -669,9 +719,12 @@ proc core::loop {fits} {
     ::run::figure first_correction_ok $toward %d
     ::run::figure power_mw [expr {[dict get $check power] * 1e3}] %.3f
     ::run::figure spur_dbc [dict get $check spur] %.1f
+    ::run::figure spur_fft_dbc [dict get $check spur_fft] %.1f
+    ::run::figure spur_method_gap_db [expr {abs([dict get $check spur] - [dict get $check spur_fft])}] %.2f
     ::run::figure model_error_pct $modelError %.2f
     ::run::figure check_initial_error_ps [expr {$checkError * 1e12}] %.2f
     ::run::figure check_lock_spread_ps [expr {[measure::spread $inLock] * 1e12}] %.3f
+    ::run::figure check_lock_offset_ps [expr {[dict get $check lock] * 1e12}] %.2f
 
     # Lock needs REF inside LKW, which closes lkw_end VCO cycles after DIV
     set lkwEnd [expr {[dict get $fits lkw_end] / [design::vco_frequency $ratio]}]
@@ -681,6 +734,13 @@ proc core::loop {fits} {
     ::run::figure preset_vc [dict get $start vc] %.4f
     ::run::figure preset_error_pct [expr {100.0 * [dict get $start preset_error]}] %.3f
     ::run::finish
+
+    # Power and spur count only from a run in lock. A drift of 0.5 ps over
+    # the window leaks about -60 dBc into the spectrum at f_REF.
+    if {[measure::spread $inLock] > $lockSpread} {
+        error [format "check: the offset moves %.3f ps over the %d cycles of power and spur, more than %.2f ps,\
+            so the run is not in lock" [expr {[measure::spread $inLock] * 1e12}] $lockCycles [expr {$lockSpread * 1e12}]]
+    }
 }
 
 # ----------------------------------------------------------------------------
