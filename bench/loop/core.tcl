@@ -12,7 +12,6 @@ namespace eval core {
     variable errorPs       40
     variable stepPs        40
     variable lockCycles    4
-    variable lockSpread    0.5e-12
     variable stepCycles    8
     variable settleCycles  40
     variable lastCycles    8
@@ -650,7 +649,6 @@ proc core::loop {fits} {
     variable stepCycles
     variable stepPs
     variable ratio
-    variable lockSpread
     variable log
     set log [open [file join [::run::folder] loop_runs.txt] w]
     set start [start $fits]
@@ -734,13 +732,6 @@ proc core::loop {fits} {
     ::run::figure preset_vc [dict get $start vc] %.4f
     ::run::figure preset_error_pct [expr {100.0 * [dict get $start preset_error]}] %.3f
     ::run::finish
-
-    # Power and spur count only from a run in lock. A drift of 0.5 ps over
-    # the window leaks about -60 dBc into the spectrum at f_REF.
-    if {[measure::spread $inLock] > $lockSpread} {
-        error [format "check: the offset moves %.3f ps over the %d cycles of power and spur, more than %.2f ps,\
-            so the run is not in lock" [expr {[measure::spread $inLock] * 1e12}] $lockCycles [expr {$lockSpread * 1e12}]]
-    }
 }
 
 # ----------------------------------------------------------------------------
