@@ -44,6 +44,38 @@ A transmission gate shorts the resistor for about 70 ns after EN rises, timed by
 two inverters, so V_RST still starts within 60 ns (startup bench). The loads and the input pairs of the V_RST and terlok_ldo amplifiers are two devices in series, for output
 resistance and supply rejection.
 
+Both start-up timers (RT and CT in terlok_ldo, RRT and CRT in terlok_bias) are emptied while EN is low, so each
+bypass opens for its whole 70 ns after a short EN low as after a cold start. The devices added are listed below.
+While EN is high the discharge device is off, and its leakage does not reach the timer's trip point.
+
+===========  ============  ==============  =======================================
+cell         devices       size            function
+===========  ============  ==============  =======================================
+terlok_ldo   NTDP, NTDN    1 fin rvt each  EN inverter, output enb
+terlok_ldo   NTD           2 fins rvt      holds the timer node et at VSS
+terlok_bias  NRDP, NRDN    1 fin rvt each  EN inverter, output renb
+terlok_bias  NRD           2 fins rvt      holds the timer node ret at VSS
+===========  ============  ==============  =======================================
+
+The startup bench restarts the circuit from an operating point with EN high, where both timers are charged, holds
+EN low for 50 ns and prints VRING's 1 ns mean 50 ns after EN rises again against its level after the cold start
+(``startup.vring_restart_mv``, row restart_ring_settle, at most 1 mV). It reads 0.044, 0.147 and 0.009 mV at tt,
+ss_hot and ff_cold (startup bench, commit 79ddd12, and b59bc2b at ff_cold), against 4.650 mV at tt before the
+change (scratch run of the restart deck on the previous netlists). The cold-start figures are those of run G,
+since the added devices are off while EN is high.
+
+V_REG's reference does not leave the pass device of terlok_ldo 100 mV of headroom at ss_hot with every resistor
+and capacitor at 0.85. V_REG is 0.6158 V and VRING 0.6069 V there at VDD = 0.665 V, so the headroom is 58.1 mV
+(supply bench, commit 0202e9a). The reference's sensitivities cannot be traded against one another. At 25 C the
+ss card raises V_REG by 49 mV and the ff card lowers it by 39 mV, temperature moves it by −0.31 mV/K at tt, and
+rscale from 1.15 to 0.85 raises it by 67 mV at ss_hot (scratch deck of bias and regulator). V_REG stays within a
+few millivolts at the three corners only because these effects cancel there. A reference of threshold
+differences between nmos_sram and nmos_slvt units, fed from VDD through a mirror of the core, held V_REG within
+3 mV over the passive spread and 9 mV over the corners and crossings (scratch copy of terlok_bias). Its unit
+arrays need 166 more instances, which would add about half again to the CPU of the vco, supply, startup and vmid
+benches (an estimate), and over the eight seeds VRING spread from 0.486 to 0.602 V against 0.519 to 0.586 V for
+the present reference. It was not taken into the design, and the headroom stays open (section 2.1).
+
 1.2 Divider and switch timing
 -----------------------------
 
