@@ -99,14 +99,36 @@ at least 0.3 ns (0.1 ns was too short at ss_hot). The first DIV edge comes 7 or 
 falls, set by the CK phase at the release.
 
 The switch timing is a six-stage Johnson counter clocked by CK and started by DIV. S_P and S_I come from two NOR
-gates that each hold off the other's output, so both gaps are positive by construction (12.5 ps at ff_cold, one
-gate delay, rather than the 20 ps of the plan).
+gates that each hold off the other's output, so both gaps are positive by construction (10.6 ps at ff_cold, one
+gate delay, rather than the 20 ps of the plan). Its devices are lvt, and the DIV path of the first master (NN2,
+NN3, NN5 and NN50) has 3 fins a device. The rvt counter took DIV one cycle late and its twist a second cycle late
+at ss_hot with the wire loads doubled (section 2.4). With the change S_P starts 8.05 to 8.07 cycles after DIV
+there and lasts 3.03 cycles at N = 26 (swctl bench with ``--at wire_scale=2``, commit 79d3b6a).
 
 While LOOP_EN is low every master and slave of the switch timing's counter is forced to its idle level by
-one small device, and DIV reaches the first stage only through a device that LOOP_EN turns on. LKW runs from
-the end of TCE to the fifth VCO cycle of the count, 0.71 to 0.97 ns, which covers the lock offset of 0.13 to
-0.6 ns with at least 55 ps to spare at each end. A loop that slips by more than 1.1 % of T_REF per cycle
-leaves it within 16 cycles, and the controller asks for 48.
+one small device, and DIV reaches the first stage only through a device that LOOP_EN turns on.
+
+LKW runs from the end of TCE to the seventh VCO cycle of the count. Its pull-up holds while Q6 is low or Q1 is
+high, and its pull-down needs Q6 high and Q1 low, so LKW falls when Q1 falls, one cycle after Q6 rises. Q6 and
+Q1B come from two 1-fin inverters on Q6B and Q1. LKW lasts 1.02 to 1.37 ns, below the 1.88 ns that 48 hits allow
+against a 1 % slip, and S_P starts one VCO cycle after its end, so a REF edge near the end of LKW closes the
+detector's window before S_P. The end of LKW after DIV is listed below (swctl bench, commit 79d3b6a, lkw_start
+plus lkw, schematic).
+
+=====  =======  ===================================  ====================
+N      f (GHz)  end of LKW (ps), tt / ss_hot /       VCO cycles
+                ff_cold
+=====  =======  ===================================  ====================
+20     5.0      1401.3 / 1407.0 / 1398.9             6.99 to 7.04
+24     6.0      1167.9 / 1174.4 / 1165.4             6.99 to 7.05
+26     6.5      1078.3 / 1085.2 / 1075.0             6.99 to 7.05
+=====  =======  ===================================  ====================
+
+The fifth-cycle end lay near 780 ps at 6.5 GHz, and the lock offset θ_SO = θ_0 + (V_RST − V_C)/K_PD reaches
+890 ps at ss with −40 C (model cold start at N = 26), so the end was moved. A sixth-cycle end gave 921.6 ps at
+that crossing (commit 8541763), only 32 ps past that offset, and the seventh gives 1083.9 ps. The model bench
+prints the margin of the end of LKW over the lock offset at N = 20, 24 and 26 with the band one step fast (row
+lkw_margin, section 1.8), and the pdmismatch bench prints it over the detector's mismatch draws (section 1.3).
 
 1.3 Detector
 ------------
