@@ -148,7 +148,40 @@ The sink's gate is fed from the IB_PD diode through 100 kΩ with 2 pF to ground,
 the bias core's noise, multiplied by the sink mirror's 33 : 1, gave a timing error of 11.3 ps rms per reference
 cycle at tt, which alone would have used most of the jitter limit (noise sources, schematic estimate). With it
 the detector gives 1.35 ps per cycle, and its gain rose from 0.563 to 0.584 mV/ps, because the sink's gate no
-longer follows the steering edges. The filter settles within 1 µs of EN, well before the loop closes.
+longer follows the steering edges.
+
+The sink's current follows its gate exponentially, so the filter settles slowly. The pdbias bench starts bias,
+detector and filter from 0 V with EN rising, the loop open and the detector on its own supply, so that the dump
+switch carries the whole sink current, and prints the time from EN after which the current stays within 1 % of
+the mean of the last 0.3 µs of a 3 µs run (``pdbias.sink_settle_ns``). The loop first closes 2272 ns after EN,
+after the start-up wait and four search steps of 6 and 128 REF cycles, and ``pdbias.sink_settle_spare_ns`` is
+the difference. The figures are listed below (pdbias bench, commit befe0c1, schematic).
+
+======================  ========  ========  ========
+figure                  tt        ss_hot    ff_cold
+======================  ========  ========  ========
+sink_ua                 624.77    706.88    586.79
+sink_settle_ns          1293.4    1625.4    972.5
+sink_settle_spare_ns    978.6     646.6     1299.5
+======================  ========  ========  ========
+
+The detector's gain is far from its final value during the start-up wait and the first search steps (at tt the
+sink carries 0.7 µA 100 ns after EN and 369 µA at 500 ns), but the loop is open then and the detector unused.
+
+The mirror's diode (NBA, NBB) is six 1-fin units a level and its sink (NSA, NSB) eight 25-fin units a level,
+sharing the middle nodes MREP and MSINK, in place of single 6-fin and 200-fin devices. The ratio stays 33.3 : 1
+and the nominal gain moved by 0.03 % or less (pd bench, commit 8541763). Each unit takes its own threshold draw,
+so the draws average. One 20 mV draw on the single devices had moved I_PD by 12 to 22 %.
+
+The pdmismatch bench draws the detector alone over the eight seeds of the mismatch bench at tt. It removes the
+mismatch factor from every other cell in a copy of the netlist and puts the seed ahead of the header's own. K_PD
+and θ_0 of each draw come from the detector fit of the loop and model benches, and V_RST and the end of LKW at
+N = 26 from undrawn fits. The margin is the end of LKW less θ_SO at the lowest fitted V_C (0.25 V), which bounds
+every band one step fast at tt, and row lock_window_margin_mismatch holds it at 100 ps or more. Over the draws
+K_PD spread from −6.3 to +9.0 % of its undrawn 0.5825 mV/ps and θ_0 by −5.0 to +2.6 ps, and the least margin was
+436.8 ps (seed 1, pdmismatch bench at commit 491b31d, schematic). The same script on the single-device detector
+gave K_PD from −13 to +43 % and a least margin of 385.4 ps on the seventh-cycle LKW (scratch folder, netlist of
+commit 5683369). On the sixth-cycle LKW the arrays gave 275.0 ps (commit 8b068a5).
 
 1.4 Oscillator
 --------------
