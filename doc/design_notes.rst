@@ -210,6 +210,28 @@ drivers act against the regulator. With the BAND bits held at the nominal supply
 ss_hot), bands 8 and 15 moved by 0.068 and 0.073 %/%, against 0.050 and 0.033 %/% with the bits following VDD.
 Band 0, which has no bit set, is therefore the worst band at ss_hot.
 
+The supply bench repeats the band of the largest shift with every resistor and capacitor at 0.85, where V_REG is
+highest, and prints that shift as ``supply.low_rc_shift_pct_per_pct`` and the least VDD − VRING over all its runs
+as ``supply.headroom_mv``. Where the corner's passives are already at 0.85 (ff_cold) the first case stands for
+the second. A second case that fails its settling check prints no shift, so its row fails unmeasured while the
+first case's figures stand. The frequency windows are 3 ns long and the runs end at 12 ns, because VRING rings
+at about 250 MHz after the ring starts (section 2.1). The figures are listed below (supply bench, commit
+0202e9a, schematic). Run G ran the bench at ss_hot only.
+
+==================================  =======  ===========  ==========  ===========  ==========
+figure                              limit    run G        tt          ss_hot       ff_cold
+==================================  =======  ===========  ==========  ===========  ==========
+shift_pct_per_pct (%/%)             0.2      0.039        0.051346    0.03913      0.053755
+vring_shift_mv                               0.0005       0.198       0.0012       0.216
+vreg_shift_mv                                0.119        0.236       0.119        0.241
+low_rc_shift_pct_per_pct (%/%)      0.2                   0.050852    none         0.053755
+headroom_mv                         100                   124.02      58.09        183.06
+==================================  =======  ===========  ==========  ===========  ==========
+
+At ss_hot with the passives at 0.85 the pass device is in dropout, the second case fails its settling check and
+the headroom misses its 100 mV (section 2.1). At ff_cold with the wire loads doubled the bench gives 0.05363 %/%
+for both shifts and 183.06 mV of headroom, where it gave no figure before.
+
 terlok_ldo takes V_REG through 160 kΩ with 2 pF at its input pair, a pole at 0.5 MHz. Unfiltered, VRING carried
 the bias core's noise at 142 nV/√Hz at 1 MHz and 136 nV/√Hz at 10 MHz, 70 times the plan's 2 nV/√Hz, and
 through G_s it made up 24 of the 25 ps of the first jitter estimate. With the filter VRING carries 68 nV/√Hz at
