@@ -247,7 +247,8 @@ The loop bench (``tclsh bench/loop/loop.tcl``) measures the block fits of its ow
 After the fits its runs form one chain, each starting from the last. The preset band is the one that the
 controller's binary search leaves when it is replayed on the fitted frequency at V_MID, and VC comes from the
 fitted curve of that band. Bias, regulator, ring and buffers are then settled alone at that preset at a 3 ps
-step. The first settled run lasts 12 ns from the fitted presets. Three fitted points can leave ln f about 1 % off
+step, with VC held through terlok_slf with S_I on and S_P off, as in lock. A stiff source on VC had left out the
+ring's own coupling to VC through that switch, which runs the ring 0.015 % faster at tt. The first settled run lasts 12 ns from the fitted presets. Three fitted points can leave ln f about 1 % off
 between them (0.95 % at tt), so the settled point takes the place of the farthest fitted one, and VC is solved
 once more. A second run of 6 ns continues from the end of the first at that VC. The fitted and the settled
 points come from runs at different steps, and the slope of the refitted curve at the preset can lie a quarter
@@ -271,10 +272,11 @@ allows:
   lock offset and gives the initial error, the lock error (spread over the last eight cycles), the lock offset
   with the switches' charge and V_RST under the precharge load.
 * The transistor run covers 12 reference cycles with all ten cells on transistors at N = 24, at a 3 ps step.
-  It starts at the settled preset and the loaded V_RST, with REF at the settling run's lock offset moved to
-  this VC by the detector slope, so that its first four cycles are in lock. Those four cycles give the power
-  and the spur, which therefore describe the loop in lock rather than a settling transient. From the fifth
-  REF edge on, REF comes 40 ps later. The CK count per DIV is taken over the whole run, and each of the first
+  It starts at the settled preset and the loaded V_RST. A short run first finds the first DIV edge, and a
+  second of 4.3 ns places one REF edge at the settling run's lock offset from that edge and ends just after
+  the first S_P rises. The lock offset is moved by (VP − VI)/K_PD from that share, and the transistor run is
+  placed there (``check_lock_offset_ps``), so that its first four cycles are in lock. Those four cycles give
+  the power and the spur. From the fifth REF edge on, REF comes 40 ps later. The CK count per DIV is taken over the whole run, and each of the first
   two corrections after the step must bring the offset closer to its last value before the step.
 
 The model is started in lock at its own fitted VC and lock offset, with REF edges that follow those of the
@@ -284,6 +286,55 @@ of the two trajectories over the eight cycles after the step, as a share of the 
 the run behind each figure. The long form, 40 cycles with every cell on transistors from the same preset, is
 ``make lock-full`` (``bench/loop/lock_full.tcl``), whose results are kept in ``doc/lock_full.rst``. It now steps at
 3 ps as the transistor run does and has not been rerun at that step.
+
+The spur is taken twice over the four cycles in lock. The edge method fits the CLK_OUT rising edges with a
+quadratic grid and tones at one to three times f_REF (``spur_dbc``). The spectrum method takes the Fourier
+integral of the CLK_OUT waveform at the carrier and at the carrier ± h·f_REF for h = 1 to 3, exactly over each
+piecewise-linear sample interval, so the solver's uneven steps need no resampling. The window holds a whole
+number of reference periods, so the bins are orthogonal to each other and to the carrier's harmonics, and each
+tone is the mean power of its two sidebands (``spur_fft_dbc``). The quadratic grid takes a slow drift out of the
+edge method but not out of the spectrum, so the two agree only on cycles in lock. Row spur_methods_agree holds
+their difference (``spur_method_gap_db``) within 2 dB, and row spur_run_in_lock holds the spread of the offset
+over the four cycles (``check_lock_spread_ps``) within 0.5 ps, since a drift of 0.5 ps over that window leaks
+about −60 dBc into the spectrum at f_REF.
+
+The ripple on VC in lock was taken apart source by source (scratch decks of the transistor run at tt, three
+cycles from the release, with VP held at VI's preset so that VC shows only the switches and the ring). The
+results are listed below. The edge spur of these decks stays at −56.3 to −57.4 dBc whatever the switches do,
+and 5.9 µV at f_REF is a sideband of −85 dBc at G_c = 0.81 /V, so the switch charge on C_C does not set the spur
+in lock. terlok_slf therefore keeps its switches and its 20 fF. The divider's load pattern on CK is the likely
+source of that floor and was not separated.
+
+=====================================  ===========  ============  ========  ===========  ==========
+deck (tt)                              VC at f_REF  VC at 2f_REF  VC p-p    VI a cycle   edge spur
+=====================================  ===========  ============  ========  ===========  ==========
+every source                           5.9 µV       6.2 µV        191 µV    −1.0 µV      −56.7 dBc
+S_P as a resistor without charge       2.0 µV       3.8 µV        137 µV    −3.7 µV      −56.7 dBc
+S_I as a resistor without charge       21.0 µV      18.5 µV       253 µV    −6.1 µV      −57.4 dBc
+ring's coupling to VC removed          2.5 µV       4.0 µV        163 µV    −1.3 µV      −56.3 dBc
+closed loop in lock (commit 7c6caec)   77.9 µV      73.5 µV       390 µV                 −53.6 dBc
+=====================================  ===========  ============  ========  ===========  ==========
+
+The spur figures are listed below, run G (commit ad5cbcf, spectrum figures computed afterwards from its stored
+waveforms) before and the loop bench at commit 7c6caec after (58e7eb6 at ff_cold, the same bench code), both
+schematic except the model error.
+
+==================================  ======  ===============  ===============  ===============
+figure, before / after              limit   tt               ss_hot           ff_cold
+==================================  ======  ===============  ===============  ===============
+spur_dbc                            −50     −44.9 / −53.6    −39.9 / −53.5    −42.5 / −53.0
+spur_fft_dbc                                −42.4 / −53.1    −36.3 / −51.8    −41.8 / −53.4
+spur_method_gap_db                  2       2.46 / 0.45      3.66 / 1.63      0.67 / 0.46
+check_lock_spread_ps                0.5     1.437 / 0.428    4.009 / 1.521    0.603 / 0.702
+model_error_pct                     15      9.44 / 1.14      10.99 / 6.37     14.52 / 3.67
+power_mw                            20      1.003 / 1.003    0.962 / 0.962    1.135 / 1.135
+check_initial_error_ps                      39.35 / 39.87    38.89 / 40.24    39.49 / 39.89
+check_lock_offset_ps                        499.83 / 496.58  524.36 / 515.50  395.27 / 392.62
+==================================  ======  ===============  ===============  ===============
+
+The spur meets −50 dBc at every corner with at least 3.0 dB to spare, but the offset still spreads over the four
+cycles at ss_hot and ff_cold (section 2.8), so row spur_run_in_lock is missed there on these runs. The figures of
+the settling run do not change, since that run is untouched.
 
 1.6 Convergence aids
 --------------------
