@@ -327,7 +327,7 @@ spur_fft_dbc                                −42.4 / −53.1    −36.3 / −51
 spur_method_gap_db                  2       2.46 / 0.45      3.66 / 1.63      0.67 / 0.46
 check_lock_spread_ps                0.5     1.437 / 0.428    4.009 / 1.521    0.603 / 0.702
 model_error_pct                     15      9.44 / 1.14      10.99 / 6.37     14.52 / 3.67
-power_mw                            20      1.003 / 1.003    0.962 / 0.962    1.135 / 1.135
+power_mw                            20 tt   1.003 / 1.003    0.962 / 0.962    1.135 / 1.135
 check_initial_error_ps                      39.35 / 39.87    38.89 / 40.24    39.49 / 39.89
 check_lock_offset_ps                        499.83 / 496.58  524.36 / 515.50  395.27 / 392.62
 ==================================  ======  ===============  ===============  ===============
@@ -376,7 +376,7 @@ The controller follows the plan with these changes. The start-up wait is 32 REF 
 because V_RST settles in 64 ns at ss_hot. Each search step holds its band for six REF cycles before its window,
 since the Gray-code synchronizer delays the counter by two cycles and the band must settle for four cycles before
 the first counted DIV edge. Lock needs 48 consecutive REF edges inside LKW rather than 16, so a loop slipping by
-1 % is never declared locked while LKW stays under 1.88 ns (it is 0.71 to 0.97 ns). The divider is held in reset for
+1 % is never declared locked while LKW stays under 1.88 ns (it is 1.02 to 1.37 ns). The divider is held in reset for
 two REF cycles before every search and for four while the loop closes, which also clears a divider in a wrong
 cycle. After a loss of lock the controller searches again unless CONTROL.relock is cleared.
 
@@ -385,8 +385,38 @@ Its first DIV edge comes 7 or 8 VCO cycles later, so it leads the next rising RE
 the lock offset of 0.13 to 0.6 ns. Released on the rising edge, as first built, the first DIV led REF by about
 2.8 ns and the loop spent its first cycles pulling in from a full-window slow-down.
 
-The logic bench closes the loop around a behavioural SV model of its own, with LKW 0.79 ns wide as the swctl bench
-measures it at N = 24 (0.96 ns at N = 20). Its detector follows the plan, with the REF-first latch for a REF edge in
+The band search counts DIV over a 128-cycle REF window at four trial bands and keeps the answer between two
+bounds, low and high, where high = 16 stands for no band fast enough. A band that counts 128 or more reads fast
+and sets high to that band, and a slow band sets low one above it. The first trial is band 8 and every later
+one is low + (high − low − 1)/2, rounded down, so the search ends after four windows at every outcome. The trials
+are listed below.
+
+=====  ================================  ==============================================
+step   trial bands                       note
+=====  ================================  ==============================================
+1      8                                 splits the 17 outcomes 9 : 8
+2      3 or 12
+3      1, 5, 10 or 14
+4      0, 2, 4, 6, 9, 11, 13 or 15       band 0 and band 15 counted whenever they can be
+                                         the answer
+=====  ================================  ==============================================
+
+The answer is the slowest band that reads fast, band 15 when none does, and band 7 when the search leaves it
+between a slow band 6 and a fast band 8. Band 7 is then taken without its own window, so the loop starts at most
+one band slow of the slowest fast band, which the slow-start run and the logic bench's slow-band case cover. The
+bands step by at most 6.9 %, under the 9 % that count_high (140) leaves above 128, so such a band counts inside
+117 to 140, and its threshold check takes the mean of the two neighbours' counts, which SEARCH_COUNT reads.
+Band 15 is the last trial of every all-slow search and band 0 of every all-fast one, so a target outside the
+bank still raises CAL_FAIL. The loop closes 578 REF cycles after the reset is released (2 of synchronizer, the
+32-cycle wait, 2 of divider reset, four windows of 6 + 128, 4 closing cycles and 2 to register and sample
+loop_en). ``design::searched_band`` replays the same search on the fitted table at V_MID and
+``design::search_steps`` returns its trials, so the loop bench's preset and the model bench's table check follow
+the RTL. A corner whose slowest fast band is 8 is preset on band 7.
+
+The logic bench closes the loop around a behavioural SV model of its own, whose LKW is 1.12 ns wide at N = 24 as
+the swctl bench measures it (commit 79d3b6a) and scales as 24/N at every DIV edge, since LKW ends a fixed number
+of VCO cycles after DIV. The logic bench was last run with the fifth-cycle width of 0.79 ns (commit ae70980), and
+its run on the present width waits for sign-off run I. Its detector follows the plan, with the REF-first latch for a REF edge in
 the six VCO cycles before DIV, the window closing at S_P and a memory of the last saturated direction elsewhere. A first model that took a DIV edge just after REF as a lead of almost a whole cycle
 lost the band that reaches its target only at the end of its fine range (see 2.9), so the controller relies on
 the detector's defined sign over the whole cycle.
