@@ -421,6 +421,13 @@ the six VCO cycles before DIV, the window closing at S_P and a memory of the las
 lost the band that reaches its target only at the end of its fine range (see 2.9), so the controller relies on
 the detector's defined sign over the whole cycle.
 
+The logic bench checks lock within 2.7 µs at N = 20, 24 and 26 and from eight start phases, the loop closing
+within 578 REF cycles for every target, and band 0 just slow (count 127.87, 4.995 GHz at N = 20), just fast
+(129) and slow (126) at N = 20. It ran 23 cases with no failed check (``signoff sim signoff/terlok.toml logic
+reset`` at commit ae70980, RTL in Verilator), against 20 before. The flow routed the new controller with no
+violation and worst slacks of 0.430 ns (setup) and 0.023 ns (hold) over both corners, with 2,294 cells, against
+0.450 and 0.021 ns and 2,002 cells in run G (flow bench, commit d657ba2).
+
 1.8 Loop model
 --------------
 
@@ -441,8 +448,14 @@ hold whether DIV, REF and S_P have been seen in the cycle. I_PD = K_PD·C_P disc
 seen and neither REF nor S_P has. S_P clears the REF memory and S_R the other two, so a REF edge that comes
 after S_P and before the next DIV keeps the next window shut and leaves VP at V_RST. This is the defined sign
 over the whole cycle that finding L3 asks for, and the transistor detector must show the same on its own bench.
-The detector sees REF moved by the fitted zero offset θ0. C_P, C_C and C_I are the values of terlok_slf at the
-corner, and the switches are smooth conductances of 1.5 kΩ (S_P), 2 kΩ (S_I) and 5 kΩ (HOLD).
+The detector sees REF moved by the fitted zero offset θ0. C_P and C_I are the values of terlok_slf at the
+corner. C_C is the netlist's C_C plus the ring's gate load on VC, which the oscillator fit measures
+(``fit_c_vc_ff``). For every step in VC within a band the fit takes the charge that the VC source gives between
+the last CK rising edges of two windows, both at the same phase of the ring, so the ring's ripple current
+cancels. It uses the step between the two inner control voltages (0.323 to 0.397 V), averages the sixteen bands,
+which agree within 0.26 fF, and subtracts the deck's own 20 fF·cscale. The load is 6.22, 5.48 and 7.31 fF at tt,
+ss_hot and ff_cold (loop bench, commit 7c6caec), so the model's C_C is 26.22, 28.48 and 24.31 fF. The switches
+are smooth conductances of 1.5 kΩ (S_P), 2 kΩ (S_I) and 5 kΩ (HOLD).
 
 The controller ``rtl/terlok_ctrl.sv`` runs inside the model through d_cosim, compiled by Verilator with
 ngspice's ``vlnggen`` script. Its ports are packed into one input and one output vector
