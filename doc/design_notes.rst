@@ -499,14 +499,63 @@ from its own 0.5 ps reference by 0.85 ps at the first DIV edge and gave a bandwi
 
 The model bench runs the loop at N = 20, 24 and 26 from its locked point twice, once with a 5 ps reference
 phase step and once without. The difference of the DIV edges is the step response, and its discrete Fourier
-transform gives the −3 dB frequency of the reference-to-output transfer. A cold start at N = 24 then runs the
-controller from reset through the band search to lock, two monitor windows of 1,024 reference cycles (the
-reading is taken from the LAST_COUNT register on reg_rdata) and a forced 1 % offset, for which VC is sampled and
-held and a step of ln(1.01)/G_c is added at the oscillator input. Last, a run with fixed controls starts one band
+transform gives the −3 dB frequency of the reference-to-output transfer. Cold starts at N = 20, 24 and 26 then
+run the controller from reset through the band search to lock. The run at N = 24 goes on through two monitor
+windows of 1,024 reference cycles (the reading is taken from the LAST_COUNT register on reg_rdata) and a forced
+1 % offset, for which VC is sampled and held and a step of ln(1.01)/G_c is added at the oscillator input, and
+ends 0.25 µs after the force, since a 1 % slip leaves LKW within about 20 reference cycles. The runs at N = 20
+and 26 end 3.4 µs after the reset. The divide ratio is the oscillator model's own, and NSEL stays at its reset
+value, since it acts only on the divider. A lock timeout that reopens the loop ends the run's offset list and
+band reading where LOOP_EN falls, so a run that never locks still gives its figures. Last, a run with fixed controls starts one band
 below the band that the search chose, with VC and VI at V_MID and the first DIV edge 0.3 ns after REF. The
 noise sources and the phase-step runs at N = 24 are taken at the band that the co-simulated search chose,
 because a band within 0.1 % of the target at V_MID is told apart by the 128-cycle count and not by the fitted
 table. The noise sources use the detector gain of the block fits.
+
+The cold-start figures are printed per N and listed below. lock_time_us and settle_time_us keep their names and
+take the largest over N (rows lock_time_margin, at most 2.7 µs, and settle_time).
+
+========================  ==================================================================================
+figure                    meaning
+========================  ==================================================================================
+lock_time_us_nN           reset to the LOCK rise at N
+settle_time_us_nN         reset to the offset staying within 1 ps of its final value
+lock_error_ps_nN          spread of the offset over the eight REF cycles before 3.38 µs, the same instant at
+                          every N
+cold_start_band_nN        band that the co-simulated search chose
+lkw_margin_ps_nN          end of LKW less θ_0 + (V_RST − V_C)/K_PD, band one step fast of the table's search,
+                          V_C from that band's curve
+lkw_margin_min_ps         least of lkw_margin_ps_nN (row lkw_margin, at least 100 ps)
+========================  ==================================================================================
+
+ngspice's meas keeps seven significant digits, so the DIV edges listed between 2 and 4.5 µs are whole
+picoseconds, and the lock error and the 1 ps settling tolerance are judged at that resolution. A lock error of 0
+means that all eight offsets fall in one picosecond step. The margin is taken one band above the table's choice,
+which covers the faster of the two where the co-simulated search ends one band below it. Where the band one step
+fast cannot reach the target within the control range widened by 0.2 V, the margin is left unmeasured with its
+reason, so its row fails while every other figure is printed. Where the search ends on band 15 the margin is
+taken at band 15.
+
+The figures per N are listed below (``signoff sim signoff/terlok.toml model --corner tt,ss_hot,ff_cold -j 2`` at
+commit ae70980, model with the controller co-simulated, tt / ss_hot / ff_cold). Every figure at N = 24 equals
+that of run G to the printed digit.
+
+==================  ==========================  ==========================  ==========================
+figure              N = 20                      N = 24                      N = 26
+==================  ==========================  ==========================  ==========================
+lock_time_us_nN     2.5065 / 2.5065 / 2.5065    2.5065 / 2.5545 / 2.5265    2.5345 / 2.5465 / 2.5385
+settle_time_us_nN   2.430 / 2.462 / 2.474       2.546 / 2.634 / 2.486       2.554 / 2.514 / 2.506
+lock_error_ps_nN    0 / 0 / 0                   0 / 0 / 0                   0 / 0 / 0
+cold_start_band_nN  5 / 10 / 0                  9 / 14 / 5                  11 / 15 / 7
+lkw_margin_ps_nN    503.1 / 448.7 / 553.4       149.1 / 129.9 / 336.5       202.4 / 278.7 / 254.0
+==================  ==========================  ==========================  ==========================
+
+At N = 20 and ff_cold the search ends on band 0 after four windows and LOCK rises 2.5065 µs after the reset,
+against 3.04 µs with the fifth window of the first search. Every lock comes within 2.56 µs, 15 % inside the
+specification's 3 µs. The least LKW margin lies at N = 24 at tt and ss_hot, where the band one step fast locks
+lowest on its curve. These margins were taken on the sixth-cycle LKW of the model bench's switch-timing fit at
+commit ae70980 and grow with the seventh-cycle end, by about 150 ps at N = 24, a figure that waits for sign-off
+run I.
 
 The model bench's runs are grouped so that they can run side by side. The five block fits share no input,
 and neither do the bandwidth runs, the cold start and the noise sources, which need nothing but the fits. The
