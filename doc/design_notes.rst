@@ -553,9 +553,9 @@ lkw_margin_ps_nN    503.1 / 448.7 / 553.4       149.1 / 129.9 / 336.5       202.
 At N = 20 and ff_cold the search ends on band 0 after four windows and LOCK rises 2.5065 µs after the reset,
 against 3.04 µs with the fifth window of the first search. Every lock comes within 2.56 µs, 15 % inside the
 specification's 3 µs. The least LKW margin lies at N = 24 at tt and ss_hot, where the band one step fast locks
-lowest on its curve. These margins were taken on the sixth-cycle LKW of the model bench's switch-timing fit at
-commit ae70980 and grow with the seventh-cycle end, by about 150 ps at N = 24, a figure that waits for sign-off
-run I.
+lowest on its curve. These margins were taken on the fifth-cycle LKW, since commit ae70980 precedes the later
+end. The seventh-cycle end adds two VCO cycles (about 330 ps at N = 24, as the loop bench's lkw_margin_ps at tt
+rose from 337 to 668.86 ps at commit f53faee), and the model's figures on it wait for sign-off run I.
 
 The model bench's runs are grouped so that they can run side by side. The five block fits share no input,
 and neither do the bandwidth runs, the cold start and the noise sources, which need nothing but the fits. The
