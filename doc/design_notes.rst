@@ -724,6 +724,26 @@ The runs are the startup bench and scratch decks of the bias and regulator at tt
 * The first drawing of that bypass put its devices on pins of existing nets, and the netlist tied the
   transmission gate to VDD and nbl1s. A diff of the netlist against the previous one showed it before any run,
   and the devices were moved clear.
+* After a 50 ns EN low from a settled start, VRING was 4.65 mV low 50 ns after EN rose again (scratch run of the
+  restart deck at tt on the netlists of commit 5683369). Neither start-up timer was discharged when EN fell, so
+  each capacitor (0.5 pF behind 200 kΩ) kept about 0.42 V of its 0.7 V, above its inverter's trip point, and
+  both bypasses stayed off while the reference filters recovered at their own rate. Each timer now has an NMOS
+  that holds it at 0 V while EN is low.
+* A restart placed at the end of the startup bench's cold start passed on those netlists (0.009 mV at tt),
+  because 105 ns after EN the timers were only about two thirds charged and the 50 ns low emptied them through
+  their own resistors. The restart now runs from an operating point with EN high.
+* At ss_hot with every passive at 0.85 the pass device is in dropout (VRING 0.6069 V at VDD = 0.665 V, 58.09 mV
+  of headroom against 100 mV). VRING rises 2.3 mV for the 6.65 mV supply step, the ring's shift reads
+  +0.348 %/% over the second window and the two windows disagree by 0.040 %/%, so the supply bench prints no
+  shift for that case (commit 0202e9a). The cause is V_REG's reference (section 1.1). This is open.
+* The supply bench at ff_cold with the wire loads doubled failed its settling check at band 15 (10.1 GHz). Its two
+  2 ns windows read −0.05461 and −0.05187 %/%, 0.0027 %/% apart against 0.002 (commit 5683369). VRING rings at
+  about 250 MHz when the ring starts from its operating point, decaying by about 2.5 times a cycle, and the two
+  windows fell on opposite half cycles. Two 3 ns windows in a run to 12 ns differ by 0.0004 %/%, and the bench
+  now uses them.
+* The scratch reference of threshold differences, fed from V_REG, held a second operating point at −40 C with
+  V_REG at 0.277 V, because a low V_REG starves the chain and a low V_X holds V_REG low. Fed from VDD through a
+  PMOS mirror it started at every −40 C case.
 
 2.2 terlok_pd and terlok_slf
 ----------------------------
@@ -767,6 +787,12 @@ The runs are the pd and pdbias benches and scratch decks of the detector.
 * At that setting and a 50 ps ceiling the idle timer's run at ff_cold stopped on a time step too small at
   13.29 ns, where the timer's inverters switch (trouble at node EN). The same deck passed at 20 and 30 ps, and at
   50 ps with ``trtol=0.5``. The bench runs at a 30 ps ceiling and repeats a stopped run at 10 ps.
+* One 20 mV draw on the single 6-fin diode or 200-fin sink of the detector's mirror moved I_PD by 12 to 22 %,
+  and at ss_hot, N = 26, with the band one step fast, a −1σ draw put θ_SO at or past the end of LKW. The diode
+  and sink are now unit arrays (section 1.3), and over eight seeds the gain spreads by −6.3 to +9.0 % at tt.
+* The first settling deck of the sink stopped on a time step too small at node EN 19 ns into the run at tt, as
+  the bias started, at a 1 ns ceiling, and with the fits' 1 GΩ shunt it stopped at the same place. The deck runs
+  at a 0.2 ns ceiling and repeats a stopped run at 0.1 ns.
 
 2.3 terlok_prescaler and terlok_counter
 ---------------------------------------
@@ -843,11 +869,18 @@ The runs are the swctl bench and its scratch decks.
   after that S_I fall. The fit now runs 16 cycles past the third DIV edge. That run then wrote one breakpoint
   twice, and the edge search refused the repeated time, so the fit drops repeated samples as the oscillator fit
   already did.
-* At ss_hot with the wire loads doubled the counter takes DIV one VCO cycle late and its twist another, at 6 and
-  6.5 GHz (swctl bench, commit 6127aed): the first master falls 1.01 cycles after DIV against 0.34 at one times
-  the loads, so S_P starts 10.3 cycles after DIV instead of 8.2 and LKW lasts 940 ps instead of 768 ps. The
-  rows of the switch timing still hold there. Twice the fins in stage 1 moved nothing (a scratch copy), since
-  DIV reaches the first master late in the low half of CK. This is open.
+* At ss_hot with the wire loads doubled the counter took DIV one VCO cycle late and its twist another, at 6 and
+  6.5 GHz (swctl bench, commit 6127aed), so S_P started 10.3 cycles after DIV instead of 8.2. DIV rose 24 ps
+  after CK fell (6 ps at one times the loads), in the half cycle in which the first master takes it. The
+  master's pull-down through four 1-fin rvt devices in series (CKB, Q6B, DIV, LOOP_EN) also discharges M1_p
+  through the clocked PMOS, and took 57 ps at one times the loads and more than the 70 ps left at twice them
+  (scratch decks at N = 24). Three fins in the DIV path alone caught DIV at N = 24, but at N = 26 stage 2 then
+  missed its cycle. Two fins in the rest of stage 1 caught stage 2, but the heavier Q6B made the twist miss its
+  cycle. lvt devices alone left the first master a cycle late. lvt devices with the 3-fin DIV path put S_P 8.05
+  to 8.07 cycles after DIV with twice the loads (commit 79d3b6a), and this is the design (section 1.2).
+* With LKW ended by Q6 on the sixth cycle, its end lay 921.6 ps after DIV at ss with −40 C and N = 26 (swctl
+  bench at that crossing, commit 8541763), only 32 ps beyond the 890 ps lock offset of the model's cold start
+  there. LKW now ends on the seventh cycle, 1083.9 ps after DIV at that crossing (commit 79d3b6a).
 
 2.5 terlok_clkbuf and terlok_outbuf
 -----------------------------------
