@@ -1085,7 +1085,38 @@ scratch driver of ``bench/lib/core.tcl`` on the fits of ``signoff sim`` runs at 
   run's lock offset is moved by 15.8 ps to the transistor run's VC there, 9.2 mV above the fitted VC, because the
   fitted curve runs 0.65 % fast of the settled ring at ss_hot (0.20 % at tt and 0.66 % at ff_cold, where the lock
   cycles stay within 0.81 ps). The spur over those cycles agrees with the Hann-windowed transform within 0.5 dB.
+  The items below follow it up.
+
+The items below come from the loop bench with the spur in lock, through ``signoff sim`` at the three corners
+(commits b675365 to 58e7eb6), and scratch decks of its transistor run.
+
+* In run G the four lock cycles were not in lock. Their offsets moved by 1.4 ps at tt and 4.0 ps at ss_hot, VI
+  fell by 0.04 to 0.05 mV a cycle, and VC sat 1.5 to 4.7 mV under VI through each S_P window. That correction
+  of a misplaced start set the spur (−44.9 dBc at tt, VC at f_REF 456 µV), and the spectrum read 2.46 and
+  3.66 dB below the edges at tt and ss_hot. The settled runs had driven VC from a stiff source, which leaves out
+  the ring's coupling to VC through S_I (0.015 % at tt), and they now hold VC through terlok_slf. That alone left
+  the drift (2.5 ps at tt and 4.6 ps at ss_hot, commit b675365). The settling run's switch timing and VC come
+  from the phase-domain oscillator, so its lock offset missed the transistors' by 2.6 ps at tt and 8 ps at
+  ss_hot. An offset probe now measures VP − VI at the first share (section 1.5), which held tt within 0.43 ps.
+* The first offset probe placed its REF edge from the first DIV edge predicted by the fitted latency. The
+  transistors' first DIV comes 72 ps later at tt, because the CK phase at the release adds part of a cycle, so
+  the probe measured VP 72 ps from lock. The probe now follows the run that finds the first DIV edge.
+* The probe first took its offset with the library's offset measure, which needs two REF edges, and the bench
+  stopped at every corner. The offset of its single REF edge is now taken directly and checked to lie within
+  half a period.
+* At ss_hot the offset still rises by 0.65, 0.54 and 0.33 ps a cycle towards about 517 ps (1.521 ps over the
+  four cycles, commit 7c6caec), while V_RST at the end of each precharge falls from 0.59917 to 0.59758 V. V_RST
+  is preset to the settling run's loaded mean, recovers by 1.0 mV while S_R is held on before the release and
+  falls back on its 100 pF once the precharges resume, and each millivolt moves the lock offset by about 1.8 ps.
+  Moving the preset so that V_RST at the first DIV edge matched the settling run's level at its last DIV edge
+  (0.59659 V in place of 0.59817 V) made it worse, with a drift of 2.1 ps, a spectrum spur of −47.5 dBc against
+  −56.1 dBc from the edges and a model error of 11.28 % (commit 6ab1ba4), because the two levels are read at
+  different points of V_RST's recovery. It was reverted. At ff_cold the spread is 0.702 ps, all of it in the
+  first cycle (391.68 ps, then 392.39, 392.27 and 392.17 ps, commit 58e7eb6). The spread is a project row
+  (spur_run_in_lock, 0.5 ps) rather than a stop of the bench, so the power, spur and model figures still print.
   This is open.
+* The first scratch deck that fed the ring's VC from a buffered copy of C_C's node started that node at 0 V,
+  which pulled VI 4.7 mV low and left the ring 0.29 % slow. The node is now started at VI's preset.
 
 2.9 terlok_ctrl and its benches
 -------------------------------
@@ -1119,6 +1150,18 @@ the flow bench.
   floorplan on.
 * The first flow run with ``-no_pin_access`` gave a database with another hash than the stock arguments. The
   DEF, SPEF and netlist written from it were identical, and the hash differs only in the stored access points.
+* At N = 20 and ff_cold band 0 runs 4.995 GHz at V_MID, 0.1 % under the target, so every step of the first
+  search read fast and a fifth window measured band 0. LOCK rose 3.04 µs after the reset against 3 µs. The
+  logic bench run on the first search (its new testbench around the RTL of commit 5683369) failed 8 checks in
+  four cases: every all-fast search closed the loop after 712 cycles, and the three cases of band 0 at N = 20
+  locked 3.05 µs after the reset, over 2.7 µs. The search now ends after four windows at every outcome
+  (section 1.7).
+* The first bound on the loop closing in the search sweep (575 REF cycles) left out the two cycles of the reset
+  synchronizer and the two edges that register and sample loop_en, and every target read 578. The bound is now
+  578 cycles.
+* Two unit tests of ``design::searched_band`` expected band 8 for a target just under band 8 and for one just
+  over band 7. The search now takes band 7 there by design, so the tests expect band 7, with two more that name
+  the case, and a sweep over all 17 outcomes checks four windows each.
 
 2.10 Loop model and block fits
 ------------------------------
