@@ -1246,6 +1246,24 @@ the loop model moved to coarser steps (commits c88d0f7 to 725e86e).
   the sweep and the first of the linearity check then lie 0.15 of a period apart, with one edge between two
   kicks. The spacing stays at three cycles.
 
+The items below come from the model bench with cold starts at N = 20, 24 and 26 (commits 7841e04 to 177d15f).
+
+* The first run with the new cold starts stopped at N = 20 at every corner. The DIV edge list of a run that ends
+  3.42 µs after the reset also ended there, and the last search of the list for a later DIV rise found none. The
+  list now ends 20 ns before the run.
+* The first run at ss with −40 C stopped at N = 26. The lock timeout reopened the loop and held the divider for
+  a new search, and the offset list then met a REF edge with no DIV edge within half a period. The offsets and
+  the band reading now end where LOOP_EN first falls after it rose, and the missing lock reads as a lock time at
+  the end of the run.
+* The second run there stopped on the LKW margin at N = 26, because band 12, one step fast, runs 6.52 GHz at
+  V_C = 0.25 V and its curve does not come down to 6.5 GHz within the control range widened by 0.2 V. The margin
+  is now left unmeasured with its reason.
+* With the model's C_C at the netlist's 20 fF, the model error was 9.44, 10.99 and 14.52 % at tt, ss_hot and
+  ff_cold (run G), with 0.5 % to spare at ff_cold, because the ring's gate load on VC (5.5 to 7.3 fF) gave the
+  transistors' integral share more capacitance than the model's. With that load in C_C (section 1.8) and the
+  settled preset of section 1.5 but no offset probe it was 3.74 % at tt and 7.05 % at ss_hot (commit b675365),
+  and with the probe 1.14, 6.37 and 3.67 % (commit 7c6caec, 58e7eb6 at ff_cold).
+
 2.11 Corner crossings and the detector gain
 -------------------------------------------
 
@@ -1277,6 +1295,42 @@ are the same in all of them.
 * The first partial rerun of ``make lock-full`` wrote each case's commit record into the case's output folder
   before starting ``signoff sim``, which refused a folder holding files it had not written, so both cases
   ended at once with no figures. The record now sits beside the folder.
+
+The crossings were run again on the detector's unit arrays and the seventh-cycle LKW (pd bench at commit 8541763,
+swctl bench at 79d3b6a and f53faee, model bench at ae70980 and 177d15f, schematic except the model). The figures
+are listed below, with θ_SO at V_C = 0.25 V from the pd bench's gain, zero offset and V_RST.
+
+=================================  ============  ===========  =========  ==============  ===============
+case                               K_PD (mV/ps)  θ_0 (ps)     V_RST (V)  θ_SO at 0.25 V  end of LKW at
+                                                                         (ps)            N = 26 (ps)
+=================================  ============  ===========  =========  ==============  ===============
+ss, −40 C, 0.665 V (rscale 1.15)   0.3488        −5.1         0.6479     1135.7          1083.9
+ss_hot                             0.5789        −4.5                                    1085.2
+ff_cold                            0.6303        −7.3                                    1075.0
+ff, 125 C, 0.665 V (rscale 0.85)   1.0336        −6.1         0.5584     292.3           1074.5
+=================================  ============  ===========  =========  ==============  ===============
+
+* At ss with −40 C LOCK rose 2.5065 µs after the reset at N = 20 (band 4) and 2.5865 µs at N = 24 (band 9, DIV
+  leading by 814 ps), but never at N = 26 (model bench, commit 177d15f). There the search chose band 11, the loop
+  slipped (3,372 ps of spread over eight cycles), the lock timeout opened the loop at 3.35 µs and lock_time_us
+  read 3.4 µs, the end of the run. The bandwidth was 12.49, 12.47 and 11.84 MHz at N = 20, 24 and 26. With the
+  passives held, K_PD rises by a factor of 1.66 from −40 to 125 C at ss and 1.64 at ff, about +0.31 %/K. The
+  lock offset at the fitted floor of V_C lies 52 ps past the end of LKW, and at V_C = 0.30 V (992 ps) the margin
+  is 92 ps, so a later LKW cannot by itself give 100 ps wherever a band one step fast may put V_C. This is open.
+* At ff with 125 C and 0.665 V the bandwidth was 25.518, 25.742 and 25.198 MHz at N = 20, 24 and 26 against
+  25 MHz (model bench, commit ae70980). Lock came within 2.5225 µs and the least LKW margin was 399.4 ps. G_c at
+  the lock point is 0.904 to 0.917 /V there against 0.916 to 0.948 /V at ff_cold with the same passives, but
+  K_PD is 0.802 mV/ps against 0.625 mV/ps, 28 % higher, and the bandwidth is 27 % higher. LKW starts 39.8 ps
+  after DIV at N = 26 there, ahead of the smallest lock offset of 79 ps. This is open.
+* Both cases come from the detector current's temperature coefficient. K_PD = 32·I_B/C_P holds at the three
+  corners only because the rise of the beta multiplier's current with temperature cancels its fall with rscale,
+  while C_P follows cscale. A share of a current that falls with temperature would cancel the +0.31 %/K but
+  leave K_PD following 1/(rscale·cscale), about −24 % at ss_hot and +38 % at ff_cold, so the corner rows would
+  fail instead (an estimate). A switched-capacitor reference, I_B = C_B·V_REF·f_REF, gives
+  K_PD = 32·C_B·V_REF·f_REF/C_P, independent of temperature, rscale and cscale. It needs a DC state, since REF
+  stands still at an operating point, so its code would be fixed by a switched-capacitor comparison during the
+  128 ns start-up wait and then held, and benches would preset it as they preset BAND. A six-bit code in equal
+  ratios from ×0.5 to ×2 steps by 2.2 %. It is not built.
 
 2.12 Threshold mismatch and the mismatch bench
 ----------------------------------------------
