@@ -2372,6 +2372,53 @@ within its budget, and the whole run used 60 % of the plan's 180 minutes. Sign-o
 tests took the other 70 s of CPU. CI's aim of 30 minutes is not met on two cores, and the item stays on the
 pending list.
 
+3.8 Benches changed for the lock margins
+----------------------------------------
+
+The CPU times of the benches that the lock-margin changes touched are listed below (cpu_s in seconds, tt /
+ss_hot / ff_cold). The runs after the change were made by ``signoff sim`` at the commits named in section 1 on
+the eight shared cores at a load average of 4 to 8, while run G had two quiet cores. The unchanged vco and vmid
+benches took 1.9 to 2.1 and 1.3 to 1.6 times their run G figures under that load, and the unchanged model fits
+1.9 times, so the columns compare only where a bench was also rerun unchanged under the same load.
+
+=====================  ===========================  ===========================  ===================================
+bench                  run G                        after, loaded                unchanged bench, same load
+=====================  ===========================  ===========================  ===================================
+loop                   571.6 / 544.2 / 580.3        864.9 / 788.3 / 1029.6       909.0 at tt
+model                  364.6 / 369.9 / 402.6        695.1 / 726.0 / 675.3        fits 324.8 / 330.2 / 347.0, against
+                                                                                 169.9 at tt in run G
+startup                99.6 / 84.5 / 101.7          312.9 / 266.1 / 311.6
+supply                 69.5 at ss_hot               205.0 / 192.3 / 212.2
+swctl                  54.0 / 47.0 / 46.8           117.4 / 114.8 / 102.0        89.6 / 79.2 / 88.6
+pd                     45.1 / 38.7 / 54.2           109.2 / 83.6 / 92.8          89.7 / 78.5 / 103.2
+coreop                 9.0 / 6.4 / 11.1             18.5 / 11.8 / 14.2
+pdmismatch             (new)                        279.4 at tt
+logic                  33.3                         41.2                         44.1
+flow                   558.2                        863                          (load 5 to 6)
+pdbias, not in CI      129.0 / 120.1 / 118.9        252.7 / 260.4 / 226.1        (first column under the same load)
+=====================  ===========================  ===========================  ===================================
+
+The run time grows in four places.
+
+* The startup bench's restart costs about as much as its cold start (167 and 145 s of analysis at tt under
+  load), so the bench takes about twice its CPU of run G.
+* The supply bench runs eight runs of 12 ns instead of six of 10 ns, about 1.6 times its CPU, at ss_hot alone in
+  sign-off.
+* The pdmismatch bench adds nine transients at tt: the bias fit, the switch-timing run at N = 26 (17.7 s of
+  analysis) and eight detector fits of 19.9 to 41.4 s each under load.
+* The model bench's cold starts at N = 20 and 26 run 3.4 µs each, and the run at N = 24 is 0.95 µs shorter. Their
+  decks at tt took 160.9 s of CPU against 139.6 s for run G's single cold start beside them, about 16 s at run
+  G's load, or 4 to 6 % of the bench. A 200 ps maximum step in place of 100 ps took longer (22.3 against 20.3 s
+  for the first 3.4 µs), since the oscillator model's own bounds set the step.
+
+The loop bench's offset probe and the settled runs' ten devices of terlok_slf take 34.6, 30.8 and 32.8 s under
+load, about 5 % of the bench, within the scatter of the load. The logic bench is within the load's scatter. The
+swctl and pd benches read 10 to 45 % above the unchanged benches under a similar load, which the load's scatter
+does not separate from the lvt counter and the 24 devices of the detector's arrays. From run G's figures the
+startup, supply, pdmismatch and model changes add about 500 to 600 s of CPU, about 9 % of run G's 6436 s, which
+at run G's rate would bring its 54.7 minutes to about 60 minutes of wall time on two cores (an estimate). The
+measured figure waits for sign-off run I.
+
 4 Planted faults
 ================
 
