@@ -2414,10 +2414,10 @@ The run time grows in four places.
 The loop bench's offset probe and the settled runs' ten devices of terlok_slf take 34.6, 30.8 and 32.8 s under
 load, about 5 % of the bench, within the scatter of the load. The logic bench is within the load's scatter. The
 swctl and pd benches read 10 to 45 % above the unchanged benches under a similar load, which the load's scatter
-does not separate from the lvt counter and the 24 devices of the detector's arrays. From run G's figures the
-startup, supply, pdmismatch and model changes add about 500 to 600 s of CPU, about 9 % of run G's 6436 s, which
-at run G's rate would bring its 54.7 minutes to about 60 minutes of wall time on two cores (an estimate). The
-measured figure waits for sign-off run I.
+does not separate from the lvt counter and the 24 devices of the detector's arrays. Scaled to run G's load, the
+startup, supply, pdmismatch and model changes add about 550 s of CPU and the loop bench's probe about 85 s, about
+10 % of run G's 6436 s, which would bring its 54.7 minutes to about 60 minutes of wall time on two cores (an
+estimate). The measured figure waits for sign-off run I.
 
 4 Planted faults
 ================
