@@ -310,77 +310,116 @@ netlists for facts. The findings and what now covers them are listed below.
        LKW that ends near 780 ps, LOCK never rose, and CAL_FAIL rose at 6.54 µs. Forty cycles on transistors at
        N = 24 there locked only 53 ps inside LKW.
      - A
-     - Not yet built; the case stands on the pending list.
-     - Pending list row lock_flag_ss_cold.
+     - Open. LKW now ends on the seventh VCO cycle (1083.9 ps after DIV at that crossing and N = 26), but a
+       detector gain that holds over temperature and the passive spread is not built. K_PD is 0.349 mV/ps
+       there, against 0.80 to 1.03 mV/ps at ff with 125 C and 0.665 V. The model at ss with −40 C locks at
+       N = 20 and 24 but not at N = 26 (band 11, the loop slips), and θ_SO at V_C = 0.25 V lies 52 ps past the
+       end of LKW. The fix proposed is a switched-capacitor reference for I_PD with a code fixed during the
+       start-up wait and then held (design notes, section 2.11).
+     - Pending list row lock_flag_ss_cold. Model bench at that crossing (commit 177d15f), row lkw_margin at
+       the corners.
    * - T2
      - At N = 20 and ff_cold band 0 runs at 4.995 GHz at V_MID, every search step reads fast, and the fifth
        window adds 0.54 µs, so the lock flag comes at 3.04 µs against 3 µs. The model bench ran its cold start at
        N = 24 only.
      - A
-     - Not yet built; the case stands on the pending list.
-     - Pending list row lock_time_n20_ff_cold.
+     - The band search ends after four windows at every outcome, takes band 7 between a slow band 6 and a fast
+       band 8, and counts band 0 and band 15 whenever they can be the answer. The loop closes 578 REF cycles
+       after the reset. The model bench runs its cold start at N = 20, 24 and 26, and lock_time_us and
+       settle_time_us take the largest.
+     - model bench, rows lock_time_margin (at most 2.7 µs) and settle_time: lock within 2.5065 to 2.5545 µs and
+       settling within 2.634 µs at N = 20, 24 and 26 and the three corners, 2.5065 µs at N = 20 and ff_cold
+       (commit ae70980, model). Logic cases lock_n20, lock_n24, lock_n26, search_every_band and the three band 0
+       cases at N = 20.
    * - T3
      - At ss_hot with the passives at −15 %, V_REG is 0.616 V and VRING 0.600 V at a VDD of 0.665 V, so the pass
        device is in dropout, and VRING rises 3.0 mV for 6.65 mV of VDD (−6.9 dB, about 0.5 %/%). The supply
        bench stops on its settling check there, and ``make crossings`` leaves the supply bench out.
      - A
-     - Not yet built; the case stands on the pending list.
-     - Pending list row supply_dropout_passives.
+     - Open. The supply bench now runs that case and prints the headroom, and ``make crossings`` runs the supply
+       bench. The headroom is 58.09 mV at ss_hot with the passives at 0.85, against 100 mV, because V_REG's
+       reference rises with the resistor spread. A reference of threshold differences held V_REG within 3 mV
+       over the passive spread (scratch copy of terlok_bias) but needs 166 more instances, and it was not
+       taken into the design.
+     - supply bench, rows regulator_headroom and supply_sensitivity_low_passives, both on the pending list
+       (commit 0202e9a: no shift printed for the case at ss_hot).
    * - T4
      - At ff with 125 C and 0.665 V the model bench gave a bandwidth of 28.15, 25.17 and 28.59 MHz at N = 20, 24
        and 26 against 25 MHz (23.2 MHz before the present V_REG reference), locking at VC 0.27 to 0.31 V. A band
        one step fast would lock near VC 0.20 to 0.25 V, below every fitted point.
      - A
-     - Not yet built; the case stands on the pending list.
-     - Pending list row bandwidth_ff_hot.
+     - Open. K_PD is 0.80 to 1.03 mV/ps there, 28 % above ff_cold, while G_c is about the same, so the fix is
+       the detector gain of T1 (a switched-capacitor reference with a held code), not the controller.
+     - Pending list row bandwidth_ff_hot. Model bench at that crossing: 25.518, 25.742 and 25.198 MHz at N = 20,
+       24 and 26 (commit ae70980, model).
    * - T5
      - The start-up bypass timers of the V_REG and V_RST filters are not discharged when EN falls, so an EN low
        of less than about 70 ns leaves the bypass open. After a 50 ns EN low at tt, VRING was 4.6 mV low 50 ns
        after the next rise and still 1.8 mV low at 350 ns, through the first search window (1 mV is about
        0.23 % of frequency).
      - C
-     - Not yet built; the case stands on the pending list.
-     - Pending list row bypass_timer_reset.
+     - Both timers are emptied while EN is low, each by a 2-fin NMOS that its own EN inverter turns on, so
+       each bypass opens for its whole 70 ns after a short EN low.
+     - startup bench, restart from an operating point with EN high after a 50 ns EN low, row
+       restart_ring_settle (at most 1 mV): 0.044, 0.147 and 0.009 mV at tt, ss_hot and ff_cold (commits 79ddd12
+       and b59bc2b), against 4.650 mV at tt before.
    * - T6
      - The spur was taken over cycles 9 to 12 of a run that starts with a 40 ps step and still moved about
        0.3 ps a cycle there. An FFT of CLK_OUT over the same cycles gave −39.9, −38.3 and −35.7 dBc at tt,
        ss_hot and ff_cold, so the method holds but the run was not in lock. The ripple that remains in lock is
        the charge that S_P and S_I leave on C_C.
      - B
-     - Not yet built; the case stands on the pending list. The loop bench now takes power and spur over four
-       cycles of its transistor run that starts in lock, so the reported figure is in lock, but the ripple that
-       sets it is not yet cut.
-     - Pending list row spur_in_lock.
+     - The transistor run is placed at the lock offset that a short probe measures from its first share, and
+       the settled runs hold VC through terlok_slf. The spur is taken from the CLK_OUT edges and from the
+       spectrum of CLK_OUT over the four cycles in lock. The switch charge gives 5.9 µV at f_REF on VC in lock
+       (about −85 dBc), so the switches were kept. At ss_hot and ff_cold the offset still spreads by 1.52 and
+       0.70 ps over the four cycles, set by V_RST's recovery after the release at ss_hot. This is open.
+     - loop bench, rows spur_in_lock (−53.6, −53.5 and −53.0 dBc at tt, ss_hot and ff_cold), spur_methods_agree
+       (0.45, 1.63 and 0.46 dB) and spur_run_in_lock (0.428, 1.521 and 0.702 ps against 0.5, missed at ss_hot
+       and ff_cold), commits 7c6caec and 58e7eb6, schematic.
    * - T7
      - The model's C_C leaves out the ring's VC gate load (about 1.4 to 1.9 fF a stage), so the model's
        integral share is smaller than the transistors'. The model error is 17.9 % at ff_cold and 21.6 % at
        ss_hot with the wire loads doubled.
      - B
-     - Not yet built; the case stands on the pending list.
-     - Pending list row model_agreement_15pct.
+     - The oscillator fit measures the ring's load on VC from the charge of its band sweep (5.48 to 7.31 fF),
+       and the model's C_C counts it.
+     - loop bench, row model_agreement_margin (at most 15 %): 1.14, 6.37 and 3.67 % at tt, ss_hot and ff_cold
+       (commits 7c6caec and 58e7eb6), against 9.44, 10.99 and 14.52 % in run G. Not rerun at twice the wire
+       loads.
    * - T8
      - At ss_hot with N = 20 the loop settles slowly. Forty cycles on transistors (5.0 GHz, band 10) ended with
        a lock error of 0.756 ps against 1 ps, with the offset still creeping by 0.1 ps a cycle, while the lock
        rows are judged at N = 24 only.
      - B
-     - Not yet built; the case stands on the pending list.
-     - Pending list row lock_error_n20_ss_hot.
+     - The model's cold start prints its lock error and settling time at N = 20, 24 and 26, and the settle_time
+       row takes the largest. The transistor lock error stays at N = 24.
+     - model bench, lock_error_ps_nN 0 at every N and corner (the DIV edges are whole picoseconds, so this
+       reads under 1 ps) and settling within 2.634 µs, row settle_time (commit ae70980, model). loop bench,
+       rows lock and lock_tt at N = 24.
    * - Q1
      - A detector current from a switched capacitor has no DC state, because REF stands still at an operating
        point, and behind the sink's gate filter (100 kΩ, 2 pF) it needs 0.67, 0.92 and 1.22 µs at ff_cold, tt
        and ss_hot to settle within 1 %. Started as the benches start, I_PD would sit at 48 to 70 % of its value
        and the lock offset would drift by 70 to 140 ps over the last eight cycles, past LKW at ss_hot.
      - A
-     - Not yet built; the case stands on the pending list.
-     - Pending list row kpd_dc_state.
+     - I_PD stays the beta multiplier's current, so K_PD has a DC state. The sink current settles within 1 %
+       0.97 to 1.63 µs after EN, inside the 2.27 µs before the loop first closes. A switched-capacitor reference
+       (T1) would need a code fixed during the start-up wait and held.
+     - pdbias bench, sink_settle_ns 1293.4, 1625.4 and 972.5 ns and sink_settle_spare_ns 978.6, 646.6 and
+       1299.5 ns at tt, ss_hot and ff_cold (commit befe0c1, schematic). The bench has no row.
    * - Q2
      - The lock-offset formula left out the detector's zero offset and the switch charge (72 ps at ss_hot), and
        the diode (6 fins) and sink (200 fins) of the detector's mirror are single instances, so one 20 mV draw
        moves I_PD by 12 to 22 %. At ss_hot, N = 26 and one band step fast the margin to the end of LKW is 52 to
        100 ps, and a draw of −1σ puts the lock offset at 775 to 930 ps, at or past the end of LKW.
      - A
-     - Not yet built; the case stands on the pending list.
-     - Pending list row lock_offset_margin.
+     - The mirror's diode and sink are unit arrays of 1-fin and 25-fin devices, and LKW ends on the seventh VCO
+       cycle. The margins take θ_0 from the detector fit.
+     - model bench, row lkw_margin (at least 100 ps): 129.9 to 336.5 ps at the three corners on the fifth-cycle
+       LKW (commit ae70980, model), to be taken on the seventh in sign-off run I. pdmismatch bench at tt, row
+       lock_window_margin_mismatch: least margin 436.8 ps over eight seeds, K_PD within −6.3 to +9.0 % (commit
+       491b31d, schematic).
    * - Q3
      - A spacing error of 3 ps between the quarter-rate phases over eight seeds cannot hold with single
        instances. Each edge path crosses about six devices, so a spacing has a σ of 2.0 to 3.1 ps and the worst
