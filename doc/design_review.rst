@@ -71,9 +71,9 @@ The findings on the first plan are listed below.
    * - R7
      - DIV had fallen at every REF edge, so lock never rose and the monitor never started.
      - A
-     - terlok_swctl gives LKW, high for five VCO cycles from the DIV rising edge, and the controller samples it
-       on REF.
-     - swctl bench (LKW 0.71 to 0.97 ns). Logic bench with the measured LKW: lock at N = 20, 24 and 26. model
+     - terlok_swctl gives LKW, high from the end of TCE to the seventh VCO cycle after DIV, and the controller
+       samples it on REF.
+     - swctl bench (LKW 1.02 to 1.37 ns). Logic bench with the measured LKW: lock at N = 20, 24 and 26. model
        bench cold start with the controller co-simulated, row lock_time.
    * - R8
      - Resetting C_P drew 90 to 102 µA with 1.3 mA peaks, so a 10 kΩ V_RST source cut θ_SO from 0.9 to
@@ -98,8 +98,8 @@ The findings on the first plan are listed below.
    * - R11
      - cal_fail rose for reachable targets, and a search ending at band 0 judged an unmeasured band.
      - B
-     - The search ends on the slowest band counting at least 128. A fifth window counts band 0 when every step
-       reads fast. The thresholds are registers (117 to 140).
+     - The search ends on the slowest band counting at least 128 after four windows at every outcome, and counts
+       band 0 and band 15 whenever they can be the answer. The thresholds are registers (117 to 140).
      - Logic cases search_every_band, top_band_end_of_fine_range, bottom_band_end_of_fine_range,
        target_above_fastest_band and target_below_slowest_band.
    * - R12
@@ -215,7 +215,7 @@ ff at 125 C and 0.665 V). The findings and what now covers them are listed below
    * - L5
      - LKW was 34 % of T_REF, so a loop slipping by up to 2.1 % was declared locked after 16 edges.
      - C
-     - LKW ends five VCO cycles after DIV (0.71 to 0.97 ns), and lock needs 48 consecutive REF edges inside it.
+     - LKW ends seven VCO cycles after DIV (1.02 to 1.37 ns), and lock needs 48 consecutive REF edges inside it.
        The model bench reports beside the lock flag the first time at which the phase error stays within 1 ps
        over eight cycles.
      - swctl bench, row lock_window_covers_offset. Logic cases lkw_measured_slip_1pct_not_locked and
@@ -416,8 +416,8 @@ netlists for facts. The findings and what now covers them are listed below.
      - A
      - The mirror's diode and sink are unit arrays of 1-fin and 25-fin devices, and LKW ends on the seventh VCO
        cycle. The margins take θ_0 from the detector fit.
-     - model bench, row lkw_margin (at least 100 ps): 129.9 to 336.5 ps at the three corners on the fifth-cycle
-       LKW (commit ae70980, model), to be taken on the seventh in sign-off run I. pdmismatch bench at tt, row
+     - model bench, row lkw_margin (at least 100 ps): least 149.1, 129.9 and 254.0 ps at tt, ss_hot and
+       ff_cold on the fifth-cycle LKW (commit ae70980, model), to be taken on the seventh in sign-off run I. pdmismatch bench at tt, row
        lock_window_margin_mismatch: least margin 436.8 ps over eight seeds, K_PD within −6.3 to +9.0 % (commit
        491b31d, schematic).
    * - Q3
