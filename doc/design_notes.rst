@@ -65,8 +65,8 @@ change (scratch run of the restart deck on the previous netlists). The cold-star
 since the added devices are off while EN is high.
 
 V_REG's reference does not leave the pass device of terlok_ldo 100 mV of headroom at ss_hot with every resistor
-and capacitor at 0.85. V_REG is 0.6158 V and VRING 0.6069 V there at VDD = 0.665 V, so the headroom is 58.1 mV
-(supply bench, commit 0202e9a). The reference's sensitivities cannot be traded against one another. At 25 C the
+and capacitor at 0.85. V_REG is 0.6158 V there (scratch deck) and VRING 0.6069 V at VDD = 0.665 V, so the
+headroom is 58.1 mV (supply bench, commit 0202e9a). The reference's sensitivities cannot be traded against one another. At 25 C the
 ss card raises V_REG by 49 mV and the ff card lowers it by 39 mV, temperature moves it by −0.31 mV/K at tt, and
 rscale from 1.15 to 0.85 raises it by 67 mV at ss_hot (scratch deck of bias and regulator). V_REG stays within a
 few millivolts at the three corners only because these effects cancel there. A reference of threshold
@@ -173,8 +173,9 @@ sharing the middle nodes MREP and MSINK, in place of single 6-fin and 200-fin de
 and the nominal gain moved by 0.03 % or less (pd bench, commit 8541763). Each unit takes its own threshold draw,
 so the draws average. One 20 mV draw on the single devices had moved I_PD by 12 to 22 %.
 
-The pdmismatch bench draws the detector alone over the eight seeds of the mismatch bench at tt. It removes the
-mismatch factor from every other cell in a copy of the netlist and puts the seed ahead of the header's own. K_PD
+The pdmismatch bench draws the detector alone over the eight seeds of the mismatch bench at tt. In a copy of
+the netlist it removes the mismatch factor from terlok_pd's devices, so that the deck's ``mismatch = 0`` holds
+every other cell while the detector is drawn, and it puts the seed ahead of the header's own. K_PD
 and θ_0 of each draw come from the detector fit of the loop and model benches, and V_RST and the end of LKW at
 N = 26 from undrawn fits. The margin is the end of LKW less θ_SO at the lowest fitted V_C (0.25 V), which bounds
 every band one step fast at tt, and row lock_window_margin_mismatch holds it at 100 ps or more. Over the draws
@@ -2413,8 +2414,8 @@ The run time grows in four places.
 
 The loop bench's offset probe and the settled runs' ten devices of terlok_slf take 34.6, 30.8 and 32.8 s under
 load, about 5 % of the bench, within the scatter of the load. The logic bench is within the load's scatter. The
-swctl and pd benches read 10 to 45 % above the unchanged benches under a similar load, which the load's scatter
-does not separate from the lvt counter and the 24 devices of the detector's arrays. Scaled to run G's load, the
+swctl bench read 15 to 45 % above the unchanged bench under a similar load and the pd bench −10 to +22 %, which
+the load's scatter does not separate from the lvt counter and the 24 devices of the detector's arrays. Scaled to run G's load, the
 startup, supply, pdmismatch and model changes add about 550 s of CPU and the loop bench's probe about 85 s, about
 10 % of run G's 6436 s, which would bring its 54.7 minutes to about 60 minutes of wall time on two cores (an
 estimate). The measured figure waits for sign-off run I.
