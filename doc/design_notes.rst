@@ -244,19 +244,19 @@ bench, commit 82eebb8, against 20.3, 26.7 and 19.8 ns before).
 1.5 Loop bench
 --------------
 
-The loop bench (``tclsh bench/loop/loop.tcl``) measures the block fits of its own corner first (section 1.8).
-After the fits its runs form one chain, each starting from the last. The preset band is the one that the
-controller's binary search leaves when it is replayed on the fitted frequency at V_MID, and VC comes from the
-fitted curve of that band. Bias, regulator, ring and buffers are then settled alone at that preset at a 3 ps
-step, with VC held through terlok_slf with S_I on and S_P off, as in lock. A stiff source on VC had left out the
-ring's own coupling to VC through that switch, which runs the ring 0.015 % faster at tt. The first settled run lasts 12 ns from the fitted presets. Three fitted points can leave ln f about 1 % off
-between them (0.95 % at tt), so the settled point takes the place of the farthest fitted one, and VC is solved
-once more. A second run of 6 ns continues from the end of the first at that VC. The fitted and the settled
-points come from runs at different steps, and the slope of the refitted curve at the preset can lie a quarter
-below the ring's (0.75 against 0.96 /V at tt), so a third run of 6 ns is placed on the line through the two
-settled points. It gives the preset figures and the node voltages that start the transistor run. The second
-and third runs continue from the end of the one before, ring included, because the floating plates of the band
-bank still move the ring by about 0.005 % every 2 ns after 10 ns.
+The loop bench (``tclsh bench/loop/loop.tcl``) measures the block fits of its own corner first (section 1.8). After
+the fits its runs form one chain, each starting from the last. The preset band is the one that the controller's
+binary search leaves when it is replayed on the fitted frequency at V_MID, and VC comes from the fitted curve of
+that band. Bias, regulator, ring and buffers are then settled alone at that preset at a 3 ps step, with VC held
+through terlok_slf with S_I on and S_P off, as in lock. A stiff source on VC had left out the ring's own coupling
+to VC through that switch, which runs the ring 0.015 % faster at tt. The first settled run lasts 12 ns from the
+fitted presets. Three fitted points can leave ln f about 1 % off between them (0.95 % at tt), so the settled point
+takes the place of the farthest fitted one, and VC is solved once more. A second run of 6 ns continues from the end
+of the first at that VC. The fitted and the settled points come from runs at different steps, and the slope of the
+refitted curve at the preset can lie a quarter below the ring's (0.75 against 0.96 /V at tt), so a third run of 6
+ns is placed on the line through the two settled points. It gives the preset figures and the node voltages that
+start the transistor run. The second and third runs continue from the end of the one before, ring included, because
+the floating plates of the band bank still move the ring by about 0.005 % every 2 ns after 10 ns.
 
 A single run from preset to lock with every cell on transistors would take about 40 minutes of CPU a corner at
 a 1 ps step, over the 30 minutes of the specification, so two runs stand in for it, as the specification
@@ -272,13 +272,13 @@ allows:
   edge is simulated, so the run steps at 5 ps. It starts at the fitted VC with REF 40 ps later than the fitted
   lock offset and gives the initial error, the lock error (spread over the last eight cycles), the lock offset
   with the switches' charge and V_RST under the precharge load.
-* The transistor run covers 12 reference cycles with all ten cells on transistors at N = 24, at a 3 ps step.
-  It starts at the settled preset and the loaded V_RST. A short run first finds the first DIV edge, and a
-  second of 4.3 ns places one REF edge at the settling run's lock offset from that edge and ends just after
-  the first S_P rises. The lock offset is moved by (VP − VI)/K_PD from that share, and the transistor run is
-  placed there (``check_lock_offset_ps``), so that its first four cycles are in lock. Those four cycles give
-  the power and the spur. From the fifth REF edge on, REF comes 40 ps later. The CK count per DIV is taken over the whole run, and each of the first
-  two corrections after the step must bring the offset closer to its last value before the step.
+* The transistor run covers 12 reference cycles with all ten cells on transistors at N = 24, at a 3 ps step. It
+  starts at the settled preset and the loaded V_RST. A short run first finds the first DIV edge, and a second of
+  4.3 ns places one REF edge at the settling run's lock offset from that edge and ends just after the first S_P
+  rises. The lock offset is moved by (VP − VI)/K_PD from that share, and the transistor run is placed there
+  (``check_lock_offset_ps``), so that its first four cycles are in lock. Those four cycles give the power and the
+  spur. From the fifth REF edge on, REF comes 40 ps later. The CK count per DIV is taken over the whole run, and
+  each of the first two corrections after the step must bring the offset closer to its last value before the step.
 
 The model is started in lock at its own fitted VC and lock offset, with REF edges that follow those of the
 transistor run from its first DIV edge, step included. Each trajectory after the step is taken from its own
@@ -415,12 +415,13 @@ loop_en). ``design::searched_band`` replays the same search on the fitted table 
 the RTL. A corner whose slowest fast band is 8 is preset on band 7.
 
 The logic bench closes the loop around a behavioural SV model of its own, whose LKW is 1.12 ns wide at N = 24 as
-the swctl bench measures it (commit 79d3b6a) and scales as 24/N at every DIV edge, since LKW ends a fixed number
-of VCO cycles after DIV. The logic bench was last run with the fifth-cycle width of 0.79 ns (commit ae70980), and
-its run on the present width waits for sign-off run I. Its detector follows the plan, with the REF-first latch for a REF edge in
-the six VCO cycles before DIV, the window closing at S_P and a memory of the last saturated direction elsewhere. A first model that took a DIV edge just after REF as a lead of almost a whole cycle
-lost the band that reaches its target only at the end of its fine range (see 2.9), so the controller relies on
-the detector's defined sign over the whole cycle.
+the swctl bench measures it (commit 79d3b6a) and scales as 24/N at every DIV edge, since LKW ends a fixed number of
+VCO cycles after DIV. The logic figures below come from a run with the fifth-cycle width of 0.79 ns (commit
+ae70980), and a run on the present width waits for sign-off run I. Its detector follows the plan, with the REF-first latch for a
+REF edge in the six VCO cycles before DIV, the window closing at S_P and a memory of the last saturated direction
+elsewhere. A first model that took a DIV edge just after REF as a lead of almost a whole cycle lost the band that
+reaches its target only at the end of its fine range (see 2.9), so the controller relies on the detector's defined
+sign over the whole cycle.
 
 The logic bench checks lock within 2.7 µs at N = 20, 24 and 26 and from eight start phases, the loop closing
 within 578 REF cycles for every target, and band 0 just slow (count 127.87, 4.995 GHz at N = 20), just fast
@@ -498,20 +499,20 @@ REF-to-DIV offset of the 120 cycles within 0.002 ps of the reference and the ban
 51,000 time points against 126,000 at the earlier fixed 5 ps and 994,000 at 0.5 ps. The earlier deck differed
 from its own 0.5 ps reference by 0.85 ps at the first DIV edge and gave a bandwidth 0.4 % low.
 
-The model bench runs the loop at N = 20, 24 and 26 from its locked point twice, once with a 5 ps reference
-phase step and once without. The difference of the DIV edges is the step response, and its discrete Fourier
-transform gives the −3 dB frequency of the reference-to-output transfer. Cold starts at N = 20, 24 and 26 then
-run the controller from reset through the band search to lock. The run at N = 24 goes on through two monitor
-windows of 1,024 reference cycles (the reading is taken from the LAST_COUNT register on reg_rdata) and a forced
-1 % offset, for which VC is sampled and held and a step of ln(1.01)/G_c is added at the oscillator input, and
-ends 0.25 µs after the force, since a 1 % slip leaves LKW within about 20 reference cycles. The runs at N = 20
-and 26 end 3.4 µs after the reset. The divide ratio is the oscillator model's own, and NSEL stays at its reset
-value, since it acts only on the divider. A lock timeout that reopens the loop ends the run's offset list and
-band reading where LOOP_EN falls, so a run that never locks still gives its figures. Last, a run with fixed controls starts one band
-below the band that the search chose, with VC and VI at V_MID and the first DIV edge 0.3 ns after REF. The
-noise sources and the phase-step runs at N = 24 are taken at the band that the co-simulated search chose,
-because a band within 0.1 % of the target at V_MID is told apart by the 128-cycle count and not by the fitted
-table. The noise sources use the detector gain of the block fits.
+The model bench runs the loop at N = 20, 24 and 26 from its locked point twice, once with a 5 ps reference phase
+step and once without. The difference of the DIV edges is the step response, and its discrete Fourier transform
+gives the −3 dB frequency of the reference-to-output transfer. Cold starts at N = 20, 24 and 26 then run the
+controller from reset through the band search to lock. The run at N = 24 goes on through two monitor windows of
+1,024 reference cycles (the reading is taken from the LAST_COUNT register on reg_rdata) and a forced 1 % offset,
+for which VC is sampled and held and a step of ln(1.01)/G_c is added at the oscillator input, and ends 0.25 µs
+after the force, since a 1 % slip leaves LKW within about 20 reference cycles. The runs at N = 20 and 26 end 3.4 µs
+after the reset. The divide ratio is the oscillator model's own, and NSEL stays at its reset value, since it acts
+only on the divider. A lock timeout that reopens the loop ends the run's offset list and band reading where LOOP_EN
+falls, so a run that never locks still gives its figures. Last, a run with fixed controls starts one band below the
+band that the search chose, with VC and VI at V_MID and the first DIV edge 0.3 ns after REF. The noise sources and
+the phase-step runs at N = 24 are taken at the band that the co-simulated search chose, because a band within 0.1 %
+of the target at V_MID is told apart by the 128-cycle count and not by the fitted table. The noise sources use the
+detector gain of the block fits.
 
 The cold-start figures are printed per N and listed below. lock_time_us and settle_time_us keep their names and
 take the largest over N (rows lock_time_margin, at most 2.7 µs, and settle_time).
