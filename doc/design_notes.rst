@@ -64,17 +64,17 @@ ss_hot and ff_cold (startup bench, commit 79ddd12, and b59bc2b at ff_cold), agai
 change (scratch run of the restart deck on the previous netlists). The cold-start figures are those of run G,
 since the added devices are off while EN is high.
 
-V_REG's reference does not leave the pass device of terlok_ldo 100 mV of headroom at ss_hot with every resistor
-and capacitor at 0.85. V_REG is 0.6158 V there (scratch deck) and VRING 0.6069 V at VDD = 0.665 V, so the
-headroom is 58.1 mV (supply bench, commit 0202e9a). The reference's sensitivities cannot be traded against one another. At 25 C the
-ss card raises V_REG by 49 mV and the ff card lowers it by 39 mV, temperature moves it by −0.31 mV/K at tt, and
+V_REG's reference does not leave the pass device of terlok_ldo 100 mV of headroom at ss_hot with every resistor and
+capacitor at 0.85. V_REG is 0.6158 V there (scratch deck) and VRING 0.6069 V at VDD = 0.665 V, so the headroom is
+58.1 mV (supply bench, commit 0202e9a). The reference's sensitivities cannot be traded against one another. At 25 C
+the ss card raises V_REG by 49 mV and the ff card lowers it by 39 mV, temperature moves it by −0.31 mV/K at tt, and
 rscale from 1.15 to 0.85 raises it by 67 mV at ss_hot (scratch deck of bias and regulator). V_REG stays within a
-few millivolts at the three corners only because these effects cancel there. A reference of threshold
-differences between nmos_sram and nmos_slvt units, fed from VDD through a mirror of the core, held V_REG within
-3 mV over the passive spread and 9 mV over the corners and crossings (scratch copy of terlok_bias). Its unit
-arrays need 166 more instances, which would add about half again to the CPU of the vco, supply, startup and vmid
-benches (an estimate), and over the eight seeds VRING spread from 0.486 to 0.602 V against 0.519 to 0.586 V for
-the present reference. It was not taken into the design, and the headroom stays open (section 2.1).
+few millivolts at the three corners only because these effects cancel there. A reference of threshold differences
+between nmos_sram and nmos_slvt units, fed from VDD through a mirror of the core, held V_REG within 3 mV over the
+passive spread and 9 mV over the corners and crossings (scratch copy of terlok_bias). Its unit arrays need 166 more
+instances, which would add about half again to the CPU of the vco, supply, startup and vmid benches (an estimate),
+and over the eight seeds VRING spread from 0.486 to 0.602 V against 0.519 to 0.586 V for the present reference. It
+was not taken into the design, and the headroom stays open (section 2.1).
 
 1.2 Divider and switch timing
 -----------------------------
@@ -417,11 +417,11 @@ the RTL. A corner whose slowest fast band is 8 is preset on band 7.
 The logic bench closes the loop around a behavioural SV model of its own, whose LKW is 1.12 ns wide at N = 24 as
 the swctl bench measures it (commit 79d3b6a) and scales as 24/N at every DIV edge, since LKW ends a fixed number of
 VCO cycles after DIV. The logic figures below come from a run with the fifth-cycle width of 0.79 ns (commit
-ae70980), and a run on the present width waits for sign-off run I. Its detector follows the plan, with the REF-first latch for a
-REF edge in the six VCO cycles before DIV, the window closing at S_P and a memory of the last saturated direction
-elsewhere. A first model that took a DIV edge just after REF as a lead of almost a whole cycle lost the band that
-reaches its target only at the end of its fine range (see 2.9), so the controller relies on the detector's defined
-sign over the whole cycle.
+ae70980), and a run on the present width waits for sign-off run I. Its detector follows the plan, with the
+REF-first latch for a REF edge in the six VCO cycles before DIV, the window closing at S_P and a memory of the last
+saturated direction elsewhere. A first model that took a DIV edge just after REF as a lead of almost a whole cycle
+lost the band that reaches its target only at the end of its fine range (see 2.9), so the controller relies on the
+detector's defined sign over the whole cycle.
 
 The logic bench checks lock within 2.7 µs at N = 20, 24 and 26 and from eight start phases, the loop closing
 within 578 REF cycles for every target, and band 0 just slow (count 127.87, 4.995 GHz at N = 20), just fast
@@ -2415,11 +2415,11 @@ The run time grows in four places.
 
 The loop bench's offset probe and the settled runs' ten devices of terlok_slf take 34.6, 30.8 and 32.8 s under
 load, about 5 % of the bench, within the scatter of the load. The logic bench is within the load's scatter. The
-swctl bench read 15 to 45 % above the unchanged bench under a similar load and the pd bench −10 to +22 %, which
-the load's scatter does not separate from the lvt counter and the 24 devices of the detector's arrays. Scaled to run G's load, the
-startup, supply, pdmismatch and model changes add about 550 s of CPU and the loop bench's probe about 85 s, about
-10 % of run G's 6436 s, which would bring its 54.7 minutes to about 60 minutes of wall time on two cores (an
-estimate). The measured figure waits for sign-off run I.
+swctl bench read 15 to 45 % above the unchanged bench under a similar load and the pd bench −10 to +22 %, which the
+load's scatter does not separate from the lvt counter and the 24 devices of the detector's arrays. Scaled to run
+G's load, the startup, supply, pdmismatch and model changes add about 550 s of CPU and the loop bench's probe about
+85 s, about 10 % of run G's 6436 s, which would bring its 54.7 minutes to about 60 minutes of wall time on two
+cores (an estimate). The measured figure waits for sign-off run I.
 
 4 Planted faults
 ================
