@@ -152,9 +152,9 @@ longer follows the steering edges.
 
 The sink's current follows its gate exponentially, so the filter settles slowly. The pdbias bench starts bias,
 detector and filter from 0 V with EN rising, the loop open and the detector on its own supply, so that the dump
-switch carries the whole sink current, and prints the time from EN after which the current stays within 1 % of
-the mean of the last 0.3 µs of a 3 µs run (``pdbias.sink_settle_ns``). The loop first closes 2272 ns after EN,
-after the start-up wait and four search steps of 6 and 128 REF cycles, and ``pdbias.sink_settle_spare_ns`` is
+switch carries the whole sink current, and prints the time from EN after which the current stays within 1 % of the
+mean of the last 0.3 µs of a 3 µs run (``pdbias.sink_settle_ns``). The loop closes no earlier than 2272 ns after
+EN, after the start-up wait and four search steps of 6 and 128 REF cycles, and ``pdbias.sink_settle_spare_ns`` is
 the difference. The figures are listed below (pdbias bench, commit befe0c1, schematic).
 
 ======================  ========  ========  ========
@@ -173,16 +173,16 @@ sharing the middle nodes MREP and MSINK, in place of single 6-fin and 200-fin de
 and the nominal gain moved by 0.03 % or less (pd bench, commit 8541763). Each unit takes its own threshold draw,
 so the draws average. One 20 mV draw on the single devices had moved I_PD by 12 to 22 %.
 
-The pdmismatch bench draws the detector alone over the eight seeds of the mismatch bench at tt. In a copy of
-the netlist it removes the mismatch factor from terlok_pd's devices, so that the deck's ``mismatch = 0`` holds
-every other cell while the detector is drawn, and it puts the seed ahead of the header's own. K_PD
-and θ_0 of each draw come from the detector fit of the loop and model benches, and V_RST and the end of LKW at
-N = 26 from undrawn fits. The margin is the end of LKW less θ_SO at the lowest fitted V_C (0.25 V), which bounds
-every band one step fast at tt, and row lock_window_margin_mismatch holds it at 100 ps or more. Over the draws
-K_PD spread from −6.3 to +9.0 % of its undrawn 0.5825 mV/ps and θ_0 by −5.0 to +2.6 ps, and the least margin was
-436.8 ps (seed 1, pdmismatch bench at commit 491b31d, schematic). The same script on the single-device detector
-gave K_PD from −13 to +43 % and a least margin of 385.4 ps on the seventh-cycle LKW (scratch folder, netlist of
-commit 5683369). On the sixth-cycle LKW the arrays gave 275.0 ps (commit 8b068a5).
+The pdmismatch bench draws the detector alone over the eight seeds of the mismatch bench at tt. In a copy of the
+netlist it removes the mismatch factor from terlok_pd's devices, so that the deck's ``mismatch = 0`` holds every
+other cell while the detector is drawn, and it puts the seed ahead of the header's own. K_PD and θ_0 of each draw
+come from the detector fit of the loop and model benches, and V_RST and the end of LKW at N = 26 from undrawn fits.
+The margin is the end of LKW less θ_SO at the lowest fitted V_C (0.25 V), which bounds every band one step fast at
+tt, and row lock_window_margin_mismatch holds it at 100 ps or more. Over the draws K_PD spread from −6.3 to +9.0 %
+of its undrawn 0.5825 mV/ps and θ_0 by −5.0 to +2.6 ps, and the least margin was 436.8 ps (seed 1, pdmismatch bench
+at commit 491b31d, schematic). The same script on the single-device detector gave K_PD from −13 to +43 % and a
+least margin of 385.4 ps on the seventh-cycle LKW (scratch folder, netlist of commit 5683369). On the sixth-cycle
+LKW the arrays gave 275.0 ps (commit 8b068a5).
 
 1.4 Oscillator
 --------------
