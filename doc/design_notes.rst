@@ -130,6 +130,23 @@ that crossing (commit 8541763), only 32 ps past that offset, and the seventh giv
 prints the margin of the end of LKW over the lock offset at N = 20, 24 and 26 with the band one step fast (row
 lkw_margin, section 1.8), and the pdmismatch bench prints it over the detector's mismatch draws (section 1.3).
 
+The swctl figures before (commit 5683369) and after (commit 79d3b6a) the two changes are listed below (tt /
+ss_hot / ff_cold, schematic). The gaps fall by one faster gate delay, and the precharge is about 20 ps longer
+because S_P ends earlier.
+
+=====================  =========================  =========================  ==============================
+figure                 before                     after                      tolerance
+=====================  =========================  =========================  ==============================
+lkw_min_ps             721.2 / 703.9 / 732.2      1033.8 / 1017.1 / 1044.4   moves by design, at least 650
+lkw_max_ps             950.8 / 933.8 / 962.9      1355.8 / 1338.1 / 1367.6   moves by design, under 1880
+lkw_start_ps_n24       51.3 / 79.1 / 34.5         45.4 / 68.9 / 31.3         ahead of the least lock offset
+sp_delay_cycles_n24    8.134 / 8.218 / 8.087      8.023 / 8.042 / 8.016      8 plus gate delays
+tprop_ps_n24           503.2 / 504.1 / 503.1      500.8 / 500.5 / 501.5      within 4 ps of three cycles
+gap_min_ps             18.2 / 24.9 / 13.2         14.0 / 19.0 / 10.6         at least 5
+sr_width_min_ps        579.2 / 566.6 / 586.4      603.2 / 603.2 / 602.3      at least 500
+sr_lead_min_ps         890.8 / 879.3 / 898.9      893.8 / 884.3 / 900.8      within 10 ps
+=====================  =========================  =========================  ==============================
+
 1.3 Detector
 ------------
 
