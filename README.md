@@ -79,106 +79,119 @@ The registers are listed below.
 
 The figures below are simulations of the ten cells on transistors (schematic netlists with wire loads) and of the
 behavioural loop model, at the three corners of the locked limits: tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C,
-passives +15 %) and ff_cold (0.735 V, −40 C, passives −15 %). Unless a figure is marked, it comes from sign-off
-run G, the whole `.ci/run` of commit ad5cbcf on a clean clone, pinned to two cores with `taskset -c 0,1`. Run
-G ended SIGNOFF PASS, with every row of the specification (39 of 39) and every fault (4 of 4) passed,
-and its unit tests passed (790 passed, 0 failed). A figure in parentheses is printed but not judged at that corner. No figure
-of an analog cell comes from an extracted layout, and the controller's slacks are timed on parasitics that
+passives +15 %) and ff_cold (0.735 V, −40 C, passives −15 %). They come from sign-off run J, the whole `.ci/run`
+of commit a327550 on a clean clone, pinned to two cores with `taskset -c 0,1`, and every figure of its bench logs
+equals that of run I (the same sign-off on eight cores in the working tree, commit 343c41b, which differs only in
+the pending list and the design notes). A figure in parentheses is printed but not judged at that corner. No
+figure of an analog cell comes from an extracted layout, and the controller's slacks are timed on parasitics that
 OpenRCX extracts from its routed layout.
 
 The loop bench uses the two-run form of the specification. The settling run covers forty reference cycles with
 the detector, filter and bias on transistors. The oscillator, the dividers and the switch timing, which counts
 VCO cycles from DIV as the dividers do, are the model's phase-domain oscillator with the counts of the
 divider and switch-timing fits at the corner. The transistor run holds all ten cells on transistors. It starts
-in lock from the settled preset, gives power and spur over its first four cycles, and then REF takes a 40 ps
-step, on which the count, the first two corrections and the model's agreement are judged. The model is started
-from the same point. The locked rows are listed below.
+in lock from the settled preset, placed at the offset that a short first run measures, gives power and spur over
+its first four cycles, and then REF takes a 40 ps step, on which the count, the first two corrections and the
+model's agreement are judged. The model is started from the same point. The locked rows are listed below.
 
 | row | limit | tt | ss_hot | ff_cold | run and source |
 |---|---|---|---|---|---|
-| lowest frequency of any band (GHz) | ≤ 5.0 | 3.82 | 3.06 | 4.65 | run G, vco bench, schematic |
-| highest frequency of any band (GHz) | ≥ 6.5 | 9.14 | 7.26 | 11.39 | run G, vco bench, schematic |
-| least overlap of adjacent bands (%) | ≥ 2 | 10.71 | 10.16 | 10.64 | run G, vco bench, schematic |
-| the same three, worst of eight mismatch draws (GHz, GHz, %) | ≤ 5.0, ≥ 6.5, ≥ 2 at tt | 4.27, 8.57, 7.75 | | | run G, mismatch bench, schematic |
-| ring frequency per 1 % of DC supply, largest of bands 0, 8, 15 (%/%) | ≤ 0.2 at ss_hot | | 0.039 | | run G, supply bench, schematic |
-| phase error at the first comparison (ps) | ≥ 30 | 46.14 | 60.67 | 45.51 | run G, loop bench's settling run: schematic detector, filter and bias with the model's phase-domain oscillator |
-| spread of the REF-to-DIV offset, last 8 cycles (ps) | ≤ 1 | 0.047 | 0.651 | 0.087 | run G, loop bench's settling run: schematic detector, filter and bias with the model's phase-domain oscillator |
-| power in lock (mW) | ≤ 20 at tt | 1.003 | (0.962) | (1.135) | run G, loop bench's transistor run, schematic, 4 cycles in lock |
-| reference spur in lock (dBc) | ≤ −35 at ss_hot | (−44.9) | −39.9 | (−42.5) | run G, loop bench's transistor run, schematic, 4 cycles in lock |
-| model against transistors, 40 ps phase step (%) | ≤ 20 | 9.44 | 10.99 | 14.52 | run G, loop bench, model against the schematic transistor run |
-| loop bandwidth, largest of N = 20, 24, 26 (MHz) | ≤ 25 | 19.47 | 18.44 | 20.44 | run G, model bench, model |
-| cold start to lock flag (µs) | ≤ 3 | 2.5065 | 2.5545 | 2.5265 | run G, model bench, model with the controller co-simulated |
-| monitor reading in lock, distance from 1,024 | ≤ 1 | 0 | 0 | 0 | run G, model bench, model with the controller co-simulated |
-| monitor flags in lock | 0 | 0 | 0 | 0 | run G, model bench, model with the controller co-simulated |
-| windows from a 1 % offset to the flag | ≤ 2 | 1 | 1 | 1 | run G, model bench, model with the controller co-simulated |
-| random jitter, 10 kHz to 125 MHz (ps) | ≤ 4 at tt (3, stretch) | 2.19 | (2.98) | (1.83) | run G, model bench, estimate from the ISF and .noise |
-| failed checks of the logic bench, cases run | 0, ≥ 10 | 0, 20 | | | run G, logic bench, RTL in Verilator |
-| outputs unknown after reset | 0 | 0 | | | run G, reset bench, RTL in Icarus |
-| worst setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.450 | | | run G, flow bench, routed controller with OpenRCX parasitics extracted from its layout, one corner a timing session |
-| worst hold slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.021 | | | run G, flow bench, as above |
-| violations left by the detailed router | 0 | 0 | | | run G, flow bench, detailed router's metrics |
+| lowest frequency of any band (GHz) | ≤ 5.0 | 3.82 | 3.06 | 4.65 | run J, vco bench, schematic |
+| highest frequency of any band (GHz) | ≥ 6.5 | 9.14 | 7.26 | 11.39 | run J, vco bench, schematic |
+| least overlap of adjacent bands (%) | ≥ 2 | 10.71 | 10.16 | 10.65 | run J, vco bench, schematic |
+| the same three, worst of eight mismatch draws (GHz, GHz, %) | ≤ 5.0, ≥ 6.5, ≥ 2 at tt | 3.97, 8.75, 9.15 | | | run J, mismatch bench, schematic |
+| ring frequency per 1 % of DC supply, largest of bands 0, 8, 15 (%/%) | ≤ 0.2 at ss_hot | | 0.039 | | run J, supply bench, schematic |
+| phase error at the first comparison (ps) | ≥ 30 | 46.13 | 60.63 | 45.48 | run J, loop bench's settling run: schematic detector, filter and bias with the model's phase-domain oscillator |
+| spread of the REF-to-DIV offset, last 8 cycles (ps) | ≤ 1 | 0.027 | 0.595 | 0.088 | run J, loop bench's settling run, as above |
+| power in lock (mW) | ≤ 20 at tt | 1.004 | (0.963) | (1.136) | run J, loop bench's transistor run, schematic, 4 cycles in lock |
+| reference spur in lock (dBc) | ≤ −35 at ss_hot | (−52.3) | −52.4 | (−53.4) | run J, loop bench's transistor run, schematic, 4 cycles in lock |
+| model against transistors, 40 ps phase step (%) | ≤ 20 | 1.87 | 6.32 | 3.62 | run J, loop bench, model against the schematic transistor run |
+| loop bandwidth, largest of N = 20, 24, 26 (MHz) | ≤ 25 | 20.78 | 19.36 | 22.34 | run J, model bench, model |
+| cold start to lock flag, largest of N = 20, 24, 26 (µs) | ≤ 3 | 2.5145 | 2.5345 | 2.5225 | run J, model bench, model with the controller co-simulated |
+| monitor reading in lock, distance from 1,024 | ≤ 1 | 0 | 0 | 0 | run J, model bench, model with the controller co-simulated |
+| monitor flags in lock | 0 | 0 | 0 | 0 | run J, model bench, model with the controller co-simulated |
+| windows from a 1 % offset to the flag | ≤ 2 | 1 | 1 | 1 | run J, model bench, model with the controller co-simulated |
+| random jitter, 10 kHz to 125 MHz (ps) | ≤ 4 at tt (3, stretch) | 2.20 | (2.99) | (1.83) | run J, model bench, estimate from the ISF and .noise |
+| failed checks of the logic bench, cases run | 0, ≥ 10 | 0, 23 | | | run J, logic bench, RTL in Verilator |
+| outputs unknown after reset | 0 | 0 | | | run J, reset bench, RTL in Icarus |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.430 | | | run J, flow bench, routed controller with OpenRCX parasitics extracted from its layout, one corner a timing session |
+| worst hold slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.023 | | | run J, flow bench, as above |
+| violations left by the detailed router | 0 | 0 | | | run J, flow bench, detailed router's metrics |
 
 The spur is taken from the time error of the CLK_OUT edges over the four lock cycles, fitted by a quadratic edge
-grid together with the tones at one to three times f_REF. A Fourier transform of CLK_OUT over the same cycles
-agreed within 1.5 dB at the three corners in the loop bench's runs before the cubic ring curve (design notes,
-section 3.4), and it was not repeated on run G. At ss_hot those cycles still drift by
-about 1.3 ps a cycle, which stands on the pending list with the spur of −50 dBc that the switched-loop filter
-should reach in lock.
+grid together with the tones at one to three times f_REF, and a Fourier integral of CLK_OUT over the same cycles
+stands beside it (−52.9 / −51.6 / −53.6 dBc, within 0.27 to 0.78 dB of the edges). Run G's four cycles were still
+settling, with VC 1.5 to 4.7 mV below VI through each S_P window, and gave −44.9 / −39.9 / −42.5 dBc. A breakdown
+of the ripple on VC in lock (design notes, section 1.5) showed the charge of the S_P and S_I switches on C_C far
+too small to set the spur, so the filter is unchanged. At ss_hot and ff_cold the offset still spreads 1.488 and
+0.726 ps over the four cycles, against the 0.5 ps of the project's row, because V_RST is still settling on its
+100 pF there (pending list).
 
 The jitter is an estimate, since ngspice's devices are silent in a transient. At tt it splits into VRING noise
-through the ring's supply gain (1.79 ps), the ring's own white noise (1.04 ps) and flicker
-(0.29 ps), and the detector (0.66 ps), added as root-sum-square. The free-running ring with its
-supply noise gives L(1 MHz) = −69.9 dBc/Hz and a figure of merit of −151.9 dBc/Hz.
+through the ring's supply gain (1.78 ps), the ring's own white noise (1.05 ps) and flicker
+(0.28 ps), and the detector (0.69 ps), added as root-sum-square.
 
 The model's tuning curve is the cubic through four fitted points a band, because the ring's gain G_c is
-bell-shaped (0.37 and 0.47 /V at the ends of the control range and 0.95 /V in its middle, band 9 at tt). The model locks
-near the peak (G_c 0.94 to 0.96 /V at tt), so its bandwidth is 19.5 MHz there. The three-point quadratic used
-before gave about 0.75 /V at the lock point and a bandwidth of 16 MHz (design notes, section 3.1).
+bell-shaped. The model's C_C is the 20 fF capacitor plus the ring's load on VC, which the oscillator fit measures
+from the charge of its VC source (6.22 / 5.49 / 7.31 fF at tt / ss_hot / ff_cold). With it the model's error on
+the phase step fell from 9.44 / 10.99 / 14.52 % to 1.87 / 6.32 / 3.62 %, and its bandwidth rose to
+20.8 / 19.4 / 22.3 MHz.
 
 The mismatch bench draws a 20 mV threshold offset on every device of the bias, the regulator and the ring (and of
-the clock buffer and prescaler) for eight fixed seeds. V_REG is the gate-source voltage of six unit devices, and
-the devices that set V_REG and VRING are drawn as unit arrays, so the draws average.
+the clock buffer and prescaler) for eight fixed seeds. The eight devices that empty the start-up timers while EN
+is low were added to the bias and the regulator, so every later device takes a different draw of the same seeds,
+and the worst figures moved from run G's 4.27 GHz, 8.57 GHz and 7.75 % to those above.
 
 The project's own rows, from the same run, are listed below.
 
 | row | limit | tt | ss_hot | ff_cold | run and source |
 |---|---|---|---|---|---|
-| core operating point with LOOP_EN low, no preset on S_R, S_P, S_I or VP | 1 | 1 | 1 | 1 | run G, coreop bench, schematic |
-| detector sign errors, REF 0.6 to 2.0 ns ahead of DIV | 0 | 0 | 0 | 0 | run G, pd bench, schematic |
-| least gap between S_P, S_I and S_R (ps) | ≥ 5 | 18.2 | 24.9 | 13.2 | run G, swctl bench, schematic |
-| shortest precharge (ps) | ≥ 500 | 579.2 | 566.6 | 586.4 | run G, swctl bench, schematic |
-| shortest LKW over N = 20, 24, 26 (ps) | ≥ 650 | 721.2 | 703.9 | 732.2 | run G, swctl bench, schematic |
-| divider recovery from 0 V or the worst state (CK2 cycles) | ≤ 12 | 11 | 11 | 11 | run G, divider bench, schematic |
-| divider ratio and reset state | 1, 1 | 1, 1 | 1, 1 | 1, 1 | run G, divider bench, schematic |
-| EN to VRING within 1 % (ns) | ≤ 64 | 19.18 | 30.74 | 16.20 | run G, startup bench, schematic |
-| VRING excursion when HOLD closes (mV) | ≤ 1 | 0.001 | 0.001 | 0.001 | run G, vmid bench, schematic |
-| V_MID settling after HOLD (ns) | ≤ 16 | 1.40 | 7.45 | 2.72 | run G, vmid bench, schematic |
-| first two corrections toward lock | 1 | 1 | 1 | 1 | run G, loop bench's transistor run, schematic |
-| 24 CK cycles in every DIV cycle | 1 | 1 | 1 | 1 | run G, loop bench's transistor run, schematic |
-| cold start to phase settled within 1 ps over 8 cycles (µs) | ≤ 3 | 2.546 | 2.634 | 2.486 | run G, model bench, model |
+| core operating point with LOOP_EN low, no preset on S_R, S_P, S_I or VP | 1 | 1 | 1 | 1 | run J, coreop bench, schematic |
+| detector sign errors, REF 0.6 to 2.0 ns ahead of DIV | 0 | 0 | 0 | 0 | run J, pd bench, schematic |
+| least gap between S_P, S_I and S_R (ps) | ≥ 5 | 14.0 | 19.0 | 10.6 | run J, swctl bench, schematic |
+| shortest precharge (ps) | ≥ 500 | 603.2 | 603.2 | 602.3 | run J, swctl bench, schematic |
+| shortest LKW over N = 20, 24, 26 (ps) | ≥ 650 | 1033.8 | 1017.1 | 1044.4 | run J, swctl bench, schematic |
+| divider recovery from 0 V or the worst state (CK2 cycles) | ≤ 12 | 11 | 11 | 11 | run J, divider bench, schematic |
+| divider ratio and reset state | 1, 1 | 1, 1 | 1, 1 | 1, 1 | run J, divider bench, schematic |
+| EN to VRING within 1 % (ns) | ≤ 64 | 19.18 | 30.74 | 16.20 | run J, startup bench, schematic |
+| VRING error 50 ns after EN rises again from a 50 ns low (mV) | ≤ 1 | 0.044 | 0.147 | 0.009 | run J, startup bench, schematic |
+| pass device's least headroom, VDD 0.665 V, passives at 0.85 (mV) | ≥ 100 at ss_hot | | **58.09, missed** | | run J, supply bench, schematic (pending list) |
+| ring frequency per 1 % of DC supply, passives at 0.85 (%/%) | ≤ 0.2 at ss_hot | | **no figure, missed** | | run J, supply bench, schematic (pending list) |
+| VRING excursion when HOLD closes (mV) | ≤ 1 | 0.001 | 0.001 | 0.001 | run J, vmid bench, schematic |
+| V_MID settling after HOLD (ns) | ≤ 16 | 1.40 | 7.44 | 2.72 | run J, vmid bench, schematic |
+| first two corrections toward lock | 1 | 1 | 1 | 1 | run J, loop bench's transistor run, schematic |
+| 24 CK cycles in every DIV cycle | 1 | 1 | 1 | 1 | run J, loop bench's transistor run, schematic |
+| reference spur in lock (dBc) | ≤ −50 | −52.3 | −52.4 | −53.4 | run J, loop bench's transistor run, schematic |
+| spur from the edges against the spectrum (dB) | ≤ 2 | 0.61 | 0.78 | 0.27 | run J, loop bench's transistor run, schematic |
+| spread of the offset over the four cycles of power and spur (ps) | ≤ 0.5 | 0.411 | **1.488, missed** | **0.726, missed** | run J, loop bench's transistor run, schematic (pending list) |
+| model against transistors, 40 ps phase step (%) | ≤ 15 | 1.87 | 6.32 | 3.62 | run J, loop bench, model against the schematic transistor run |
+| cold start to lock flag, largest of N = 20, 24, 26 (µs) | ≤ 2.7 | 2.5145 | 2.5345 | 2.5225 | run J, model bench, model with the controller co-simulated |
+| cold start to phase settled within 1 ps over 8 cycles, largest of N (µs) | ≤ 3 | 2.526 | 2.582 | 2.510 | run J, model bench, model |
+| least margin of LKW's end over the lock offset, N = 20, 24, 26, band one step fast (ps) | ≥ 100 | 481.0 | 458.1 | 562.4 | run J, model bench, block fits |
+| the same at N = 26 and VC 0.25 V, worst of eight draws of the detector (ps) | ≥ 100 at tt | 373.4 | | | run J, pdmismatch bench, schematic detector |
 
-Four planted faults, each a patch that the sign-off applies to a copy, were caught by their rows in run G: the
+Four planted faults, each a patch that the sign-off applies to a copy, were caught by their rows in run J: the
 lock count at 16 (logic_bench), DIV's period typed a decade short in the controller's constraints (logic_setup),
 the regulator's filter capacitor at 2 fF (jitter) and the detector's precharge source on VDD
 (core_operating_point). The datasheet (`doc/datasheet.rst`) gives the pins and registers, the operating
 conditions, every row with its run and source, the margins at doubled wire loads, the crossings and mismatch, a
 capacitor total and area estimate (`make area`, `doc/area.rst`) and a comparison with the SLF PLL of the thesis.
 
-The runs outside CI were made on earlier circuits or benches and are recorded with their commits:
-`make wire-report` (`doc/wire_report.rst`, loop at twice the wire loads from commit 1ae64f5), `make crossings`
-(`doc/crossings.rst`, commit 5ee6063) and `make lock-full` (`doc/lock_full.rst`, commits 894e043 and 3c7de3d).
-The datasheet's section 7 gives their figures. The cases that they and the corner review found failing (the lock
-flag at ss with −40 C, the lock time at N = 20 and ff_cold, the regulator's dropout at ss_hot with the passives at
-−15 %, the bandwidth at ff with 125 C, the bypass timers, the spur in lock, the model's 15 % and the lock error at
-N = 20) stand on the pending list `signoff/pending` with their figures.
+The run ends SIGNOFF OPEN, not SIGNOFF PASS: every row of the specification passes, and the three project rows
+marked missed above stand on the pending list `signoff/pending` with their figures. Only SIGNOFF PASS is signed
+off. The pending list also holds the cases off the corner grid that are not yet mended: the lock at ss with −40 C
+and the bandwidth at ff with 125 C and 0.665 V, both set by a detector gain that follows temperature, and the
+regulator's dropout with the passives at −15 %.
+
+@RECORDS@
 
 The plots in `doc/plots/` are the band tuning curves of the vco bench (`tuning.png`, drawn by
 `doc/plots/tuning.tcl` from the bench logs), the settling and transistor runs of the loop bench at ss_hot
 (`lock_ss_hot_settling.png` and `lock_ss_hot_check.png`, drawn by `doc/plots/lock.tcl`) and the phase noise by
 source of the model bench at tt (`phase_noise.png`, a model estimate, drawn by `doc/plots/noise.tcl` from the
-budget's table), all from run G, the forty-cycle run at tt of `make lock-full` (`lock_tt_full.png`, commit
-894e043) and the routed controller of the flow bench at commit d22e026 (`routed_ctrl.png`, drawn by
-`doc/plots/routed_ctrl.tcl`).
+budget's table), all from sign-off run G on earlier circuits, the forty-cycle run at tt of `make lock-full`
+(`lock_tt_full.png`, commit 894e043) and the routed controller of the flow bench at commit d22e026
+(`routed_ctrl.png`, drawn by `doc/plots/routed_ctrl.tcl`).
 
 ## 5 Run time
 
