@@ -434,7 +434,7 @@ the RTL. A corner whose slowest fast band is 8 is preset on band 7.
 The logic bench closes the loop around a behavioural SV model of its own, whose LKW is 1.12 ns wide at N = 24 as
 the swctl bench measures it (commit 79d3b6a) and scales as 24/N at every DIV edge, since LKW ends a fixed number of
 VCO cycles after DIV. The logic figures below come from a run with the fifth-cycle width of 0.79 ns (commit
-ae70980), and a run on the present width waits for sign-off run I. Its detector follows the plan, with the
+ae70980). On the present width the bench ran 23 cases with no failed check (sign-off runs I and J). Its detector follows the plan, with the
 REF-first latch for a REF edge in the six VCO cycles before DIV, the window closing at S_P and a memory of the last
 saturated direction elsewhere. A first model that took a DIV edge just after REF as a lead of almost a whole cycle
 lost the band that reaches its target only at the end of its fine range (see 2.9), so the controller relies on the
@@ -574,7 +574,8 @@ against 3.04 µs with the fifth window of the first search. Every lock comes wit
 specification's 3 µs. The least LKW margin lies at N = 24 at tt and ss_hot, where the band one step fast locks
 lowest on its curve. These margins were taken on the fifth-cycle LKW, since commit ae70980 precedes the later
 end. The seventh-cycle end adds two VCO cycles (about 330 ps at N = 24, as the loop bench's lkw_margin_ps at tt
-rose from 337 to 668.86 ps at commit f53faee), and the model's figures on it wait for sign-off run I.
+rose from 337 to 668.86 ps at commit f53faee). On it the least margins are 481.0 / 458.1 / 562.4 ps at tt /
+ss_hot / ff_cold (sign-off run J, model bench, block fits), at N = 24 at tt and ss_hot and at N = 26 at ff_cold.
 
 The model bench's runs are grouped so that they can run side by side. The five block fits share no input,
 and neither do the bandwidth runs, the cold start and the noise sources, which need nothing but the fits. The
@@ -2436,7 +2437,7 @@ swctl bench read 15 to 45 % above the unchanged bench under a similar load and t
 load's scatter does not separate from the lvt counter and the 24 devices of the detector's arrays. Scaled to run
 G's load, the startup, supply, pdmismatch and model changes add about 550 s of CPU and the loop bench's probe about
 85 s, about 10 % of run G's 6436 s, which would bring its 54.7 minutes to about 60 minutes of wall time on two
-cores (an estimate). The measured figure waits for sign-off run I.
+cores (an estimate). Section 3.7 gives the measured run time of sign-off run J.
 
 4 Planted faults
 ================

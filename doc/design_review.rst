@@ -417,9 +417,9 @@ netlists for facts. The findings and what now covers them are listed below.
      - The mirror's diode and sink are unit arrays of 1-fin and 25-fin devices, and LKW ends on the seventh VCO
        cycle. The margins take θ_0 from the detector fit.
      - model bench, row lkw_margin (at least 100 ps): least 149.1, 129.9 and 254.0 ps at tt, ss_hot and ff_cold on
-       the fifth-cycle LKW (commit ae70980, model), to be taken on the seventh in sign-off run I. pdmismatch bench
-       at tt, row lock_window_margin_mismatch: least margin 436.8 ps over eight seeds, K_PD within −6.3 to +9.0 %
-       (commit 491b31d, schematic).
+       the fifth-cycle LKW (commit ae70980, model), and 481.0, 458.1 and 562.4 ps on the seventh (sign-off run J,
+       model). pdmismatch bench at tt, row lock_window_margin_mismatch: least margin 373.4 ps over eight seeds, K_PD
+       0.498 to 0.671 mV/ps (sign-off run J, schematic).
    * - Q3
      - A spacing error of 3 ps between the quarter-rate phases over eight seeds cannot hold with single
        instances. Each edge path crosses about six devices, so a spacing has a σ of 2.0 to 3.1 ps and the worst
