@@ -376,7 +376,8 @@ netlists for facts. The findings and what now covers them are listed below.
        0.70 ps over the four cycles, set by V_RST's recovery after the release at ss_hot. This is open.
      - loop bench, rows spur_in_lock (−53.6, −53.5 and −53.0 dBc at tt, ss_hot and ff_cold), spur_methods_agree
        (0.45, 1.63 and 0.46 dB) and spur_run_in_lock (0.428, 1.521 and 0.702 ps against 0.5, missed at ss_hot
-       and ff_cold), commits 7c6caec and 58e7eb6, schematic.
+       and ff_cold), commits 7c6caec and 58e7eb6, schematic. Sign-off run J: −52.3, −52.4 and −53.4 dBc, 0.61,
+       0.78 and 0.27 dB, and 0.411, 1.488 and 0.726 ps (the last two on the pending list).
    * - T7
      - The model's C_C leaves out the ring's VC gate load (about 1.4 to 1.9 fF a stage), so the model's
        integral share is smaller than the transistors'. The model error is 17.9 % at ff_cold and 21.6 % at
@@ -385,8 +386,8 @@ netlists for facts. The findings and what now covers them are listed below.
      - The oscillator fit measures the ring's load on VC from the charge of its band sweep (5.48 to 7.31 fF),
        and the model's C_C counts it.
      - loop bench, row model_agreement_margin (at most 15 %): 1.14, 6.37 and 3.67 % at tt, ss_hot and ff_cold
-       (commits 7c6caec and 58e7eb6), against 9.44, 10.99 and 14.52 % in run G. Not rerun at twice the wire
-       loads.
+       (commits 7c6caec and 58e7eb6), and 1.87, 6.32 and 3.62 % in sign-off run J, against 9.44, 10.99 and
+       14.52 % in run G. At twice the wire loads in the wire report (``make wire-report``).
    * - T8
      - At ss_hot with N = 20 the loop settles slowly. Forty cycles on transistors (5.0 GHz, band 10) ended with
        a lock error of 0.756 ps against 1 ps, with the offset still creeping by 0.1 ps a cycle, while the lock
