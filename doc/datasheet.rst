@@ -150,14 +150,33 @@ The reference's own phase noise is not part of the IP and is left out of the jit
 ----------------------------
 
 After rst_n rises the controller raises EN and waits 32 REF cycles (128 ns) for the bias and the regulators.
-VRING settles within 1 % in 19.2, 30.7 and 16.2 ns at tt, ss_hot and ff_cold (startup bench, run G, schematic).
+VRING settles within 1 % in 19.2, 30.7 and 16.2 ns at tt, ss_hot and ff_cold (startup bench, run J, schematic).
 During the search HOLD ties VC and VI to V_MID (0.36 V) and the loop is open.
 
-The search starts at band 8 and decides one band bit in each of four steps, the most significant first. Each
-step lets the band settle for six REF cycles and counts DIV cycles over a 128-cycle window against 128. The
-search ends on the slowest band whose count is at least 128, so the final band runs at or just above
-N × f_REF at V_MID, within the 0.8 % resolution of the count. A fifth window runs only when every step read
-fast, to measure band 0. A final count outside COUNT_LOW to COUNT_HIGH raises cal_fail.
+The search counts DIV cycles over a 128-cycle REF window at four trial bands, and each trial band settles for six
+REF cycles before its window. A band that counts 128 or more reads fast. The search keeps the answer between a
+low and a high bound, where a high bound of 16 stands for no band fast enough. A fast band sets the high bound to
+itself and a slow band sets the low bound one above itself. The first trial is band 8 and every later trial is
+low + (high − low − 1)/2, rounded down, so the search ends after four windows at every outcome. The trials are
+listed below.
+
+=====  ================================  ==============================================
+Step   Trial bands                       Note
+=====  ================================  ==============================================
+1      8                                 splits the 17 outcomes 9 : 8
+2      3 or 12
+3      1, 5, 10 or 14
+4      0, 2, 4, 6, 9, 11, 13 or 15       band 0 and band 15 are counted whenever either
+                                         can be the answer
+=====  ================================  ==============================================
+
+The answer is the slowest band that reads fast, so the final band runs at or just above N × f_REF at V_MID,
+within the 0.8 % resolution of the count. Band 15 is taken when no band reads fast. Band 7 is taken without a
+window of its own when the search leaves it between a slow band 6 and a fast band 8, so the loop starts at most
+one band slow of the slowest fast band. Its threshold check then takes the mean of the two neighbours' counts,
+which SEARCH_COUNT reads. A final count outside COUNT_LOW to COUNT_HIGH raises cal_fail, and a target outside the
+bank always ends on a counted band 0 or band 15, so it raises cal_fail too. The loop closes 578 REF cycles after
+the reset is released.
 
 5.2 Lock
 --------
@@ -165,8 +184,24 @@ fast, to measure band 0. A final count outside COUNT_LOW to COUNT_HIGH raises ca
 The loop closes when HOLD falls and LOOP_EN rises at one REF edge. The divider is released on the next falling
 REF edge, so the first DIV edge leads REF by about 0.7 ns, close to the lock offset. Lock is declared after 48
 consecutive REF edges inside LKW. A lock not reached within 256 REF cycles restarts the search once, and a second
-timeout raises cal_fail. In lock DIV leads REF by 500, 524 and 395 ps at tt, ss_hot and ff_cold (loop bench,
-run G, settling run), and LKW ends 337, 322 and 437 ps after that point.
+timeout raises cal_fail.
+
+LKW runs from the end of TCE to the seventh VCO cycle counted by the switch timing, so it lasts 1.02 to 1.37 ns
+over N = 20 to 26 (swctl bench, run J, schematic), below the 1.88 ns that 48 hits allow against a 1 % slip. S_P
+starts one VCO cycle after the end of LKW, so a REF edge near that end still closes the detector's window before
+S_P. The end of LKW after DIV, lkw_start plus lkw, is listed below (swctl bench, run J, schematic).
+
+=====  =======  ==================================  ====================
+N      f (GHz)  End of LKW (ps), tt / ss_hot /      VCO cycles
+                ff_cold
+=====  =======  ==================================  ====================
+20     5.0      1401.3 / 1407.0 / 1398.9            6.99 to 7.04
+24     6.0      1167.9 / 1174.4 / 1165.4            6.99 to 7.05
+26     6.5      1078.3 / 1085.2 / 1075.0            6.99 to 7.05
+=====  =======  ==================================  ====================
+
+In lock DIV leads REF by 500, 525 and 396 ps at tt, ss_hot and ff_cold (loop bench, run J, settling run), and
+LKW ends 669, 650 and 770 ps after that point.
 
 5.3 Monitor and loss of lock
 ----------------------------
