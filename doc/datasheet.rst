@@ -217,20 +217,24 @@ until a 1 is written to STATUS bit 1.
 6.1 Runs
 --------
 
-Unless a figure names another run, it comes from sign-off run G, the whole ``.ci/run`` of commit ad5cbcf on a
-clean clone, pinned to two cores. It ended SIGNOFF PASS, with the specification's 39 rows and the 4 faults
-passed, and its 790 unit tests passed. Three kinds of source are named in the tables below. A schematic figure
-is a transistor simulation of the cell netlists with wire loads. A model figure comes from the behavioural loop
-in ngspice, fitted at its corner to block simulations of the same run, with the controller co-simulated through
+Unless a figure names another run, it comes from sign-off run J, the whole ``.ci/run`` of commit a327550 on a
+clean clone, pinned to two cores with ``taskset -c 0,1``. Every figure of its bench logs equals that of run I, the
+same sign-off on eight cores in the working tree at commit 343c41b, which differs only in the pending list and the
+design notes. Run J ended SIGNOFF OPEN. Every row of the specification passed and every planted fault was caught,
+and the three project rows that were missed stand on the pending list with their figures (section 6.5). Only
+SIGNOFF PASS is a sign-off. Three kinds of source are named in the tables below. A schematic figure is a
+transistor simulation of the cell netlists with wire loads. A model figure comes from the behavioural loop in
+ngspice, fitted at its corner to block simulations of the same run, with the controller co-simulated through
 Verilator. An estimate is computed from simulated sensitivities and device noise, since ngspice devices are
 silent in a transient. The logic rows come from simulations of the RTL.
 
 The loop bench uses the two-run form. The settling run holds the detector, filter and bias on transistors for
 forty reference cycles. The oscillator, the dividers and the switch timing, which counts VCO cycles from DIV as
 the dividers do, are the model's phase-domain oscillator with the counts of the divider and switch-timing fits
-at the corner. The transistor run holds all ten cells on transistors. It starts in lock from the
-settled preset, gives power and spur over its first four cycles, and then REF takes a 40 ps step, on which the
-model is compared with it from the same point.
+at the corner. The transistor run holds all ten cells on transistors. It starts in lock from the settled preset,
+placed at the lock offset that a short first run measures, and gives power and spur over its first four cycles.
+REF then takes a 40 ps step, on which the count, the first two corrections and the model's agreement are judged.
+The model is started from the same point.
 
 6.2 Rows of the specification
 -----------------------------
@@ -243,51 +247,68 @@ Row                    Limit                tt            ss_hot   ff_cold   Run
 =====================  ===================  ============  =======  ========  =================================
 range_low              ≤ 5.0 GHz            3.82          3.06     4.65      vco, schematic
 range_high             ≥ 6.5 GHz            9.14          7.26     11.39     vco, schematic
-band_overlap           ≥ 2 %                10.71         10.16    10.64     vco, schematic
-band_overlap_mismatch  ≥ 2 % at tt          7.75                             mismatch, schematic, 8 seeds
-range_low_mismatch     ≤ 5.0 GHz at tt      4.27                             mismatch, schematic, 8 seeds
-range_high_mismatch    ≥ 6.5 GHz at tt      8.57                             mismatch, schematic, 8 seeds
+band_overlap           ≥ 2 %                10.71         10.16    10.65     vco, schematic
+band_overlap_mismatch  ≥ 2 % at tt          9.15                             mismatch, schematic, 8 seeds
+range_low_mismatch     ≤ 5.0 GHz at tt      3.97                             mismatch, schematic, 8 seeds
+range_high_mismatch    ≥ 6.5 GHz at tt      8.75                             mismatch, schematic, 8 seeds
 supply_sensitivity     ≤ 0.2 %/% at ss_hot                0.0391             supply, schematic
-lock_start             ≥ 30 ps              46.14         60.67    45.51     loop settling run, schematic and model
-lock_tt                ≤ 1 ps at tt         0.047         (0.651)  (0.087)   loop settling run, schematic and model
-lock                   ≤ 1 ps               0.047         0.651    0.087     loop settling run, schematic and model
-power                  ≤ 20 mW at tt        1.003         (0.962)  (1.135)   loop transistor run, schematic
-reference_spur         ≤ −35 dBc at ss_hot  (−44.9)       −39.9    (−42.5)   loop transistor run, schematic
-model_agreement        ≤ 20 %               9.44          10.99    14.52     loop, model against schematic
-loop_bandwidth         ≤ 25 MHz             19.47         18.44    20.44     model
-lock_time              ≤ 3 µs               2.5065        2.5545   2.5265     model
+lock_start             ≥ 30 ps              46.13         60.63    45.48     loop settling run, schematic and model
+lock_tt                ≤ 1 ps at tt         0.027         (0.595)  (0.088)   loop settling run, schematic and model
+lock                   ≤ 1 ps               0.027         0.595    0.088     loop settling run, schematic and model
+power                  ≤ 20 mW at tt        1.004         (0.963)  (1.136)   loop transistor run, schematic
+reference_spur         ≤ −35 dBc at ss_hot  (−52.3)       −52.4    (−53.4)   loop transistor run, schematic
+model_agreement        ≤ 20 %               1.87          6.32     3.62      loop, model against schematic
+loop_bandwidth         ≤ 25 MHz             20.78         19.36    22.34     model
+lock_time              ≤ 3 µs               2.5145        2.5345   2.5225    model
 monitor_count          ≤ 1 count            0             0        0         model
 monitor_quiet          0 flags              0             0        0         model
 loss_of_lock           ≤ 2 windows          1             1        1         model
-jitter                 ≤ 4 ps at tt         2.19          (2.98)   (1.83)    model, estimate
-jitter_stretch         ≤ 3 ps at tt         2.19          (2.98)   (1.83)    model, estimate (stretch)
+jitter                 ≤ 4 ps at tt         2.20          (2.99)   (1.83)    model, estimate
+jitter_stretch         ≤ 3 ps at tt         2.20          (2.99)   (1.83)    model, estimate (stretch)
 logic_bench            0 checks             0                                logic, Verilator, RTL
-logic_cases            ≥ 10 cases           20                               logic, Verilator, RTL
+logic_cases            ≥ 10 cases           23                               logic, Verilator, RTL
 logic_reset            0 outputs            0                                reset, Icarus, RTL
-logic_setup            ≥ 0 ns               0.450                            flow, routed, OpenRCX
-logic_hold             ≥ 0 ns               0.021                            flow, routed, OpenRCX
+logic_setup            ≥ 0 ns               0.430                            flow, routed, OpenRCX
+logic_hold             ≥ 0 ns               0.023                            flow, routed, OpenRCX
 logic_route            0 violations         0                                flow, detailed router
 =====================  ===================  ============  =======  ========  =================================
 
+The loop bandwidth and the lock time are the largest over N = 20, 24 and 26, and the lock time runs from reset
+through the band search to the lock flag. The bandwidth over N is 20.26 to 20.78 MHz at tt, 16.91 to 19.36 MHz at
+ss_hot and 21.67 to 22.34 MHz at ff_cold.
+
 The controller is placed and routed by the stock ORFS flow for ASAP7 at a placement density of 0.48 and timed
 with OpenRCX parasitics at the slow and fast corners, one corner to a timing session, with a 5 % derate. The
-worst setup slack is 0.4495 ns at the slow corner (0.6045 ns at the fast one), and the worst hold slack is
-0.0207 ns at the fast corner (0.0588 ns at the slow one), with 2,002 cells in a core of 472.4 µm². REF is
-constrained at 4 ns and DIV at 1.75 ns, the period of the fastest band at ff_cold (11.40 GHz) divided by 20.
+worst setup slack is 0.4296 ns at the slow corner (0.5968 ns at the fast one), and the worst hold slack is
+0.0233 ns at the fast corner (0.0635 ns at the slow one), with 2,294 cells in a core of 546.7 µm². REF is
+constrained at 4 ns and DIV at 1.75 ns, the period of the fastest band at ff_cold (11.4 GHz) divided by 20.
 
-The supply row is judged at ss_hot alone, and the supply bench was not run at tt or ff_cold on the present
-circuits. Power and spur are taken over the four cycles in lock at the start of the transistor run. The spur is
-fitted from the CLK_OUT edge times together with a quadratic edge grid, so that a slow drift of the offset is not
-read as a spur. At ss_hot those cycles still drift by about 1.3 ps a cycle.
+The supply row is judged at ss_hot alone, and run J ran the supply bench at ss_hot only. Power and spur are taken
+over the four cycles in lock at the start of the transistor run. The spur is taken from the time error of the
+CLK_OUT edges, fitted by a quadratic edge grid together with the tones at one to three times f_REF, so that a slow
+drift of the offset is not read as a spur. A Fourier integral of CLK_OUT over the same cycles stands beside it
+(−52.9, −51.6 and −53.6 dBc at tt, ss_hot and ff_cold), within 0.27 to 0.78 dB of the edges. In run G the four
+cycles were still settling, with VC 1.5 to 4.7 mV below VI through each S_P window, and the spur read −44.9,
+−39.9 and −42.5 dBc. A breakdown of the ripple on VC in lock showed that the charge of the S_P and S_I switches
+on C_C is far too small to set the spur, so the filter is unchanged. At ss_hot and ff_cold the offset still
+spreads by 1.488 and 0.726 ps over the four cycles, against the project's 0.5 ps, because V_RST is still settling
+on its 100 pF there (section 6.5).
 
 The jitter is an estimate at N = 24, integrated from 10 kHz to 125 MHz. At tt it splits into VRING noise through
-the ring's supply gain (1.79 ps), the ring's own white noise (1.04 ps) and flicker (0.29 ps), and the
-detector (0.66 ps), added as root-sum-square. The stretch row's 3 ps is met at tt.
+the ring's supply gain (1.78 ps), the ring's own white noise (1.05 ps) and flicker (0.28 ps), and the detector
+(0.69 ps), added as root-sum-square. The stretch row's 3 ps is met at tt.
 
 The model takes each band's tuning curve as the cubic through four fitted points, because the ring's gain G_c is
-bell-shaped over the control range (0.37 and 0.47 /V at its ends and 0.95 /V in its middle, band 9 at tt). The loop locks
-near the peak, so the bandwidth is 18 to 20 MHz. The three-point quadratic used before underestimated G_c there
-by about a quarter and gave 16 to 17 MHz.
+bell-shaped over the control range (0.37 and 0.47 /V at its ends and 0.95 /V in its middle, band 9 at tt). The
+model's C_C is the filter's 20 fF plus the ring's load on VC, which the oscillator fit measures from the charge of
+its VC source (6.22, 5.49 and 7.31 fF at tt, ss_hot and ff_cold). With that load the model's error on the phase
+step fell from 9.44, 10.99 and 14.52 % in run G to 1.87, 6.32 and 3.62 %, and its largest bandwidth rose from
+19.47, 18.44 and 20.44 MHz to 20.78, 19.36 and 22.34 MHz.
+
+The mismatch bench draws a 20 mV threshold offset on every device of the bias, the regulator and the ring (and of
+the clock buffer and prescaler) for eight fixed seeds. The eight devices that empty the start-up timers while EN
+is low were added to the bias and the regulator, so every later device takes a different draw of the same seeds,
+and the worst figures moved from run G's 4.27 GHz, 8.57 GHz and 7.75 % to those above.
 
 6.3 Project rows
 ----------------
