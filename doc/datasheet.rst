@@ -313,26 +313,105 @@ and the worst figures moved from run G's 4.27 GHz, 8.57 GHz and 7.75 % to those 
 6.3 Project rows
 ----------------
 
-The project adds the rows below, which guard the design's own assumptions. All are met in run G.
+The project adds the rows below, which guard the design's own assumptions or hold a specification row with
+margin. Every row is met in run J except three, which are marked missed and stand on the pending list with their
+figures (section 6.5).
 
-=========================  =============  ======  ======  =======  ===============================
-Row                        Limit          tt      ss_hot  ff_cold  Run and source
-=========================  =============  ======  ======  =======  ===============================
-core_operating_point       1              1       1       1        coreop, schematic
-detector_sign              0 errors       0       0       0        pd, schematic
-precharge_clear_of_window  ≥ 5 ps         18.2    24.9    13.2     swctl, schematic
-precharge_width            ≥ 500 ps       579.2   566.6   586.4    swctl, schematic
-lock_window_covers_offset  ≥ 650 ps       721.2   703.9   732.2    swctl, schematic
-divider_recovery           ≤ 12 cycles    11      11      11       divider, schematic
-divider_ratio              1              1       1       1        divider, schematic
-divider_reset_state        1              1       1       1        divider, schematic
-startup_settle             ≤ 64 ns        19.18   30.74   16.20    startup, schematic
-hold_ring_quiet            ≤ 1 mV         0.001   0.001   0.001    vmid, schematic
-hold_mid_settle            ≤ 16 ns        1.40    7.45    2.72     vmid, schematic
-first_correction           1              1       1       1        loop transistor run, schematic
-divider_count              1              1       1       1        loop transistor run, schematic
-settle_time                ≤ 3 µs         2.546   2.634   2.486    model
-=========================  =============  ======  ======  =======  ===============================
+===============================  =============  ======  ==========  ==========  ===============================
+Row                              Limit          tt      ss_hot      ff_cold     Run and source
+===============================  =============  ======  ==========  ==========  ===============================
+core_operating_point             1              1       1           1           coreop, schematic
+detector_sign                    0 errors       0       0           0           pd, schematic
+precharge_clear_of_window        ≥ 5 ps         14.0    19.0        10.6        swctl, schematic
+precharge_width                  ≥ 500 ps       603.2   603.2       602.3       swctl, schematic
+lock_window_covers_offset        ≥ 650 ps       1033.8  1017.1      1044.4      swctl, schematic
+divider_recovery                 ≤ 12 cycles    11      11          11          divider, schematic
+divider_ratio                    1              1       1           1           divider, schematic
+divider_reset_state              1              1       1           1           divider, schematic
+startup_settle                   ≤ 64 ns        19.18   30.74       16.20       startup, schematic
+restart_ring_settle              ≤ 1 mV         0.044   0.147       0.009       startup, schematic
+regulator_headroom               ≥ 100 mV at                58.09,                  supply, schematic
+                                 ss_hot                     missed
+supply_sensitivity_low_passives  ≤ 0.2 %/% at               no figure,              supply, schematic
+                                 ss_hot                     missed
+hold_ring_quiet                  ≤ 1 mV         0.001   0.001       0.001       vmid, schematic
+hold_mid_settle                  ≤ 16 ns        1.40    7.44        2.72        vmid, schematic
+first_correction                 1              1       1           1           loop transistor run, schematic
+divider_count                    1              1       1           1           loop transistor run, schematic
+spur_in_lock                     ≤ −50 dBc      −52.3   −52.4       −53.4       loop transistor run, schematic
+spur_methods_agree               ≤ 2 dB         0.61    0.78        0.27        loop transistor run, schematic
+spur_run_in_lock                 ≤ 0.5 ps       0.411   1.488,      0.726,      loop transistor run, schematic
+                                                        missed      missed
+model_agreement_margin           ≤ 15 %         1.87    6.32        3.62        loop, model against schematic
+lock_time_margin                 ≤ 2.7 µs       2.5145  2.5345      2.5225      model
+settle_time                      ≤ 3 µs         2.526   2.582       2.510       model
+lkw_margin                       ≥ 100 ps       481.0   458.1       562.4       model, block fits
+lock_window_margin_mismatch      ≥ 100 ps at    373.4                           pdmismatch, schematic detector,
+                                 tt                                             8 seeds
+===============================  =============  ======  ==========  ==========  ===============================
+
+The restart row holds VRING's 1 ns mean 50 ns after EN rises again from a 50 ns low against its level after the
+cold start. Both start-up timers are emptied while EN is low, so each filter bypass opens for its whole 70 ns
+after a short EN low, where VRING was 4.65 mV low at tt before. The headroom is the least VDD − VRING over bands
+0, 8 and 15 and over the band of the largest supply shift with every resistor and capacitor at 0.85, and the
+low-passives row is that shift. The spread row holds the REF-to-DIV offset over the four cycles of power and
+spur, since a drift of 0.5 ps over them leaks about −60 dBc into the spectrum at f_REF. The spur's two methods
+agree only on cycles in lock.
+
+The model's cold starts run from reset through the band search to lock at N = 20, 24 and 26. Its figures per N
+are listed below (model bench, run J, model with the controller co-simulated, tt / ss_hot / ff_cold). The lock
+time and the settling time of the rows above are the largest over N, and the LKW margin is the least. The margin
+is the end of LKW less the lock offset θ_0 + (V_RST − V_C)/K_PD with the band one step fast of the searched band,
+V_C taken from that band's curve, which covers a search that ends one band below the table's choice.
+
+==================  ==========================  ==========================  ==========================
+Figure              N = 20                      N = 24                      N = 26
+==================  ==========================  ==========================  ==========================
+lock_time_us_nN     2.5065 / 2.5065 / 2.5065    2.5065 / 2.5345 / 2.5065    2.5145 / 2.5265 / 2.5225
+settle_time_us_nN   2.454 / 2.486 / 2.446       2.518 / 2.582 / 2.510       2.526 / 2.494 / 2.510
+cold_start_band_nN  5 / 10 / 0                  9 / 14 / 5                  11 / 15 / 7
+lkw_margin_ps_nN    901.4 / 842.5 / 954.3       481.0 / 458.1 / 670.6       508.8 / 581.6 / 562.4
+==================  ==========================  ==========================  ==========================
+
+Every lock comes within 2.54 µs, 6 % inside the project's 2.7 µs and 15 % inside the specification's 3 µs. At
+N = 20 and ff_cold band 0 runs 4.995 GHz at V_MID, so every search step reads fast, and the search now ends there
+after its four windows. The least LKW margin lies at N = 24 at tt and ss_hot, where the band one step fast locks
+lowest on its curve. The model's DIV edges are kept to seven significant digits, whole picoseconds between 2 and
+4.5 µs, so the lock error of every cold start reads 0 ps and the settling tolerance of 1 ps is judged at that
+resolution.
+
+The pdmismatch bench draws the detector alone over the eight seeds of the mismatch bench at tt, with every other
+cell undrawn, and takes K_PD and θ_0 of each draw from the detector fit. Its margin is the end of LKW at N = 26
+(1078.1 ps after DIV) less the lock offset at the lowest fitted V_C (0.25 V), which bounds every band one step
+fast at tt. The draws are listed below (pdmismatch bench, run J, schematic detector). K_PD spreads from −14.7 to
++14.9 % of the undrawn 0.5835 mV/ps of the pd bench at tt, and θ_0 from −10.3 to −5.2 ps.
+
+=====  =============  ==========  ===========
+Seed   K_PD (mV/ps)   θ_0 (ps)    Margin (ps)
+=====  =============  ==========  ===========
+1      0.5339         −6.4        421.6
+2      0.6530         −10.3       546.4
+3      0.6186         −5.2        511.2
+4      0.4980         −5.9        373.4
+5      0.6706         −9.6        560.0
+6      0.5397         −7.3        429.7
+7      0.6276         −8.7        522.9
+8      0.5375         −7.4        427.1
+=====  =============  ==========  ===========
+
+The detector's I_PD sink follows its filtered gate exponentially, so it settles slowly after EN. The pdbias
+bench, which is not part of the sign-off, starts bias, detector and filter from 0 V with EN rising and the loop
+open, and gives the time from EN after which the sink current stays within 1 % of its final mean. The loop closes
+no earlier than 2272 ns after EN, after the start-up wait and the four search windows, and the spare is the
+difference. The figures are listed below (pdbias bench by ``signoff sim`` at commit befe0c1, schematic).
+
+======================  ========  ========  ========
+Figure                  tt        ss_hot    ff_cold
+======================  ========  ========  ========
+Sink current (µA)       624.77    706.88    586.79
+Settling time (ns)      1293.4    1625.4    972.5
+Spare (ns)              978.6     646.6     1299.5
+======================  ========  ========  ========
 
 6.4 Faults
 ----------
