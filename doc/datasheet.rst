@@ -330,10 +330,10 @@ divider_ratio                    1              1       1           1           
 divider_reset_state              1              1       1           1           divider, schematic
 startup_settle                   ≤ 64 ns        19.18   30.74       16.20       startup, schematic
 restart_ring_settle              ≤ 1 mV         0.044   0.147       0.009       startup, schematic
-regulator_headroom               ≥ 100 mV at                58.09,                  supply, schematic
-                                 ss_hot                     missed
-supply_sensitivity_low_passives  ≤ 0.2 %/% at               no figure,              supply, schematic
-                                 ss_hot                     missed
+regulator_headroom               ≥ 100 mV at            58.09,                  supply, schematic
+                                 ss_hot                 missed
+supply_sensitivity_low_passives  ≤ 0.2 %/% at           no figure,              supply, schematic
+                                 ss_hot                 missed
 hold_ring_quiet                  ≤ 1 mV         0.001   0.001       0.001       vmid, schematic
 hold_mid_settle                  ≤ 16 ns        1.40    7.44        2.72        vmid, schematic
 first_correction                 1              1       1           1           loop transistor run, schematic
