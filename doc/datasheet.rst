@@ -428,40 +428,53 @@ circuit_filter_unit       regulator filter capacitor 2 fF instead of 2 pF    jit
 circuit_precharge_source  detector precharge source on VDD, not V_RST        core_operating_point  0 at every corner
 ========================  =================================================  ====================  ==================
 
-Every fault was caught in run G, and the figures are the ones that its fault check printed. With the precharge
+Every fault was caught by its row in run J. The figures with the fault are those that the fault checks of run G
+printed, on the circuits of that run. With the precharge
 fault VP sits at VDD (0.700, 0.665 and 0.735 V at tt, ss_hot and ff_cold) against V_RST at 0.600 V
 (``signoff sim`` on a patched copy at commit 1ae64f5).
 
 6.5 Open items
 --------------
 
-Every row of the specification is met in run G. The open items of the pending list are given below with their
-best figures.
+Every row of the specification is met in run J, so the sign-off ends SIGNOFF OPEN rather than SIGNOFF PASS only
+because of the items of the pending list. They are given below with their figures. The first two are cases off
+the corner grid, and both are set by a detector gain that follows temperature.
 
-* At ss with −40 C the detector gain falls to 0.349 mV/ps (0.56 to 0.59 mV/ps at the corners), because I_PD
-  comes from the bias block's beta multiplier, whose current rises with temperature. The model's cold start
-  there at N = 26 locked band 11 with DIV leading REF by 890 ps, past the end of LKW near 780 ps, so LOCK never
-  rose and CAL_FAIL rose at 6.54 µs. At N = 24 the model locks there (lock flag at 2.595 µs, circuits of commit
-  d9164f4), and forty cycles on transistors locked 53 ps inside the end of LKW.
-* At N = 20 and ff_cold band 0 runs 4.995 GHz at V_MID, so every search step reads fast and the fifth window
-  puts the lock flag at 3.04 µs against 3 µs. The model bench runs its cold start at N = 24 only.
-* At ss_hot with the passives at −15 % the regulator's pass device is in dropout, and VRING moves about 0.5 %/%
-  of frequency there against 0.2. The supply bench gives no figure in that case.
-* At ff with 125 C and 0.665 V the model's bandwidth was 25.2 to 28.6 MHz against 25 MHz with the three-point
-  curve, and the crossing has not been rerun with the cubic curve, which raises the bandwidth at the corners.
-* The start-up bypass timers of the V_REG and V_RST filters are not reset when EN falls, so a short EN low
-  leaves VRING 4.6 mV low 50 ns after the next rise.
-* The spur in lock is −44.9, −39.9 and −42.5 dBc at tt, ss_hot and ff_cold. The ripple on VC that sets it, the
-  charge that S_P and S_I leave on C_C, is not yet cut toward −50 dBc.
-* The model's C_C leaves out the ring's VC load. The model's error is within 15 % at the three corners (14.52 %
-  at ff_cold), and it has not been run at twice the wire loads on the present benches. In the wire-load report,
-  made with the three-point curve, it was 21.6 % at ss_hot and 20.4 % at ff_cold (section 7.1).
-* At ss_hot with N = 20 forty cycles on transistors ended with a lock error of 0.756 ps, still creeping by 0.1 ps
-  a cycle. The lock rows are judged at N = 24.
-* The lock offset's margin to the end of LKW is 52 to 100 ps at ss_hot, N = 26, one band step fast, and the
-  detector mirror's single devices move I_PD by 12 to 22 % for one 20 mV draw.
-* The whole ``.ci/run`` takes 54.7 minutes on two cores (run G), against CI's aim of 30 minutes.
+* At ss with −40 C the model's cold start does not lock at N = 26. K_PD is 0.349 mV/ps there, against 0.58 to
+  0.63 mV/ps at the three corners, because I_PD is the beta multiplier's current, which rises with temperature,
+  and V_RST is 0.648 V. The cold start at that crossing (model bench at commit 177d15f, on the fifth-cycle LKW)
+  locked at N = 20 and 24. At N = 26 the lock offset needed with band 11 lies near the end of the detector's
+  window, and the loop slipped until the lock timeout. LKW now ends 1084 ps after DIV at N = 26 there (swctl
+  bench), but the lock offset at VC = 0.25 V is 1135.7 ps, 52 ps past that end.
+* At ff with 125 C and 0.665 V the model's bandwidth is 25.52, 25.74 and 25.20 MHz at N = 20, 24 and 26 (model
+  bench at that crossing, commit ae70980), against the 25 MHz limit and the 22.5 MHz that 10 % of margin needs.
+  K_PD is 0.80 mV/ps there against 0.63 mV/ps at ff_cold, since I_PD rises with temperature. A detector
+  reference that holds over temperature and the passive spread (a switched-capacitor reference whose code is
+  held after the start-up wait) would mend both cases, and it is not built.
+* At ss_hot with every resistor and capacitor at 0.85 the regulator's pass device is in dropout. Its headroom is
+  58.09 mV against 100 mV (V_REG 0.6158 V and VRING 0.6069 V at VDD = 0.665 V, run J, supply bench), so row
+  regulator_headroom is missed. V_REG's reference rises by 67 mV from passives at 1.15 to 0.85. In the same case
+  the supply bench's two frequency windows disagree by 0.040 %/% and the late one reads +0.348 %/%, so the bench
+  prints no sensitivity and row supply_sensitivity_low_passives is missed. About 0.5 %/% was measured there
+  earlier against 0.2 %/%.
+* The lock offset of the loop bench's transistor run spreads by 1.488 ps at ss_hot and 0.726 ps at ff_cold over
+  the four cycles of power and spur, against 0.5 ps (0.411 ps at tt), so row spur_run_in_lock is missed at both
+  corners. At ss_hot V_RST is still falling on its 100 pF through those cycles, by about 1.6 mV, because the
+  bench releases the run from an operating point with S_R held. The spur there is −52.4 and −53.4 dBc.
+* The model's DIV edges are whole picoseconds between 2 and 4.5 µs, so the lock error of its cold starts reads 0
+  at every N and corner. The transistor run is at N = 24 only, and the slow settling once seen on transistors at
+  ss_hot with N = 20 (0.756 ps after forty cycles, on earlier circuits) has no transistor run on the present
+  circuits.
+* The wire-load report, the crossings and the forty-cycle runs of section 7 were made on earlier circuits and
+  benches and have not been rerun.
+* The whole ``.ci/run`` took 54.7 minutes of wall time on two cores in run G and 68.8 minutes in run H, against
+  CI's aim of 30 minutes.
 * The quarter-rate output, the integrator's SystemVerilog model and the cells' symbols are not built.
+
+The items that stood open in run G are closed in run J. The four-window search locks at N = 20 and ff_cold in
+2.5065 µs, the start-up timers are emptied while EN is low, the spur meets −50 dBc at every corner, the model's
+C_C holds the ring's load on VC, LKW ends on the seventh VCO cycle, and the detector's mirror is drawn as unit
+arrays.
 
 7 Margins
 =========
