@@ -479,6 +479,9 @@ arrays.
 7 Margins
 =========
 
+The doubled wire loads, the crossings and the forty-cycle runs below were made on earlier circuits and benches,
+and they are being rerun on the present circuits.
+
 7.1 Doubled wire loads
 ----------------------
 
@@ -570,16 +573,18 @@ time in scratch decks of the first reference, the regulator's own draw moved VRI
 draw by less than 1 mV, while the bias block alone reproduced the whole shift, because that reference summed
 threshold differences. The present reference takes V_REG from the gate-source voltage of six unit devices, and
 the devices that set V_REG and VRING are drawn as unit arrays, so the draws average. Over the eight draws of the
-mismatch bench VRING lies between 0.526 and 0.613 V, against 0.316 to 0.652 V with the first reference. The
-worst draws are listed below (mismatch bench by ``signoff sim`` at commit a64f90b, schematic).
+mismatch bench at commit a64f90b VRING lay between 0.526 and 0.613 V, against 0.316 to 0.652 V with the first
+reference. The worst draws are listed below, from run J and from that earlier run (mismatch bench, schematic).
+The bench prints the worst figure over the seeds and not its seed. The timer devices added since then take their
+own draws, so every later device takes a different draw of the same seeds.
 
-=====================  ===================  ============  ======
-Row                    Limit                Worst draw    Seed
-=====================  ===================  ============  ======
-range_low_mismatch     ≤ 5.0 GHz            4.27 GHz      5
-range_high_mismatch    ≥ 6.5 GHz            8.59 GHz      2
-band_overlap_mismatch  ≥ 2 %                7.79 %        5
-=====================  ===================  ============  ======
+=====================  ===================  ============  ================  =====================
+Row                    Limit                Run J         Commit a64f90b    Seed at commit a64f90b
+=====================  ===================  ============  ================  =====================
+range_low_mismatch     ≤ 5.0 GHz            3.97 GHz      4.27 GHz          5
+range_high_mismatch    ≥ 6.5 GHz            8.75 GHz      8.59 GHz          2
+band_overlap_mismatch  ≥ 2 %                9.15 %        7.79 %            5
+=====================  ===================  ============  ================  =====================
 
 The price of a reference built on one gate-source voltage is its spread over process and temperature where
 the two do not cancel. At the three sign-off corners V_REG stays within 0.5 mV of the first reference, but at
