@@ -597,7 +597,9 @@ benches meet their rows at both crossings (``signoff sim``, commit 699f668).
 Nothing is drawn, so the area is an estimate. The generator ``bench/area.tcl`` (``make area``) reads the ten
 cell netlists, sums every capacitor at cscale = 1 and the fins of every device (nfin × m) by cell, and converts
 them at an assumed capacitor density of 2 fF/µm² and an assumed 0.015 µm² per fin. Its output, "Capacitor total
-and area estimate", gives the reasons for both densities. The totals are listed below.
+and area estimate", gives the reasons for both densities. The totals are listed below. The cells were counted at
+commit d9164f4, before the detector's unit arrays and the devices that empty the start-up timers, and the
+controller's core is that of the flow bench in run J.
 
 ==============================  ==============
 Quantity                        Value
@@ -608,7 +610,7 @@ Device fins                     6,058
 Capacitor area                  0.121 mm²
 Device area                     91 µm²
 Analog cells                    0.121 mm²
-Controller (routed core)        472 µm²
+Controller (routed core)        547 µm²
 ==============================  ==============
 
 The capacitors take nearly all of the area. The V_RST and VRING decoupling capacitors (100 pF each) take 82.4 %
@@ -655,7 +657,7 @@ the routing could hold these at a higher density, which the estimate does not as
 
 TERLOK follows the SLF PLL with fast phase-error correction of "Low-Jitter and Low-Spur Ring-Oscillator-Based
 Phase-Locked Loops", Chapter 3. The published figures of Table 3-I (section 3.6) are measured silicon in 65 nm
-CMOS. TERLOK's are simulations of a pre-layout design, from run G unless marked. Both are listed below.
+CMOS. TERLOK's are simulations of a pre-layout design, from run J unless marked. Both are listed below.
 
 ==============================  ===================================  ===========================
 Quantity                        TERLOK                               Chapter 3, Table 3-I
@@ -664,25 +666,25 @@ Source                          pre-layout simulation, ASAP7 models  measured, 6
 Output frequency                6.0 GHz (5.0 to 6.5)                 3.008 GHz
 Reference                       250 MHz                              47 MHz
 N                               24 (20 to 26)                        64
-L(1 MHz), in lock               −103.5 dBc/Hz, estimate               −121.6 dBc/Hz
-Integrated jitter               2.19 ps, estimate                    357 fs
+L(1 MHz), in lock               −103.5 dBc/Hz, estimate, run G       −121.6 dBc/Hz
+Integrated jitter               2.20 ps, estimate                    357 fs
 Integration range               10 kHz to 125 MHz                    1 kHz to 80 MHz
-Reference spur                  −44.9 dBc tt, −39.9 dBc ss_hot       −71 dBc
-Power                           1.003 mW, analog core                4.6 mW
+Reference spur                  −52.3 dBc tt, −52.4 dBc ss_hot       −71 dBc
+Power                           1.004 mW, analog core                4.6 mW
 Area                            0.121 mm², analog cells, estimate    0.047 mm²
-FOM_JIT                         −233.2 dB                            −242.3 dB
+FOM_JIT                         −233.1 dB                            −242.3 dB
 ==============================  ===================================  ===========================
 
-FOM_JIT is 10 log10(σ_t² · P / 1 mW) with σ_t in seconds, so TERLOK's is 10 log10((2.19e−12)² × 1.003) =
-−233.2 dB. The model bench prints only the free-running L(1 MHz), −69.9 dBc/Hz at tt. The locked figure is read
-at 1 MHz from the total of the budget table that the same bench writes, whose ring runs at 5.99 GHz. At the same
-carrier the published −121.6 dBc/Hz at 3.008 GHz is −115.6 dBc/Hz.
+FOM_JIT is 10 log10(σ_t² · P / 1 mW) with σ_t in seconds, so TERLOK's is 10 log10((2.197e−12)² × 1.004) =
+−233.1 dB. The model bench prints only the free-running L(1 MHz), −69.9 dBc/Hz at tt. The locked figure is read
+at 1 MHz from the total of the budget table that the same bench wrote in run G, whose ring ran at 5.99 GHz. At
+the same carrier the published −121.6 dBc/Hz at 3.008 GHz is −115.6 dBc/Hz.
 
-TERLOK falls short of the published loop by a wide margin. Its jitter is 6.1 times larger, its FOM_JIT 9.1 dB
-worse and its spur about 26 dB higher. The noise budget gives two causes. VRING noise reaches the ring through its
-supply gain and makes up 1.79 ps of the 2.19 ps, mostly from the regulator's own devices and its input filter
-resistor above the loop bandwidth. The ring and its regulator also draw only 0.23 mW against the published
-oscillator's 4.12 mW, so the ring's own white noise (1.04 ps) alone exceeds the published total. The
+TERLOK falls short of the published loop by a wide margin. Its jitter is 6.2 times larger, its FOM_JIT 9.2 dB
+worse and its spur about 19 dB higher. The noise budget gives two causes. VRING noise reaches the ring through
+its supply gain and makes up 1.78 ps of the 2.20 ps, mostly from the regulator's own devices and its input
+filter resistor above the loop bandwidth. The ring and its regulator also draw only 0.23 mW (run G) against the
+published oscillator's 4.12 mW, so the ring's own white noise (1.05 ps) alone exceeds the published total. The
 published loop runs a bandwidth above 20 MHz from a 47 MHz reference, close to half of it, where TERLOK's
-specification holds the bandwidth to 25 MHz from 250 MHz, and TERLOK runs at 18 to 20 MHz. The published loop
+specification holds the bandwidth to 25 MHz from 250 MHz, and TERLOK runs at 17 to 22 MHz. The published loop
 therefore suppresses its oscillator's noise over a much larger share of the integration range.
