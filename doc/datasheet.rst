@@ -530,10 +530,10 @@ ss_hot. The loop keeps its lock error, spur and power at every corner. The spur 
 there, keeps 0.8 dB. The model's agreement with the transistor run is the row that moves most, from 13.3 to
 21.6 % at ss_hot and from 18.2 to 20.4 % at ff_cold, past the 20 % limit at both. These runs took each band's
 tuning curve as a quadratic through three points, which underestimates the ring's gain where the loop locks.
-With the cubic curve the error at one times the loads is 10.99 % at ss_hot and 14.52 % at ff_cold (run G), and
-the report has not been rerun at twice the loads, so the item stays on the pending list. At ss_hot with doubled loads the switch timing starts S_P two VCO cycles
-late at 6 and 6.5 GHz, which lengthens LKW to 940 ps and still meets every switch-timing row (swctl bench by
-``signoff sim``).
+With the cubic curve and the ring's load in the model's C_C the error at one times the loads is 6.32 % at
+ss_hot and 3.62 % at ff_cold (run J), and the report has not been rerun at twice the loads, so the item stays on
+the pending list. At ss_hot with doubled loads the switch timing starts S_P two VCO cycles late at 6 and 6.5 GHz,
+which lengthens LKW to 940 ps and still meets every switch-timing row (swctl bench by ``signoff sim``).
 
 7.2 Corner crossings
 --------------------
@@ -619,6 +619,9 @@ the routing could hold these at a higher density, which the estimate does not as
 
 9 Plots
 =======
+
+The plots below were drawn from sign-off run G and earlier runs, on the circuits of those runs, and they have not
+been redrawn from run J.
 
 .. figure:: plots/tuning.png
 
