@@ -173,8 +173,8 @@ Step   Trial bands                       Note
 The answer is the slowest band that reads fast, so the final band runs at or just above N × f_REF at V_MID,
 within the 0.8 % resolution of the count. Band 15 is taken when no band reads fast. Band 7 is taken without a
 window of its own when the search leaves it between a slow band 6 and a fast band 8, so the loop starts at most
-one band slow of the slowest fast band. Its threshold check then takes the mean of the two neighbours' counts,
-which SEARCH_COUNT reads. A final count outside COUNT_LOW to COUNT_HIGH raises cal_fail, and a target outside the
+one band slow of the slowest fast band. The threshold check of band 7 then takes the mean of its neighbours'
+counts, which SEARCH_COUNT reads. A final count outside COUNT_LOW to COUNT_HIGH raises cal_fail, and a target outside the
 bank always ends on a counted band 0 or band 15, so it raises cal_fail too. The loop closes 578 REF cycles after
 the reset is released.
 
