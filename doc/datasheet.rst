@@ -575,8 +575,8 @@ threshold differences. The present reference takes V_REG from the gate-source vo
 the devices that set V_REG and VRING are drawn as unit arrays, so the draws average. Over the eight draws of the
 mismatch bench at commit a64f90b VRING lay between 0.526 and 0.613 V, against 0.316 to 0.652 V with the first
 reference. The worst draws are listed below, from run J and from that earlier run (mismatch bench, schematic).
-The bench prints the worst figure over the seeds and not its seed. The timer devices added since then take their
-own draws, so every later device takes a different draw of the same seeds.
+The bench prints the worst figure over the seeds and not its seed, and the draws have moved with the timer
+devices added since that run (section 6.2).
 
 =====================  ===================  ============  ================  =====================
 Row                    Limit                Run J         Commit a64f90b    Seed at commit a64f90b
