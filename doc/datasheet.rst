@@ -352,7 +352,7 @@ lock_window_margin_mismatch      ≥ 100 ps at    373.4                         
 
 The restart row holds VRING's 1 ns mean 50 ns after EN rises again from a 50 ns low against its level after the
 cold start. Both start-up timers are emptied while EN is low, so each filter bypass opens for its whole 70 ns
-after a short EN low, where VRING was 4.65 mV low at tt before. The headroom is the least VDD − VRING over bands
+after a short EN low. Before that change VRING read 4.65 mV low at tt. The headroom is the least VDD − VRING over bands
 0, 8 and 15 and over the band of the largest supply shift with every resistor and capacitor at 0.85, and the
 low-passives row is that shift. The spread row holds the REF-to-DIV offset over the four cycles of power and
 spur, since a drift of 0.5 ps over them leaks about −60 dBc into the spectrum at f_REF. The spur's two methods
@@ -374,8 +374,8 @@ lkw_margin_ps_nN    901.4 / 842.5 / 954.3       481.0 / 458.1 / 670.6       508.
 ==================  ==========================  ==========================  ==========================
 
 Every lock comes within 2.54 µs, 6 % inside the project's 2.7 µs and 15 % inside the specification's 3 µs. At
-N = 20 and ff_cold band 0 runs 4.995 GHz at V_MID, so every search step reads fast, and the search now ends there
-after its four windows. The least LKW margin lies at N = 24 at tt and ss_hot, where the band one step fast locks
+N = 20 and ff_cold the search ends on band 0 after its four windows, where the earlier search needed a fifth and
+put the lock flag at 3.04 µs. The least LKW margin lies at N = 24 at tt and ss_hot, where the band one step fast locks
 lowest on its curve. The model's DIV edges are kept to seven significant digits, whole picoseconds between 2 and
 4.5 µs, so the lock error of every cold start reads 0 ps and the settling tolerance of 1 ps is judged at that
 resolution.
