@@ -562,8 +562,8 @@ ss at −40 C                   33.85               1.090            0.697      
 ff at 125 C and 0.665 V       53.23               0.005            1.346       −38.8       269.6
 ============================  ==================  ===============  ==========  ==========  =================
 
-The loop settles in every case. The lock error at ss with −40 C exceeds 1 ps and its lock offset lies past LKW,
-as section 6.5 describes.
+The loop settles in every case. The lock error at ss with −40 C exceeds 1 ps and its lock offset lies past the
+fifth-cycle LKW of those circuits.
 
 7.3 Mismatch
 ------------
