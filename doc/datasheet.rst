@@ -150,14 +150,33 @@ The reference's own phase noise is not part of the IP and is left out of the jit
 ----------------------------
 
 After rst_n rises the controller raises EN and waits 32 REF cycles (128 ns) for the bias and the regulators.
-VRING settles within 1 % in 19.2, 30.7 and 16.2 ns at tt, ss_hot and ff_cold (startup bench, run G, schematic).
+VRING settles within 1 % in 19.2, 30.7 and 16.2 ns at tt, ss_hot and ff_cold (startup bench, run J, schematic).
 During the search HOLD ties VC and VI to V_MID (0.36 V) and the loop is open.
 
-The search starts at band 8 and decides one band bit in each of four steps, the most significant first. Each
-step lets the band settle for six REF cycles and counts DIV cycles over a 128-cycle window against 128. The
-search ends on the slowest band whose count is at least 128, so the final band runs at or just above
-N × f_REF at V_MID, within the 0.8 % resolution of the count. A fifth window runs only when every step read
-fast, to measure band 0. A final count outside COUNT_LOW to COUNT_HIGH raises cal_fail.
+The search counts DIV cycles over a 128-cycle REF window at four trial bands, and each trial band settles for six
+REF cycles before its window. A band that counts 128 or more reads fast. The search keeps the answer between a
+low and a high bound, where a high bound of 16 stands for no band fast enough. A fast band sets the high bound to
+itself and a slow band sets the low bound one above itself. The first trial is band 8 and every later trial is
+low + (high − low − 1)/2, rounded down, so the search ends after four windows at every outcome. The trials are
+listed below.
+
+=====  ================================  ==============================================
+Step   Trial bands                       Note
+=====  ================================  ==============================================
+1      8                                 splits the 17 outcomes 9 : 8
+2      3 or 12
+3      1, 5, 10 or 14
+4      0, 2, 4, 6, 9, 11, 13 or 15       band 0 and band 15 are counted whenever either
+                                         can be the answer
+=====  ================================  ==============================================
+
+The answer is the slowest band that reads fast, so the final band runs at or just above N × f_REF at V_MID,
+within the 0.8 % resolution of the count. Band 15 is taken when no band reads fast. Band 7 is taken without a
+window of its own when the search leaves it between a slow band 6 and a fast band 8, so the loop starts at most
+one band slow of the slowest fast band. The threshold check of band 7 then takes the mean of its neighbours'
+counts, which SEARCH_COUNT reads. A final count outside COUNT_LOW to COUNT_HIGH raises cal_fail, and a target outside the
+bank always ends on a counted band 0 or band 15, so it raises cal_fail too. The loop closes 578 REF cycles after
+the reset is released.
 
 5.2 Lock
 --------
@@ -165,8 +184,24 @@ fast, to measure band 0. A final count outside COUNT_LOW to COUNT_HIGH raises ca
 The loop closes when HOLD falls and LOOP_EN rises at one REF edge. The divider is released on the next falling
 REF edge, so the first DIV edge leads REF by about 0.7 ns, close to the lock offset. Lock is declared after 48
 consecutive REF edges inside LKW. A lock not reached within 256 REF cycles restarts the search once, and a second
-timeout raises cal_fail. In lock DIV leads REF by 500, 524 and 395 ps at tt, ss_hot and ff_cold (loop bench,
-run G, settling run), and LKW ends 337, 322 and 437 ps after that point.
+timeout raises cal_fail.
+
+LKW runs from the end of TCE to the seventh VCO cycle counted by the switch timing, so it lasts 1.02 to 1.37 ns
+over N = 20 to 26 (swctl bench, run J, schematic), below the 1.88 ns that 48 hits allow against a 1 % slip. S_P
+starts one VCO cycle after the end of LKW, so a REF edge near that end still closes the detector's window before
+S_P. The end of LKW after DIV, lkw_start plus lkw, is listed below (swctl bench, run J, schematic).
+
+=====  =======  ==================================  ====================
+N      f (GHz)  End of LKW (ps), tt / ss_hot /      VCO cycles
+                ff_cold
+=====  =======  ==================================  ====================
+20     5.0      1401.3 / 1407.0 / 1398.9            6.99 to 7.04
+24     6.0      1167.9 / 1174.4 / 1165.4            6.99 to 7.05
+26     6.5      1078.3 / 1085.2 / 1075.0            6.99 to 7.05
+=====  =======  ==================================  ====================
+
+In lock DIV leads REF by 500, 525 and 396 ps at tt, ss_hot and ff_cold (loop bench, run J, settling run), and
+LKW ends 669, 650 and 770 ps after that point.
 
 5.3 Monitor and loss of lock
 ----------------------------
@@ -182,20 +217,24 @@ until a 1 is written to STATUS bit 1.
 6.1 Runs
 --------
 
-Unless a figure names another run, it comes from sign-off run G, the whole ``.ci/run`` of commit ad5cbcf on a
-clean clone, pinned to two cores. It ended SIGNOFF PASS, with the specification's 39 rows and the 4 faults
-passed, and its 790 unit tests passed. Three kinds of source are named in the tables below. A schematic figure
-is a transistor simulation of the cell netlists with wire loads. A model figure comes from the behavioural loop
-in ngspice, fitted at its corner to block simulations of the same run, with the controller co-simulated through
+Unless a figure names another run, it comes from sign-off run J, the whole ``.ci/run`` of commit a327550 on a
+clean clone, pinned to two cores with ``taskset -c 0,1``. Every figure of its bench logs equals that of run I, the
+same sign-off on eight cores in the working tree at commit 343c41b, which differs only in the pending list and the
+design notes. Run J ended SIGNOFF OPEN. Every row of the specification passed and every planted fault was caught,
+and the three project rows that were missed stand on the pending list with their figures (section 6.5). Only
+SIGNOFF PASS is a sign-off. Three kinds of source are named in the tables below. A schematic figure is a
+transistor simulation of the cell netlists with wire loads. A model figure comes from the behavioural loop in
+ngspice, fitted at its corner to block simulations of the same run, with the controller co-simulated through
 Verilator. An estimate is computed from simulated sensitivities and device noise, since ngspice devices are
 silent in a transient. The logic rows come from simulations of the RTL.
 
 The loop bench uses the two-run form. The settling run holds the detector, filter and bias on transistors for
 forty reference cycles. The oscillator, the dividers and the switch timing, which counts VCO cycles from DIV as
 the dividers do, are the model's phase-domain oscillator with the counts of the divider and switch-timing fits
-at the corner. The transistor run holds all ten cells on transistors. It starts in lock from the
-settled preset, gives power and spur over its first four cycles, and then REF takes a 40 ps step, on which the
-model is compared with it from the same point.
+at the corner. The transistor run holds all ten cells on transistors. It starts in lock from the settled preset,
+placed at the lock offset that a short first run measures, and gives power and spur over its first four cycles.
+REF then takes a 40 ps step, on which the count, the first two corrections and the model's agreement are judged.
+The model is started from the same point.
 
 6.2 Rows of the specification
 -----------------------------
@@ -208,75 +247,171 @@ Row                    Limit                tt            ss_hot   ff_cold   Run
 =====================  ===================  ============  =======  ========  =================================
 range_low              ≤ 5.0 GHz            3.82          3.06     4.65      vco, schematic
 range_high             ≥ 6.5 GHz            9.14          7.26     11.39     vco, schematic
-band_overlap           ≥ 2 %                10.71         10.16    10.64     vco, schematic
-band_overlap_mismatch  ≥ 2 % at tt          7.75                             mismatch, schematic, 8 seeds
-range_low_mismatch     ≤ 5.0 GHz at tt      4.27                             mismatch, schematic, 8 seeds
-range_high_mismatch    ≥ 6.5 GHz at tt      8.57                             mismatch, schematic, 8 seeds
+band_overlap           ≥ 2 %                10.71         10.16    10.65     vco, schematic
+band_overlap_mismatch  ≥ 2 % at tt          9.15                             mismatch, schematic, 8 seeds
+range_low_mismatch     ≤ 5.0 GHz at tt      3.97                             mismatch, schematic, 8 seeds
+range_high_mismatch    ≥ 6.5 GHz at tt      8.75                             mismatch, schematic, 8 seeds
 supply_sensitivity     ≤ 0.2 %/% at ss_hot                0.0391             supply, schematic
-lock_start             ≥ 30 ps              46.14         60.67    45.51     loop settling run, schematic and model
-lock_tt                ≤ 1 ps at tt         0.047         (0.651)  (0.087)   loop settling run, schematic and model
-lock                   ≤ 1 ps               0.047         0.651    0.087     loop settling run, schematic and model
-power                  ≤ 20 mW at tt        1.003         (0.962)  (1.135)   loop transistor run, schematic
-reference_spur         ≤ −35 dBc at ss_hot  (−44.9)       −39.9    (−42.5)   loop transistor run, schematic
-model_agreement        ≤ 20 %               9.44          10.99    14.52     loop, model against schematic
-loop_bandwidth         ≤ 25 MHz             19.47         18.44    20.44     model
-lock_time              ≤ 3 µs               2.5065        2.5545   2.5265     model
+lock_start             ≥ 30 ps              46.13         60.63    45.48     loop settling run, schematic and model
+lock_tt                ≤ 1 ps at tt         0.027         (0.595)  (0.088)   loop settling run, schematic and model
+lock                   ≤ 1 ps               0.027         0.595    0.088     loop settling run, schematic and model
+power                  ≤ 20 mW at tt        1.004         (0.963)  (1.136)   loop transistor run, schematic
+reference_spur         ≤ −35 dBc at ss_hot  (−52.3)       −52.4    (−53.4)   loop transistor run, schematic
+model_agreement        ≤ 20 %               1.87          6.32     3.62      loop, model against schematic
+loop_bandwidth         ≤ 25 MHz             20.78         19.36    22.34     model
+lock_time              ≤ 3 µs               2.5145        2.5345   2.5225    model
 monitor_count          ≤ 1 count            0             0        0         model
 monitor_quiet          0 flags              0             0        0         model
 loss_of_lock           ≤ 2 windows          1             1        1         model
-jitter                 ≤ 4 ps at tt         2.19          (2.98)   (1.83)    model, estimate
-jitter_stretch         ≤ 3 ps at tt         2.19          (2.98)   (1.83)    model, estimate (stretch)
+jitter                 ≤ 4 ps at tt         2.20          (2.99)   (1.83)    model, estimate
+jitter_stretch         ≤ 3 ps at tt         2.20          (2.99)   (1.83)    model, estimate (stretch)
 logic_bench            0 checks             0                                logic, Verilator, RTL
-logic_cases            ≥ 10 cases           20                               logic, Verilator, RTL
+logic_cases            ≥ 10 cases           23                               logic, Verilator, RTL
 logic_reset            0 outputs            0                                reset, Icarus, RTL
-logic_setup            ≥ 0 ns               0.450                            flow, routed, OpenRCX
-logic_hold             ≥ 0 ns               0.021                            flow, routed, OpenRCX
+logic_setup            ≥ 0 ns               0.430                            flow, routed, OpenRCX
+logic_hold             ≥ 0 ns               0.023                            flow, routed, OpenRCX
 logic_route            0 violations         0                                flow, detailed router
 =====================  ===================  ============  =======  ========  =================================
 
+The loop bandwidth and the lock time are the largest over N = 20, 24 and 26, and the lock time runs from reset
+through the band search to the lock flag. The bandwidth over N is 20.26 to 20.78 MHz at tt, 16.91 to 19.36 MHz at
+ss_hot and 21.67 to 22.34 MHz at ff_cold.
+
 The controller is placed and routed by the stock ORFS flow for ASAP7 at a placement density of 0.48 and timed
 with OpenRCX parasitics at the slow and fast corners, one corner to a timing session, with a 5 % derate. The
-worst setup slack is 0.4495 ns at the slow corner (0.6045 ns at the fast one), and the worst hold slack is
-0.0207 ns at the fast corner (0.0588 ns at the slow one), with 2,002 cells in a core of 472.4 µm². REF is
-constrained at 4 ns and DIV at 1.75 ns, the period of the fastest band at ff_cold (11.40 GHz) divided by 20.
+worst setup slack is 0.4296 ns at the slow corner (0.5968 ns at the fast one), and the worst hold slack is
+0.0233 ns at the fast corner (0.0635 ns at the slow one), with 2,294 cells in a core of 546.7 µm². REF is
+constrained at 4 ns and DIV at 1.75 ns, the period of the fastest band at ff_cold (11.4 GHz) divided by 20.
 
-The supply row is judged at ss_hot alone, and the supply bench was not run at tt or ff_cold on the present
-circuits. Power and spur are taken over the four cycles in lock at the start of the transistor run. The spur is
-fitted from the CLK_OUT edge times together with a quadratic edge grid, so that a slow drift of the offset is not
-read as a spur. At ss_hot those cycles still drift by about 1.3 ps a cycle.
+The supply row is judged at ss_hot alone, and run J ran the supply bench at ss_hot only. Power and spur are taken
+over the four cycles in lock at the start of the transistor run. The spur is taken from the time error of the
+CLK_OUT edges, fitted by a quadratic edge grid together with the tones at one to three times f_REF, so that a slow
+drift of the offset is not read as a spur. A Fourier integral of CLK_OUT over the same cycles stands beside it
+(−52.9, −51.6 and −53.6 dBc at tt, ss_hot and ff_cold), within 0.27 to 0.78 dB of the edges. In run G the four
+cycles were still settling, with VC 1.5 to 4.7 mV below VI through each S_P window, and the spur read −44.9,
+−39.9 and −42.5 dBc. A breakdown of the ripple on VC in lock showed that the charge of the S_P and S_I switches
+on C_C is far too small to set the spur, so the filter is unchanged. At ss_hot and ff_cold the offset still
+spreads by 1.488 and 0.726 ps over the four cycles, against the project's 0.5 ps, because V_RST is still settling
+on its 100 pF there (section 6.5).
 
 The jitter is an estimate at N = 24, integrated from 10 kHz to 125 MHz. At tt it splits into VRING noise through
-the ring's supply gain (1.79 ps), the ring's own white noise (1.04 ps) and flicker (0.29 ps), and the
-detector (0.66 ps), added as root-sum-square. The stretch row's 3 ps is met at tt.
+the ring's supply gain (1.78 ps), the ring's own white noise (1.05 ps) and flicker (0.28 ps), and the detector
+(0.69 ps), added as root-sum-square. The stretch row's 3 ps is met at tt.
 
 The model takes each band's tuning curve as the cubic through four fitted points, because the ring's gain G_c is
-bell-shaped over the control range (0.37 and 0.47 /V at its ends and 0.95 /V in its middle, band 9 at tt). The loop locks
-near the peak, so the bandwidth is 18 to 20 MHz. The three-point quadratic used before underestimated G_c there
-by about a quarter and gave 16 to 17 MHz.
+bell-shaped over the control range (0.37 and 0.47 /V at its ends and 0.95 /V in its middle, band 9 at tt). The
+model's C_C is the filter's 20 fF plus the ring's load on VC, which the oscillator fit measures from the charge of
+its VC source (6.22, 5.49 and 7.31 fF at tt, ss_hot and ff_cold). With that load the model's error on the phase
+step fell from 9.44, 10.99 and 14.52 % in run G to 1.87, 6.32 and 3.62 %, and its largest bandwidth rose from
+19.47, 18.44 and 20.44 MHz to 20.78, 19.36 and 22.34 MHz.
+
+The mismatch bench draws a 20 mV threshold offset on every device of the bias, the regulator and the ring (and of
+the clock buffer and prescaler) for eight fixed seeds. The eight devices that empty the start-up timers while EN
+is low were added to the bias and the regulator, so every later device takes a different draw of the same seeds,
+and the worst figures moved from run G's 4.27 GHz, 8.57 GHz and 7.75 % to those above.
 
 6.3 Project rows
 ----------------
 
-The project adds the rows below, which guard the design's own assumptions. All are met in run G.
+The project adds the rows below, which guard the design's own assumptions or hold a specification row with
+margin. Every row is met in run J except three, which are marked missed and stand on the pending list with their
+figures (section 6.5).
 
-=========================  =============  ======  ======  =======  ===============================
-Row                        Limit          tt      ss_hot  ff_cold  Run and source
-=========================  =============  ======  ======  =======  ===============================
-core_operating_point       1              1       1       1        coreop, schematic
-detector_sign              0 errors       0       0       0        pd, schematic
-precharge_clear_of_window  ≥ 5 ps         18.2    24.9    13.2     swctl, schematic
-precharge_width            ≥ 500 ps       579.2   566.6   586.4    swctl, schematic
-lock_window_covers_offset  ≥ 650 ps       721.2   703.9   732.2    swctl, schematic
-divider_recovery           ≤ 12 cycles    11      11      11       divider, schematic
-divider_ratio              1              1       1       1        divider, schematic
-divider_reset_state        1              1       1       1        divider, schematic
-startup_settle             ≤ 64 ns        19.18   30.74   16.20    startup, schematic
-hold_ring_quiet            ≤ 1 mV         0.001   0.001   0.001    vmid, schematic
-hold_mid_settle            ≤ 16 ns        1.40    7.45    2.72     vmid, schematic
-first_correction           1              1       1       1        loop transistor run, schematic
-divider_count              1              1       1       1        loop transistor run, schematic
-settle_time                ≤ 3 µs         2.546   2.634   2.486    model
-=========================  =============  ======  ======  =======  ===============================
+===============================  =============  ======  ==========  ==========  ===============================
+Row                              Limit          tt      ss_hot      ff_cold     Run and source
+===============================  =============  ======  ==========  ==========  ===============================
+core_operating_point             1              1       1           1           coreop, schematic
+detector_sign                    0 errors       0       0           0           pd, schematic
+precharge_clear_of_window        ≥ 5 ps         14.0    19.0        10.6        swctl, schematic
+precharge_width                  ≥ 500 ps       603.2   603.2       602.3       swctl, schematic
+lock_window_covers_offset        ≥ 650 ps       1033.8  1017.1      1044.4      swctl, schematic
+divider_recovery                 ≤ 12 cycles    11      11          11          divider, schematic
+divider_ratio                    1              1       1           1           divider, schematic
+divider_reset_state              1              1       1           1           divider, schematic
+startup_settle                   ≤ 64 ns        19.18   30.74       16.20       startup, schematic
+restart_ring_settle              ≤ 1 mV         0.044   0.147       0.009       startup, schematic
+regulator_headroom               ≥ 100 mV at            58.09,                  supply, schematic
+                                 ss_hot                 missed
+supply_sensitivity_low_passives  ≤ 0.2 %/% at           no figure,              supply, schematic
+                                 ss_hot                 missed
+hold_ring_quiet                  ≤ 1 mV         0.001   0.001       0.001       vmid, schematic
+hold_mid_settle                  ≤ 16 ns        1.40    7.44        2.72        vmid, schematic
+first_correction                 1              1       1           1           loop transistor run, schematic
+divider_count                    1              1       1           1           loop transistor run, schematic
+spur_in_lock                     ≤ −50 dBc      −52.3   −52.4       −53.4       loop transistor run, schematic
+spur_methods_agree               ≤ 2 dB         0.61    0.78        0.27        loop transistor run, schematic
+spur_run_in_lock                 ≤ 0.5 ps       0.411   1.488,      0.726,      loop transistor run, schematic
+                                                        missed      missed
+model_agreement_margin           ≤ 15 %         1.87    6.32        3.62        loop, model against schematic
+lock_time_margin                 ≤ 2.7 µs       2.5145  2.5345      2.5225      model
+settle_time                      ≤ 3 µs         2.526   2.582       2.510       model
+lkw_margin                       ≥ 100 ps       481.0   458.1       562.4       model, block fits
+lock_window_margin_mismatch      ≥ 100 ps at    373.4                           pdmismatch, schematic detector,
+                                 tt                                             8 seeds
+===============================  =============  ======  ==========  ==========  ===============================
+
+The restart row holds VRING's 1 ns mean 50 ns after EN rises again from a 50 ns low against its level after the
+cold start. Both start-up timers are emptied while EN is low, so each filter bypass opens for its whole 70 ns
+after a short EN low. Before that change VRING read 4.65 mV low at tt. The headroom is the least VDD − VRING over bands
+0, 8 and 15 and over the band of the largest supply shift with every resistor and capacitor at 0.85, and the
+low-passives row is that shift. The spread row holds the REF-to-DIV offset over the four cycles of power and
+spur, since a drift of 0.5 ps over them leaks about −60 dBc into the spectrum at f_REF. The spur's two methods
+agree only on cycles in lock.
+
+The model's cold starts run from reset through the band search to lock at N = 20, 24 and 26. Its figures per N
+are listed below (model bench, run J, model with the controller co-simulated, tt / ss_hot / ff_cold). The lock
+time and the settling time of the rows above are the largest over N, and the LKW margin is the least. The margin
+is the end of LKW less the lock offset θ_0 + (V_RST − V_C)/K_PD with the band one step fast of the searched band,
+V_C taken from that band's curve, which covers a search that ends one band below the table's choice.
+
+==================  ==========================  ==========================  ==========================
+Figure              N = 20                      N = 24                      N = 26
+==================  ==========================  ==========================  ==========================
+lock_time_us_nN     2.5065 / 2.5065 / 2.5065    2.5065 / 2.5345 / 2.5065    2.5145 / 2.5265 / 2.5225
+settle_time_us_nN   2.454 / 2.486 / 2.446       2.518 / 2.582 / 2.510       2.526 / 2.494 / 2.510
+cold_start_band_nN  5 / 10 / 0                  9 / 14 / 5                  11 / 15 / 7
+lkw_margin_ps_nN    901.4 / 842.5 / 954.3       481.0 / 458.1 / 670.6       508.8 / 581.6 / 562.4
+==================  ==========================  ==========================  ==========================
+
+Every lock comes within 2.54 µs, 6 % inside the project's 2.7 µs and 15 % inside the specification's 3 µs. At
+N = 20 and ff_cold the search ends on band 0 after its four windows, where the earlier search needed a fifth and
+put the lock flag at 3.04 µs. The least LKW margin lies at N = 24 at tt and ss_hot, where the band one step fast locks
+lowest on its curve. The model's DIV edges are kept to seven significant digits, whole picoseconds between 2 and
+4.5 µs, so the lock error of every cold start reads 0 ps and the settling tolerance of 1 ps is judged at that
+resolution.
+
+The pdmismatch bench draws the detector alone over the eight seeds of the mismatch bench at tt, with every other
+cell undrawn, and takes K_PD and θ_0 of each draw from the detector fit. Its margin is the end of LKW at N = 26
+(1078.1 ps after DIV) less the lock offset at the lowest fitted V_C (0.25 V), which bounds every band one step
+fast at tt. The draws are listed below (pdmismatch bench, run J, schematic detector). K_PD spreads from −14.7 to
++14.9 % of the undrawn 0.5835 mV/ps of the pd bench at tt, and θ_0 from −10.3 to −5.2 ps.
+
+=====  =============  ==========  ===========
+Seed   K_PD (mV/ps)   θ_0 (ps)    Margin (ps)
+=====  =============  ==========  ===========
+1      0.5339         −6.4        421.6
+2      0.6530         −10.3       546.4
+3      0.6186         −5.2        511.2
+4      0.4980         −5.9        373.4
+5      0.6706         −9.6        560.0
+6      0.5397         −7.3        429.7
+7      0.6276         −8.7        522.9
+8      0.5375         −7.4        427.1
+=====  =============  ==========  ===========
+
+The detector's I_PD sink follows its filtered gate exponentially, so it settles slowly after EN. The pdbias
+bench, which is not part of the sign-off, starts bias, detector and filter from 0 V with EN rising and the loop
+open, and gives the time from EN after which the sink current stays within 1 % of its final mean. The loop closes
+no earlier than 2272 ns after EN, after the start-up wait and the four search windows, and the spare is the
+difference. The figures are listed below (pdbias bench by ``signoff sim`` at commit befe0c1, schematic).
+
+======================  ========  ========  ========
+Figure                  tt        ss_hot    ff_cold
+======================  ========  ========  ========
+Sink current (µA)       624.77    706.88    586.79
+Settling time (ns)      1293.4    1625.4    972.5
+Spare (ns)              978.6     646.6     1299.5
+======================  ========  ========  ========
 
 6.4 Faults
 ----------
@@ -293,43 +428,59 @@ circuit_filter_unit       regulator filter capacitor 2 fF instead of 2 pF    jit
 circuit_precharge_source  detector precharge source on VDD, not V_RST        core_operating_point  0 at every corner
 ========================  =================================================  ====================  ==================
 
-Every fault was caught in run G, and the figures are the ones that its fault check printed. With the precharge
+Every fault was caught by its row in run J. The figures with the fault are those that the fault checks of run G
+printed, on the circuits of that run. With the precharge
 fault VP sits at VDD (0.700, 0.665 and 0.735 V at tt, ss_hot and ff_cold) against V_RST at 0.600 V
 (``signoff sim`` on a patched copy at commit 1ae64f5).
 
 6.5 Open items
 --------------
 
-Every row of the specification is met in run G. The open items of the pending list are given below with their
-best figures.
+Every row of the specification is met in run J, so the sign-off ends SIGNOFF OPEN rather than SIGNOFF PASS only
+because of the items of the pending list. They are given below with their figures. The first two are cases off
+the corner grid, and both are set by a detector gain that follows temperature.
 
-* At ss with −40 C the detector gain falls to 0.349 mV/ps (0.56 to 0.59 mV/ps at the corners), because I_PD
-  comes from the bias block's beta multiplier, whose current rises with temperature. The model's cold start
-  there at N = 26 locked band 11 with DIV leading REF by 890 ps, past the end of LKW near 780 ps, so LOCK never
-  rose and CAL_FAIL rose at 6.54 µs. At N = 24 the model locks there (lock flag at 2.595 µs, circuits of commit
-  d9164f4), and forty cycles on transistors locked 53 ps inside the end of LKW.
-* At N = 20 and ff_cold band 0 runs 4.995 GHz at V_MID, so every search step reads fast and the fifth window
-  puts the lock flag at 3.04 µs against 3 µs. The model bench runs its cold start at N = 24 only.
-* At ss_hot with the passives at −15 % the regulator's pass device is in dropout, and VRING moves about 0.5 %/%
-  of frequency there against 0.2. The supply bench gives no figure in that case.
-* At ff with 125 C and 0.665 V the model's bandwidth was 25.2 to 28.6 MHz against 25 MHz with the three-point
-  curve, and the crossing has not been rerun with the cubic curve, which raises the bandwidth at the corners.
-* The start-up bypass timers of the V_REG and V_RST filters are not reset when EN falls, so a short EN low
-  leaves VRING 4.6 mV low 50 ns after the next rise.
-* The spur in lock is −44.9, −39.9 and −42.5 dBc at tt, ss_hot and ff_cold. The ripple on VC that sets it, the
-  charge that S_P and S_I leave on C_C, is not yet cut toward −50 dBc.
-* The model's C_C leaves out the ring's VC load. The model's error is within 15 % at the three corners (14.52 %
-  at ff_cold), and it has not been run at twice the wire loads on the present benches. In the wire-load report,
-  made with the three-point curve, it was 21.6 % at ss_hot and 20.4 % at ff_cold (section 7.1).
-* At ss_hot with N = 20 forty cycles on transistors ended with a lock error of 0.756 ps, still creeping by 0.1 ps
-  a cycle. The lock rows are judged at N = 24.
-* The lock offset's margin to the end of LKW is 52 to 100 ps at ss_hot, N = 26, one band step fast, and the
-  detector mirror's single devices move I_PD by 12 to 22 % for one 20 mV draw.
-* The whole ``.ci/run`` takes 54.7 minutes on two cores (run G), against CI's aim of 30 minutes.
+* At ss with −40 C the model's cold start does not lock at N = 26. K_PD is 0.349 mV/ps there, against 0.58 to
+  0.63 mV/ps at the three corners, because I_PD is the beta multiplier's current, which rises with temperature,
+  and V_RST is 0.648 V. The cold start at that crossing (model bench at commit 177d15f, on the fifth-cycle LKW)
+  locked at N = 20 and 24. At N = 26 the lock offset needed with band 11 lies near the end of the detector's
+  window, and the loop slipped until the lock timeout. LKW now ends 1084 ps after DIV at N = 26 there (swctl
+  bench), but the lock offset at VC = 0.25 V is 1135.7 ps, 52 ps past that end.
+* At ff with 125 C and 0.665 V the model's bandwidth is 25.52, 25.74 and 25.20 MHz at N = 20, 24 and 26 (model
+  bench at that crossing, commit ae70980), against the 25 MHz limit and the 22.5 MHz that 10 % of margin needs.
+  K_PD is 0.80 mV/ps there against 0.63 mV/ps at ff_cold, since I_PD rises with temperature. A detector
+  reference that holds over temperature and the passive spread (a switched-capacitor reference whose code is
+  held after the start-up wait) would mend both cases, and it is not built.
+* At ss_hot with every resistor and capacitor at 0.85 the regulator's pass device is in dropout. Its headroom is
+  58.09 mV against 100 mV (V_REG 0.6158 V and VRING 0.6069 V at VDD = 0.665 V, run J, supply bench), so row
+  regulator_headroom is missed. V_REG's reference rises by 67 mV from passives at 1.15 to 0.85. In the same case
+  the supply bench's two frequency windows disagree by 0.040 %/% and the late one reads +0.348 %/%, so the bench
+  prints no sensitivity and row supply_sensitivity_low_passives is missed. About 0.5 %/% was measured there
+  earlier against 0.2 %/%.
+* The lock offset of the loop bench's transistor run spreads by 1.488 ps at ss_hot and 0.726 ps at ff_cold over
+  the four cycles of power and spur, against 0.5 ps (0.411 ps at tt), so row spur_run_in_lock is missed at both
+  corners. At ss_hot V_RST is still falling on its 100 pF through those cycles, by about 1.6 mV, because the
+  bench releases the run from an operating point with S_R held. The spur there is −52.4 and −53.4 dBc.
+* The model's DIV edges are whole picoseconds between 2 and 4.5 µs, so the lock error of its cold starts reads 0
+  at every N and corner. The transistor run is at N = 24 only, and the slow settling once seen on transistors at
+  ss_hot with N = 20 (0.756 ps after forty cycles, on earlier circuits) has no transistor run on the present
+  circuits.
+* The wire-load report, the crossings and the forty-cycle runs of section 7 were made on earlier circuits and
+  benches and have not been rerun.
+* The whole ``.ci/run`` took 54.7 minutes of wall time on two cores in run G and 68.8 minutes in run H, against
+  CI's aim of 30 minutes.
 * The quarter-rate output, the integrator's SystemVerilog model and the cells' symbols are not built.
+
+The items that stood open in run G are closed in run J. The four-window search locks at N = 20 and ff_cold in
+2.5065 µs, the start-up timers are emptied while EN is low, the spur meets −50 dBc at every corner, the model's
+C_C holds the ring's load on VC, LKW ends on the seventh VCO cycle, and the detector's mirror is drawn as unit
+arrays.
 
 7 Margins
 =========
+
+The doubled wire loads, the crossings and the forty-cycle runs below were made on earlier circuits and benches,
+and they are being rerun on the present circuits.
 
 7.1 Doubled wire loads
 ----------------------
@@ -379,10 +530,10 @@ ss_hot. The loop keeps its lock error, spur and power at every corner. The spur 
 there, keeps 0.8 dB. The model's agreement with the transistor run is the row that moves most, from 13.3 to
 21.6 % at ss_hot and from 18.2 to 20.4 % at ff_cold, past the 20 % limit at both. These runs took each band's
 tuning curve as a quadratic through three points, which underestimates the ring's gain where the loop locks.
-With the cubic curve the error at one times the loads is 10.99 % at ss_hot and 14.52 % at ff_cold (run G), and
-the report has not been rerun at twice the loads, so the item stays on the pending list. At ss_hot with doubled loads the switch timing starts S_P two VCO cycles
-late at 6 and 6.5 GHz, which lengthens LKW to 940 ps and still meets every switch-timing row (swctl bench by
-``signoff sim``).
+With the cubic curve and the ring's load in the model's C_C the error at one times the loads is 6.32 % at
+ss_hot and 3.62 % at ff_cold (run J), and the report has not been rerun at twice the loads, so the item stays on
+the pending list. At ss_hot with doubled loads the switch timing starts S_P two VCO cycles late at 6 and 6.5 GHz,
+which lengthens LKW to 940 ps and still meets every switch-timing row (swctl bench by ``signoff sim``).
 
 7.2 Corner crossings
 --------------------
@@ -411,8 +562,8 @@ ss at −40 C                   33.85               1.090            0.697      
 ff at 125 C and 0.665 V       53.23               0.005            1.346       −38.8       269.6
 ============================  ==================  ===============  ==========  ==========  =================
 
-The loop settles in every case. The lock error at ss with −40 C exceeds 1 ps and its lock offset lies past LKW,
-as section 6.5 describes.
+The loop settles in every case. The lock error at ss with −40 C exceeds 1 ps and its lock offset lies past the
+fifth-cycle LKW of those circuits.
 
 7.3 Mismatch
 ------------
@@ -422,16 +573,18 @@ time in scratch decks of the first reference, the regulator's own draw moved VRI
 draw by less than 1 mV, while the bias block alone reproduced the whole shift, because that reference summed
 threshold differences. The present reference takes V_REG from the gate-source voltage of six unit devices, and
 the devices that set V_REG and VRING are drawn as unit arrays, so the draws average. Over the eight draws of the
-mismatch bench VRING lies between 0.526 and 0.613 V, against 0.316 to 0.652 V with the first reference. The
-worst draws are listed below (mismatch bench by ``signoff sim`` at commit a64f90b, schematic).
+mismatch bench at commit a64f90b VRING lay between 0.526 and 0.613 V, against 0.316 to 0.652 V with the first
+reference. The worst draws are listed below, from run J and from that earlier run (mismatch bench, schematic).
+The bench prints the worst figure over the seeds and not its seed, and the draws have moved with the timer
+devices added since that run (section 6.2).
 
-=====================  ===================  ============  ======
-Row                    Limit                Worst draw    Seed
-=====================  ===================  ============  ======
-range_low_mismatch     ≤ 5.0 GHz            4.27 GHz      5
-range_high_mismatch    ≥ 6.5 GHz            8.59 GHz      2
-band_overlap_mismatch  ≥ 2 %                7.79 %        5
-=====================  ===================  ============  ======
+=====================  ===================  ============  ================  =====================
+Row                    Limit                Run J         Commit a64f90b    Seed at commit a64f90b
+=====================  ===================  ============  ================  =====================
+range_low_mismatch     ≤ 5.0 GHz            3.97 GHz      4.27 GHz          5
+range_high_mismatch    ≥ 6.5 GHz            8.75 GHz      8.59 GHz          2
+band_overlap_mismatch  ≥ 2 %                9.15 %        7.79 %            5
+=====================  ===================  ============  ================  =====================
 
 The price of a reference built on one gate-source voltage is its spread over process and temperature where
 the two do not cancel. At the three sign-off corners V_REG stays within 0.5 mV of the first reference, but at
@@ -444,7 +597,9 @@ benches meet their rows at both crossings (``signoff sim``, commit 699f668).
 Nothing is drawn, so the area is an estimate. The generator ``bench/area.tcl`` (``make area``) reads the ten
 cell netlists, sums every capacitor at cscale = 1 and the fins of every device (nfin × m) by cell, and converts
 them at an assumed capacitor density of 2 fF/µm² and an assumed 0.015 µm² per fin. Its output, "Capacitor total
-and area estimate", gives the reasons for both densities. The totals are listed below.
+and area estimate", gives the reasons for both densities. The totals are listed below. The cells were counted at
+commit d9164f4, before the detector's unit arrays and the devices that empty the start-up timers, and the
+controller's core is that of the flow bench in run J.
 
 ==============================  ==============
 Quantity                        Value
@@ -455,7 +610,7 @@ Device fins                     6,058
 Capacitor area                  0.121 mm²
 Device area                     91 µm²
 Analog cells                    0.121 mm²
-Controller (routed core)        472 µm²
+Controller (routed core)        547 µm²
 ==============================  ==============
 
 The capacitors take nearly all of the area. The V_RST and VRING decoupling capacitors (100 pF each) take 82.4 %
@@ -464,6 +619,9 @@ the routing could hold these at a higher density, which the estimate does not as
 
 9 Plots
 =======
+
+The plots below were drawn from sign-off run G and earlier runs, on the circuits of those runs, and they have not
+been redrawn from run J.
 
 .. figure:: plots/tuning.png
 
@@ -502,7 +660,7 @@ the routing could hold these at a higher density, which the estimate does not as
 
 TERLOK follows the SLF PLL with fast phase-error correction of "Low-Jitter and Low-Spur Ring-Oscillator-Based
 Phase-Locked Loops", Chapter 3. The published figures of Table 3-I (section 3.6) are measured silicon in 65 nm
-CMOS. TERLOK's are simulations of a pre-layout design, from run G unless marked. Both are listed below.
+CMOS. TERLOK's are simulations of a pre-layout design, from run J unless marked. Both are listed below.
 
 ==============================  ===================================  ===========================
 Quantity                        TERLOK                               Chapter 3, Table 3-I
@@ -511,25 +669,25 @@ Source                          pre-layout simulation, ASAP7 models  measured, 6
 Output frequency                6.0 GHz (5.0 to 6.5)                 3.008 GHz
 Reference                       250 MHz                              47 MHz
 N                               24 (20 to 26)                        64
-L(1 MHz), in lock               −103.5 dBc/Hz, estimate               −121.6 dBc/Hz
-Integrated jitter               2.19 ps, estimate                    357 fs
+L(1 MHz), in lock               −103.5 dBc/Hz, estimate, run G       −121.6 dBc/Hz
+Integrated jitter               2.20 ps, estimate                    357 fs
 Integration range               10 kHz to 125 MHz                    1 kHz to 80 MHz
-Reference spur                  −44.9 dBc tt, −39.9 dBc ss_hot       −71 dBc
-Power                           1.003 mW, analog core                4.6 mW
+Reference spur                  −52.3 dBc tt, −52.4 dBc ss_hot       −71 dBc
+Power                           1.004 mW, analog core                4.6 mW
 Area                            0.121 mm², analog cells, estimate    0.047 mm²
-FOM_JIT                         −233.2 dB                            −242.3 dB
+FOM_JIT                         −233.1 dB                            −242.3 dB
 ==============================  ===================================  ===========================
 
-FOM_JIT is 10 log10(σ_t² · P / 1 mW) with σ_t in seconds, so TERLOK's is 10 log10((2.19e−12)² × 1.003) =
-−233.2 dB. The model bench prints only the free-running L(1 MHz), −69.9 dBc/Hz at tt. The locked figure is read
-at 1 MHz from the total of the budget table that the same bench writes, whose ring runs at 5.99 GHz. At the same
-carrier the published −121.6 dBc/Hz at 3.008 GHz is −115.6 dBc/Hz.
+FOM_JIT is 10 log10(σ_t² · P / 1 mW) with σ_t in seconds, so TERLOK's is 10 log10((2.197e−12)² × 1.004) =
+−233.1 dB. The model bench prints only the free-running L(1 MHz), −69.9 dBc/Hz at tt. The locked figure is read
+at 1 MHz from the total of the budget table that the same bench wrote in run G, whose ring ran at 5.99 GHz. At
+the same carrier the published −121.6 dBc/Hz at 3.008 GHz is −115.6 dBc/Hz.
 
-TERLOK falls short of the published loop by a wide margin. Its jitter is 6.1 times larger, its FOM_JIT 9.1 dB
-worse and its spur about 26 dB higher. The noise budget gives two causes. VRING noise reaches the ring through its
-supply gain and makes up 1.79 ps of the 2.19 ps, mostly from the regulator's own devices and its input filter
-resistor above the loop bandwidth. The ring and its regulator also draw only 0.23 mW against the published
-oscillator's 4.12 mW, so the ring's own white noise (1.04 ps) alone exceeds the published total. The
+TERLOK falls short of the published loop by a wide margin. Its jitter is 6.2 times larger, its FOM_JIT 9.2 dB
+worse and its spur about 19 dB higher. The noise budget gives two causes. VRING noise reaches the ring through
+its supply gain and makes up 1.78 ps of the 2.20 ps, mostly from the regulator's own devices and its input
+filter resistor above the loop bandwidth. The ring and its regulator also draw only 0.23 mW (run G) against the
+published oscillator's 4.12 mW, so the ring's own white noise (1.05 ps) alone exceeds the published total. The
 published loop runs a bandwidth above 20 MHz from a 47 MHz reference, close to half of it, where TERLOK's
-specification holds the bandwidth to 25 MHz from 250 MHz, and TERLOK runs at 18 to 20 MHz. The published loop
+specification holds the bandwidth to 25 MHz from 250 MHz, and TERLOK runs at 17 to 22 MHz. The published loop
 therefore suppresses its oscillator's noise over a much larger share of the integration range.
