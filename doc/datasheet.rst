@@ -597,16 +597,15 @@ benches meet their rows at both crossings (``signoff sim``, commit 699f668).
 Nothing is drawn, so the area is an estimate. The generator ``bench/area.tcl`` (``make area``) reads the ten
 cell netlists, sums every capacitor at cscale = 1 and the fins of every device (nfin × m) by cell, and converts
 them at an assumed capacitor density of 2 fF/µm² and an assumed 0.015 µm² per fin. Its output, "Capacitor total
-and area estimate", gives the reasons for both densities. The totals are listed below. The cells were counted at
-commit d9164f4, before the detector's unit arrays and the devices that empty the start-up timers, and the
-controller's core is that of the flow bench in run J.
+and area estimate", gives the reasons for both densities. The totals are listed below. The cells were counted on the
+netlists of run J's circuits, and the controller's core is that of the flow bench in run J.
 
 ==============================  ==============
 Quantity                        Value
 ==============================  ==============
 Capacitors in the schematics    242.5 pF
-Wire loads at 1×                38.1 fF
-Device fins                     6,058
+Wire loads at 1×                38.9 fF
+Device fins                     6,080
 Capacitor area                  0.121 mm²
 Device area                     91 µm²
 Analog cells                    0.121 mm²
