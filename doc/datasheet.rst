@@ -619,8 +619,8 @@ the routing could hold these at a higher density, which the estimate does not as
 9 Plots
 =======
 
-The plots below were drawn from sign-off run G and earlier runs, on the circuits of those runs, and they have not
-been redrawn from run J.
+The two plots of the loop bench at ss_hot were drawn from sign-off run I on the present circuits. The others were
+drawn from sign-off run G and earlier runs, on the circuits of those runs.
 
 .. figure:: plots/tuning.png
 
@@ -636,13 +636,14 @@ been redrawn from run J.
 .. figure:: plots/lock_ss_hot_settling.png
 
    The loop bench's settling run at ss_hot: detector, filter and bias on transistors with the model's
-   phase-domain oscillator, dividers and switch timing (sign-off run G, schematic and model, drawn by
-   doc/plots/lock.tcl).
+   phase-domain oscillator, dividers and switch timing (sign-off run I, whose figures equal run J's, schematic
+   and model, drawn by doc/plots/lock.tcl).
 
 .. figure:: plots/lock_ss_hot_check.png
 
-   The loop bench's transistor run at ss_hot: four cycles in lock, then a 40 ps REF step (sign-off run G,
-   schematic, drawn by doc/plots/lock.tcl).
+   The loop bench's transistor run at ss_hot: four cycles in lock, then a 40 ps REF step (sign-off run I, whose
+   figures equal run J's, schematic, drawn by doc/plots/lock.tcl). The offset still creeps by about 0.5 ps a
+   cycle over the four lock cycles (pending list).
 
 .. figure:: plots/phase_noise.png
 

@@ -187,9 +187,9 @@ regulator's dropout with the passives at −15 %.
 
 The plots in `doc/plots/` are the band tuning curves of the vco bench (`tuning.png`, drawn by
 `doc/plots/tuning.tcl` from the bench logs), the settling and transistor runs of the loop bench at ss_hot
-(`lock_ss_hot_settling.png` and `lock_ss_hot_check.png`, drawn by `doc/plots/lock.tcl`) and the phase noise by
-source of the model bench at tt (`phase_noise.png`, a model estimate, drawn by `doc/plots/noise.tcl` from the
-budget's table), all from sign-off run G on earlier circuits, the forty-cycle run at tt of `make lock-full`
+(`lock_ss_hot_settling.png` and `lock_ss_hot_check.png`, drawn by `doc/plots/lock.tcl` from run I's folder on the
+present circuits), the phase noise by source of the model bench at tt (`phase_noise.png`, a model estimate, drawn
+by `doc/plots/noise.tcl` from the budget's table of run G on earlier circuits), the forty-cycle run at tt of `make lock-full`
 (`lock_tt_full.png`, commit 894e043) and the routed controller of the flow bench at commit d22e026
 (`routed_ctrl.png`, drawn by `doc/plots/routed_ctrl.tcl`).
 
