@@ -183,7 +183,15 @@ off. The pending list also holds the cases off the corner grid that are not yet 
 and the bandwidth at ff with 125 C and 0.665 V, both set by a detector gain that follows temperature, and the
 regulator's dropout with the passives at −15 %.
 
-@RECORDS@
+The runs outside CI are recorded with their commits. `make crossings` (`doc/crossings.rst`, commit 002f3ac,
+whose code equals a327550) ran every block bench, the supply bench and the model at the four crossings, and 36 of
+its 44 runs exit 0. The model misses its rows at ss with −40 C (no lock at N = 26) and its bandwidth at ff with
+125 C and 0.665 V (27.5 MHz) and at ss_hot with the passives at 0.85 (27.5 MHz), because K_PD follows
+temperature and the resistor spread there (0.35 to 0.92 mV/ps against 0.58 to 0.63 at the corners). The supply,
+startup and vmid benches stop on their own settling checks in five runs, three of them in the regulator's dropout.
+`make wire-report` (`doc/wire_report.rst`) was rerun at twice the wire loads for the vco bench and for the loop
+bench at tt and ss_hot only, and `make lock-full` (`doc/lock_full.rst`, commits 894e043 and 3c7de3d) was not rerun
+on the present circuits. Every such miss stands on the pending list with its figure.
 
 The plots in `doc/plots/` are the band tuning curves of the vco bench (`tuning.png`, drawn by
 `doc/plots/tuning.tcl` from the bench logs), the settling and transistor runs of the loop bench at ss_hot
