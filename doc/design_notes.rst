@@ -2392,6 +2392,16 @@ within its budget, and the whole run used 60 % of the plan's 180 minutes. Sign-o
 tests took the other 70 s of CPU. CI's aim of 30 minutes is not met on two cores, and the item stays on the
 pending list.
 
+Sign-off run J repeated the whole ``.ci/run`` on commit a327550 the same way (04:21 to 06:10 UTC on 22
+December 2026), after the lock-margin changes. It ended SIGNOFF OPEN with exit 0: the specification's rows and
+the four faults passed, three project rows (regulator_headroom, supply_sensitivity_low_passives and
+spur_run_in_lock) were missed and stand on the pending list, and 951 unit tests passed. It took 6530 s (108.8
+minutes) of wall time and 12681 s of CPU; the rows took 5495 s and the faults 956 s of wall time. The unchanged
+vco and vmid benches took 1.9 to 2.0 times their CPU of run G, and ``make crossings`` and the wire-load runs used
+four other cores for most of the run, so the machine ran at about half run G's speed. Scaled by that factor the
+run would take about 60 minutes on two quiet cores, an estimate that no run has shown. Its figures equal those of
+run I, the same sign-off of commit 343c41b on eight cores in the working tree (37.7 minutes of wall time).
+
 3.8 Benches changed for the lock margins
 ----------------------------------------
 

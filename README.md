@@ -203,42 +203,42 @@ by `doc/plots/noise.tcl` from the budget's table of run G on earlier circuits), 
 
 ## 5 Run time
 
-A CI machine may have two cores. Run G took 54.7 minutes of wall time on two cores and 107.3 minutes of CPU
-(user 106.0 and system 1.3 minutes, the whole `.ci/run` with its build and unit tests). `signoff` runs as many
-benches at once as its CPU affinity allows, and each bench runs one ngspice at a time, so two cores never carry
-more than two simulations. Every bench prints its CPU time (cpu_s, the kernel's figure for the bench and its
-simulators), and the CPU time of each bench in run G is listed below, in seconds.
+A CI machine may have two cores. Sign-off run J, the whole `.ci/run` of commit a327550 on a clean clone pinned to
+two cores, took 6530 s (108.8 minutes) of wall time and 12681 s (211.4 minutes: 12535 s user and 146 s system) of CPU, of which the rows took 5495 s of wall time. During
+it the machine ran slower than in run G: the unchanged vco and vmid benches took 1.9 to 2.0 times run G's CPU
+(215.9 against 109.5 s for vco at tt). For part of run J, `make crossings` and the wire-load runs used four other
+cores. The run therefore does not show the 80 minutes on two cores that the work aims at; scaled by the unchanged
+benches' factor it would take about 60 minutes (an estimate). `signoff` runs as many benches at once as its CPU
+affinity allows, and each bench runs one ngspice at a time, so two cores never carry more than two simulations.
+The CPU time of each bench in run J is listed below, in seconds, with run G's total beside it.
 
-| bench | tt | ss_hot | ff_cold | total |
-|---|---|---|---|---|
-| loop | 571.6 | 544.2 | 580.3 | 1696.1 |
-| model | 364.6 | 369.9 | 402.6 | 1137.1 |
-| vco | 109.5 | 101.0 | 115.7 | 326.2 |
-| mismatch | 559.8 | | | 559.8 |
-| supply | | 69.5 | | 69.5 |
-| startup | 99.6 | 84.5 | 101.7 | 285.8 |
-| vmid | 57.4 | 56.6 | 66.9 | 180.9 |
-| pd | 45.1 | 38.7 | 54.2 | 138.0 |
-| swctl | 54.0 | 47.0 | 46.8 | 147.8 |
-| divider | 88.0 | 86.2 | 91.1 | 265.3 |
-| coreop | 9.0 | 6.4 | 11.1 | 26.5 |
-| logic | 33.3 | | | 33.3 |
-| reset | 0.03 | | | 0.03 |
-| flow | 558.2 | | | 558.2 |
-| fault logic_lock_count (logic) | 28.6 | | | 28.6 |
-| fault flow_div_period (flow) | 550.1 | | | 550.1 |
-| fault circuit_filter_unit (model) | 334.0 | | | 334.0 |
-| fault circuit_precharge_source (coreop) | 10.0 | 5.3 | 13.5 | 28.8 |
-| all benches | | | | 6365.8 |
+| bench | tt | ss_hot | ff_cold | total | run G total |
+|---|---|---|---|---|---|
+| loop | 1230.3 | 1102.6 | 1117.8 | 3450.7 | 1696.1 |
+| model | 583.5 | 565.2 | 559.2 | 1707.9 | 1137.1 |
+| vco | 215.9 | 206.1 | 243.2 | 665.2 | 326.2 |
+| mismatch | 1136.7 | | | 1136.7 | 559.8 |
+| supply | | 239.2 | | 239.2 | 69.5 |
+| startup | 351.2 | 307.0 | 415.7 | 1073.9 | 285.8 |
+| vmid | 110.5 | 112.2 | 149.8 | 372.5 | 180.9 |
+| pd | 63.9 | 74.2 | 103.7 | 241.8 | 138.0 |
+| pdmismatch | 225.7 | | | 225.7 | |
+| swctl | 85.4 | 85.7 | 88.1 | 259.2 | 147.8 |
+| divider | 129.1 | 135.3 | 135.2 | 399.6 | 265.3 |
+| coreop | 12.8 | 9.7 | 17.6 | 40.1 | 26.5 |
+| logic | 35.65 | | | 35.65 | 33.3 |
+| reset | 0.03 | | | 0.03 | 0.03 |
+| flow | 882.2 | | | 882.2 | 558.2 |
+| fault logic_lock_count (logic) | 50.1 | | | 50.1 | 28.6 |
+| fault flow_div_period (flow) | 927.1 | | | 927.1 | 550.1 |
+| fault circuit_filter_unit (model) | 810.4 | | | 810.4 | 334.0 |
+| fault circuit_precharge_source (coreop) | 20.2 | 12.7 | 21.1 | 54.0 | 28.8 |
 
-The rows took 2726 s of the wall time and the faults 496 s. Sign-off run H, the same `.ci/run` of commit
-4f3bdcf pinned to two cores (which changes no figure, and whose figures equal run G's in every bench log), took
-68.8 minutes of wall time and 135.1 minutes of CPU. Its rows took 28 % and its faults 17 % more CPU than run
-G's for the same runs, so the machine ran slower, and the 80 minutes leave less to spare than run G suggests. Each fault reruns the bench of its row at that row's
-corners: the logic bench, the flow, the model bench at tt and the coreop bench at the three corners. The build,
-the pending list and the unit tests took the rest. CI's aim of 30 minutes is not met on two cores and stands on
-the pending list. The design notes (section 3) give the step and window of every bench, with each figure before
-and after and its tolerance.
+The startup bench gained a restart run after a 50 ns EN low, the supply bench a case with the passives at 0.85,
+the model bench two cold starts, and pdmismatch is new. Each fault reruns the bench of its row at that row's
+corners: the logic bench, the flow, the model bench at tt and the coreop bench at the three corners. CI's aim of
+30 minutes is not met on two cores and stands on the pending list. The design notes (section 3) give the step
+and window of every bench.
 
 ## 6 Setting up
 
