@@ -479,8 +479,14 @@ arrays.
 7 Margins
 =========
 
-The doubled wire loads, the crossings and the forty-cycle runs below were made on earlier circuits and benches,
-and they are being rerun on the present circuits.
+The tables below were made on earlier circuits and benches. On the present circuits, ``make crossings``
+(``doc/crossings.rst``, commit 002f3ac) ran 44 runs, of which 36 exit 0. The model misses its bandwidth at ff
+with 125 C and 0.665 V (27.44 / 27.54 / 27.15 MHz at N = 20 / 24 / 26) and at ss_hot with the passives at 0.85
+(27.48 / 27.18 / 26.75 MHz) and does not lock at N = 26 at ss with −40 C, and the supply, startup and vmid benches
+stop on their settling checks in five runs. The wire-load report (``doc/wire_report.rst``) holds run J at one times
+the loads and, at twice the loads, the vco bench at every corner and the loop bench at tt and ss_hot, where it
+misses the spur in lock (−49.2 dBc), the methods' agreement (2.65 dB) and the spread (2.979 ps). The forty-cycle
+runs were not repeated. The pending list carries each of these misses.
 
 7.1 Doubled wire loads
 ----------------------
