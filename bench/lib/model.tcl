@@ -75,6 +75,33 @@ proc model::listed {path} {
     return $result
 }
 
+# Control lines that print the rising DIV edges from one time to another
+# as "tdiv = time" lines, at most size of them. meas keeps seven digits,
+# whole picoseconds at microseconds, so each edge is measured as its delay
+# from the search start and added to it. The start goes through one string,
+# since a vector expands to six digits, and a failed meas leaves the delay
+# at -1.
+proc model::edge_script {from to size level path} {
+    return [join [list \
+        "let tnext = [seconds $from]" \
+        "let count = 0" \
+        "while tnext < [seconds $to]" \
+        "  set start = \"\$&tnext\"" \
+        "  let delay = -1" \
+        "  meas tran delay trig at=\$start targ v(DIV) val=$level rise=1 td=\$start" \
+        "  if delay <= 0" \
+        "    break" \
+        "  end" \
+        "  let tdiv = \$start + delay" \
+        "  if count >= $size" \
+        "    break" \
+        "  end" \
+        "  print tdiv >> $path" \
+        "  let tnext = tdiv + 1e-10" \
+        "  let count = count + 1" \
+        "end"] \n]
+}
+
 # ----------------------------------------------------------------------------
 # Oscillator parameters
 # ----------------------------------------------------------------------------
@@ -284,21 +311,7 @@ proc model::run {params} {
     if {[dict exists $params edges]} {
         lassign [dict get $params edges] from to
         set size [expr {int(($to - $from) * 4.0 / $period) + 20}]
-        set script [join [list \
-            "let tnext = [seconds $from]" \
-            "let count = 0" \
-            "while tnext < [seconds $to]" \
-            "  meas tran tdiv when v(DIV)=$half rise=1 td=\$&tnext" \
-            "  if tdiv <= tnext" \
-            "    break" \
-            "  end" \
-            "  if count >= $size" \
-            "    break" \
-            "  end" \
-            "  print tdiv >> $edges" \
-            "  let tnext = tdiv + 1e-10" \
-            "  let count = count + 1" \
-            "end"] \n]
+        set script [edge_script $from $to $size $half $edges]
         file delete $edges
     } else {
         set script "wrdata $edges v(DIV)"

@@ -189,6 +189,32 @@ check::fails "an error line among the edges" {model::listed [file join $check::c
 check::fails "edges out of order" {model::listed [file join $check::cases div_listed_order.txt]} "*out of order*"
 check::fails "a missing edge file" {model::listed [file join $check::cases none.txt]} "*no edge file*"
 
+# Edges found by the control lines of a long run, on a pulse whose rising
+# edges cross 0.35 V at 2.000006234500 us and every 4 ns after. Whole
+# picoseconds would miss them by 0.5 ps.
+set folder [file join $check::root build tests model]
+file delete -force $folder
+file mkdir $folder
+proc edge_run {from to} {
+    global folder
+    set path [file join $folder edges_[expr {int($from * 1e9)}].txt]
+    file delete $path
+    set out [open [file join $folder edges.sp] w]
+    puts $out [join [list "* DIV edges" \
+        "vdiv DIV 0 pulse(0 0.7 2.0000012345e-6 10p 10p 1.99n 4n)" "rdiv DIV 0 1k" \
+        ".control" "set numdgt=12" "tran 10p 2.03u 1.99u" \
+        [model::edge_script $from $to 20 0.35 $path] "rusage" "echo TERLOK_END" ".endc" ".end"] \n]
+    close $out
+    run::ngspice [file join $folder edges.sp]
+    return [model::listed $path]
+}
+set expected {}
+for {set k 0} {$k < 8} {incr k} {
+    lappend expected [expr {2.0000062345e-6 + $k * 4e-9}]
+}
+check::near "DIV edges of a long run, to the femtosecond" {edge_run 1.995e-6 2.025e-6} $expected 2e-15
+check::fails "DIV edges: a window with no edge" {edge_run 2.0295e-6 2.0299e-6} "*out of interval*"
+
 # Bits rd0 to rd3 of a trace: 0 until 2 ns, then 5 (0101), then 10 (1010)
 set saved [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : {}}]
 set ::env(SIGNOFF_VDD) 0.7
