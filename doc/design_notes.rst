@@ -765,6 +765,13 @@ The runs are the startup bench and scratch decks of the bias and regulator at tt
   V_REG at 0.277 V, because a low V_REG starves the chain and a low V_X holds V_REG low. Fed from VDD through a
   PMOS mirror it started at every −40 C case.
 
+* A second reference of threshold differences (an nmos_sram diode less an nmos_slvt follower, with a common-gate
+  loop device) was drawn in terlok_bias on a branch (commit f4eb918). The supply bench gave 112.41 mV of headroom
+  at ss_hot and 114.70 mV with every passive at 0.85, where the present reference gives 58.09 mV, but the supply
+  sensitivity rose to 0.123 %/% at ss_hot and 0.148 %/% with the passives at 0.85, against 0.039 %/% today and
+  the 0.2 %/% limit. The startup, vmid, vco, mismatch and closed-loop benches were not run on it, so it was not
+  taken into the design, and regulator_headroom stays open.
+
 2.2 terlok_pd and terlok_slf
 ----------------------------
 
@@ -1138,6 +1145,16 @@ The items below come from the loop bench with the spur in lock, through ``signof
 * The first scratch deck that fed the ring's VC from a buffered copy of C_C's node started that node at 0 V,
   which pulled VI 4.7 mV low and left the ring 0.29 % slow. The node is now started at VI's preset.
 
+* A second start of the transistor run (branch commit e7d7087, not taken) released it inside a precharge, with
+  the V_RST regulator, the detector's nodes and VP started from the settling run's node voltages at the same time
+  before S_R falls. V_RST then held within 0.009 mV at tt and 0.04 mV at ss_hot over the four lock cycles, against
+  1.5 mV before, but the offset still rose through them (497.54 to 498.19 ps at tt, 519.89 to 521.10 ps at
+  ss_hot), so the spread was 0.647 ps at tt and 1.202 ps at ss_hot, and the method gap at tt rose to 1.94 dB. The
+  probe places lock where VP equals VI before the share, while VC lies about 0.44 mV under VI there because of the
+  ring's coupling, so the transistor run's lock lies about 2.1 ps later than the probe gives at ss_hot (a scratch
+  run with every REF edge 2.5 ps later settled to a spread of 0.45 ps near 521.9 ps). A probe that finds the
+  offset where VI stops changing over a cycle is the next step. It is not built, and spur_run_in_lock stays open.
+
 2.9 terlok_ctrl and its benches
 -------------------------------
 
@@ -1283,6 +1300,15 @@ The items below come from the model bench with cold starts at N = 20, 24 and 26 
   transistors' integral share more capacitance than the model's. With that load in C_C (section 1.8) and the
   settled preset of section 1.5 but no offset probe it was 3.74 % at tt and 7.05 % at ss_hot (commit b675365),
   and with the probe 1.14, 6.37 and 3.67 % (commit 7c6caec, 58e7eb6 at ff_cold).
+
+* The cold starts' DIV edges came from meas, which keeps seven digits, so at 2 to 4.5 µs every edge was rounded
+  to a whole picosecond and the lock error read 0 ps at every N and corner. Each edge is now measured as its delay
+  from the search start and added to it (section 1.8). The first version of that change took the start from the
+  vector, which ngspice expands to six digits, and at tt the lock error read 9.705 ps and the settling time
+  3.38 µs at N = 20 from the rounding alone. The start now goes through one string for both the meas and the
+  sum, and a unit test finds the edges of a pulse to within 2 fs. With the finer edges the settling times at tt
+  moved from 2.538, 2.474 and 2.546 µs to 2.454, 2.446 and 2.474 µs at N = 24, 20 and 26 (model bench at commit
+  8e21569), and the lock error reads 0.000 ps, the model's own settled value.
 
 2.11 Corner crossings and the detector gain
 -------------------------------------------
