@@ -344,7 +344,7 @@ spur_run_in_lock                 ≤ 0.5 ps       0.411   1.488,      0.726,    
                                                         missed      missed
 model_agreement_margin           ≤ 15 %         1.87    6.32        3.62        loop, model against schematic
 lock_time_margin                 ≤ 2.7 µs       2.5145  2.5345      2.5225      model
-settle_time                      ≤ 3 µs         2.526   2.582       2.510       model
+settle_time                      ≤ 3 µs         2.474   2.510       2.502       model, CI run of 32e3d0c
 lkw_margin                       ≥ 100 ps       481.0   458.1       562.4       model, block fits
 lock_window_margin_mismatch      ≥ 100 ps at    373.4                           pdmismatch, schematic detector,
                                  tt                                             8 seeds
@@ -359,7 +359,8 @@ spur, since a drift of 0.5 ps over them leaks about −60 dBc into the spectrum 
 agree only on cycles in lock.
 
 The model's cold starts run from reset through the band search to lock at N = 20, 24 and 26. Its figures per N
-are listed below (model bench, run J, model with the controller co-simulated, tt / ss_hot / ff_cold). The lock
+are listed below (model bench, run J, model with the controller co-simulated, tt / ss_hot / ff_cold; the
+settling times from the two-core CI run of commit 32e3d0c, whose DIV edges are exact to the femtosecond). The lock
 time and the settling time of the rows above are the largest over N, and the LKW margin is the least. The margin
 is the end of LKW less the lock offset θ_0 + (V_RST − V_C)/K_PD with the band one step fast of the searched band,
 V_C taken from that band's curve, which covers a search that ends one band below the table's choice.
@@ -368,7 +369,7 @@ V_C taken from that band's curve, which covers a search that ends one band below
 Figure              N = 20                      N = 24                      N = 26
 ==================  ==========================  ==========================  ==========================
 lock_time_us_nN     2.5065 / 2.5065 / 2.5065    2.5065 / 2.5345 / 2.5065    2.5145 / 2.5265 / 2.5225
-settle_time_us_nN   2.454 / 2.486 / 2.446       2.518 / 2.582 / 2.510       2.526 / 2.494 / 2.510
+settle_time_us_nN   2.446 / 2.478 / 2.442       2.454 / 2.510 / 2.458       2.474 / 2.494 / 2.502
 cold_start_band_nN  5 / 10 / 0                  9 / 14 / 5                  11 / 15 / 7
 lkw_margin_ps_nN    901.4 / 842.5 / 954.3       481.0 / 458.1 / 670.6       508.8 / 581.6 / 562.4
 ==================  ==========================  ==========================  ==========================

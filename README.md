@@ -166,7 +166,7 @@ The project's own rows, from the same run, are listed below.
 | spread of the offset over the four cycles of power and spur (ps) | ≤ 0.5 | 0.411 | **1.488, missed** | **0.726, missed** | run J, loop bench's transistor run, schematic (pending list) |
 | model against transistors, 40 ps phase step (%) | ≤ 15 | 1.87 | 6.32 | 3.62 | run J, loop bench, model against the schematic transistor run |
 | cold start to lock flag, largest of N = 20, 24, 26 (µs) | ≤ 2.7 | 2.5145 | 2.5345 | 2.5225 | run J, model bench, model with the controller co-simulated |
-| cold start to phase settled within 1 ps over 8 cycles, largest of N (µs) | ≤ 3 | 2.526 | 2.582 | 2.510 | run J, model bench, model |
+| cold start to phase settled within 1 ps over 8 cycles, largest of N (µs) | ≤ 3 | 2.474 | 2.510 | 2.502 | two-core .ci/run of commit 32e3d0c, model bench, model (DIV edges to the femtosecond; run J read them to the picosecond) |
 | least margin of LKW's end over the lock offset, N = 20, 24, 26, band one step fast (ps) | ≥ 100 | 481.0 | 458.1 | 562.4 | run J, model bench, block fits |
 | the same at N = 26 and VC 0.25 V, worst of eight draws of the detector (ps) | ≥ 100 at tt | 373.4 | | | run J, pdmismatch bench, schematic detector |
 
