@@ -8,39 +8,56 @@ source [file join [file dirname [info script]] .. lib measure.tcl]
 namespace eval margin {}
 
 # ----------------------------------------------------------------------------
-# Netlist with one subcircuit drawn
+# Netlist with some subcircuits drawn
 # ----------------------------------------------------------------------------
 # Every device of the cells carries delvtrand = mismatch * agauss(...). The
-# named subcircuit's devices lose the mismatch factor, so they are drawn
+# named subcircuits' devices lose the mismatch factor, so they are drawn
 # while a deck's mismatch = 0 leaves every other cell undrawn. Returns the
 # text and the count of drawn devices.
-proc margin::drawn {text subckt} {
+proc margin::drawn {text subckts} {
+    if {[llength $subckts] == 0} {
+        error "no subcircuit to draw"
+    }
+    if {[llength [lsort -unique -nocase $subckts]] != [llength $subckts]} {
+        error "a subcircuit is named twice in \"$subckts\""
+    }
     set lines {}
     set inside 0
-    set found 0
-    set count 0
+    set found [dict create]
+    set counts [dict create]
+    foreach subckt $subckts {
+        dict set found [string tolower $subckt] 0
+        dict set counts [string tolower $subckt] 0
+    }
+    set current {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-            set inside [string equal -nocase $name $subckt]
+            set current [string tolower $name]
+            set inside [dict exists $found $current]
             if {$inside} {
-                incr found
+                dict incr found $current
             }
         } elseif {[regexp -nocase {^\s*\.ends} $line]} {
             set inside 0
         } elseif {$inside && [regexp -nocase {^\s*N} $line]} {
             set changed [regsub -all {\{mismatch\*agauss\(} $line "\{agauss(" line]
             if {$changed != 1} {
-                error "device line of $subckt has $changed mismatch draws: [string range $line 0 60]"
+                error "device line of $current has $changed mismatch draws: [string range $line 0 60]"
             }
-            incr count
+            dict incr counts $current
         }
         lappend lines $line
     }
-    if {$found != 1} {
-        error "the netlist holds $found subcircuits named $subckt"
-    }
-    if {$count == 0} {
-        error "subcircuit $subckt has no device to draw"
+    set count 0
+    foreach subckt $subckts {
+        set key [string tolower $subckt]
+        if {[dict get $found $key] != 1} {
+            error "the netlist holds [dict get $found $key] subcircuits named $subckt"
+        }
+        if {[dict get $counts $key] == 0} {
+            error "subcircuit $subckt has no device to draw"
+        }
+        incr count [dict get $counts $key]
     }
     return [list [join $lines \n] $count]
 }

@@ -5,20 +5,27 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib fit.tcl]
 source [file join $here margin.tcl]
+source [file join $here .. loop core.tcl]
 
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
-# Only terlok_pd is drawn, with the seeds of the mismatch bench. The margin
-# is taken at N = 26, where LKW is shortest, and at the lowest fitted VC,
-# where the lock offset is largest. The end of LKW takes the 5 ps step of
-# the swctl bench, which gave it within 1 ps of the fit's 3 ps (916.4 and
-# 915.6 ps at tt on the six-cycle LKW).
+# The seeds are those of the mismatch bench. The detector is drawn first
+# alone, then with the bias and the filter, whose draws move IB_PD and V_RST.
+# The margin is taken at N = 26, where LKW is shortest, and at the lowest
+# fitted VC, where the lock offset is largest. The end of LKW takes the 5 ps
+# step of the swctl bench, which gave it within 1 ps of the fit's 3 ps
+# (916.4 and 915.6 ps at tt on the six-cycle LKW). The draw of least margin
+# then closes the loop for the settling run of the loop bench.
 
-set seeds    {1 2 3 4 5 6 7 8}
-set ratio    $design::ratioHigh
-set vcLock   $design::vcLow
-set lkwStep  5e-12
+set seeds     {1 2 3 4 5 6 7 8}
+set ratio     $design::ratioHigh
+set vcLock    $design::vcLow
+set lkwStep   5e-12
+set alone     {terlok_pd}
+set together  {terlok_bias terlok_pd terlok_slf}
+set cycles    40
+set lastCycles 8
 info default fit::pd delays delays
 
 set header  $::env(SIGNOFF_HEADER)
@@ -50,20 +57,24 @@ set vRst [dict get $levels v_rst]
 lassign [lkw_end $ratio $lkwStep] lkwEnd lkwCycles
 
 # ----------------------------------------------------------------------------
-# Drawn detector
+# Drawn netlists and seeded runs
 # ----------------------------------------------------------------------------
-set in [open $netlist]
-lassign [margin::drawn [read $in] terlok_pd] drawnText drawnCount
-close $in
-set drawnNetlist [file join [run::folder] pdmismatch_netlist.spice]
-set out [open $drawnNetlist w]
-puts -nonewline $out $drawnText
-close $out
+proc drawn_netlist {name cells} {
+    global netlist
+    set in [open $netlist]
+    lassign [margin::drawn [read $in] $cells] text count
+    close $in
+    set path [file join [run::folder] pdmismatch_${name}_netlist.spice]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return [list $path $count]
+}
 
 # The seed option must come ahead of the header's own, since ngspice keeps
-# the first one of a deck.
-proc detector {name seed} {
-    global header netlist drawnNetlist delays
+# the first one of a deck. The script runs in the caller's frame.
+proc seeded {name seed drawnNetlist script} {
+    global header netlist
     set path [file join [run::folder] ${name}_header.spice]
     set out [open $path w]
     puts $out ".option seed=$seed"
@@ -71,41 +82,102 @@ proc detector {name seed} {
     close $out
     set ::env(SIGNOFF_HEADER) $path
     set ::env(SIGNOFF_NETLIST) $drawnNetlist
-    catch {fit::pd $delays $name} result options
+    catch {uplevel 1 $script} result options
     set ::env(SIGNOFF_HEADER) $header
     set ::env(SIGNOFF_NETLIST) $netlist
     return -options $options $result
 }
 
+proc margin_row {fits lkwEnd vcLock} {
+    return [dict create kpd [dict get $fits kpd] theta0 [dict get $fits theta0] v_rst [dict get $fits v_rst] \
+        offset [design::lock_offset $fits $vcLock] margin [margin::lock $lkwEnd $fits $vcLock]]
+}
+
+# ----------------------------------------------------------------------------
+# Detector drawn alone
+# ----------------------------------------------------------------------------
+lassign [drawn_netlist alone $alone] aloneNetlist aloneCount
 set rows {}
 foreach seed $seeds {
     set name seed$seed
-    lassign [detector pdmismatch_$name $seed] kpd theta0
-    set fits [dict create kpd $kpd theta0 $theta0 v_rst $vRst]
-    set offset [design::lock_offset $fits $vcLock]
-    set row [dict create kpd $kpd theta0 $theta0 offset $offset margin [margin::lock $lkwEnd $fits $vcLock]]
+    lassign [seeded pdmismatch_$name $seed $aloneNetlist {fit::pd $delays pdmismatch_$name}] kpd theta0
+    set row [margin_row [dict create kpd $kpd theta0 $theta0 v_rst $vRst] $lkwEnd $vcLock]
     puts [format "%-8s  K_PD %.4f mV/ps  theta0 %6.1f ps  theta_SO %6.1f ps  margin %6.1f ps" $name \
-        [expr {$kpd * 1e-9}] [expr {$theta0 * 1e12}] [expr {$offset * 1e12}] \
+        [expr {$kpd * 1e-9}] [expr {$theta0 * 1e12}] [expr {[dict get $row offset] * 1e12}] \
         [expr {[dict get $row margin] * 1e12}]]
     run::figure kpd_mv_per_ps_$name [expr {$kpd * 1e-9}] %.4f
     run::figure theta0_ps_$name [expr {$theta0 * 1e12}] %.1f
     run::figure lkw_margin_ps_$name [expr {[dict get $row margin] * 1e12}] %.1f
     lappend rows $name $row
 }
-
-# ----------------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------------
 set kpds [lmap {name row} $rows {dict get $row kpd}]
 set thetas [lmap {name row} $rows {dict get $row theta0}]
 lassign [margin::least $rows margin] worstSeed worstMargin
 puts [format "drawn devices %d  V_RST %.4f V  LKW end at N = %d: %.3f cycles, %.1f ps  least margin at %s" \
-    $drawnCount $vRst $ratio $lkwCycles [expr {$lkwEnd * 1e12}] $worstSeed]
-
+    $aloneCount $vRst $ratio $lkwCycles [expr {$lkwEnd * 1e12}] $worstSeed]
 run::figure lkw_end_ps [expr {$lkwEnd * 1e12}] %.1f
 run::figure kpd_min_mv_per_ps [expr {[tcl::mathfunc::min {*}$kpds] * 1e-9}] %.4f
 run::figure kpd_max_mv_per_ps [expr {[tcl::mathfunc::max {*}$kpds] * 1e-9}] %.4f
 run::figure theta0_min_ps [expr {[tcl::mathfunc::min {*}$thetas] * 1e12}] %.1f
 run::figure theta0_max_ps [expr {[tcl::mathfunc::max {*}$thetas] * 1e12}] %.1f
 run::figure lkw_margin_min_ps [expr {$worstMargin * 1e12}] %.1f
+
+# ----------------------------------------------------------------------------
+# Bias, detector and filter drawn together
+# ----------------------------------------------------------------------------
+# Each draw settles its own bias from EN for V_RST, and the detector fit
+# carries the drawn IB_PD.
+lassign [drawn_netlist together $together] togetherNetlist togetherCount
+set rows {}
+foreach seed $seeds {
+    set name together_seed$seed
+    set fits [seeded pdmismatch_$name $seed $togetherNetlist {
+        lassign [fit::bias] drawnLevels
+        lassign [fit::pd $delays pdmismatch_$name] kpd theta0
+        dict create kpd $kpd theta0 $theta0 v_rst [dict get $drawnLevels v_rst] v_mid [dict get $drawnLevels v_mid]
+    }]
+    set row [margin_row $fits $lkwEnd $vcLock]
+    dict set row seed $seed
+    puts [format "%-15s  K_PD %.4f mV/ps  theta0 %6.1f ps  V_RST %.4f V  V_MID %.4f V  theta_SO %6.1f ps  margin %6.1f ps" \
+        $name [expr {[dict get $fits kpd] * 1e-9}] [expr {[dict get $fits theta0] * 1e12}] [dict get $fits v_rst] \
+        [dict get $fits v_mid] [expr {[dict get $row offset] * 1e12}] [expr {[dict get $row margin] * 1e12}]]
+    run::figure kpd_mv_per_ps_$name [expr {[dict get $fits kpd] * 1e-9}] %.4f
+    run::figure v_rst_v_$name [dict get $fits v_rst] %.4f
+    run::figure lkw_margin_ps_$name [expr {[dict get $row margin] * 1e12}] %.1f
+    lappend rows $name $row
+}
+set kpds [lmap {name row} $rows {dict get $row kpd}]
+lassign [margin::least $rows margin] worstName worstMargin
+set worstSeed [dict get [dict get $rows $worstName] seed]
+puts [format "drawn devices %d (%s)  least margin at seed %d" $togetherCount [join $together ", "] $worstSeed]
+run::figure together_kpd_min_mv_per_ps [expr {[tcl::mathfunc::min {*}$kpds] * 1e-9}] %.4f
+run::figure together_kpd_max_mv_per_ps [expr {[tcl::mathfunc::max {*}$kpds] * 1e-9}] %.4f
+run::figure together_lkw_margin_min_ps [expr {$worstMargin * 1e12}] %.1f
+
+# ----------------------------------------------------------------------------
+# Closed loop with the draw of least margin
+# ----------------------------------------------------------------------------
+# The loop bench's settling run at N = 24: detector, filter and bias on
+# transistors with the draw, the oscillator and dividers in the phase domain
+# from fits of the same draw, REF placed 40 ps off the fitted lock offset.
+set core::log [open [file join [run::folder] pdmismatch_loop_runs.txt] w]
+set loop [seeded pdmismatch_loop $worstSeed $togetherNetlist {
+    set fits [fit::all 1]
+    set start [core::start $fits]
+    lassign [core::settling settling $start $fits $cycles] offsets
+    list $fits $offsets
+}]
+close $core::log
+lassign $loop fits offsets
+if {[llength $offsets] < $cycles} {
+    error "the settling run compared [llength $offsets] reference cycles, not $cycles"
+}
+set final [lindex $offsets end]
+set lkwEndLoop [expr {[dict get $fits lkw_end] / [design::vco_frequency]}]
+puts "# loop_*: settling run of $cycles cycles at N = $design::ratio with the draw of seed $worstSeed"
+run::figure loop_seed $worstSeed %d
+run::figure loop_initial_error_ps [expr {abs([lindex $offsets 0] - $final) * 1e12}] %.2f
+run::figure loop_lock_error_ps [expr {[measure::spread [lrange $offsets end-[expr {$lastCycles - 1}] end]] * 1e12}] %.3f
+run::figure loop_lock_offset_ps [expr {$final * 1e12}] %.2f
+run::figure loop_lkw_margin_ps [expr {($lkwEndLoop - $final) * 1e12}] %.2f
 run::finish

@@ -28,6 +28,22 @@ check::fails "a subcircuit given twice" {margin::drawn "$cells\n$cells" terlok_p
 check::fails "a detector with no device" {margin::drawn ".subckt terlok_pd A B\n.ends" terlok_pd} "*no device*"
 
 # ----------------------------------------------------------------------------
+# Bias, detector and filter drawn together
+# ----------------------------------------------------------------------------
+lassign [margin::drawn $cells {terlok_bias terlok_pd terlok_slf}] togetherText togetherCount
+check::equal "every device of the three cells drawn" {set togetherCount} 5
+check::equal "no mismatch factor left anywhere" {regexp -all {mismatch\*} $togetherText} 0
+lassign [margin::drawn $cells {terlok_bias terlok_pd}] pairText pairCount
+check::equal "bias and detector drawn, filter kept" {list $pairCount [regexp -all {mismatch\*agauss} $pairText]} {4 1}
+check::true "the filter line keeps its factor" {
+    [string first "NSW VP VDD VC VSS nmos_lvt nfin=4 l=20n delvtrand=\{mismatch*agauss(0,vt_sigma,1)\}" $pairText] >= 0
+}
+check::equal "cell names match whatever their case" {lindex [margin::drawn $cells {TERLOK_BIAS terlok_pd}] 1} 4
+check::fails "one of two cells missing" {margin::drawn $cells {terlok_bias terlok_nopd}} "*0 subcircuits named terlok_nopd*"
+check::fails "a cell named twice" {margin::drawn $cells {terlok_pd terlok_bias terlok_pd}} "*named twice*"
+check::fails "no cell named" {margin::drawn $cells {}} "*no subcircuit*"
+
+# ----------------------------------------------------------------------------
 # Lock margin
 # ----------------------------------------------------------------------------
 # theta_SO = -10 ps + (0.60 - 0.25) V / 0.5 mV/ps = 690 ps, so an LKW that
