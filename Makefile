@@ -11,7 +11,7 @@ JOBS     ?= $(shell nproc)
 XSCHEM   := xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile design/xschemrc
 
 .PHONY: all lock build netlists osdi cosim test unit logic reset logic-lint \
-        flow flow-plot crossings lock-full wire-report area clean
+        flow flow-plot crossings lock-full mismatch-draws wire-report area clean
 
 all: lock
 
@@ -100,6 +100,11 @@ crossings: build
 # about 40 minutes of CPU a case, into doc/lock_full.rst
 lock-full: build
 	tclsh bench/loop/lock_full.tcl
+
+# A hundred draws of bias, detector and filter at tt and at ss with -40 C,
+# block fits only, about two minutes of CPU a draw, into doc/mismatch_draws.rst
+mismatch-draws: build
+	tclsh bench/pd/draws.tcl -jobs $(JOBS)
 
 # vco, loop and supply benches at the three corners with the wire loads at
 # one and two times, into doc/wire_report.rst

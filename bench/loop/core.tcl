@@ -22,6 +22,8 @@ namespace eval core {
     variable refEdge       20e-12
     variable step          3e-12
     variable phaseStep     5e-12
+    variable secantSpan    1e-3
+    variable freeNodes     {xbias.spd xbias.yp xbias.spa xbias.yb}
     variable vectors       {ref div clk_out ivdd vp vc vi sp vring sr vrst}
     variable phaseVectors  {ref div vc vi vp vrst}
     variable log           {}
@@ -101,6 +103,25 @@ proc core::secant {first second target} {
         error "the measured frequency does not rise with VC between $v1 and $v2 V"
     }
     return [expr {$v2 - log($f2 / $target) / $slope}]
+}
+
+# VC for the target from two settled points, by the secant while they lie
+# at least span apart and by the fitted gain (d ln f / dVC) from the second
+# point when they lie closer. The settled frequency wanders by about 0.005 %
+# from run to run, so a secant over a fraction of a millivolt is noise.
+proc core::correct {first second target gain span} {
+    lassign $first v1
+    lassign $second v2 f2
+    if {![string is double -strict $gain] || $gain <= 0} {
+        error "the fitted gain must be positive, not \"$gain\""
+    }
+    if {[string is double -strict $v1] && [string is double -strict $v2] && abs($v2 - $v1) < $span} {
+        if {![string is double -strict $f2] || $f2 <= 0 || ![string is double -strict $target] || $target <= 0} {
+            error "a measured point or the target is not a positive frequency: \"$second\", \"$target\""
+        }
+        return [expr {$v2 - log($f2 / $target) / $gain}]
+    }
+    return [secant $first $second $target]
 }
 
 # ----------------------------------------------------------------------------
@@ -292,6 +313,7 @@ proc core::waves {path vectors} {
 # the bias alone, used where the oscillator is in the phase domain.
 proc core::settle {band vc fits stop} {
     variable step
+    variable freeNodes
     set folder [::run::folder]
     set vdd $::env(SIGNOFF_VDD)
 
@@ -342,11 +364,17 @@ proc core::settle {band vc fits stop} {
         $band $vc [expr {$stop * 1e9}] [expr {$::run::cpu - $before}] \
         [lindex [dict get $waves vring] end] [expr {$f / 1e9}]]
 
+    # The output stacks of IB_PD and IB_OTA follow their loads, and the settled
+    # run's stand-in for the detector's mirror is not the detector, so they are
+    # left to each run's operating point. Held there, they set the output
+    # current through the degeneration resistors, and the detector's filtered
+    # sink gate then drifted by 1 mV over the first 200 ns.
     set core {}
     set bias {}
     set in [open [file join $folder settle.ic]]
     while {[gets $in line] >= 0} {
-        if {[regexp {^\.ic v\(((?:xvco|xbias)\.[^)]+|ck|v_reg|v_mid|ib_ota)\) = (\S+)$} $line -> node value]} {
+        if {[regexp {^\.ic v\(((?:xvco|xbias)\.[^)]+|ck|v_reg|v_mid|ib_ota)\) = (\S+)$} $line -> node value] &&
+                $node ni $freeNodes} {
             lappend core ".ic v(xcore.$node)=$value"
             if {![string match xvco.* $node] && $node ne "ck"} {
                 lappend bias ".ic v($node)=$value"
@@ -468,6 +496,7 @@ proc core::trajectory {name waves stop} {
 proc core::start {fits} {
     variable settleStop
     variable chainStop
+    variable secantSpan
     foreach key {f_table v_mid v_rst vring div_latency} {
         if {![dict exists $fits $key]} {
             error "the fits lack $key"
@@ -490,7 +519,7 @@ proc core::start {fits} {
     set first [settle $band $fitted $fits $settleStop]
     set second [design::control_for [refit $points $fitted $first] $target]
     set atSecond [settle $band $second $fits $chainStop]
-    set vc [secant [list $fitted $first] [list $second $atSecond] $target]
+    set vc [correct [list $fitted $first] [list $second $atSecond] $target $gain $secantSpan]
     set f [settle $band $vc $fits $chainStop]
     set lock [design::lock_offset $fits $vc]
     note [format "preset     %.5f GHz at the fitted VC, %.5f GHz at VC %.5f V (%+.3f %%), lock offset %.2f ps" \

@@ -74,6 +74,27 @@ proc margin::lock {lkwEnd fits vc} {
     return [expr {$lkwEnd - [design::lock_offset $fits $vc]}]
 }
 
+# Lock point of a draw: the band that the search ends on at the fitted V_MID,
+# the VC where it reaches the target, the lock offset there and its margins
+# to the end of LKW and to the start of S_P, both after the DIV rise
+proc margin::searched {fits target lkwEnd spStart} {
+    foreach key {f_table v_mid} {
+        if {![dict exists $fits $key]} {
+            error "the fits lack $key"
+        }
+    }
+    foreach {what value} [list "the end of LKW" $lkwEnd "the start of S_P" $spStart] {
+        if {![string is double -strict $value] || !($value > 0)} {
+            error "$what is not a positive time: \"$value\""
+        }
+    }
+    set table [dict get $fits f_table]
+    set band [design::searched_band $table [dict get $fits v_mid] $target]
+    set vc [design::control_for [dict get $table $band] $target]
+    set offset [design::lock_offset $fits $vc]
+    return [dict create band $band vc $vc offset $offset lkw [expr {$lkwEnd - $offset}] sp [expr {$spStart - $offset}]]
+}
+
 # End of LKW after the first DIV rise that follows a release time, from the
 # traces of DIV and LKW at one level
 proc margin::lkw_end {times div lkw release level} {

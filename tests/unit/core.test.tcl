@@ -135,3 +135,15 @@ check::fails "secant: falling frequency" {core::secant {0.36 6e9} {0.37 5.9e9} 6
 check::fails "secant: one control voltage" {core::secant {0.36 6e9} {0.36 6.1e9} 6e9}
 check::fails "secant: garbled point" {core::secant {0.36 x} {0.37 6.1e9} 6e9}
 check::fails "secant: no frequency" {core::secant {0.36 0} {0.37 6.1e9} 6e9}
+
+# Two points 0.07 mV apart whose frequencies fell by 0.002 % run to run: the
+# fitted gain of 0.8 /V from the second point gives 0.36 + 0.0005 / 0.8.
+set near [list 0.36007 [expr {6e9 * exp(0.0005)}]]
+set close [list 0.36 [expr {6e9 * exp(0.00052)}]]
+check::near "close points take the fitted gain" {core::correct $close $near 6e9 0.8 1e-3} [expr {0.36007 - 0.0005 / 0.8}] 1e-9
+check::near "close points in either order" {core::correct $near $close 6e9 0.8 1e-3} [expr {0.36 - 0.00052 / 0.8}] 1e-9
+check::near "twice the gain halves the move" {core::correct $close $near 6e9 1.6 1e-3} [expr {0.36007 - 0.0005 / 1.6}] 1e-9
+check::near "points a span apart take the secant" {core::correct $slow $fast 6e9 2.0 1e-3} 0.364 1e-9
+check::fails "close points: garbled frequency" {core::correct {0.36 6e9} {0.36005 x} 6e9 0.8 1e-3} "*not a positive frequency*"
+check::fails "close points: no gain" {core::correct $close $near 6e9 0 1e-3} "*gain must be positive*"
+check::fails "close points: garbled gain" {core::correct $close $near 6e9 x 1e-3} "*gain must be positive*"

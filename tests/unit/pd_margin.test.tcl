@@ -59,6 +59,37 @@ check::fails "a garbled end of LKW" {margin::lock 900x $fits 0.25} "*not a posit
 check::fails "a zero end of LKW" {margin::lock 0 $fits 0.25} "*not a positive time*"
 
 # ----------------------------------------------------------------------------
+# Lock point of a draw
+# ----------------------------------------------------------------------------
+# Bands 5 % apart from 5 GHz at band 0 with G_c = 0.8 /V about 0.36 V. At
+# V_MID = 0.36 V band 4 is the slowest to reach 6 GHz, at VC = 0.36 +
+# ln(6 / 6.0775) / 0.8 = 0.343951 V, so the offset is -10 ps + 0.256049 V /
+# 0.5 mV/ps = 502.10 ps. A V_MID of 0.30 V takes band 5 at 0.282963 V and
+# 624.07 ps.
+set table {}
+for {set band 0} {$band < 16} {incr band} {
+    dict set table $band [lmap vc [design::controls] {list $vc [expr {5e9 * 1.05 ** $band * exp(0.8 * ($vc - 0.36))}]}]
+}
+set drawFits [dict create kpd 0.5e9 theta0 -10e-12 v_rst 0.60 v_mid 0.36 f_table $table]
+set point [margin::searched $drawFits 6e9 1168e-12 1338e-12]
+check::equal "band searched at V_MID" {dict get $point band} 4
+check::near "VC where that band reaches the target" {dict get $point vc} 0.343951 1e-6
+check::near "lock offset there" {dict get $point offset} 502.10e-12 0.02e-12
+check::near "margins to the end of LKW and to S_P" {list [dict get $point lkw] [dict get $point sp]} \
+    {665.90e-12 835.90e-12} 0.02e-12
+set point [margin::searched [dict replace $drawFits v_mid 0.30] 6e9 1168e-12 1338e-12]
+check::equal "a low V_MID takes a faster band" {dict get $point band} 5
+check::near "and locks lower on it" {dict get $point vc} 0.282963 1e-6
+check::near "so later after DIV" {dict get $point offset} 624.07e-12 0.02e-12
+check::near "twice the gain halves the move from theta_0" {
+    dict get [margin::searched [dict replace $drawFits kpd 1e9] 6e9 1168e-12 1338e-12] offset
+} 246.04e-12 0.02e-12
+check::fails "no band table" {margin::searched [dict remove $drawFits f_table] 6e9 1168e-12 1338e-12} "*lack f_table*"
+check::fails "no V_MID" {margin::searched [dict remove $drawFits v_mid] 6e9 1168e-12 1338e-12} "*lack v_mid*"
+check::fails "a garbled end of LKW" {margin::searched $drawFits 6e9 x 1338e-12} "*LKW is not a positive time*"
+check::fails "no start of S_P" {margin::searched $drawFits 6e9 1168e-12 0} "*S_P is not a positive time*"
+
+# ----------------------------------------------------------------------------
 # Least over the seeds
 # ----------------------------------------------------------------------------
 set rows [list seed1 [dict create margin 250e-12] seed2 [dict create margin 180e-12] \
