@@ -208,8 +208,10 @@ LKW ends 669, 650 and 770 ps after that point.
 
 In lock the monitor counts DIV cycles over back-to-back windows of 1,024 REF cycles. A reading more than two
 counts from 1,024, or four consecutive REF edges outside LKW, raises lol and clears lock. The controller then
-searches again if CONTROL.relock is set, and otherwise it tries to reacquire lock in the same band. lol stays high
-until a 1 is written to STATUS bit 1.
+searches again if CONTROL.relock is set, and otherwise it tries to reacquire lock in the same band. The band is
+searched only at start-up and is not followed afterwards. A later change of die temperature can take N × f_REF
+out of the band, and the loop then loses lock and, with CONTROL.relock set, searches again, so the output is
+unlocked for about the 2.5 µs of a cold start. lol stays high until a 1 is written to STATUS bit 1.
 
 6 Results
 =========

@@ -51,7 +51,8 @@ searches the sixteen bands by a binary search that counts DIV cycles over 128 RE
 the slowest band that counts at least 128. The loop closes with the divider released on the falling REF edge, and
 lock is declared after 48 consecutive REF edges inside LKW. In lock the monitor counts DIV cycles over
 back-to-back windows of 1,024 REF cycles and raises lol when a reading is more than 2 from 1,024 or when four
-consecutive REF edges fall outside LKW. Its ports are listed below.
+consecutive REF edges fall outside LKW. The band is not followed after the search, so a later change of
+temperature can end in a loss of lock and a new search. Its ports are listed below.
 
 | port | dir | function |
 |---|---|---|
