@@ -138,7 +138,8 @@ Output frequency                5.0 to 6.5 GHz, 6.0 GHz at N = 24
 Output load                     20 fF
 Wire load                       0.15 fF on every local net (cwire), doubled in section 7
 Resistor and capacitor spread   ±15 % over corners (rscale, cscale), ideal elements
-Threshold mismatch              20 mV per device (vt_sigma), eight fixed seeds at tt
+Threshold mismatch              20 mV per device (vt_sigma), eight fixed seeds at tt, and a hundred draws
+                                of bias, detector and filter at tt and at ss with −40 C (block fits)
 ==============================  ========================================================================
 
 The reference's own phase noise is not part of the IP and is left out of the jitter estimate.
@@ -150,7 +151,7 @@ The reference's own phase noise is not part of the IP and is left out of the jit
 ----------------------------
 
 After rst_n rises the controller raises EN and waits 32 REF cycles (128 ns) for the bias and the regulators.
-VRING settles within 1 % in 19.2, 30.7 and 16.2 ns at tt, ss_hot and ff_cold (startup bench, run J, schematic).
+VRING settles within 1 % in 14.5, 30.9 and 9.5 ns at tt, ss_hot and ff_cold (startup bench, run K, schematic).
 During the search HOLD ties VC and VI to V_MID (0.36 V) and the loop is open.
 
 The search counts DIV cycles over a 128-cycle REF window at four trial bands, and each trial band settles for six
@@ -187,9 +188,9 @@ consecutive REF edges inside LKW. A lock not reached within 256 REF cycles resta
 timeout raises cal_fail.
 
 LKW runs from the end of TCE to the seventh VCO cycle counted by the switch timing, so it lasts 1.02 to 1.37 ns
-over N = 20 to 26 (swctl bench, run J, schematic), below the 1.88 ns that 48 hits allow against a 1 % slip. S_P
+over N = 20 to 26 (swctl bench, run K, schematic), below the 1.88 ns that 48 hits allow against a 1 % slip. S_P
 starts one VCO cycle after the end of LKW, so a REF edge near that end still closes the detector's window before
-S_P. The end of LKW after DIV, lkw_start plus lkw, is listed below (swctl bench, run J, schematic).
+S_P. The end of LKW after DIV, lkw_start plus lkw, is listed below (swctl bench, run K, schematic).
 
 =====  =======  ==================================  ====================
 N      f (GHz)  End of LKW (ps), tt / ss_hot /      VCO cycles
@@ -200,8 +201,8 @@ N      f (GHz)  End of LKW (ps), tt / ss_hot /      VCO cycles
 26     6.5      1078.3 / 1085.2 / 1075.0            6.99 to 7.05
 =====  =======  ==================================  ====================
 
-In lock DIV leads REF by 500, 525 and 396 ps at tt, ss_hot and ff_cold (loop bench, run J, settling run), and
-LKW ends 669, 650 and 770 ps after that point.
+In lock DIV leads REF by 407.5, 417.3 and 401.3 ps at tt, ss_hot and ff_cold (loop bench, run K, settling run),
+and LKW ends 761.3, 757.5 and 764.9 ps after that point.
 
 5.3 Monitor and loss of lock
 ----------------------------
@@ -219,11 +220,10 @@ unlocked for about the 2.5 µs of a cold start. lol stays high until a 1 is writ
 6.1 Runs
 --------
 
-Unless a figure names another run, it comes from sign-off run J, the whole ``.ci/run`` of commit a327550 on a
-clean clone, pinned to two cores with ``taskset -c 0,1``. Every figure of its bench logs equals that of run I, the
-same sign-off on eight cores in the working tree at commit 343c41b, which differs only in the pending list and the
-design notes. Run J ended SIGNOFF OPEN. Every row of the specification passed and every planted fault was caught,
-and the three project rows that were missed stand on the pending list with their figures (section 6.5). Only
+Unless a figure names another run, it comes from sign-off run K, the whole ``.ci/run`` of commit cdfffb3 on a
+clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while ``make mismatch-draws`` used six
+other cores. Run K ended SIGNOFF OPEN. Every row of the specification passed and every planted fault was caught,
+and the four project rows that were missed stand on the pending list with their figures (section 6.5). Only
 SIGNOFF PASS is a sign-off. Three kinds of source are named in the tables below. A schematic figure is a
 transistor simulation of the cell netlists with wire loads. A model figure comes from the behavioural loop in
 ngspice, fitted at its corner to block simulations of the same run, with the controller co-simulated through
@@ -247,26 +247,26 @@ at that corner, and a blank cell means that the row is not run there.
 =====================  ===================  ============  =======  ========  =================================
 Row                    Limit                tt            ss_hot   ff_cold   Run and source
 =====================  ===================  ============  =======  ========  =================================
-range_low              ≤ 5.0 GHz            3.82          3.06     4.65      vco, schematic
-range_high             ≥ 6.5 GHz            9.14          7.26     11.39     vco, schematic
-band_overlap           ≥ 2 %                10.71         10.16    10.65     vco, schematic
-band_overlap_mismatch  ≥ 2 % at tt          9.15                             mismatch, schematic, 8 seeds
-range_low_mismatch     ≤ 5.0 GHz at tt      3.97                             mismatch, schematic, 8 seeds
-range_high_mismatch    ≥ 6.5 GHz at tt      8.75                             mismatch, schematic, 8 seeds
-supply_sensitivity     ≤ 0.2 %/% at ss_hot                0.0391             supply, schematic
-lock_start             ≥ 30 ps              46.13         60.63    45.48     loop settling run, schematic and model
-lock_tt                ≤ 1 ps at tt         0.027         (0.595)  (0.088)   loop settling run, schematic and model
-lock                   ≤ 1 ps               0.027         0.595    0.088     loop settling run, schematic and model
-power                  ≤ 20 mW at tt        1.004         (0.963)  (1.136)   loop transistor run, schematic
-reference_spur         ≤ −35 dBc at ss_hot  (−52.3)       −52.4    (−53.4)   loop transistor run, schematic
-model_agreement        ≤ 20 %               1.87          6.32     3.62      loop, model against schematic
-loop_bandwidth         ≤ 25 MHz             20.78         19.36    22.34     model
-lock_time              ≤ 3 µs               2.5145        2.5345   2.5225    model
+range_low              ≤ 5.0 GHz            3.83          3.08     4.66      vco, schematic
+range_high             ≥ 6.5 GHz            9.15          7.30     11.41     vco, schematic
+band_overlap           ≥ 2 %                10.81         10.05    10.61     vco, schematic
+band_overlap_mismatch  ≥ 2 % at tt          8.54                             mismatch, schematic, 8 seeds
+range_low_mismatch     ≤ 5.0 GHz at tt      4.17                             mismatch, schematic, 8 seeds
+range_high_mismatch    ≥ 6.5 GHz at tt      8.24                             mismatch, schematic, 8 seeds
+supply_sensitivity     ≤ 0.2 %/% at ss_hot                0.0265             supply, schematic
+lock_start             ≥ 30 ps              42.41         50.56    42.77     loop settling run, schematic and model
+lock_tt                ≤ 1 ps at tt         0.179         (0.172)  (0.245)   loop settling run, schematic and model
+lock                   ≤ 1 ps               0.179         0.172    0.245     loop settling run, schematic and model
+power                  ≤ 20 mW at tt        1.013         (0.963)  (1.139)   loop transistor run, schematic
+reference_spur         ≤ −35 dBc at ss_hot  (−53.8)       −51.2    (−56.0)   loop transistor run, schematic
+model_agreement        ≤ 20 %               1.95          1.65     3.49      loop, model against schematic
+loop_bandwidth         ≤ 25 MHz             20.78         19.08    22.33     model
+lock_time              ≤ 3 µs               2.5185        2.5305   2.5265    model
 monitor_count          ≤ 1 count            0             0        0         model
 monitor_quiet          0 flags              0             0        0         model
 loss_of_lock           ≤ 2 windows          1             1        1         model
-jitter                 ≤ 4 ps at tt         2.20          (2.99)   (1.83)    model, estimate
-jitter_stretch         ≤ 3 ps at tt         2.20          (2.99)   (1.83)    model, estimate (stretch)
+jitter                 ≤ 4 ps at tt         2.16          (2.58)   (1.78)    model, estimate
+jitter_stretch         ≤ 3 ps at tt         2.16          (2.58)   (1.78)    model, estimate (stretch)
 logic_bench            0 checks             0                                logic, Verilator, RTL
 logic_cases            ≥ 10 cases           23                               logic, Verilator, RTL
 logic_reset            0 outputs            0                                reset, Icarus, RTL
@@ -276,8 +276,8 @@ logic_route            0 violations         0                                flo
 =====================  ===================  ============  =======  ========  =================================
 
 The loop bandwidth and the lock time are the largest over N = 20, 24 and 26, and the lock time runs from reset
-through the band search to the lock flag. The bandwidth over N is 20.26 to 20.78 MHz at tt, 16.91 to 19.36 MHz at
-ss_hot and 21.67 to 22.34 MHz at ff_cold.
+through the band search to the lock flag. The bandwidth over N is 20.24 to 20.78 MHz at tt, 17.86 to 19.08 MHz at
+ss_hot and 21.50 to 22.33 MHz at ff_cold.
 
 The controller is placed and routed by the stock ORFS flow for ASAP7 at a placement density of 0.48 and timed
 with OpenRCX parasitics at the slow and fast corners, one corner to a timing session, with a 5 % derate. The
@@ -285,72 +285,74 @@ worst setup slack is 0.4296 ns at the slow corner (0.5968 ns at the fast one), a
 0.0233 ns at the fast corner (0.0635 ns at the slow one), with 2,294 cells in a core of 546.7 µm². REF is
 constrained at 4 ns and DIV at 1.75 ns, the period of the fastest band at ff_cold (11.4 GHz) divided by 20.
 
-The supply row is judged at ss_hot alone, and run J ran the supply bench at ss_hot only. Power and spur are taken
+The supply row is judged at ss_hot alone, and run K ran the supply bench at ss_hot only. Power and spur are taken
 over the four cycles in lock at the start of the transistor run. The spur is taken from the time error of the
 CLK_OUT edges, fitted by a quadratic edge grid together with the tones at one to three times f_REF, so that a slow
 drift of the offset is not read as a spur. A Fourier integral of CLK_OUT over the same cycles stands beside it
-(−52.9, −51.6 and −53.6 dBc at tt, ss_hot and ff_cold), within 0.27 to 0.78 dB of the edges. In run G the four
-cycles were still settling, with VC 1.5 to 4.7 mV below VI through each S_P window, and the spur read −44.9,
-−39.9 and −42.5 dBc. A breakdown of the ripple on VC in lock showed that the charge of the S_P and S_I switches
-on C_C is far too small to set the spur, so the filter is unchanged. At ss_hot and ff_cold the offset still
-spreads by 1.488 and 0.726 ps over the four cycles, against the project's 0.5 ps, because V_RST is still settling
-on its 100 pF there (section 6.5).
+(−53.4, −50.3 and −50.5 dBc at tt, ss_hot and ff_cold), 0.36 and 0.91 dB from the edges at tt and ss_hot and
+5.56 dB at ff_cold. A breakdown of the ripple on VC in lock showed that the charge of the S_P and S_I switches on
+C_C is far too small to set the spur, so the filter is unchanged. At ss_hot and ff_cold the offset spreads by
+1.859 and 0.974 ps over the four cycles, against the project's 0.5 ps, because the transistor run starts off its
+lock point, and the Fourier integral reads that drift as sidebands at ff_cold (section 6.5).
 
 The jitter is an estimate at N = 24, integrated from 10 kHz to 125 MHz. At tt it splits into VRING noise through
-the ring's supply gain (1.78 ps), the ring's own white noise (1.05 ps) and flicker (0.28 ps), and the detector
-(0.69 ps), added as root-sum-square. The stretch row's 3 ps is met at tt.
+the ring's supply gain (1.76 ps), the ring's own white noise (1.04 ps) and flicker (0.28 ps), and the detector
+(0.63 ps), added as root-sum-square. The stretch row's 3 ps is met at tt.
 
 The model takes each band's tuning curve as the cubic through four fitted points, because the ring's gain G_c is
 bell-shaped over the control range (0.37 and 0.47 /V at its ends and 0.95 /V in its middle, band 9 at tt). The
 model's C_C is the filter's 20 fF plus the ring's load on VC, which the oscillator fit measures from the charge of
-its VC source (6.22, 5.49 and 7.31 fF at tt, ss_hot and ff_cold). With that load the model's error on the phase
-step fell from 9.44, 10.99 and 14.52 % in run G to 1.87, 6.32 and 3.62 %, and its largest bandwidth rose from
-19.47, 18.44 and 20.44 MHz to 20.78, 19.36 and 22.34 MHz.
+its VC source (6.22, 5.48 and 7.31 fF at tt, ss_hot and ff_cold). Without that load the model's error on the phase
+step was 9.44, 10.99 and 14.52 % (run G).
 
 The mismatch bench draws a 20 mV threshold offset on every device of the bias, the regulator and the ring (and of
-the clock buffer and prescaler) for eight fixed seeds. The eight devices that empty the start-up timers while EN
-is low were added to the bias and the regulator, so every later device takes a different draw of the same seeds,
-and the worst figures moved from run G's 4.27 GHz, 8.57 GHz and 7.75 % to those above.
+the clock buffer and prescaler) for eight fixed seeds. The bias core's unit arrays add 36 devices to terlok_bias,
+so every later device takes a different draw of the same seeds than in earlier runs.
 
 6.3 Project rows
 ----------------
 
 The project adds the rows below, which guard the design's own assumptions or hold a specification row with
-margin. Every row is met in run J except three, which are marked missed and stand on the pending list with their
+margin. Every row is met in run K except four, which are marked missed and stand on the pending list with their
 figures (section 6.5).
 
-===============================  =============  ======  ==========  ==========  ===============================
-Row                              Limit          tt      ss_hot      ff_cold     Run and source
-===============================  =============  ======  ==========  ==========  ===============================
-core_operating_point             1              1       1           1           coreop, schematic
-detector_sign                    0 errors       0       0           0           pd, schematic
-precharge_clear_of_window        ≥ 5 ps         14.0    19.0        10.6        swctl, schematic
-precharge_width                  ≥ 500 ps       603.2   603.2       602.3       swctl, schematic
-lock_window_covers_offset        ≥ 650 ps       1033.8  1017.1      1044.4      swctl, schematic
-divider_recovery                 ≤ 12 cycles    11      11          11          divider, schematic
-divider_ratio                    1              1       1           1           divider, schematic
-divider_reset_state              1              1       1           1           divider, schematic
-startup_settle                   ≤ 64 ns        19.18   30.74       16.20       startup, schematic
-restart_ring_settle              ≤ 1 mV         0.044   0.147       0.009       startup, schematic
-regulator_headroom               ≥ 100 mV at            58.09,                  supply, schematic
-                                 ss_hot                 missed
-supply_sensitivity_low_passives  ≤ 0.2 %/% at           no figure,              supply, schematic
-                                 ss_hot                 missed
-hold_ring_quiet                  ≤ 1 mV         0.001   0.001       0.001       vmid, schematic
-hold_mid_settle                  ≤ 16 ns        1.40    7.44        2.72        vmid, schematic
-first_correction                 1              1       1           1           loop transistor run, schematic
-divider_count                    1              1       1           1           loop transistor run, schematic
-spur_in_lock                     ≤ −50 dBc      −52.3   −52.4       −53.4       loop transistor run, schematic
-spur_methods_agree               ≤ 2 dB         0.61    0.78        0.27        loop transistor run, schematic
-spur_run_in_lock                 ≤ 0.5 ps       0.411   1.488,      0.726,      loop transistor run, schematic
-                                                        missed      missed
-model_agreement_margin           ≤ 15 %         1.87    6.32        3.62        loop, model against schematic
-lock_time_margin                 ≤ 2.7 µs       2.5145  2.5345      2.5225      model
-settle_time                      ≤ 3 µs         2.474   2.510       2.502       model, CI run of 32e3d0c
-lkw_margin                       ≥ 100 ps       481.0   458.1       562.4       model, block fits
-lock_window_margin_mismatch      ≥ 100 ps at    373.4                           pdmismatch, schematic detector,
-                                 tt                                             8 seeds
-===============================  =============  ======  ==========  ==========  ===============================
+================================  =============  ======  ==========  ==========  ===============================
+Row                               Limit          tt      ss_hot      ff_cold     Run and source
+================================  =============  ======  ==========  ==========  ===============================
+core_operating_point              1              1       1           1           coreop, schematic
+detector_sign                     0 errors       0       0           0           pd, schematic
+precharge_clear_of_window         ≥ 5 ps         14.0    19.0        10.6        swctl, schematic
+precharge_width                   ≥ 500 ps       603.2   603.2       602.3       swctl, schematic
+lock_window_covers_offset         ≥ 650 ps       1033.8  1017.1      1044.4      swctl, schematic
+divider_recovery                  ≤ 12 cycles    11      11          11          divider, schematic
+divider_ratio                     1              1       1           1           divider, schematic
+divider_reset_state               1              1       1           1           divider, schematic
+startup_settle                    ≤ 64 ns        14.46   30.90       9.50        startup, schematic
+restart_ring_settle               ≤ 1 mV         0.033   0.335       0.017       startup, schematic
+regulator_headroom                ≥ 100 mV at            59.36,                  supply, schematic
+                                  ss_hot                 missed
+supply_sensitivity_low_passives   ≤ 0.2 %/% at           no figure,              supply, schematic
+                                  ss_hot                 missed
+hold_ring_quiet                   ≤ 1 mV         0.000   0.000       0.000       vmid, schematic
+hold_mid_settle                   ≤ 16 ns        1.38    7.51        2.61        vmid, schematic
+first_correction                  1              1       1           1           loop transistor run, schematic
+divider_count                     1              1       1           1           loop transistor run, schematic
+spur_in_lock                      ≤ −50 dBc      −53.8   −51.2       −56.0       loop transistor run, schematic
+spur_methods_agree                ≤ 2 dB         0.36    0.91        5.56,       loop transistor run, schematic
+                                                                     missed
+spur_run_in_lock                  ≤ 0.5 ps       0.357   1.859,      0.974,      loop transistor run, schematic
+                                                         missed      missed
+model_agreement_margin            ≤ 15 %         1.95    1.65        3.49        loop, model against schematic
+lock_time_margin                  ≤ 2.7 µs       2.5185  2.5305      2.5265      model
+settle_time                       ≤ 3 µs         2.474   2.498       2.506       model
+lkw_margin                        ≥ 100 ps       498.6   568.6       560.6       model, block fits
+lock_window_margin_mismatch       ≥ 100 ps at    453.2                           pdmismatch, schematic detector,
+                                  tt                                             8 seeds
+lock_window_margin_bias_mismatch  ≥ 100 ps at    342.5                           pdmismatch, schematic bias,
+                                  tt                                             detector and filter, 8 seeds
+lock_bias_mismatch                ≤ 1 ps at tt   0.289                           pdmismatch, settling run of the
+                                                                                 draw of least margin (seed 1)
+================================  =============  ======  ==========  ==========  ===============================
 
 The restart row holds VRING's 1 ns mean 50 ns after EN rises again from a 50 ns low against its level after the
 cold start. Both start-up timers are emptied while EN is low, so each filter bypass opens for its whole 70 ns
@@ -361,8 +363,7 @@ spur, since a drift of 0.5 ps over them leaks about −60 dBc into the spectrum 
 agree only on cycles in lock.
 
 The model's cold starts run from reset through the band search to lock at N = 20, 24 and 26. Its figures per N
-are listed below (model bench, run J, model with the controller co-simulated, tt / ss_hot / ff_cold; the
-settling times from the two-core CI run of commit 32e3d0c, whose DIV edges are exact to the femtosecond). The lock
+are listed below (model bench, run K, model with the controller co-simulated, tt / ss_hot / ff_cold). The lock
 time and the settling time of the rows above are the largest over N, and the LKW margin is the least. The margin
 is the end of LKW less the lock offset θ_0 + (V_RST − V_C)/K_PD with the band one step fast of the searched band,
 V_C taken from that band's curve, which covers a search that ends one band below the table's choice.
@@ -370,37 +371,54 @@ V_C taken from that band's curve, which covers a search that ends one band below
 ==================  ==========================  ==========================  ==========================
 Figure              N = 20                      N = 24                      N = 26
 ==================  ==========================  ==========================  ==========================
-lock_time_us_nN     2.5065 / 2.5065 / 2.5065    2.5065 / 2.5345 / 2.5065    2.5145 / 2.5265 / 2.5225
-settle_time_us_nN   2.446 / 2.478 / 2.442       2.454 / 2.510 / 2.458       2.474 / 2.494 / 2.502
-cold_start_band_nN  5 / 10 / 0                  9 / 14 / 5                  11 / 15 / 7
-lkw_margin_ps_nN    901.4 / 842.5 / 954.3       481.0 / 458.1 / 670.6       508.8 / 581.6 / 562.4
+lock_time_us_nN     2.5065 / 2.5065 / 2.5065    2.5065 / 2.5065 / 2.5065    2.5185 / 2.5305 / 2.5265
+settle_time_us_nN   2.450 / 2.486 / 2.446       2.458 / 2.466 / 2.482       2.474 / 2.498 / 2.506
+cold_start_band_nN  5 / 10 / 0                  9 / 13 / 5                  11 / 15 / 7
+lkw_margin_ps_nN    895.7 / 826.5 / 951.5       654.5 / 614.4 / 665.9       498.6 / 568.6 / 560.6
 ==================  ==========================  ==========================  ==========================
 
-Every lock comes within 2.54 µs, 6 % inside the project's 2.7 µs and 15 % inside the specification's 3 µs. At
-N = 20 and ff_cold the search ends on band 0 after its four windows, where the earlier search needed a fifth and
-put the lock flag at 3.04 µs. The least LKW margin lies at N = 24 at tt and ss_hot, where the band one step fast locks
-lowest on its curve. The model's DIV edges are kept to seven significant digits, whole picoseconds between 2 and
-4.5 µs, so the lock error of every cold start reads 0 ps and the settling tolerance of 1 ps is judged at that
-resolution.
+Every lock comes within 2.531 µs, 6 % inside the project's 2.7 µs and 16 % inside the specification's 3 µs. At
+N = 20 and ff_cold the search ends on band 0 after its four windows. The least LKW margin lies at N = 26, where
+LKW is shortest. The model's DIV edges are measured to the femtosecond.
 
 The pdmismatch bench draws the detector alone over the eight seeds of the mismatch bench at tt, with every other
 cell undrawn, and takes K_PD and θ_0 of each draw from the detector fit. Its margin is the end of LKW at N = 26
 (1078.1 ps after DIV) less the lock offset at the lowest fitted V_C (0.25 V), which bounds every band one step
-fast at tt. The draws are listed below (pdmismatch bench, run J, schematic detector). K_PD spreads from −14.7 to
-+14.9 % of the undrawn 0.5835 mV/ps of the pd bench at tt, and θ_0 from −10.3 to −5.2 ps.
+fast at tt. The bench then draws the bias, the detector and the filter together over the same seeds, with V_RST
+from each draw's own bias run, and closes the loop on the draw of least margin in the loop bench's settling run at
+N = 24. The draws are listed below (pdmismatch bench, run K, schematic). Drawn alone, the detector's K_PD spreads
+from −3.6 to +16.3 % of the undrawn 0.5829 mV/ps of the fits at tt, and drawn with the bias and filter from
+−10.9 to +34.7 %.
 
-=====  =============  ==========  ===========
-Seed   K_PD (mV/ps)   θ_0 (ps)    Margin (ps)
-=====  =============  ==========  ===========
-1      0.5339         −6.4        421.6
-2      0.6530         −10.3       546.4
-3      0.6186         −5.2        511.2
-4      0.4980         −5.9        373.4
-5      0.6706         −9.6        560.0
-6      0.5397         −7.3        429.7
-7      0.6276         −8.7        522.9
-8      0.5375         −7.4        427.1
-=====  =============  ==========  ===========
+====  ==========  ============  ==============  =============  ===============
+Seed  K_PD alone  Margin alone  V_RST together  K_PD together  Margin together
+      (mV/ps)     (ps)          (V)             (mV/ps)        (ps)
+====  ==========  ============  ==============  =============  ===============
+1     0.5955      489.4         0.6351          0.5196         342.5
+2     0.6212      512.2         0.6159          0.6271         499.7
+3     0.6128      508.5         0.6140          0.6249         504.9
+4     0.5618      453.2         0.5965          0.5668         474.0
+5     0.6141      508.2         0.5485          0.6486         631.9
+6     0.6610      549.2         0.5759          0.6698         601.5
+7     0.6777      561.9         0.5770          0.7854         681.0
+8     0.5623      454.6         0.5209          0.5827         625.3
+====  ==========  ============  ==============  =============  ===============
+
+The settling run with seed 1, the draw of least margin, starts 40.22 ps from its lock offset and settles to
+634.63 ps, 534.12 ps before the end of LKW at N = 24, with a spread of 0.289 ps over its last eight cycles. On
+the bias before its present core the same bench put the lock offset of seeds 1 and 4 403.9 and 1214.3 ps past
+the end of LKW (K_PD 0.241 and 0.158 mV/ps) and stopped at seed 6, whose bias had not settled at the end of its
+run (``signoff sim`` at commit 00ec955).
+
+The draw of least margin at tt over a hundred draws (seed 80) was also run for forty cycles with every cell on
+transistors (``signoff sim`` of the one-case forty-cycle bench with that draw, commit cdfffb3, schematic). It moves
+from 724.1 ps toward its fitted lock offset of 685.1 ps and ends at 684.4 ps, more than 440 ps inside LKW at every
+cycle. It settles at about half the usual rate (3.768 ps of spread over its last eight cycles), because its V_MID
+is 44 mV low and its band locks at VC = 0.26 V, where the ring's gain is 0.40 /V.
+
+A hundred draws of the bias, the detector and the filter together at tt and at ss with −40 C are recorded in
+``doc/mismatch_draws.rst`` (``make mismatch-draws``, block fits, schematic). Each draw there takes its own band
+table on its drawn V_REG and the band that the search ends on at its own V_MID.
 
 The detector's I_PD sink follows its filtered gate exponentially, so it settles slowly after EN. The pdbias
 bench, which is not part of the sign-off, starts bias, detector and filter from 0 V with EN rising and the loop
@@ -426,63 +444,58 @@ it is listed below. No fault has a switch in the product.
 Fault                     Slip                                               Row that must fail    Figure with fault
 ========================  =================================================  ====================  ==================
 logic_lock_count          LOCK_COUNT reset value 16 instead of 48            logic_bench           7 failed checks
-flow_div_period           DIV period typed a decade short (175 ps)           logic_setup           −0.587 ns
-circuit_filter_unit       regulator filter capacitor 2 fF instead of 2 pF    jitter                9.45 ps at tt
+flow_div_period           DIV period typed a decade short (175 ps)           logic_setup           −0.580 ns
+circuit_filter_unit       regulator filter capacitor 2 fF instead of 2 pF    jitter                8.50 ps at tt
 circuit_precharge_source  detector precharge source on VDD, not V_RST        core_operating_point  0 at every corner
 ========================  =================================================  ====================  ==================
 
-Every fault was caught by its row in run J. The figures with the fault are those that the fault checks of run G
-printed, on the circuits of that run. With the precharge
-fault VP sits at VDD (0.700, 0.665 and 0.735 V at tt, ss_hot and ff_cold) against V_RST at 0.600 V
+Every fault was caught by its row in run K, with the figures above. With the precharge fault VP sits at VDD (0.700, 0.665 and 0.735 V at tt, ss_hot and ff_cold) against V_RST at 0.600 V
 (``signoff sim`` on a patched copy at commit 1ae64f5).
 
 6.5 Open items
 --------------
 
-Every row of the specification is met in run J, so the sign-off ends SIGNOFF OPEN rather than SIGNOFF PASS only
+Every row of the specification is met in run K, so the sign-off ends SIGNOFF OPEN rather than SIGNOFF PASS only
 because of the items of the pending list. They are given below with their figures. The first two are cases off
 the corner grid, and both are set by a detector gain that follows temperature.
 
 * At ss with −40 C the model's cold start does not lock at N = 26. K_PD is 0.349 mV/ps there, against 0.58 to
   0.63 mV/ps at the three corners, because I_PD is the beta multiplier's current, which rises with temperature,
-  and V_RST is 0.648 V. The cold start at that crossing (model bench at commit 177d15f, on the fifth-cycle LKW)
-  locked at N = 20 and 24. At N = 26 the lock offset needed with band 11 lies near the end of the detector's
-  window, and the loop slipped until the lock timeout. LKW now ends 1084 ps after DIV at N = 26 there (swctl
-  bench), but the lock offset at VC = 0.25 V is 1135.7 ps, 52 ps past that end.
-* At ff with 125 C and 0.665 V the model's bandwidth is 25.52, 25.74 and 25.20 MHz at N = 20, 24 and 26 (model
-  bench at that crossing, commit ae70980), against the 25 MHz limit and the 22.5 MHz that 10 % of margin needs.
-  K_PD is 0.80 mV/ps there against 0.63 mV/ps at ff_cold, since I_PD rises with temperature. A detector
-  reference that holds over temperature and the passive spread (a switched-capacitor reference whose code is
-  held after the start-up wait) would mend both cases, and it is not built.
+  and V_RST is 0.648 V (model bench at that crossing, commit 300f012). At N = 26 the lock offset needed with
+  band 11 lies near the end of the detector's window, and the loop slipped until the lock timeout. The lock
+  offset at VC = 0.25 V is 1135.7 ps there, 52 ps past the end of LKW. The same low gain leaves little margin
+  for mismatch at N = 24. Over a hundred draws of the bias, detector and filter together (``make
+  mismatch-draws`` at commit cdfffb3, block fits, schematic), 97 of the 99 measured draws put the lock offset
+  before the end of LKW there, and seeds 99 and 15 put it 137.4 and 91.8 ps past that end (K_PD 0.261 and 0.228
+  mV/ps). The fits of seed 66 stopped, because its V_MID follower does not settle (V_MID wanders between 0.285 and
+  0.305 V up to 600 ns after EN).
+  At tt all 100 draws lock, with at least 487.8 ps to the end of LKW.
+* At ff with 125 C and 0.665 V the model's bandwidth is 27.44, 27.54 and 27.15 MHz at N = 20, 24 and 26 (make
+  crossings, commit 002f3ac), against the 25 MHz limit and the 22.5 MHz that 10 % of margin needs. K_PD is 0.80
+  mV/ps there against 0.63 mV/ps at ff_cold, since I_PD rises with temperature. A detector reference that holds
+  over temperature and the passive spread would mend both cases, and it is not built.
 * At ss_hot with every resistor and capacitor at 0.85 the regulator's pass device is in dropout. Its headroom is
-  58.09 mV against 100 mV (V_REG 0.6158 V and VRING 0.6069 V at VDD = 0.665 V, run J, supply bench), so row
+  59.36 mV against 100 mV (V_REG 0.6141 V and VRING 0.6056 V at VDD = 0.665 V, run K, supply bench), so row
   regulator_headroom is missed. V_REG's reference rises by 67 mV from passives at 1.15 to 0.85. In the same case
-  the supply bench's two frequency windows disagree by 0.040 %/% and the late one reads +0.348 %/%, so the bench
+  the supply bench's two frequency windows disagree by 0.029 %/% and the late one reads +0.341 %/%, so the bench
   prints no sensitivity and row supply_sensitivity_low_passives is missed. About 0.5 %/% was measured there
   earlier against 0.2 %/%.
-* The lock offset of the loop bench's transistor run spreads by 1.488 ps at ss_hot and 0.726 ps at ff_cold over
-  the four cycles of power and spur, against 0.5 ps (0.411 ps at tt), so row spur_run_in_lock is missed at both
-  corners. At ss_hot V_RST is still falling on its 100 pF through those cycles, by about 1.6 mV, because the
-  bench releases the run from an operating point with S_R held. The spur there is −52.4 and −53.4 dBc.
-* The model's DIV edges are whole picoseconds between 2 and 4.5 µs, so the lock error of its cold starts reads 0
-  at every N and corner. The transistor run is at N = 24 only, and the slow settling once seen on transistors at
-  ss_hot with N = 20 (0.756 ps after forty cycles, on earlier circuits) has no transistor run on the present
-  circuits.
-* The wire-load report, the crossings and the forty-cycle runs of section 7 were made on earlier circuits and
-  benches and have not been rerun.
-* The whole ``.ci/run`` took 54.7 minutes of wall time on two cores in run G and 68.8 minutes in run H, against
-  CI's aim of 30 minutes.
+* The lock offset of the loop bench's transistor run spreads by 1.859 ps at ss_hot and 0.974 ps at ff_cold over
+  the four cycles of power and spur, against 0.5 ps (0.357 ps at tt), so row spur_run_in_lock is missed at both
+  corners. The run is placed at the lock offset that one probe share gives, and the loop then moves away from it
+  by 0.3 to 0.6 ps a cycle. At ff_cold the Fourier integral of CLK_OUT reads that drift as sidebands (−50.5 dBc
+  against −56.0 dBc from the edges), so row spur_methods_agree is missed there (5.56 dB against 2 dB).
+* The transistor run is at N = 24 only, and the slow settling once seen on transistors at ss_hot with N = 20
+  (0.756 ps after forty cycles, on earlier circuits) has no transistor run on the present circuits.
+* The wire-load report, the crossings and the forty-cycle runs of section 7 were made before the present bias
+  core and have not been rerun.
+* The whole ``.ci/run`` took 54.1 minutes of wall time on two cores in run K, against CI's aim of 30 minutes.
 * The quarter-rate output, the integrator's SystemVerilog model and the cells' symbols are not built.
-
-The items that stood open in run G are closed in run J. The four-window search locks at N = 20 and ff_cold in
-2.5065 µs, the start-up timers are emptied while EN is low, the spur meets −50 dBc at every corner, the model's
-C_C holds the ring's load on VC, LKW ends on the seventh VCO cycle, and the detector's mirror is drawn as unit
-arrays.
 
 7 Margins
 =========
 
-The tables below were made on earlier circuits and benches. On the present circuits, ``make crossings``
+The tables below were made on earlier circuits and benches. Before the present bias core, ``make crossings``
 (``doc/crossings.rst``, commit 002f3ac) ran 44 runs, of which 36 exit 0. The model misses its bandwidth at ff
 with 125 C and 0.665 V (27.44 / 27.54 / 27.15 MHz at N = 20 / 24 / 26) and at ss_hot with the passives at 0.85
 (27.48 / 27.18 / 26.75 MHz) and does not lock at N = 26 at ss with −40 C, and the supply, startup and vmid benches
@@ -583,16 +596,16 @@ draw by less than 1 mV, while the bias block alone reproduced the whole shift, b
 threshold differences. The present reference takes V_REG from the gate-source voltage of six unit devices, and
 the devices that set V_REG and VRING are drawn as unit arrays, so the draws average. Over the eight draws of the
 mismatch bench at commit a64f90b VRING lay between 0.526 and 0.613 V, against 0.316 to 0.652 V with the first
-reference. The worst draws are listed below, from run J and from that earlier run (mismatch bench, schematic).
-The bench prints the worst figure over the seeds and not its seed, and the draws have moved with the timer
-devices added since that run (section 6.2).
+reference. The worst draws are listed below, from run K and from that earlier run (mismatch bench, schematic).
+The bench prints the worst figure over the seeds and not its seed, and the draws have moved with the devices
+added since that run (section 6.2).
 
 =====================  ===================  ============  ================  =====================
-Row                    Limit                Run J         Commit a64f90b    Seed at commit a64f90b
+Row                    Limit                Run K         Commit a64f90b    Seed at commit a64f90b
 =====================  ===================  ============  ================  =====================
-range_low_mismatch     ≤ 5.0 GHz            3.97 GHz      4.27 GHz          5
-range_high_mismatch    ≥ 6.5 GHz            8.75 GHz      8.59 GHz          2
-band_overlap_mismatch  ≥ 2 %                9.15 %        7.79 %            5
+range_low_mismatch     ≤ 5.0 GHz            4.17 GHz      4.27 GHz          5
+range_high_mismatch    ≥ 6.5 GHz            8.24 GHz      8.59 GHz          2
+band_overlap_mismatch  ≥ 2 %                8.54 %        7.79 %            5
 =====================  ===================  ============  ================  =====================
 
 The price of a reference built on one gate-source voltage is its spread over process and temperature where
@@ -607,16 +620,16 @@ Nothing is drawn, so the area is an estimate. The generator ``bench/area.tcl`` (
 cell netlists, sums every capacitor at cscale = 1 and the fins of every device (nfin × m) by cell, and converts
 them at an assumed capacitor density of 2 fF/µm² and an assumed 0.015 µm² per fin. Its output, "Capacitor total
 and area estimate", gives the reasons for both densities. The totals are listed below. The cells were counted on the
-netlists of run J's circuits, and the controller's core is that of the flow bench in run J.
+netlists of run K's circuits, and the controller's core is that of the flow bench in run K.
 
 ==============================  ==============
 Quantity                        Value
 ==============================  ==============
 Capacitors in the schematics    242.5 pF
-Wire loads at 1×                38.9 fF
-Device fins                     6,080
+Wire loads at 1×                39.2 fF
+Device fins                     6,614
 Capacitor area                  0.121 mm²
-Device area                     91 µm²
+Device area                     99 µm²
 Analog cells                    0.121 mm²
 Controller (routed core)        547 µm²
 ==============================  ==============
@@ -669,7 +682,7 @@ drawn from sign-off run G and earlier runs, on the circuits of those runs.
 
 TERLOK follows the SLF PLL with fast phase-error correction of "Low-Jitter and Low-Spur Ring-Oscillator-Based
 Phase-Locked Loops", Chapter 3. The published figures of Table 3-I (section 3.6) are measured silicon in 65 nm
-CMOS. TERLOK's are simulations of a pre-layout design, from run J unless marked. Both are listed below.
+CMOS. TERLOK's are simulations of a pre-layout design, from run K unless marked. Both are listed below.
 
 ==============================  ===================================  ===========================
 Quantity                        TERLOK                               Chapter 3, Table 3-I
@@ -679,24 +692,24 @@ Output frequency                6.0 GHz (5.0 to 6.5)                 3.008 GHz
 Reference                       250 MHz                              47 MHz
 N                               24 (20 to 26)                        64
 L(1 MHz), in lock               −103.5 dBc/Hz, estimate, run G       −121.6 dBc/Hz
-Integrated jitter               2.20 ps, estimate                    357 fs
+Integrated jitter               2.16 ps, estimate                    357 fs
 Integration range               10 kHz to 125 MHz                    1 kHz to 80 MHz
-Reference spur                  −52.3 dBc tt, −52.4 dBc ss_hot       −71 dBc
-Power                           1.004 mW, analog core                4.6 mW
+Reference spur                  −53.8 dBc tt, −51.2 dBc ss_hot       −71 dBc
+Power                           1.013 mW, analog core                4.6 mW
 Area                            0.121 mm², analog cells, estimate    0.047 mm²
-FOM_JIT                         −233.1 dB                            −242.3 dB
+FOM_JIT                         −233.2 dB                            −242.3 dB
 ==============================  ===================================  ===========================
 
-FOM_JIT is 10 log10(σ_t² · P / 1 mW) with σ_t in seconds, so TERLOK's is 10 log10((2.197e−12)² × 1.004) =
-−233.1 dB. The model bench prints only the free-running L(1 MHz), −69.9 dBc/Hz at tt. The locked figure is read
+FOM_JIT is 10 log10(σ_t² · P / 1 mW) with σ_t in seconds, so TERLOK's is 10 log10((2.162e−12)² × 1.013) =
+−233.2 dB. The model bench prints only the free-running L(1 MHz), −69.9 dBc/Hz at tt. The locked figure is read
 at 1 MHz from the total of the budget table that the same bench wrote in run G, whose ring ran at 5.99 GHz. At
 the same carrier the published −121.6 dBc/Hz at 3.008 GHz is −115.6 dBc/Hz.
 
-TERLOK falls short of the published loop by a wide margin. Its jitter is 6.2 times larger, its FOM_JIT 9.2 dB
-worse and its spur about 19 dB higher. The noise budget gives two causes. VRING noise reaches the ring through
-its supply gain and makes up 1.78 ps of the 2.20 ps, mostly from the regulator's own devices and its input
+TERLOK falls short of the published loop by a wide margin. Its jitter is 6.1 times larger, its FOM_JIT 9.1 dB
+worse and its spur 17 to 20 dB higher. The noise budget gives two causes. VRING noise reaches the ring through
+its supply gain and makes up 1.76 ps of the 2.16 ps, mostly from the regulator's own devices and its input
 filter resistor above the loop bandwidth. The ring and its regulator also draw only 0.23 mW (run G) against the
-published oscillator's 4.12 mW, so the ring's own white noise (1.05 ps) alone exceeds the published total. The
+published oscillator's 4.12 mW, so the ring's own white noise (1.04 ps) alone exceeds the published total. The
 published loop runs a bandwidth above 20 MHz from a 47 MHz reference, close to half of it, where TERLOK's
 specification holds the bandwidth to 25 MHz from 250 MHz, and TERLOK runs at 17 to 22 MHz. The published loop
 therefore suppresses its oscillator's noise over a much larger share of the integration range.

@@ -428,3 +428,24 @@ netlists for facts. The findings and what now covers them are listed below.
      - B
      - Not yet built; the case stands on the pending list.
      - Pending list row quarter_rate_output.
+
+5 Findings from the mismatch runs
+=================================
+
+The finding below came from drawing the bias, detector and filter together, and it is listed with its fix and
+the runs that now cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 5 30 25
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - With 20 mV offsets IB_PD spread 0.32 to 67.9 µA over 100 draws at tt; two of eight seeds missed LKW.
+     - A
+     - K = 32 core on a degenerated PMOS mirror feeding both outputs.
+     - pdmismatch rows lock_window_margin_bias_mismatch, lock_bias_mismatch.

@@ -12,11 +12,21 @@ set root [file dirname [file dirname $here]]
 # ----------------------------------------------------------------------------
 # One case
 # ----------------------------------------------------------------------------
+# TERLOK_DRAW_SEED draws bias, detector and filter with that seed, as the
+# pdmismatch and draws benches do, for a one-off run of a chosen draw.
 if {[info exists ::env(SIGNOFF_DIR)]} {
     foreach library {run measure fit} {
         source [file join $here .. lib $library.tcl]
     }
     source [file join $here core.tcl]
+    if {[info exists ::env(TERLOK_DRAW_SEED)]} {
+        source [file join $here .. pd margin.tcl]
+        set seed $::env(TERLOK_DRAW_SEED)
+        lassign [margin::write_drawn [run::folder] lock_draw $::env(SIGNOFF_NETLIST) \
+            {terlok_bias terlok_pd terlok_slf}] ::env(SIGNOFF_NETLIST) count
+        set ::env(SIGNOFF_HEADER) [margin::seeded_header [run::folder] lock_draw $::env(SIGNOFF_HEADER) $seed]
+        puts "bias, detector and filter drawn with seed $seed ($count devices)"
+    }
     core::full [fit::all]
     run::finish
     return

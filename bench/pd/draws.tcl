@@ -41,25 +41,12 @@ if {[info exists ::env(SIGNOFF_DIR)]} {
     puts [format "undrawn switch timing at N = %d: LKW ends %.1f ps and S_P starts %.1f ps after DIV" \
         $design::ratio [expr {$lkwEnd * 1e12}] [expr {$spStart * 1e12}]]
 
-    set in [open $netlist]
-    lassign [margin::drawn [read $in] $cells] text drawnCount
-    close $in
-    set drawnNetlist [file join [run::folder] draws_netlist.spice]
-    set out [open $drawnNetlist w]
-    puts -nonewline $out $text
-    close $out
+    lassign [margin::write_drawn [run::folder] draws $netlist $cells] drawnNetlist drawnCount
     puts "drawn devices $drawnCount ([join $cells {, }])"
 
-    # The seed option must come ahead of the header's own, since ngspice
-    # keeps the first one of a deck.
     set rows {}
     for {set seed $first} {$seed < $first + $count} {incr seed} {
-        set path [file join [run::folder] draws_header.spice]
-        set out [open $path w]
-        puts $out ".option seed=$seed"
-        puts $out ".include $header"
-        close $out
-        set ::env(SIGNOFF_HEADER) $path
+        set ::env(SIGNOFF_HEADER) [margin::seeded_header [run::folder] draws $header $seed]
         set ::env(SIGNOFF_NETLIST) $drawnNetlist
         set failed [catch {
             lassign [fit::bias] levels
@@ -278,7 +265,8 @@ foreach {label parts} $results {
     puts $out "======  ==========  ========  ========  ====  ========  ========  ========"
     foreach v [lrange $sorted 0 4] {
         lassign $v seed kpd vRst vMid band offset lkw sp
-        puts $out [format "%-6s  %-10s  %-8s  %-8s  %-4s  %-8s  %-8s  %-8s" $seed $kpd $vRst $vMid $band $offset $lkw $sp]
+        puts $out [string trimright [format "%-6s  %-10s  %-8s  %-8s  %-4s  %-8s  %-8s  %-8s" \
+            $seed $kpd $vRst $vMid $band $offset $lkw $sp]]
     }
     puts $out "======  ==========  ========  ========  ====  ========  ========  ========"
     puts $out ""

@@ -62,6 +62,34 @@ proc margin::drawn {text subckts} {
     return [list [join $lines \n] $count]
 }
 
+# Netlist with some cells drawn, written into a folder; returns its path and
+# the count of drawn devices
+proc margin::write_drawn {folder name netlist cells} {
+    set in [open $netlist]
+    lassign [drawn [read $in] $cells] text count
+    close $in
+    set path [file join $folder ${name}_netlist.spice]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+    return [list $path $count]
+}
+
+# Corner header with a seed of its own, written into a folder
+# The seed option must come ahead of the header's own, since ngspice keeps
+# the first one of a deck.
+proc margin::seeded_header {folder name header seed} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "a seed is a positive integer, not \"$seed\""
+    }
+    set path [file join $folder ${name}_header.spice]
+    set out [open $path w]
+    puts $out ".option seed=$seed"
+    puts $out ".include $header"
+    close $out
+    return $path
+}
+
 # ----------------------------------------------------------------------------
 # Lock margin
 # ----------------------------------------------------------------------------

@@ -61,26 +61,13 @@ lassign [lkw_end $ratio $lkwStep] lkwEnd lkwCycles
 # ----------------------------------------------------------------------------
 proc drawn_netlist {name cells} {
     global netlist
-    set in [open $netlist]
-    lassign [margin::drawn [read $in] $cells] text count
-    close $in
-    set path [file join [run::folder] pdmismatch_${name}_netlist.spice]
-    set out [open $path w]
-    puts -nonewline $out $text
-    close $out
-    return [list $path $count]
+    return [margin::write_drawn [run::folder] pdmismatch_$name $netlist $cells]
 }
 
-# The seed option must come ahead of the header's own, since ngspice keeps
-# the first one of a deck. The script runs in the caller's frame.
+# The script runs in the caller's frame with the draw's netlist and header.
 proc seeded {name seed drawnNetlist script} {
     global header netlist
-    set path [file join [run::folder] ${name}_header.spice]
-    set out [open $path w]
-    puts $out ".option seed=$seed"
-    puts $out ".include $header"
-    close $out
-    set ::env(SIGNOFF_HEADER) $path
+    set ::env(SIGNOFF_HEADER) [margin::seeded_header [run::folder] $name $header $seed]
     set ::env(SIGNOFF_NETLIST) $drawnNetlist
     catch {uplevel 1 $script} result options
     set ::env(SIGNOFF_HEADER) $header

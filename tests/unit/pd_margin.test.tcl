@@ -44,6 +44,33 @@ check::fails "a cell named twice" {margin::drawn $cells {terlok_pd terlok_bias t
 check::fails "no cell named" {margin::drawn $cells {}} "*no subcircuit*"
 
 # ----------------------------------------------------------------------------
+# Files of one draw
+# ----------------------------------------------------------------------------
+set drawFolder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] terlok_draw_test_[pid]]
+file delete -force $drawFolder
+file mkdir $drawFolder
+set cellsPath [file join $drawFolder cells.spice]
+set out [open $cellsPath w]
+puts -nonewline $out $cells
+close $out
+lassign [margin::write_drawn $drawFolder one $cellsPath {terlok_pd terlok_slf}] drawnPath drawnFileCount
+check::equal "drawn netlist written under its name" {file tail $drawnPath} one_netlist.spice
+check::equal "drawn count of detector and filter" {set drawnFileCount} 4
+check::equal "the bias keeps its factor in the file" {
+    set in [open $drawnPath]; set text [read $in]; close $in
+    regexp -all {mismatch\*agauss} $text
+} 1
+check::fails "a cell that the netlist lacks" {margin::write_drawn $drawFolder two $cellsPath {terlok_nopd}} "*0 subcircuits*"
+set headerPath [margin::seeded_header $drawFolder one /corner/header.spice 17]
+check::equal "seed ahead of the corner header" {
+    set in [open $headerPath]; set text [read $in]; close $in
+    split [string trim $text] \n
+} {{.option seed=17} {.include /corner/header.spice}}
+check::fails "a seed of zero" {margin::seeded_header $drawFolder one /corner/header.spice 0} "*positive integer*"
+check::fails "a garbled seed" {margin::seeded_header $drawFolder one /corner/header.spice 3x} "*positive integer*"
+file delete -force $drawFolder
+
+# ----------------------------------------------------------------------------
 # Lock margin
 # ----------------------------------------------------------------------------
 # theta_SO = -10 ps + (0.60 - 0.25) V / 0.5 mV/ps = 690 ps, so an LKW that

@@ -80,11 +80,10 @@ The registers are listed below.
 
 The figures below are simulations of the ten cells on transistors (schematic netlists with wire loads) and of the
 behavioural loop model, at the three corners of the locked limits: tt (0.70 V, 25 C), ss_hot (0.665 V, 125 C,
-passives +15 %) and ff_cold (0.735 V, −40 C, passives −15 %). They come from sign-off run J, the whole `.ci/run`
-of commit a327550 on a clean clone, pinned to two cores with `taskset -c 0,1`, and every figure of its bench logs
-equals that of run I (the same sign-off on eight cores in the working tree, commit 343c41b, which differs only in
-the pending list and the design notes). A figure in parentheses is printed but not judged at that corner. No
-figure of an analog cell comes from an extracted layout, and the controller's slacks are timed on parasitics that
+passives +15 %) and ff_cold (0.735 V, −40 C, passives −15 %). They come from sign-off run K, the whole `.ci/run`
+of commit cdfffb3 on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1` while `make
+mismatch-draws` used six other cores. A figure in parentheses is printed but not judged at that corner. No figure
+of an analog cell comes from an extracted layout, and the controller's slacks are timed on parasitics that
 OpenRCX extracts from its routed layout.
 
 The loop bench uses the two-run form of the specification. The settling run covers forty reference cycles with
@@ -97,149 +96,155 @@ model's agreement are judged. The model is started from the same point. The lock
 
 | row | limit | tt | ss_hot | ff_cold | run and source |
 |---|---|---|---|---|---|
-| lowest frequency of any band (GHz) | ≤ 5.0 | 3.82 | 3.06 | 4.65 | run J, vco bench, schematic |
-| highest frequency of any band (GHz) | ≥ 6.5 | 9.14 | 7.26 | 11.39 | run J, vco bench, schematic |
-| least overlap of adjacent bands (%) | ≥ 2 | 10.71 | 10.16 | 10.65 | run J, vco bench, schematic |
-| the same three, worst of eight mismatch draws (GHz, GHz, %) | ≤ 5.0, ≥ 6.5, ≥ 2 at tt | 3.97, 8.75, 9.15 | | | run J, mismatch bench, schematic |
-| ring frequency per 1 % of DC supply, largest of bands 0, 8, 15 (%/%) | ≤ 0.2 at ss_hot | | 0.039 | | run J, supply bench, schematic |
-| phase error at the first comparison (ps) | ≥ 30 | 46.13 | 60.63 | 45.48 | run J, loop bench's settling run: schematic detector, filter and bias with the model's phase-domain oscillator |
-| spread of the REF-to-DIV offset, last 8 cycles (ps) | ≤ 1 | 0.027 | 0.595 | 0.088 | run J, loop bench's settling run, as above |
-| power in lock (mW) | ≤ 20 at tt | 1.004 | (0.963) | (1.136) | run J, loop bench's transistor run, schematic, 4 cycles in lock |
-| reference spur in lock (dBc) | ≤ −35 at ss_hot | (−52.3) | −52.4 | (−53.4) | run J, loop bench's transistor run, schematic, 4 cycles in lock |
-| model against transistors, 40 ps phase step (%) | ≤ 20 | 1.87 | 6.32 | 3.62 | run J, loop bench, model against the schematic transistor run |
-| loop bandwidth, largest of N = 20, 24, 26 (MHz) | ≤ 25 | 20.78 | 19.36 | 22.34 | run J, model bench, model |
-| cold start to lock flag, largest of N = 20, 24, 26 (µs) | ≤ 3 | 2.5145 | 2.5345 | 2.5225 | run J, model bench, model with the controller co-simulated |
-| monitor reading in lock, distance from 1,024 | ≤ 1 | 0 | 0 | 0 | run J, model bench, model with the controller co-simulated |
-| monitor flags in lock | 0 | 0 | 0 | 0 | run J, model bench, model with the controller co-simulated |
-| windows from a 1 % offset to the flag | ≤ 2 | 1 | 1 | 1 | run J, model bench, model with the controller co-simulated |
-| random jitter, 10 kHz to 125 MHz (ps) | ≤ 4 at tt (3, stretch) | 2.20 | (2.99) | (1.83) | run J, model bench, estimate from the ISF and .noise |
-| failed checks of the logic bench, cases run | 0, ≥ 10 | 0, 23 | | | run J, logic bench, RTL in Verilator |
-| outputs unknown after reset | 0 | 0 | | | run J, reset bench, RTL in Icarus |
-| worst setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.430 | | | run J, flow bench, routed controller with OpenRCX parasitics extracted from its layout, one corner a timing session |
-| worst hold slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.023 | | | run J, flow bench, as above |
-| violations left by the detailed router | 0 | 0 | | | run J, flow bench, detailed router's metrics |
+| lowest frequency of any band (GHz) | ≤ 5.0 | 3.83 | 3.08 | 4.66 | run K, vco bench, schematic |
+| highest frequency of any band (GHz) | ≥ 6.5 | 9.15 | 7.30 | 11.41 | run K, vco bench, schematic |
+| least overlap of adjacent bands (%) | ≥ 2 | 10.81 | 10.05 | 10.61 | run K, vco bench, schematic |
+| the same three, worst of eight mismatch draws (GHz, GHz, %) | ≤ 5.0, ≥ 6.5, ≥ 2 at tt | 4.17, 8.24, 8.54 | | | run K, mismatch bench, schematic |
+| ring frequency per 1 % of DC supply, largest of bands 0, 8, 15 (%/%) | ≤ 0.2 at ss_hot | | 0.026 | | run K, supply bench, schematic |
+| phase error at the first comparison (ps) | ≥ 30 | 42.41 | 50.56 | 42.77 | run K, loop bench's settling run: schematic detector, filter and bias with the model's phase-domain oscillator |
+| spread of the REF-to-DIV offset, last 8 cycles (ps) | ≤ 1 | 0.179 | 0.172 | 0.245 | run K, loop bench's settling run, as above |
+| power in lock (mW) | ≤ 20 at tt | 1.013 | (0.963) | (1.139) | run K, loop bench's transistor run, schematic, 4 cycles |
+| reference spur in lock (dBc) | ≤ −35 at ss_hot | (−53.8) | −51.2 | (−56.0) | run K, loop bench's transistor run, schematic, 4 cycles |
+| model against transistors, 40 ps phase step (%) | ≤ 20 | 1.95 | 1.65 | 3.49 | run K, loop bench, model against the schematic transistor run |
+| loop bandwidth, largest of N = 20, 24, 26 (MHz) | ≤ 25 | 20.78 | 19.08 | 22.33 | run K, model bench, model |
+| cold start to lock flag, largest of N = 20, 24, 26 (µs) | ≤ 3 | 2.5185 | 2.5305 | 2.5265 | run K, model bench, model with the controller co-simulated |
+| monitor reading in lock, distance from 1,024 | ≤ 1 | 0 | 0 | 0 | run K, model bench, model with the controller co-simulated |
+| monitor flags in lock | 0 | 0 | 0 | 0 | run K, model bench, model with the controller co-simulated |
+| windows from a 1 % offset to the flag | ≤ 2 | 1 | 1 | 1 | run K, model bench, model with the controller co-simulated |
+| random jitter, 10 kHz to 125 MHz (ps) | ≤ 4 at tt (3, stretch) | 2.16 | (2.58) | (1.78) | run K, model bench, estimate from the ISF and .noise |
+| failed checks of the logic bench, cases run | 0, ≥ 10 | 0, 23 | | | run K, logic bench, RTL in Verilator |
+| outputs unknown after reset | 0 | 0 | | | run K, reset bench, RTL in Icarus |
+| worst setup slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.430 | | | run K, flow bench, routed controller with OpenRCX parasitics extracted from its layout, one corner a timing session |
+| worst hold slack, slow and fast corners, 5 % derate (ns) | ≥ 0 | 0.023 | | | run K, flow bench, as above |
+| violations left by the detailed router | 0 | 0 | | | run K, flow bench, detailed router's metrics |
 
-The spur is taken from the time error of the CLK_OUT edges over the four lock cycles, fitted by a quadratic edge
-grid together with the tones at one to three times f_REF, and a Fourier integral of CLK_OUT over the same cycles
-stands beside it (−52.9 / −51.6 / −53.6 dBc, within 0.27 to 0.78 dB of the edges). Run G's four cycles were still
-settling, with VC 1.5 to 4.7 mV below VI through each S_P window, and gave −44.9 / −39.9 / −42.5 dBc. A breakdown
-of the ripple on VC in lock (design notes, section 1.5) showed the charge of the S_P and S_I switches on C_C far
-too small to set the spur, so the filter is unchanged. At ss_hot and ff_cold the offset still spreads 1.488 and
-0.726 ps over the four cycles, against the 0.5 ps of the project's row, because V_RST is still settling on its
-100 pF there (pending list).
+The spur is taken from the time error of the CLK_OUT edges over the four cycles, fitted by a quadratic edge grid
+together with the tones at one to three times f_REF, and a Fourier integral of CLK_OUT over the same cycles stands
+beside it (−53.4 / −50.3 / −50.5 dBc, 0.36 and 0.91 dB from the edges at tt and ss_hot and 5.56 dB at ff_cold). A
+breakdown of the ripple on VC in lock (design notes, section 1.5) showed the charge of the S_P and S_I switches on
+C_C far too small to set the spur, so the filter is unchanged. At ss_hot and ff_cold the offset spreads 1.859 and
+0.974 ps over the four cycles, against the 0.5 ps of the project's row, because the transistor run starts off its
+lock point, and at ff_cold the Fourier integral reads that drift as sidebands (pending list).
 
 The jitter is an estimate, since ngspice's devices are silent in a transient. At tt it splits into VRING noise
-through the ring's supply gain (1.78 ps), the ring's own white noise (1.05 ps) and flicker
-(0.28 ps), and the detector (0.69 ps), added as root-sum-square.
+through the ring's supply gain (1.76 ps), the ring's own white noise (1.04 ps) and flicker (0.28 ps), and the
+detector (0.63 ps), added as root-sum-square.
 
 The model's tuning curve is the cubic through four fitted points a band, because the ring's gain G_c is
 bell-shaped. The model's C_C is the 20 fF capacitor plus the ring's load on VC, which the oscillator fit measures
-from the charge of its VC source (6.22 / 5.49 / 7.31 fF at tt / ss_hot / ff_cold). With it the model's error on
-the phase step fell from 9.44 / 10.99 / 14.52 % to 1.87 / 6.32 / 3.62 %, and its bandwidth rose to
-20.8 / 19.4 / 22.3 MHz.
+from the charge of its VC source (6.22 / 5.48 / 7.31 fF at tt / ss_hot / ff_cold). Without that load the model's
+error on the phase step was 9.44 / 10.99 / 14.52 % (run G).
 
 The mismatch bench draws a 20 mV threshold offset on every device of the bias, the regulator and the ring (and of
-the clock buffer and prescaler) for eight fixed seeds. The eight devices that empty the start-up timers while EN
-is low were added to the bias and the regulator, so every later device takes a different draw of the same seeds,
-and the worst figures moved from run G's 4.27 GHz, 8.57 GHz and 7.75 % to those above.
+the clock buffer and prescaler) for eight fixed seeds. The bias core's unit arrays add 36 devices to terlok_bias,
+so every later device takes a different draw of the same seeds than in earlier runs.
 
 The project's own rows, from the same run, are listed below.
 
 | row | limit | tt | ss_hot | ff_cold | run and source |
 |---|---|---|---|---|---|
-| core operating point with LOOP_EN low, no preset on S_R, S_P, S_I or VP | 1 | 1 | 1 | 1 | run J, coreop bench, schematic |
-| detector sign errors, REF 0.6 to 2.0 ns ahead of DIV | 0 | 0 | 0 | 0 | run J, pd bench, schematic |
-| least gap between S_P, S_I and S_R (ps) | ≥ 5 | 14.0 | 19.0 | 10.6 | run J, swctl bench, schematic |
-| shortest precharge (ps) | ≥ 500 | 603.2 | 603.2 | 602.3 | run J, swctl bench, schematic |
-| shortest LKW over N = 20, 24, 26 (ps) | ≥ 650 | 1033.8 | 1017.1 | 1044.4 | run J, swctl bench, schematic |
-| divider recovery from 0 V or the worst state (CK2 cycles) | ≤ 12 | 11 | 11 | 11 | run J, divider bench, schematic |
-| divider ratio and reset state | 1, 1 | 1, 1 | 1, 1 | 1, 1 | run J, divider bench, schematic |
-| EN to VRING within 1 % (ns) | ≤ 64 | 19.18 | 30.74 | 16.20 | run J, startup bench, schematic |
-| VRING error 50 ns after EN rises again from a 50 ns low (mV) | ≤ 1 | 0.044 | 0.147 | 0.009 | run J, startup bench, schematic |
-| pass device's least headroom, VDD 0.665 V, passives at 0.85 (mV) | ≥ 100 at ss_hot | | **58.09, missed** | | run J, supply bench, schematic (pending list) |
-| ring frequency per 1 % of DC supply, passives at 0.85 (%/%) | ≤ 0.2 at ss_hot | | **no figure, missed** | | run J, supply bench, schematic (pending list) |
-| VRING excursion when HOLD closes (mV) | ≤ 1 | 0.001 | 0.001 | 0.001 | run J, vmid bench, schematic |
-| V_MID settling after HOLD (ns) | ≤ 16 | 1.40 | 7.44 | 2.72 | run J, vmid bench, schematic |
-| first two corrections toward lock | 1 | 1 | 1 | 1 | run J, loop bench's transistor run, schematic |
-| 24 CK cycles in every DIV cycle | 1 | 1 | 1 | 1 | run J, loop bench's transistor run, schematic |
-| reference spur in lock (dBc) | ≤ −50 | −52.3 | −52.4 | −53.4 | run J, loop bench's transistor run, schematic |
-| spur from the edges against the spectrum (dB) | ≤ 2 | 0.61 | 0.78 | 0.27 | run J, loop bench's transistor run, schematic |
-| spread of the offset over the four cycles of power and spur (ps) | ≤ 0.5 | 0.411 | **1.488, missed** | **0.726, missed** | run J, loop bench's transistor run, schematic (pending list) |
-| model against transistors, 40 ps phase step (%) | ≤ 15 | 1.87 | 6.32 | 3.62 | run J, loop bench, model against the schematic transistor run |
-| cold start to lock flag, largest of N = 20, 24, 26 (µs) | ≤ 2.7 | 2.5145 | 2.5345 | 2.5225 | run J, model bench, model with the controller co-simulated |
-| cold start to phase settled within 1 ps over 8 cycles, largest of N (µs) | ≤ 3 | 2.474 | 2.510 | 2.502 | two-core .ci/run of commit 32e3d0c, model bench, model (DIV edges to the femtosecond; run J read them to the picosecond) |
-| least margin of LKW's end over the lock offset, N = 20, 24, 26, band one step fast (ps) | ≥ 100 | 481.0 | 458.1 | 562.4 | run J, model bench, block fits |
-| the same at N = 26 and VC 0.25 V, worst of eight draws of the detector (ps) | ≥ 100 at tt | 373.4 | | | run J, pdmismatch bench, schematic detector |
+| core operating point with LOOP_EN low, no preset on S_R, S_P, S_I or VP | 1 | 1 | 1 | 1 | run K, coreop bench, schematic |
+| detector sign errors, REF 0.6 to 2.0 ns ahead of DIV | 0 | 0 | 0 | 0 | run K, pd bench, schematic |
+| least gap between S_P, S_I and S_R (ps) | ≥ 5 | 14.0 | 19.0 | 10.6 | run K, swctl bench, schematic |
+| shortest precharge (ps) | ≥ 500 | 603.2 | 603.2 | 602.3 | run K, swctl bench, schematic |
+| shortest LKW over N = 20, 24, 26 (ps) | ≥ 650 | 1033.8 | 1017.1 | 1044.4 | run K, swctl bench, schematic |
+| divider recovery from 0 V or the worst state (CK2 cycles) | ≤ 12 | 11 | 11 | 11 | run K, divider bench, schematic |
+| divider ratio and reset state | 1, 1 | 1, 1 | 1, 1 | 1, 1 | run K, divider bench, schematic |
+| EN to VRING within 1 % (ns) | ≤ 64 | 14.46 | 30.90 | 9.50 | run K, startup bench, schematic |
+| VRING error 50 ns after EN rises again from a 50 ns low (mV) | ≤ 1 | 0.033 | 0.335 | 0.017 | run K, startup bench, schematic |
+| pass device's least headroom, VDD 0.665 V, passives at 0.85 (mV) | ≥ 100 at ss_hot | | **59.36, missed** | | run K, supply bench, schematic (pending list) |
+| ring frequency per 1 % of DC supply, passives at 0.85 (%/%) | ≤ 0.2 at ss_hot | | **no figure, missed** | | run K, supply bench, schematic (pending list) |
+| VRING excursion when HOLD closes (mV) | ≤ 1 | 0.000 | 0.000 | 0.000 | run K, vmid bench, schematic |
+| V_MID settling after HOLD (ns) | ≤ 16 | 1.38 | 7.51 | 2.61 | run K, vmid bench, schematic |
+| first two corrections toward lock | 1 | 1 | 1 | 1 | run K, loop bench's transistor run, schematic |
+| 24 CK cycles in every DIV cycle | 1 | 1 | 1 | 1 | run K, loop bench's transistor run, schematic |
+| reference spur in lock (dBc) | ≤ −50 | −53.8 | −51.2 | −56.0 | run K, loop bench's transistor run, schematic |
+| spur from the edges against the spectrum (dB) | ≤ 2 | 0.36 | 0.91 | **5.56, missed** | run K, loop bench's transistor run, schematic (pending list) |
+| spread of the offset over the four cycles of power and spur (ps) | ≤ 0.5 | 0.357 | **1.859, missed** | **0.974, missed** | run K, loop bench's transistor run, schematic (pending list) |
+| model against transistors, 40 ps phase step (%) | ≤ 15 | 1.95 | 1.65 | 3.49 | run K, loop bench, model against the schematic transistor run |
+| cold start to lock flag, largest of N = 20, 24, 26 (µs) | ≤ 2.7 | 2.5185 | 2.5305 | 2.5265 | run K, model bench, model with the controller co-simulated |
+| cold start to phase settled within 1 ps over 8 cycles, largest of N (µs) | ≤ 3 | 2.474 | 2.498 | 2.506 | run K, model bench, model |
+| least margin of LKW's end over the lock offset, N = 20, 24, 26, band one step fast (ps) | ≥ 100 | 498.6 | 568.6 | 560.6 | run K, model bench, block fits |
+| the same at N = 26 and VC 0.25 V, worst of eight draws of the detector (ps) | ≥ 100 at tt | 453.2 | | | run K, pdmismatch bench, schematic detector |
+| the same, worst of eight draws of bias, detector and filter together (ps) | ≥ 100 at tt | 342.5 | | | run K, pdmismatch bench, schematic bias, detector and filter |
+| spread of the offset over the last 8 of 40 cycles, worst of those draws (seed 1) (ps) | ≤ 1 at tt | 0.289 | | | run K, pdmismatch bench, settling run with that draw |
 
-Four planted faults, each a patch that the sign-off applies to a copy, were caught by their rows in run J: the
+Four planted faults, each a patch that the sign-off applies to a copy, were caught by their rows in run K: the
 lock count at 16 (logic_bench), DIV's period typed a decade short in the controller's constraints (logic_setup),
 the regulator's filter capacitor at 2 fF (jitter) and the detector's precharge source on VDD
 (core_operating_point). The datasheet (`doc/datasheet.rst`) gives the pins and registers, the operating
 conditions, every row with its run and source, the margins at doubled wire loads, the crossings and mismatch, a
 capacitor total and area estimate (`make area`, `doc/area.rst`) and a comparison with the SLF PLL of the thesis.
 
-The run ends SIGNOFF OPEN, not SIGNOFF PASS: every row of the specification passes, and the three project rows
+The run ends SIGNOFF OPEN, not SIGNOFF PASS: every row of the specification passes, and the four project rows
 marked missed above stand on the pending list `signoff/pending` with their figures. Only SIGNOFF PASS is signed
 off. The pending list also holds the cases off the corner grid that are not yet mended: the lock at ss with −40 C
 and the bandwidth at ff with 125 C and 0.665 V, both set by a detector gain that follows temperature, and the
 regulator's dropout with the passives at −15 %.
 
-The runs outside CI are recorded with their commits. `make crossings` (`doc/crossings.rst`, commit 002f3ac,
-whose code equals a327550) ran every block bench, the supply bench and the model at the four crossings, and 36 of
-its 44 runs exit 0. The model misses its rows at ss with −40 C (no lock at N = 26) and its bandwidth at ff with
+Threshold mismatch reaches the lock through IB_PD, V_RST and V_MID. The beta multiplier of terlok_bias runs on a
+PMOS mirror degenerated by resistors, with unit arrays sized for the stated 20 mV per device, and IB_PD and
+IB_OTA are copies of that mirror's diode. `make mismatch-draws` (`doc/mismatch_draws.rst`, commit cdfffb3) takes a
+hundred draws of the bias, detector and filter together through their block fits. At tt all 100 lock, with at
+least 487.8 ps to the end of LKW. At ss with −40 C, where the detector gain is lowest, 97 of the 99 measured draws
+lock, and the two that do not stand on the pending list.
+
+The runs outside CI are recorded with their commits. `make crossings`, `make wire-report` and `make lock-full` were
+run on the bias before its present core and have not been rerun (pending list). `make crossings`
+(`doc/crossings.rst`, commit 002f3ac) ran every block bench, the supply bench and the model at the four crossings,
+and 36 of its 44 runs exit 0. The model misses its rows at ss with −40 C (no lock at N = 26) and its bandwidth at ff with
 125 C and 0.665 V (27.5 MHz) and at ss_hot with the passives at 0.85 (27.5 MHz), because K_PD follows
 temperature and the resistor spread there (0.35 to 0.92 mV/ps against 0.58 to 0.63 at the corners). The supply,
 startup and vmid benches stop on their own settling checks in five runs, three of them in the regulator's dropout.
 `make wire-report` (`doc/wire_report.rst`) was rerun at twice the wire loads for the vco bench and for the loop
-bench at tt and ss_hot only, and `make lock-full` (`doc/lock_full.rst`) was rerun on the present circuits at commit 32e3d0c,
-where all five cases lock with lock errors of 0.186 to 0.367 ps (schematic). Every such miss stands on the pending list with its figure.
+bench at tt and ss_hot only, and `make lock-full` (`doc/lock_full.rst`) ran at commit 32e3d0c, where all five
+cases lock with lock errors of 0.186 to 0.367 ps (schematic). Every such miss stands on the pending list with its
+figure.
 
 The plots in `doc/plots/` are the band tuning curves of the vco bench (`tuning.png`, drawn by
 `doc/plots/tuning.tcl` from the bench logs), the settling and transistor runs of the loop bench at ss_hot
-(`lock_ss_hot_settling.png` and `lock_ss_hot_check.png`, drawn by `doc/plots/lock.tcl` from run I's folder on the
-present circuits), the phase noise by source of the model bench at tt (`phase_noise.png`, a model estimate, drawn
+(`lock_ss_hot_settling.png` and `lock_ss_hot_check.png`, drawn by `doc/plots/lock.tcl` from run I's folder, on the
+bias before its present core), the phase noise by source of the model bench at tt (`phase_noise.png`, a model estimate, drawn
 by `doc/plots/noise.tcl` from the budget's table of run G on earlier circuits), the forty-cycle run at tt of `make lock-full`
 (`lock_tt_full.png`, commit 894e043) and the routed controller of the flow bench at commit d22e026
 (`routed_ctrl.png`, drawn by `doc/plots/routed_ctrl.tcl`).
 
 ## 5 Run time
 
-A CI machine may have two cores. Sign-off run J, the whole `.ci/run` of commit a327550 on a clean clone pinned to
-two cores, took 6530 s (108.8 minutes) of wall time and 12681 s (211.4 minutes: 12535 s user and 146 s system) of CPU, of which the rows took 5495 s of wall time. During
-it the machine ran slower than in run G: the unchanged vco and vmid benches took 1.9 to 2.0 times run G's CPU
-(215.9 against 109.5 s for vco at tt). For part of run J, `make crossings` and the wire-load runs used four other
-cores. The run therefore does not show the 80 minutes on two cores that the work aims at; scaled by the unchanged
-benches' factor it would take about 60 minutes (an estimate). `signoff` runs as many benches at once as its CPU
-affinity allows, and each bench runs one ngspice at a time, so two cores never carry more than two simulations.
-The CPU time of each bench in run J is listed below, in seconds, with run G's total beside it.
+A CI machine may have two cores. Sign-off run K, the whole `.ci/run` of commit cdfffb3 on a clean clone with an
+empty HOME, pinned to two cores with `taskset -c 0,1`, took 3248 s (54.1 minutes) of wall time and 5890 s
+(98.2 minutes: 5773 s user and 116 s system) of CPU, of which the rows took 2838 s of wall time. `make
+mismatch-draws` used six other cores of the machine through the whole run. `signoff` runs as many benches at once
+as its CPU affinity allows, and each bench runs one ngspice at a time, so two cores never carry more than two
+simulations. The CPU time of each bench in run K is listed below, in seconds.
 
-| bench | tt | ss_hot | ff_cold | total | run G total |
-|---|---|---|---|---|---|
-| loop | 1230.3 | 1102.6 | 1117.8 | 3450.7 | 1696.1 |
-| model | 583.5 | 565.2 | 559.2 | 1707.9 | 1137.1 |
-| vco | 215.9 | 206.1 | 243.2 | 665.2 | 326.2 |
-| mismatch | 1136.7 | | | 1136.7 | 559.8 |
-| supply | | 239.2 | | 239.2 | 69.5 |
-| startup | 351.2 | 307.0 | 415.7 | 1073.9 | 285.8 |
-| vmid | 110.5 | 112.2 | 149.8 | 372.5 | 180.9 |
-| pd | 63.9 | 74.2 | 103.7 | 241.8 | 138.0 |
-| pdmismatch | 225.7 | | | 225.7 | |
-| swctl | 85.4 | 85.7 | 88.1 | 259.2 | 147.8 |
-| divider | 129.1 | 135.3 | 135.2 | 399.6 | 265.3 |
-| coreop | 12.8 | 9.7 | 17.6 | 40.1 | 26.5 |
-| logic | 35.65 | | | 35.65 | 33.3 |
-| reset | 0.03 | | | 0.03 | 0.03 |
-| flow | 882.2 | | | 882.2 | 558.2 |
-| fault logic_lock_count (logic) | 50.1 | | | 50.1 | 28.6 |
-| fault flow_div_period (flow) | 927.1 | | | 927.1 | 550.1 |
-| fault circuit_filter_unit (model) | 810.4 | | | 810.4 | 334.0 |
-| fault circuit_precharge_source (coreop) | 20.2 | 12.7 | 21.1 | 54.0 | 28.8 |
+| bench | tt | ss_hot | ff_cold | total |
+|---|---|---|---|---|
+| loop | 467.4 | 429.3 | 465.4 | 1362.1 |
+| model | 315.6 | 314.7 | 338.6 | 968.9 |
+| vco | 79.6 | 74.6 | 89.8 | 244.0 |
+| mismatch | 451.4 | | | 451.4 |
+| supply | | 91.0 | | 91.0 |
+| startup | 176.8 | 160.1 | 194.2 | 531.1 |
+| vmid | 54.9 | 46.9 | 59.5 | 161.3 |
+| pd | 47.3 | 42.9 | 50.1 | 140.3 |
+| pdmismatch | 502.8 | | | 502.8 |
+| swctl | 36.8 | 37.9 | 40.9 | 115.6 |
+| divider | 65.4 | 61.2 | 62.7 | 189.3 |
+| coreop | 8.6 | 5.0 | 17.8 | 31.4 |
+| logic | 22.44 | | | 22.44 |
+| reset | 0.03 | | | 0.03 |
+| flow | 353.8 | | | 353.8 |
+| fault logic_lock_count (logic) | 20.3 | | | 20.3 |
+| fault flow_div_period (flow) | 337.8 | | | 337.8 |
+| fault circuit_filter_unit (model) | 296.9 | | | 296.9 |
+| fault circuit_precharge_source (coreop) | 10.6 | 4.6 | 7.0 | 22.2 |
 
-The startup bench gained a restart run after a 50 ns EN low, the supply bench a case with the passives at 0.85,
-the model bench two cold starts, and pdmismatch is new. Each fault reruns the bench of its row at that row's
-corners: the logic bench, the flow, the model bench at tt and the coreop bench at the three corners. CI's aim of
-30 minutes is not met on two cores and stands on the pending list. The design notes (section 3) give the step
-and window of every bench.
+pdmismatch draws the bias, detector and filter together over eight seeds and closes the loop on the worst of
+them, which added about 280 s at tt. Each fault reruns the bench of its row at that row's corners: the logic
+bench, the flow, the model bench at tt and the coreop bench at the three corners. CI's aim of 30 minutes is not
+met on two cores and stands on the pending list. The design notes (section 3) give the step and window of every
+bench.
 
 ## 6 Setting up
 
@@ -264,9 +269,12 @@ make test
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failed item is on the pending list `signoff/pending`, which CI prints; it passes CI but is not a sign-off.
 
-Three longer runs are make targets outside CI, and their results are recorded in `doc/`. `make lock-full` runs
+Four longer runs are make targets outside CI, and their results are recorded in `doc/`. `make lock-full` runs
 forty reference cycles with every cell on transistors at the three corners and both crossings (about 40 minutes
-of CPU a case) and writes `doc/lock_full.rst`. `make crossings` runs each block's shortest bench at the corner
+of CPU a case) and writes `doc/lock_full.rst`. One case of it with bias, detector and filter drawn runs by hand,
+for example `TERLOK_DRAW_SEED=80 signoff sim signoff/terlok.toml lock_full --corner tt`. `make mismatch-draws`
+takes a hundred draws of bias, detector and filter at tt and at ss with −40 C through their block fits (about two
+minutes of CPU a draw, split over `JOBS` cores) and writes `doc/mismatch_draws.rst`. `make crossings` runs each block's shortest bench at the corner
 crossings and writes `doc/crossings.rst`. `make wire-report` runs the vco, loop and supply benches at the three
 corners with every wire load doubled and writes `doc/wire_report.rst`, with the runs at one times the loads taken
 from its own runs or, with `-baseline`, from the bench logs of a whole sign-off run.
