@@ -489,7 +489,8 @@ the corner grid, and both are set by a detector gain that follows temperature.
   (0.756 ps after forty cycles, on earlier circuits) has no transistor run on the present circuits.
 * The wire-load report, the crossings and the forty-cycle runs of section 7 were made before the present bias
   core and have not been rerun.
-* The whole ``.ci/run`` took 54.1 minutes of wall time on two cores in run K, against CI's aim of 30 minutes.
+* The whole ``.ci/run`` took 54.1 minutes of wall time on two cores in run K and 59.8 minutes in its repeat at
+  commit aa5af64, against CI's aim of 30 minutes.
 * The quarter-rate output, the integrator's SystemVerilog model and the cells' symbols are not built.
 
 7 Margins

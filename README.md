@@ -214,7 +214,9 @@ by `doc/plots/noise.tcl` from the budget's table of run G on earlier circuits), 
 A CI machine may have two cores. Sign-off run K, the whole `.ci/run` of commit cdfffb3 on a clean clone with an
 empty HOME, pinned to two cores with `taskset -c 0,1`, took 3248 s (54.1 minutes) of wall time and 5890 s
 (98.2 minutes: 5773 s user and 116 s system) of CPU, of which the rows took 2838 s of wall time. `make
-mismatch-draws` used six other cores of the machine through the whole run. `signoff` runs as many benches at once
+mismatch-draws` used six other cores of the machine through the whole run. The same `.ci/run` of commit aa5af64,
+which adds only records and a refactor of the draw files to cdfffb3, gave every figure of run K again, and took
+3586 s (59.8 minutes) of wall time and 105.7 minutes of CPU with nothing else running on the machine. `signoff` runs as many benches at once
 as its CPU affinity allows, and each bench runs one ngspice at a time, so two cores never carry more than two
 simulations. The CPU time of each bench in run K is listed below, in seconds.
 
